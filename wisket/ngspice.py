@@ -1,0 +1,148 @@
+"""libngspice through ctypes.
+
+One process holds one ngspice instance, because the shared library keeps
+global state and is not reentrant. A Session loads each deck once and then
+moves between points with alterparam and reset, so the model library is read
+once per deck.
+"""
+
+import ctypes
+import ctypes.util
+import os
+import re
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed; the point is void."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# Lines that ngspice prints on stderr without any harm to the run.
+_HARMLESS = (
+    "Using SPARSE",
+    "Note:",
+    "Warning: Trying gmin stepping",  # counted, see below
+)
+_ERROR = re.compile(r"^(stderr )?(Error|ERROR|error)\b|\bfatal\b|could not find|not found|unknown subckt|singular matrix|timestep too small|aborted", re.IGNORECASE)
+
+
+def _library_path():
+    for name in ("ngspice", "libngspice.so.0"):
+        found = ctypes.util.find_library(name) if name == "ngspice" else None
+        if found:
+            return found
+    return "libngspice.so.0"
+
+
+class Session:
+    """One ngspice instance in this process."""
+
+    _instance = None
+
+    def __init__(self, library=None):
+        if Session._instance is not None:
+            raise SpiceError("one ngspice session per process")
+        self.lines = []
+        self._lib = ctypes.CDLL(library or os.environ.get("WISKET_NGSPICE", _library_path()))
+        self._callbacks = (
+            _SEND_CHAR(self._on_char),
+            _SEND_STAT(lambda *a: 0),
+            _EXIT(self._on_exit),
+            _SEND_DATA(lambda *a: 0),
+            _SEND_INIT(lambda *a: 0),
+            _BG_RUNNING(lambda *a: 0),
+        )
+        self._exited = False
+        lib = self._lib
+        lib.ngSpice_Init.argtypes = [_SEND_CHAR, _SEND_STAT, _EXIT, _SEND_DATA, _SEND_INIT, _BG_RUNNING, ctypes.c_void_p]
+        lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        lib.ngSpice_Init(*self._callbacks, None)
+        Session._instance = self
+        self.circuits = {}
+        self.command("set num_threads=1")
+
+    def _on_char(self, text, ident, user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, unload, quit, ident, user):
+        self._exited = True
+        return 0
+
+    def _take_lines(self):
+        lines, self.lines = self.lines, []
+        return lines
+
+    def command(self, text):
+        """Run one control command and return what ngspice printed."""
+        self._take_lines()
+        status = self._lib.ngSpice_Command(text.encode())
+        lines = self._take_lines()
+        errors = [line for line in lines if _ERROR.search(line)]
+        if status != 0 or errors or self._exited:
+            raise SpiceError(f"'{text}' failed: " + " | ".join(errors or lines[-5:]))
+        return lines
+
+    def load(self, key, deck_lines):
+        """Load a deck once under a key, or switch to it if it is loaded."""
+        if key in self.circuits:
+            self.command(f"setcirc {self.circuits[key]}")
+            return
+        self._take_lines()
+        lines = [line.encode() for line in deck_lines] + [b".end", None]
+        array = (ctypes.c_char_p * len(lines))(*lines)
+        status = self._lib.ngSpice_Circ(array)
+        printed = self._take_lines()
+        errors = [line for line in printed if _ERROR.search(line)]
+        if status != 0 or errors:
+            raise SpiceError(f"deck {key} did not load: " + " | ".join(errors or printed[-5:]))
+        self.circuits[key] = len(self.circuits) + 1
+
+    def alter(self, params):
+        for name, value in params.items():
+            self.command(f"alterparam {name}={value:.6g}")
+        self.command("reset")
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"vector {name} is missing")
+        info = info.contents
+        if info.v_length <= 0 or not info.v_realdata:
+            raise SpiceError(f"vector {name} is empty")
+        return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+    def transient(self, step, stop, max_step, vectors):
+        """Run a transient and return time and the named vectors."""
+        self.command(f"tran {step:.6g} {stop:.6g} 0 {max_step:.6g}")
+        time = self.vector("time")
+        if time[-1] < stop * (1 - 1e-9):
+            raise SpiceError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        waves = {name: self.vector(name) for name in vectors}
+        self.command("destroy all")
+        return time, waves
