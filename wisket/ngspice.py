@@ -36,13 +36,14 @@ _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctype
 _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
-# Lines that ngspice prints on stderr without any harm to the run.
-_HARMLESS = (
-    "Using SPARSE",
-    "Note:",
-    "Warning: Trying gmin stepping",  # counted, see below
-)
-_ERROR = re.compile(r"^(stderr )?(Error|ERROR|error)\b|\bfatal\b|could not find|not found|unknown subckt|singular matrix|timestep too small|aborted", re.IGNORECASE)
+# Every line that ngspice writes to stderr voids the run, but for these notes,
+# which it prints on a gmin stepping that succeeded.
+_HARMLESS = re.compile(r"^stderr Note: (Starting dynamic gmin stepping|Dynamic gmin stepping completed)")
+_ERROR = re.compile(r"^stderr |\berror\b|\bfatal\b|cannot recover|timestep too small|aborted", re.IGNORECASE)
+
+
+def _troubles(lines):
+    return [line for line in lines if _ERROR.search(line) and not _HARMLESS.search(line)]
 
 
 def _library_path():
@@ -83,7 +84,8 @@ class Session:
         lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         lib.ngSpice_Init(*self._callbacks, None)
         Session._instance = self
-        self.circuits = {}
+        self.current = None
+        self.loads = 0
         self.command("set num_threads=1")
 
     def _on_char(self, text, ident, user):
@@ -100,32 +102,43 @@ class Session:
 
     def command(self, text):
         """Run one control command and return what ngspice printed."""
+        if self._exited:
+            raise SpiceError(f"'{text}' refused: ngspice stopped after an earlier error")
         self._take_lines()
         status = self._lib.ngSpice_Command(text.encode())
         lines = self._take_lines()
-        errors = [line for line in lines if _ERROR.search(line)]
+        errors = _troubles(lines)
+        if any("cannot recover" in line for line in lines):
+            self._exited = True
         if status != 0 or errors or self._exited:
             raise SpiceError(f"'{text}' failed: " + " | ".join(errors or lines[-5:]))
         return lines
 
     def load(self, key, deck_lines):
-        """Load a deck once under a key, or switch to it if it is loaded."""
-        if key in self.circuits:
-            self.command(f"setcirc {self.circuits[key]}")
+        """Load a deck under a key, unless it is the one loaded already.
+
+        alterparam reaches only the deck loaded last, so a session holds one
+        circuit and another deck replaces it.
+        """
+        if key == self.current:
             return
+        if self.current is not None:
+            self.command("remcirc")
+            self.current = None
         self._take_lines()
         lines = [line.encode() for line in deck_lines] + [b".end", None]
         array = (ctypes.c_char_p * len(lines))(*lines)
         status = self._lib.ngSpice_Circ(array)
         printed = self._take_lines()
-        errors = [line for line in printed if _ERROR.search(line)]
+        errors = _troubles(printed)
         if status != 0 or errors:
             raise SpiceError(f"deck {key} did not load: " + " | ".join(errors or printed[-5:]))
-        self.circuits[key] = len(self.circuits) + 1
+        self.current = key
+        self.loads += 1
 
     def alter(self, params):
         for name, value in params.items():
-            self.command(f"alterparam {name}={value:.6g}")
+            self.command(f"alterparam {name}={value:.12g}")
         self.command("reset")
 
     def vector(self, name):
@@ -133,13 +146,20 @@ class Session:
         if not info:
             raise SpiceError(f"vector {name} is missing")
         info = info.contents
-        if info.v_length <= 0 or not info.v_realdata:
+        if info.v_length <= 0:
             raise SpiceError(f"vector {name} is empty")
-        return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+        if info.v_realdata:
+            return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+        if info.v_compdata:
+            pairs = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))
+            data = np.ctypeslib.as_array(pairs, shape=(2 * info.v_length,))
+            return data[0::2] + 1j * data[1::2]
+        raise SpiceError(f"vector {name} holds no data")
 
     def transient(self, step, stop, max_step, vectors):
         """Run a transient and return time and the named vectors."""
-        self.command(f"tran {step:.6g} {stop:.6g} 0 {max_step:.6g}")
+        stop = float(f"{stop:.9g}")
+        self.command(f"tran {step:.9g} {stop:.9g} 0 {max_step:.9g}")
         time = self.vector("time")
         if time[-1] < stop * (1 - 1e-9):
             raise SpiceError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")

@@ -1,0 +1,23 @@
+# The library at tt, and the tests with the CI sample
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+
+.PHONY: library test extract
+
+$(BIN)/wisket: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+extract:
+	signoff extract signoff/wisket.toml
+
+library: $(BIN)/wisket extract
+	$(BIN)/wisket kit
+	$(BIN)/wisket characterize --corner tt
+
+test: $(BIN)/wisket extract
+	$(BIN)/python -m pytest -q
+	$(BIN)/wisket characterize --corner tt --sample-only --lib-dir build/lib

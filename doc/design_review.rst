@@ -1,0 +1,84 @@
+Design review
+=============
+
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One (t0, tr, Rd) per Q pin misses sg13g2_dfrbp_1 CLK to Q by 12% at 1 fF and 300 fF, because a ramp behind a resistor forces a slew to delay slope ratio of 2 where the cell shows 1.45.
+     - high
+     - A Thevenin table indexed by input slew and load, read at the net's effective capacitance.
+     - Not built yet (Thevenin driver models of the Q pins). Held open by unbuilt:driver.
+   * - R2
+     - OpenSTA 3.1.0 gives the same load for any nonzero coupling factor of read_spef, and with -reduce the arnoldi calculator drops the wire.
+     - medium
+     - One SPEF per coupling factor with the scaled coupling grounded, read with the defaults and never -reduce.
+     - Not built yet (Pi and Elmore reductions). Held open by unbuilt:reductions.
+   * - R3
+     - With the coupling grounded by a fault, prediction and playback agree at about 0 mV and every row passes.
+     - high
+     - A coupling check whose expectation comes from case.toml and kit.py, and a locked row that the largest glitch of the CI sample is above 100 mV.
+     - Not built yet (Layer RC and coupled RC nets, Crosstalk). Held open by unbuilt:nets, unbuilt:crosstalk and unbuilt:fault_coupling_grounded.
+   * - R4
+     - The kit's RC sources disagree by up to four times on Metal2 coupling, and the tech LEF's RPERSQ is the high R figure.
+     - medium
+     - Resistance and capacitance of each corner from one Magic style, checked within 10% against a Magic extraction of a two-wire layout.
+     - Not built yet (Layer RC from the kit). Held open by unbuilt:nets.
+   * - R5
+     - dfflibmap never maps sg13g2_sdfbbp_1 or sg13g2_dfrbp_2, a scan chain leaves $_MUX_ cells, and abc stops on a library with no combinational cell.
+     - medium
+     - dfflibmap alone on logic-free designs, no $_ cell left in stat, and a third design that instantiates the two cells.
+     - Not built yet (Latches and Yosys mapping). Held open by unbuilt:yosys_mapping.
+   * - R6
+     - A setup trial with too short a margin never reaches 50% at Q, and voiding every point with an error voided every search.
+     - high
+     - Outcomes are read from the waveforms by measure.py. No crossing is a failed trial in a search, and only a long end that fails, a short end that passes or an ngspice error voids the point.
+     - tests/test_characterize.py (bisection bracket tests and the transistor-level short end of a setup search), tests/test_ngspice.py, and every run of the CI sample.
+   * - R7
+     - A latch's clock-to-output delay is negative or missing when D arrives mid-transparency, so setup follows the chosen margin.
+     - medium
+     - Latch setup on the D to Q delay as D nears the closing edge, latch hold as the earliest late change that no longer reaches Q.
+     - Not built yet (Latches). Held open by wisket:liberty:sg13g2_dlhq_1/tt/present and wisket:liberty:sg13g2_dllrq_1/tt/present.
+   * - R8
+     - Constraints alone need about 10,100 runs, near 170 minutes on two cores, against a 54 minute plan.
+     - high
+     - Budgets counted in runs, a one-cell CI sample under [[rebuilt]], committed libraries for the rest, adaptive steps.
+     - The step table in doc/design.rst, measured on the run it names, and CI's own time.
+   * - R9
+     - A linear holding resistance predicts a 280 mV glitch where the square law gives about 372 mV.
+     - high
+     - The quiet Q pin as its DC I-V curve, high and low, in a table-controlled current source.
+     - Not built yet (Crosstalk). Held open by unbuilt:driver and unbuilt:crosstalk.
+   * - R10
+     - 1000 um of Metal2 at minimum spacing with three receivers loads a 300 fF driver with 342 fF at high C, and about 556 fF with an opposite aggressor.
+     - medium
+     - Each case's length capped so that ground capacitance, twice the coupling and the pin loads stay within max_capacitance at high C.
+     - Not built yet (Coupled RC nets). Held open by unbuilt:nets.
+   * - S1
+     - D of sg13g2_dfrbp_1 tolerates a full-height 200 ps glitch with CLK low and with CLK high, but the same glitch across the rising edge is captured, and the table would ship it as tolerated. SCD and SCE share the case.
+     - high
+     - For D, SCD and SCE the glitch is swept across the capturing clock edge, and the worst position is also the one run directly.
+     - Not built yet (Glitch tolerance). The rule stands in the reason of unbuilt:tolerance.
+   * - S2
+     - Fitting t0, tr and Rd to one delay and one slew leaves Rd free: a bare 100 ps ramp and a step behind 433 ohm both fit 100 fF with a 60 ps slew, and differ on a coupled net.
+     - high
+     - A third measured condition at each grid point, the response into a fixed RC load that no playback net uses, pins down Rd.
+     - Not built yet (Thevenin driver models). The rule stands in the reason of unbuilt:driver.
+   * - S3
+     - The plan let a class of arcs that missed take a bound up to twice the stated one, with a measured reason.
+     - medium
+     - No bound is widened. An arc, cell or corner whose model misses stays out of the written library and stands on the pending list with its measured error. The characteriser leaves out any delay grid that still misses between points after refinement.
+     - tests/test_characterize.py (a grid that still misses is reported) and the grid step of every characterisation run.
+   * - S4
+     - When an opposite aggressor pushes the victim back across 50% after its first crossing, the first crossing shows no slow-down near the worst skew, in prediction and playback alike.
+     - medium
+     - A slow-down is read at the last 50% crossing in both, and the largest slow-downs are compared rather than values at one skew.
+     - measure.last_crossing_delay and tests/test_measure.py (a waveform that crosses three times). The comparison itself is not built yet (Crosstalk), held open by unbuilt:crosstalk.

@@ -1,0 +1,379 @@
+/* Written by `wisket characterize --corner tt`; do not edit. */
+library (wisket_tt) {
+  comment : "wisket characterisation of IHP SG13G2 cells in ngspice";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (wisket_tt) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : wisket_tt;
+  lu_table_template (delay_template_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (delay_template_7x8) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (constraint_template_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (pulse_template_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 52.6176;
+    cell_footprint : "dfrbp";
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.158756, 0.173438, 0.18858, 0.219279, 0.262197, 0.333168, 0.452014, 0.650132, 0.980359", \
+            "0.191547, 0.206205, 0.221331, 0.252048, 0.294982, 0.365941, 0.484765, 0.682877, 1.0131", \
+            "0.218519, 0.233199, 0.248296, 0.279057, 0.321986, 0.392954, 0.511794, 0.7099, 1.04011", \
+            "0.258674, 0.273335, 0.288437, 0.319179, 0.362097, 0.433054, 0.55188, 0.749993, 1.08021", \
+            "0.31641, 0.331006, 0.346073, 0.376809, 0.419743, 0.490703, 0.609519, 0.807627, 1.13785", \
+            "0.397123, 0.411486, 0.426485, 0.457037, 0.499941, 0.570877, 0.689699, 0.887802, 1.21802", \
+            "0.506955, 0.520815, 0.53549, 0.565824, 0.608599, 0.679448, 0.798244, 0.99633, 1.32654" \
+          );
+        }
+        rise_transition (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0197842, 0.037672, 0.0588222, 0.102981, 0.165052, 0.26796, 0.440449, 0.728124, 1.20766", \
+            "0.0197915, 0.0377153, 0.0589109, 0.103003, 0.16523, 0.268057, 0.440488, 0.728161, 1.20768", \
+            "0.0196856, 0.0376108, 0.0588985, 0.103067, 0.165207, 0.268074, 0.440521, 0.728144, 1.20768", \
+            "0.0196891, 0.037693, 0.0589115, 0.103079, 0.165205, 0.268079, 0.44051, 0.728164, 1.20768", \
+            "0.0197641, 0.0377029, 0.0588984, 0.103081, 0.165205, 0.268084, 0.440514, 0.728162, 1.20767", \
+            "0.020053, 0.0378837, 0.0589609, 0.103091, 0.165243, 0.268058, 0.440515, 0.728164, 1.20768", \
+            "0.0214055, 0.0383752, 0.0592477, 0.103186, 0.165258, 0.268107, 0.440533, 0.728153, 1.20768" \
+          );
+        }
+        cell_fall (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.158557, 0.172503, 0.185314, 0.210151, 0.244429, 0.300999, 0.395641, 0.553365, 0.816241", \
+            "0.192089, 0.205998, 0.21882, 0.243685, 0.278005, 0.334571, 0.429222, 0.586943, 0.849815", \
+            "0.219253, 0.233176, 0.246002, 0.270879, 0.30517, 0.361732, 0.456398, 0.614126, 0.877001", \
+            "0.258594, 0.272505, 0.285297, 0.310178, 0.344476, 0.401051, 0.495723, 0.653461, 0.916341", \
+            "0.313327, 0.327174, 0.340012, 0.364878, 0.399158, 0.455727, 0.550389, 0.708117, 0.971008", \
+            "0.386238, 0.400115, 0.412902, 0.437772, 0.472068, 0.528618, 0.623292, 0.781012, 1.04389", \
+            "0.480999, 0.494813, 0.507563, 0.532429, 0.566728, 0.623268, 0.71794, 0.875664, 1.13854" \
+          );
+        }
+        fall_transition (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0161353, 0.030306, 0.0458329, 0.0780812, 0.123913, 0.200259, 0.328369, 0.542023, 0.898174", \
+            "0.0160501, 0.0303334, 0.0458236, 0.0781225, 0.124032, 0.200364, 0.32845, 0.54209, 0.898214", \
+            "0.016039, 0.0303311, 0.0458509, 0.0781289, 0.124024, 0.200403, 0.32843, 0.54209, 0.89821", \
+            "0.0160252, 0.0302721, 0.0458217, 0.0781577, 0.124096, 0.2004, 0.328471, 0.542068, 0.898213", \
+            "0.0160175, 0.0303228, 0.0458032, 0.0781546, 0.124076, 0.200404, 0.328441, 0.54209, 0.898211", \
+            "0.0159645, 0.0303035, 0.0458303, 0.0781256, 0.124067, 0.200371, 0.328456, 0.542067, 0.898213", \
+            "0.0159849, 0.0302286, 0.0457777, 0.0781019, 0.124048, 0.200377, 0.328456, 0.542085, 0.898215" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.239646, 0.266348, 0.291204, 0.325509, 0.382098, 0.476792, 0.634525, 0.896828", \
+            "0.273414, 0.300028, 0.324946, 0.359258, 0.415862, 0.510549, 0.668312, 0.930713", \
+            "0.307303, 0.333946, 0.358845, 0.393174, 0.449747, 0.544427, 0.702186, 0.9647", \
+            "0.3694, 0.396, 0.420905, 0.455224, 0.511805, 0.606513, 0.764287, 1.02693", \
+            "0.46437, 0.49095, 0.515867, 0.550158, 0.60676, 0.701457, 0.859277, 1.12204", \
+            "0.596178, 0.622715, 0.647609, 0.681963, 0.738565, 0.833238, 0.991049, 1.254", \
+            "0.773318, 0.799768, 0.824641, 0.858956, 0.915575, 1.01027, 1.16806, 1.43103" \
+          );
+        }
+        fall_transition (delay_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0157775, 0.0455938, 0.0779612, 0.123843, 0.200226, 0.328359, 0.542024, 0.898176", \
+            "0.0156682, 0.0456142, 0.0780427, 0.124005, 0.200377, 0.328429, 0.542089, 0.898204", \
+            "0.0156921, 0.0456176, 0.0780339, 0.123993, 0.200365, 0.328426, 0.542089, 0.898205", \
+            "0.0156851, 0.0456339, 0.0780462, 0.124007, 0.200333, 0.32842, 0.542087, 0.898205", \
+            "0.0157829, 0.0456501, 0.0780189, 0.123963, 0.200375, 0.328424, 0.542085, 0.898211", \
+            "0.0159217, 0.0457206, 0.0780659, 0.124006, 0.200385, 0.328445, 0.542064, 0.898212", \
+            "0.0162876, 0.0458638, 0.0781448, 0.124044, 0.20039, 0.32845, 0.542062, 0.89821" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.126304, 0.151474, 0.171641, 0.205905, 0.25021, 0.321764, 0.440915, 0.639225, 0.96959", \
+            "0.159845, 0.184975, 0.205143, 0.239408, 0.283761, 0.355263, 0.474415, 0.672723, 1.00307", \
+            "0.187042, 0.212161, 0.232313, 0.266568, 0.310886, 0.382391, 0.501552, 0.699863, 1.03022", \
+            "0.226366, 0.251471, 0.271604, 0.305795, 0.350122, 0.421642, 0.540783, 0.739117, 1.06948", \
+            "0.281154, 0.306135, 0.326253, 0.360399, 0.404703, 0.476243, 0.595404, 0.793732, 1.12411", \
+            "0.354205, 0.37903, 0.399057, 0.433183, 0.477478, 0.548962, 0.668133, 0.866476, 1.19686", \
+            "0.448994, 0.473669, 0.493534, 0.527481, 0.571707, 0.643191, 0.762352, 0.960688, 1.29109" \
+          );
+        }
+        rise_transition (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0258162, 0.0496023, 0.070389, 0.111176, 0.169862, 0.270687, 0.442321, 0.729823, 1.20933", \
+            "0.0259419, 0.0495437, 0.0703866, 0.11125, 0.169963, 0.270822, 0.442336, 0.729856, 1.20934", \
+            "0.0258149, 0.0495138, 0.0703215, 0.111215, 0.169931, 0.270806, 0.442357, 0.729853, 1.20935", \
+            "0.0258618, 0.0494597, 0.0702976, 0.111165, 0.16998, 0.270805, 0.442367, 0.729861, 1.20934", \
+            "0.0258579, 0.0494169, 0.0702528, 0.111125, 0.169971, 0.270793, 0.44236, 0.72986, 1.20935", \
+            "0.025601, 0.0492446, 0.0700832, 0.111058, 0.169887, 0.270816, 0.442363, 0.729893, 1.20937", \
+            "0.0258108, 0.0490663, 0.0697706, 0.110765, 0.169734, 0.270737, 0.442327, 0.729865, 1.20938" \
+          );
+        }
+        cell_fall (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.121719, 0.151071, 0.173298, 0.207979, 0.247756, 0.307216, 0.402904, 0.560906, 0.823895", \
+            "0.154548, 0.183827, 0.206058, 0.24076, 0.280624, 0.340075, 0.435732, 0.593721, 0.856701", \
+            "0.181588, 0.210738, 0.232958, 0.26767, 0.30755, 0.367015, 0.462679, 0.620667, 0.883647", \
+            "0.221735, 0.250837, 0.273061, 0.307797, 0.347696, 0.407176, 0.502843, 0.660842, 0.923832", \
+            "0.279341, 0.308423, 0.330642, 0.365427, 0.40531, 0.464788, 0.560461, 0.718472, 0.981471", \
+            "0.358986, 0.388961, 0.411376, 0.446188, 0.486133, 0.545643, 0.641349, 0.79935, 1.06231", \
+            "0.465534, 0.498729, 0.522162, 0.55763, 0.597787, 0.65742, 0.753176, 0.9112, 1.17419" \
+          );
+        }
+        fall_transition (delay_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0303633, 0.05448, 0.0726086, 0.102367, 0.142319, 0.211824, 0.334779, 0.545909, 0.901343", \
+            "0.0305053, 0.0545208, 0.0726615, 0.10252, 0.142548, 0.211994, 0.334827, 0.54595, 0.90137", \
+            "0.0303574, 0.0544951, 0.0726576, 0.10252, 0.142557, 0.211993, 0.334857, 0.545943, 0.901375", \
+            "0.0308062, 0.0545771, 0.0727512, 0.102563, 0.14257, 0.212053, 0.334848, 0.545947, 0.901376", \
+            "0.0316495, 0.0550177, 0.0729765, 0.102633, 0.142584, 0.211971, 0.334829, 0.545919, 0.90138", \
+            "0.0345091, 0.0568107, 0.0741616, 0.103235, 0.14284, 0.212096, 0.334862, 0.545883, 0.901321", \
+            "0.041513, 0.0626984, 0.0785964, 0.105808, 0.144279, 0.212809, 0.335194, 0.54606, 0.901363" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (delay_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.208425, 0.251989, 0.285647, 0.329588, 0.400997, 0.520078, 0.718327, 1.04864", \
+            "0.242206, 0.285664, 0.31937, 0.363332, 0.434739, 0.553789, 0.752028, 1.08233", \
+            "0.276093, 0.319568, 0.353242, 0.39722, 0.468619, 0.587689, 0.785925, 1.11624", \
+            "0.338165, 0.381619, 0.415307, 0.459278, 0.530688, 0.649799, 0.848051, 1.17836", \
+            "0.432889, 0.476594, 0.510244, 0.554135, 0.625584, 0.744726, 0.943039, 1.27336", \
+            "0.564166, 0.608593, 0.642347, 0.686326, 0.757714, 0.876767, 1.07492, 1.4053", \
+            "0.740377, 0.786055, 0.819993, 0.863975, 0.935393, 1.05452, 1.2528, 1.58307" \
+          );
+        }
+        rise_transition (delay_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0260763, 0.0684844, 0.109477, 0.168812, 0.27016, 0.442177, 0.729788, 1.20931", \
+            "0.0263788, 0.0684945, 0.109564, 0.168924, 0.270221, 0.442226, 0.729812, 1.20933", \
+            "0.0264327, 0.0685121, 0.109539, 0.168922, 0.270272, 0.442231, 0.729811, 1.20933", \
+            "0.0264793, 0.0685258, 0.109604, 0.16894, 0.270261, 0.442227, 0.729816, 1.20932", \
+            "0.0271479, 0.0687849, 0.109588, 0.168891, 0.27016, 0.442225, 0.729813, 1.20931", \
+            "0.0286204, 0.0695949, 0.110117, 0.16905, 0.270117, 0.44188, 0.729522, 1.20913", \
+            "0.0309995, 0.070838, 0.110823, 0.169456, 0.270332, 0.442035, 0.729502, 1.20884" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00331432;
+      rise_capacitance : 0.00331264;
+      fall_capacitance : 0.003316;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.101153, 0.29891, 0.452993, 0.609452" \
+          );
+        }
+        fall_constraint (pulse_template_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.162639, 0.268181, 0.3648, 0.458598" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.00205324;
+      rise_capacitance : 0.00205245;
+      fall_capacitance : 0.00205403;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.167609, 0.0755754, 0.0325781, -0.026416", \
+            "0.339068, 0.23963, 0.195262, 0.146241", \
+            "0.495187, 0.386457, 0.332842, 0.277727", \
+            "0.655117, 0.542309, 0.482367, 0.429363" \
+          );
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.149123, 0.0183832, -0.0618984, -0.163779", \
+            "0.341111, 0.211102, 0.126107, 0.0426535", \
+            "0.517992, 0.386457, 0.306426, 0.219258", \
+            "0.713232, 0.578869, 0.496984, 0.410695" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0147891, 0.014298, 0.0456094, 0.052832", \
+            "-0.132768, -0.0912875, -0.0894953, -0.0548402", \
+            "-0.2085, -0.178991, -0.174346, -0.160789", \
+            "-0.269443, -0.274201, -0.263109, -0.261352" \
+          );
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0295781, 0.0653625, 0.13357, 0.184912", \
+            "-0.169534, -0.105551, -0.0406797, 0.0304668", \
+            "-0.260625, -0.24001, -0.184912, -0.116937", \
+            "-0.343408, -0.371695, -0.336195, -0.28002" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0057111;
+      rise_capacitance : 0.00570997;
+      fall_capacitance : 0.00571224;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.172539, 0.0817031, 0.0390937, -0.0052832", \
+            "0.330898, 0.236777, 0.191195, 0.146241", \
+            "0.488672, 0.386457, 0.338125, 0.292344", \
+            "0.681533, 0.572776, 0.51891, 0.466699" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.114615, -0.053107, -0.0162891, 0.026416", \
+            "-0.26962, -0.202544, -0.162719, -0.121867", \
+            "-0.410484, -0.341709, -0.301143, -0.255801", \
+            "-0.575869, -0.505749, -0.46775, -0.429363" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_template_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.117021, 0.419033, 0.625371, 0.838751" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
+}

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from wisket import characterize as ch
+from wisket.ngspice import SpiceError
+
+from conftest import NETLIST
+
+CELL = "sg13g2_dfrbp_1"
+KIND = ch.cell_kind(CELL)
+
+
+def clock_run(stop=2e-9):
+    vdd = 1.2
+    fast = ch.ramp_time(ch.FAST_SLEW)
+    waves = {
+        "CLK": ch.Wave(0.0).ramp(0.6e-9, vdd, fast),
+        "D": ch.Wave(vdd),
+        "RESET_B": ch.Wave(0.0).ramp(0.1e-9, vdd, fast),
+    }
+    return ch.Run(CELL, "tt", str(NETLIST), waves, {"Q": 1e-15}, stop, 10e-12, bench="test")
+
+
+def test_a_clean_run_gives_every_vector(spice):
+    run = ch.simulate(clock_run(), KIND)
+    assert run.time[-1] == pytest.approx(2e-9, rel=1e-9)
+    assert set(run.vectors) >= {"v(q)", "v(clk)", "i(vclk)"}
+    assert run.vectors["v(q)"][-1] == pytest.approx(1.2, abs=0.05)
+
+
+def test_an_ngspice_error_voids_the_point_and_names_it(spice):
+    run = clock_run()
+    # a PWL whose corners run backwards in time is refused by ngspice
+    run.waves["CLK"].points = [(0.0, 0.0), (0.5e-9, 0.0), (0.4e-9, 1.2)]
+    # ngspice only warns, and the warning voids the run
+    with pytest.raises(ch.VoidPoint) as caught:
+        ch.simulate(run, KIND)
+    text = str(caught.value)
+    for word in ("deck cell.sp", "cell sg13g2_dfrbp_1", "corner tt", "clk_t2=4e-10", "non-increasing PWL"):
+        assert word in text
+
+
+def test_the_session_recovers_after_a_void(spice):
+    run = ch.simulate(clock_run(), KIND)
+    assert run.vectors["v(q)"][-1] == pytest.approx(1.2, abs=0.05)
+
+
+def test_a_missing_vector_fails(spice):
+    ch.simulate(clock_run(), KIND)
+    spice.command("tran 10p 1n")
+    with pytest.raises(SpiceError, match="v\\(nowhere\\) is missing"):
+        spice.vector("v(nowhere)")
+    spice.command("destroy all")
+
+
+def test_an_interrupted_transient_fails(spice):
+    ch.simulate(clock_run(), KIND)
+    spice.command("reset")
+    spice.command("stop when time > 1n")
+    try:
+        with pytest.raises(SpiceError, match="interrupted"):
+            spice.transient(10e-12, 2e-9, 10e-12, ["v(q)"])
+    finally:
+        spice.command("delete all")
+        spice.command("destroy all")
+    run = ch.simulate(clock_run(), KIND)
+    assert run.time[-1] == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_a_transient_that_stops_short_fails(spice, monkeypatch):
+    real = type(spice).vector
+
+    def short(self, name):
+        wave = real(self, name)
+        return wave[: len(wave) // 2]
+
+    monkeypatch.setattr(type(spice), "vector", short)
+    with pytest.raises(ch.VoidPoint, match="transient stopped at"):
+        ch.simulate(clock_run(), KIND)
+    monkeypatch.undo()
+    spice.command("destroy all")

@@ -1,0 +1,78 @@
+"""The wisket command."""
+
+import argparse
+import json
+import shlex
+import sys
+import time
+from pathlib import Path
+
+from . import characterize, kit, liberty, pending, pool
+
+SAMPLE_CELL = "sg13g2_dfrbp_1"
+
+
+def _kit(args):
+    return kit.check(args.kit, args.cells or list(kit.CELLS))
+
+
+def _characterize(args):
+    command = "wisket " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    cells = [SAMPLE_CELL] if args.sample_only else [c for c in kit.CELLS if c in characterize.CELL_KINDS]
+    results_dir = Path(args.build) / "characterize" / args.corner
+    results_dir.mkdir(parents=True, exist_ok=True)
+    results = []
+    with pool.Pool(Path(args.build) / "run") as workers:
+        for cell in cells:
+            print(f"{cell} at {args.corner}, {workers.count} workers", flush=True)
+            start = time.monotonic()
+            netlist = characterize.extracted_netlist(cell, Path(args.build) / "extracted")
+            result = characterize.characterize_flip_flop(cell, args.corner, workers, netlist)
+            result["seconds"] = round(time.monotonic() - start, 1)
+            result["workers"] = workers.count
+            (results_dir / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
+            results.append(result)
+    areas = {r["cell"]: kit.cell_area(r["cell"]) for r in results}
+    lib_dir = Path(args.lib_dir)
+    sample = next(r for r in results if r["cell"] == SAMPLE_CELL)
+    written = [liberty.write(lib_dir / "sample" / f"wisket_{args.corner}_{SAMPLE_CELL}.lib",
+                             f"wisket_{args.corner}_{SAMPLE_CELL}", args.corner, [sample], areas, command)]
+    if not args.sample_only:
+        written.append(liberty.write(lib_dir / f"wisket_{args.corner}.lib", f"wisket_{args.corner}", args.corner,
+                                     results, areas, command))
+    for path in written:
+        print(f"wrote {path}")
+    for result in results:
+        for miss in result["misses"]:
+            print(f"left out: {result['cell']} {miss['grid']} {miss['table']} at slew {miss['slew_ns']:.4g} ns, "
+                  f"load {miss['load_pf'] * 1e3:.4g} fF: table {miss['table_ps']:.2f} ps, "
+                  f"ngspice {miss['ngspice_ps']:.2f} ps, {miss['error_ratio']:.2f} of the bound")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wisket")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("kit", help="check the cells against the installed kit")
+    check.add_argument("--kit", default=kit.KIT)
+    check.add_argument("--cells", nargs="+")
+    check.set_defaults(handler=_kit)
+
+    run = commands.add_parser("characterize", help="characterise the cells at one corner into Liberty")
+    run.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    run.add_argument("--lib-dir", default="lib")
+    run.add_argument("--build", default="build")
+    run.add_argument("--sample-only", action="store_true", help=f"only {SAMPLE_CELL}, the CI sample")
+    run.set_defaults(handler=_characterize)
+
+    open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
+    open_items.add_argument("path", nargs="?", default="signoff/pending")
+    open_items.set_defaults(handler=lambda args: pending.main(args.path))
+
+    args = parser.parse_args(argv)
+    return args.handler(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+"""Liberty writer for the characterised cells, in the kit's conventions and units."""
+
+import re
+from pathlib import Path
+
+from . import kit
+
+VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("constrained_pin_transition", "related_pin_transition"),
+    "pulse": ("constrained_pin_transition", None),
+}
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint", "fall_constraint")
+
+# Cell views that the measurements do not give
+CELL_VIEWS = {
+    "sg13g2_dfrbp_1": {
+        "footprint": "dfrbp",
+        "pins": {
+            "Q": {"direction": "output", "function": "IQ", "max_capacitance": 0.3},
+            "Q_N": {"direction": "output", "function": "IQN", "max_capacitance": 0.3},
+            "CLK": {"direction": "input", "clock": True},
+            "D": {"direction": "input", "nextstate_type": "data"},
+            "RESET_B": {"direction": "input"},
+        },
+        "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+    },
+}
+
+
+def _number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def _index(values):
+    return '"' + ", ".join(_number(v) for v in values) + '"'
+
+
+def _table_kind(name, table):
+    if "index_2" not in table:
+        return "pulse"
+    return "constraint" if name.endswith("_constraint") else "delay"
+
+
+def _template_name(name, table):
+    kind = _table_kind(name, table)
+    if "index_2" in table:
+        return f"{kind}_template_{len(table['index_1'])}x{len(table['index_2'])}"
+    return f"{kind}_template_{len(table['index_1'])}"
+
+
+def _templates(results):
+    """One template for each kind and size of table, indexed like the first such table."""
+    found = {}
+    for result in results:
+        for arc in result["arcs"]:
+            for name, table in arc["tables"].items():
+                found.setdefault(_template_name(name, table), (_table_kind(name, table), table))
+    lines = []
+    for template, (kind, table) in found.items():
+        variable_1, variable_2 = VARIABLES[kind]
+        lines.append(f"  lu_table_template ({template}) {{")
+        lines.append(f"    variable_1 : {variable_1};")
+        if variable_2:
+            lines.append(f"    variable_2 : {variable_2};")
+        lines.append(f"    index_1 ({_index(table['index_1'])});")
+        if variable_2:
+            lines.append(f"    index_2 ({_index(table['index_2'])});")
+        lines.append("  }")
+    return lines
+
+
+def header(library, corner_name, command, results):
+    corner = kit.CORNERS[corner_name]
+    lines = [
+        f"/* Written by `{command}`; do not edit. */",
+        f"library ({library}) {{",
+        '  comment : "wisket characterisation of IHP SG13G2 cells in ngspice";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_leakage_power_density : 0;",
+        "  default_max_transition : " + _number(kit.SLEW_INDEX[-1]) + ";",
+        "  default_output_pin_cap : 0;",
+        "  in_place_swap_mode : match_footprint;",
+    ]
+    for edge in ("fall", "rise"):
+        lines.append(f"  input_threshold_pct_{edge} : {_number(kit.DELAY_LEVEL * 100)};")
+    lines.append("  nom_process : 1;")
+    lines.append(f"  nom_temperature : {_number(corner.temp)};")
+    lines.append(f"  nom_voltage : {_number(corner.vdd)};")
+    for edge in ("fall", "rise"):
+        lines.append(f"  output_threshold_pct_{edge} : {_number(kit.DELAY_LEVEL * 100)};")
+    lines.append("  slew_derate_from_library : 1;")
+    for edge in ("fall", "rise"):
+        lines.append(f"  slew_lower_threshold_pct_{edge} : {_number(kit.SLEW_LOW * 100)};")
+    for edge in ("fall", "rise"):
+        lines.append(f"  slew_upper_threshold_pct_{edge} : {_number(kit.SLEW_HIGH * 100)};")
+    lines += [
+        f"  operating_conditions ({library}) {{",
+        "    process : 1;",
+        f"    temperature : {_number(corner.temp)};",
+        f"    voltage : {_number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {library};",
+    ]
+    lines += _templates(results)
+    return lines
+
+
+def _table_lines(name, table, indent):
+    template = _template_name(name, table)
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({_index(table['index_1'])});"]
+    if "index_2" in table:
+        lines.append(f"{pad}  index_2 ({_index(table['index_2'])});")
+        rows = [_index(row) for row in table["values"]]
+    else:
+        rows = [_index(table["values"])]
+    lines.append(f"{pad}  values ( \\")
+    for number, row in enumerate(rows):
+        tail = ", \\" if number < len(rows) - 1 else " \\"
+        lines.append(f"{pad}    {row}{tail}")
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _timing_lines(arc):
+    lines = ["      timing () {", f'        related_pin : "{arc["related_pin"]}";']
+    if arc.get("timing_sense"):
+        lines.append(f"        timing_sense : {arc['timing_sense']};")
+    lines.append(f"        timing_type : {arc['timing_type']};")
+    for name in TABLE_ORDER:
+        if name in arc["tables"]:
+            lines += _table_lines(name, arc["tables"][name], 8)
+    unknown = set(arc["tables"]) - set(TABLE_ORDER)
+    if unknown:
+        raise ValueError(f"unknown table {sorted(unknown)} on {arc['pin']}")
+    lines.append("      }")
+    return lines
+
+
+def cell_lines(result, area):
+    """The cell group of one characterised cell."""
+    name = result["cell"]
+    view = CELL_VIEWS[name]
+    lines = [f"  cell ({name}) {{", f"    area : {_number(area)};", f'    cell_footprint : "{view["footprint"]}";']
+    for pin, attributes in view["pins"].items():
+        lines.append(f"    pin ({pin}) {{")
+        if attributes.get("clock"):
+            lines.append("      clock : true;")
+        lines.append(f'      direction : "{attributes["direction"]}";')
+        if "function" in attributes:
+            lines.append(f'      function : "{attributes["function"]}";')
+        if "max_capacitance" in attributes:
+            lines.append(f"      max_capacitance : {_number(attributes['max_capacitance'])};")
+        if "nextstate_type" in attributes:
+            lines.append(f'      nextstate_type : "{attributes["nextstate_type"]}";')
+        if attributes["direction"] == "input":
+            caps = result["pins"].get(pin)
+            if caps is None:
+                raise ValueError(f"{name} pin {pin} has no measured capacitance")
+            rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
+            lines.append(f"      max_transition : {_number(kit.SLEW_INDEX[-1])};")
+            lines.append(f"      capacitance : {_number((rise + fall) / 2)};")
+            lines.append(f"      rise_capacitance : {_number(rise)};")
+            lines.append(f"      fall_capacitance : {_number(fall)};")
+        for arc in result["arcs"]:
+            if arc["pin"] == pin:
+                lines += _timing_lines(arc)
+        lines.append("    }")
+    ff = view["ff"]
+    lines.append(f"    ff ({ff['names'][0]},{ff['names'][1]}) {{")
+    for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state"):
+        if key in ff:
+            lines.append(f'      {key} : "{ff[key]}";')
+    lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write(path, library, corner, results, areas, command):
+    """Write a library of the given cell results, in the order given."""
+    lines = header(library, corner, command, results)
+    for result in results:
+        lines += cell_lines(result, areas[result["cell"]])
+    lines.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cell_group(text, cell):
+    """The text of one cell group, from its `cell (NAME) {` line to its closing brace."""
+    match = re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no cell group {cell}")
+    depth = 0
+    for position in range(match.end() - 1, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start():position + 1]
+    raise ValueError(f"cell group {cell} is not closed")

@@ -1,0 +1,85 @@
+"""Worker processes, each with one ngspice session in a run folder of its own."""
+
+import multiprocessing
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import kit
+from .ngspice import Session
+
+_session = None
+_folder = None
+
+
+def _start(counter, root, kit_name):
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    local_session(Path(root) / f"w{index:02d}", kit_name)
+
+
+def local_session(folder, kit_name=kit.KIT):
+    """Start this process's ngspice session in its own run folder."""
+    global _session, _folder
+    if _session is not None:
+        return _session
+    _folder = Path(folder).resolve()
+    _folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit_path(kit_name), _folder / ".spiceinit")
+    os.environ["PDK"] = kit_name
+    os.environ["OMP_NUM_THREADS"] = "1"
+    os.chdir(_folder)
+    _session = Session()
+    return _session
+
+
+def session():
+    """The ngspice session of this worker."""
+    if _session is None:
+        raise RuntimeError("no ngspice session: not inside a worker")
+    return _session
+
+
+def workers():
+    """One worker per core this process may run on, or WISKET_WORKERS."""
+    return int(os.environ.get("WISKET_WORKERS", 0)) or len(os.sched_getaffinity(0)) or 1
+
+
+class Pool:
+    """A fixed set of workers; jobs are module-level functions with picklable arguments."""
+
+    def __init__(self, root="build/run", count=None, kit_name=kit.KIT):
+        self.root = Path(root).resolve()
+        self.count = count or workers()
+        if self.root.exists():
+            shutil.rmtree(self.root)
+        self.root.mkdir(parents=True)
+        context = multiprocessing.get_context("spawn")
+        counter = context.Value("i", 0)
+        self._executor = ProcessPoolExecutor(
+            max_workers=self.count,
+            mp_context=context,
+            initializer=_start,
+            initargs=(counter, str(self.root), kit_name),
+        )
+
+    def map(self, function, jobs):
+        """Run every job and return the results in order; the first failure stops the step."""
+        futures = [self._executor.submit(function, *job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+    def close(self):
+        self._executor.shutdown(wait=True, cancel_futures=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
