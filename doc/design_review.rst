@@ -66,7 +66,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - D of sg13g2_dfrbp_1 tolerates a full-height 200 ps glitch with CLK low and with CLK high, but the same glitch across the rising edge is captured, and the table would ship it as tolerated. SCD and SCE share the case.
      - high
      - For D, SCD and SCE the glitch is swept across the capturing clock edge, and the worst position is also the one run directly.
-     - Not built yet (Glitch tolerance). The rule stands in the reason of unbuilt:tolerance.
+     - The case holds on the extracted cell at tt. 200 ps of D high that ends at the rising edge is stored, while the same glitch ending 200 ps earlier is not (tests/test_characterize.py). The tolerance table itself is not built yet (Glitch tolerance), and the rule stands in the reason of unbuilt:tolerance.
    * - S2
      - Fitting t0, tr and Rd to one delay and one slew leaves Rd free: a bare 100 ps ramp and a step behind 433 ohm both fit 100 fF with a 60 ps slew, and differ on a coupled net.
      - high

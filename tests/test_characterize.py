@@ -110,6 +110,10 @@ def test_a_pulse_narrower_than_its_ramp_stops_short_of_the_rail():
     assert (t0, t1, t2) == pytest.approx((0.9e-9, 1.05e-9, 1.2e-9), abs=1e-15)
     assert v0 == 0.0 and v2 == 0.0 and v1 == pytest.approx(0.75 * VDD)
     assert ch.Wave(0.0).pulse(1e-9, 0.0, VDD, 0.2e-9).points == [(0.0, 0.0)]
+    # a width equal to the ramp just reaches the rail
+    full = ch.Wave(0.0).pulse(1e-9, 0.2e-9, VDD, 0.2e-9)
+    assert full.points[2][1] == pytest.approx(VDD)
+    assert [t for t, _ in full.points[1:]] == pytest.approx([0.9e-9, 1.1e-9, 1.3e-9], abs=1e-15)
 
 
 def test_overlapping_ramps_and_too_many_corners_are_refused():
@@ -210,3 +214,29 @@ def test_a_grid_that_still_misses_reports_it():
     grid.refine(LocalWorkers(), passes=1)
     assert grid.misses and grid.misses[0]["table"] == "cell_fall"
     assert grid.misses[0]["error_ratio"] > 1
+
+
+def test_worst_table_of_a_point_in_either_order():
+    for names in (("cell_rise", "rise_transition"), ("rise_transition", "cell_rise")):
+        grid = ch.DelayGrid("two tables", None, None, None, [0.0, 1.0], [0.0, 1.0])
+        for s in (0.0, 1.0):
+            for c in (0.0, 1.0):
+                grid.values[(s, c)] = {names[0]: 100e-12, names[1]: 100e-12}
+        grid.values[(0.5, 0.5)] = {names[0]: 101e-12, names[1]: 110e-12}
+        ratio, name, _, _ = grid.worst((0.5, 0.5))
+        assert name == names[1] and ratio == pytest.approx(10 / 5.5)
+
+
+def test_a_data_glitch_across_the_clock_edge_is_captured(spice):
+    # The case that a glitch table taken per clock phase misses: 200 ps of D high, ending
+    # at the rising edge, is stored, while the same glitch 200 ps earlier is not.
+    fast = ch.ramp_time(ch.FAST_SLEW)
+    final = {}
+    for end in (1.8e-9, 2.0e-9):
+        waves = {"CLK": ch.Wave(0.0).ramp(2.0e-9, VDD, fast),
+                 "D": ch.Wave(0.0).pulse(end - 0.2e-9, 0.2e-9, VDD, fast),
+                 "RESET_B": ch.Wave(0.0).ramp(0.1e-9, VDD, fast)}
+        run = ch.Run(CELL, "tt", str(NETLIST), waves, {"Q": 1e-15, "Q_N": 1e-15}, 4e-9, 10e-12, bench="glitch")
+        final[end] = ch.voltage(ch.simulate(run, KIND), "Q")[-1]
+    assert final[1.8e-9] == pytest.approx(0.0, abs=0.05)
+    assert final[2.0e-9] == pytest.approx(VDD, abs=0.05)

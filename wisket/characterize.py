@@ -3,8 +3,8 @@
 Every bench drives the extracted netlist of one cell through straight-ramp PWL
 sources whose corners are deck parameters, so a worker loads each cell's deck
 once and reaches every point by alterparam and reset. Outcomes are read from
-the waveforms by measure.py. A search may see a trial fail to capture; any
-other failure voids the point and stops the step.
+the waveforms by measure.py. A search may see a trial fail to capture, and
+any other failure voids the point and stops the step.
 """
 
 import functools
@@ -45,7 +45,6 @@ class FlipFlop:
     data: str = "D"
     clear: str = "RESET_B"
     outputs: tuple = ("Q", "Q_N")
-    max_capacitance: float = 0.3
     load_index: tuple = kit.LOAD_INDEX
 
     def inverted(self, pin):
@@ -89,7 +88,7 @@ class Wave:
     def pulse(self, t50, width, level, ramp):
         """A pulse to level and back, width between 50% points; narrower than the ramp it stays short of level."""
         base = self.level
-        if width >= ramp:
+        if width > ramp:
             self.ramp(t50, level, ramp)
             return self.ramp(t50 + width, base, ramp)
         start = t50 - ramp / 2
