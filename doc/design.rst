@@ -78,51 +78,63 @@ In the run below, both CLK arcs gained loads of 6.6 fF and 12.2 fF, and both RES
 Runs and time
 ~~~~~~~~~~~~~
 
-These figures come from the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers. The time per run is the wall time of the step times the workers over its runs.
+The runs and the 8-worker times come from the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers. The time per run is the wall time of the step times the workers over its runs. The 2-core times come from the CI sample of ``.ci/run`` in a fresh clone on the same day and machine, held to two cores with taskset, which made the same 1916 runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - ngspice runs
-     - Wall time (s)
+     - 8 workers (s)
      - Time per run (s)
+     - 2 cores (s)
    * - outputs from CLK, grid and centres
      - 129
      - 32.6
      - 2.02
+     - 77
    * - outputs from RESET_B, grid and centres
      - 440
      - 50.9
      - 0.93
+     - 156
    * - setup of D
      - 384
      - 43.9
      - 0.91
+     - 127
    * - hold of D
      - 384
      - 42.1
      - 0.88
+     - 137
    * - recovery of RESET_B
      - 192
      - 15.1
      - 0.63
+     - 45
    * - removal of RESET_B
      - 192
      - 15.2
      - 0.63
+     - 51
    * - pulse width
      - 192
      - 19.0
      - 0.79
+     - 67
    * - pin capacitance
      - 3
      - 0.6
      - 1.6
+     - 2
    * - all of sg13g2_dfrbp_1 at tt
      - 1916
      - 219.4
      - 0.92
+     - 662
+
+On two cores a run takes about 0.7 s of one core, against about 0.9 s when eight workers share this machine's cores. The whole of ``.ci/run`` took 737 s on two cores, of which the sample took 662 s and ``signoff run`` under a minute.
 
 Results
 -------

@@ -22,8 +22,12 @@ def clock_run(stop=2e-9):
 
 
 def test_a_clean_run_gives_every_vector(spice):
-    run = ch.simulate(clock_run(), KIND)
-    assert run.time[-1] == pytest.approx(2e-9, rel=1e-9)
+    ch.simulate(clock_run(), KIND)
+    loads = spice.loads
+    run = ch.simulate(clock_run(stop=2.5e-9), KIND)
+    # a second point of the same deck is an alterparam and a reset, not a new load
+    assert spice.loads == loads
+    assert run.time[-1] == pytest.approx(2.5e-9, rel=1e-9)
     assert set(run.vectors) >= {"v(q)", "v(clk)", "i(vclk)"}
     assert run.vectors["v(q)"][-1] == pytest.approx(1.2, abs=0.05)
 

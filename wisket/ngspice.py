@@ -47,11 +47,7 @@ def _troubles(lines):
 
 
 def _library_path():
-    for name in ("ngspice", "libngspice.so.0"):
-        found = ctypes.util.find_library(name) if name == "ngspice" else None
-        if found:
-            return found
-    return "libngspice.so.0"
+    return ctypes.util.find_library("ngspice") or "libngspice.so.0"
 
 
 class Session:
@@ -79,9 +75,6 @@ class Session:
         lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-        lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
-        lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         lib.ngSpice_Init(*self._callbacks, None)
         Session._instance = self
         self.current = None
