@@ -240,3 +240,43 @@ def test_a_data_glitch_across_the_clock_edge_is_captured(spice):
         final[end] = ch.voltage(ch.simulate(run, KIND), "Q")[-1]
     assert final[1.8e-9] == pytest.approx(0.0, abs=0.05)
     assert final[2.0e-9] == pytest.approx(VDD, abs=0.05)
+
+
+def test_a_held_level_just_inside_and_just_past_the_band():
+    run = fake_run([(0.0, VDD * 0.901), (4e-9, VDD * 0.901)])
+    ch.require_level(run, VDD, "Q", VDD, 1e-9)
+    run = fake_run([(0.0, VDD * 0.899), (4e-9, VDD * 0.899)])
+    with pytest.raises(ch.VoidPoint, match="holds"):
+        ch.require_level(run, VDD, "Q", VDD, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        ch.require_level(run, VDD, "Q", VDD, 5e-9)
+
+
+def test_capacitance_from_charge_by_edge_and_sign():
+    # 2.4 fC over 1.2 V is 2 fF; the source gives it out on a rise and takes it back on a fall
+    assert ch.capacitance_from_charge(-2.4e-15, "rise", VDD) == pytest.approx(2e-15, rel=1e-12, abs=0)
+    assert ch.capacitance_from_charge(2.4e-15, "fall", VDD) == pytest.approx(2e-15, rel=1e-12, abs=0)
+    for charge, edge in ((2.4e-15, "rise"), (-2.4e-15, "fall"), (0.0, "rise")):
+        with pytest.raises(ValueError):
+            ch.capacitance_from_charge(charge, edge, VDD)
+
+
+def test_widest_pulse_in_either_order():
+    assert ch.widest([117e-12, 98e-12]) == 117e-12
+    assert ch.widest([98e-12, 117e-12]) == 117e-12
+    with pytest.raises(ch.VoidPoint):
+        ch.widest([])
+
+
+def bent_in_slew(slew, load):
+    return {"cell_rise": 100e-12 + 300e-12 * np.sqrt(slew + 0.1) + 500e-12 * load}, 1
+
+
+def test_refinement_adds_a_slew_point_where_the_slew_axis_bends():
+    grid = ch.DelayGrid("synthetic", bent_in_slew, lambda s, c: [(s, c)], lambda entries: entries[0],
+                        [0.0, 1.0, 3.0], [0.0, 0.1, 0.3])
+    grid.fill(LocalWorkers())
+    grid.refine(LocalWorkers())
+    assert grid.loads == [0.0, 0.1, 0.3]
+    assert len(grid.slews) > 3 and 0.5 in grid.slews
+    assert not grid.misses

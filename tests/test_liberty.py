@@ -98,3 +98,10 @@ def test_values_are_written_in_index_order():
     assert lines[start + 2].strip() == 'index_2 ("0.001, 0.002, 0.003");'
     assert lines[start + 4].strip() == '"0.1, 0.2, 0.3", \\'
     assert lines[start + 5].strip() == '"0.11, 0.21, 0.31" \\'
+
+
+def test_a_table_of_unknown_name_is_refused():
+    result = small_result()
+    result["arcs"][0]["tables"]["cell_rize"] = table(2, 3)
+    with pytest.raises(ValueError, match="unknown table"):
+        liberty.cell_lines(result, 52.6176)

@@ -83,3 +83,12 @@ def test_a_transient_that_stops_short_fails(spice, monkeypatch):
         ch.simulate(clock_run(), KIND)
     monkeypatch.undo()
     spice.command("destroy all")
+
+
+def test_stderr_lines_void_a_run_but_for_the_gmin_notes():
+    from wisket.ngspice import _troubles
+    notes = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+    assert _troubles(notes + ["stdout No. of Data Rows : 263"]) == []
+    for line in ("stderr Warning : voltage source vclk has non-increasing PWL time points.",
+                 "stderr Note: Starting true gmin stepping", "stdout Error: no such vector"):
+        assert _troubles(notes + [line]) == [line]

@@ -323,10 +323,7 @@ def clear_arc(cell, corner, netlist, slew, load, clock_level, data_level):
     simulate(run, kind)
     results = {}
     for output in kind.outputs:
-        stored = 0.0 if kind.inverted(output) else vdd
-        before = measure.value_at(run.time, voltage(run, output), t_clear - ramp / 2)
-        if abs(before - stored) > GLITCH_BAND * vdd:
-            raise void(run, f"{output} holds {before:.3f} V before the clear, not {stored:.2f} V")
+        require_level(run, vdd, output, 0.0 if kind.inverted(output) else vdd, t_clear - ramp / 2)
         edge = "rise" if kind.inverted(output) else "fall"
         delay, slew = edge_delay(run, vdd, kind.clear, "fall", output, edge, start=t_clear - ramp)
         results[f"{output}/cell_{edge}"], results[f"{output}/{edge}_transition"] = delay, slew
@@ -542,12 +539,34 @@ def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
     result = {}
     for edge, t_edge in zip(order, (t_rise, t_fall)):
         charge = measure.integral(run.time, current(run, pin), t_edge - ramp / 2 - 0.05e-9, t_edge + window)
-        # the source current flows into its + terminal, so charging the pin reads negative
-        result[edge] = (-charge if edge == "rise" else charge) / vdd
-    for edge, value in result.items():
-        if not value > 0:
-            raise void(run, f"{pin} {edge} capacitance is {value:.4g} F")
+        try:
+            result[edge] = capacitance_from_charge(charge, edge, vdd)
+        except ValueError as error:
+            raise void(run, f"{pin}: {error}") from None
     return result, 1
+
+
+def capacitance_from_charge(charge, edge, vdd):
+    """Charge from the pin's source over the swing; a charge of the wrong sign is refused."""
+    # the source current flows into its + terminal, so charging the pin reads negative
+    value = (-charge if edge == "rise" else charge) / vdd
+    if not value > 0:
+        raise ValueError(f"{edge} capacitance is {value:.4g} F")
+    return value
+
+
+def require_level(run, vdd, output, level, t):
+    """Void the point unless the output lies within 10% of VDD of the level at time t."""
+    held = measure.value_at(run.time, voltage(run, output), t)
+    if abs(held - level) > GLITCH_BAND * vdd:
+        raise void(run, f"{output} holds {held:.3f} V at {t:.4g} s, not {level:.2f} V")
+
+
+def widest(widths):
+    """The pulse width that every side state needs."""
+    if not widths:
+        raise VoidPoint("no side state was measured")
+    return max(widths)
 
 
 # Delay grids
@@ -778,7 +797,7 @@ def characterize_flip_flop(cell, corner, workers, netlist):
         for level in levels:
             edge = "rise" if level == "high" else "fall"
             tables[f"{edge}_constraint"] = _table(
-                constraint_slews, None, [max(widths[(pin, level, s)]) for s in constraint_slews], ns)
+                constraint_slews, None, [widest(widths[(pin, level, s)]) for s in constraint_slews], ns)
         arcs.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width", "tables": tables})
 
     with Step(log, "pin capacitance") as step:

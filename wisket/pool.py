@@ -10,7 +10,6 @@ from . import kit
 from .ngspice import Session
 
 _session = None
-_folder = None
 
 
 def _start(counter, root, kit_name):
@@ -22,15 +21,15 @@ def _start(counter, root, kit_name):
 
 def local_session(folder, kit_name=kit.KIT):
     """Start this process's ngspice session in its own run folder."""
-    global _session, _folder
+    global _session
     if _session is not None:
         return _session
-    _folder = Path(folder).resolve()
-    _folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit_path(kit_name), _folder / ".spiceinit")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit_path(kit_name), folder / ".spiceinit")
     os.environ["PDK"] = kit_name
     os.environ["OMP_NUM_THREADS"] = "1"
-    os.chdir(_folder)
+    os.chdir(folder)
     _session = Session()
     return _session
 
