@@ -1,5 +1,4 @@
 import copy
-import json
 import os
 import subprocess
 from pathlib import Path

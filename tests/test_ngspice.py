@@ -1,30 +1,31 @@
-import numpy as np
 import pytest
 
-from wisket import characterize as ch
+from wisket.cells import cell_kind
+from wisket.decks import Run, VoidPoint, simulate
 from wisket.ngspice import SpiceError
+from wisket.stimulus import FAST_SLEW, Wave, ramp_time
 
 from conftest import NETLIST
 
 CELL = "sg13g2_dfrbp_1"
-KIND = ch.cell_kind(CELL)
+OUTPUTS = cell_kind(CELL).outputs
 
 
 def clock_run(stop=2e-9):
     vdd = 1.2
-    fast = ch.ramp_time(ch.FAST_SLEW)
+    fast = ramp_time(FAST_SLEW)
     waves = {
-        "CLK": ch.Wave(0.0).ramp(0.6e-9, vdd, fast),
-        "D": ch.Wave(vdd),
-        "RESET_B": ch.Wave(0.0).ramp(0.1e-9, vdd, fast),
+        "CLK": Wave(0.0).ramp(0.6e-9, vdd, fast),
+        "D": Wave(vdd),
+        "RESET_B": Wave(0.0).ramp(0.1e-9, vdd, fast),
     }
-    return ch.Run(CELL, "tt", str(NETLIST), waves, {"Q": 1e-15}, stop, 10e-12, bench="test")
+    return Run(CELL, "tt", str(NETLIST), waves, {"Q": 1e-15}, stop, 10e-12, bench="test")
 
 
 def test_a_clean_run_gives_every_vector(spice):
-    ch.simulate(clock_run(), KIND)
+    simulate(clock_run(), OUTPUTS)
     loads = spice.loads
-    run = ch.simulate(clock_run(stop=2.5e-9), KIND)
+    run = simulate(clock_run(stop=2.5e-9), OUTPUTS)
     # a second point of the same deck is an alterparam and a reset, not a new load
     assert spice.loads == loads
     assert run.time[-1] == pytest.approx(2.5e-9, rel=1e-9)
@@ -37,20 +38,20 @@ def test_an_ngspice_error_voids_the_point_and_names_it(spice):
     # a PWL whose corners run backwards in time is refused by ngspice
     run.waves["CLK"].points = [(0.0, 0.0), (0.5e-9, 0.0), (0.4e-9, 1.2)]
     # ngspice only warns, and the warning voids the run
-    with pytest.raises(ch.VoidPoint) as caught:
-        ch.simulate(run, KIND)
+    with pytest.raises(VoidPoint) as caught:
+        simulate(run, OUTPUTS)
     text = str(caught.value)
     for word in ("deck cell.sp", "cell sg13g2_dfrbp_1", "corner tt", "clk_t2=4e-10", "non-increasing PWL"):
         assert word in text
 
 
 def test_the_session_recovers_after_a_void(spice):
-    run = ch.simulate(clock_run(), KIND)
+    run = simulate(clock_run(), OUTPUTS)
     assert run.vectors["v(q)"][-1] == pytest.approx(1.2, abs=0.05)
 
 
 def test_a_missing_vector_fails(spice):
-    ch.simulate(clock_run(), KIND)
+    simulate(clock_run(), OUTPUTS)
     spice.command("tran 10p 1n")
     with pytest.raises(SpiceError, match="v\\(nowhere\\) is missing"):
         spice.vector("v(nowhere)")
@@ -58,7 +59,7 @@ def test_a_missing_vector_fails(spice):
 
 
 def test_an_interrupted_transient_fails(spice):
-    ch.simulate(clock_run(), KIND)
+    simulate(clock_run(), OUTPUTS)
     spice.command("reset")
     spice.command("stop when time > 1n")
     try:
@@ -67,7 +68,7 @@ def test_an_interrupted_transient_fails(spice):
     finally:
         spice.command("delete all")
         spice.command("destroy all")
-    run = ch.simulate(clock_run(), KIND)
+    run = simulate(clock_run(), OUTPUTS)
     assert run.time[-1] == pytest.approx(2e-9, rel=1e-9)
 
 
@@ -79,8 +80,8 @@ def test_a_transient_that_stops_short_fails(spice, monkeypatch):
         return wave[: len(wave) // 2]
 
     monkeypatch.setattr(type(spice), "vector", short)
-    with pytest.raises(ch.VoidPoint, match="transient stopped at"):
-        ch.simulate(clock_run(), KIND)
+    with pytest.raises(VoidPoint, match="transient stopped at"):
+        simulate(clock_run(), OUTPUTS)
     monkeypatch.undo()
     spice.command("destroy all")
 

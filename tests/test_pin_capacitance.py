@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wisket import characterize as ch
+from wisket import benches
 from wisket import kit
 
 from conftest import NETLIST
@@ -43,7 +43,7 @@ def test_pin_capacitance_against_the_small_signal_admittance(spice, pin):
         capacitance.append(-current.imag / (2 * np.pi * frequency))
     average = np.trapezoid(capacitance, biases) / VDD
 
-    caps, _ = ch.pin_capacitance(CELL, "tt", str(NETLIST), pin, slew=kit.SLEW_INDEX[-2])
+    caps, _ = benches.pin_capacitance(CELL, "tt", str(NETLIST), pin, slew=kit.SLEW_INDEX[-2])
     for edge in ("rise", "fall"):
         assert caps[edge] == pytest.approx(average, rel=0.05)
     assert 1e-15 < average < 8e-15

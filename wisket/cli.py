@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, kit, liberty, pending, pool
+from . import characterize, constraint_bench, decks, kit, liberty, pending, pool
+from .cells import CELL_KINDS
 
 SAMPLE_CELL = "sg13g2_dfrbp_1"
 
@@ -18,7 +19,7 @@ def _kit(args):
 
 def _characterize(args):
     command = "wisket " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    cells = [SAMPLE_CELL] if args.sample_only else [c for c in kit.CELLS if c in characterize.CELL_KINDS]
+    cells = [SAMPLE_CELL] if args.sample_only else [c for c in kit.CELLS if c in CELL_KINDS]
     results_dir = Path(args.build) / "characterize" / args.corner
     results_dir.mkdir(parents=True, exist_ok=True)
     results = []
@@ -26,7 +27,7 @@ def _characterize(args):
         for cell in cells:
             print(f"{cell} at {args.corner}, {workers.count} workers", flush=True)
             start = time.monotonic()
-            netlist = characterize.extracted_netlist(cell, Path(args.build) / "extracted")
+            netlist = decks.extracted_netlist(cell, Path(args.build) / "extracted")
             result = characterize.characterize_flip_flop(cell, args.corner, workers, netlist)
             result["seconds"] = round(time.monotonic() - start, 1)
             result["workers"] = workers.count
@@ -44,9 +45,10 @@ def _characterize(args):
         print(f"wrote {path}")
     for result in results:
         for miss in result["misses"]:
-            print(f"left out: {result['cell']} {miss['grid']} {miss['table']} at slew {miss['slew_ns']:.4g} ns, "
-                  f"load {miss['load_pf'] * 1e3:.4g} fF: table {miss['table_ps']:.2f} ps, "
-                  f"ngspice {miss['ngspice_ps']:.2f} ps, {miss['error_ratio']:.2f} of the bound")
+            place = ", ".join(f"{key} {value:.4g}" for key, value in miss.items() if key.endswith(("_ns", "_pf")))
+            print(f"left out: {result['cell']} {miss['grid']} {miss['table']} at {place}: "
+                  f"table {miss['table_ps']:.2f} ps, ngspice {miss['ngspice_ps']:.2f} ps, "
+                  f"{miss['error_ratio']:.2f} of the bound")
     return 0
 
 
@@ -65,6 +67,16 @@ def main(argv=None):
     run.add_argument("--build", default="build")
     run.add_argument("--sample-only", action="store_true", help=f"only {SAMPLE_CELL}, the CI sample")
     run.set_defaults(handler=_characterize)
+
+    bench = commands.add_parser("bench", help="a bench that signoff runs once per corner")
+    benches = bench.add_subparsers(dest="bench", required=True)
+    between = benches.add_parser("constraints", help="constraint tables against direct searches between points")
+    between.add_argument("--cell", default=SAMPLE_CELL)
+    between.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    between.add_argument("--lib", help="default: lib/wisket_CORNER.lib")
+    between.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else the extracted cell")
+    between.add_argument("--pending", default="signoff/pending")
+    between.set_defaults(handler=constraint_bench.main)
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

@@ -225,7 +225,7 @@ _LIBERTY_SIMPLE = re.compile(r"(\w+)\s*:\s*(.*?)\s*;$")
 _LIBERTY_COMPLEX = re.compile(r"(\w+)\s*\(.*\)\s*;$")
 
 
-def _liberty_statements(path):
+def liberty_statements(path):
     """Yield (line number, statement) with comments removed and continuations joined."""
     in_comment = False
     pending, pending_number = "", 0
@@ -274,7 +274,7 @@ def read_liberty(path):
     stack = []
     libraries = 0
     cell = pin = None
-    for number, line in _liberty_statements(path):
+    for number, line in liberty_statements(path):
         if line == "}":
             if not stack:
                 raise _garbled(path, number, "} closes no group")

@@ -216,3 +216,109 @@ def cell_group(text, cell):
             if depth == 0:
                 return text[match.start():position + 1]
     raise ValueError(f"cell group {cell} is not closed")
+
+
+class LibertyError(ValueError):
+    """A Liberty file is missing, or one of its tables does not parse."""
+
+
+_GROUP = re.compile(r"(\w+)\s*\(\s*([^()]*?)\s*\)\s*\{$")
+_SIMPLE = re.compile(r"(\w+)\s*:\s*(.*?)\s*;$")
+_COMPLEX = re.compile(r"(\w+)\s*\((.*)\)\s*;$")
+
+
+def _numbers(path, number, text):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"{path} line {number}: {text[:60]!r} is not a list of numbers") from None
+
+
+def _finish_table(path, number, table):
+    """Check a table's shape and index, and return it with numbers in place of text."""
+    name = table["table"]
+    for key in ("index_1", "values"):
+        if key not in table:
+            raise LibertyError(f"{path} line {number}: table {name} has no {key}")
+    for key in ("index_1", "index_2"):
+        index = table.get(key)
+        if index is not None and (len(index) < 2 or any(b <= a for a, b in zip(index, index[1:]))):
+            raise LibertyError(f"{path} line {number}: {key} of {name} does not rise through two points or more")
+    rows, columns = len(table["index_1"]), len(table["index_2"]) if table.get("index_2") else None
+    values = table["values"]
+    if columns is None:
+        if len(values) != 1 or len(values[0]) != rows:
+            raise LibertyError(f"{path} line {number}: {name} has not {rows} values in one row")
+        table["values"] = values[0]
+    elif len(values) != rows or any(len(row) != columns for row in values):
+        raise LibertyError(f"{path} line {number}: {name} has not {rows} rows of {columns} values")
+    table.setdefault("index_2", None)
+    return table
+
+
+def read_tables(path, cell):
+    """Every timing table of one cell, each with its pin, related pin and timing type."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    try:
+        statements = list(kit.liberty_statements(path))
+    except kit.KitError as error:
+        raise LibertyError(str(error)) from None
+    stack, tables, found = [], [], False
+    timing = table = None
+    for number, line in statements:
+        inside = len(stack) >= 2 and stack[1] == ("cell", cell)
+        if line == "}":
+            if not stack:
+                raise LibertyError(f"{path} line {number}: a brace closes no group")
+            kind, _ = stack.pop()
+            if table is not None and len(stack) == 4:
+                timing["tables"].append(_finish_table(path, number, table))
+                table = None
+            elif timing is not None and kind == "timing":
+                for key in ("related_pin", "timing_type"):
+                    if not timing[key]:
+                        raise LibertyError(f"{path} line {number}: a timing group of pin {timing['pin']} has no {key}")
+                for entry in timing["tables"]:
+                    entry.update(related_pin=timing["related_pin"], timing_type=timing["timing_type"])
+                    tables.append(entry)
+                timing = None
+            continue
+        group = _GROUP.match(line)
+        if group:
+            kind, argument = group.group(1), group.group(2).strip('"')
+            stack.append((kind, argument))
+            if len(stack) == 2 and stack[1] == ("cell", cell):
+                found = True
+            elif inside and len(stack) == 4 and kind == "timing":
+                timing = {"pin": stack[2][1], "related_pin": None, "timing_type": None, "tables": []}
+            elif timing is not None and len(stack) == 5:
+                if kind not in TABLE_ORDER:
+                    raise LibertyError(f"{path} line {number}: unknown table {kind}")
+                table = {"pin": timing["pin"], "table": kind}
+            continue
+        simple = _SIMPLE.match(line)
+        if simple:
+            if timing is not None and len(stack) == 4 and simple.group(1) in ("related_pin", "timing_type"):
+                timing[simple.group(1)] = simple.group(2).strip('"')
+            continue
+        complex_attribute = _COMPLEX.match(line)
+        if complex_attribute:
+            key, text = complex_attribute.group(1), complex_attribute.group(2)
+            if table is not None and key in ("index_1", "index_2"):
+                if text.count('"') != 2:
+                    raise LibertyError(f"{path} line {number}: {key} of {table['table']} is not one quoted list")
+                table[key] = _numbers(path, number, text.strip().strip('"'))
+            elif table is not None and key == "values":
+                rows = re.findall(r'"([^"]*)"', text)
+                if not rows or re.sub(r'"[^"]*"|[\s,]', "", text):
+                    raise LibertyError(f"{path} line {number}: values of {table['table']} are not quoted rows")
+                table["values"] = [_numbers(path, number, row) for row in rows]
+            continue
+        raise LibertyError(f"{path} line {number}: cannot parse {line[:60]!r}")
+    if stack:
+        raise LibertyError(f"{path}: the file ends inside a {stack[-1][0]} group")
+    if not found:
+        raise LibertyError(f"{path} has no cell {cell}")
+    return tables

@@ -62,6 +62,10 @@ def _edge(edge):
     return edge
 
 
+def opposite(edge):
+    return "fall" if _edge(edge) == "rise" else "rise"
+
+
 def check_wave(time, wave) -> None:
     _arrays(time, wave)
 

@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from wisket import constraints as co
+from wisket import measure
+from wisket.cells import cell_kind
+from wisket.decks import Run, VoidPoint, simulate, voltage
+from wisket.stimulus import FAST_SLEW, Wave, ramp_time
+
+from conftest import NETLIST
+
+CELL = "sg13g2_dfrbp_1"
+KIND = cell_kind(CELL)
+VDD = 1.2
+
+
+# Trial outcomes on synthetic waveforms
+def fake_run(edges, stop=4e-9):
+    time = np.linspace(0.0, stop, 4001)
+    wave = np.interp(time, [t for t, _ in edges], [v for _, v in edges])
+    run = Run(CELL, "tt", "none", {}, {}, stop, 1e-12, bench="synthetic")
+    run.time, run.vectors = time, {"v(q)": wave}
+    return run
+
+
+def rising_output(t50, slope=40e-12):
+    return [(0.0, 0.0), (t50 - slope / 2, 0.0), (t50 + slope / 2, VDD), (4e-9, VDD)]
+
+
+def test_capture_just_inside_and_just_past_the_pushout():
+    reference = 0.2e-9
+    latest = co.PUSHOUT.latest(reference)
+    assert latest == pytest.approx(0.22e-9)
+    inside = fake_run(rising_output(1e-9 + reference * 1.099))
+    past = fake_run(rising_output(1e-9 + reference * 1.101))
+    assert co.captures(inside, VDD, "Q", "rise", 1e-9, latest)[0]
+    assert not co.captures(past, VDD, "Q", "rise", 1e-9, latest)[0]
+
+
+def test_the_other_pushouts_of_the_definition_study():
+    assert co.Pushout(share=0.05).latest(200e-12) == pytest.approx(210e-12)
+    assert co.Pushout(share=0.20).latest(200e-12) == pytest.approx(240e-12)
+    assert co.Pushout(fixed=10e-12).latest(200e-12) == pytest.approx(210e-12)
+    assert co.Pushout(fixed=10e-12).latest(400e-12) == pytest.approx(410e-12)
+    assert co.Pushout(any_delay=True).latest(200e-12) is None
+    late = fake_run(rising_output(1e-9 + 0.5e-9))
+    assert co.captures(late, VDD, "Q", "rise", 1e-9, None)[0]
+    names = [p.name for p in (co.PUSHOUT, co.Pushout(fixed=10e-12), co.Pushout(any_delay=True))]
+    assert names == ["10%", "10 ps", "capture"]
+
+
+def test_capture_fails_when_the_output_never_crosses_or_falls_back():
+    flat = fake_run([(0.0, 0.0), (4e-9, 0.0)])
+    assert co.captures(flat, VDD, "Q", "rise", 1e-9) == (False, None)
+    back = fake_run([(0.0, 0.0), (1.2e-9, 0.0), (1.24e-9, VDD), (2e-9, VDD), (2.04e-9, 0.0), (4e-9, 0.0)])
+    assert not co.captures(back, VDD, "Q", "rise", 1e-9)[0]
+
+
+def test_holding_just_inside_and_just_past_the_glitch_band():
+    inside = fake_run([(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.099 * VDD), (1.2e-9, 0.0), (4e-9, 0.0)])
+    past = fake_run([(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.101 * VDD), (1.2e-9, 0.0), (4e-9, 0.0)])
+    assert co.holds(inside, VDD, "Q", 0.0, after=0.5e-9)
+    assert not co.holds(past, VDD, "Q", 0.0, after=0.5e-9)
+
+
+def test_a_garbled_waveform_is_void_not_a_failed_trial():
+    run = fake_run(rising_output(1.2e-9))
+    run.vectors["v(q)"][100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        co.captures(run, VDD, "Q", "rise", 1e-9)
+
+
+def test_recovery_and_removal_are_taken_on_the_release_of_reset():
+    ramp = ramp_time(FAST_SLEW)
+    for check in ("recovery", "removal"):
+        run, t_clock, _ = co.constraint_run(KIND, CELL, "tt", str(NETLIST), check, "rise", 0.0, ramp, ramp, VDD)
+        levels = [v for _, v in run.waves["RESET_B"].points]
+        # held low, then released rising through the clock edge
+        assert levels[0] == 0.0 and levels[-1] == VDD
+        with pytest.raises(VoidPoint, match="release"):
+            co.constraint_run(KIND, CELL, "tt", str(NETLIST), check, "fall", 0.0, ramp, ramp, VDD)
+    with pytest.raises(VoidPoint, match="no bench"):
+        co.constraint_run(KIND, CELL, "tt", str(NETLIST), "skew", "rise", 0.0, ramp, ramp, VDD)
+
+
+# Transistor level
+def test_setup_short_end_is_a_failed_trial_and_long_end_captures(spice):
+    ramp = ramp_time(FAST_SLEW)
+    span = co.constraint_span(ramp, ramp)
+    outcomes = []
+    for x in (span, -span):
+        run, t_clock, expect = co.constraint_run(KIND, CELL, "tt", str(NETLIST), "setup", "rise", x, ramp, ramp, VDD)
+        simulate(run, KIND.outputs)
+        outcomes.append(co.captures(run, VDD, "Q", expect, t_clock))
+    assert outcomes[0][0] and 0.1e-9 < outcomes[0][1] < 0.3e-9
+    assert outcomes[1] == (False, None)
+
+
+def test_reset_released_early_lets_the_clock_capture_and_late_keeps_q_cleared(spice):
+    ramp = ramp_time(FAST_SLEW)
+    span = co.constraint_span(ramp, ramp)
+    run, t_clock, expect = co.constraint_run(KIND, CELL, "tt", str(NETLIST), "recovery", "rise", span, ramp, ramp, VDD)
+    simulate(run, KIND.outputs)
+    assert expect == "rise" and co.captures(run, VDD, "Q", expect, t_clock)[0]
+    run, t_clock, expect = co.constraint_run(KIND, CELL, "tt", str(NETLIST), "removal", "rise", -span, ramp, ramp, VDD)
+    simulate(run, KIND.outputs)
+    assert expect is None and not co.holds(run, VDD, "Q", 0.0, after=t_clock - ramp)
+
+
+def test_a_setup_search_at_the_fastest_slews_ends_within_a_picosecond(spice):
+    found = co.constraint(CELL, "tt", str(NETLIST), "setup", "rise", FAST_SLEW, FAST_SLEW)
+    assert found.interval <= 1e-12
+    # the committed table holds about 168 ps here; a lost factor or swapped sense would show
+    assert 100e-12 < found.value < 250e-12
+    seeded = co.constraint(CELL, "tt", str(NETLIST), "setup", "rise", FAST_SLEW, FAST_SLEW, guess=found.value + 20e-12)
+    assert seeded.value == pytest.approx(found.value, abs=1e-12)
+    assert seeded.runs < found.runs
+
+
+def test_a_data_glitch_across_the_clock_edge_is_captured(spice):
+    # The case that a glitch table taken per clock phase misses: 200 ps of D high, ending
+    # at the rising edge, is stored, while the same glitch 200 ps earlier is not.
+    fast = ramp_time(FAST_SLEW)
+    final = {}
+    for end in (1.8e-9, 2.0e-9):
+        waves = {"CLK": Wave(0.0).ramp(2.0e-9, VDD, fast),
+                 "D": Wave(0.0).pulse(end - 0.2e-9, 0.2e-9, VDD, fast),
+                 "RESET_B": Wave(0.0).ramp(0.1e-9, VDD, fast)}
+        run = Run(CELL, "tt", str(NETLIST), waves, {"Q": 1e-15, "Q_N": 1e-15}, 4e-9, 10e-12, bench="glitch")
+        final[end] = voltage(simulate(run, KIND.outputs), "Q")[-1]
+    assert final[1.8e-9] == pytest.approx(0.0, abs=0.05)
+    assert final[2.0e-9] == pytest.approx(VDD, abs=0.05)

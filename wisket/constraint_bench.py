@@ -1,0 +1,159 @@
+"""The constraint bench: our setup, hold, recovery, removal and pulse width tables against direct searches.
+
+signoff runs it once per corner. It reads that corner's Liberty and, at fixed
+points between the index points of each table, runs a search over the whole
+bracket to 0.5 ps with the characteriser's pass criterion. It prints the
+worst error over the bound, the larger of 5% and 2 ps, as error_ratio.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import constraints, kit, liberty, pending, pool
+from .cells import cell_kind
+from .decks import VoidPoint, extracted_netlist
+from .grid import between_points, error_ratio, interpolate, interpolate_line, widest
+
+RESOLUTION = 0.5e-12
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
+
+
+class BenchError(RuntimeError):
+    """The bench cannot run: a missing or garbled input."""
+
+
+def expected_tables(kind):
+    """(pin, timing type, table) of every constraint and pulse width table a flip-flop carries."""
+    expected = []
+    for check in ("setup", "hold"):
+        expected += [(kind.data, f"{check}_rising", f"{edge}_constraint") for edge in ("rise", "fall")]
+    for check in ("recovery", "removal"):
+        expected.append((kind.clear, f"{check}_rising", f"{kind.release}_constraint"))
+    expected += [(kind.clock, "min_pulse_width", "rise_constraint"), (kind.clock, "min_pulse_width", "fall_constraint"),
+                 (kind.clear, "min_pulse_width", "fall_constraint")]
+    return expected
+
+
+def left_out_key(cell, corner, pin, timing_type, table):
+    return f"left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
+
+
+def select(tables, kind, corner, listed):
+    """The constraint tables of the cell; a missing one must stand in the pending list."""
+    found = {(t["pin"], t["timing_type"], t["table"]): t for t in tables}
+    chosen = []
+    for key in expected_tables(kind):
+        if key in found:
+            chosen.append(found[key])
+        elif left_out_key(kind.name, corner, *key) not in listed:
+            raise BenchError(f"{' '.join(key)} is missing from the Liberty and not listed as left out")
+    return chosen
+
+
+def direct(search, arguments):
+    """One direct search of the bench, over the whole bracket."""
+    function = constraints.constraint if search == "constraint" else constraints.pulse_width
+    return function(*arguments)
+
+
+def points(cell, corner, netlist, kind, tables):
+    """Each bench point: its name, the table's value there, and the searches whose widest gives the direct value."""
+    result = []
+    for t in tables:
+        name = f"{t['timing_type']} {t['pin']} {t['table']}"
+        edge = t["table"].split("_")[0]
+        if t["timing_type"] in CHECKS:
+            for s, c in between_points(t["index_1"], t["index_2"]):
+                value = interpolate(t["index_1"], t["index_2"], t["values"], s, c) * 1e-9
+                jobs = [("constraint", (cell, corner, netlist, CHECKS[t["timing_type"]], edge, s, c, None, RESOLUTION))]
+                result.append((f"{name} at {s:.4g}, {c:.4g} ns", value, jobs))
+        elif t["timing_type"] == "min_pulse_width":
+            level = "high" if edge == "rise" else "low"
+            sides = (0, 1) if t["pin"] == kind.clear else (0,)
+            for s in between_points(t["index_1"]):
+                value = interpolate_line(t["index_1"], t["values"], s) * 1e-9
+                jobs = [("pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION))
+                        for side in sides]
+                result.append((f"{name} at {s:.4g} ns", value, jobs))
+        else:
+            raise BenchError(f"{name} is not a constraint table")
+    return result
+
+
+def worst(rows):
+    """The row of the largest error ratio; rows are (name, table value, direct value)."""
+    if not rows:
+        raise BenchError("no point was compared")
+    ratios = [(error_ratio(table_value, value), name, table_value, value) for name, table_value, value in rows]
+    return max(ratios, key=lambda row: row[0])
+
+
+def check_header(path, corner):
+    """signoff's header must name our corner's models, temperature and supply."""
+    settings = kit.CORNERS[corner]
+    lines = [line.split() for line in Path(path).read_text().splitlines()]
+    wanted = {
+        "models": [".lib", str(kit.model_library()), settings.mos_section],
+        "temperature": [".temp", f"{settings.temp:g}"],
+        "supply": [".param", f"vdd={settings.vdd:g}"],
+    }
+    for what, words in wanted.items():
+        if not any(line[:len(words)] == words or _same_numbers(line, words) for line in lines):
+            raise BenchError(f"{path} does not give the {what} of corner {corner}: {' '.join(words)}")
+
+
+def _same_numbers(line, words):
+    if len(line) != len(words) or line[0] != words[0]:
+        return False
+    try:
+        return all(a == b or float(a.split("=")[-1]) == float(b.split("=")[-1]) for a, b in zip(line, words))
+    except ValueError:
+        return False
+
+
+def run(cell, corner, lib, netlist, pending_path, run_dir, out=sys.stdout):
+    kind = cell_kind(cell)
+    listed = {key for key, _ in pending.read(pending_path)}
+    tables = select(liberty.read_tables(lib, cell), kind, corner, listed)
+    planned = points(cell, corner, str(netlist), kind, tables)
+    jobs = [job for _, _, point_jobs in planned for job in point_jobs]
+    with pool.Pool(run_dir) as workers:
+        found = workers.map(direct, jobs)
+    rows, runs, position = [], 0, 0
+    for name, table_value, point_jobs in planned:
+        edges = found[position:position + len(point_jobs)]
+        position += len(point_jobs)
+        value = widest([edge.value for edge in edges])
+        runs += sum(edge.runs for edge in edges)
+        if max(edge.interval for edge in edges) > RESOLUTION:
+            raise BenchError(f"{name}: a search ended wider than {RESOLUTION * 1e12:g} ps")
+        rows.append((name, table_value, value))
+        print(f"{name}: table {table_value * 1e12:.2f} ps, direct {value * 1e12:.2f} ps, "
+              f"{error_ratio(table_value, value):.3f} of the bound", file=out)
+    ratio, name, table_value, value = worst(rows)
+    print(f"{len(rows)} points, {runs} runs", file=out)
+    print(f"worst: {name}, table {table_value * 1e12:.2f} ps against {value * 1e12:.2f} ps", file=out)
+    print(f"error_ratio = {ratio:.4f}", file=out)
+    return 0
+
+
+def main(args):
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if corner not in kit.CORNERS:
+        print(f"constraint bench failed: corner {corner!r} is not one of {', '.join(kit.CORNERS)}", file=sys.stderr)
+        return 2
+    lib = Path(args.lib or f"lib/wisket_{corner}.lib")
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    header = os.environ.get("SIGNOFF_HEADER")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "build")) / "run" / "constraints"
+    try:
+        if header:
+            check_header(header, corner)
+        netlist = Path(netlist) if netlist else extracted_netlist(args.cell)
+        if not netlist.is_file():
+            raise BenchError(f"{netlist} is missing")
+        return run(args.cell, corner, lib, netlist.resolve(), args.pending, run_dir)
+    except (BenchError, VoidPoint, liberty.LibertyError, pending.PendingError, FileNotFoundError, KeyError) as error:
+        print(f"constraint bench failed: {error}", file=sys.stderr)
+        return 1

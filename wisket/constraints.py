@@ -1,0 +1,226 @@
+"""Setup, hold, recovery, removal and pulse width benches, each found by a search.
+
+A trial is one transient. A capture trial passes when the output reaches the
+captured bit, stays there and arrives no later than the pushout allows over a
+reference run at the long end of the whole bracket. A removal trial passes
+when the output never leaves its cleared rail. Every search of a grid point
+ends within 1 ps, and the written value is the passing end.
+"""
+
+from dataclasses import dataclass
+
+from . import kit, measure, search
+from .benches import GLITCH_BAND
+from .cells import cell_kind
+from .decks import Run, VoidPoint, simulate, void, voltage
+from .stimulus import FAST_SLEW, Wave, ramp_time, search_step, settle_time
+
+CONSTRAINT_LOAD = 0.001  # pF
+# half width of a bracket around a guess, a little over the error of a neighbour's guess
+SEED_HALF_WIDTH = 8e-12
+
+
+@dataclass(frozen=True)
+class Pushout:
+    """How much later than the reference delay a captured output may arrive."""
+
+    share: float = 0.0
+    fixed: float = 0.0
+    any_delay: bool = False
+
+    def latest(self, reference):
+        if self.any_delay:
+            return None
+        return reference * (1 + self.share) + self.fixed
+
+    @property
+    def name(self):
+        if self.any_delay:
+            return "capture"
+        if self.fixed:
+            return f"{self.fixed * 1e12:g} ps"
+        return f"{self.share * 100:g}%"
+
+
+PUSHOUT = Pushout(share=0.10)
+
+
+def captures(run, vdd, output, edge, t_clock, latest=None):
+    """A search trial: the output reaches its new rail, stays there, and arrives by the latest delay."""
+    t = run.time
+    wave = voltage(run, output)
+    t_out = measure.crossing(t, wave, vdd * kit.DELAY_LEVEL, edge, start=t_clock)
+    if t_out is None:
+        return False, None
+    if measure.crossing(t, wave, vdd * kit.DELAY_LEVEL, measure.opposite(edge), start=t_out) is not None:
+        return False, None
+    if not measure.settled(t, wave, vdd, edge == "rise", after=t[-1] - 1e-12):
+        return False, None
+    delay = t_out - t_clock
+    if latest is not None and delay > latest:
+        return False, delay
+    return True, delay
+
+
+def holds(run, vdd, output, level, after):
+    """A search trial that passes when the output never leaves its rail by more than 10% of VDD."""
+    t = run.time
+    wave = voltage(run, output)
+    excursion = measure.peak(t, wave, level, start=after)
+    return abs(excursion) <= GLITCH_BAND * vdd
+
+
+def constraint_span(ramp_pin, ramp_clock):
+    """Half width of a constraint bracket: the constrained edge ends well clear of the clock ramp."""
+    return ramp_pin / 2 + ramp_clock / 2 + 0.6e-9
+
+
+def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd):
+    """Waves of one setup, hold, recovery or removal trial; x is the constrained edge's offset."""
+    fast = ramp_time(FAST_SLEW)
+    span = constraint_span(ramp_pin, ramp_clock)
+    t_release = 0.1e-9
+    t_init = t_release + fast + 0.3e-9
+    clk = Wave(0.0)
+    clear = Wave(0.0).ramp(t_release, vdd, fast)
+    if check in ("setup", "hold"):
+        # the captured bit and the stored one before it
+        new = vdd if edge == "rise" else 0.0
+        old = vdd - new
+        captured = new if check == "setup" else old
+        stored = vdd - captured
+        data = Wave(stored)
+        # a fast first edge stores the opposite of the bit under test
+        clk.ramp(t_init, vdd, fast).ramp(t_init + 0.5e-9, 0.0, fast)
+        t_ready = t_init + 0.8e-9
+        if check == "hold":
+            data.ramp(t_ready, old, fast)
+            t_ready += 0.2e-9
+        t_clock = t_ready + span + ramp_pin / 2 + 0.1e-9
+        t_pin = t_clock - x if check == "setup" else t_clock + x
+        data.ramp(t_pin, new, ramp_pin)
+        clk.ramp(t_clock, vdd, ramp_clock)
+        waves = {kind.clock: clk, kind.data: data, kind.clear: clear}
+        expect = "rise" if captured == vdd else "fall"
+    elif check in ("recovery", "removal"):
+        if edge != kind.release:
+            raise VoidPoint(f"{check} of {kind.clear} is taken on its release, a {kind.release} edge, not {edge}")
+        # the clear held and released around the clock edge, D high
+        released = vdd if kind.release == "rise" else 0.0
+        data = Wave(vdd)
+        clear = Wave(vdd - released)
+        t_clock = t_release + span + ramp_pin / 2 + 0.1e-9
+        t_pin = t_clock - x if check == "recovery" else t_clock + x
+        clear.ramp(t_pin, released, ramp_pin)
+        clk.ramp(t_clock, vdd, ramp_clock)
+        waves = {kind.clock: clk, kind.data: data, kind.clear: clear}
+        expect = "rise" if check == "recovery" else None
+    else:
+        raise VoidPoint(f"no bench for a {check} check")
+    stop = max(t_clock + ramp_clock / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
+    run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
+              search_step(min(ramp_pin, ramp_clock)), bench=f"{check}_{edge}")
+    return run, t_clock, expect
+
+
+def clock_time(run, kind, vdd, t_clock, ramp_clock):
+    t = measure.crossing(run.time, voltage(run, kind.clock), vdd * kit.DELAY_LEVEL, "rise", start=t_clock - ramp_clock)
+    if t is None:
+        raise void(run, f"{kind.clock} does not rise")
+    return t
+
+
+def _search(trial, reference, where, upper, lower, guess, resolution):
+    """Run the reference at the long end, then search from the guess or over the whole bracket."""
+    try:
+        reference()
+        if guess is None:
+            found = search.bisect(trial, lower, upper, resolution, long_end_passed=True)
+        else:
+            found = search.bracket(trial, guess, SEED_HALF_WIDTH, lower, upper, resolution)
+    except VoidPoint as error:
+        raise VoidPoint(f"{where}: {error}") from None
+    return search.Edge(found.value, found.interval, found.runs + 1)
+
+
+def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=None,
+               resolution=search.RESOLUTION, pushout=PUSHOUT):
+    """Setup or hold of D, or recovery or removal of RESET_B, against CLK rising."""
+    kind = cell_kind(cell)
+    vdd = kit.CORNERS[corner].vdd
+    ramp_pin, ramp_clock = ramp_time(slew_pin), ramp_time(slew_clock)
+    output = kind.outputs[0]
+    span = constraint_span(ramp_pin, ramp_clock)
+    limit = {}
+
+    def outcome(x):
+        run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd)
+        simulate(run, kind.outputs)
+        if expect is None:
+            return holds(run, vdd, output, 0.0, after=t_clock - ramp_clock), None, run
+        passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock),
+                                 limit.get("latest"))
+        return passed, delay, run
+
+    def reference():
+        passed, delay, run = outcome(span)
+        if not passed:
+            raise void(run, f"{check} {edge}: the long end does not pass")
+        if delay is not None:
+            limit["latest"] = pushout.latest(delay)
+
+    where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_clock:.6g} ns"
+    return _search(lambda x: outcome(x)[0], reference, where, span, -span, guess, resolution)
+
+
+def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
+                resolution=search.RESOLUTION, pushout=PUSHOUT):
+    """Least pulse width of CLK high or low, or of RESET_B low with CLK low (side 0) or high (side 1)."""
+    kind = cell_kind(cell)
+    vdd = kit.CORNERS[corner].vdd
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    output = kind.outputs[0]
+    t_release = 0.1e-9
+    limit = {}
+
+    def outcome(width):
+        t0 = t_release + fast + ramp + 0.6e-9
+        clear = Wave(0.0).ramp(t_release, vdd, fast)
+        if pin == kind.clock and level == "high":
+            clk = Wave(0.0).pulse(t0 + 0.3e-9, width, vdd, ramp)
+            data = Wave(vdd)
+            t_edge, expect = t0 + 0.3e-9, "rise"
+        elif pin == kind.clock:
+            # store 0, raise D while CLK is high, then a low pulse lets the master take it
+            clk = Wave(0.0).ramp(t0, vdd, ramp)
+            data = Wave(0.0).ramp(t0 + ramp + 0.3e-9, vdd, fast)
+            t_low = t0 + 1.5 * ramp + 0.6e-9
+            clk.pulse(t_low, width, 0.0, ramp)
+            t_edge, expect = t_low + width, "rise"
+        else:
+            # store 1, set CLK to the side level, then pulse RESET_B low
+            clk = Wave(0.0).ramp(t0, vdd, fast)
+            if side == 0:
+                clk.ramp(t0 + 0.6e-9, 0.0, fast)
+            data = Wave(vdd)
+            t_edge = t0 + 1.0e-9 + ramp
+            clear.pulse(t_edge, width, 0.0, ramp)
+            expect = "fall"
+        stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
+        run = Run(cell, corner, str(netlist), {kind.clock: clk, kind.data: data, kind.clear: clear},
+                  {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, search_step(ramp),
+                  bench=f"pulse_{pin}_{level}")
+        simulate(run, kind.outputs)
+        passed, delay = captures(run, vdd, output, expect, t_edge, limit.get("latest"))
+        return passed, delay, run
+
+    upper = ramp + 2.0e-9
+
+    def reference():
+        passed, delay, run = outcome(upper)
+        if not passed:
+            raise void(run, f"pulse of {pin} {level}: the long end does not work")
+        limit["latest"] = pushout.latest(delay)
+
+    where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
+    return _search(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)

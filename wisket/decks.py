@@ -1,0 +1,137 @@
+"""Deck templates of one cell and the runs made on them.
+
+A worker loads each cell's deck once and reaches every point by alterparam
+and reset. Every input is a PWL source whose corners are deck parameters, and
+every output carries a load capacitor set the same way.
+"""
+
+import functools
+import string
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, pool
+from .ngspice import SpiceError
+
+PWL_POINTS = 12
+SPICE_OPTIONS = "reltol=1e-4 method=gear trtol=0.3"
+
+
+class VoidPoint(RuntimeError):
+    """A point that could not be measured; the step stops."""
+
+
+def extracted_netlist(cell, root="build/extracted"):
+    path = Path(root) / f"{cell}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run `signoff extract signoff/wisket.toml` first")
+    return path.resolve()
+
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise VoidPoint(f"{netlist} has no subcircuit {cell}")
+
+
+@functools.lru_cache(maxsize=16)
+def build_deck(cell, corner_name, netlist, outputs):
+    corner = kit.CORNERS[corner_name]
+    ports = subckt_ports(netlist, cell)
+    inputs = [p for p in ports if p not in outputs and p not in ("VDD", "VSS")]
+    params, sources, loads = [], [], []
+    for pin in inputs:
+        names = []
+        for index in range(PWL_POINTS):
+            t, v = f"{pin}_t{index}".lower(), f"{pin}_v{index}".lower()
+            params.append(f".param {t}={index}e-12 {v}=0")
+            names.append(f"{{{t}}} {{{v}}}")
+        sources.append(f"V{pin} {pin} 0 pwl({' '.join(names)})")
+    for pin in outputs:
+        params.append(f".param cl_{pin.lower()}=1e-15")
+        loads.append(f"CL{pin} {pin} 0 {{cl_{pin.lower()}}}")
+    template = string.Template(resources.files("wisket").joinpath("decks/cell.sp").read_text())
+    text = template.substitute(
+        cell=cell,
+        corner=corner_name,
+        models=kit.model_library(),
+        section=corner.mos_section,
+        netlist=netlist,
+        temp=corner.temp,
+        vdd=corner.vdd,
+        params="\n".join(params),
+        sources="\n".join(sources),
+        loads="\n".join(loads),
+        ports=" ".join(ports),
+        options=SPICE_OPTIONS,
+    )
+    return text.splitlines(), inputs
+
+
+@dataclass
+class Run:
+    """One transient of one cell: the waves in and the vectors out."""
+
+    cell: str
+    corner: str
+    netlist: str
+    waves: dict
+    loads: dict
+    stop: float
+    step: float
+    bench: str = ""
+    time: np.ndarray = field(default=None, repr=False)
+    vectors: dict = field(default_factory=dict, repr=False)
+
+    def describe(self):
+        loads = ", ".join(f"{p}={c * 1e15:.4g}fF" for p, c in self.loads.items())
+        return (f"deck cell.sp, bench {self.bench}, cell {self.cell}, corner {self.corner}, "
+                f"loads {loads}, stop {self.stop:.4g} s")
+
+
+def simulate(run, outputs):
+    """Load the cell's deck once per worker, set the point and run one transient."""
+    session = pool.session()
+    key = (run.cell, run.corner, run.netlist)
+    deck, inputs = build_deck(run.cell, run.corner, run.netlist, tuple(outputs))
+    try:
+        session.load(key, deck)
+    except SpiceError as error:
+        raise void(run, str(error)) from None
+    params = {}
+    for pin in inputs:
+        wave = run.waves.get(pin)
+        if wave is None:
+            raise VoidPoint(f"{run.describe()}: no wave for input {pin}")
+        params.update(wave.params(pin, run.stop))
+    for pin in outputs:
+        params[f"cl_{pin.lower()}"] = run.loads.get(pin, 0.0) or 1e-18
+    names = [f"v({p.lower()})" for p in list(inputs) + list(outputs)] + [f"i(v{p.lower()})" for p in inputs]
+    try:
+        session.alter(params)
+        run.time, run.vectors = session.transient(run.step, run.stop, run.step, names)
+    except SpiceError as error:
+        raise void(run, f"{error}; parameters {_format(params)}") from None
+    return run
+
+
+def _format(params):
+    return " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
+
+
+def voltage(run, pin):
+    return run.vectors[f"v({pin.lower()})"]
+
+
+def current(run, pin):
+    return run.vectors[f"i(v{pin.lower()})"]
+
+
+def void(run, message):
+    return VoidPoint(f"{run.describe()}: {message}")
