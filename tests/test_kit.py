@@ -348,3 +348,119 @@ def test_every_garbled_file_named(tmp_path, monkeypatch):
     failed = [line for line in text.splitlines() if line.startswith("kit check failed")]
     assert len(failed) == 2
     assert str(paths["lef"]) in failed[0] and str(paths["ff"]) in failed[1]
+
+
+# Index grids against the kit's templates
+
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+
+
+def templates(path):
+    """Variables and indices of every lu_table_template of a Liberty file, by name."""
+    found, name = {}, None
+    for number, line in kitpaths.liberty_statements(path):
+        opening = re.fullmatch(r"lu_table_template\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", line)
+        if opening:
+            name = opening.group(1)
+            found[name] = {}
+        elif name is not None and line == "}":
+            for key in ("variable_1", "index_1"):
+                if key not in found[name]:
+                    raise ValueError(f"{path} line {number}: template {name} has no {key}")
+            name = None
+        elif name is not None:
+            variable = re.fullmatch(r"(variable_[12])\s*:\s*(\w+)\s*;", line)
+            index = re.fullmatch(r"(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)\s*;", line)
+            if variable:
+                found[name][variable.group(1)] = variable.group(2)
+            elif index:
+                try:
+                    found[name][index.group(1)] = tuple(float(word) for word in index.group(2).split(","))
+                except ValueError:
+                    raise ValueError(f"{path} line {number}: index of {name} is not a list of numbers") from None
+            else:
+                raise ValueError(f"{path} line {number}: cannot parse {line!r} in template {name}")
+    if name is not None:
+        raise ValueError(f"{path}: template {name} is not closed")
+    return found
+
+
+def template_of(found, variables):
+    matches = [t for t in found.values() if (t.get("variable_1"), t.get("variable_2")) == variables]
+    assert len(matches) == 1, f"{len(matches)} templates over {variables}"
+    return matches[0]
+
+
+def rising(values):
+    return len(values) >= 2 and all(b > a for a, b in zip(values, values[1:]))
+
+
+def test_index_grids_are_those_of_the_kit_templates():
+    found = templates(kitpaths.liberty_path("tt"))
+    delay = template_of(found, DELAY_VARIABLES)
+    constraint = template_of(found, CONSTRAINT_VARIABLES)
+    assert kitpaths.SLEW_INDEX == delay["index_1"]
+    assert kitpaths.LOAD_INDEX == delay["index_2"]
+    assert kitpaths.CONSTRAINT_INDEX == constraint["index_1"] == constraint["index_2"]
+    for grid in (kitpaths.SLEW_INDEX, kitpaths.LOAD_INDEX, kitpaths.CONSTRAINT_INDEX):
+        assert rising(grid), grid
+
+
+def test_a_grid_that_stalls_or_falls_is_not_rising():
+    assert rising((0.1, 0.2))
+    assert not rising((0.1, 0.1))
+    assert not rising((0.2, 0.1))
+    assert not rising((0.1,))
+    assert not rising(())
+    # the slew grid with its fourth point doubled
+    assert not rising((0.0186, 0.0966, 0.174, 0.6588, 0.6408, 1.263, 2.5074))
+
+
+def test_template_of_wants_exactly_one_match():
+    delay = {"variable_1": DELAY_VARIABLES[0], "variable_2": DELAY_VARIABLES[1], "index_1": (0.1, 0.2)}
+    assert template_of({"a": delay}, DELAY_VARIABLES) is delay
+    with pytest.raises(AssertionError, match="0 templates"):
+        template_of({"a": delay}, CONSTRAINT_VARIABLES)
+    with pytest.raises(AssertionError, match="2 templates"):
+        template_of({"a": delay, "b": dict(delay)}, DELAY_VARIABLES)
+
+
+TEMPLATE = """library (toy) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.001, 0.3");
+  }
+}
+"""
+
+
+def test_a_template_reads_back(tmp_path):
+    path = tmp_path / "toy.lib"
+    path.write_text(TEMPLATE)
+    assert templates(path) == {"delay_2x2": {"variable_1": DELAY_VARIABLES[0], "variable_2": DELAY_VARIABLES[1],
+                                             "index_1": (0.1, 0.2), "index_2": (0.001, 0.3)}}
+
+
+GARBLED_TEMPLATE = {
+    "index not numbers": (lambda text: text.replace('"0.1, 0.2"', '"0.1, 0.2x"'), "line 5: index of delay_2x2"),
+    "index unquoted": (lambda text: text.replace('("0.1, 0.2")', "(0.1, 0.2)"), "line 5: cannot parse"),
+    "no index_1": (lambda text: text.replace('    index_1 ("0.1, 0.2");\n', ""), "has no index_1"),
+    "not closed": (lambda text: text.replace("  }\n}\n", ""), "delay_2x2 is not closed"),
+}
+
+
+@pytest.mark.parametrize("fault", list(GARBLED_TEMPLATE))
+def test_a_garbled_template_fails(tmp_path, fault):
+    garble, message = GARBLED_TEMPLATE[fault]
+    path = tmp_path / "toy.lib"
+    path.write_text(garble(TEMPLATE))
+    with pytest.raises(ValueError, match=message):
+        templates(path)
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(kitpaths.KitError, match="cannot read"):
+        templates(tmp_path / "none.lib")

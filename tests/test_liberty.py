@@ -1,5 +1,6 @@
 import copy
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -104,3 +105,148 @@ def test_a_table_of_unknown_name_is_refused():
     result["arcs"][0]["tables"]["cell_rize"] = table(2, 3)
     with pytest.raises(ValueError, match="unknown table"):
         liberty.cell_lines(result, 52.6176)
+
+
+def pin_attributes(lines, key):
+    """The value of one attribute in each pin group of written cell lines, by pin."""
+    found, pin = {}, None
+    for line in lines:
+        opening = re.fullmatch(r"\s*pin \((\w+)\) \{", line)
+        if opening:
+            pin = opening.group(1)
+        attribute = re.fullmatch(rf"\s*{key} : (.*);", line)
+        if attribute:
+            assert pin not in found, f"{key} twice on {pin}"
+            found[pin] = attribute.group(1)
+    return found
+
+
+def ending_at(load, rows=2):
+    """A delay table whose load index ends at the given load."""
+    written = table(rows, 3)
+    written["index_2"] = [0.001, 0.002, load]
+    return written
+
+
+def test_each_output_gets_the_largest_load_of_its_tables():
+    result = small_result()
+    for name in liberty.DELAY_TABLES:
+        result["arcs"][1]["tables"][name] = ending_at(0.25)
+    lines = liberty.cell_lines(result, 52.6176)
+    assert pin_attributes(lines, "max_capacitance") == {"Q": "0.003", "Q_N": "0.25"}
+    # right after the function
+    start = lines.index("    pin (Q_N) {")
+    assert lines[start + 1:start + 4] == ['      direction : "output";', '      function : "IQN";',
+                                          "      max_capacitance : 0.25;"]
+
+
+@pytest.mark.parametrize("first, last", [(0.003, 0.0030001), (0.0030001, 0.003)])
+def test_unequal_end_loads_of_one_output_are_refused(first, last):
+    result = small_result()
+    result["arcs"][0]["tables"]["cell_rise"] = ending_at(first)
+    result["arcs"][2]["tables"]["fall_transition"] = ending_at(last, rows=3)
+    with pytest.raises(ValueError, match=r"pin Q has delay tables that end at different loads: 0\.003, 0\.0030001"):
+        liberty.cell_lines(result, 52.6176)
+
+
+@pytest.mark.parametrize("first, last", [(0.2, 0.3), (0.3, 0.2)])
+def test_unequal_end_loads_within_one_arc_are_refused(first, last):
+    result = small_result()
+    result["arcs"][1]["tables"]["cell_rise"] = ending_at(first)
+    result["arcs"][1]["tables"]["fall_transition"] = ending_at(last)
+    for name in ("rise_transition", "cell_fall"):
+        result["arcs"][1]["tables"][name] = ending_at(0.3)
+    with pytest.raises(ValueError, match="pin Q_N has delay tables that end at different loads"):
+        liberty.cell_lines(result, 52.6176)
+
+
+def test_an_output_with_no_delay_table_is_refused():
+    result = small_result()
+    result["arcs"] = [arc for arc in result["arcs"] if arc["pin"] != "Q_N"]
+    with pytest.raises(ValueError, match="pin Q_N has no delay table"):
+        liberty.cell_lines(result, 52.6176)
+
+
+def test_a_delay_table_with_no_load_index_is_refused():
+    result = small_result()
+    del result["arcs"][0]["tables"]["rise_transition"]["index_2"]
+    with pytest.raises(ValueError, match="pin Q: rise_transition has no load index"):
+        liberty.cell_lines(result, 52.6176)
+
+
+def output_max_capacitances(text, cell):
+    """max_capacitance of each output pin of a cell, from the text of its group."""
+    found, pin, depth = {}, None, 0
+    for line in liberty.cell_group(text, cell).splitlines():
+        opening = re.fullmatch(r"\s*pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", line)
+        if opening and depth == 1:
+            pin = opening.group(1)
+            found[pin] = {"direction": None, "max_capacitance": []}
+        if depth == 2 and pin is not None:
+            direction = re.fullmatch(r"\s*direction\s*:\s*\"?(\w+)\"?\s*;", line)
+            cap = re.fullmatch(r"\s*max_capacitance\s*:\s*(\S+)\s*;", line)
+            if direction:
+                found[pin]["direction"] = direction.group(1)
+            if cap:
+                found[pin]["max_capacitance"].append(float(cap.group(1)))
+        depth += line.count("{") - line.count("}")
+    caps = {}
+    for pin, attributes in found.items():
+        if attributes["direction"] != "output":
+            continue
+        if len(attributes["max_capacitance"]) != 1:
+            raise ValueError(f"output {pin} has {len(attributes['max_capacitance'])} max_capacitance")
+        caps[pin] = attributes["max_capacitance"][0]
+    if not caps:
+        raise ValueError(f"{cell} has no output pin")
+    return caps
+
+
+def reach_problems(path, cell):
+    """Each delay table of an output that does not end at that output's max_capacitance."""
+    tables = liberty.read_tables(path, cell)
+    caps = output_max_capacitances(Path(path).read_text(), cell)
+    problems, reached = [], set()
+    for entry in tables:
+        if entry["pin"] in caps and entry["table"] in liberty.DELAY_TABLES:
+            reached.add(entry["pin"])
+            if entry["index_2"][-1] != caps[entry["pin"]]:
+                problems.append(f"{entry['pin']} {entry['timing_type']} {entry['table']} ends at "
+                                f"{entry['index_2'][-1]}, not {caps[entry['pin']]}")
+    problems += [f"{pin} has no delay table" for pin in sorted(set(caps) - reached)]
+    return problems
+
+
+def test_the_library_tables_reach_exactly_max_capacitance():
+    assert output_max_capacitances(LIBRARY.read_text(), CELL) == {"Q": 0.3, "Q_N": 0.3}
+    assert reach_problems(LIBRARY, CELL) == []
+
+
+def cell_start(text):
+    return text.index(f"cell ({CELL})")
+
+
+@pytest.mark.parametrize("garble, expected", [
+    # a max_capacitance of Q just past its tables, and one just short of them
+    (lambda text: text.replace("max_capacitance : 0.3;", "max_capacitance : 0.30001;", 1), (6, "not 0.30001")),
+    (lambda text: text.replace("max_capacitance : 0.3;", "max_capacitance : 0.29999;", 1), (6, "not 0.29999")),
+    # the first table of Q ends short of the others
+    (lambda text: text[:cell_start(text)] + text[cell_start(text):].replace('0.18, 0.3");', '0.18, 0.29");', 1),
+     (1, "cell_rise ends at 0.29, not 0.3")),
+])
+def test_a_library_off_its_max_capacitance_is_caught(tmp_path, garble, expected):
+    count, ending = expected
+    path = tmp_path / "wisket_tt.lib"
+    path.write_text(garble(LIBRARY.read_text()))
+    problems = reach_problems(path, CELL)
+    assert len(problems) == count, problems
+    assert all(line.startswith("Q ") and line.endswith(ending) for line in problems), problems
+
+
+def test_a_library_with_no_max_capacitance_or_no_file_fails(tmp_path):
+    path = tmp_path / "wisket_tt.lib"
+    path.write_text(LIBRARY.read_text().replace("      max_capacitance : 0.3;\n", "", 1))
+    with pytest.raises(ValueError, match="output Q has 0 max_capacitance"):
+        reach_problems(path, CELL)
+    with pytest.raises(liberty.LibertyError, match="is missing"):
+        reach_problems(tmp_path / "none.lib", CELL)

@@ -93,3 +93,28 @@ def test_stderr_lines_void_a_run_but_for_the_gmin_notes():
     for line in ("stderr Warning : voltage source vclk has non-increasing PWL time points.",
                  "stderr Note: Starting true gmin stepping", "stdout Error: no such vector"):
         assert _troubles(notes + [line]) == [line]
+
+
+def test_an_error_line_fails_a_command_that_returns_zero(spice):
+    # ngspice prints "Error: RHS ... invalid" for this and still returns 0
+    with pytest.raises(SpiceError, match="invalid"):
+        spice.command("let broken = 1/")
+    assert not spice._exited
+    assert spice.command("echo still here") == ["stdout still here"]
+
+
+def test_a_nonzero_return_fails_a_command_that_prints_nothing(spice, monkeypatch):
+    # A real nonzero return stops ngspice for good, so a stand-in returns it.
+    calls = []
+
+    def refuse(text):
+        calls.append(text)
+        return 1
+
+    monkeypatch.setattr(spice._lib, "ngSpice_Command", refuse)
+    with pytest.raises(SpiceError, match="'echo quiet' failed"):
+        spice.command("echo quiet")
+    assert calls == [b"echo quiet"]
+    monkeypatch.undo()
+    assert not spice._exited
+    assert spice.command("echo quiet") == ["stdout quiet"]

@@ -18,8 +18,8 @@ CELL_VIEWS = {
     "sg13g2_dfrbp_1": {
         "footprint": "dfrbp",
         "pins": {
-            "Q": {"direction": "output", "function": "IQ", "max_capacitance": 0.3},
-            "Q_N": {"direction": "output", "function": "IQN", "max_capacitance": 0.3},
+            "Q": {"direction": "output", "function": "IQ"},
+            "Q_N": {"direction": "output", "function": "IQN"},
             "CLK": {"direction": "input", "clock": True},
             "D": {"direction": "input", "nextstate_type": "data"},
             "RESET_B": {"direction": "input"},
@@ -151,6 +151,30 @@ def _timing_lines(arc):
     return lines
 
 
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def max_capacitance(result, pin):
+    """The largest load of an output's delay tables, where every one of them must end."""
+    ends = set()
+    for arc in result["arcs"]:
+        if arc["pin"] != pin:
+            continue
+        for name in DELAY_TABLES:
+            table = arc["tables"].get(name)
+            if table is None:
+                continue
+            if not table.get("index_2"):
+                raise ValueError(f"{result['cell']} pin {pin}: {name} has no load index")
+            ends.add(max(table["index_2"]))
+    if not ends:
+        raise ValueError(f"{result['cell']} pin {pin} has no delay table")
+    if len(ends) > 1:
+        loads = ", ".join(f"{load:.12g}" for load in sorted(ends))
+        raise ValueError(f"{result['cell']} pin {pin} has delay tables that end at different loads: {loads}")
+    return ends.pop()
+
+
 def cell_lines(result, area):
     """The cell group of one characterised cell."""
     name = result["cell"]
@@ -163,8 +187,8 @@ def cell_lines(result, area):
         lines.append(f'      direction : "{attributes["direction"]}";')
         if "function" in attributes:
             lines.append(f'      function : "{attributes["function"]}";')
-        if "max_capacitance" in attributes:
-            lines.append(f"      max_capacitance : {_number(attributes['max_capacitance'])};")
+        if attributes["direction"] == "output":
+            lines.append(f"      max_capacitance : {_number(max_capacitance(result, pin))};")
         if "nextstate_type" in attributes:
             lines.append(f'      nextstate_type : "{attributes["nextstate_type"]}";')
         if attributes["direction"] == "input":
