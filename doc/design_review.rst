@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, and D1 to D3 from our own review of the searches and the bench that answer it. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,23 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - A slow-down is read at the last 50% crossing in both, and the largest slow-downs are compared rather than values at one skew.
      - measure.last_crossing_delay and tests/test_measure.py (a waveform that crosses three times). The comparison itself is not built yet (Crosstalk), held open by unbuilt:crosstalk.
+   * - C1
+     - Constraints had no own bound, and their searches ended 9.3 ps wide at the slowest slews, coarser than the 2 ps floor of the bound. Between points the 4 by 4 tables missed direct searches by up to 2.9 times the bound, worst on hold of D falling in the first interval.
+     - high
+     - Every search of a grid point ends within 1 ps. Constraint and pulse width tables gain index points where a direct search at the middle of a cell misses by more than half the bound, and a table that still misses is left out and listed. The constraint bench holds every table to whole-bracket searches to 0.5 ps at points between the grid, under the spec row constraint_between.
+     - tests/test_search.py (final interval on a synthetic edge at both resolutions), tests/test_grid.py (search grids and pulse lines refined and reported), tests/test_constraint_bench.py, and the bench in every ``signoff run``.
+   * - D1
+     - A search that starts from a neighbour's guess can land on another pass and fail edge than a search of the whole bracket, where the outcome is not monotonic in the margin.
+     - medium
+     - The first point of each table searches the whole bracket, and the bench's searches always do, so a table whose guessed searches went astray misses the bench between its points.
+     - tests/test_constraints.py (a guessed and a whole-bracket setup search agree within 1 ps on the extracted cell), and the constraint bench.
+   * - D2
+     - With a narrow bracket around a guess, a reference delay taken at the bracket's own long end would already be pushed out, and the 10% criterion would follow the guess.
+     - high
+     - The reference is always a run at the long end of the whole bracket, before the guessed bracket is searched.
+     - tests/test_constraints.py (the same agreement test), and the constraint bench.
+   * - D3
+     - A bench that checks the points where the characteriser refined its tables would pass by construction.
+     - medium
+     - The characteriser checks the middles of cells and intervals. The bench runs at a third and two thirds of a cell, in the first, a middle and the last cell of each table, points that no characterisation run saw.
+     - tests/test_grid.py (bench points lie off the grid in both axes and off every cell centre).

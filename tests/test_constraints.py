@@ -107,13 +107,13 @@ def test_reset_released_early_lets_the_clock_capture_and_late_keeps_q_cleared(sp
     assert expect is None and not co.holds(run, VDD, "Q", 0.0, after=t_clock - ramp)
 
 
-def test_a_setup_search_at_the_fastest_slews_ends_within_a_picosecond(spice):
+def test_a_setup_search_at_the_fastest_slews_ends_within_half_a_picosecond(spice):
     found = co.constraint(CELL, "tt", str(NETLIST), "setup", "rise", FAST_SLEW, FAST_SLEW)
-    assert found.interval <= 1e-12
+    assert found.interval <= co.GRID_RESOLUTION <= 1e-12
     # the committed table holds about 168 ps here; a lost factor or swapped sense would show
     assert 100e-12 < found.value < 250e-12
     seeded = co.constraint(CELL, "tt", str(NETLIST), "setup", "rise", FAST_SLEW, FAST_SLEW, guess=found.value + 20e-12)
-    assert seeded.value == pytest.approx(found.value, abs=1e-12)
+    assert seeded.value == pytest.approx(found.value, abs=co.GRID_RESOLUTION)
     assert seeded.runs < found.runs
 
 
@@ -130,3 +130,23 @@ def test_a_data_glitch_across_the_clock_edge_is_captured(spice):
         final[end] = voltage(simulate(run, KIND.outputs), "Q")[-1]
     assert final[1.8e-9] == pytest.approx(0.0, abs=0.05)
     assert final[2.0e-9] == pytest.approx(VDD, abs=0.05)
+
+
+def wave_run(run, pins, points=20001):
+    """The run's input waves sampled as an ideal source gives them, with no simulation."""
+    time = np.linspace(0.0, run.stop, points)
+    run.time = time
+    run.vectors = {f"v({pin.lower()})": np.interp(time, *zip(*run.waves[pin].points)) for pin in pins}
+    return run
+
+
+@pytest.mark.parametrize("slew_clock", [FAST_SLEW, 1.72965, 1.8852, 2.5074])
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_the_capturing_clock_edge_is_timed_at_every_clock_slew(check, slew_clock):
+    # a slow clock ramp reaches back past the edge that stored the first bit
+    ramp_pin, ramp_clock = ramp_time(FAST_SLEW), ramp_time(slew_clock)
+    run, t_clock, _ = co.constraint_run(KIND, CELL, "tt", str(NETLIST), check, "rise", 0.0, ramp_pin, ramp_clock, VDD)
+    if slew_clock == 2.5074:
+        assert t_clock - ramp_clock < run.waves["CLK"].points[1][0]
+    wave_run(run, ["CLK"])
+    assert co.clock_time(run, KIND, VDD, t_clock, ramp_clock) == pytest.approx(t_clock, abs=run.stop / 20000)

@@ -14,7 +14,8 @@ def write(tmp_path, text):
 @pytest.mark.parametrize("key", [
     "wisket:spec:driver_delay", "wisket:spec:driver_slew", "wisket:spec:path_delay",
     "wisket:spec:delta_same", "wisket:spec:delta_opposite", "wisket:spec:glitch_peak",
-    "wisket:reference", "wisket:reference:tt",
+    "wisket:reference", "wisket:reference:tt", "wisket:spec:constraint_between",
+    "wisket:spec:constraint_between:tt",
 ])
 def test_an_accuracy_row_fails(tmp_path, key):
     out = io.StringIO()
@@ -25,7 +26,8 @@ def test_an_accuracy_row_fails(tmp_path, key):
 
 @pytest.mark.parametrize("key", [
     "wisket:spec:glitch_coverage", "wisket:spec:glitch_peakish", "unbuilt:driver", "wisket:liberty:ss/present",
-    "wisket:arcs", "other:reference",
+    "wisket:arcs", "other:reference", "wisket:spec:constraint_betweenness",
+    "left_out:sg13g2_dfrbp_1/tt/D/hold_rising/fall_constraint",
 ])
 def test_rows_just_beside_the_gates_pass(tmp_path, key):
     out = io.StringIO()

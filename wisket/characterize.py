@@ -9,7 +9,7 @@ points after refinement is left out and reported.
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
-from . import benches, constraints, kit
+from . import benches, constraints, kit, liberty
 from .cells import cell_kind
 from .decks import VoidPoint
 from .grid import DelayGrid, SearchGrid, SearchLine
@@ -61,6 +61,12 @@ def _grid_tables(grid, output):
     return {name.split("/", 1)[1]: table(grid.slews, grid.loads, grid.table(name), NS) for name in names}
 
 
+def fixed_grids(lib, cell):
+    """The index of every table of a cell in a written library, to be filled again and not refined."""
+    return {(t["pin"], t["related_pin"], t["timing_type"], t["table"]): (t["index_1"], t["index_2"])
+            for t in liberty.read_tables(lib, cell)}
+
+
 def constraint_tables(kind, cell, corner, netlist):
     """The searched tables of a flip-flop: setup and hold of D, recovery and removal, and pulse widths."""
     index = kit.CONSTRAINT_INDEX
@@ -87,23 +93,44 @@ def constraint_tables(kind, cell, corner, netlist):
     return grids
 
 
-def search_tables(workers, grids):
+def search_tables(workers, grids, refine=True):
     """Fill and refine every table at once, one thread each."""
     def run(grid):
+        start = clock.monotonic()
         grid.fill(workers)
-        grid.refine(workers)
+        if refine:
+            grid.refine(workers)
+        size = f"{len(grid.slews)} by {len(grid.loads)}" if isinstance(grid, SearchGrid) else f"{len(grid.index)}"
+        print(f"    {grid.name}: {size} points, {grid.runs} runs in {clock.monotonic() - start:.0f} s", flush=True)
 
     with ThreadPoolExecutor(max_workers=len(grids)) as threads:
         for future in [threads.submit(run, grid) for grid in grids]:
             future.result()
 
 
-def characterize_flip_flop(cell, corner, workers, netlist):
-    """Every arc and constraint of a D flip-flop with clear, as Liberty-ready tables."""
+def _take_grid(grid, fixed, key):
+    """Give a table the index of a written library; False where that library left the table out."""
+    if key not in fixed:
+        return False
+    index_1, index_2 = fixed[key]
+    if isinstance(grid, SearchLine):
+        grid.index = list(index_1)
+    else:
+        grid.slews, grid.loads = list(index_1), list(index_2)
+    return True
+
+
+def characterize_flip_flop(cell, corner, workers, netlist, fixed=None):
+    """Every arc and constraint of a D flip-flop with clear, as Liberty-ready tables.
+
+    With fixed, the index of each table from a written library, every table is
+    filled on that index and nothing is refined or checked between points.
+    """
     kind = cell_kind(cell)
     slews, loads = kit.SLEW_INDEX, kind.load_index
     netlist = str(netlist)
     log, arcs, pins, misses = [], [], {}, []
+    refine = fixed is None
 
     sides = [(0, 0), (0, 1), (1, 0), (1, 1)]
     clock_grid = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs,
@@ -111,15 +138,23 @@ def characterize_flip_flop(cell, corner, workers, netlist):
     clear_grid = DelayGrid(f"outputs from {kind.clear}", benches.clear_arc,
                            lambda s, c: [(cell, corner, netlist, s, c, ck, d) for ck, d in sides],
                            slowest, slews, loads)
+    delay_keys = {clock_grid: (kind.outputs[0], kind.clock, "rising_edge", "cell_rise"),
+                  clear_grid: (kind.outputs[0], kind.clear, "clear", "cell_fall")}
     for grid in (clock_grid, clear_grid):
-        with Step(log, f"{grid.name}, grid and centres") as step:
+        if not refine and not _take_grid(grid, fixed, delay_keys[grid]):
+            raise VoidPoint(f"the fixed grids of {cell} have no {' '.join(delay_keys[grid])}")
+        with Step(log, f"{grid.name}, grid{' and centres' if refine else ''}") as step:
             grid.fill(workers)
-            grid.refine(workers)
+            if refine:
+                grid.refine(workers)
             step.runs = grid.runs
         misses += grid.misses
     for out in kind.outputs:
-        # an arc that misses between points stays out of the library
+        # an arc that misses between points stays out of the library, as does one the fixed grids left out
         missed = {miss["grid"] for miss in misses if miss["table"].startswith(f"{out}/")}
+        if not refine:
+            missed |= {grid.name for grid, key in delay_keys.items()
+                       if not any(pin == out and related == key[1] for pin, related, _, _ in fixed)}
         if clock_grid.name not in missed:
             arcs.append({"pin": out, "related_pin": kind.clock, "timing_type": "rising_edge",
                          "timing_sense": "non_unate", "tables": _grid_tables(clock_grid, out)})
@@ -130,8 +165,10 @@ def characterize_flip_flop(cell, corner, workers, netlist):
                          "tables": _grid_tables(clear_grid, out)})
 
     grids = constraint_tables(kind, cell, corner, netlist)
-    with Step(log, "constraints and pulse widths, grid and between points") as step:
-        search_tables(workers, grids)
+    if not refine:
+        grids = [grid for grid in grids if _take_grid(grid, fixed, grid.group + (grid.table_name,))]
+    with Step(log, f"constraints and pulse widths, grid{' and between points' if refine else ''}") as step:
+        search_tables(workers, grids, refine)
         step.runs = sum(grid.runs for grid in grids)
     groups = {}
     for grid in grids:

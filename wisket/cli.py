@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, constraint_bench, decks, kit, liberty, pending, pool
+from . import characterize, constraint_bench, decks, definition, kit, liberty, pending, pool
 from .cells import CELL_KINDS
 
 SAMPLE_CELL = "sg13g2_dfrbp_1"
@@ -28,7 +28,8 @@ def _characterize(args):
             print(f"{cell} at {args.corner}, {workers.count} workers", flush=True)
             start = time.monotonic()
             netlist = decks.extracted_netlist(cell, Path(args.build) / "extracted")
-            result = characterize.characterize_flip_flop(cell, args.corner, workers, netlist)
+            fixed = characterize.fixed_grids(args.grids, cell) if args.grids else None
+            result = characterize.characterize_flip_flop(cell, args.corner, workers, netlist, fixed)
             result["seconds"] = round(time.monotonic() - start, 1)
             result["workers"] = workers.count
             (results_dir / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -66,6 +67,7 @@ def main(argv=None):
     run.add_argument("--lib-dir", default="lib")
     run.add_argument("--build", default="build")
     run.add_argument("--sample-only", action="store_true", help=f"only {SAMPLE_CELL}, the CI sample")
+    run.add_argument("--grids", help="fill the index of every table of this written library, and refine nothing")
     run.set_defaults(handler=_characterize)
 
     bench = commands.add_parser("bench", help="a bench that signoff runs once per corner")
@@ -77,6 +79,12 @@ def main(argv=None):
     between.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else the extracted cell")
     between.add_argument("--pending", default="signoff/pending")
     between.set_defaults(handler=constraint_bench.main)
+
+    study = commands.add_parser("study", help="a study that measures a difference from the kit")
+    studies = study.add_subparsers(dest="study", required=True)
+    criteria = studies.add_parser("definition", help=f"setup and hold of {SAMPLE_CELL} under five pass criteria")
+    criteria.add_argument("--build", default="build")
+    criteria.set_defaults(handler=definition.main)
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

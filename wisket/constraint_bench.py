@@ -90,26 +90,50 @@ def worst(rows):
 
 
 def check_header(path, corner):
-    """signoff's header must name our corner's models, temperature and supply."""
+    """signoff's header must name our corner's models, temperature and supply, and no other."""
     settings = kit.CORNERS[corner]
-    lines = [line.split() for line in Path(path).read_text().splitlines()]
-    wanted = {
-        "models": [".lib", str(kit.model_library()), settings.mos_section],
-        "temperature": [".temp", f"{settings.temp:g}"],
-        "supply": [".param", f"vdd={settings.vdd:g}"],
-    }
-    for what, words in wanted.items():
-        if not any(line[:len(words)] == words or _same_numbers(line, words) for line in lines):
-            raise BenchError(f"{path} does not give the {what} of corner {corner}: {' '.join(words)}")
-
-
-def _same_numbers(line, words):
-    if len(line) != len(words) or line[0] != words[0]:
-        return False
+    models, temperatures, supplies = set(), set(), set()
     try:
-        return all(a == b or float(a.split("=")[-1]) == float(b.split("=")[-1]) for a, b in zip(line, words))
-    except ValueError:
-        return False
+        for words in (line.split() for line in Path(path).read_text().splitlines()):
+            if len(words) == 3 and words[0].lower() == ".lib":
+                models.add((Path(words[1]).resolve(), words[2]))
+            elif len(words) == 2 and words[0].lower() == ".temp":
+                temperatures.add(float(words[1]))
+            elif len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("vdd="):
+                supplies.add(float(words[1][4:]))
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if (kit.model_library().resolve(), settings.mos_section) not in models:
+        raise BenchError(f"{path} does not load the models of corner {corner}, {settings.mos_section}")
+    if temperatures != {settings.temp}:
+        raise BenchError(f"{path} gives the temperature {sorted(temperatures)}, not {settings.temp:g} of corner {corner}")
+    if supplies != {settings.vdd}:
+        raise BenchError(f"{path} gives the supply {sorted(supplies)}, not {settings.vdd:g} V of corner {corner}")
+
+
+def compare(planned, found):
+    """Rows of (name, table value, direct value) from the planned points and their searches, in order."""
+    if len(found) != sum(len(jobs) for _, _, jobs in planned):
+        raise BenchError(f"{len(found)} searches came back for {sum(len(jobs) for _, _, jobs in planned)} planned")
+    rows, position = [], 0
+    for name, table_value, jobs in planned:
+        edges = found[position:position + len(jobs)]
+        position += len(jobs)
+        if max(edge.interval for edge in edges) > RESOLUTION:
+            raise BenchError(f"{name}: a search ended wider than {RESOLUTION * 1e12:g} ps")
+        rows.append((name, table_value, widest([edge.value for edge in edges])))
+    return rows
+
+
+def report(rows, runs, out):
+    for name, table_value, value in rows:
+        print(f"{name}: table {table_value * 1e12:.2f} ps, direct {value * 1e12:.2f} ps, "
+              f"{error_ratio(table_value, value):.3f} of the bound", file=out)
+    ratio, name, table_value, value = worst(rows)
+    print(f"{len(rows)} points, {runs} runs", file=out)
+    print(f"worst: {name}, table {table_value * 1e12:.2f} ps against {value * 1e12:.2f} ps", file=out)
+    print(f"error_ratio = {ratio:.4f}", file=out)
+    return ratio
 
 
 def run(cell, corner, lib, netlist, pending_path, run_dir, out=sys.stdout):
@@ -120,21 +144,7 @@ def run(cell, corner, lib, netlist, pending_path, run_dir, out=sys.stdout):
     jobs = [job for _, _, point_jobs in planned for job in point_jobs]
     with pool.Pool(run_dir) as workers:
         found = workers.map(direct, jobs)
-    rows, runs, position = [], 0, 0
-    for name, table_value, point_jobs in planned:
-        edges = found[position:position + len(point_jobs)]
-        position += len(point_jobs)
-        value = widest([edge.value for edge in edges])
-        runs += sum(edge.runs for edge in edges)
-        if max(edge.interval for edge in edges) > RESOLUTION:
-            raise BenchError(f"{name}: a search ended wider than {RESOLUTION * 1e12:g} ps")
-        rows.append((name, table_value, value))
-        print(f"{name}: table {table_value * 1e12:.2f} ps, direct {value * 1e12:.2f} ps, "
-              f"{error_ratio(table_value, value):.3f} of the bound", file=out)
-    ratio, name, table_value, value = worst(rows)
-    print(f"{len(rows)} points, {runs} runs", file=out)
-    print(f"worst: {name}, table {table_value * 1e12:.2f} ps against {value * 1e12:.2f} ps", file=out)
-    print(f"error_ratio = {ratio:.4f}", file=out)
+    report(compare(planned, found), sum(edge.runs for edge in found), out)
     return 0
 
 

@@ -13,11 +13,17 @@ from . import kit, measure, search
 from .benches import GLITCH_BAND
 from .cells import cell_kind
 from .decks import Run, VoidPoint, simulate, void, voltage
-from .stimulus import FAST_SLEW, Wave, ramp_time, search_step, settle_time
+from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time
 
 CONSTRAINT_LOAD = 0.001  # pF
 # half width of a bracket around a guess, a little over the error of a neighbour's guess
 SEED_HALF_WIDTH = 8e-12
+# Grid searches end within half a picosecond, so that a table read against a
+# direct search at the 2 ps floor of the bound is not lost in the search's own step.
+GRID_RESOLUTION = 0.5e-12
+# Every trial steps at most 5 ps. A step that follows the ramps moved the edge
+# by up to 1 ps between neighbouring grid points.
+SEARCH_STEP = 5e-12
 
 
 @dataclass(frozen=True)
@@ -62,12 +68,19 @@ def captures(run, vdd, output, edge, t_clock, latest=None):
     return True, delay
 
 
+def excursion(run, output, level, after):
+    """How far the output leaves a rail after a time, in volts."""
+    return abs(measure.peak(run.time, voltage(run, output), level, start=after))
+
+
 def holds(run, vdd, output, level, after):
     """A search trial that passes when the output never leaves its rail by more than 10% of VDD."""
-    t = run.time
-    wave = voltage(run, output)
-    excursion = measure.peak(t, wave, level, start=after)
-    return abs(excursion) <= GLITCH_BAND * vdd
+    return excursion(run, output, level, after) <= GLITCH_BAND * vdd
+
+
+def score(delay, latest):
+    """How late a captured output is against its latest delay; None where it gives no measure."""
+    return None if delay is None or latest is None else delay - latest
 
 
 def constraint_span(ramp_pin, ramp_clock):
@@ -119,32 +132,38 @@ def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_c
         raise VoidPoint(f"no bench for a {check} check")
     stop = max(t_clock + ramp_clock / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
     run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-              search_step(min(ramp_pin, ramp_clock)), bench=f"{check}_{edge}")
+              SEARCH_STEP, bench=f"{check}_{edge}")
     return run, t_clock, expect
 
 
 def clock_time(run, kind, vdd, t_clock, ramp_clock):
-    t = measure.crossing(run.time, voltage(run, kind.clock), vdd * kit.DELAY_LEVEL, "rise", start=t_clock - ramp_clock)
+    """The 50% crossing of the capturing clock edge.
+
+    The search starts where that ramp starts. An earlier start reaches back to
+    the edge that stored the first bit once the clock ramp is slow.
+    """
+    t = measure.crossing(run.time, voltage(run, kind.clock), vdd * kit.DELAY_LEVEL, "rise",
+                         start=t_clock - ramp_clock / 2)
     if t is None:
         raise void(run, f"{kind.clock} does not rise")
     return t
 
 
-def _search(trial, reference, where, upper, lower, guess, resolution):
+def _search(outcome, reference, where, upper, lower, guess, resolution):
     """Run the reference at the long end, then search from the guess or over the whole bracket."""
     try:
-        reference()
+        long_end = reference()
         if guess is None:
-            found = search.bisect(trial, lower, upper, resolution, long_end_passed=True)
+            found = search.bisect(outcome, lower, upper, resolution, long_end_passed=long_end)
         else:
-            found = search.bracket(trial, guess, SEED_HALF_WIDTH, lower, upper, resolution)
+            found = search.bracket(outcome, guess, SEED_HALF_WIDTH, lower, upper, resolution)
     except VoidPoint as error:
         raise VoidPoint(f"{where}: {error}") from None
     return search.Edge(found.value, found.interval, found.runs + 1)
 
 
 def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=None,
-               resolution=search.RESOLUTION, pushout=PUSHOUT):
+               resolution=GRID_RESOLUTION, pushout=PUSHOUT):
     """Setup or hold of D, or recovery or removal of RESET_B, against CLK rising."""
     kind = cell_kind(cell)
     vdd = kit.CORNERS[corner].vdd
@@ -153,28 +172,30 @@ def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=N
     span = constraint_span(ramp_pin, ramp_clock)
     limit = {}
 
-    def outcome(x):
+    def trial(x):
         run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd)
         simulate(run, kind.outputs)
         if expect is None:
-            return holds(run, vdd, output, 0.0, after=t_clock - ramp_clock), None, run
+            left = excursion(run, output, 0.0, after=t_clock - ramp_clock)
+            return left <= GLITCH_BAND * vdd, left - GLITCH_BAND * vdd, None, run
         passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock),
                                  limit.get("latest"))
-        return passed, delay, run
+        return passed, score(delay, limit.get("latest")), delay, run
 
     def reference():
-        passed, delay, run = outcome(span)
+        passed, _, delay, run = trial(span)
         if not passed:
             raise void(run, f"{check} {edge}: the long end does not pass")
         if delay is not None:
             limit["latest"] = pushout.latest(delay)
+        return True, score(delay, limit.get("latest"))
 
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_clock:.6g} ns"
-    return _search(lambda x: outcome(x)[0], reference, where, span, -span, guess, resolution)
+    return _search(lambda x: trial(x)[:2], reference, where, span, -span, guess, resolution)
 
 
 def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
-                resolution=search.RESOLUTION, pushout=PUSHOUT):
+                resolution=GRID_RESOLUTION, pushout=PUSHOUT):
     """Least pulse width of CLK high or low, or of RESET_B low with CLK low (side 0) or high (side 1)."""
     kind = cell_kind(cell)
     vdd = kit.CORNERS[corner].vdd
@@ -208,19 +229,20 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
             expect = "fall"
         stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
         run = Run(cell, corner, str(netlist), {kind.clock: clk, kind.data: data, kind.clear: clear},
-                  {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, search_step(ramp),
+                  {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP,
                   bench=f"pulse_{pin}_{level}")
         simulate(run, kind.outputs)
         passed, delay = captures(run, vdd, output, expect, t_edge, limit.get("latest"))
-        return passed, delay, run
+        return passed, score(delay, limit.get("latest")), delay, run
 
     upper = ramp + 2.0e-9
 
     def reference():
-        passed, delay, run = outcome(upper)
+        passed, _, delay, run = outcome(upper)
         if not passed:
             raise void(run, f"pulse of {pin} {level}: the long end does not work")
         limit["latest"] = pushout.latest(delay)
+        return True, score(delay, limit["latest"])
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return _search(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)
+    return _search(lambda x: outcome(x)[:2], reference, where, upper, 0.0, guess, resolution)

@@ -4,8 +4,9 @@ import re
 import sys
 from pathlib import Path
 
-# Accuracy gates: the driver, path and delta delay rows, the glitch peak row, and the kit median
-ACCURACY = re.compile(r"^wisket:(spec:(driver_\S*|path_\S*|delta_\S*|glitch_peak)|reference(:\S*)?)$")
+# Accuracy gates: the constraint, driver, path and delta delay rows, the glitch peak row, and the kit median
+ACCURACY = re.compile(
+    r"^wisket:(spec:(constraint_between|driver_\S*|path_\S*|delta_\S*|glitch_peak)(:\S*)?|reference(:\S*)?)$")
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_./*-]+)+$")
 
 

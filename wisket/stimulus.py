@@ -75,7 +75,3 @@ def max_step(ramp, ceiling=10e-12):
     """
     return min(max(ramp / 8, 2e-12), ceiling)
 
-
-def search_step(ramp):
-    """Largest time step of a search trial, which compares delays only."""
-    return min(max(ramp / 8, 10e-12), 40e-12)

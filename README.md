@@ -25,7 +25,7 @@ wisket needs these tools on PATH, with the kit in $PDK_ROOT/ihp-sg13g2:
 | Magic, through `signoff extract` | extracts the cells with their capacitances |
 | `signoff` | the project's sign-off |
 
-`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. The first of these, `wisket bench constraints`, holds our setup, hold, recovery, removal and pulse width tables to direct searches at points between their index points, as the spec row constraint_between. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The work names InSpice as a way into ngspice. The package index serves it only as 1.6.3.3, which fails to import on Python 3.11 (wisket architecture, section ngspice sessions), so wisket calls libngspice through ctypes (wisket/ngspice.py). We did not install InSpice here, since the project does not import it.
 
