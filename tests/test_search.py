@@ -36,7 +36,7 @@ def test_a_synthetic_edge_is_found_to_the_grid_and_bench_resolutions():
 
 def test_a_known_long_end_is_not_run_again():
     calls = []
-    found = search.bisect(edge_at(0.3e-9, calls), -1e-9, 1e-9, long_end_passed=(True, None))
+    found = search.bisect(edge_at(0.3e-9, calls), -1e-9, 1e-9, long_end_passed=True)
     assert calls[0] == -1e-9 and found.runs == len(calls) == 12
 
 
@@ -102,44 +102,3 @@ def test_a_guess_outside_the_limits_is_brought_inside():
     found = search.bracket(edge_at(0.99e-9), 5e-9, 8e-12, -1e-9, 1e-9)
     assert 0.99e-9 <= found.value <= 0.99e-9 + 1e-12
 
-
-def scored_edge(edge, slope=1.0, bend=0.0, calls=None):
-    """A trial whose score is the distance below the edge, straight or bent."""
-    def trial(x):
-        if calls is not None:
-            calls.append(x)
-        offset = edge - x
-        return x >= edge, offset * slope + bend * offset * abs(offset) / 1e-9
-    return trial
-
-
-def test_a_straight_score_ends_the_search_with_one_pair_of_trials():
-    calls = []
-    found = search.bisect(scored_edge(0.123456e-9, calls=calls), -1e-9, 1e-9, 0.5e-12)
-    # the two ends, then a pair half a resolution either side of the false position
-    assert found.runs == len(calls) == 4
-    assert found.interval <= 0.5e-12 and 0.123456e-9 <= found.value <= 0.123456e-9 + 0.5e-12
-
-
-@pytest.mark.parametrize("bend", [0.5, 3.0, -0.9])
-def test_a_bent_score_still_ends_within_the_resolution_and_the_halvings(bend):
-    for edge in (-0.7e-9, 0.0, 0.31e-9):
-        found = search.bisect(scored_edge(edge, bend=bend), -1e-9, 1e-9, 0.5e-12)
-        assert found.interval <= 0.5e-12 and edge <= found.value <= edge + 0.5e-12
-        # each round is at most a pair of trials and one halving
-        assert found.runs <= 2 + 3 * search.halvings(2e-9, 0.5e-12)
-
-
-def test_a_score_that_points_the_wrong_way_is_not_used():
-    def trial(x):
-        return x >= 0.2e-9, -1.0
-    found = search.bisect(trial, -1e-9, 1e-9, 1e-12)
-    assert 0.2e-9 <= found.value <= 0.2e-9 + 1e-12
-    assert found.runs == 2 + search.halvings(2e-9, 1e-12)
-
-
-def test_a_guessed_bracket_with_a_straight_score():
-    calls = []
-    found = search.bracket(scored_edge(103.3e-12, calls=calls), 100e-12, 8e-12, -1e-9, 1e-9, 0.5e-12)
-    assert found.runs == len(calls) == 4
-    assert 103.3e-12 <= found.value <= 103.8e-12

@@ -68,19 +68,10 @@ def captures(run, vdd, output, edge, t_clock, latest=None):
     return True, delay
 
 
-def excursion(run, output, level, after):
-    """How far the output leaves a rail after a time, in volts."""
-    return abs(measure.peak(run.time, voltage(run, output), level, start=after))
-
-
 def holds(run, vdd, output, level, after):
     """A search trial that passes when the output never leaves its rail by more than 10% of VDD."""
-    return excursion(run, output, level, after) <= GLITCH_BAND * vdd
-
-
-def score(delay, latest):
-    """How late a captured output is against its latest delay; None where it gives no measure."""
-    return None if delay is None or latest is None else delay - latest
+    excursion = measure.peak(run.time, voltage(run, output), level, start=after)
+    return abs(excursion) <= GLITCH_BAND * vdd
 
 
 def constraint_span(ramp_pin, ramp_clock):
@@ -149,14 +140,14 @@ def clock_time(run, kind, vdd, t_clock, ramp_clock):
     return t
 
 
-def _search(outcome, reference, where, upper, lower, guess, resolution):
+def _search(trial, reference, where, upper, lower, guess, resolution):
     """Run the reference at the long end, then search from the guess or over the whole bracket."""
     try:
-        long_end = reference()
+        reference()
         if guess is None:
-            found = search.bisect(outcome, lower, upper, resolution, long_end_passed=long_end)
+            found = search.bisect(trial, lower, upper, resolution, long_end_passed=True)
         else:
-            found = search.bracket(outcome, guess, SEED_HALF_WIDTH, lower, upper, resolution)
+            found = search.bracket(trial, guess, SEED_HALF_WIDTH, lower, upper, resolution)
     except VoidPoint as error:
         raise VoidPoint(f"{where}: {error}") from None
     return search.Edge(found.value, found.interval, found.runs + 1)
@@ -176,22 +167,20 @@ def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=N
         run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd)
         simulate(run, kind.outputs)
         if expect is None:
-            left = excursion(run, output, 0.0, after=t_clock - ramp_clock)
-            return left <= GLITCH_BAND * vdd, left - GLITCH_BAND * vdd, None, run
+            return holds(run, vdd, output, 0.0, after=t_clock - ramp_clock), None, run
         passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock),
                                  limit.get("latest"))
-        return passed, score(delay, limit.get("latest")), delay, run
+        return passed, delay, run
 
     def reference():
-        passed, _, delay, run = trial(span)
+        passed, delay, run = trial(span)
         if not passed:
             raise void(run, f"{check} {edge}: the long end does not pass")
         if delay is not None:
             limit["latest"] = pushout.latest(delay)
-        return True, score(delay, limit.get("latest"))
 
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_clock:.6g} ns"
-    return _search(lambda x: trial(x)[:2], reference, where, span, -span, guess, resolution)
+    return _search(lambda x: trial(x)[0], reference, where, span, -span, guess, resolution)
 
 
 def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
@@ -233,16 +222,15 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
                   bench=f"pulse_{pin}_{level}")
         simulate(run, kind.outputs)
         passed, delay = captures(run, vdd, output, expect, t_edge, limit.get("latest"))
-        return passed, score(delay, limit.get("latest")), delay, run
+        return passed, delay, run
 
     upper = ramp + 2.0e-9
 
     def reference():
-        passed, _, delay, run = outcome(upper)
+        passed, delay, run = outcome(upper)
         if not passed:
             raise void(run, f"pulse of {pin} {level}: the long end does not work")
         limit["latest"] = pushout.latest(delay)
-        return True, score(delay, limit["latest"])
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return _search(lambda x: outcome(x)[:2], reference, where, upper, 0.0, guess, resolution)
+    return _search(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)
