@@ -104,3 +104,20 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
 def test_fixed_grids_without_a_delay_table_fail(tmp_path):
     with pytest.raises(VoidPoint, match="rising_edge"):
         ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist", {})
+
+
+class KinkedHold(StubWorkers):
+    @staticmethod
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess):
+        # the hold of D falling steps by 30 ps inside the first cell, which no index point catches
+        step = 30e-12 if (check, edge) == ("hold", "fall") and slew_pin > 0.02 else 0.0
+        return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock + step, 0.4e-12, 7)
+
+
+def test_a_constraint_table_that_misses_is_left_out_with_its_pending_row():
+    result = ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", KinkedHold(), "netlist")
+    found = groups(result)
+    assert set(found[("D", "CLK", "hold_rising")]) == {"rise_constraint"}
+    assert {miss["pending"] for miss in result["misses"]} == {
+        "left_out:sg13g2_dfrbp_1/tt/D/hold_rising/fall_constraint"}
+    assert all(miss["error_ratio"] > 1 for miss in result["misses"])

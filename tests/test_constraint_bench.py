@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wisket import characterize, kit, liberty
+from wisket import characterize, kit, liberty, pending
 from wisket import constraint_bench as bench
 from wisket.cells import cell_kind
 from wisket.search import Edge
@@ -86,7 +86,7 @@ def test_a_table_left_out_must_stand_in_the_pending_list(library):
               if not (t["timing_type"] == "hold_rising" and t["table"] == "fall_constraint")]
     with pytest.raises(bench.BenchError, match="hold_rising fall_constraint"):
         bench.select(tables, KIND, "tt", set())
-    listed = {bench.left_out_key(CELL, "tt", "D", "hold_rising", "fall_constraint")}
+    listed = {pending.left_out_key(CELL, "tt", "D", "hold_rising", "fall_constraint")}
     assert len(bench.select(tables, KIND, "tt", listed)) == len(bench.expected_tables(KIND)) - 1
 
 

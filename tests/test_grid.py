@@ -209,8 +209,8 @@ def test_a_pulse_line_takes_the_widest_side_and_refines_where_it_bends():
     assert line.table()[0] == pytest.approx(300e-12)
     assert line.table()[1] == pytest.approx(100e-12 + 300e-12 * np.sqrt(1.25))
     line.refine(LocalWorkers())
-    # the middle of the last interval misses by 0.69 of the bound, that of the first by 0.44
-    assert line.index == [0.0, 1.0, 2.5, 4.0] and not line.misses
+    # the widest changes side near 0.2 ns, which the quarters of the first interval see
+    assert line.index == [0.0, 0.25, 0.5, 1.0, 2.5, 4.0] and not line.misses
     assert line.runs == 9 * 2 * len(line.values)
 
 
@@ -223,3 +223,18 @@ def test_a_pulse_line_that_still_misses_reports_it():
     line.fill(LocalWorkers())
     line.refine(LocalWorkers(), passes=1)
     assert line.misses and line.misses[0]["error_ratio"] > 1
+
+
+def flat_then_rising(x, side, guess):
+    # through 100 ps at 0, 112 ps at 0.25, 148 ps at 0.5 and 200 ps at 1 ns
+    return Edge(float(np.interp(x, [0.0, 0.25, 0.5, 1.0], [100e-12, 112e-12, 148e-12, 200e-12])), 0.4e-12, 9)
+
+
+def test_a_bend_that_the_middle_of_an_interval_hides_is_refined():
+    # at the middle the table is 2 ps off, 0.27 of the bound, and at a quarter 13 ps off
+    line = SearchLine("pulse width of CLK low", "fall_constraint", flat_then_rising,
+                      lambda x, side, guess: (x, side, guess), 1, [0.0, 1.0])
+    assert error_ratio(150e-12, 148e-12) == pytest.approx(2 / 7.4) and error_ratio(125e-12, 112e-12) > 2
+    line.fill(LocalWorkers())
+    line.refine(LocalWorkers())
+    assert 0.5 in line.index and not line.misses

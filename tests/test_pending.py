@@ -41,3 +41,10 @@ def test_a_missing_or_garbled_list_fails(tmp_path):
     assert pending.main(write(tmp_path, "unbuilt:report\n"), out) == 2
     assert pending.main(write(tmp_path, "no key here at all\n"), out) == 2
     assert "is missing" in out.getvalue() and "line 1" in out.getvalue()
+
+
+def test_the_row_of_a_table_left_out_is_a_key_and_no_gate(tmp_path):
+    key = pending.left_out_key("sg13g2_dfrbp_1", "tt", "D", "hold_rising", "fall_constraint")
+    assert key == "left_out:sg13g2_dfrbp_1/tt/D/hold_rising/fall_constraint"
+    out = io.StringIO()
+    assert pending.main(write(tmp_path, f"{key}  misses by 1.36 of the bound\n"), out) == 0

@@ -9,7 +9,7 @@ points after refinement is left out and reported.
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
-from . import benches, constraints, kit, liberty
+from . import benches, constraints, kit, liberty, pending
 from .cells import cell_kind
 from .decks import VoidPoint
 from .grid import DelayGrid, SearchGrid, SearchLine
@@ -173,6 +173,9 @@ def characterize_flip_flop(cell, corner, workers, netlist, fixed=None):
     groups = {}
     for grid in grids:
         log.append({"table": grid.name, "runs": grid.runs, "widest_interval_ps": round(grid.widest * 1e12, 3)})
+        pin, _, timing_type = grid.group
+        for miss in grid.misses:
+            miss["pending"] = pending.left_out_key(cell, corner, pin, timing_type, grid.table_name)
         misses += grid.misses
         if grid.misses:
             continue

@@ -47,7 +47,7 @@ def _characterize(args):
     for result in results:
         for miss in result["misses"]:
             place = ", ".join(f"{key} {value:.4g}" for key, value in miss.items() if key.endswith(("_ns", "_pf")))
-            print(f"left out: {result['cell']} {miss['grid']} {miss['table']} at {place}: "
+            print(f"left out: {miss.get('pending', result['cell'])} {miss['grid']} {miss['table']} at {place}: "
                   f"table {miss['table_ps']:.2f} ps, ngspice {miss['ngspice_ps']:.2f} ps, "
                   f"{miss['error_ratio']:.2f} of the bound")
     return 0

@@ -35,10 +35,6 @@ def expected_tables(kind):
     return expected
 
 
-def left_out_key(cell, corner, pin, timing_type, table):
-    return f"left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
-
-
 def select(tables, kind, corner, listed):
     """The constraint tables of the cell; a missing one must stand in the pending list."""
     found = {(t["pin"], t["timing_type"], t["table"]): t for t in tables}
@@ -46,7 +42,7 @@ def select(tables, kind, corner, listed):
     for key in expected_tables(kind):
         if key in found:
             chosen.append(found[key])
-        elif left_out_key(kind.name, corner, *key) not in listed:
+        elif pending.left_out_key(kind.name, corner, *key) not in listed:
             raise BenchError(f"{' '.join(key)} is missing from the Liberty and not listed as left out")
     return chosen
 

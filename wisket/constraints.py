@@ -4,7 +4,7 @@ A trial is one transient. A capture trial passes when the output reaches the
 captured bit, stays there and arrives no later than the pushout allows over a
 reference run at the long end of the whole bracket. A removal trial passes
 when the output never leaves its cleared rail. Every search of a grid point
-ends within 1 ps, and the written value is the passing end.
+ends within 0.5 ps, and the written value is the passing end.
 """
 
 from dataclasses import dataclass

@@ -208,9 +208,10 @@ class SearchLine:
     """A pulse width table along one transition, each entry the widest of one or more searches.
 
     The first fill runs the index in order, each search starting from the one
-    before it. A direct search at the middle of each interval is then held to
-    the interpolated table, and an interval that misses by more than half the
-    bound gains its middle, twice at most.
+    before it. Direct searches a quarter, a half and three quarters across each
+    interval are then held to the interpolated table, and an interval where one
+    misses by more than half the bound gains its middle, twice at most. A
+    middle alone let a bend in the first interval through.
     """
 
     def __init__(self, name, table, function, arguments, sides, index):
@@ -260,9 +261,10 @@ class SearchLine:
     def refine(self, workers, passes=REFINE_PASSES):
         intervals = list(zip(self.index[:-1], self.index[1:]))
         for _ in range(passes):
-            middles = [(a + b) / 2 for a, b in intervals]
-            self.evaluate(workers, middles)
-            failing = [x for x in middles if self.worst(x)[0] > REFINE_TARGET]
+            checks = self.quarters(intervals)
+            self.evaluate(workers, [x for points in checks.values() for x in points])
+            failing = [(a + b) / 2 for (a, b), points in checks.items()
+                       if max(self.worst(x)[0] for x in points) > REFINE_TARGET]
             if not failing:
                 return
             old = set(self.index)
@@ -270,14 +272,19 @@ class SearchLine:
             # the middles already run become points of the index
             self.known = list(self.index)
             intervals = [(a, b) for a, b in zip(self.index[:-1], self.index[1:]) if a not in old or b not in old]
-        middles = [(a + b) / 2 for a, b in intervals]
-        self.evaluate(workers, middles)
-        for x in middles:
+        checks = self.quarters(intervals)
+        self.evaluate(workers, [x for points in checks.values() for x in points])
+        for x in sorted(x for points in checks.values() for x in points):
             ratio, table_value, value = self.worst(x)
             if ratio > 1:
                 self.misses.append({"grid": self.name, "table": self.table_name, "constrained_ns": x,
                                     "table_ps": table_value * 1e12, "ngspice_ps": value * 1e12,
                                     "error_ratio": round(ratio, 3)})
+
+    @staticmethod
+    def quarters(intervals):
+        """The points a quarter, a half and three quarters across each interval."""
+        return {(a, b): [a + share * (b - a) for share in (0.25, 0.5, 0.75)] for a, b in intervals}
 
 
 # Points the bench runs: off the grid in both axes, in the first, a middle and the last cell

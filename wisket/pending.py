@@ -31,6 +31,11 @@ def read(path):
     return rows
 
 
+def left_out_key(cell, corner, pin, timing_type, table):
+    """The row of a table that missed and was left out of the Liberty."""
+    return f"left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
+
+
 def accuracy_rows(rows):
     return [key for key, _ in rows if ACCURACY.match(key)]
 
