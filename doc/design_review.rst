@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, and D1 to D3 from our own review of the searches and the bench that answer it. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, and T1 from the sign-off command. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,13 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - C1
      - Constraints had no own bound, and their searches ended 9.3 ps wide at the slowest slews, coarser than the 2 ps floor of the bound. Between points the 4 by 4 tables missed direct searches by up to 2.9 times the bound, worst on hold of D falling in the first interval.
      - high
-     - Every search of a grid point ends within 1 ps. Constraint and pulse width tables gain index points where a direct search at the middle of a cell misses by more than half the bound, and a table that still misses is left out and listed. The constraint bench holds every table to whole-bracket searches to 0.5 ps at points between the grid, under the spec row constraint_between.
+     - Every search of a grid point ends within 0.5 ps, at a fixed 5 ps step. Constraint and pulse width tables gain index points where a direct search at the middle of a cell misses by more than half the bound, and a table that still misses is left out and listed. The constraint bench holds every table to whole-bracket searches to 0.5 ps at points between the grid, under the spec row constraint_between.
      - tests/test_search.py (final interval on a synthetic edge at both resolutions), tests/test_grid.py (search grids and pulse lines refined and reported), tests/test_constraint_bench.py, and the bench in every ``signoff run``.
    * - D1
      - A search that starts from a neighbour's guess can land on another pass and fail edge than a search of the whole bracket, where the outcome is not monotonic in the margin.
      - medium
      - The first point of each table searches the whole bracket, and the bench's searches always do, so a table whose guessed searches went astray misses the bench between its points.
-     - tests/test_constraints.py (a guessed and a whole-bracket setup search agree within 1 ps on the extracted cell), and the constraint bench.
+     - tests/test_constraints.py (a guessed and a whole-bracket setup search agree within 0.5 ps on the extracted cell), and the constraint bench.
    * - D2
      - With a narrow bracket around a guess, a reference delay taken at the bracket's own long end would already be pushed out, and the 10% criterion would follow the guess.
      - high
@@ -100,5 +100,40 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - D3
      - A bench that checks the points where the characteriser refined its tables would pass by construction.
      - medium
-     - The characteriser checks the middles of cells and intervals. The bench runs at a third and two thirds of a cell, in the first, a middle and the last cell of each table, points that no characterisation run saw.
+     - The characteriser checks the middles of cells and their edges, and the quarters of each pulse width interval. The bench runs at a third and two thirds of a cell, in the first, a middle and the last cell of each table, points that no characterisation run saw.
      - tests/test_grid.py (bench points lie off the grid in both axes and off every cell centre).
+   * - D4
+     - With a clock ramp slower than about 2.9 ns, the search for the capturing edge's 50% point started before the edge that stored the first bit, so setup and hold took their delays, and the 10% allowance, from that earlier edge. The allowance grew from about 45 ps to 356 ps, and the committed setup and hold at the 2.507 ns clock slew were optimistic. The refinement of the setup table showed it as a step of about 20 ps running diagonally across the table.
+     - high
+     - The capturing edge is looked for from the start of its own ramp.
+     - tests/test_constraints.py (the capturing edge is timed at four clock slews up to 2.507 ns, for setup and for hold).
+   * - F1
+     - Session.command with ``and`` in place of ``or`` between a nonzero status and an error line passed every test.
+     - medium
+     - Tests of a command that prints an error and returns 0, and of one that returns nonzero and prints nothing.
+     - tests/test_ngspice.py
+   * - F2
+     - SLEW_INDEX with 0.3294 doubled, no longer rising, passed every test.
+     - medium
+     - The index grids are held to the kit's delay and constraint templates and must rise.
+     - tests/test_kit.py
+   * - F3
+     - A one-axis table divided by its scale in place of multiplied passed every test.
+     - medium
+     - Both kinds of table are checked in ns from values in seconds.
+     - tests/test_tables.py
+   * - F4
+     - Recovery and removal of RESET_B taken on its falling edge passed every test.
+     - medium
+     - The edge follows the cell's release edge, the bench refuses any other, and the steps are checked to write rise constraints for RESET_B.
+     - tests/test_constraints.py and tests/test_characterize.py
+   * - D5
+     - The first constraint bench found the CLK low pulse width 10.8 ps under its table a third of the way into the first interval, 1.16 of the bound, where the middle of that interval had passed the characteriser's check at under half the bound.
+     - high
+     - Pulse width lines are checked a quarter, a half and three quarters across every interval.
+     - tests/test_grid.py (a bend that the middle of an interval hides is refined), and the constraint bench.
+   * - T1
+     - Once the configuration holds a spec row, signoff's liberty check notes a corner with no lib instead of failing it, and fails the pending rows wisket:liberty:ss/present and ff/present as rows under which nothing fails.
+     - medium
+     - The ss and ff corners stand open as unbuilt:corner_ss and unbuilt:corner_ff with reasons that start with tool:, and ``wisket pending`` fails while a corner of the specification has no lib and no such row.
+     - tests/test_pending.py, and the open items step of CI.

@@ -88,7 +88,10 @@ def main(argv=None):
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")
-    open_items.set_defaults(handler=lambda args: pending.main(args.path))
+    open_items.add_argument("--limits", default="signoff/wisket.limits.toml")
+    open_items.add_argument("--configuration", default="signoff/wisket.toml")
+    open_items.set_defaults(handler=lambda args: pending.main(args.path, limits=args.limits,
+                                                              configuration=args.configuration))
 
     args = parser.parse_args(argv)
     return args.handler(args)

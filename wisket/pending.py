@@ -2,6 +2,7 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 # Accuracy gates: the constraint, driver, path and delta delay rows, the glitch peak row, and the kit median
@@ -40,10 +41,39 @@ def accuracy_rows(rows):
     return [key for key, _ in rows if ACCURACY.match(key)]
 
 
-def main(path="signoff/pending", out=sys.stdout):
+def corners_without_lib(limits, configuration):
+    """The corners that the specification names and the configuration gives no lib."""
+    named = [corner["name"] for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])]
+    if not named:
+        raise PendingError(f"{limits} names no corner")
+    libs = {corner["name"] for corner in tomllib.loads(Path(configuration).read_text()).get("corner", [])
+            if corner.get("lib")}
+    return [name for name in named if name not in libs]
+
+
+def open_corners(rows):
+    return {key[len("unbuilt:corner_"):] for key, _ in rows if key.startswith("unbuilt:corner_")}
+
+
+def corner_problems(rows, limits, configuration):
+    """A corner with no lib must stand open, and a corner with its lib must not.
+
+    signoff's liberty check stops failing a corner with no lib once the
+    configuration holds a spec row, so this check stands in for it.
+    """
+    missing = corners_without_lib(limits, configuration)
+    listed = open_corners(rows)
+    problems = [f"corner {name} has no lib and no row unbuilt:corner_{name}" for name in missing if name not in listed]
+    problems += [f"row unbuilt:corner_{name} stands, but corner {name} has its lib" for name in sorted(listed)
+                 if name not in missing]
+    return problems
+
+
+def main(path="signoff/pending", out=sys.stdout, limits=None, configuration=None):
     try:
         rows = read(path)
-    except PendingError as error:
+        problems = corner_problems(rows, limits, configuration) if limits or configuration else []
+    except (PendingError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"pending check failed: {error}", file=out)
         return 2
     print(f"{path}: {len(rows)} open items", file=out)
@@ -52,5 +82,8 @@ def main(path="signoff/pending", out=sys.stdout):
     gates = accuracy_rows(rows)
     if gates:
         print("pending check failed: an accuracy gate may not stand on the list: " + ", ".join(gates), file=out)
+        return 1
+    if problems:
+        print("pending check failed: " + "; ".join(problems), file=out)
         return 1
     return 0
