@@ -6,7 +6,7 @@ wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Lib
 Flow
 ----
 
-``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``signoff run`` re-simulates that Liberty.
+``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables to direct searches between their index points.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +23,28 @@ Flow
      - the deck template of one cell, every input a PWL source whose corners are parameters
    * - wisket/measure.py
      - crossings, delays, slews, integrals and peaks from waveforms in memory
+   * - wisket/decks.py
+     - the deck of one cell at one corner, and one transient on it
+   * - wisket/stimulus.py
+     - straight-ramp input waves
+   * - wisket/cells.py
+     - the cells by kind, with the pins that the benches drive
+   * - wisket/benches.py
+     - delay, slew and pin capacitance benches
+   * - wisket/constraints.py
+     - setup, hold, recovery, removal and pulse width benches and their pass criterion
+   * - wisket/search.py
+     - bracketed searches for the edge between failing and passing trials
+   * - wisket/grid.py
+     - delay grids, search grids and pulse width lines, their interpolation and refinement
    * - wisket/characterize.py
-     - the benches, the searches and the delay grids
+     - the steps of one cell, from grids to Liberty-ready tables
+   * - wisket/constraint_bench.py
+     - the constraint bench that signoff runs at each corner
+   * - wisket/definition.py
+     - setup and hold under several pass criteria beside the kit's values
    * - wisket/liberty.py
-     - the Liberty writer
+     - the Liberty writer and a reader of its tables
    * - wisket/pending.py
      - reads signoff/pending and refuses an accuracy row on it, for CI
    * - wisket/cli.py
@@ -41,7 +59,7 @@ A worker is one process with one ngspice instance, in its own folder under build
 
 Results come from the vectors in memory. Any line that ngspice writes to stderr voids the run, except its two notes on a gmin stepping that succeeded. A warning counts too, since ngspice only warns about a PWL source whose corners run backwards. A transient that ends before its stop time, a vector that is missing and a crossing that a bench needs outside a search void the point as well. A voided point stops the step with a message that names the deck, bench, cell, corner, loads and every parameter. A search may see a trial that does not capture, which is a failed trial and not a void.
 
-Each run has a fixed stop time and a largest step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials only compare delays, and use steps of an eighth of the ramp between 10 and 40 ps. Options are ``reltol=1e-4 method=gear trtol=0.3``.
+Each run has a fixed stop time and a largest step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
 
 Characterisation
 ----------------
@@ -58,7 +76,7 @@ Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the 
    * - RESET_B to Q and Q_N (clear, preset)
      - From a stored 1, RESET_B falls in each side state of CLK and D. Each output's table takes the side state in which its delay is longest, with that state's slew.
    * - setup and hold of D
-     - A first clock edge stores the opposite of the bit under test, then D moves against the next rising edge. The delay from CLK to Q at the long end of the bracket is the reference, and a trial passes when Q reaches the captured bit, stays there and is at most 10% later. Both outputs carry 1 fF.
+     - A first clock edge stores the opposite of the bit under test, then D moves against the next rising edge. The delay from CLK to Q with D at the long end of the whole bracket is the reference, and a trial passes when Q reaches the captured bit, stays there and is at most 10% later. The delay runs from the 50% point of the capturing edge, which is looked for from the start of that edge's ramp. Both outputs carry 1 fF.
    * - recovery and removal of RESET_B
      - D is high and RESET_B is released around the rising edge. Recovery passes as setup does. Removal passes when Q never leaves 0 by more than 10% of VDD.
    * - pulse width of CLK high, CLK low, RESET_B low
@@ -66,19 +84,106 @@ Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the 
    * - pin capacitance
      - Charge from the pin's source over a 96.6 ps ramp and 1 ns after it, over VDD, with CLK low, D low and RESET_B high so that no stored bit changes.
 
-Each search is a bisection of 10 iterations over a bracket whose two ends are simulated first. A constraint's bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width runs from zero to the ramp plus 2 ns. The long end must pass and the short end must fail, or the point is void. The passing end of the final interval is written.
+Searches
+~~~~~~~~
+
+A constraint's whole bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width's runs from zero to the ramp plus 2 ns. Every search first runs the long end of the whole bracket, which gives the reference delay and must pass. The first point of a table then searches the whole bracket. Every other point starts from a guess, a bracket 8 ps to either side of it. On the first fill of a table the guess is the sum of the two neighbours before the point less the one across, or the one neighbour on the edge of the table, and a point between the grid takes the interpolated table. An end of the bracket that does not hold moves outwards by twice the bracket, so a guess that is far off costs two runs for each doubling. A short end that passes at the limit of the whole bracket voids the point.
+
+Inside the bracket each trial halves it. Every grid search ends with a bracket of at most 0.5 ps and writes its passing end, and the halvings follow from the bracket and the resolution, so the runs are bounded by count. We also tried a pair of trials a quarter picosecond to either side of where the delays of the two ends put the edge, by false position. In two runs of ``wisket characterize --corner tt`` on 19 December 2026 with 8 workers, one with each way, the five constraint tables that both finished took 5,394 runs by false position against 5,303 by halving, and the pulse widths 451 against 464. The delay flattens or turns sharply near the edge, so the pair seldom straddles it, and the searches halve.
+
+We search the grid to 0.5 ps rather than 1 ps because the refinement below compares the table with a direct search against half the bound, which is 1 ps where a constraint is under 40 ps.
 
 Points between the grid
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The arcs bound is 5% or 2 ps, whichever is larger, between points as on them. After the grid of an arc is simulated, a direct run at the centre of every cell of the grid is compared with the bilinear interpolation of its tables. A cell whose centre lies further off than half the bound gets two more runs at the middles of its edges, one along slew and one along load. The axis whose middle misses gains the midpoint of that interval in its index, and both axes do when only the centre misses. The new rows and columns are simulated and the new cells checked, twice at most. An arc that still misses the full bound is left out of the Liberty and reported with its error, for signoff/pending.
 
-In the run below, both CLK arcs gained loads of 6.6 fF and 12.2 fF, and both RESET_B arcs gained 12.2 fF. Nothing was left out. The new index points exist because the output slews bend sharply between 1 fF and 23.4 fF, where the cell's own capacitance dominates.
+In the run below, both CLK arcs gained loads of 6.6 fF and 12.2 fF, and both RESET_B arcs gained 12.2 fF. The new index points exist because the output slews bend sharply between 1 fF and 23.4 fF, where the cell's own capacitance dominates.
+
+The constraint tables are refined the same way against the same bound, with a direct search at the centre of each cell and at the middles of its edges, each started from the interpolated table. The pulse width tables run along one axis. Direct searches a quarter, a half and three quarters across each interval are held to the table, and an interval where one misses by more than half the bound gains its middle. We checked the middle alone at first, and the constraint bench then found the CLK low pulse width 1.16 of the bound under its table a third of the way into the first interval. A constraint or pulse width table that still misses is left out of the Liberty, and signoff/pending lists it under left_out with its measured error.
+
+The max_capacitance of an output is the largest load that our tables of that output cover. The writer takes it from the end of the load index of the output's cell_rise, cell_fall, rise_transition and fall_transition tables, and refuses an output whose tables end at different loads or that has no delay table. A test reads the committed library and checks that every delay table of each output ends exactly at that output's max_capacitance.
+
+The constraint bench
+~~~~~~~~~~~~~~~~~~~~
+
+``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of sg13g2_dfrbp_1, runs a direct search at three fixed points between the index points. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec row constraint_between. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
+
+The CI sample
+~~~~~~~~~~~~~
+
+The full characterisation chooses the index of every table. The CI sample, ``wisket characterize --sample-only --grids lib/wisket_tt.lib``, takes those index points from the committed library, fills them and refines nothing, so that the rebuilt check compares tables on the same points. Between the points the arcs check of signoff and our constraint bench judge the tables in every CI run.
 
 Runs and time
 ~~~~~~~~~~~~~
 
-The runs and the 8-worker times come from the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers. The time per run is the wall time of the step times the workers over its runs. The 2-core times come from the CI sample of ``.ci/run`` in a fresh clone on the same day and machine, held to two cores with taskset, which made the same 1916 runs.
+The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the committed lib/wisket_tt.lib. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Final index
+     - ngspice runs
+     - 8 workers (s)
+   * - outputs from CLK, grid and centres
+     - 7 by 9
+     - 129
+     - 34.8
+   * - outputs from RESET_B, grid and centres
+     - 7 by 8
+     - 440
+     - 58.6
+   * - setup of D rising
+     - 6 by 8
+     - 922
+     - 1,200
+   * - setup of D falling
+     - 7 by 8
+     - 1,020
+     - 1,168
+   * - hold of D rising, left out
+     - 11 by 11
+     - 1,854
+     - 1,366
+   * - hold of D falling, left out
+     - 9 by 9
+     - 1,434
+     - 1,436
+   * - recovery of RESET_B
+     - 5 by 8
+     - 754
+     - 1,038
+   * - removal of RESET_B
+     - 6 by 7
+     - 753
+     - 1,028
+   * - pulse width of CLK high, left out
+     - 7
+     - 241
+     - 321
+   * - pulse width of CLK low
+     - 6
+     - 200
+     - 397
+   * - pulse width of RESET_B low
+     - 7
+     - 478
+     - 422
+   * - constraints and pulse widths together
+     - 
+     - 7,656
+     - 1,436
+   * - pin capacitance
+     - 
+     - 3
+     - 0.8
+   * - all of sg13g2_dfrbp_1 at tt
+     - 
+     - 8,228
+     - 1,530
+
+The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -86,57 +191,121 @@ The runs and the 8-worker times come from the run of ``wisket characterize --cor
    * - Step
      - ngspice runs
      - 8 workers (s)
-     - Time per run (s)
-     - 2 cores (s)
-   * - outputs from CLK, grid and centres
-     - 129
-     - 32.6
-     - 2.02
-     - 77
-   * - outputs from RESET_B, grid and centres
-     - 440
-     - 50.9
-     - 0.93
-     - 156
-   * - setup of D
-     - 384
-     - 43.9
-     - 0.91
-     - 127
-   * - hold of D
-     - 384
-     - 42.1
-     - 0.88
-     - 137
-   * - recovery of RESET_B
-     - 192
-     - 15.1
-     - 0.63
-     - 45
-   * - removal of RESET_B
-     - 192
-     - 15.2
-     - 0.63
-     - 51
-   * - pulse width
-     - 192
-     - 19.0
-     - 0.79
-     - 67
+   * - outputs from CLK, grid
+     - 63
+     - 16
+   * - outputs from RESET_B, grid
+     - 224
+     - 28
+   * - constraints and pulse widths, grid
+     - 1,960
+     - 368
    * - pin capacitance
      - 3
-     - 0.6
-     - 1.6
-     - 2
-   * - all of sg13g2_dfrbp_1 at tt
-     - 1916
-     - 219.4
-     - 0.92
-     - 662
+     - 1
+   * - the CI sample
+     - 2,250
+     - 413
 
-On two cores a run takes about 0.7 s of one core, against about 0.9 s when eight workers share this machine's cores. The whole of ``.ci/run`` took 737 s on two cores, of which the sample took 662 s and ``signoff run`` under a minute.
+Setup and hold definition
+-------------------------
+
+Our constraints of sg13g2_dfrbp_1 lay 23% from the kit's tables at the median before this change and lie 25% from them now, by signoff's reference check on the runs that the Results name. ``wisket study definition`` measures how much of that comes from the pass criterion. It searches setup and hold of D, rising and falling, at two points of the constraint grid, one with both slews at 18.6 ps and one with both at 516.36 ps. Each search uses the setup and hold bench above and runs over the whole bracket to 1 ps under one of five criteria. Q may arrive at most 5%, 10% or 20% later than the reference delay, or at most 10 ps later, or at any delay as long as it captures the bit and keeps it. The kit's value at the same point comes from its tt Liberty. The command writes our value, the kit's, the runs and the final interval of every search to build/report/definition.csv.
+
+The table below comes from the run of ``wisket study definition`` on 20 December 2026 on this machine, with 8 workers, after the last change to the benches. Its 40 searches took 540 ngspice runs and 83 s. Values are in ps, and a negative hold means D may change before the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - D
+     - Both slews (ps)
+     - 5%
+     - 10%
+     - 20%
+     - 10 ps
+     - Capture
+     - Kit
+   * - setup
+     - rising
+     - 18.6
+     - 185.5
+     - 167.0
+     - 146.7
+     - 179.3
+     - 114.0
+     - 112.5
+   * - setup
+     - rising
+     - 516.36
+     - 258.2
+     - 238.2
+     - 221.8
+     - 272.4
+     - 209.7
+     - 185.9
+   * - setup
+     - falling
+     - 18.6
+     - 159.0
+     - 149.7
+     - 140.5
+     - 155.9
+     - 119.5
+     - 114.9
+   * - setup
+     - falling
+     - 516.36
+     - 220.4
+     - 210.4
+     - 201.1
+     - 224.7
+     - 187.6
+     - 170.6
+   * - hold
+     - rising
+     - 18.6
+     - 14.8
+     - -15.4
+     - -54.8
+     - 4.9
+     - -83.8
+     - -56.2
+   * - hold
+     - rising
+     - 516.36
+     - -34.9
+     - -92.0
+     - -156.9
+     - -10.0
+     - -179.7
+     - -137.5
+   * - hold
+     - falling
+     - 18.6
+     - -16.0
+     - -30.2
+     - -45.6
+     - -21.0
+     - -84.4
+     - -31.8
+   * - hold
+     - falling
+     - 516.36
+     - -74.2
+     - -106.3
+     - -129.1
+     - -44.9
+     - -155.5
+     - -94.2
+
+The 10% column of setup agrees with our written library within 0.3 ps at its four points. Our hold tables are left out of the library for now, so the hold rows have nothing to agree with. No single criterion comes near the kit at every point. The kit's setup sits on our capture limit at 18.6 ps, 1.5 ps above it with D rising and 4.6 ps with D falling. At 516.36 ps it lies 17 to 24 ps below the capture limit, and since a trial that does not capture fails under every criterion, no pass criterion reaches it there. The kit's hold falls within the range of our pushout criteria. With D rising it is 1.4 ps from our 20% value at 18.6 ps and lies between our 10% and 20% values at 516.36 ps. With D falling it is 1.6 ps from our 10% value at 18.6 ps and lies between our 5% and 10% values at 516.36 ps. Over these eight values the median of our difference from the kit, relative to the kit's value, is 29% at 10% pushout, 21% at 20%, 22% for capture, 44% at 5% and 49% at 10 ps.
+
+So the criterion explains part of that difference but not all of it. A looser criterion brings our setup closer to the kit's and takes our hold below it, at three of the four hold values at 20% and at all four for capture. The rest of the setup difference at 516.36 ps comes from something that this study does not vary. The table does not show 10% pushout to be wrong for the cell. Its values lie between those of 5% and 20% at every point, and the kit's values follow no one criterion. Our definition stays 10% pushout.
 
 Results
 -------
 
-``signoff run signoff/wisket.toml`` on that library ended SIGNOFF OPEN, with logic, liberty (for sg13g2_dfrbp_1), arcs and reference passing. The median error of our delays and slews against the kit's tables at tt was 1.59%, against a bound of 10%. Our constraints lie 23% from the kit's at the median, which signoff does not judge because definitions of setup and hold differ. Its arcs check compares constraints, pulse widths and capacitances only roughly. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py), and no own bound on constraints exists yet.
+``signoff run signoff/wisket.toml`` on 20 December 2026, on the committed library of the run above and a CI sample filled on its index, ended SIGNOFF OPEN. rebuilt, logic, arcs (33 of 33), reference and spec passed, and liberty is open only on the four cells not built yet. The median error of our delays and slews against the kit's tables at tt was 1.59%, against a bound of 10%. Our constraints lie 24.6% from the kit's at the median, which signoff notes and does not judge.
+
+The constraint bench printed constraints.error_ratio = 0.768 at tt over 18 points and 322 runs, against a bound of 1. Its worst point was the CLK low pulse width at 60.1 ps, where the table gives 165.31 ps and the direct search 159.20 ps. The hold tables of D and the CLK high pulse width are left out of the library and stand in signoff/pending with their errors. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py).

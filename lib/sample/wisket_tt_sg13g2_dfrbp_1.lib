@@ -46,15 +46,37 @@ library (wisket_tt_sg13g2_dfrbp_1) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  lu_table_template (constraint_template_4x4) {
+  lu_table_template (constraint_template_6x8) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+    index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
   }
-  lu_table_template (pulse_template_4) {
+  lu_table_template (constraint_template_7x8) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
+    index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+  }
+  lu_table_template (constraint_template_5x8) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+  }
+  lu_table_template (constraint_template_6x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+    index_2 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+  }
+  lu_table_template (pulse_template_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (pulse_template_7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -255,16 +277,10 @@ library (wisket_tt_sg13g2_dfrbp_1) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (pulse_template_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (pulse_template_6) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.101153, 0.29891, 0.452993, 0.609452" \
-          );
-        }
-        fall_constraint (pulse_template_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "0.162639, 0.268181, 0.3648, 0.458598" \
+            "0.161647, 0.172647, 0.211647, 0.267647, 0.364397, 0.453647" \
           );
         }
       }
@@ -279,48 +295,29 @@ library (wisket_tt_sg13g2_dfrbp_1) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_6x8) {
+          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.167609, 0.0755754, 0.0325781, -0.026416", \
-            "0.339068, 0.23963, 0.195262, 0.146241", \
-            "0.495187, 0.386457, 0.332842, 0.277727", \
-            "0.655117, 0.542309, 0.482367, 0.429363" \
+            "0.166685, 0.11981, 0.0979351, 0.0741851, 0.0506851, 0.0321851, 0.00718506, -0.0138149", \
+            "0.261685, 0.21456, 0.191935, 0.166685, 0.14206, 0.122935, 0.0966851, 0.0754351", \
+            "0.338685, 0.29106, 0.266435, 0.238185, 0.211935, 0.191685, 0.164685, 0.142685", \
+            "0.424685, 0.376341, 0.350123, 0.31881, 0.289498, 0.267935, 0.239935, 0.217185", \
+            "0.492185, 0.443373, 0.41606, 0.382435, 0.35131, 0.328685, 0.299435, 0.275685", \
+            "0.653685, 0.602498, 0.57331, 0.536935, 0.50231, 0.477685, 0.44606, 0.420935" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_template_7x8) {
+          index_1 ("0.0186, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.149123, 0.0183832, -0.0618984, -0.163779", \
-            "0.341111, 0.211102, 0.126107, 0.0426535", \
-            "0.517992, 0.386457, 0.306426, 0.219258", \
-            "0.713232, 0.578869, 0.496984, 0.410695" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "-0.0147891, 0.014298, 0.0456094, 0.052832", \
-            "-0.132768, -0.0912875, -0.0894953, -0.0548402", \
-            "-0.2085, -0.178991, -0.174346, -0.160789", \
-            "-0.269443, -0.274201, -0.263109, -0.261352" \
-          );
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( \
-            "-0.0295781, 0.0653625, 0.13357, 0.184912", \
-            "-0.169534, -0.105551, -0.0406797, 0.0304668", \
-            "-0.260625, -0.24001, -0.184912, -0.116937", \
-            "-0.343408, -0.371695, -0.336195, -0.28002" \
+            "0.149431, 0.0970562, 0.0636812, 0.0179312, -0.0290688, -0.0650688, -0.111819, -0.149569", \
+            "0.254431, 0.202306, 0.169181, 0.123681, 0.0753062, 0.0389312, -0.00831885, -0.0460688", \
+            "0.300181, 0.248369, 0.215556, 0.170056, 0.121494, 0.0849312, 0.0371812, -0.000818848", \
+            "0.340931, 0.288931, 0.255931, 0.210431, 0.162681, 0.125931, 0.0776812, 0.0394312", \
+            "0.438306, 0.386056, 0.353306, 0.308306, 0.260619, 0.224181, 0.176306, 0.137681", \
+            "0.515681, 0.462681, 0.429681, 0.385181, 0.338056, 0.301931, 0.254431, 0.215931", \
+            "0.710181, 0.652931, 0.617681, 0.573181, 0.527556, 0.492931, 0.447056, 0.409681" \
           );
         }
       }
@@ -334,38 +331,41 @@ library (wisket_tt_sg13g2_dfrbp_1) {
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_5x8) {
+          index_1 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.172539, 0.0817031, 0.0390937, -0.0052832", \
-            "0.330898, 0.236777, 0.191195, 0.146241", \
-            "0.488672, 0.386457, 0.338125, 0.292344", \
-            "0.681533, 0.572776, 0.51891, 0.466699" \
+            "0.171923, 0.125423, 0.103923, 0.0809229, 0.0574229, 0.0389229, 0.0131729, -0.00857715", \
+            "0.258673, 0.21186, 0.190048, 0.165673, 0.141673, 0.122923, 0.0974229, 0.0761729", \
+            "0.330923, 0.283673, 0.260423, 0.234423, 0.209423, 0.190423, 0.164673, 0.142923", \
+            "0.487423, 0.439485, 0.413548, 0.383173, 0.355173, 0.334673, 0.307798, 0.285923", \
+            "0.676923, 0.627735, 0.600548, 0.567173, 0.536173, 0.514173, 0.486923, 0.464673" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_template_6x7) {
+          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.114615, -0.053107, -0.0162891, 0.026416", \
-            "-0.26962, -0.202544, -0.162719, -0.121867", \
-            "-0.410484, -0.341709, -0.301143, -0.255801", \
-            "-0.575869, -0.505749, -0.46775, -0.429363" \
+            "-0.11554, -0.0735396, -0.0545396, -0.0335396, -0.0165396, 0.00646045, 0.0254604", \
+            "-0.20229, -0.158415, -0.13854, -0.116915, -0.10029, -0.0774146, -0.0585396", \
+            "-0.27004, -0.22429, -0.20354, -0.18179, -0.16504, -0.14229, -0.12354", \
+            "-0.34829, -0.300602, -0.279415, -0.257102, -0.24004, -0.216915, -0.19804", \
+            "-0.41254, -0.363665, -0.34229, -0.319915, -0.30254, -0.27954, -0.26054", \
+            "-0.58104, -0.530165, -0.50929, -0.487665, -0.47104, -0.448665, -0.43029" \
           );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (pulse_template_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (pulse_template_7) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.117021, 0.419033, 0.625371, 0.838751" \
+            "0.116525, 0.219025, 0.305025, 0.420525, 0.537275, 0.625025, 0.841025" \
           );
         }
       }
