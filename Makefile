@@ -20,4 +20,4 @@ library: $(BIN)/wisket extract
 
 test: $(BIN)/wisket extract
 	$(BIN)/python -m pytest -q
-	$(BIN)/wisket characterize --corner tt --sample-only --lib-dir build/lib
+	$(BIN)/wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib

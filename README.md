@@ -9,7 +9,7 @@ The first model it ships is our own Liberty of sg13g2_dfrbp_1 at the typical cor
 | command | what it does |
 |---|---|
 | `make library` | sets up a virtual environment in build/venv, checks the cell names against the kit, extracts the cells with `signoff extract` and characterises the library at tt into lib/wisket_tt.lib and lib/sample/ |
-| `make test` | sets up the same environment, extracts the cells, runs the pytest tests and characterises the CI sample (sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/ |
+| `make test` | sets up the same environment, extracts the cells, runs the pytest tests and characterises the CI sample (sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/, on the index points of the committed lib/wisket_tt.lib |
 
 Both run from the repository's root on a fresh clone. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
 
