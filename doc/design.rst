@@ -183,7 +183,7 @@ The full characterisation below is the run of ``wisket characterize --corner tt`
      - 8,228
      - 1,530
 
-The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine.
+The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine. The 2-core times come from ``.ci/run`` in a fresh clone of commit 8aa6608 on the same day and machine, held to two cores with taskset, which made the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -191,21 +191,29 @@ The CI sample fills the same index points and refines nothing. The 8-worker time
    * - Step
      - ngspice runs
      - 8 workers (s)
+     - 2 cores (s)
    * - outputs from CLK, grid
      - 63
      - 16
+     - 50
    * - outputs from RESET_B, grid
      - 224
      - 28
+     - 122
    * - constraints and pulse widths, grid
      - 1,960
      - 368
+     - 1,271
    * - pin capacitance
      - 3
+     - 1
      - 1
    * - the CI sample
      - 2,250
      - 413
+     - 1,444
+
+On two cores a constraint trial took about 1.3 s of one core and a delay run about 1.2 s. That whole ``.ci/run`` took 1,762 s on two cores. pytest took 51 s of it and the sample 1,444 s, and of ``signoff run`` the constraint bench took 232 s for 322 runs and the arcs check 58 s.
 
 Setup and hold definition
 -------------------------
