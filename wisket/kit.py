@@ -220,9 +220,9 @@ def read_spice(path):
 
 # Liberty
 
-_LIBERTY_GROUP = re.compile(r"(\w+)\s*\(\s*([^()]*?)\s*\)\s*\{$")
-_LIBERTY_SIMPLE = re.compile(r"(\w+)\s*:\s*(.*?)\s*;$")
-_LIBERTY_COMPLEX = re.compile(r"(\w+)\s*\(.*\)\s*;$")
+LIBERTY_GROUP = re.compile(r"(\w+)\s*\(\s*([^()]*?)\s*\)\s*\{$")
+LIBERTY_SIMPLE = re.compile(r"(\w+)\s*:\s*(.*?)\s*;$")
+LIBERTY_COMPLEX = re.compile(r"(\w+)\s*\((.*)\)\s*;$")
 
 
 def liberty_statements(path):
@@ -280,7 +280,7 @@ def read_liberty(path):
                 raise _garbled(path, number, "} closes no group")
             stack.pop()
             continue
-        group = _LIBERTY_GROUP.match(line)
+        group = LIBERTY_GROUP.match(line)
         if group:
             kind, argument = group.group(1), group.group(2)
             names = [part.strip().strip('"') for part in argument.split(",")] if argument else []
@@ -309,7 +309,7 @@ def read_liberty(path):
                 pin = names if kind == "pin" else None
             stack.append(kind)
             continue
-        simple = _LIBERTY_SIMPLE.match(line)
+        simple = LIBERTY_SIMPLE.match(line)
         if simple:
             if not stack:
                 raise _garbled(path, number, "attribute outside the library")
@@ -322,7 +322,7 @@ def read_liberty(path):
                         raise _garbled(path, number, f"pin {name} has two directions")
                     cell.directions[name] = direction
             continue
-        if _LIBERTY_COMPLEX.match(line):
+        if LIBERTY_COMPLEX.match(line):
             if not stack:
                 raise _garbled(path, number, "attribute outside the library")
             continue

@@ -246,11 +246,6 @@ class LibertyError(ValueError):
     """A Liberty file is missing, or one of its tables does not parse."""
 
 
-_GROUP = re.compile(r"(\w+)\s*\(\s*([^()]*?)\s*\)\s*\{$")
-_SIMPLE = re.compile(r"(\w+)\s*:\s*(.*?)\s*;$")
-_COMPLEX = re.compile(r"(\w+)\s*\((.*)\)\s*;$")
-
-
 def _numbers(path, number, text):
     try:
         return [float(word) for word in text.split(",")]
@@ -309,7 +304,7 @@ def read_tables(path, cell):
                     tables.append(entry)
                 timing = None
             continue
-        group = _GROUP.match(line)
+        group = kit.LIBERTY_GROUP.match(line)
         if group:
             kind, argument = group.group(1), group.group(2).strip('"')
             stack.append((kind, argument))
@@ -322,12 +317,12 @@ def read_tables(path, cell):
                     raise LibertyError(f"{path} line {number}: unknown table {kind}")
                 table = {"pin": timing["pin"], "table": kind}
             continue
-        simple = _SIMPLE.match(line)
+        simple = kit.LIBERTY_SIMPLE.match(line)
         if simple:
             if timing is not None and len(stack) == 4 and simple.group(1) in ("related_pin", "timing_type"):
                 timing[simple.group(1)] = simple.group(2).strip('"')
             continue
-        complex_attribute = _COMPLEX.match(line)
+        complex_attribute = kit.LIBERTY_COMPLEX.match(line)
         if complex_attribute:
             key, text = complex_attribute.group(1), complex_attribute.group(2)
             if table is not None and key in ("index_1", "index_2"):
