@@ -1,12 +1,12 @@
 wisket design as built
 ======================
 
-wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions and the characterisation of sg13g2_dfrbp_1 at tt. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
+wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt, and the Yosys mapping of small designs onto our Liberty. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
 
 Flow
 ----
 
-``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables to direct searches between their index points.
+``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables of each cell to direct searches between their index points. ``wisket map`` maps small designs onto each Liberty we write with Yosys.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,11 @@ Flow
    * - wisket/benches.py
      - delay, slew and pin capacitance benches
    * - wisket/constraints.py
-     - setup, hold, recovery, removal and pulse width benches and their pass criterion
+     - setup, hold, recovery, removal and pulse width benches of a flip-flop and their pass criterion
+   * - wisket/latch_benches.py
+     - delay, slew and pin capacitance benches of a latch
+   * - wisket/latch_constraints.py
+     - setup, hold, recovery, removal and pulse width benches of a latch, taken against its closing edge
    * - wisket/search.py
      - bracketed searches for the edge between failing and passing trials
    * - wisket/grid.py
@@ -47,6 +51,10 @@ Flow
      - the Liberty writer and a reader of its tables
    * - wisket/pending.py
      - reads signoff/pending and refuses an accuracy row on it, for CI
+   * - wisket/synthesis.py
+     - maps the designs of synth/ onto a Liberty with Yosys and checks what stat counts
+   * - synth/map.tcl, synth/\*.v
+     - the Yosys script and the designs that it maps
    * - wisket/cli.py
      - the ``wisket`` command
    * - sta/read_liberty.tcl
@@ -84,6 +92,35 @@ Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the 
    * - pin capacitance
      - Charge from the pin's source over a 96.6 ps ramp and 1 ns after it, over VDD, with CLK low, D low and RESET_B high so that no stored bit changes.
 
+The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while high, and GATE_N on sg13g2_dllrq_1, open while low. The closing edge is the one that shuts the latch, GATE falling and GATE_N rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus and outcome
+   * - D to Q (combinational)
+     - The latch is open from the start and D rises, then falls. One run gives both edges of Q.
+   * - GATE or GATE_N to Q (rising_edge or falling_edge)
+     - A fast pulse of the gate stores 0. D then changes with the latch shut, and the gate opens at the slew of the point, once with D high and once with D low.
+   * - RESET_B to Q (clear)
+     - From a stored 1, RESET_B falls with the latch shut and D low, shut and D high, or open and D high. Q's table takes the side state in which its delay is longest.
+   * - RESET_B rising to Q (preset)
+     - The latch is open with D high and RESET_B low, and RESET_B rises. That is the one state in which the release moves Q, and the kit writes this arc with the timing type preset.
+   * - setup of D, recovery of RESET_B
+     - The latch is open from the start and the pin moves before the closing edge. The delay from the pin's 50% point to Q with the pin at the long end of the whole bracket is the reference, and a trial passes when Q follows, stays and is at most 10% later.
+   * - hold of D, removal of RESET_B
+     - The pin moves after the closing edge, and a trial passes when Q never leaves its level by more than 10% of VDD.
+   * - pulse width of GATE high, GATE_N low, RESET_B low
+     - A gate pulse opens the shut latch with D high over a stored 0, and must pass the 1 with at most 10% more delay than a long pulse. A RESET_B pulse must clear a stored 1 and keep Q cleared, with the latch shut and D low or high, and the wider width of the two is written.
+   * - pin capacitance
+     - As for the flip-flop, after a fast gate pulse has stored 0 with D low, and with RESET_B high.
+
+Latch constraints
+~~~~~~~~~~~~~~~~~
+
+A latch passes D while it is open, so Q can switch before the closing edge and its gate-to-Q delay says nothing about setup. We take latch setup on the delay from D to Q. With D well inside the open phase that delay is the transparent D to Q delay, and as D nears the closing edge it grows. Setup is where it has grown by 10%, the same pushout as for the flip-flop. Hold is the earliest change of D after the closing edge that no longer moves Q by more than 10% of VDD. Recovery of RESET_B on sg13g2_dllrq_1 follows setup with D high, since a release while the latch is open lets Q rise, and removal follows hold. The gate-to-Q delay is never used for a latch constraint. A test holds the setup to the same value within 1 ps whether the reference moves D 0.5 ns or 1 ns before the closing edge.
+
 Searches
 ~~~~~~~~
 
@@ -107,7 +144,27 @@ The max_capacitance of an output is the largest load that our tables of that out
 The constraint bench
 ~~~~~~~~~~~~~~~~~~~~
 
-``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of sg13g2_dfrbp_1, runs a direct search at three fixed points between the index points. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec row constraint_between. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
+``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of one cell, runs a direct search at three fixed points between the index points. signoff runs it once for each characterised cell, as the benches constraints (sg13g2_dfrbp_1), constraints_sg13g2_dlhq_1 and constraints_sg13g2_dllrq_1. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec rows constraint_between, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. A latch's points take the latch searches. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
+
+Yosys mapping
+~~~~~~~~~~~~~
+
+``wisket map --lib LIB`` maps each design of synth/ whose target cells the Liberty holds, with ``dfflibmap`` alone, since abc refuses a library with no combinational cell. The script is synth/map.tcl, run by ``yosys -c``, because it takes the Liberty and the design from the environment, which a .ys script cannot read. Yosys 0.69 refuses the multi-bit $dff and $dlatch cells that ``proc`` makes, so ``simplemap`` splits them first. The mapping fails when Yosys fails, when ``stat`` still counts any $_ cell, or when the mapped cells differ from the design's expected counts. A Liberty that holds the target cells of no design fails too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - What it holds
+     - Mapped onto
+   * - synth/shift_register.v
+     - four stages, rising clock, reset low
+     - 4 sg13g2_dfrbp_1
+   * - synth/latch_pipeline.v
+     - two bits through four stages, open while the enable is high and low in turn, the low stages with a reset
+     - 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1
+
+The low stages carry a reset because Yosys 0.69 maps a low-enable latch without one onto sg13g2_dlhq_1 behind a $_NOT_ rather than onto sg13g2_dllrq_1 with RESET_B tied. ``make test`` maps onto the fresh CI sample and the committed library. The third design, which instantiates sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, comes with those cells.
 
 The CI sample
 ~~~~~~~~~~~~~

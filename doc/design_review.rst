@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, and T1 from the sign-off command. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, and L1 to L3 from our own review of the latch work. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - R5
      - dfflibmap never maps sg13g2_sdfbbp_1 or sg13g2_dfrbp_2, a scan chain leaves $_MUX_ cells, and abc stops on a library with no combinational cell.
      - medium
-     - dfflibmap alone on logic-free designs, no $_ cell left in stat, and a third design that instantiates the two cells.
-     - Not built yet (Latches and Yosys mapping). Held open by unbuilt:yosys_mapping.
+     - dfflibmap alone on logic-free designs, no $_ cell left in stat, and a third design that instantiates the two cells. The shift register and the latch pipeline are built. Yosys 0.69 maps a low-enable latch without reset onto sg13g2_dlhq_1 behind a $_NOT_, so the low stages of the pipeline carry their reset and map onto sg13g2_dllrq_1.
+     - tests/test_synthesis.py (both designs on our Liberty files, a set flop that leaves a $_NOT_ and fails, garbled stat output, a missing Liberty or tool) and ``wisket map`` in ``make test`` on the fresh CI sample and the committed library. The third design comes with the remaining cells and is held open by unbuilt:yosys_direct_instances.
    * - R6
      - A setup trial with too short a margin never reaches 50% at Q, and voiding every point with an error voided every search.
      - high
@@ -45,8 +45,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - R7
      - A latch's clock-to-output delay is negative or missing when D arrives mid-transparency, so setup follows the chosen margin.
      - medium
-     - Latch setup on the D to Q delay as D nears the closing edge, latch hold as the earliest late change that no longer reaches Q.
-     - Not built yet (Latches). Held open by wisket:liberty:sg13g2_dlhq_1/tt/present and wisket:liberty:sg13g2_dllrq_1/tt/present.
+     - Latch setup on the D to Q delay as D nears the closing edge, latch hold as the earliest late change that no longer reaches Q. Recovery and removal of RESET_B on sg13g2_dllrq_1 follow the same two rules on its release.
+     - tests/test_latch_benches.py (the reference of a setup search is the transparent D to Q delay of a second run within 1 ps, the setup found with margins of 0.5 ns and 1 ns agrees within 1 ps, and a change of D 5 ps past the hold keeps Q while 5 ps inside moves it), signoff's arcs check of both latches, and the constraint bench of each latch.
    * - R8
      - Constraints alone need about 10,100 runs, near 170 minutes on two cores, against a 54 minute plan.
      - high
@@ -137,3 +137,18 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - The ss and ff corners stand open as unbuilt:corner_ss and unbuilt:corner_ff with reasons that start with tool:, and ``wisket pending`` fails while a corner of the specification has no lib and no such row.
      - tests/test_pending.py, and the open items step of CI.
+   * - L1
+     - The architecture names only RESET_B to Q (clear) on sg13g2_dllrq_1. A release of RESET_B while the latch is open with D high raises Q, and a library without that arc hides the path from the release to Q from a timer.
+     - medium
+     - A delay grid of RESET_B rising to Q with the latch open and D high, written as the kit writes it, timing type preset and positive_unate.
+     - tests/test_latch_characterize.py, and signoff's arcs check of the written table.
+   * - L2
+     - The one spec row constraint_between holds the bench of sg13g2_dfrbp_1 alone, so the latch tables had no gate between their points.
+     - high
+     - A bench for each latch and the rows constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1, both accuracy gates that ``wisket pending`` refuses on the list.
+     - tests/test_constraint_bench.py (latch points take the latch searches), tests/test_pending.py, and the two benches in every ``signoff run``.
+   * - L3
+     - dfflibmap in Yosys 0.69 stops on the multi-bit $dff, $adff and $dlatch cells that proc makes, even one bit wide.
+     - low
+     - synth/map.tcl runs simplemap before dfflibmap.
+     - tests/test_synthesis.py (both designs map onto our Liberty files).

@@ -57,7 +57,7 @@ def groups(result):
 
 
 def test_every_arc_and_check_of_the_flip_flop_in_liberty_units():
-    result = ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
     found = groups(result)
     # RESET_B is released rising, so recovery and removal are rise constraints only
     assert set(found[("RESET_B", "CLK", "recovery_rising")]) == {"rise_constraint"}
@@ -78,7 +78,7 @@ def test_every_arc_and_check_of_the_flip_flop_in_liberty_units():
 
 def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
     from wisket import liberty
-    first = ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    first = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
     # leave the hold of D falling out, as a table that missed would be
     for arc in first["arcs"]:
         if arc["timing_type"] == "hold_rising":
@@ -88,7 +88,7 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
             arc["tables"]["rise_constraint"]["values"] = [[0.1] * 4] * 3
     path = liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
     workers = StubWorkers()
-    again = ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", workers, "netlist",
+    again = ch.characterize_cell("sg13g2_dfrbp_1", "tt", workers, "netlist",
                                       ch.fixed_grids(path, "sg13g2_dfrbp_1"))
     found = groups(again)
     assert set(found[("D", "CLK", "hold_rising")]) == {"rise_constraint"}
@@ -103,7 +103,7 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
 
 def test_fixed_grids_without_a_delay_table_fail(tmp_path):
     with pytest.raises(VoidPoint, match="rising_edge"):
-        ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist", {})
+        ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist", {})
 
 
 class KinkedHold(StubWorkers):
@@ -115,7 +115,7 @@ class KinkedHold(StubWorkers):
 
 
 def test_a_constraint_table_that_misses_is_left_out_with_its_pending_row():
-    result = ch.characterize_flip_flop("sg13g2_dfrbp_1", "tt", KinkedHold(), "netlist")
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", KinkedHold(), "netlist")
     found = groups(result)
     assert set(found[("D", "CLK", "hold_rising")]) == {"rise_constraint"}
     assert {miss["pending"] for miss in result["misses"]} == {

@@ -19,7 +19,7 @@ KIND = cell_kind(CELL)
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
     """A whole library of the cell, written from the stub benches."""
-    result = characterize.characterize_flip_flop(CELL, "tt", StubWorkers(), "netlist")
+    result = characterize.characterize_cell(CELL, "tt", StubWorkers(), "netlist")
     path = tmp_path_factory.mktemp("lib") / "wisket_tt.lib"
     return liberty.write(path, "wisket_tt", "tt", [result], {CELL: 52.6176}, "pytest")
 
@@ -150,3 +150,26 @@ def test_a_garbled_or_doubled_header_fails(tmp_path):
         bench.check_header(header, "tt")
     with pytest.raises(FileNotFoundError):
         bench.check_header(tmp_path / "none.spice", "tt")
+
+
+def test_latch_points_take_the_latch_searches_against_the_closing_edge(tmp_path):
+    from test_latch_characterize import LatchStub
+    cells = ("sg13g2_dlhq_1", "sg13g2_dllrq_1")
+    results = [characterize.characterize_cell(cell, "tt", LatchStub(), "netlist") for cell in cells]
+    path = liberty.write(tmp_path / "latches.lib", "latches", "tt", results, {cell: 30.0 for cell in cells}, "pytest")
+    for cell, types in (("sg13g2_dlhq_1", {"setup_falling", "hold_falling", "min_pulse_width"}),
+                        ("sg13g2_dllrq_1", {"setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                            "min_pulse_width"})):
+        kind = cell_kind(cell)
+        tables = bench.select(liberty.read_tables(path, cell), kind, "tt", set())
+        assert len(tables) == len(bench.expected_tables(kind))
+        assert {t["timing_type"] for t in tables} == types
+        planned = bench.points(cell, "tt", "netlist", kind, tables)
+        searches = {search for _, _, jobs in planned for search, _ in jobs}
+        assert searches == {"latch_constraint", "latch_pulse"}
+        # the clear pulse takes both levels of D, the gate pulse one
+        for name, _, jobs in planned:
+            assert len(jobs) == (2 if name.startswith("min_pulse_width RESET_B") else 1)
+    low = cell_kind("sg13g2_dllrq_1")
+    assert (low.gate, "min_pulse_width", "fall_constraint") in bench.expected_tables(low)
+    assert ("GATE", "min_pulse_width", "rise_constraint") in bench.expected_tables(cell_kind("sg13g2_dlhq_1"))

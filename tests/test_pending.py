@@ -16,7 +16,8 @@ def write(tmp_path, text):
     "wisket:spec:driver_delay", "wisket:spec:driver_slew", "wisket:spec:path_delay",
     "wisket:spec:delta_same", "wisket:spec:delta_opposite", "wisket:spec:glitch_peak",
     "wisket:reference", "wisket:reference:tt", "wisket:spec:constraint_between",
-    "wisket:spec:constraint_between:tt",
+    "wisket:spec:constraint_between:tt", "wisket:spec:constraint_between_sg13g2_dllrq_1",
+    "wisket:spec:constraint_between_sg13g2_dlhq_1:tt",
 ])
 def test_an_accuracy_row_fails(tmp_path, key):
     out = io.StringIO()

@@ -1,4 +1,4 @@
-"""Characterisation of a flip-flop at one corner into Liberty-ready tables.
+"""Characterisation of a flip-flop or latch at one corner into Liberty-ready tables.
 
 The delay grids come first. The constraint and pulse width tables follow as
 one thread per table, so that the workers stay busy while a table waits on
@@ -9,8 +9,8 @@ points after refinement is left out and reported.
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
-from . import benches, constraints, kit, liberty, pending
-from .cells import cell_kind
+from . import benches, constraints, kit, latch_benches, latch_constraints, liberty, pending
+from .cells import Latch, cell_kind
 from .decks import VoidPoint
 from .grid import DelayGrid, SearchGrid, SearchLine
 
@@ -68,29 +68,75 @@ def fixed_grids(lib, cell):
 
 
 def constraint_tables(kind, cell, corner, netlist):
-    """The searched tables of a flip-flop: setup and hold of D, recovery and removal, and pulse widths."""
+    """The searched tables of a cell: setup and hold of D, recovery and removal, and pulse widths.
+
+    A latch's checks are taken against its closing gate edge by the latch
+    method, a flip-flop's against the rising clock.
+    """
     index = kit.CONSTRAINT_INDEX
+    if isinstance(kind, Latch):
+        related, closing = kind.gate, "falling" if kind.closing == "fall" else "rising"
+        search, pulse = latch_constraints.latch_constraint, latch_constraints.latch_pulse_width
+        pulses = [(kind.gate, "high" if kind.opening == "rise" else "low", 1)]
+    else:
+        related, closing = kind.clock, "rising"
+        search, pulse = constraints.constraint, constraints.pulse_width
+        pulses = [(kind.clock, "high", 1), (kind.clock, "low", 1)]
+    checks = [("setup", kind.data, ("rise", "fall")), ("hold", kind.data, ("rise", "fall"))]
+    if kind.clear:
+        checks += [("recovery", kind.clear, (kind.release,)), ("removal", kind.clear, (kind.release,))]
+        pulses.append((kind.clear, "low", 2))
     grids = []
-    checks = [("setup", kind.data, ("rise", "fall")), ("hold", kind.data, ("rise", "fall")),
-              ("recovery", kind.clear, (kind.release,)), ("removal", kind.clear, (kind.release,))]
     for check, pin, edges in checks:
         for edge in edges:
             def arguments(s, c, guess, check=check, edge=edge):
                 return (cell, corner, netlist, check, edge, s, c, guess)
-            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", constraints.constraint, arguments,
-                              index, index)
-            grid.group = (pin, kind.clock, f"{check}_rising")
+            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", search, arguments, index, index)
+            grid.group = (pin, related, f"{check}_{closing}")
             grids.append(grid)
-    pulses = [(kind.clock, "high", 1), (kind.clock, "low", 1), (kind.clear, "low", 2)]
     for pin, level, sides in pulses:
         def arguments(x, side, guess, pin=pin, level=level):
             return (cell, corner, netlist, pin, level, x, side, guess)
         edge = "rise" if level == "high" else "fall"
-        line = SearchLine(f"pulse width of {pin} {level}", f"{edge}_constraint", constraints.pulse_width,
-                          arguments, sides, index)
+        line = SearchLine(f"pulse width of {pin} {level}", f"{edge}_constraint", pulse, arguments, sides, index)
         line.group = (pin, pin, "min_pulse_width")
         grids.append(line)
     return grids
+
+
+def delay_grids(kind, cell, corner, netlist):
+    """Each delay grid of a cell, with the timing groups that it fills as (pin, related pin, type, sense)."""
+    slews, loads = kit.SLEW_INDEX, kind.load_index
+
+    def one(s, c):
+        return [(cell, corner, netlist, s, c)]
+
+    def first(entries):
+        return entries[0]
+
+    if isinstance(kind, Latch):
+        gate_type = "rising_edge" if kind.opening == "rise" else "falling_edge"
+        grids = [(DelayGrid(f"outputs from {kind.data}", latch_benches.transparent_arcs, one, first, slews, loads),
+                  [("Q", kind.data, "combinational", "positive_unate")]),
+                 (DelayGrid(f"outputs from {kind.gate}", latch_benches.gate_arcs, one, first, slews, loads),
+                  [("Q", kind.gate, gate_type, "non_unate")])]
+        if kind.clear:
+            sides = latch_benches.CLEAR_SIDES
+            grid = DelayGrid(f"outputs from {kind.clear} falling", latch_benches.clear_arc,
+                             lambda s, c: [(cell, corner, netlist, s, c, gate, d) for gate, d in sides],
+                             slowest, slews, loads)
+            grids.append((grid, [("Q", kind.clear, "clear", "positive_unate")]))
+            # the kit's own timing type for a release that an open latch passes on to Q
+            grid = DelayGrid(f"outputs from {kind.clear} rising", latch_benches.release_arc, one, first, slews, loads)
+            grids.append((grid, [("Q", kind.clear, "preset", "positive_unate")]))
+        return grids
+    sides = [(0, 0), (0, 1), (1, 0), (1, 1)]
+    clock = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs, one, first, slews, loads)
+    clear = DelayGrid(f"outputs from {kind.clear}", benches.clear_arc,
+                      lambda s, c: [(cell, corner, netlist, s, c, ck, d) for ck, d in sides], slowest, slews, loads)
+    return [(clock, [(out, kind.clock, "rising_edge", "non_unate") for out in kind.outputs]),
+            (clear, [(out, kind.clear, "preset" if kind.inverted(out) else "clear",
+                      "negative_unate" if kind.inverted(out) else "positive_unate") for out in kind.outputs])]
 
 
 def search_tables(workers, grids, refine=True):
@@ -108,11 +154,16 @@ def search_tables(workers, grids, refine=True):
             future.result()
 
 
-def _take_grid(grid, fixed, key):
-    """Give a table the index of a written library; False where that library left the table out."""
-    if key not in fixed:
+def _take_grid(grid, fixed, group):
+    """Give a table the index of a written library; False where that library left the table out.
+
+    group is (pin, related pin, timing type), and a delay grid takes the index
+    of the first of its tables found; a search grid also names its table.
+    """
+    found = [index for key, index in fixed.items() if key[:len(group)] == group]
+    if not found:
         return False
-    index_1, index_2 = fixed[key]
+    index_1, index_2 = found[0]
     if isinstance(grid, SearchLine):
         grid.index = list(index_1)
     else:
@@ -120,49 +171,36 @@ def _take_grid(grid, fixed, key):
     return True
 
 
-def characterize_flip_flop(cell, corner, workers, netlist, fixed=None):
-    """Every arc and constraint of a D flip-flop with clear, as Liberty-ready tables.
+def characterize_cell(cell, corner, workers, netlist, fixed=None):
+    """Every arc and constraint of a flip-flop or latch, as Liberty-ready tables.
 
     With fixed, the index of each table from a written library, every table is
     filled on that index and nothing is refined or checked between points.
     """
     kind = cell_kind(cell)
-    slews, loads = kit.SLEW_INDEX, kind.load_index
     netlist = str(netlist)
     log, arcs, pins, misses = [], [], {}, []
     refine = fixed is None
 
-    sides = [(0, 0), (0, 1), (1, 0), (1, 1)]
-    clock_grid = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs,
-                           lambda s, c: [(cell, corner, netlist, s, c)], lambda entries: entries[0], slews, loads)
-    clear_grid = DelayGrid(f"outputs from {kind.clear}", benches.clear_arc,
-                           lambda s, c: [(cell, corner, netlist, s, c, ck, d) for ck, d in sides],
-                           slowest, slews, loads)
-    delay_keys = {clock_grid: (kind.outputs[0], kind.clock, "rising_edge", "cell_rise"),
-                  clear_grid: (kind.outputs[0], kind.clear, "clear", "cell_fall")}
-    for grid in (clock_grid, clear_grid):
-        if not refine and not _take_grid(grid, fixed, delay_keys[grid]):
-            raise VoidPoint(f"the fixed grids of {cell} have no {' '.join(delay_keys[grid])}")
+    grids = delay_grids(kind, cell, corner, netlist)
+    for grid, groups in grids:
+        if not refine and not _take_grid(grid, fixed, groups[0][:3]):
+            raise VoidPoint(f"the fixed grids of {cell} have no {' '.join(groups[0][:3])}")
         with Step(log, f"{grid.name}, grid{' and centres' if refine else ''}") as step:
             grid.fill(workers)
             if refine:
                 grid.refine(workers)
             step.runs = grid.runs
         misses += grid.misses
-    for out in kind.outputs:
-        # an arc that misses between points stays out of the library, as does one the fixed grids left out
-        missed = {miss["grid"] for miss in misses if miss["table"].startswith(f"{out}/")}
-        if not refine:
-            missed |= {grid.name for grid, key in delay_keys.items()
-                       if not any(pin == out and related == key[1] for pin, related, _, _ in fixed)}
-        if clock_grid.name not in missed:
-            arcs.append({"pin": out, "related_pin": kind.clock, "timing_type": "rising_edge",
-                         "timing_sense": "non_unate", "tables": _grid_tables(clock_grid, out)})
-        if clear_grid.name not in missed:
-            arcs.append({"pin": out, "related_pin": kind.clear,
-                         "timing_type": "preset" if kind.inverted(out) else "clear",
-                         "timing_sense": "negative_unate" if kind.inverted(out) else "positive_unate",
-                         "tables": _grid_tables(clear_grid, out)})
+    for grid, groups in grids:
+        for pin, related, timing_type, sense in groups:
+            # an arc that misses between points stays out of the library, as does one the fixed grids left out
+            if any(miss["table"].startswith(f"{pin}/") for miss in grid.misses):
+                continue
+            if not refine and not any(key[:3] == (pin, related, timing_type) for key in fixed):
+                continue
+            arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "timing_sense": sense,
+                         "tables": _grid_tables(grid, pin)})
 
     grids = constraint_tables(kind, cell, corner, netlist)
     if not refine:
@@ -188,8 +226,11 @@ def characterize_flip_flop(cell, corner, workers, netlist, fixed=None):
         arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": tables})
 
     with Step(log, "pin capacitance") as step:
-        inputs = (kind.clock, kind.data, kind.clear)
-        results = workers.map(benches.pin_capacitance, [(cell, corner, netlist, pin) for pin in inputs])
+        if isinstance(kind, Latch):
+            inputs, bench = kind.inputs, latch_benches.pin_capacitance
+        else:
+            inputs, bench = (kind.clock, kind.data, kind.clear), benches.pin_capacitance
+        results = workers.map(bench, [(cell, corner, netlist, pin) for pin in inputs])
         step.runs = sum(r[1] for r in results)
     for pin, (caps, _) in zip(inputs, results):
         pins[pin] = {"rise_capacitance": caps["rise"] * PF, "fall_capacitance": caps["fall"] * PF}

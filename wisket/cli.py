@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, constraint_bench, decks, definition, kit, liberty, pending, pool
+from . import characterize, constraint_bench, decks, definition, kit, liberty, pending, pool, synthesis
 from .cells import CELL_KINDS
 
 SAMPLE_CELL = "sg13g2_dfrbp_1"
@@ -29,7 +29,7 @@ def _characterize(args):
             start = time.monotonic()
             netlist = decks.extracted_netlist(cell, Path(args.build) / "extracted")
             fixed = characterize.fixed_grids(args.grids, cell) if args.grids else None
-            result = characterize.characterize_flip_flop(cell, args.corner, workers, netlist, fixed)
+            result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed)
             result["seconds"] = round(time.monotonic() - start, 1)
             result["workers"] = workers.count
             (results_dir / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -92,6 +92,10 @@ def main(argv=None):
     open_items.add_argument("--configuration", default="signoff/wisket.toml")
     open_items.set_defaults(handler=lambda args: pending.main(args.path, limits=args.limits,
                                                               configuration=args.configuration))
+
+    mapping = commands.add_parser("map", help="map small designs onto each Liberty with Yosys")
+    mapping.add_argument("--lib", action="append", required=True, help="a Liberty to map onto, once per file")
+    mapping.set_defaults(handler=lambda args: synthesis.main(args.lib))
 
     args = parser.parse_args(argv)
     return args.handler(args)

@@ -10,13 +10,15 @@ import os
 import sys
 from pathlib import Path
 
-from . import constraints, kit, liberty, pending, pool
-from .cells import cell_kind
+from . import constraints, kit, latch_constraints, liberty, pending, pool
+from .cells import Latch, cell_kind
 from .decks import VoidPoint, extracted_netlist
 from .grid import between_points, error_ratio, interpolate, interpolate_line, widest
 
 RESOLUTION = 0.5e-12
-CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
+CHECKS = {f"{check}_{edge}": check for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")}
+SEARCHES = {"constraint": constraints.constraint, "pulse": constraints.pulse_width,
+            "latch_constraint": latch_constraints.latch_constraint, "latch_pulse": latch_constraints.latch_pulse_width}
 
 
 class BenchError(RuntimeError):
@@ -24,15 +26,21 @@ class BenchError(RuntimeError):
 
 
 def expected_tables(kind):
-    """(pin, timing type, table) of every constraint and pulse width table a flip-flop carries."""
+    """(pin, timing type, table) of every constraint and pulse width table a flip-flop or latch carries."""
+    if isinstance(kind, Latch):
+        closing = "falling" if kind.closing == "fall" else "rising"
+        pulses = [(kind.gate, "min_pulse_width", f"{kind.opening}_constraint")]
+    else:
+        closing = "rising"
+        pulses = [(kind.clock, "min_pulse_width", "rise_constraint"), (kind.clock, "min_pulse_width", "fall_constraint")]
     expected = []
     for check in ("setup", "hold"):
-        expected += [(kind.data, f"{check}_rising", f"{edge}_constraint") for edge in ("rise", "fall")]
-    for check in ("recovery", "removal"):
-        expected.append((kind.clear, f"{check}_rising", f"{kind.release}_constraint"))
-    expected += [(kind.clock, "min_pulse_width", "rise_constraint"), (kind.clock, "min_pulse_width", "fall_constraint"),
-                 (kind.clear, "min_pulse_width", "fall_constraint")]
-    return expected
+        expected += [(kind.data, f"{check}_{closing}", f"{edge}_constraint") for edge in ("rise", "fall")]
+    if kind.clear:
+        for check in ("recovery", "removal"):
+            expected.append((kind.clear, f"{check}_{closing}", "rise_constraint"))
+        pulses.append((kind.clear, "min_pulse_width", "fall_constraint"))
+    return expected + pulses
 
 
 def select(tables, kind, corner, listed):
@@ -49,12 +57,12 @@ def select(tables, kind, corner, listed):
 
 def direct(search, arguments):
     """One direct search of the bench, over the whole bracket."""
-    function = constraints.constraint if search == "constraint" else constraints.pulse_width
-    return function(*arguments)
+    return SEARCHES[search](*arguments)
 
 
 def points(cell, corner, netlist, kind, tables):
     """Each bench point: its name, the table's value there, and the searches whose widest gives the direct value."""
+    prefix = "latch_" if isinstance(kind, Latch) else ""
     result = []
     for t in tables:
         name = f"{t['timing_type']} {t['pin']} {t['table']}"
@@ -62,14 +70,15 @@ def points(cell, corner, netlist, kind, tables):
         if t["timing_type"] in CHECKS:
             for s, c in between_points(t["index_1"], t["index_2"]):
                 value = interpolate(t["index_1"], t["index_2"], t["values"], s, c) * 1e-9
-                jobs = [("constraint", (cell, corner, netlist, CHECKS[t["timing_type"]], edge, s, c, None, RESOLUTION))]
+                check = CHECKS[t["timing_type"]]
+                jobs = [(f"{prefix}constraint", (cell, corner, netlist, check, edge, s, c, None, RESOLUTION))]
                 result.append((f"{name} at {s:.4g}, {c:.4g} ns", value, jobs))
         elif t["timing_type"] == "min_pulse_width":
             level = "high" if edge == "rise" else "low"
             sides = (0, 1) if t["pin"] == kind.clear else (0,)
             for s in between_points(t["index_1"]):
                 value = interpolate_line(t["index_1"], t["values"], s) * 1e-9
-                jobs = [("pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION))
+                jobs = [(f"{prefix}pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION))
                         for side in sides]
                 result.append((f"{name} at {s:.4g} ns", value, jobs))
         else:

@@ -140,7 +140,7 @@ def clock_time(run, kind, vdd, t_clock, ramp_clock):
     return t
 
 
-def _search(trial, reference, where, upper, lower, guess, resolution):
+def search_edge(trial, reference, where, upper, lower, guess, resolution):
     """Run the reference at the long end, then search from the guess or over the whole bracket."""
     try:
         reference()
@@ -180,7 +180,7 @@ def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=N
             limit["latest"] = pushout.latest(delay)
 
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_clock:.6g} ns"
-    return _search(lambda x: trial(x)[0], reference, where, span, -span, guess, resolution)
+    return search_edge(lambda x: trial(x)[0], reference, where, span, -span, guess, resolution)
 
 
 def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
@@ -233,4 +233,4 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
         limit["latest"] = pushout.latest(delay)
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return _search(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)
+    return search_edge(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)

@@ -26,7 +26,30 @@ CELL_VIEWS = {
         },
         "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
     },
+    "sg13g2_dlhq_1": {
+        "footprint": "dlhq",
+        "pins": {
+            "Q": {"direction": "output", "function": "IQ"},
+            "D": {"direction": "input"},
+            "GATE": {"direction": "input", "clock": True},
+        },
+        "latch": {"names": ("IQ", "IQN"), "data_in": "D", "enable": "GATE"},
+    },
+    "sg13g2_dllrq_1": {
+        "footprint": "dllrq",
+        "pins": {
+            "Q": {"direction": "output", "function": "IQ"},
+            "D": {"direction": "input"},
+            "GATE_N": {"direction": "input", "clock": True},
+            "RESET_B": {"direction": "input"},
+        },
+        "latch": {"names": ("IQ", "IQN"), "clear": "!RESET_B", "data_in": "D", "enable": "!GATE_N"},
+    },
 }
+
+# Attributes of the state groups, in the order they are written
+STATE_KEYS = {"ff": ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state"),
+              "latch": ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "data_in", "enable")}
 
 
 def _number(value):
@@ -204,11 +227,12 @@ def cell_lines(result, area):
             if arc["pin"] == pin:
                 lines += _timing_lines(arc)
         lines.append("    }")
-    ff = view["ff"]
-    lines.append(f"    ff ({ff['names'][0]},{ff['names'][1]}) {{")
-    for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state"):
-        if key in ff:
-            lines.append(f'      {key} : "{ff[key]}";')
+    group = "ff" if "ff" in view else "latch"
+    state = view[group]
+    lines.append(f"    {group} ({state['names'][0]},{state['names'][1]}) {{")
+    for key in STATE_KEYS[group]:
+        if key in state:
+            lines.append(f'      {key} : "{state[key]}";')
     lines.append("    }")
     lines.append("  }")
     return lines

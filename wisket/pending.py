@@ -5,9 +5,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Accuracy gates: the constraint, driver, path and delta delay rows, the glitch peak row, and the kit median
+# Accuracy gates: the constraint rows of each cell, the driver, path and delta delay rows, the glitch peak row,
+# and the kit median
 ACCURACY = re.compile(
-    r"^wisket:(spec:(constraint_between|driver_\S*|path_\S*|delta_\S*|glitch_peak)(:\S*)?|reference(:\S*)?)$")
+    r"^wisket:(spec:(constraint_between(_sg13g2_\w+)?|driver_\S*|path_\S*|delta_\S*|glitch_peak)(:\S*)?"
+    r"|reference(:\S*)?)$")
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_./*-]+)+$")
 
 

@@ -1,0 +1,157 @@
+"""Delay, slew and pin capacitance benches of a latch: one transient each, every crossing required."""
+
+from . import kit, measure
+from .benches import PIN_CAP_SLEW, capacitance_from_charge, edge_delay, require_level
+from .cells import cell_kind
+from .decks import Run, VoidPoint, current, simulate, void
+from .stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
+
+T_RELEASE = 0.1e-9
+
+
+def _clear_wave(kind, vdd):
+    """The clear pin, released early and held off; None for a latch with no clear."""
+    if kind.clear is None:
+        return None
+    return Wave(0.0).ramp(T_RELEASE, vdd, ramp_time(FAST_SLEW))
+
+
+def _waves(kind, vdd, gate, data):
+    waves = {kind.gate: gate, kind.data: data}
+    if kind.clear:
+        waves[kind.clear] = _clear_wave(kind, vdd)
+    return waves
+
+
+def transparent_arcs(cell, corner, netlist, slew, load):
+    """D to Q with the latch open, Q rising then falling, from one run."""
+    kind = cell_kind(cell)
+    vdd = kit.CORNERS[corner].vdd
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    gap = ramp + settle_time(load)
+    t_rise = T_RELEASE + fast + ramp / 2 + 0.3e-9
+    t_fall = t_rise + gap
+    gate = Wave(kind.gate_level(vdd, True))
+    data = Wave(0.0).ramp(t_rise, vdd, ramp).ramp(t_fall, 0.0, ramp)
+    run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, t_fall + gap,
+              max_step(ramp), bench="transparent_arcs")
+    simulate(run, kind.outputs)
+    results = {}
+    for t_edge, edge in ((t_rise, "rise"), (t_fall, "fall")):
+        delay, slew_out = edge_delay(run, vdd, kind.data, edge, "Q", edge, start=t_edge - ramp / 2)
+        results[f"Q/cell_{edge}"], results[f"Q/{edge}_transition"] = delay, slew_out
+    return results, 1
+
+
+def gate_arcs(cell, corner, netlist, slew, load):
+    """The opening gate edge to Q, Q rising then falling, from one run.
+
+    A fast pulse of the gate first stores 0, so that neither opening starts
+    from a state the operating point chose.
+    """
+    kind = cell_kind(cell)
+    vdd = kit.CORNERS[corner].vdd
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    gap = ramp + settle_time(load)
+    shut, open_ = kind.gate_level(vdd, False), kind.gate_level(vdd, True)
+    t_store = T_RELEASE + 2 * fast + 0.2e-9
+    t_shut = t_store + 0.2e-9 + settle_time(load)
+    t_open_1 = t_shut + fast + 0.3e-9 + ramp / 2 + 0.2e-9
+    t_close = t_open_1 + gap
+    t_open_2 = t_close + ramp + 0.3e-9 + 0.2e-9
+    gate = (Wave(shut).ramp(t_store, open_, fast).ramp(t_shut, shut, fast)
+            .ramp(t_open_1, open_, ramp).ramp(t_close, shut, ramp).ramp(t_open_2, open_, ramp))
+    data = Wave(0.0).ramp(t_shut + fast + 0.3e-9, vdd, fast).ramp(t_close + ramp / 2 + 0.3e-9, 0.0, fast)
+    run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, t_open_2 + gap,
+              max_step(ramp), bench="gate_arcs")
+    simulate(run, kind.outputs)
+    require_level(run, vdd, "Q", 0.0, t_open_1 - ramp / 2)
+    results = {}
+    for t_edge, edge in ((t_open_1, "rise"), (t_open_2, "fall")):
+        delay, slew_out = edge_delay(run, vdd, kind.gate, kind.opening, "Q", edge, start=t_edge - ramp / 2)
+        results[f"Q/cell_{edge}"], results[f"Q/{edge}_transition"] = delay, slew_out
+    return results, 1
+
+
+# Side states of the clear arc as (latch open, D level); an open latch must hold D high to store 1
+CLEAR_SIDES = ((False, 0), (False, 1), (True, 1))
+
+
+def clear_arc(cell, corner, netlist, slew, load, transparent, data_level):
+    """RESET_B falling to Q, from a stored 1, with the latch open or shut and D at a side level."""
+    kind = cell_kind(cell)
+    if kind.clear is None:
+        raise VoidPoint(f"{cell} has no clear pin")
+    vdd = kit.CORNERS[corner].vdd
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    settle = settle_time(load)
+    shut, open_ = kind.gate_level(vdd, False), kind.gate_level(vdd, True)
+    t_open = T_RELEASE + 2 * fast + 0.2e-9
+    gate = Wave(shut).ramp(t_open, open_, fast)
+    t_side = t_open + 0.6e-9 + settle
+    data = Wave(vdd)
+    if not transparent:
+        gate.ramp(t_side, shut, fast)
+        if data_level == 0:
+            data.ramp(t_side + 0.3e-9, 0.0, fast)
+    t_clear = t_side + 0.6e-9 + ramp / 2
+    clear = Wave(0.0).ramp(T_RELEASE, vdd, fast).ramp(t_clear, 0.0, ramp)
+    run = Run(cell, corner, str(netlist), {kind.gate: gate, kind.data: data, kind.clear: clear},
+              {"Q": load * 1e-12}, t_clear + ramp / 2 + settle, max_step(ramp), bench="latch_clear_arc")
+    simulate(run, kind.outputs)
+    require_level(run, vdd, "Q", vdd, t_clear - ramp / 2)
+    delay, slew_out = edge_delay(run, vdd, kind.clear, "fall", "Q", "fall", start=t_clear - ramp / 2)
+    return {"Q/cell_fall": delay, "Q/fall_transition": slew_out}, 1
+
+
+def release_arc(cell, corner, netlist, slew, load):
+    """RESET_B rising to Q with the latch open and D high, the one state in which the release moves Q."""
+    kind = cell_kind(cell)
+    if kind.clear is None:
+        raise VoidPoint(f"{cell} has no clear pin")
+    vdd = kit.CORNERS[corner].vdd
+    ramp = ramp_time(slew)
+    settle = settle_time(load)
+    t_release = T_RELEASE + ramp / 2 + 0.3e-9
+    clear = Wave(0.0).ramp(t_release, vdd, ramp)
+    run = Run(cell, corner, str(netlist), {kind.gate: Wave(kind.gate_level(vdd, True)), kind.data: Wave(vdd),
+                                           kind.clear: clear},
+              {"Q": load * 1e-12}, t_release + ramp / 2 + settle, max_step(ramp), bench="latch_release_arc")
+    simulate(run, kind.outputs)
+    require_level(run, vdd, "Q", 0.0, t_release - ramp / 2)
+    delay, slew_out = edge_delay(run, vdd, kind.clear, "rise", "Q", "rise", start=t_release - ramp / 2)
+    return {"Q/cell_rise": delay, "Q/rise_transition": slew_out}, 1
+
+
+def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
+    """Charge over swing of one latch input, both edges, with the stored 0 never changing.
+
+    A fast pulse of the gate stores 0 with D low, and the pin then swings from
+    its idle level and back; RESET_B swings low and back with Q already 0.
+    """
+    kind = cell_kind(cell)
+    vdd = kit.CORNERS[corner].vdd
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    shut, open_ = kind.gate_level(vdd, False), kind.gate_level(vdd, True)
+    t_store = T_RELEASE + 2 * fast + 0.2e-9
+    t_first = t_store + 0.4e-9 + fast + ramp / 2 + 1.0e-9
+    t_second = t_first + ramp + 1.5e-9
+    window = ramp / 2 + 1.0e-9
+    gate = Wave(shut).ramp(t_store, open_, fast).ramp(t_store + 0.4e-9, shut, fast)
+    waves = _waves(kind, vdd, gate, Wave(0.0))
+    idle = waves[pin].level
+    swing = 0.0 if idle == vdd else vdd
+    waves[pin].ramp(t_first, swing, ramp).ramp(t_second, idle, ramp)
+    order = ("rise", "fall") if swing == vdd else ("fall", "rise")
+    run = Run(cell, corner, str(netlist), waves, {}, t_second + window + 0.2e-9, max_step(ramp),
+              bench=f"pin_cap_{pin}")
+    simulate(run, kind.outputs)
+    require_level(run, vdd, "Q", 0.0, t_second + window)
+    result = {}
+    for edge, t_edge in zip(order, (t_first, t_second)):
+        charge = measure.integral(run.time, current(run, pin), t_edge - ramp / 2 - 0.05e-9, t_edge + window)
+        try:
+            result[edge] = capacitance_from_charge(charge, edge, vdd)
+        except ValueError as error:
+            raise void(run, f"{pin}: {error}") from None
+    return result, 1
