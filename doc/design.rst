@@ -174,7 +174,7 @@ The full characterisation chooses the index of every table. The CI sample, ``wis
 Runs and time
 ~~~~~~~~~~~~~
 
-The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the committed lib/wisket_tt.lib. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
+The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the sg13g2_dfrbp_1 group of the committed lib/wisket_tt.lib. The run of 20 December that added the latches made the same runs for sg13g2_dfrbp_1 and the same cell group, in 1,648 s. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +240,132 @@ The full characterisation below is the run of ``wisket characterize --corner tt`
      - 8,228
      - 1,530
 
+The latches come from the run of ``wisket characterize --corner tt`` on 20 December 2026 on this machine, with 8 workers, which wrote their groups of lib/wisket_tt.lib. A left-out table is in signoff/pending with its worst miss. Every miss of a latch table lies at the middle of the first interval of one slew, 80.8 ps, or inside it, where the tables bend more than two refinements follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Step
+     - Final index
+     - ngspice runs
+     - 8 workers (s)
+   * - sg13g2_dlhq_1
+     - D to Q, grid and centres
+     - 8 by 9
+     - 149
+     - 12.4
+   * - 
+     - GATE to Q, grid and centres
+     - 8 by 9
+     - 149
+     - 21.4
+   * - 
+     - setup of D rising
+     - 6 by 6
+     - 698
+     - 
+   * - 
+     - setup of D falling
+     - 11 by 10
+     - 1,792
+     - 
+   * - 
+     - hold of D rising, left out
+     - 7 by 8
+     - 1,037
+     - 
+   * - 
+     - hold of D falling
+     - 11 by 9
+     - 1,645
+     - 
+   * - 
+     - pulse width of GATE high
+     - 7
+     - 239
+     - 
+   * - 
+     - constraints and pulse widths together
+     - 
+     - 5,411
+     - 408
+   * - 
+     - all of the cell
+     - 
+     - 5,711
+     - 442
+   * - sg13g2_dllrq_1
+     - D to Q, grid and centres
+     - 7 by 7
+     - 85
+     - 7.8
+   * - 
+     - GATE_N to Q, grid and centres
+     - 7 by 7
+     - 85
+     - 12.1
+   * - 
+     - RESET_B falling to Q, grid and centres
+     - 11 by 9
+     - 633
+     - 44.7
+   * - 
+     - RESET_B rising to Q, grid and centres
+     - 11 by 9
+     - 209
+     - 9.4
+   * - 
+     - setup of D rising, left out
+     - 9 by 12
+     - 1,704
+     - 
+   * - 
+     - setup of D falling
+     - 6 by 6
+     - 696
+     - 
+   * - 
+     - hold of D rising, left out
+     - 8 by 12
+     - 1,567
+     - 
+   * - 
+     - hold of D falling
+     - 7 by 8
+     - 1,064
+     - 
+   * - 
+     - recovery of RESET_B, left out
+     - 8 by 10
+     - 1,425
+     - 
+   * - 
+     - removal of RESET_B, left out
+     - 9 by 10
+     - 1,588
+     - 
+   * - 
+     - pulse width of GATE_N low, left out
+     - 6
+     - 202
+     - 
+   * - 
+     - pulse width of RESET_B low
+     - 7
+     - 476
+     - 
+   * - 
+     - constraints and pulse widths together
+     - 
+     - 8,722
+     - 720
+   * - 
+     - all of the cell
+     - 
+     - 9,737
+     - 795
+
 The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine. The 2-core times come from ``.ci/run`` in a fresh clone of commit 8aa6608 on the same day and machine, held to two cores with taskset, which made the same runs.
 
 .. list-table::
@@ -275,7 +401,7 @@ On two cores a constraint trial took about 1.3 s of one core and a delay run abo
 Setup and hold definition
 -------------------------
 
-Our constraints of sg13g2_dfrbp_1 lay 23% from the kit's tables at the median before this change and lie 25% from them now, by signoff's reference check on the runs that the Results name. ``wisket study definition`` measures how much of that comes from the pass criterion. It searches setup and hold of D, rising and falling, at two points of the constraint grid, one with both slews at 18.6 ps and one with both at 516.36 ps. Each search uses the setup and hold bench above and runs over the whole bracket to 1 ps under one of five criteria. Q may arrive at most 5%, 10% or 20% later than the reference delay, or at most 10 ps later, or at any delay as long as it captures the bit and keeps it. The kit's value at the same point comes from its tt Liberty. The command writes our value, the kit's, the runs and the final interval of every search to build/report/definition.csv.
+Our constraints of sg13g2_dfrbp_1 lay 23% from the kit's tables at the median before the searches were refined and 24.6% after, by signoff's reference check of that cell alone on 20 December 2026, before the latches joined the library. ``wisket study definition`` measures how much of that comes from the pass criterion. It searches setup and hold of D, rising and falling, at two points of the constraint grid, one with both slews at 18.6 ps and one with both at 516.36 ps. Each search uses the setup and hold bench above and runs over the whole bracket to 1 ps under one of five criteria. Q may arrive at most 5%, 10% or 20% later than the reference delay, or at most 10 ps later, or at any delay as long as it captures the bit and keeps it. The kit's value at the same point comes from its tt Liberty. The command writes our value, the kit's, the runs and the final interval of every search to build/report/definition.csv.
 
 The table below comes from the run of ``wisket study definition`` on 20 December 2026 on this machine, with 8 workers, after the last change to the benches. Its 40 searches took 540 ngspice runs and 83 s. Values are in ps, and a negative hold means D may change before the clock edge.
 
@@ -371,6 +497,30 @@ So the criterion explains part of that difference but not all of it. A looser cr
 Results
 -------
 
-``signoff run signoff/wisket.toml`` on 20 December 2026, on the committed library of the run above and a CI sample filled on its index, ended SIGNOFF OPEN. rebuilt, logic, arcs (33 of 33), reference and spec passed, and liberty is open only on the four cells not built yet. The median error of our delays and slews against the kit's tables at tt was 1.59%, against a bound of 10%. Our constraints lie 24.6% from the kit's at the median, which signoff notes and does not judge.
+``.ci/run`` in a fresh clone of commit d8b3ffc on 20 December 2026 on this machine, with 8 cores, ran ``signoff run signoff/wisket.toml`` on the committed library of the runs above and a CI sample filled on its index, and it ended SIGNOFF OPEN. lock, rebuilt, logic, arcs (85 of 85 over the three cells), reference and spec passed, and liberty is open only on sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which are not built yet. The median error of our delays and slews against the kit's tables at tt was 1.19%, against a bound of 10%. Our constraints of the three cells lie 19.9% from the kit's at the median, which signoff notes and does not judge. The whole ``.ci/run`` took 638 s.
 
-The constraint bench printed constraints.error_ratio = 0.768 at tt over 18 points and 322 runs, against a bound of 1. Its worst point was the CLK low pulse width at 60.1 ps, where the table gives 165.31 ps and the direct search 159.20 ps. The hold tables of D and the CLK high pulse width are left out of the library and stand in signoff/pending with their errors. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py).
+.. list-table::
+   :header-rows: 1
+
+   * - Spec row
+     - Points
+     - Runs
+     - error_ratio
+     - Worst point
+   * - constraint_between (sg13g2_dfrbp_1)
+     - 18
+     - 322
+     - 0.768
+     - CLK low pulse width at 60.1 ps, table 165.31 ps against 159.20 ps
+   * - constraint_between_sg13g2_dlhq_1
+     - 12
+     - 183
+     - 0.862
+     - GATE high pulse width at 60.1 ps, table 107.50 ps against 103.06 ps
+   * - constraint_between_sg13g2_dllrq_1
+     - 9
+     - 183
+     - 0.277
+     - hold of D falling at 2.093 ns and 2.3 ns, table -246.44 ps against -249.90 ps
+
+Every bound is 1. The tables that are left out of the library stand in signoff/pending with their errors, and the bench of a cell skips only those. ``wisket map`` mapped the shift register onto 4 sg13g2_dfrbp_1 with the fresh sample and the committed library, and the latch pipeline onto 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1 with the committed library. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py).
