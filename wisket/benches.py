@@ -102,14 +102,19 @@ def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
         order = ("rise", "fall")
     run = Run(cell, corner, str(netlist), waves, {}, t_fall + window + 0.2e-9, max_step(ramp), bench=f"pin_cap_{pin}")
     simulate(run, kind.outputs)
+    return edge_capacitances(run, pin, vdd, ramp, window, zip(order, (t_rise, t_fall))), 1
+
+
+def edge_capacitances(run, pin, vdd, ramp, window, edges):
+    """Capacitance of a pin at each of its edges, given as (edge, 50% time), from the charge of its source."""
     result = {}
-    for edge, t_edge in zip(order, (t_rise, t_fall)):
+    for edge, t_edge in edges:
         charge = measure.integral(run.time, current(run, pin), t_edge - ramp / 2 - 0.05e-9, t_edge + window)
         try:
             result[edge] = capacitance_from_charge(charge, edge, vdd)
         except ValueError as error:
             raise void(run, f"{pin}: {error}") from None
-    return result, 1
+    return result
 
 
 def capacitance_from_charge(charge, edge, vdd):

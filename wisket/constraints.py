@@ -140,10 +140,21 @@ def clock_time(run, kind, vdd, t_clock, ramp_clock):
     return t
 
 
-def search_edge(trial, reference, where, upper, lower, guess, resolution):
-    """Run the reference at the long end, then search from the guess or over the whole bracket."""
+def search_edge(outcome, where, lower, upper, guess, resolution, pushout):
+    """Run the reference at the long end, then search from the guess or over the whole bracket.
+
+    outcome(x, latest) runs one trial and gives whether it passed, its delay
+    and the run. The reference's delay sets the latest delay of every trial.
+    """
     try:
-        reference()
+        passed, delay, run = outcome(upper, None)
+        if not passed:
+            raise void(run, f"the long end, {upper:.4g} s, does not pass")
+        latest = None if delay is None else pushout.latest(delay)
+
+        def trial(x):
+            return outcome(x, latest)[0]
+
         if guess is None:
             found = search.bisect(trial, lower, upper, resolution, long_end_passed=True)
         else:
@@ -161,26 +172,17 @@ def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=N
     ramp_pin, ramp_clock = ramp_time(slew_pin), ramp_time(slew_clock)
     output = kind.outputs[0]
     span = constraint_span(ramp_pin, ramp_clock)
-    limit = {}
 
-    def trial(x):
+    def outcome(x, latest):
         run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd)
         simulate(run, kind.outputs)
         if expect is None:
             return holds(run, vdd, output, 0.0, after=t_clock - ramp_clock), None, run
-        passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock),
-                                 limit.get("latest"))
+        passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock), latest)
         return passed, delay, run
 
-    def reference():
-        passed, delay, run = trial(span)
-        if not passed:
-            raise void(run, f"{check} {edge}: the long end does not pass")
-        if delay is not None:
-            limit["latest"] = pushout.latest(delay)
-
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_clock:.6g} ns"
-    return search_edge(lambda x: trial(x)[0], reference, where, span, -span, guess, resolution)
+    return search_edge(outcome, where, -span, span, guess, resolution, pushout)
 
 
 def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
@@ -191,9 +193,8 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
     ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
     output = kind.outputs[0]
     t_release = 0.1e-9
-    limit = {}
 
-    def outcome(width):
+    def outcome(width, latest):
         t0 = t_release + fast + ramp + 0.6e-9
         clear = Wave(0.0).ramp(t_release, vdd, fast)
         if pin == kind.clock and level == "high":
@@ -221,16 +222,10 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
                   {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP,
                   bench=f"pulse_{pin}_{level}")
         simulate(run, kind.outputs)
-        passed, delay = captures(run, vdd, output, expect, t_edge, limit.get("latest"))
+        passed, delay = captures(run, vdd, output, expect, t_edge, latest)
         return passed, delay, run
 
     upper = ramp + 2.0e-9
 
-    def reference():
-        passed, delay, run = outcome(upper)
-        if not passed:
-            raise void(run, f"pulse of {pin} {level}: the long end does not work")
-        limit["latest"] = pushout.latest(delay)
-
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return search_edge(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)
+    return search_edge(outcome, where, 0.0, upper, guess, resolution, pushout)

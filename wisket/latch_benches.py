@@ -1,9 +1,9 @@
 """Delay, slew and pin capacitance benches of a latch: one transient each, every crossing required."""
 
-from . import kit, measure
-from .benches import PIN_CAP_SLEW, capacitance_from_charge, edge_delay, require_level
+from . import kit
+from .benches import PIN_CAP_SLEW, edge_capacitances, edge_delay, require_level
 from .cells import cell_kind
-from .decks import Run, VoidPoint, current, simulate, void
+from .decks import Run, VoidPoint, simulate
 from .stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
 
 T_RELEASE = 0.1e-9
@@ -147,11 +147,4 @@ def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
               bench=f"pin_cap_{pin}")
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_second + window)
-    result = {}
-    for edge, t_edge in zip(order, (t_first, t_second)):
-        charge = measure.integral(run.time, current(run, pin), t_edge - ramp / 2 - 0.05e-9, t_edge + window)
-        try:
-            result[edge] = capacitance_from_charge(charge, edge, vdd)
-        except ValueError as error:
-            raise void(run, f"{pin}: {error}") from None
-    return result, 1
+    return edge_capacitances(run, pin, vdd, ramp, window, zip(order, (t_first, t_second))), 1

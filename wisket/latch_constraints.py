@@ -75,28 +75,20 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
     vdd = kit.CORNERS[corner].vdd
     ramp_pin, ramp_gate = ramp_time(slew_pin), ramp_time(slew_gate)
     margin = latch_span(ramp_pin, ramp_gate) if margin is None else margin
-    limit = {}
     moves = edge if check in ("setup", "hold") else kind.release
 
-    def trial(x):
+    def outcome(x, latest):
         run, pin, t_pin, start = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate,
                                                 vdd, margin)
         simulate(run, kind.outputs)
         if check in ("hold", "removal"):
             return holds(run, vdd, "Q", start, after=T_READY), None, run
         t_in = pin_time(run, pin, moves, vdd, t_pin, ramp_pin)
-        passed, delay = captures(run, vdd, "Q", "fall" if start else "rise", t_in, limit.get("latest"))
+        passed, delay = captures(run, vdd, "Q", "fall" if start else "rise", t_in, latest)
         return passed, delay, run
 
-    def reference():
-        passed, delay, run = trial(margin)
-        if not passed:
-            raise void(run, f"{check} {edge}: the long end does not pass")
-        if delay is not None:
-            limit["latest"] = pushout.latest(delay)
-
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns"
-    return search_edge(lambda x: trial(x)[0], reference, where, margin, -margin, guess, resolution)
+    return search_edge(outcome, where, -margin, margin, guess, resolution, pushout)
 
 
 def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
@@ -114,9 +106,8 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
         raise VoidPoint(f"a pulse of {pin} {level} shuts the latch; its open level is the one to search")
     if pin not in (kind.gate, kind.clear):
         raise VoidPoint(f"{cell} has no pulse width on {pin}")
-    limit = {}
 
-    def outcome(width):
+    def outcome(width, latest):
         # the latch starts open and shuts on the stored bit, 0 for a gate pulse and 1 for a clear pulse
         t_shut = T_READY + fast / 2
         gate = Wave(open_).ramp(t_shut, shut, fast)
@@ -139,16 +130,10 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
         run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
                   SEARCH_STEP, bench=f"latch_pulse_{pin}_{level}")
         simulate(run, kind.outputs)
-        passed, delay = captures(run, vdd, "Q", expect, t_edge, limit.get("latest"))
+        passed, delay = captures(run, vdd, "Q", expect, t_edge, latest)
         return passed, delay, run
 
     upper = ramp + 2.0e-9
 
-    def reference():
-        passed, delay, run = outcome(upper)
-        if not passed:
-            raise void(run, f"pulse of {pin} {level}: the long end does not work")
-        limit["latest"] = pushout.latest(delay)
-
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return search_edge(lambda x: outcome(x)[0], reference, where, upper, 0.0, guess, resolution)
+    return search_edge(outcome, where, 0.0, upper, guess, resolution, pushout)

@@ -1,4 +1,4 @@
-/* Two latch cells for the mapping tests, written by hand with round pin capacitances and no timing. */
+/* Two latch cells for the mapping tests, written as plain text with round pin capacitances and no timing. */
 library (wisket_latches) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
