@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, and L1 to L3 from our own review of the latch work. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, and L1 to L4 from our own review and runs of the latch work. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - low
      - synth/map.tcl runs simplemap before dfflibmap.
      - tests/test_synthesis.py (both designs map onto our Liberty files).
+   * - L4
+     - signoff's arcs check of a first latch library found GATE to Q rising at a 2.507 ns opening edge into 1 fF at 3,703 ps on sg13g2_dlhq_1 and 3,757 ps on sg13g2_dllrq_1, where ngspice gives 472 ps and 529 ps. The delay was looked for from a full ramp before the opening edge, which reached back to the gate pulse that stores 0.
+     - high
+     - Every latch delay is looked for from the start of its own input ramp.
+     - tests/test_latch_benches.py (a 2.507 ns opening into 1 fF of both latches lies between 0.35 and 0.7 ns), and signoff's arcs check.
