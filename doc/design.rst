@@ -366,7 +366,7 @@ The latches come from the run of ``wisket characterize --corner tt`` on 20 Decem
      - 9,737
      - 795
 
-The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine. The 2-core times come from ``.ci/run`` in a fresh clone of commit 8aa6608 on the same day and machine, held to two cores with taskset, which made the same runs.
+The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine. The 2-core times come from ``.ci/run`` in a fresh clone of commit bcb3ab5 on the same day and machine, held to two cores with taskset, which made the same runs. An earlier such run of commit 8aa6608 took 1,444 s for the same sample, so the 2-core times vary by about a fifth from run to run here.
 
 .. list-table::
    :header-rows: 1
@@ -378,15 +378,15 @@ The CI sample fills the same index points and refines nothing. The 8-worker time
    * - outputs from CLK, grid
      - 63
      - 16
-     - 50
+     - 41
    * - outputs from RESET_B, grid
      - 224
      - 28
-     - 122
+     - 109
    * - constraints and pulse widths, grid
      - 1,960
      - 368
-     - 1,271
+     - 1,551
    * - pin capacitance
      - 3
      - 1
@@ -394,9 +394,9 @@ The CI sample fills the same index points and refines nothing. The 8-worker time
    * - the CI sample
      - 2,250
      - 413
-     - 1,444
+     - 1,702
 
-On two cores a constraint trial took about 1.3 s of one core and a delay run about 1.2 s. That whole ``.ci/run`` took 1,762 s on two cores. pytest took 51 s of it and the sample 1,444 s, and of ``signoff run`` the constraint bench took 232 s for 322 runs and the arcs check 58 s.
+On two cores a constraint trial took about 1.6 s of one core and a delay run about 1 s. That whole ``.ci/run`` took 2,268 s on two cores, against 1,762 s on 8aa6608 before the latches. pytest took 79 s of it and the sample 1,702 s. Of ``signoff run``, the logic check took 134 s, the arcs check 354 s over the three cells, and the spec rows 444 s for the three constraint benches, which made 322, 183 and 183 runs.
 
 Setup and hold definition
 -------------------------
