@@ -4,18 +4,12 @@ from wisket import characterize as ch
 from wisket import kit, liberty
 from wisket.search import Edge
 
+from test_characterize import StubWorkers
 from test_liberty import read_with_opensta
 
 
-class LatchStub:
+class LatchStub(StubWorkers):
     """Stands in for the pool with smooth made-up latch answers."""
-
-    def __init__(self):
-        self.jobs = []
-
-    def map(self, function, jobs):
-        self.jobs += [(function.__name__, job) for job in jobs]
-        return [getattr(self, function.__name__)(*job) for job in jobs]
 
     @staticmethod
     def transparent_arcs(cell, corner, netlist, slew, load):
@@ -44,10 +38,6 @@ class LatchStub:
     @staticmethod
     def latch_pulse_width(cell, corner, netlist, pin, level, slew, side, guess):
         return Edge(100e-12 + 60e-12 * slew + 10e-12 * side, 0.4e-12, 7)
-
-    @staticmethod
-    def pin_capacitance(cell, corner, netlist, pin):
-        return {"rise": 2.5e-15, "fall": 2.6e-15}, 1
 
 
 def groups(result):
