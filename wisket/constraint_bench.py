@@ -16,7 +16,8 @@ from .decks import VoidPoint, extracted_netlist
 from .grid import between_points, error_ratio, interpolate, interpolate_line, widest
 
 RESOLUTION = 0.5e-12
-CHECKS = {f"{check}_{edge}": check for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")}
+CHECKS = {f"{check}_{edge}": check
+          for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")}
 SEARCHES = {"constraint": constraints.constraint, "pulse": constraints.pulse_width,
             "latch_constraint": latch_constraints.latch_constraint, "latch_pulse": latch_constraints.latch_pulse_width}
 
