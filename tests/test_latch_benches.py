@@ -119,3 +119,15 @@ def test_a_slow_opening_is_timed_from_its_own_edge_not_the_store_pulse(spice, ce
     opened, _ = lb.gate_arcs(cell, "tt", str(NETLISTS[cell]), 2.5074, 0.001)
     for edge in ("rise", "fall"):
         assert 0.35e-9 < opened[f"Q/cell_{edge}"] < 0.7e-9
+
+
+def test_a_constrained_pin_that_never_moves_voids_the_trial(spice):
+    kind = cell_kind(HIGH)
+    ramp = ramp_time(FAST)
+    run, pin, t_pin, _ = lc.constraint_run(kind, HIGH, "tt", str(NETLISTS[HIGH]), "setup", "rise", 0.2e-9, ramp,
+                                           ramp, VDD, 0.6e-9)
+    simulate(run, kind.outputs)
+    assert lc.pin_time(run, pin, "rise", VDD, t_pin, ramp) == pytest.approx(t_pin, abs=1e-12)
+    # D rises once, so a falling edge is not there to time from
+    with pytest.raises(VoidPoint, match="no fall edge"):
+        lc.pin_time(run, pin, "fall", VDD, t_pin, ramp)

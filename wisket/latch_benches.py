@@ -9,17 +9,11 @@ from .stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
 T_RELEASE = 0.1e-9
 
 
-def _clear_wave(kind, vdd):
-    """The clear pin, released early and held off; None for a latch with no clear."""
-    if kind.clear is None:
-        return None
-    return Wave(0.0).ramp(T_RELEASE, vdd, ramp_time(FAST_SLEW))
-
-
 def _waves(kind, vdd, gate, data):
+    """The gate and D waves, with any clear released early and held off."""
     waves = {kind.gate: gate, kind.data: data}
     if kind.clear:
-        waves[kind.clear] = _clear_wave(kind, vdd)
+        waves[kind.clear] = Wave(0.0).ramp(T_RELEASE, vdd, ramp_time(FAST_SLEW))
     return waves
 
 
