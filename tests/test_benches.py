@@ -1,10 +1,15 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from wisket import benches, measure
+from wisket import benches, liberty, measure
 from wisket.decks import Run, VoidPoint
 
-from conftest import NETLIST
+from conftest import NETLIST, NETLISTS
+
+LIBRARY = Path(__file__).resolve().parents[1] / "lib" / "wisket_tt.lib"
 
 CELL = "sg13g2_dfrbp_1"
 VDD = 1.2
@@ -44,3 +49,61 @@ def test_capacitance_from_charge_by_edge_and_sign():
     for charge, edge in ((2.4e-15, "rise"), (-2.4e-15, "fall"), (0.0, "rise")):
         with pytest.raises(ValueError):
             benches.capacitance_from_charge(charge, edge, VDD)
+
+
+def test_clock_energy_against_the_supply_integral_of_the_same_run(spice, monkeypatch):
+    runs = []
+
+    def keep(run, outputs):
+        runs.append(simulate(run, outputs))
+        return run
+
+    simulate = benches.simulate
+    monkeypatch.setattr(benches, "simulate", keep)
+    load, slew = 0.3, 0.0966
+    results, _ = benches.clock_arcs(CELL, "tt", str(NETLIST), slew, load)
+    run = runs[0]
+    # the capture of 1, from the start of the clock ramp to the start of its fall
+    ramp = slew * 1e-9 / 0.6
+    rises = [t for t, v in run.waves["CLK"].points[1:] if v == VDD]
+    start, end = rises[0] - ramp, run.waves["CLK"].points[3][0]
+    inside = (run.time >= start) & (run.time <= end)
+    t, i = run.time[inside], -run.vectors["i(vvdd)"][inside]
+    q = run.vectors["v(q)"][inside]
+    drawn = VDD * np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))
+    # the load still takes charge at the end, which is no leakage
+    still = load * 1e-12 * (q[-1] - q[-2]) / (t[-1] - t[-2])
+    leaking = VDD * (i[-1] - still) * (t[-1] - t[0])
+    stored = load * 1e-12 * VDD * (q[-1] - q[0])
+    by_hand = drawn - leaking - stored
+    # about 26 fJ against 432 fJ for the load, so a missing C*V^2 or a factor of 2 is far outside 3%
+    assert 15e-15 < by_hand < 40e-15
+    assert results["Q/rise_power"] == pytest.approx(by_hand, rel=0.03)
+    assert results["Q_N/fall_power"] == results["Q/rise_power"]
+
+
+def test_clear_and_preset_together_as_the_library_writes_them(spice):
+    scan = "sg13g2_sdfbbp_1"
+    levels, runs = benches.both_forced(scan, "tt", str(NETLISTS[scan]))
+    assert runs == 1
+    group = liberty.cell_group(LIBRARY.read_text(), scan)
+    written = dict(re.findall(r'(clear_preset_var[12]) : "(\w)";', group))
+    assert written == {"clear_preset_var1": levels["Q"], "clear_preset_var2": levels["Q_N"]}
+    # the outputs of this netlist stand apart, so the run cannot have read one rail twice
+    assert levels["Q"] != levels["Q_N"]
+
+
+def test_clear_and_preset_need_a_preset_pin(spice):
+    with pytest.raises(VoidPoint, match="no preset pin"):
+        benches.both_forced(CELL, "tt", str(NETLIST))
+
+
+def test_an_output_between_the_rails_with_both_forced_voids(spice, monkeypatch):
+    def halfway(run, outputs):
+        run.time = np.linspace(0.0, run.stop, 101)
+        run.vectors = {f"v({pin.lower()})": np.full(101, VDD / 2) for pin in outputs}
+        return run
+
+    monkeypatch.setattr(benches, "simulate", halfway)
+    with pytest.raises(VoidPoint, match="at neither rail"):
+        benches.both_forced("sg13g2_sdfbbp_1", "tt", "netlist")

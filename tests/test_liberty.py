@@ -57,6 +57,16 @@ def small_result():
             {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
              "tables": {"rise_constraint": {"index_1": [0.02, 0.5], "values": [0.1, 0.2]}}},
         ],
+        "internal_power": [
+            {"pin": "Q", "related_pin": "CLK", "tables": {"rise_power": table(2, 3, 0.03), "fall_power": table(2, 3)}},
+            {"pin": "Q", "related_pin": "RESET_B", "tables": {"fall_power": table(3, 3, 0.02)}},
+            {"pin": "CLK", "related_pin": None, "when": "!D&RESET_B&!Q&Q_N",
+             "tables": {"rise_power": {"index_1": [0.02, 0.5], "values": [0.011, 0.012]},
+                        "fall_power": {"index_1": [0.02, 0.5], "values": [0.021, 0.022]}}},
+        ],
+        "leakage": [{"when": "!CLK&!D&RESET_B&!Q&Q_N", "value": 500.0},
+                    {"when": "!CLK&D&RESET_B&Q&!Q_N", "value": 640.0},
+                    {"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value": 480.0}],
     }
 
 
@@ -71,6 +81,8 @@ def test_opensta_reads_a_written_library_of_mixed_table_sizes(tmp_path):
     text = path.read_text()
     for template in ("delay_template_2x3", "delay_template_3x3", "constraint_template_2x2", "pulse_template_2"):
         assert f"lu_table_template ({template})" in text
+    for template in ("power_template_2x3", "power_template_3x3", "passive_template_2"):
+        assert f"power_lut_template ({template})" in text
     done = read_with_opensta(path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert f"cell {CELL}" in done.stdout
@@ -250,3 +262,40 @@ def test_a_library_with_no_max_capacitance_or_no_file_fails(tmp_path):
         reach_problems(path, CELL)
     with pytest.raises(liberty.LibertyError, match="is missing"):
         reach_problems(tmp_path / "none.lib", CELL)
+
+
+def test_leakage_is_written_per_state_with_its_mean():
+    lines = liberty.cell_lines(small_result(), 52.6176)
+    assert "    cell_leakage_power : 540;" in lines
+    at = lines.index('      when : "!CLK&D&RESET_B&Q&!Q_N";')
+    assert lines[at - 1] == "      value : 640;"
+
+
+def test_a_cell_with_no_leakage_is_refused():
+    result = small_result()
+    result["leakage"] = []
+    with pytest.raises(ValueError, match="no measured leakage"):
+        liberty.cell_lines(result, 52.6176)
+
+
+def test_internal_power_lies_in_its_pin_with_its_related_pin():
+    text = "\n".join(liberty.cell_lines(small_result(), 52.6176))
+    q = text.split("pin (Q) {")[1].split("pin (Q_N)")[0]
+    clock, reset = q.split("internal_power () {")[1:]
+    assert 'related_pin : "CLK";' in clock and "rise_power (power_template_2x3)" in clock
+    assert 'related_pin : "RESET_B";' in reset and "fall_power (power_template_3x3)" in reset
+    assert "rise_power" not in reset
+    passive = text.split("pin (CLK) {")[1].split("pin (D)")[0].split("internal_power () {")[1]
+    assert "rise_power (passive_template_2)" in passive and "related_pin" not in passive
+    assert 'when : "!D&RESET_B&!Q&Q_N";' in passive
+
+
+def test_an_empty_or_unknown_power_table_is_refused():
+    result = small_result()
+    result["internal_power"][1]["tables"] = {}
+    with pytest.raises(ValueError, match="no table"):
+        liberty.cell_lines(result, 52.6176)
+    result = small_result()
+    result["internal_power"][0]["tables"]["rise_energy"] = table(2, 3)
+    with pytest.raises(ValueError, match="rise_energy"):
+        liberty.cell_lines(result, 52.6176)

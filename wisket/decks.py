@@ -113,6 +113,7 @@ def simulate(run, outputs):
     for pin in outputs:
         params[f"cl_{pin.lower()}"] = run.loads.get(pin, 0.0) or 1e-18
     names = [f"v({p.lower()})" for p in list(inputs) + list(outputs)] + [f"i(v{p.lower()})" for p in inputs]
+    names.append("i(vvdd)")
     try:
         session.alter(params)
         run.time, run.vectors = session.transient(run.step, run.stop, run.step, names)
@@ -131,6 +132,11 @@ def voltage(run, pin):
 
 def current(run, pin):
     return run.vectors[f"i(v{pin.lower()})"]
+
+
+def supply_current(run):
+    """Current drawn from VDD; ngspice gives a source's current into its + terminal, so it is negated."""
+    return -run.vectors["i(vvdd)"]
 
 
 def void(run, message):

@@ -28,6 +28,11 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * w * values[i][j + 1] + u * w * values[i + 1][j + 1])
 
 
+def timed(entries):
+    """The delay and slew entries of a point; energies ride along on the same grid unrefined."""
+    return {name: value for name, value in entries.items() if not name.endswith("_power")}
+
+
 def error_ratio(table_value, measured):
     """Error over the bound, the larger of 5% and 2 ps."""
     bound = max(ERROR_PCT / 100 * abs(measured), ERROR_S)
@@ -68,8 +73,8 @@ class DelayGrid:
         return [[self.values[(s, c)][name] for c in self.loads] for s in self.slews]
 
     def worst(self, point):
-        """Largest error ratio, over the tables, of the interpolated grid at a point run directly."""
-        measured = self.values[point]
+        """Largest error ratio, over the delay and slew tables, of the interpolated grid at a point run directly."""
+        measured = timed(self.values[point])
         ratios = []
         for name, value in measured.items():
             table_value = interpolate(self.slews, self.loads, self.table(name), *point)
@@ -123,7 +128,7 @@ class DelayGrid:
 
     def _one_axis(self, point, i, j, axis):
         """Error ratio at the middle of one edge of a cell, interpolated along that edge alone."""
-        measured = self.values[point]
+        measured = timed(self.values[point])
         worst = 0.0
         for name, value in measured.items():
             if axis == "load":

@@ -1,7 +1,7 @@
 """Delay, slew and pin capacitance benches of a latch: one transient each, every crossing required."""
 
 from . import kit
-from .benches import PIN_CAP_SLEW, edge_capacitances, edge_delay, require_level
+from .benches import PIN_CAP_SLEW, edge_delay, event_energy, input_edges, require_level
 from .cells import cell_kind
 from .decks import Run, VoidPoint, simulate
 from .stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
@@ -27,13 +27,16 @@ def transparent_arcs(cell, corner, netlist, slew, load):
     t_fall = t_rise + gap
     gate = Wave(kind.gate_level(vdd, True))
     data = Wave(0.0).ramp(t_rise, vdd, ramp).ramp(t_fall, 0.0, ramp)
-    run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, t_fall + gap,
+    stop = t_fall + gap
+    run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, stop,
               max_step(ramp), bench="transparent_arcs")
     simulate(run, kind.outputs)
     results = {}
-    for t_edge, edge in ((t_rise, "rise"), (t_fall, "fall")):
+    for t_edge, edge, end in ((t_rise, "rise", t_fall - ramp / 2), (t_fall, "fall", stop)):
         delay, slew_out = edge_delay(run, vdd, kind.data, edge, "Q", edge, start=t_edge - ramp / 2)
         results[f"Q/cell_{edge}"], results[f"Q/{edge}_transition"] = delay, slew_out
+        charging = [("Q", load * 1e-12)] if edge == "rise" else []
+        results[f"Q/{edge}_power"] = event_energy(run, vdd, t_edge - ramp / 2, end, charging)
     return results, 1
 
 
@@ -56,14 +59,17 @@ def gate_arcs(cell, corner, netlist, slew, load):
     gate = (Wave(shut).ramp(t_store, open_, fast).ramp(t_shut, shut, fast)
             .ramp(t_open_1, open_, ramp).ramp(t_close, shut, ramp).ramp(t_open_2, open_, ramp))
     data = Wave(0.0).ramp(t_shut + fast + 0.3e-9, vdd, fast).ramp(t_close + ramp / 2 + 0.3e-9, 0.0, fast)
-    run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, t_open_2 + gap,
+    stop = t_open_2 + gap
+    run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, stop,
               max_step(ramp), bench="gate_arcs")
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_open_1 - ramp / 2)
     results = {}
-    for t_edge, edge in ((t_open_1, "rise"), (t_open_2, "fall")):
+    for t_edge, edge, end in ((t_open_1, "rise", t_close - ramp / 2), (t_open_2, "fall", stop)):
         delay, slew_out = edge_delay(run, vdd, kind.gate, kind.opening, "Q", edge, start=t_edge - ramp / 2)
         results[f"Q/cell_{edge}"], results[f"Q/{edge}_transition"] = delay, slew_out
+        charging = [("Q", load * 1e-12)] if edge == "rise" else []
+        results[f"Q/{edge}_power"] = event_energy(run, vdd, t_edge - ramp / 2, end, charging)
     return results, 1
 
 
@@ -90,12 +96,14 @@ def clear_arc(cell, corner, netlist, slew, load, transparent, data_level):
             data.ramp(t_side + 0.3e-9, 0.0, fast)
     t_clear = t_side + 0.6e-9 + ramp / 2
     clear = Wave(0.0).ramp(T_RELEASE, vdd, fast).ramp(t_clear, 0.0, ramp)
+    stop = t_clear + ramp / 2 + settle
     run = Run(cell, corner, str(netlist), {kind.gate: gate, kind.data: data, kind.clear: clear},
-              {"Q": load * 1e-12}, t_clear + ramp / 2 + settle, max_step(ramp), bench="latch_clear_arc")
+              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_clear_arc")
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", vdd, t_clear - ramp / 2)
     delay, slew_out = edge_delay(run, vdd, kind.clear, "fall", "Q", "fall", start=t_clear - ramp / 2)
-    return {"Q/cell_fall": delay, "Q/fall_transition": slew_out}, 1
+    energy = event_energy(run, vdd, t_clear - ramp / 2, stop)
+    return {"Q/cell_fall": delay, "Q/fall_transition": slew_out, "Q/fall_power": energy}, 1
 
 
 def release_arc(cell, corner, netlist, slew, load):
@@ -108,13 +116,23 @@ def release_arc(cell, corner, netlist, slew, load):
     settle = settle_time(load)
     t_release = T_RELEASE + ramp / 2 + 0.3e-9
     clear = Wave(0.0).ramp(t_release, vdd, ramp)
+    stop = t_release + ramp / 2 + settle
     run = Run(cell, corner, str(netlist), {kind.gate: Wave(kind.gate_level(vdd, True)), kind.data: Wave(vdd),
                                            kind.clear: clear},
-              {"Q": load * 1e-12}, t_release + ramp / 2 + settle, max_step(ramp), bench="latch_release_arc")
+              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_release_arc")
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_release - ramp / 2)
     delay, slew_out = edge_delay(run, vdd, kind.clear, "rise", "Q", "rise", start=t_release - ramp / 2)
-    return {"Q/cell_rise": delay, "Q/rise_transition": slew_out}, 1
+    energy = event_energy(run, vdd, t_release - ramp / 2, stop, [("Q", load * 1e-12)])
+    return {"Q/cell_rise": delay, "Q/rise_transition": slew_out, "Q/rise_power": energy}, 1
+
+
+def passive_state(kind, pin):
+    """Levels of the other inputs and the stored bit while pin_capacitance swings a pin."""
+    levels = {kind.gate: int(kind.gate_level(1, False)), kind.data: 0}
+    if kind.clear:
+        levels[kind.clear] = 1
+    return levels, 0
 
 
 def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
@@ -141,4 +159,4 @@ def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
               bench=f"pin_cap_{pin}")
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_second + window)
-    return edge_capacitances(run, pin, vdd, ramp, window, zip(order, (t_first, t_second))), 1
+    return input_edges(run, pin, vdd, ramp, window, list(zip(order, (t_first, t_second)))), 1

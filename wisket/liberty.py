@@ -9,9 +9,13 @@ VARIABLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("constrained_pin_transition", "related_pin_transition"),
     "pulse": ("constrained_pin_transition", None),
+    "power": ("input_transition_time", "total_output_net_capacitance"),
+    "passive": ("input_transition_time", None),
 }
+TEMPLATE_GROUPS = {"power": "power_lut_template", "passive": "power_lut_template"}
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint", "fall_constraint")
+POWER_ORDER = ("rise_power", "fall_power")
 
 # Cell views that the measurements do not give
 CELL_VIEWS = {
@@ -25,6 +29,33 @@ CELL_VIEWS = {
             "RESET_B": {"direction": "input"},
         },
         "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+    },
+    "sg13g2_dfrbp_2": {
+        "footprint": "dfrbp",
+        "pins": {
+            "Q": {"direction": "output", "function": "IQ"},
+            "Q_N": {"direction": "output", "function": "IQN"},
+            "CLK": {"direction": "input", "clock": True},
+            "D": {"direction": "input", "nextstate_type": "data"},
+            "RESET_B": {"direction": "input"},
+        },
+        "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+    },
+    "sg13g2_sdfbbp_1": {
+        "footprint": "sdfbbp",
+        "pins": {
+            "Q": {"direction": "output", "function": "IQ"},
+            "Q_N": {"direction": "output", "function": "IQN"},
+            "CLK": {"direction": "input", "clock": True},
+            "D": {"direction": "input", "nextstate_type": "data"},
+            "RESET_B": {"direction": "input"},
+            "SCD": {"direction": "input", "nextstate_type": "scan_in"},
+            "SCE": {"direction": "input", "nextstate_type": "scan_enable"},
+            "SET_B": {"direction": "input"},
+        },
+        # what Q and Q_N do with both asserted is measured, and joins the group from the results
+        "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B",
+               "preset": "!SET_B"},
     },
     "sg13g2_dlhq_1": {
         "footprint": "dlhq",
@@ -62,6 +93,8 @@ def _index(values):
 
 
 def _table_kind(name, table):
+    if name.endswith("_power"):
+        return "power" if "index_2" in table else "passive"
     if "index_2" not in table:
         return "pulse"
     return "constraint" if name.endswith("_constraint") else "delay"
@@ -78,13 +111,13 @@ def _templates(results):
     """One template for each kind and size of table, indexed like the first such table."""
     found = {}
     for result in results:
-        for arc in result["arcs"]:
+        for arc in result["arcs"] + result.get("internal_power", []):
             for name, table in arc["tables"].items():
                 found.setdefault(_template_name(name, table), (_table_kind(name, table), table))
     lines = []
     for template, (kind, table) in found.items():
         variable_1, variable_2 = VARIABLES[kind]
-        lines.append(f"  lu_table_template ({template}) {{")
+        lines.append(f"  {TEMPLATE_GROUPS.get(kind, 'lu_table_template')} ({template}) {{")
         lines.append(f"    variable_1 : {variable_1};")
         if variable_2:
             lines.append(f"    variable_2 : {variable_2};")
@@ -174,6 +207,34 @@ def _timing_lines(arc):
     return lines
 
 
+def _power_lines(group):
+    lines = ["      internal_power () {"]
+    if group["related_pin"]:
+        lines.append(f'        related_pin : "{group["related_pin"]}";')
+    if group.get("when"):
+        lines.append(f'        when : "{group["when"]}";')
+    for name in POWER_ORDER:
+        if name in group["tables"]:
+            lines += _table_lines(name, group["tables"][name], 8)
+    unknown = set(group["tables"]) - set(POWER_ORDER)
+    if unknown or not group["tables"]:
+        raise ValueError(f"internal_power of {group['pin']} holds {sorted(unknown) or 'no table'}")
+    lines.append("      }")
+    return lines
+
+
+def leakage_lines(result):
+    """The cell's leakage in each measured state, and their mean as cell_leakage_power."""
+    states = result.get("leakage")
+    if not states:
+        raise ValueError(f"{result['cell']} has no measured leakage")
+    lines = [f"    cell_leakage_power : {_number(sum(s['value'] for s in states) / len(states))};"]
+    for state in states:
+        lines += ["    leakage_power () {", f"      value : {_number(state['value'])};",
+                  f'      when : "{state["when"]}";', "    }"]
+    return lines
+
+
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -203,6 +264,7 @@ def cell_lines(result, area):
     name = result["cell"]
     view = CELL_VIEWS[name]
     lines = [f"  cell ({name}) {{", f"    area : {_number(area)};", f'    cell_footprint : "{view["footprint"]}";']
+    lines += leakage_lines(result)
     for pin, attributes in view["pins"].items():
         lines.append(f"    pin ({pin}) {{")
         if attributes.get("clock"):
@@ -226,9 +288,12 @@ def cell_lines(result, area):
         for arc in result["arcs"]:
             if arc["pin"] == pin:
                 lines += _timing_lines(arc)
+        for power in result.get("internal_power", []):
+            if power["pin"] == pin:
+                lines += _power_lines(power)
         lines.append("    }")
     group = "ff" if "ff" in view else "latch"
-    state = view[group]
+    state = dict(view[group], **result.get("state", {}))
     lines.append(f"    {group} ({state['names'][0]},{state['names'][1]}) {{")
     for key in STATE_KEYS[group]:
         if key in state:
