@@ -8,7 +8,8 @@ from wisket import pool
 FIXTURES = Path(__file__).parent / "fixtures"
 CASES = Path(__file__).parent / "cases"
 NETLIST = FIXTURES / "sg13g2_dfrbp_1.spice"
-NETLISTS = {cell: FIXTURES / f"{cell}.spice" for cell in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")}
+NETLISTS = {cell: FIXTURES / f"{cell}.spice"
+            for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")}
 
 
 @pytest.fixture(scope="session")

@@ -24,23 +24,39 @@ class StubWorkers:
         self.jobs = []
 
     def map(self, function, jobs):
-        self.jobs += [(function.__name__, job) for job in jobs]
-        return [getattr(self, function.__name__)(*job) for job in jobs]
+        # a bench with a pin given by keyword comes as a partial
+        name = getattr(function, "func", function).__name__
+        keywords = getattr(function, "keywords", {})
+        self.jobs += [(name, job + tuple(keywords.values())) for job in jobs]
+        return [getattr(self, name)(*job, **keywords) for job in jobs]
 
     @staticmethod
-    def clock_arcs(cell, corner, netlist, slew, load):
-        delay = 150e-12 + 40e-12 * slew + 3e-9 * load
-        return {f"{out}/{name}": delay for out in ("Q", "Q_N")
-                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}, 1
+    def clock_arcs(cell, corner, netlist, slew, load, path=0):
+        delay = 150e-12 + 40e-12 * slew + 3e-9 * load + 1e-12 * path
+        entries = {f"{out}/{name}": delay for out in ("Q", "Q_N")
+                   for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        entries.update({f"{out}/{edge}_power": 30e-15 + 0.1 * load * 1e-12 + 1e-15 * path
+                        for out in ("Q", "Q_N") for edge in ("rise", "fall")})
+        return entries, 1
 
     @staticmethod
     def clear_arc(cell, corner, netlist, slew, load, clock_level, data_level):
         delay = 120e-12 + 30e-12 * slew + 3e-9 * load + 5e-12 * clock_level
-        return {"Q/cell_fall": delay, "Q/fall_transition": delay, "Q_N/cell_rise": delay,
-                "Q_N/rise_transition": delay}, 1
+        return {"Q/cell_fall": delay, "Q/fall_transition": delay, "Q/fall_power": 20e-15,
+                "Q_N/cell_rise": delay, "Q_N/rise_transition": delay, "Q_N/rise_power": 21e-15}, 1
 
     @staticmethod
-    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess):
+    def preset_arc(cell, corner, netlist, slew, load, clock_level, data_level):
+        delay = 110e-12 + 30e-12 * slew + 3e-9 * load + 5e-12 * data_level
+        return {"Q/cell_rise": delay, "Q/rise_transition": delay, "Q/rise_power": 22e-15,
+                "Q_N/cell_fall": delay, "Q_N/fall_transition": delay, "Q_N/fall_power": 23e-15}, 1
+
+    @staticmethod
+    def both_forced(cell, corner, netlist):
+        return {"Q": "H", "Q_N": "L"}, 1
+
+    @staticmethod
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None):
         return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock, 0.4e-12, 7)
 
     @staticmethod
@@ -48,8 +64,12 @@ class StubWorkers:
         return Edge(110e-12 + 60e-12 * slew + 10e-12 * side, 0.4e-12, 7)
 
     @staticmethod
-    def pin_capacitance(cell, corner, netlist, pin):
-        return {"rise": 2e-15, "fall": 2.1e-15}, 1
+    def pin_capacitance(cell, corner, netlist, pin, slew):
+        return {"rise": 2e-15, "fall": 2.1e-15, "rise_power": 5e-15 + 1e-15 * slew, "fall_power": 6e-15}, 1
+
+    @staticmethod
+    def leakage(cell, corner, netlist, index):
+        return 500e-12 + 10e-12 * index, 1
 
 
 def groups(result):
@@ -74,6 +94,58 @@ def test_every_arc_and_check_of_the_flip_flop_in_liberty_units():
         (150 + 40 * 0.0186 + 3 * 1) * 1e-3)
     assert result["pins"]["D"] == {"rise_capacitance": pytest.approx(0.002), "fall_capacitance": pytest.approx(0.0021)}
     assert not result["misses"]
+
+
+def test_energy_and_leakage_of_the_flip_flop_in_liberty_units():
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    power = {(group["pin"], group["related_pin"]): group["tables"] for group in result["internal_power"]}
+    assert set(power) == {("Q", "CLK"), ("Q_N", "CLK"), ("Q", "RESET_B"), ("Q_N", "RESET_B"),
+                          ("CLK", None), ("D", None), ("RESET_B", None)}
+    # pJ, on the delay grid's index
+    clock = power[("Q", "CLK")]["rise_power"]
+    assert clock["values"][0][-1] == pytest.approx((30e-15 + 0.1 * 0.3e-12) * 1e12)
+    assert clock["index_2"][-1] == 0.3
+    # a clear only lowers Q and raises Q_N
+    assert set(power[("Q", "RESET_B")]) == {"fall_power"}
+    assert set(power[("Q_N", "RESET_B")]) == {"rise_power"}
+    # an input's group holds in the state that its bench swings it in
+    when = {group["pin"]: group.get("when") for group in result["internal_power"] if group["related_pin"] is None}
+    assert when == {"CLK": "!D&RESET_B&!Q&Q_N", "D": "!CLK&RESET_B&!Q&Q_N", "RESET_B": "!CLK&!D&!Q&Q_N"}
+    passive = power[("D", None)]["rise_power"]
+    assert "index_2" not in passive and len(passive["values"]) == 7
+    assert passive["values"][-1] == pytest.approx((5e-15 + 1e-15 * 2.5074) * 1e12)
+    # pW, one value a state
+    assert [state["value"] for state in result["leakage"]] == pytest.approx([500, 510, 520])
+    assert result["state"] == {}
+
+
+def test_every_arc_and_check_of_the_scan_flip_flop():
+    workers = StubWorkers()
+    result = ch.characterize_cell("sg13g2_sdfbbp_1", "tt", workers, "netlist")
+    found = groups(result)
+    for pin in ("D", "SCD", "SCE"):
+        for check in ("setup_rising", "hold_rising"):
+            assert set(found[(pin, "CLK", check)]) == {"rise_constraint", "fall_constraint"}
+    for pin in ("RESET_B", "SET_B"):
+        for check in ("recovery_rising", "removal_rising"):
+            assert set(found[(pin, "CLK", check)]) == {"rise_constraint"}
+        assert set(found[(pin, pin, "min_pulse_width")]) == {"fall_constraint"}
+    assert set(found[("Q", "SET_B", "preset")]) == {"cell_rise", "rise_transition"}
+    assert set(found[("Q_N", "SET_B", "clear")]) == {"cell_fall", "fall_transition"}
+    assert set(found[("Q", "RESET_B", "clear")]) == {"cell_fall", "fall_transition"}
+    # the slowest of the four ways in, D or SCD with the other mux pins either way
+    assert found[("Q", "CLK", "rising_edge")]["cell_rise"]["values"][0][0] == pytest.approx(
+        (150 + 40 * 0.0186 + 3 * 1 + 3) * 1e-3)
+    # at the 49 grid points and the 36 centres between them
+    assert len([job for name, job in workers.jobs if name == "clock_arcs"]) == 4 * (49 + 36)
+    assert set(result["pins"]) == {"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"}
+    assert result["state"] == {"clear_preset_var1": "H", "clear_preset_var2": "L"}
+    when = {group["pin"]: group.get("when") for group in result["internal_power"] if group["related_pin"] is None}
+    # SET_B swings over a stored 1, every other input over a stored 0
+    assert when["SET_B"] == "!CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N"
+    assert when["SCE"] == "!CLK&!D&RESET_B&!SCD&SET_B&!Q&Q_N"
+    # each search names its constrained pin
+    assert {job[-1] for name, job in workers.jobs if name == "constraint"} == {"D", "SCD", "SCE", "RESET_B", "SET_B"}
 
 
 def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
@@ -108,7 +180,7 @@ def test_fixed_grids_without_a_delay_table_fail(tmp_path):
 
 class KinkedHold(StubWorkers):
     @staticmethod
-    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess):
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None):
         # the hold of D falling steps by 30 ps inside the first cell, which no index point catches
         step = 30e-12 if (check, edge) == ("hold", "fall") and slew_pin > 0.02 else 0.0
         return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock + step, 0.4e-12, 7)

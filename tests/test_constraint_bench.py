@@ -73,8 +73,10 @@ def test_points_lie_between_the_index_and_cover_every_table(library):
     planned = bench.points(CELL, "tt", "netlist", KIND, tables)
     assert len(tables) == len(bench.expected_tables(KIND))
     for name, table_value, jobs in planned:
-        for search, arguments in jobs:
+        for search, arguments, keywords in jobs:
             assert arguments[-1] == bench.RESOLUTION and arguments[-2] is None
+            # each flip-flop search names the pin of its table
+            assert keywords == ({"pin": name.split()[1]} if search == "constraint" else {})
         # the RESET_B low pulse takes both sides of CLK
         assert len(jobs) == (2 if name.startswith("min_pulse_width RESET_B") else 1)
     setup = [p for p in planned if p[0].startswith("setup_rising D rise_constraint")]
@@ -165,7 +167,7 @@ def test_latch_points_take_the_latch_searches_against_the_closing_edge(tmp_path)
         assert len(tables) == len(bench.expected_tables(kind))
         assert {t["timing_type"] for t in tables} == types
         planned = bench.points(cell, "tt", "netlist", kind, tables)
-        searches = {search for _, _, jobs in planned for search, _ in jobs}
+        searches = {search for _, _, jobs in planned for search, _, _ in jobs}
         assert searches == {"latch_constraint", "latch_pulse"}
         # the clear pulse takes both levels of D, the gate pulse one
         for name, _, jobs in planned:
@@ -173,3 +175,19 @@ def test_latch_points_take_the_latch_searches_against_the_closing_edge(tmp_path)
     low = cell_kind("sg13g2_dllrq_1")
     assert (low.gate, "min_pulse_width", "fall_constraint") in bench.expected_tables(low)
     assert ("GATE", "min_pulse_width", "rise_constraint") in bench.expected_tables(cell_kind("sg13g2_dlhq_1"))
+
+
+def test_the_scan_cell_has_a_table_for_each_pin_and_both_sides_of_a_forcing_pulse():
+    kind = cell_kind("sg13g2_sdfbbp_1")
+    expected = bench.expected_tables(kind)
+    for pin in ("D", "SCD", "SCE"):
+        for check in ("setup_rising", "hold_rising"):
+            assert {(pin, check, "rise_constraint"), (pin, check, "fall_constraint")} <= set(expected)
+    for pin in ("RESET_B", "SET_B"):
+        assert {(pin, "recovery_rising", "rise_constraint"), (pin, "removal_rising", "rise_constraint"),
+                (pin, "min_pulse_width", "fall_constraint")} <= set(expected)
+    assert len(expected) == 12 + 4 + 2 + 2
+    pulse = {"pin": "SET_B", "related_pin": "SET_B", "timing_type": "min_pulse_width", "table": "fall_constraint",
+             "index_1": [0.0186, 2.5074], "index_2": None, "values": [0.3, 0.4]}
+    planned = bench.points("sg13g2_sdfbbp_1", "tt", "netlist", kind, [pulse])
+    assert all(len(jobs) == 2 for _, _, jobs in planned)

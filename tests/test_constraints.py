@@ -5,12 +5,16 @@ from wisket import constraints as co
 from wisket import measure
 from wisket.cells import cell_kind
 from wisket.decks import Run, VoidPoint, simulate, voltage
+from wisket.search import Edge
 from wisket.stimulus import FAST_SLEW, Wave, ramp_time
 
-from conftest import NETLIST
+from conftest import NETLIST, NETLISTS
 
 CELL = "sg13g2_dfrbp_1"
 KIND = cell_kind(CELL)
+SCAN_CELL = "sg13g2_sdfbbp_1"
+SCAN = cell_kind(SCAN_CELL)
+SCAN_NETLIST = str(NETLISTS[SCAN_CELL])
 VDD = 1.2
 
 
@@ -150,3 +154,148 @@ def test_the_capturing_clock_edge_is_timed_at_every_clock_slew(check, slew_clock
         assert t_clock - ramp_clock < run.waves["CLK"].points[1][0]
     wave_run(run, ["CLK"])
     assert co.clock_time(run, KIND, VDD, t_clock, ramp_clock) == pytest.approx(t_clock, abs=run.stop / 20000)
+
+
+# The scan flip-flop's benches, from their waves
+SCAN_CHECKS = [("setup", "rise", "D"), ("hold", "fall", "D"), ("setup", "rise", "SCD"), ("hold", "fall", "SCD"),
+               ("setup", "rise", "SCE"), ("hold", "rise", "SCE"), ("recovery", "rise", "RESET_B"),
+               ("removal", "rise", "RESET_B"), ("recovery", "rise", "SET_B"), ("removal", "rise", "SET_B")]
+
+
+def scan_run(check, edge, pin, state=None):
+    """The waves of a scan cell trial at the fastest slews, with the edge it expects."""
+    ramp = ramp_time(FAST_SLEW)
+    run, _, expect = co.constraint_run(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, check, edge, 0.0, ramp, ramp, VDD, pin,
+                                       state)
+    return run, expect
+
+
+@pytest.mark.parametrize("check, edge, pin", SCAN_CHECKS)
+def test_every_input_of_the_scan_cell_has_a_wave(check, edge, pin):
+    for state in co.scan_states(SCAN, pin):
+        run, _ = scan_run(check, edge, pin, state)
+        assert set(run.waves) == set(SCAN.inputs)
+        for other, level in state.items():
+            assert run.waves[other].points == [(0.0, VDD * level)]
+
+
+def test_a_pulse_on_the_scan_cell_drives_every_input_and_the_plain_flip_flop_only_its_own():
+    ramp = ramp_time(FAST_SLEW)
+    run, _, expect = co.pulse_run(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "SET_B", "low", ramp, ramp, 0, VDD)
+    assert set(run.waves) == set(SCAN.inputs) and expect == "rise"
+    assert run.waves["D"].points == [(0.0, 0.0)] and run.waves["RESET_B"].level == VDD
+    run, _, expect = co.pulse_run(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "RESET_B", "low", ramp, ramp, 0, VDD)
+    assert run.waves["SET_B"].points == [(0.0, VDD)] and expect == "fall"
+    run, _, _ = co.constraint_run(KIND, CELL, "tt", str(NETLIST), "setup", "rise", 0.0, ramp, ramp, VDD)
+    assert set(run.waves) == {"CLK", "D", "RESET_B"}
+
+
+def test_the_expected_edge_follows_the_captured_bit_not_the_pin():
+    def expected(check, edge, pin, state=None):
+        return scan_run(check, edge, pin, state)[1]
+
+    # SCE rising hands the flip-flop from D to SCD
+    assert expected("setup", "rise", "SCE", {"D": 0, "SCD": 1}) == "rise"
+    assert expected("setup", "rise", "SCE", {"D": 1, "SCD": 0}) == "fall"
+    assert expected("hold", "rise", "SCE", {"D": 0, "SCD": 1}) == "fall"
+    assert expected("hold", "rise", "SCE", {"D": 1, "SCD": 0}) == "rise"
+    assert expected("setup", "fall", "SCD") == "fall"
+    assert expected("recovery", "rise", "SET_B") == "fall"
+    assert expected("recovery", "rise", "RESET_B") == "rise"
+    assert expected("removal", "rise", "SET_B") is None
+    run, _ = scan_run("recovery", "rise", "SET_B")
+    # the preset is released into D low, with the clear held off
+    assert run.waves["D"].points == [(0.0, 0.0)] and run.waves["RESET_B"].points == [(0.0, VDD)]
+    assert run.waves["SET_B"].points[0][1] == 0.0 and run.waves["SET_B"].level == VDD
+
+
+def test_a_scan_state_in_which_the_pin_moves_no_bit_is_void():
+    with pytest.raises(VoidPoint, match="moves no bit"):
+        scan_run("setup", "rise", "SCE", {"D": 1, "SCD": 1})
+    # scan on with SCD high, the bit that SET_B forces anyway
+    with pytest.raises(VoidPoint, match="forces"):
+        scan_run("recovery", "rise", "SET_B", {"SCE": 1, "SCD": 1})
+
+
+def test_a_pin_that_is_not_an_input_or_has_no_such_check_fails():
+    with pytest.raises(VoidPoint, match="not an input"):
+        co.constraint(CELL, "tt", str(NETLIST), "setup", "rise", FAST_SLEW, FAST_SLEW, pin="SCE")
+    with pytest.raises(VoidPoint, match="not an input"):
+        co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, "hold", "rise", FAST_SLEW, FAST_SLEW, pin="Q")
+    with pytest.raises(VoidPoint, match="not an input"):
+        co.pulse_width(CELL, "tt", str(NETLIST), "SET_B", "low", FAST_SLEW)
+    with pytest.raises(VoidPoint, match="no recovery bench for SCE"):
+        co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, "recovery", "rise", FAST_SLEW, FAST_SLEW, pin="SCE")
+    with pytest.raises(VoidPoint, match="no setup bench for SET_B"):
+        co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, "setup", "rise", FAST_SLEW, FAST_SLEW, pin="SET_B")
+    with pytest.raises(VoidPoint, match="no pulse width of SCE low"):
+        co.pulse_width(SCAN_CELL, "tt", SCAN_NETLIST, "SCE", "low", FAST_SLEW)
+    with pytest.raises(VoidPoint, match="no pulse width of SET_B high"):
+        co.pulse_width(SCAN_CELL, "tt", SCAN_NETLIST, "SET_B", "high", FAST_SLEW)
+
+
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_the_sce_search_takes_the_greater_of_its_scan_states_in_either_order(check, monkeypatch):
+    pair = (Edge(-30e-12, 0.3e-12, 14), Edge(12e-12, 0.4e-12, 16))
+    for edges in (pair, pair[::-1]):
+        searched = []
+
+        def stub(outcome, where, lower, upper, guess, resolution, pushout):
+            searched.append(where)
+            return edges[len(searched) - 1]
+
+        monkeypatch.setattr(co, "search_edge", stub)
+        found = co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, check, "rise", FAST_SLEW, FAST_SLEW, pin="SCE")
+        assert found == Edge(12e-12, 0.4e-12, 30)
+        assert "D at 0, SCD at 1" in searched[0] and "D at 1, SCD at 0" in searched[1]
+
+
+# The scan flip-flop at transistor level
+def direct(trial, long_end, offsets):
+    """Trials run on their own, each against the reference delay that a search takes at the long end."""
+    passed, delay, _ = trial(long_end, None)
+    assert passed
+    latest = None if delay is None else co.PUSHOUT.latest(delay)
+    return [trial(x, latest)[0] for x in offsets]
+
+
+def short_of(value):
+    return value - 0.3 * abs(value)
+
+
+@pytest.mark.parametrize("check, edge, pin", [("setup", "rise", "SCD"), ("setup", "rise", "SCE"),
+                                               ("hold", "rise", "SCE"), ("recovery", "rise", "SET_B"),
+                                               ("removal", "rise", "SET_B")])
+def test_a_scan_cell_value_passes_and_a_trial_30_percent_short_of_it_fails(spice, check, edge, pin):
+    found = co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, check, edge, FAST_SLEW, FAST_SLEW, pin=pin)
+    assert found.interval <= co.GRID_RESOLUTION
+    ramp = ramp_time(FAST_SLEW)
+    outcomes = []
+    for state in co.scan_states(SCAN, pin):
+        def trial(x, latest, state=state):
+            return co.constraint_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, check, edge, x, ramp, ramp, VDD, pin,
+                                       state, latest)
+
+        outcomes.append(direct(trial, co.constraint_span(ramp, ramp), [found.value, short_of(found.value)]))
+    # at its value every scan state passes, and 30% short the one that set it fails
+    assert all(passed for passed, _ in outcomes)
+    assert not all(short for _, short in outcomes)
+
+
+def test_a_set_pulse_passes_at_its_width_and_fails_30_percent_short(spice):
+    found = co.pulse_width(SCAN_CELL, "tt", SCAN_NETLIST, "SET_B", "low", FAST_SLEW)
+    assert found.interval <= co.GRID_RESOLUTION
+    ramp = ramp_time(FAST_SLEW)
+
+    def trial(width, latest):
+        return co.pulse_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "SET_B", "low", width, ramp, 0, VDD, latest)
+
+    assert direct(trial, ramp + 2.0e-9, [found.value, short_of(found.value)]) == [True, False]
+
+
+def test_a_scan_cell_search_on_a_missing_or_foreign_netlist_fails(spice, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        co.constraint(SCAN_CELL, "tt", str(tmp_path / "missing.spice"), "setup", "rise", FAST_SLEW, FAST_SLEW,
+                      pin="SCD")
+    with pytest.raises(VoidPoint, match="no subcircuit"):
+        co.pulse_width(SCAN_CELL, "tt", str(NETLIST), "SET_B", "low", FAST_SLEW)

@@ -14,22 +14,24 @@ class LatchStub(StubWorkers):
     @staticmethod
     def transparent_arcs(cell, corner, netlist, slew, load):
         delay = 170e-12 + 40e-12 * slew + 3e-9 * load
-        return {f"Q/{name}": delay for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}, 1
+        entries = {f"Q/{name}": delay for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        return dict(entries, **{"Q/rise_power": 9e-15, "Q/fall_power": 8e-15}), 1
 
     @staticmethod
     def gate_arcs(cell, corner, netlist, slew, load):
         delay = 160e-12 + 50e-12 * slew + 3e-9 * load
-        return {f"Q/{name}": delay for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}, 1
+        entries = {f"Q/{name}": delay for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        return dict(entries, **{"Q/rise_power": 12e-15, "Q/fall_power": 11e-15}), 1
 
     @staticmethod
     def clear_arc(cell, corner, netlist, slew, load, transparent, data_level):
         delay = 150e-12 + 30e-12 * slew + 3e-9 * load + 4e-12 * (not transparent) + 2e-12 * data_level
-        return {"Q/cell_fall": delay, "Q/fall_transition": delay}, 1
+        return {"Q/cell_fall": delay, "Q/fall_transition": delay, "Q/fall_power": 7e-15}, 1
 
     @staticmethod
     def release_arc(cell, corner, netlist, slew, load):
         delay = 80e-12 + 20e-12 * slew + 3e-9 * load
-        return {"Q/cell_rise": delay, "Q/rise_transition": delay}, 1
+        return {"Q/cell_rise": delay, "Q/rise_transition": delay, "Q/rise_power": 6e-15}, 1
 
     @staticmethod
     def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, guess):
@@ -68,6 +70,11 @@ def test_the_latch_with_reset_closes_on_gate_n_rising():
     assert set(found[("RESET_B", "GATE_N", "recovery_rising")]["tables"]) == {"rise_constraint"}
     assert set(result["pins"]) == {"D", "GATE_N", "RESET_B"}
     assert not result["misses"]
+    # the clear and the release share one internal_power group of Q
+    power = {(group["pin"], group["related_pin"]): set(group["tables"]) for group in result["internal_power"]}
+    assert power == {("Q", "D"): {"rise_power", "fall_power"}, ("Q", "GATE_N"): {"rise_power", "fall_power"},
+                     ("Q", "RESET_B"): {"rise_power", "fall_power"}, ("D", None): {"rise_power", "fall_power"},
+                     ("GATE_N", None): {"rise_power", "fall_power"}, ("RESET_B", None): {"rise_power", "fall_power"}}
 
 
 def test_the_latch_without_reset_closes_on_gate_falling():
@@ -82,7 +89,7 @@ def test_the_latch_without_reset_closes_on_gate_falling():
     assert setup["values"][-1][0] == pytest.approx((90 + 50 * 2.5074 - 20 * 0.0186) * 1e-3)
     # no latch is searched by the flip-flop benches
     assert {name for name, _ in workers.jobs} == {"transparent_arcs", "gate_arcs", "latch_constraint",
-                                                  "latch_pulse_width", "pin_capacitance"}
+                                                  "latch_pulse_width", "pin_capacitance", "leakage"}
 
 
 def test_a_written_latch_library_carries_the_kit_functions_and_opensta_reads_it(tmp_path):

@@ -7,17 +7,53 @@ from . import kit
 
 @dataclass(frozen=True)
 class FlipFlop:
+    """A flip-flop on the rising clock, with an active-low clear, and on a scan cell a preset and a scan mux."""
+
     name: str
     clock: str = "CLK"
     data: str = "D"
     clear: str = "RESET_B"
+    preset: str | None = None
+    scan_data: str | None = None
+    scan_enable: str | None = None
     outputs: tuple = ("Q", "Q_N")
     load_index: tuple = kit.LOAD_INDEX
-    # RESET_B is active low, so its release is a rising edge
+    # RESET_B and SET_B are active low, so their release is a rising edge
     release: str = "rise"
 
     def inverted(self, pin):
         return pin.endswith("_N")
+
+    @property
+    def inputs(self):
+        pins = (self.clock, self.data, self.clear, self.preset, self.scan_data, self.scan_enable)
+        return tuple(pin for pin in pins if pin)
+
+    @property
+    def idle(self):
+        """Logic levels of the pins that a bench leaves alone: preset released, scan off."""
+        levels = {}
+        if self.preset:
+            levels[self.preset] = 1
+        if self.scan_enable:
+            levels[self.scan_enable] = 0
+            levels[self.scan_data] = 0
+        return levels
+
+    def next_state(self, levels):
+        """The bit that a clock edge stores, from logic levels by pin name."""
+        if self.scan_enable and levels[self.scan_enable]:
+            return levels[self.scan_data]
+        return levels[self.data]
+
+    @property
+    def data_paths(self):
+        """Each way a bit reaches the flip-flop, as (pin, levels of the other mux pins)."""
+        if not self.scan_enable:
+            return ((self.data, {}),)
+        return tuple((pin, {self.scan_enable: select, other: level})
+                     for pin, other, select in ((self.data, self.scan_data, 0), (self.scan_data, self.data, 1))
+                     for level in (0, 1))
 
 
 @dataclass(frozen=True)
@@ -52,6 +88,8 @@ class Latch:
 
 CELL_KINDS = {
     "sg13g2_dfrbp_1": FlipFlop("sg13g2_dfrbp_1"),
+    "sg13g2_dfrbp_2": FlipFlop("sg13g2_dfrbp_2", load_index=kit.LOAD_INDEX_STRONG),
+    "sg13g2_sdfbbp_1": FlipFlop("sg13g2_sdfbbp_1", preset="SET_B", scan_data="SCD", scan_enable="SCE"),
     "sg13g2_dlhq_1": Latch("sg13g2_dlhq_1"),
     "sg13g2_dllrq_1": Latch("sg13g2_dllrq_1", gate="GATE_N", clear="RESET_B"),
 }

@@ -8,13 +8,14 @@ points after refinement is left out and reported.
 
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 
-from . import benches, constraints, kit, latch_benches, latch_constraints, liberty, pending
+from . import benches, constraints, kit, latch_benches, latch_constraints, liberty, pending, power
 from .cells import Latch, cell_kind
 from .decks import VoidPoint
 from .grid import DelayGrid, SearchGrid, SearchLine
 
-NS, PF = 1e9, 1e12
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
 
 class Step:
@@ -56,9 +57,12 @@ def table(index_1, index_2, values, scale):
             "values": [[v * scale for v in row] for row in values]}
 
 
-def _grid_tables(grid, output):
-    names = sorted(name for name in next(iter(grid.values.values())) if name.startswith(f"{output}/"))
-    return {name.split("/", 1)[1]: table(grid.slews, grid.loads, grid.table(name), NS) for name in names}
+def _grid_tables(grid, output, energy=False):
+    """The delay and slew tables of one output in a grid, or with energy its rise_power and fall_power."""
+    names = sorted(name for name in next(iter(grid.values.values()))
+                   if name.startswith(f"{output}/") and name.endswith("_power") == energy)
+    scale = PJ if energy else NS
+    return {name.split("/", 1)[1]: table(grid.slews, grid.loads, grid.table(name), scale) for name in names}
 
 
 def fixed_grids(lib, cell):
@@ -82,16 +86,18 @@ def constraint_tables(kind, cell, corner, netlist):
         related, closing = kind.clock, "rising"
         search, pulse = constraints.constraint, constraints.pulse_width
         pulses = [(kind.clock, "high", 1), (kind.clock, "low", 1)]
-    checks = [("setup", kind.data, ("rise", "fall")), ("hold", kind.data, ("rise", "fall"))]
-    if kind.clear:
-        checks += [("recovery", kind.clear, (kind.release,)), ("removal", kind.clear, (kind.release,))]
-        pulses.append((kind.clear, "low", 2))
+    data = [kind.data] + [pin for pin in (getattr(kind, "scan_data", None), getattr(kind, "scan_enable", None)) if pin]
+    forcing = [pin for pin in (kind.clear, getattr(kind, "preset", None)) if pin]
+    checks = [(check, pin, ("rise", "fall")) for pin in data for check in ("setup", "hold")]
+    checks += [(check, pin, (kind.release,)) for pin in forcing for check in ("recovery", "removal")]
+    pulses += [(pin, "low", 2) for pin in forcing]
     grids = []
     for check, pin, edges in checks:
         for edge in edges:
             def arguments(s, c, guess, check=check, edge=edge):
                 return (cell, corner, netlist, check, edge, s, c, guess)
-            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", search, arguments, index, index)
+            function = search if isinstance(kind, Latch) else partial(search, pin=pin)
+            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", function, arguments, index, index)
             grid.group = (pin, related, f"{check}_{closing}")
             grids.append(grid)
     for pin, level, sides in pulses:
@@ -131,12 +137,23 @@ def delay_grids(kind, cell, corner, netlist):
             grids.append((grid, [("Q", kind.clear, "preset", "positive_unate")]))
         return grids
     sides = [(0, 0), (0, 1), (1, 0), (1, 1)]
-    clock = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs, one, first, slews, loads)
-    clear = DelayGrid(f"outputs from {kind.clear}", benches.clear_arc,
-                      lambda s, c: [(cell, corner, netlist, s, c, ck, d) for ck, d in sides], slowest, slews, loads)
-    return [(clock, [(out, kind.clock, "rising_edge", "non_unate") for out in kind.outputs]),
-            (clear, [(out, kind.clear, "preset" if kind.inverted(out) else "clear",
-                      "negative_unate" if kind.inverted(out) else "positive_unate") for out in kind.outputs])]
+
+    def side_states(s, c):
+        return [(cell, corner, netlist, s, c, ck, d) for ck, d in sides]
+
+    def paths(s, c):
+        return [(cell, corner, netlist, s, c, path) for path in range(len(kind.data_paths))]
+
+    clock = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs, paths, slowest, slews, loads)
+    grids = [(clock, [(out, kind.clock, "rising_edge", "non_unate") for out in kind.outputs])]
+    # a clear lowers Q and raises Q_N, a preset the other way round
+    for pin, bench, lowers in ((kind.clear, benches.clear_arc, "Q"), (kind.preset, benches.preset_arc, "Q_N")):
+        if pin is None:
+            continue
+        grid = DelayGrid(f"outputs from {pin}", bench, side_states, slowest, slews, loads)
+        grids.append((grid, [(out, pin, "clear" if out == lowers else "preset",
+                              "positive_unate" if out == lowers else "negative_unate") for out in kind.outputs]))
+    return grids
 
 
 def search_tables(workers, grids, refine=True):
@@ -149,6 +166,8 @@ def search_tables(workers, grids, refine=True):
         size = f"{len(grid.slews)} by {len(grid.loads)}" if isinstance(grid, SearchGrid) else f"{len(grid.index)}"
         print(f"    {grid.name}: {size} points, {grid.runs} runs in {clock.monotonic() - start:.0f} s", flush=True)
 
+    if not grids:
+        return
     with ThreadPoolExecutor(max_workers=len(grids)) as threads:
         for future in [threads.submit(run, grid) for grid in grids]:
             future.result()
@@ -179,7 +198,7 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
     """
     kind = cell_kind(cell)
     netlist = str(netlist)
-    log, arcs, pins, misses = [], [], {}, []
+    log, arcs, pins, misses, energies = [], [], {}, [], {}
     refine = fixed is None
 
     grids = delay_grids(kind, cell, corner, netlist)
@@ -201,6 +220,7 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
                 continue
             arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "timing_sense": sense,
                          "tables": _grid_tables(grid, pin)})
+            energies.setdefault((pin, related), {}).update(_grid_tables(grid, pin, energy=True))
 
     grids = constraint_tables(kind, cell, corner, netlist)
     if not refine:
@@ -225,14 +245,36 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
     for (pin, related, timing_type), tables in groups.items():
         arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": tables})
 
-    with Step(log, "pin capacitance") as step:
-        if isinstance(kind, Latch):
-            inputs, bench = kind.inputs, latch_benches.pin_capacitance
-        else:
-            inputs, bench = (kind.clock, kind.data, kind.clear), benches.pin_capacitance
-        results = workers.map(bench, [(cell, corner, netlist, pin) for pin in inputs])
+    with Step(log, "pin capacitance and input energy") as step:
+        bench = latch_benches.pin_capacitance if isinstance(kind, Latch) else benches.pin_capacitance
+        slews = kit.SLEW_INDEX
+        jobs = [(cell, corner, netlist, pin, slew) for pin in kind.inputs for slew in slews]
+        results = workers.map(bench, jobs)
         step.runs = sum(r[1] for r in results)
-    for pin, (caps, _) in zip(inputs, results):
+    for number, pin in enumerate(kind.inputs):
+        edges = [r[0] for r in results[number * len(slews):(number + 1) * len(slews)]]
+        caps = edges[slews.index(benches.PIN_CAP_SLEW)]
         pins[pin] = {"rise_capacitance": caps["rise"] * PF, "fall_capacitance": caps["fall"] * PF}
+        energies[(pin, None)] = {f"{edge}_power": table(slews, None, [e[f"{edge}_power"] for e in edges], PJ)
+                                 for edge in ("rise", "fall")}
+    internal = [{"pin": pin, "related_pin": related, "tables": tables} for (pin, related), tables in energies.items()]
+    # an input's energy holds in the state that its bench swings it in, and says so
+    states = latch_benches if isinstance(kind, Latch) else benches
+    for group in internal:
+        if group["related_pin"] is None:
+            group["when"] = power.when(kind, *states.passive_state(kind, group["pin"]), leave_out=group["pin"])
 
-    return {"cell": cell, "corner": corner, "pins": pins, "arcs": arcs, "steps": log, "misses": misses}
+    with Step(log, "leakage") as step:
+        states = power.leakage_states(kind)
+        found = workers.map(power.leakage, [(cell, corner, netlist, number) for number in range(len(states))])
+        step.runs = sum(r[1] for r in found)
+    leakage = [{"when": state.when, "value": watts * PW} for state, (watts, _) in zip(states, found)]
+
+    state = {}
+    if getattr(kind, "preset", None):
+        with Step(log, "clear and preset together") as step:
+            (levels, step.runs), = workers.map(benches.both_forced, [(cell, corner, netlist)])
+        state = {"clear_preset_var1": levels["Q"], "clear_preset_var2": levels["Q_N"]}
+
+    return {"cell": cell, "corner": corner, "pins": pins, "arcs": arcs, "internal_power": internal,
+            "leakage": leakage, "state": state, "steps": log, "misses": misses}

@@ -28,7 +28,11 @@ def _characterize(args):
             print(f"{cell} at {args.corner}, {workers.count} workers", flush=True)
             start = time.monotonic()
             netlist = decks.extracted_netlist(cell, Path(args.build) / "extracted")
-            fixed = characterize.fixed_grids(args.grids, cell) if args.grids else None
+            fixed = None
+            if args.grids and cell in synthesis.liberty_cells(args.grids):
+                fixed = characterize.fixed_grids(args.grids, cell)
+            elif args.grids:
+                print(f"  {args.grids} has no {cell}, so its grids are refined afresh", flush=True)
             result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed)
             result["seconds"] = round(time.monotonic() - start, 1)
             result["workers"] = workers.count
@@ -67,7 +71,8 @@ def main(argv=None):
     run.add_argument("--lib-dir", default="lib")
     run.add_argument("--build", default="build")
     run.add_argument("--sample-only", action="store_true", help=f"only {SAMPLE_CELL}, the CI sample")
-    run.add_argument("--grids", help="fill the index of every table of this written library, and refine nothing")
+    run.add_argument("--grids", help="fill the index of every table of this written library and refine nothing; "
+                                      "a cell that it lacks is refined afresh")
     run.set_defaults(handler=_characterize)
 
     bench = commands.add_parser("bench", help="a bench that signoff runs once per corner")

@@ -34,13 +34,16 @@ def expected_tables(kind):
     else:
         closing = "rising"
         pulses = [(kind.clock, "min_pulse_width", "rise_constraint"), (kind.clock, "min_pulse_width", "fall_constraint")]
+    data = [pin for pin in (kind.data, getattr(kind, "scan_data", None), getattr(kind, "scan_enable", None)) if pin]
+    forcing = [pin for pin in (kind.clear, getattr(kind, "preset", None)) if pin]
     expected = []
-    for check in ("setup", "hold"):
-        expected += [(kind.data, f"{check}_{closing}", f"{edge}_constraint") for edge in ("rise", "fall")]
-    if kind.clear:
+    for pin in data:
+        for check in ("setup", "hold"):
+            expected += [(pin, f"{check}_{closing}", f"{edge}_constraint") for edge in ("rise", "fall")]
+    for pin in forcing:
         for check in ("recovery", "removal"):
-            expected.append((kind.clear, f"{check}_{closing}", "rise_constraint"))
-        pulses.append((kind.clear, "min_pulse_width", "fall_constraint"))
+            expected.append((pin, f"{check}_{closing}", "rise_constraint"))
+        pulses.append((pin, "min_pulse_width", "fall_constraint"))
     return expected + pulses
 
 
@@ -56,9 +59,9 @@ def select(tables, kind, corner, listed):
     return chosen
 
 
-def direct(search, arguments):
+def direct(search, arguments, keywords):
     """One direct search of the bench, over the whole bracket."""
-    return SEARCHES[search](*arguments)
+    return SEARCHES[search](*arguments, **keywords)
 
 
 def points(cell, corner, netlist, kind, tables):
@@ -72,14 +75,16 @@ def points(cell, corner, netlist, kind, tables):
             for s, c in between_points(t["index_1"], t["index_2"]):
                 value = interpolate(t["index_1"], t["index_2"], t["values"], s, c) * 1e-9
                 check = CHECKS[t["timing_type"]]
-                jobs = [(f"{prefix}constraint", (cell, corner, netlist, check, edge, s, c, None, RESOLUTION))]
+                # a flip-flop's search names its pin, a latch's has one pin for each check
+                keywords = {} if prefix else {"pin": t["pin"]}
+                jobs = [(f"{prefix}constraint", (cell, corner, netlist, check, edge, s, c, None, RESOLUTION), keywords)]
                 result.append((f"{name} at {s:.4g}, {c:.4g} ns", value, jobs))
         elif t["timing_type"] == "min_pulse_width":
             level = "high" if edge == "rise" else "low"
-            sides = (0, 1) if t["pin"] == kind.clear else (0,)
+            sides = (0, 1) if t["pin"] in (kind.clear, getattr(kind, "preset", None)) else (0,)
             for s in between_points(t["index_1"]):
                 value = interpolate_line(t["index_1"], t["values"], s) * 1e-9
-                jobs = [(f"{prefix}pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION))
+                jobs = [(f"{prefix}pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION), {})
                         for side in sides]
                 result.append((f"{name} at {s:.4g} ns", value, jobs))
         else:

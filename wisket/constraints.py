@@ -3,8 +3,9 @@
 A trial is one transient. A capture trial passes when the output reaches the
 captured bit, stays there and arrives no later than the pushout allows over a
 reference run at the long end of the whole bracket. A removal trial passes
-when the output never leaves its cleared rail. Every search of a grid point
-ends within 0.5 ps, and the written value is the passing end.
+when the output never leaves the rail that the clear or preset holds it at.
+Every search of a grid point ends within 0.5 ps, and the written value is the
+passing end.
 """
 
 from dataclasses import dataclass
@@ -13,7 +14,7 @@ from . import kit, measure, search
 from .benches import GLITCH_BAND
 from .cells import cell_kind
 from .decks import Run, VoidPoint, simulate, void, voltage
-from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time
+from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time, with_idle
 
 CONSTRAINT_LOAD = 0.001  # pF
 # half width of a bracket around a guess, a little over the error of a neighbour's guess
@@ -79,51 +80,97 @@ def constraint_span(ramp_pin, ramp_clock):
     return ramp_pin / 2 + ramp_clock / 2 + 0.6e-9
 
 
-def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd):
-    """Waves of one setup, hold, recovery or removal trial; x is the constrained edge's offset."""
+def constrained_pin(kind, check, pin=None):
+    """The pin of a check; D by default for setup and hold, the clear for recovery and removal."""
+    if check in ("setup", "hold"):
+        pins = (kind.data, kind.scan_data, kind.scan_enable)
+    elif check in ("recovery", "removal"):
+        pins = (kind.clear, kind.preset)
+    else:
+        raise VoidPoint(f"no bench for a {check} check")
+    if pin is None:
+        return pins[0]
+    if pin not in kind.inputs:
+        raise VoidPoint(f"{pin} is not an input of {kind.name}")
+    if pin not in pins:
+        raise VoidPoint(f"{kind.name} has no {check} bench for {pin}")
+    return pin
+
+
+def scan_states(kind, pin):
+    """Levels of the other mux pins in each search of a pin; the idle levels cover the rest."""
+    if pin == kind.scan_enable:
+        # D and SCD apart, so that SCE moves the stored bit in both directions
+        return ({kind.data: 0, kind.scan_data: 1}, {kind.data: 1, kind.scan_data: 0})
+    if pin == kind.scan_data:
+        return ({kind.scan_enable: 1, kind.data: 0},)
+    return ({},)
+
+
+def forced_bit(kind, pin):
+    """The bit that the clear or the preset holds while it is low."""
+    return 1 if pin == kind.preset else 0
+
+
+def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin=None, state=None):
+    """Waves of one setup, hold, recovery or removal trial; x is the constrained edge's offset.
+
+    state gives the levels of the other mux pins, by default those of the
+    pin's first search.
+    """
+    pin = constrained_pin(kind, check, pin)
+    state = scan_states(kind, pin)[0] if state is None else state
+    levels = {**kind.idle, **state}
+    waves = {other: Wave(vdd * level) for other, level in state.items()}
     fast = ramp_time(FAST_SLEW)
     span = constraint_span(ramp_pin, ramp_clock)
     t_release = 0.1e-9
     t_init = t_release + fast + 0.3e-9
     clk = Wave(0.0)
-    clear = Wave(0.0).ramp(t_release, vdd, fast)
     if check in ("setup", "hold"):
-        # the captured bit and the stored one before it
-        new = vdd if edge == "rise" else 0.0
-        old = vdd - new
-        captured = new if check == "setup" else old
-        stored = vdd - captured
-        data = Wave(stored)
+        new = 1 if edge == "rise" else 0
+        old = 1 - new
+        # a setup trial stores the bit of the old level and captures that of the new one, a hold trial the reverse
+        first, last = (old, new) if check == "setup" else (new, old)
+        stored = kind.next_state({**levels, pin: first})
+        captured = kind.next_state({**levels, pin: last})
+        if stored == captured:
+            raise VoidPoint(f"{pin} moves no bit of {cell} with {levels}")
+        moving = Wave(vdd * first)
         # a fast first edge stores the opposite of the bit under test
         clk.ramp(t_init, vdd, fast).ramp(t_init + 0.5e-9, 0.0, fast)
         t_ready = t_init + 0.8e-9
         if check == "hold":
-            data.ramp(t_ready, old, fast)
+            moving.ramp(t_ready, vdd * old, fast)
             t_ready += 0.2e-9
         t_clock = t_ready + span + ramp_pin / 2 + 0.1e-9
         t_pin = t_clock - x if check == "setup" else t_clock + x
-        data.ramp(t_pin, new, ramp_pin)
+        moving.ramp(t_pin, vdd * new, ramp_pin)
         clk.ramp(t_clock, vdd, ramp_clock)
-        waves = {kind.clock: clk, kind.data: data, kind.clear: clear}
-        expect = "rise" if captured == vdd else "fall"
-    elif check in ("recovery", "removal"):
+        waves.update({kind.clock: clk, pin: moving, kind.clear: Wave(0.0).ramp(t_release, vdd, fast)})
+        expect = "rise" if captured else "fall"
+    else:
         if edge != kind.release:
-            raise VoidPoint(f"{check} of {kind.clear} is taken on its release, a {kind.release} edge, not {edge}")
-        # the clear held and released around the clock edge, D high
+            raise VoidPoint(f"{check} of {pin} is taken on its release, a {kind.release} edge, not {edge}")
+        # the pin held and released around the clock edge, D against the bit that it forces
         released = vdd if kind.release == "rise" else 0.0
-        data = Wave(vdd)
-        clear = Wave(vdd - released)
+        forced = forced_bit(kind, pin)
+        levels[kind.data] = 1 - forced
+        if kind.next_state(levels) == forced:
+            raise VoidPoint(f"the clock stores the bit that {pin} forces, with {levels}")
+        data = Wave(vdd * levels[kind.data])
+        held = Wave(vdd - released)
         t_clock = t_release + span + ramp_pin / 2 + 0.1e-9
         t_pin = t_clock - x if check == "recovery" else t_clock + x
-        clear.ramp(t_pin, released, ramp_pin)
+        held.ramp(t_pin, released, ramp_pin)
         clk.ramp(t_clock, vdd, ramp_clock)
-        waves = {kind.clock: clk, kind.data: data, kind.clear: clear}
-        expect = "rise" if check == "recovery" else None
-    else:
-        raise VoidPoint(f"no bench for a {check} check")
+        # the clear stays released while the preset is under test
+        waves.update({kind.clock: clk, kind.data: data, kind.clear: Wave(released)})
+        waves[pin] = held
+        expect = ("rise" if kind.next_state(levels) else "fall") if check == "recovery" else None
     stop = max(t_clock + ramp_clock / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
-    run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-              SEARCH_STEP, bench=f"{check}_{edge}")
+    run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd),
+              {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"{check}_{edge}_{pin}")
     return run, t_clock, expect
 
 
@@ -164,68 +211,108 @@ def search_edge(outcome, where, lower, upper, guess, resolution, pushout):
     return search.Edge(found.value, found.interval, found.runs + 1)
 
 
+def constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin, state, latest):
+    """One trial at offset x: whether it passed, the output's delay from the clock edge, and the run."""
+    output = kind.outputs[0]
+    run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd,
+                                          pin, state)
+    simulate(run, kind.outputs)
+    if expect is None:
+        rail = vdd * forced_bit(kind, constrained_pin(kind, check, pin))
+        return holds(run, vdd, output, rail, after=t_clock - ramp_clock), None, run
+    passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock), latest)
+    return passed, delay, run
+
+
 def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=None,
-               resolution=GRID_RESOLUTION, pushout=PUSHOUT):
-    """Setup or hold of D, or recovery or removal of RESET_B, against CLK rising."""
+               resolution=GRID_RESOLUTION, pushout=PUSHOUT, pin=None):
+    """Setup or hold of D, SCD or SCE, or recovery or removal of RESET_B or SET_B, against CLK rising.
+
+    SCE is searched in both scan states and gives the greater value, with the
+    runs of both searches.
+    """
     kind = cell_kind(cell)
+    pin = constrained_pin(kind, check, pin)
     vdd = kit.CORNERS[corner].vdd
     ramp_pin, ramp_clock = ramp_time(slew_pin), ramp_time(slew_clock)
-    output = kind.outputs[0]
     span = constraint_span(ramp_pin, ramp_clock)
 
-    def outcome(x, latest):
-        run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd)
-        simulate(run, kind.outputs)
-        if expect is None:
-            return holds(run, vdd, output, 0.0, after=t_clock - ramp_clock), None, run
-        passed, delay = captures(run, vdd, output, expect, clock_time(run, kind, vdd, t_clock, ramp_clock), latest)
-        return passed, delay, run
+    def one(state):
+        def outcome(x, latest):
+            return constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin,
+                                    state, latest)
 
-    where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_clock:.6g} ns"
-    return search_edge(outcome, where, -span, span, guess, resolution, pushout)
+        others = "".join(f", {other} at {level}" for other, level in state.items())
+        where = (f"{check} {edge} of {pin}{others} on {cell} at {corner}, "
+                 f"slews {slew_pin:.6g} and {slew_clock:.6g} ns")
+        return search_edge(outcome, where, -span, span, guess, resolution, pushout)
+
+    edges = [one(state) for state in scan_states(kind, pin)]
+    greatest = max(edges, key=lambda found: found.value)
+    return search.Edge(greatest.value, greatest.interval, sum(found.runs for found in edges))
+
+
+def check_pulse(kind, pin, level):
+    """A pulse width is taken of the clock either way, and of the clear or preset low."""
+    if pin not in kind.inputs:
+        raise VoidPoint(f"{pin} is not an input of {kind.name}")
+    if not (pin == kind.clock and level in ("high", "low") or pin in (kind.clear, kind.preset) and level == "low"):
+        raise VoidPoint(f"{kind.name} has no pulse width of {pin} {level}")
+
+
+def pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd):
+    """Waves of one pulse width trial, with the output's expected edge and the time it is taken from."""
+    check_pulse(kind, pin, level)
+    fast = ramp_time(FAST_SLEW)
+    t_release = 0.1e-9
+    t0 = t_release + fast + ramp + 0.6e-9
+    waves = {kind.clear: Wave(0.0).ramp(t_release, vdd, fast)}
+    if pin == kind.clock and level == "high":
+        clk = Wave(0.0).pulse(t0 + 0.3e-9, width, vdd, ramp)
+        data = Wave(vdd)
+        t_edge, expect = t0 + 0.3e-9, "rise"
+    elif pin == kind.clock:
+        # store 0, raise D while CLK is high, then a low pulse lets the master take it
+        clk = Wave(0.0).ramp(t0, vdd, ramp)
+        data = Wave(0.0).ramp(t0 + ramp + 0.3e-9, vdd, fast)
+        t_low = t0 + 1.5 * ramp + 0.6e-9
+        clk.pulse(t_low, width, 0.0, ramp)
+        t_edge, expect = t_low + width, "rise"
+    else:
+        # store the bit that the pin does not force, set CLK to the side level, then pulse the pin low
+        forced = forced_bit(kind, pin)
+        clk = Wave(0.0).ramp(t0, vdd, fast)
+        if side == 0:
+            clk.ramp(t0 + 0.6e-9, 0.0, fast)
+        data = Wave(vdd * (1 - forced))
+        t_edge = t0 + 1.0e-9 + ramp
+        waves.setdefault(pin, Wave(vdd)).pulse(t_edge, width, 0.0, ramp)
+        expect = "rise" if forced else "fall"
+    waves.update({kind.clock: clk, kind.data: data})
+    stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
+    run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd),
+              {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"pulse_{pin}_{level}")
+    return run, t_edge, expect
+
+
+def pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest):
+    """One pulse of the given width: whether it passed, the output's delay, and the run."""
+    run, t_edge, expect = pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd)
+    simulate(run, kind.outputs)
+    passed, delay = captures(run, vdd, kind.outputs[0], expect, t_edge, latest)
+    return passed, delay, run
 
 
 def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
                 resolution=GRID_RESOLUTION, pushout=PUSHOUT):
-    """Least pulse width of CLK high or low, or of RESET_B low with CLK low (side 0) or high (side 1)."""
+    """Least pulse width of CLK high or low, or of RESET_B or SET_B low with CLK low (side 0) or high (side 1)."""
     kind = cell_kind(cell)
+    check_pulse(kind, pin, level)
     vdd = kit.CORNERS[corner].vdd
-    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
-    output = kind.outputs[0]
-    t_release = 0.1e-9
+    ramp = ramp_time(slew)
 
     def outcome(width, latest):
-        t0 = t_release + fast + ramp + 0.6e-9
-        clear = Wave(0.0).ramp(t_release, vdd, fast)
-        if pin == kind.clock and level == "high":
-            clk = Wave(0.0).pulse(t0 + 0.3e-9, width, vdd, ramp)
-            data = Wave(vdd)
-            t_edge, expect = t0 + 0.3e-9, "rise"
-        elif pin == kind.clock:
-            # store 0, raise D while CLK is high, then a low pulse lets the master take it
-            clk = Wave(0.0).ramp(t0, vdd, ramp)
-            data = Wave(0.0).ramp(t0 + ramp + 0.3e-9, vdd, fast)
-            t_low = t0 + 1.5 * ramp + 0.6e-9
-            clk.pulse(t_low, width, 0.0, ramp)
-            t_edge, expect = t_low + width, "rise"
-        else:
-            # store 1, set CLK to the side level, then pulse RESET_B low
-            clk = Wave(0.0).ramp(t0, vdd, fast)
-            if side == 0:
-                clk.ramp(t0 + 0.6e-9, 0.0, fast)
-            data = Wave(vdd)
-            t_edge = t0 + 1.0e-9 + ramp
-            clear.pulse(t_edge, width, 0.0, ramp)
-            expect = "fall"
-        stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
-        run = Run(cell, corner, str(netlist), {kind.clock: clk, kind.data: data, kind.clear: clear},
-                  {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP,
-                  bench=f"pulse_{pin}_{level}")
-        simulate(run, kind.outputs)
-        passed, delay = captures(run, vdd, output, expect, t_edge, latest)
-        return passed, delay, run
-
-    upper = ramp + 2.0e-9
+        return pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest)
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return search_edge(outcome, where, 0.0, upper, guess, resolution, pushout)
+    return search_edge(outcome, where, 0.0, ramp + 2.0e-9, guess, resolution, pushout)

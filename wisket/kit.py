@@ -47,6 +47,8 @@ CORNERS = {
 # Index grids of the kit's templates, in ns and pF.
 SLEW_INDEX = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOAD_INDEX = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# the same steps to 600 fF, for sg13g2_dfrbp_2's max_capacitance
+LOAD_INDEX_STRONG = (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
 CONSTRAINT_INDEX = (0.0186, 0.51636, 1.263, 2.5074)
 
 # Thresholds, as shares of VDD.

@@ -75,3 +75,11 @@ def max_step(ramp, ceiling=10e-12):
     """
     return min(max(ramp / 8, 2e-12), ceiling)
 
+
+
+def with_idle(kind, waves, vdd):
+    """The waves of a bench, with every pin that it leaves alone held at its idle level."""
+    filled = dict(waves)
+    for pin, level in getattr(kind, "idle", {}).items():
+        filled.setdefault(pin, Wave(vdd * level))
+    return filled
