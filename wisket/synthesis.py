@@ -1,36 +1,56 @@
 """Yosys maps small designs onto the flip-flops and latches of our Liberty files.
 
-Each design maps with dfflibmap alone, since abc refuses a library that has no
+Most designs map with dfflibmap alone, since abc refuses a library that has no
 combinational cell. Any Yosys cell left in the netlist after mapping, such as
 an inverter that dfflibmap put in front of a cell, means that the Liberty lacks
-what the design needs, and the mapping fails.
+what the design needs, and the mapping fails. dfflibmap never picks
+sg13g2_dfrbp_2 or a scan flop, so a design instantiates them by name and Yosys
+links it against the Liberty.
 """
 
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
 
 SYNTH = Path(__file__).resolve().parents[1] / "synth"
-SCRIPT = SYNTH / "map.tcl"
+MAP_SCRIPT = SYNTH / "map.tcl"
+LINK_SCRIPT = SYNTH / "link.tcl"
 TIMEOUT = 60
 
 
 @dataclass(frozen=True)
 class Design:
+    """A design of synth/ and its expected cells, inferred by dfflibmap or, when linked, instantiated by name."""
+
     top: str
     source: Path
     cells: dict
+    linked: bool = False
+
+    @property
+    def script(self):
+        return LINK_SCRIPT if self.linked else MAP_SCRIPT
+
+    def task(self, liberty):
+        if self.linked:
+            return f"linking {self.top} against {liberty}"
+        return f"mapping {self.top} onto {liberty}"
 
 
 DESIGNS = (
     Design("shift_register", SYNTH / "shift_register.v", {"sg13g2_dfrbp_1": 4}),
     Design("latch_pipeline", SYNTH / "latch_pipeline.v", {"sg13g2_dlhq_1": 4, "sg13g2_dllrq_1": 4}),
+    Design("direct_instances", SYNTH / "direct_instances.v", {"sg13g2_dfrbp_2": 2, "sg13g2_sdfbbp_1": 2},
+           linked=True),
 )
 
 
@@ -60,6 +80,15 @@ def liberty_cells(path):
     return names
 
 
+def liberty_pins(path):
+    """{cell: [pin, ...]} of every cell of the Liberty, without its pg pins and internal pins."""
+    try:
+        cells = kit.read_liberty(path)
+    except kit.KitError as error:
+        raise MappingError(str(error)) from None
+    return {name: view.ports for name, view in cells.items()}
+
+
 def plan(liberty, designs=DESIGNS):
     """The designs whose target cells the Liberty holds, and the cells each other design lacks."""
     liberty = Path(liberty)
@@ -74,23 +103,33 @@ def plan(liberty, designs=DESIGNS):
     return chosen, lacking
 
 
-def run_yosys(liberty, design, script=SCRIPT):
-    """Yosys's log of one design mapped onto one Liberty."""
+def run_yosys(liberty, design, netlist=None):
+    """Yosys's log of one design mapped onto or linked against one Liberty.
+
+    A linked design also needs netlist, the path where link.tcl writes its JSON netlist.
+    """
+    if design.linked and netlist is None:
+        raise ValueError(f"{design.task(liberty)} needs a path for the JSON netlist")
     if shutil.which("yosys") is None:
         raise MappingError("yosys is not on PATH")
     env = dict(os.environ, WISKET_LIBERTY=str(Path(liberty).resolve()), WISKET_DESIGN=str(design.source),
                WISKET_TOP=design.top)
+    if netlist is not None:
+        env["WISKET_NETLIST"] = str(netlist)
     try:
-        done = subprocess.run(["yosys", "-c", str(script)], capture_output=True, text=True, env=env,
+        done = subprocess.run(["yosys", "-c", str(design.script)], capture_output=True, text=True, env=env,
                               timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise MappingError(f"yosys did not map {design.top} onto {liberty} within {TIMEOUT} s") from None
+        raise MappingError(f"yosys stopped {design.task(liberty)} after {TIMEOUT} s") from None
     if done.returncode != 0:
         lines = (done.stdout + done.stderr).splitlines()
         # Yosys prints its error both to the log and to stderr.
         errors = list(dict.fromkeys(line for line in lines if line.startswith("ERROR")))
+        if errors:
+            # check -assert names the nets at fault only in its warnings.
+            errors += dict.fromkeys(line for line in lines if line.startswith("Warning:"))
         reason = "; ".join(errors) or "; ".join(lines[-3:]) or "no output"
-        raise MappingError(f"yosys exited with {done.returncode} mapping {design.top} onto {liberty}: {reason}")
+        raise MappingError(f"yosys exited with {done.returncode} {design.task(liberty)}: {reason}")
     return done.stdout
 
 
@@ -150,17 +189,89 @@ def describe(cells):
 
 def judge(cells, design, liberty):
     left = {name: count for name, count in cells.items() if name.startswith("$")}
+    if left and design.linked:
+        raise MappingError(f"{design.top} on {liberty}: Yosys cells beside the instances, {describe(left)}, "
+                           f"so the design holds behavioural logic")
     if left:
         raise MappingError(f"{design.top} on {liberty}: Yosys cells left unmapped, {describe(left)}, "
                            f"so the Liberty lacks a cell that the design needs")
     if cells != design.cells:
-        raise MappingError(f"{design.top} on {liberty}: mapped {describe(cells)}, expected {describe(design.cells)}")
+        verb = "linked" if design.linked else "mapped"
+        raise MappingError(f"{design.top} on {liberty}: {verb} {describe(cells)}, expected {describe(design.cells)}")
+
+
+# constant bits of a JSON netlist
+CONSTANTS = ("0", "1", "x", "z")
+UNDRIVEN = ("x", "z")
+
+
+def is_bit(bit):
+    # JSON true and false load as bool, which Python takes for an int.
+    return bit in CONSTANTS if isinstance(bit, str) else type(bit) is int
+
+
+def read_netlist(path, top):
+    """{instance: (cell type, {port: bits})} of the top module in Yosys's JSON netlist."""
+    try:
+        netlist = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MappingError(f"cannot read the netlist {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MappingError(f"cannot parse the netlist {path}: {error}") from None
+    modules = netlist.get("modules") if isinstance(netlist, dict) else None
+    if not isinstance(modules, dict) or not isinstance(modules.get(top), dict):
+        raise MappingError(f"the netlist {path} holds no module {top}")
+    cells = modules[top].get("cells", {})
+    if not isinstance(cells, dict):
+        raise MappingError(f"cannot parse the cells of {top} in the netlist {path}")
+    instances = {}
+    for name, cell in cells.items():
+        kind = cell.get("type") if isinstance(cell, dict) else None
+        connections = cell.get("connections") if isinstance(cell, dict) else None
+        if not isinstance(kind, str) or not isinstance(connections, dict):
+            raise MappingError(f"cannot parse the instance {name} of {top} in the netlist {path}")
+        for port, bits in connections.items():
+            if not isinstance(bits, list) or not all(map(is_bit, bits)):
+                raise MappingError(f"cannot parse port {port} of {name} in the netlist {path}: {bits!r}")
+        instances[name] = kind, connections
+    return instances
+
+
+def check_ports(instances, cells, design, liberty):
+    """Fail unless the netlist holds the cells that stat counted and each instance connects every pin of its cell.
+
+    hierarchy -check and check -assert both pass an instance that leaves a port off or connects it to nothing.
+    """
+    held = Counter(kind for kind, _ in instances.values())
+    if held != cells:
+        raise MappingError(f"{design.top} on {liberty}: the netlist holds {describe(held)}, "
+                           f"but stat counted {describe(cells)}")
+    pins = liberty_pins(liberty)
+    faults = []
+    for name, (kind, connections) in sorted(instances.items()):
+        if kind not in pins:
+            faults.append(f"{name} is a {kind}, which the Liberty lacks")
+            continue
+        for pin in pins[kind]:
+            bits = connections.get(pin)
+            if bits is None:
+                faults.append(f"{name} ({kind}) leaves {pin} off")
+            elif not bits:
+                faults.append(f"{name} ({kind}) connects {pin} to nothing")
+            elif any(bit in UNDRIVEN for bit in bits):
+                faults.append(f"{name} ({kind}) ties {pin} to {next(bit for bit in bits if bit in UNDRIVEN)}")
+    if faults:
+        raise MappingError(f"{design.top} on {liberty}: {'; '.join(faults)}")
 
 
 def map_design(liberty, design):
-    """{cell: count} of one design mapped onto one Liberty, after checking it against the design's targets."""
-    cells = parse_stat(run_yosys(liberty, design), design.top)
-    judge(cells, design, liberty)
+    """{cell: count} of one design on one Liberty, after checking it against the design's targets."""
+    with tempfile.TemporaryDirectory(prefix="wisket_link_") as folder:
+        netlist = Path(folder) / f"{design.top}.json" if design.linked else None
+        cells = parse_stat(run_yosys(liberty, design, netlist), design.top)
+        judge(cells, design, liberty)
+        if netlist is not None:
+            check_ports(read_netlist(netlist, design.top), cells, design, liberty)
     return cells
 
 

@@ -3,3 +3,13 @@
 latches.lib was written for tests/test_synthesis.py as plain text, not by our Liberty writer. It holds sg13g2_dlhq_1 and sg13g2_dllrq_1 with their pins, functions and latch groups, round pin capacitances and no timing, so that the tests map onto a library that holds the latches alone.
 
 set_flop.v was written for tests/test_synthesis.py. Its flop has an active-low asynchronous set, which no cell of ours has, so its mapping must fail.
+
+direct.lib was written for tests/test_synthesis.py as plain text, in the same way as latches.lib. It holds sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 with their pins, functions and flip-flop groups, so that synth/direct_instances.v links against a library of those two cells alone.
+
+wrong_port.v instantiates sg13g2_sdfbbp_1 with its SET_B pin spelled SET, so linking it must fail.
+
+linked_flop.v holds direct instances of both cells and one behavioural flop, which a linked design must not hold, so linking it must fail.
+
+double_driver.v connects the Q outputs of two sg13g2_dfrbp_2 to one net, so Yosys's check of the linked netlist must fail.
+
+missing_data.v feeds a scan flop into a sg13g2_dfrbp_2 whose D is left off, which neither Yosys check notices, so our check of the linked netlist must fail naming the instance stage and its pin D.
