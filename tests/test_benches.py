@@ -82,6 +82,8 @@ def test_clock_energy_against_the_supply_integral_of_the_same_run(spice, monkeyp
     assert results["Q_N/fall_power"] == results["Q/rise_power"]
 
 
+@pytest.mark.xfail(strict=True, reason="lib/wisket_tt.lib lacks sg13g2_sdfbbp_1 until its characterisation runs "
+                                      "through, held open in signoff/pending")
 def test_clear_and_preset_together_as_the_library_writes_them(spice):
     scan = "sg13g2_sdfbbp_1"
     levels, runs = benches.both_forced(scan, "tt", str(NETLISTS[scan]))

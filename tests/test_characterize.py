@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from wisket import characterize as ch
@@ -193,3 +195,24 @@ def test_a_constraint_table_that_misses_is_left_out_with_its_pending_row():
     assert {miss["pending"] for miss in result["misses"]} == {
         "left_out:sg13g2_dfrbp_1/tt/D/hold_rising/fall_constraint"}
     assert all(miss["error_ratio"] > 1 for miss in result["misses"])
+
+
+def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path, capsys):
+    from wisket import liberty
+    from wisket.cli import main as wisket
+    kept = tmp_path / "characterize" / "tt"
+    kept.mkdir(parents=True)
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    (kept / "sg13g2_dfrbp_1.json").write_text(json.dumps(result))
+    lib = tmp_path / "lib"
+    assert wisket(["liberty", "--cells", "sg13g2_dfrbp_1", "--build", str(tmp_path), "--lib-dir", str(lib)]) == 0
+    text = (lib / "wisket_tt.lib").read_text()
+    assert text.startswith("/* Written by `wisket liberty")
+    assert liberty.cell_group(text, "sg13g2_dfrbp_1") == liberty.cell_group(
+        (lib / "sample" / "wisket_tt_sg13g2_dfrbp_1.lib").read_text(), "sg13g2_dfrbp_1")
+    assert wisket(["liberty", "--cells", "sg13g2_dfrbp_1", "sg13g2_dlhq_1", "--build", str(tmp_path),
+                   "--lib-dir", str(lib)]) == 1
+    assert "sg13g2_dlhq_1.json is missing" in capsys.readouterr().err
+    # a result kept under another cell's name
+    (kept / "sg13g2_dlhq_1.json").write_text(json.dumps(result))
+    assert wisket(["liberty", "--cells", "sg13g2_dlhq_1", "--build", str(tmp_path), "--lib-dir", str(lib)]) == 1

@@ -22,7 +22,8 @@ def test_the_sample_cell_equals_the_library_cell():
 
 def test_both_files_name_the_command_that_wrote_them():
     for path in (LIBRARY, SAMPLE):
-        assert path.read_text().splitlines()[0].startswith("/* Written by `wisket characterize")
+        assert path.read_text().splitlines()[0].startswith(("/* Written by `wisket characterize",
+                                                             "/* Written by `wisket liberty"))
 
 
 def test_a_missing_or_unclosed_cell_group_fails():

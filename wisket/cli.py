@@ -18,7 +18,7 @@ def _kit(args):
 
 
 def _characterize(args):
-    command = "wisket " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = args.command_line
     cells = [SAMPLE_CELL] if args.sample_only else [c for c in kit.CELLS if c in CELL_KINDS]
     results_dir = Path(args.build) / "characterize" / args.corner
     results_dir.mkdir(parents=True, exist_ok=True)
@@ -38,13 +38,20 @@ def _characterize(args):
             result["workers"] = workers.count
             (results_dir / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
             results.append(result)
+    write_libraries(results, args.corner, Path(args.lib_dir), command, not args.sample_only)
+    return 0
+
+
+def write_libraries(results, corner, lib_dir, command, whole):
+    """The CI sample's Liberty, and with whole the corner's Liberty of every result, then the tables left out."""
     areas = {r["cell"]: kit.cell_area(r["cell"]) for r in results}
-    lib_dir = Path(args.lib_dir)
-    sample = next(r for r in results if r["cell"] == SAMPLE_CELL)
-    written = [liberty.write(lib_dir / "sample" / f"wisket_{args.corner}_{SAMPLE_CELL}.lib",
-                             f"wisket_{args.corner}_{SAMPLE_CELL}", args.corner, [sample], areas, command)]
-    if not args.sample_only:
-        written.append(liberty.write(lib_dir / f"wisket_{args.corner}.lib", f"wisket_{args.corner}", args.corner,
+    sample = next((r for r in results if r["cell"] == SAMPLE_CELL), None)
+    if sample is None:
+        raise ValueError(f"the results hold no {SAMPLE_CELL}, the CI sample")
+    written = [liberty.write(lib_dir / "sample" / f"wisket_{corner}_{SAMPLE_CELL}.lib",
+                             f"wisket_{corner}_{SAMPLE_CELL}", corner, [sample], areas, command)]
+    if whole:
+        written.append(liberty.write(lib_dir / f"wisket_{corner}.lib", f"wisket_{corner}", corner,
                                      results, areas, command))
     for path in written:
         print(f"wrote {path}")
@@ -54,6 +61,23 @@ def _characterize(args):
             print(f"left out: {miss.get('pending', result['cell'])} {miss['grid']} {miss['table']} at {place}: "
                   f"table {miss['table_ps']:.2f} ps, ngspice {miss['ngspice_ps']:.2f} ps, "
                   f"{miss['error_ratio']:.2f} of the bound")
+
+
+def _liberty(args):
+    command = args.command_line
+    results_dir = Path(args.build) / "characterize" / args.corner
+    results = []
+    for cell in sorted(args.cells, key=list(kit.CELLS).index):
+        path = results_dir / f"{cell}.json"
+        if not path.is_file():
+            print(f"wisket liberty: {path} is missing; characterise {cell} first", file=sys.stderr)
+            return 1
+        result = json.loads(path.read_text())
+        if result.get("cell") != cell or result.get("corner") != args.corner:
+            print(f"wisket liberty: {path} holds {result.get('cell')} at {result.get('corner')}", file=sys.stderr)
+            return 1
+        results.append(result)
+    write_libraries(results, args.corner, Path(args.lib_dir), command, True)
     return 0
 
 
@@ -74,6 +98,13 @@ def main(argv=None):
     run.add_argument("--grids", help="fill the index of every table of this written library and refine nothing; "
                                       "a cell that it lacks is refined afresh")
     run.set_defaults(handler=_characterize)
+
+    writer = commands.add_parser("liberty", help="write the Liberty of one corner from the kept results of some cells")
+    writer.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    writer.add_argument("--cells", nargs="+", required=True, choices=[c for c in kit.CELLS if c in CELL_KINDS])
+    writer.add_argument("--lib-dir", default="lib")
+    writer.add_argument("--build", default="build")
+    writer.set_defaults(handler=_liberty)
 
     bench = commands.add_parser("bench", help="a bench that signoff runs once per corner")
     benches = bench.add_subparsers(dest="bench", required=True)
@@ -103,6 +134,7 @@ def main(argv=None):
     mapping.set_defaults(handler=lambda args: synthesis.main(args.lib))
 
     args = parser.parse_args(argv)
+    args.command_line = "wisket " + " ".join(shlex.quote(word) for word in (sys.argv[1:] if argv is None else argv))
     return args.handler(args)
 
 

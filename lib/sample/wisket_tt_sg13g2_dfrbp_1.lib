@@ -1,4 +1,4 @@
-/* Written by `wisket characterize --corner tt`; do not edit. */
+/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`; do not edit. */
 library (wisket_tt_sg13g2_dfrbp_1) {
   comment : "wisket characterisation of IHP SG13G2 cells in ngspice";
   delay_model : table_lookup;
@@ -78,9 +78,38 @@ library (wisket_tt_sg13g2_dfrbp_1) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
   }
+  power_lut_template (power_template_7x9) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (power_template_7x8) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (passive_template_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     cell_footprint : "dfrbp";
+    cell_leakage_power : 461.705;
+    leakage_power () {
+      value : 428.684;
+      when : "!CLK&!D&RESET_B&!Q&Q_N";
+    }
+    leakage_power () {
+      value : 523.886;
+      when : "!CLK&D&RESET_B&Q&!Q_N";
+    }
+    leakage_power () {
+      value : 432.544;
+      when : "!CLK&!D&!RESET_B&!Q&Q_N";
+    }
     pin (Q) {
       direction : "output";
       function : "IQ";
@@ -170,6 +199,51 @@ library (wisket_tt_sg13g2_dfrbp_1) {
             "0.0157829, 0.0456501, 0.0780189, 0.123963, 0.200375, 0.328424, 0.542085, 0.898211", \
             "0.0159217, 0.0457206, 0.0780659, 0.124006, 0.200385, 0.328445, 0.542064, 0.898212", \
             "0.0162876, 0.0458638, 0.0781448, 0.124044, 0.20039, 0.32845, 0.542062, 0.89821" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0255679, 0.0259089, 0.0261164, 0.0263024, 0.0263591, 0.0263835, 0.0263817, 0.0263367, 0.0260583", \
+            "0.0251124, 0.0254501, 0.0256323, 0.0258087, 0.0259172, 0.0259665, 0.0259744, 0.0259505, 0.0259124", \
+            "0.0251976, 0.0254968, 0.0256724, 0.0258562, 0.0259698, 0.0260283, 0.0260488, 0.0260329, 0.0260131", \
+            "0.0254625, 0.0257224, 0.0258898, 0.0260676, 0.0261874, 0.026265, 0.026294, 0.0262882, 0.02627", \
+            "0.0264432, 0.0266678, 0.0268199, 0.0270033, 0.0271349, 0.0272204, 0.0272728, 0.0272811, 0.0272633", \
+            "0.0289177, 0.029056, 0.0291862, 0.0293585, 0.0294922, 0.0295967, 0.0296733, 0.0297101, 0.0297212", \
+            "0.0345472, 0.0345769, 0.0346701, 0.0348089, 0.0349346, 0.0350417, 0.0351284, 0.0351902, 0.0352227" \
+          );
+        }
+        fall_power (power_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0270538, 0.0273617, 0.0275317, 0.0277216, 0.0278525, 0.0279523, 0.0280073, 0.0280575, 0.028065", \
+            "0.0267392, 0.0270651, 0.0272156, 0.0273949, 0.0275465, 0.0276526, 0.0277337, 0.0277861, 0.0279004", \
+            "0.0269204, 0.0272277, 0.0273844, 0.0275602, 0.0276953, 0.0278062, 0.0278871, 0.0279567, 0.0280064", \
+            "0.0273353, 0.0276356, 0.0277798, 0.0279467, 0.0280813, 0.0281864, 0.0282769, 0.0283672, 0.0284435", \
+            "0.0284826, 0.0287718, 0.0289202, 0.029079, 0.0292016, 0.0292929, 0.0293749, 0.02945, 0.0295249", \
+            "0.0310474, 0.0313299, 0.0314601, 0.0316151, 0.0317342, 0.0318227, 0.0318974, 0.0319576, 0.0320098", \
+            "0.0365834, 0.0368529, 0.0369727, 0.037122, 0.0372333, 0.0373207, 0.0373904, 0.0374495, 0.0374986" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (power_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0333708, 0.0338247, 0.0340229, 0.0341552, 0.0342569, 0.0342815, 0.0343186, 0.034485", \
+            "0.0330387, 0.0334675, 0.0336724, 0.0338102, 0.0339027, 0.0339429, 0.0339715, 0.0341124", \
+            "0.0328675, 0.0332909, 0.0335014, 0.0336398, 0.0337754, 0.0337652, 0.0338143, 0.0339983", \
+            "0.0327376, 0.0331338, 0.0333299, 0.0334961, 0.0335868, 0.0337327, 0.033801, 0.0340269", \
+            "0.0331379, 0.0334825, 0.0336573, 0.0337988, 0.0339198, 0.0340023, 0.0341048, 0.0344825", \
+            "0.0346263, 0.0348968, 0.035051, 0.0351947, 0.0353116, 0.0353986, 0.0354933, 0.0358422", \
+            "0.038153, 0.0383334, 0.0384648, 0.0385823, 0.0386889, 0.0387802, 0.0388847, 0.0392562" \
           );
         }
       }
@@ -266,6 +340,51 @@ library (wisket_tt_sg13g2_dfrbp_1) {
           );
         }
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0270538, 0.0273617, 0.0275317, 0.0277216, 0.0278525, 0.0279523, 0.0280073, 0.0280575, 0.028065", \
+            "0.0267392, 0.0270651, 0.0272156, 0.0273949, 0.0275465, 0.0276526, 0.0277337, 0.0277861, 0.0279004", \
+            "0.0269204, 0.0272277, 0.0273844, 0.0275602, 0.0276953, 0.0278062, 0.0278871, 0.0279567, 0.0280064", \
+            "0.0273353, 0.0276356, 0.0277798, 0.0279467, 0.0280813, 0.0281864, 0.0282769, 0.0283672, 0.0284435", \
+            "0.0284826, 0.0287718, 0.0289202, 0.029079, 0.0292016, 0.0292929, 0.0293749, 0.02945, 0.0295249", \
+            "0.0310474, 0.0313299, 0.0314601, 0.0316151, 0.0317342, 0.0318227, 0.0318974, 0.0319576, 0.0320098", \
+            "0.0365834, 0.0368529, 0.0369727, 0.037122, 0.0372333, 0.0373207, 0.0373904, 0.0374495, 0.0374986" \
+          );
+        }
+        fall_power (power_template_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0255679, 0.0259089, 0.0261164, 0.0263024, 0.0263591, 0.0263835, 0.0263817, 0.0263367, 0.0260583", \
+            "0.0251124, 0.0254501, 0.0256323, 0.0258087, 0.0259172, 0.0259665, 0.0259744, 0.0259505, 0.0259124", \
+            "0.0251976, 0.0254968, 0.0256724, 0.0258562, 0.0259698, 0.0260283, 0.0260488, 0.0260329, 0.0260131", \
+            "0.0254625, 0.0257224, 0.0258898, 0.0260676, 0.0261874, 0.026265, 0.026294, 0.0262882, 0.02627", \
+            "0.0264432, 0.0266678, 0.0268199, 0.0270033, 0.0271349, 0.0272204, 0.0272728, 0.0272811, 0.0272633", \
+            "0.0289177, 0.029056, 0.0291862, 0.0293585, 0.0294922, 0.0295967, 0.0296733, 0.0297101, 0.0297212", \
+            "0.0345472, 0.0345769, 0.0346701, 0.0348089, 0.0349346, 0.0350417, 0.0351284, 0.0351902, 0.0352227" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (power_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0333708, 0.0338247, 0.0340229, 0.0341552, 0.0342569, 0.0342815, 0.0343186, 0.034485", \
+            "0.0330387, 0.0334675, 0.0336724, 0.0338102, 0.0339027, 0.0339429, 0.0339715, 0.0341124", \
+            "0.0328675, 0.0332909, 0.0335014, 0.0336398, 0.0337754, 0.0337652, 0.0338143, 0.0339983", \
+            "0.0327376, 0.0331338, 0.0333299, 0.0334961, 0.0335868, 0.0337327, 0.033801, 0.0340269", \
+            "0.0331379, 0.0334825, 0.0336573, 0.0337988, 0.0339198, 0.0340023, 0.0341048, 0.0344825", \
+            "0.0346263, 0.0348968, 0.035051, 0.0351947, 0.0353116, 0.0353986, 0.0354933, 0.0358422", \
+            "0.038153, 0.0383334, 0.0384648, 0.0385823, 0.0386889, 0.0387802, 0.0388847, 0.0392562" \
+          );
+        }
+      }
     }
     pin (CLK) {
       clock : true;
@@ -284,6 +403,21 @@ library (wisket_tt_sg13g2_dfrbp_1) {
           );
         }
       }
+      internal_power () {
+        when : "!D&RESET_B&!Q&Q_N";
+        rise_power (passive_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00959513, 0.0091943, 0.00927097, 0.0095778, 0.0105569, 0.0129268, 0.0182267" \
+          );
+        }
+        fall_power (passive_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0129933, 0.0126667, 0.0127511, 0.0131038, 0.014104, 0.0164932, 0.0218027" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -299,25 +433,40 @@ library (wisket_tt_sg13g2_dfrbp_1) {
           index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.166685, 0.11981, 0.0979351, 0.0741851, 0.0506851, 0.0321851, 0.00718506, -0.0138149", \
-            "0.261685, 0.21456, 0.191935, 0.166685, 0.14206, 0.122935, 0.0966851, 0.0754351", \
-            "0.338685, 0.29106, 0.266435, 0.238185, 0.211935, 0.191685, 0.164685, 0.142685", \
-            "0.424685, 0.376341, 0.350123, 0.31881, 0.289498, 0.267935, 0.239935, 0.217185", \
-            "0.492185, 0.443373, 0.41606, 0.382435, 0.35131, 0.328685, 0.299435, 0.275685", \
-            "0.653685, 0.602498, 0.57331, 0.536935, 0.50231, 0.477685, 0.44606, 0.420935" \
+            "0.166685, 0.120185, 0.0976851, 0.0741851, 0.0506851, 0.0321851, 0.00718506, -0.0138149", \
+            "0.261685, 0.214685, 0.192185, 0.166685, 0.142185, 0.123185, 0.0966851, 0.0751851", \
+            "0.338685, 0.290935, 0.266435, 0.238185, 0.211685, 0.191685, 0.164685, 0.142685", \
+            "0.424685, 0.376435, 0.349935, 0.318685, 0.289435, 0.267935, 0.239935, 0.216935", \
+            "0.492185, 0.443185, 0.415935, 0.382435, 0.351185, 0.328685, 0.299435, 0.275685", \
+            "0.653685, 0.602185, 0.573435, 0.536935, 0.502185, 0.477685, 0.445935, 0.420935" \
           );
         }
         fall_constraint (constraint_template_7x8) {
           index_1 ("0.0186, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.149431, 0.0970562, 0.0636812, 0.0179312, -0.0290688, -0.0650688, -0.111819, -0.149569", \
-            "0.254431, 0.202306, 0.169181, 0.123681, 0.0753062, 0.0389312, -0.00831885, -0.0460688", \
-            "0.300181, 0.248369, 0.215556, 0.170056, 0.121494, 0.0849312, 0.0371812, -0.000818848", \
-            "0.340931, 0.288931, 0.255931, 0.210431, 0.162681, 0.125931, 0.0776812, 0.0394312", \
-            "0.438306, 0.386056, 0.353306, 0.308306, 0.260619, 0.224181, 0.176306, 0.137681", \
-            "0.515681, 0.462681, 0.429681, 0.385181, 0.338056, 0.301931, 0.254431, 0.215931", \
-            "0.710181, 0.652931, 0.617681, 0.573181, 0.527556, 0.492931, 0.447056, 0.409681" \
+            "0.149431, 0.0969312, 0.0634312, 0.0179312, -0.0290688, -0.0650688, -0.112069, -0.149569", \
+            "0.254431, 0.202431, 0.168931, 0.123431, 0.0754312, 0.0389312, -0.00806885, -0.0460688", \
+            "0.300181, 0.248181, 0.215181, 0.169681, 0.121681, 0.0851812, 0.0371812, -0.000818848", \
+            "0.340681, 0.288931, 0.255931, 0.210431, 0.162431, 0.125931, 0.0779312, 0.0394312", \
+            "0.438181, 0.386181, 0.353181, 0.308181, 0.260681, 0.224181, 0.176181, 0.137681", \
+            "0.515681, 0.462681, 0.429681, 0.385181, 0.338181, 0.301931, 0.254431, 0.215931", \
+            "0.710181, 0.653181, 0.617681, 0.573181, 0.527681, 0.492931, 0.447181, 0.409681" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B&!Q&Q_N";
+        rise_power (passive_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0135267, 0.0134191, 0.0134214, 0.0134816, 0.0138247, 0.0146988, 0.0167569" \
+          );
+        }
+        fall_power (passive_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0125167, 0.0123453, 0.0123093, 0.0123868, 0.0127389, 0.0136635, 0.0158073" \
           );
         }
       }
@@ -335,11 +484,11 @@ library (wisket_tt_sg13g2_dfrbp_1) {
           index_1 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.171923, 0.125423, 0.103923, 0.0809229, 0.0574229, 0.0389229, 0.0131729, -0.00857715", \
-            "0.258673, 0.21186, 0.190048, 0.165673, 0.141673, 0.122923, 0.0974229, 0.0761729", \
-            "0.330923, 0.283673, 0.260423, 0.234423, 0.209423, 0.190423, 0.164673, 0.142923", \
-            "0.487423, 0.439485, 0.413548, 0.383173, 0.355173, 0.334673, 0.307798, 0.285923", \
-            "0.676923, 0.627735, 0.600548, 0.567173, 0.536173, 0.514173, 0.486923, 0.464673" \
+            "0.171923, 0.125423, 0.103923, 0.0809229, 0.0574229, 0.0389229, 0.0129229, -0.00857715", \
+            "0.258923, 0.211923, 0.189923, 0.165923, 0.141923, 0.122923, 0.0974229, 0.0759229", \
+            "0.330673, 0.283673, 0.260423, 0.234423, 0.209423, 0.190423, 0.164423, 0.142923", \
+            "0.487423, 0.439423, 0.413673, 0.383173, 0.355173, 0.334673, 0.307923, 0.285923", \
+            "0.676923, 0.627923, 0.600673, 0.567173, 0.536173, 0.514173, 0.486923, 0.464923" \
           );
         }
       }
@@ -351,11 +500,11 @@ library (wisket_tt_sg13g2_dfrbp_1) {
           index_2 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
             "-0.11554, -0.0735396, -0.0545396, -0.0335396, -0.0165396, 0.00646045, 0.0254604", \
-            "-0.20229, -0.158415, -0.13854, -0.116915, -0.10029, -0.0774146, -0.0585396", \
-            "-0.27004, -0.22429, -0.20354, -0.18179, -0.16504, -0.14229, -0.12354", \
-            "-0.34829, -0.300602, -0.279415, -0.257102, -0.24004, -0.216915, -0.19804", \
-            "-0.41254, -0.363665, -0.34229, -0.319915, -0.30254, -0.27954, -0.26054", \
-            "-0.58104, -0.530165, -0.50929, -0.487665, -0.47104, -0.448665, -0.43029" \
+            "-0.20254, -0.15854, -0.13854, -0.11704, -0.10004, -0.0775396, -0.0585396", \
+            "-0.27004, -0.22429, -0.20379, -0.18179, -0.16529, -0.14229, -0.12379", \
+            "-0.34829, -0.30054, -0.27929, -0.25704, -0.24004, -0.21704, -0.19804", \
+            "-0.41254, -0.36354, -0.34229, -0.31979, -0.30254, -0.27954, -0.26054", \
+            "-0.58104, -0.53004, -0.50929, -0.48779, -0.47104, -0.44879, -0.43029" \
           );
         }
       }
@@ -365,7 +514,22 @@ library (wisket_tt_sg13g2_dfrbp_1) {
         fall_constraint (pulse_template_7) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.116525, 0.219025, 0.305025, 0.420525, 0.537275, 0.625025, 0.841025" \
+            "0.116525, 0.219025, 0.305025, 0.420275, 0.537275, 0.625275, 0.840775" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!D&!Q&Q_N";
+        rise_power (passive_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00391313, -0.00390762, -0.00391467, -0.00391282, -0.00391244, -0.00391216, -0.00391193" \
+          );
+        }
+        fall_power (passive_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00391973, 0.0039049, 0.00391022, 0.00390981, 0.00390915, 0.00390801, 0.00390616" \
           );
         }
       }

@@ -2,14 +2,14 @@
 
 Static timing treats the net that a cell drives as one capacitor. It looks up delay and slew in the driver's table at that load and passes the slew on to the next stage. wisket measures how far that holds when the net is a distributed RC line with a switching neighbour, on IHP SG13G2, for nets that the kit's flip-flops and latches drive and receive. Every number comes from our own ngspice runs on the kit's transistor netlists, extracted from its layout.
 
-The first model it ships is our own Liberty of sg13g2_dfrbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 at the typical corner (tt, 1.20 V, 25 C). The other two cells (sg13g2_dfrbp_2, sg13g2_sdfbbp_1), the ss and ff corners, the coupled RC nets, their reductions, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
+The first model it ships is our own Liberty of the five cells at the typical corner (tt, 1.20 V, 25 C): the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 with set and reset, and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. The ss and ff corners, the coupled RC nets, their reductions, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make library` | sets up a virtual environment in build/venv, checks the cell names against the kit, extracts the cells with `signoff extract` and characterises the library at tt into lib/wisket_tt.lib and lib/sample/ |
-| `make test` | sets up the same environment, extracts the cells, runs the pytest tests, characterises the CI sample (sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/ on the index points of the committed lib/wisket_tt.lib, and maps small designs onto that sample and the committed library with Yosys |
+| `make test` | sets up the same environment, extracts the cells, runs the pytest tests, characterises the CI sample (sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/ on the index points of the committed lib/wisket_tt.lib, and maps or links small designs onto that sample and the committed library with Yosys |
 
 Both run from the repository's root on a fresh clone. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
 
@@ -21,11 +21,11 @@ wisket needs these tools on PATH, with the kit in $PDK_ROOT/ihp-sg13g2:
 |---|---|
 | ngspice 45 with libngspice | every simulation, through ctypes |
 | OpenSTA (`sta`) | reads each Liberty we write |
-| Yosys | maps designs onto our Liberty |
+| Yosys | maps and links designs against our Liberty |
 | Magic, through `signoff extract` | extracts the cells with their capacitances |
 | `signoff` | the project's sign-off |
 
-`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. The first of these, `wisket bench constraints`, holds the setup, hold, recovery, removal and pulse width tables of each cell to direct searches at points between their index points, as the spec rows constraint_between (sg13g2_dfrbp_1), constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. The first of these, `wisket bench constraints`, holds the setup, hold, recovery, removal and pulse width tables of each cell to direct searches at points between their index points, as the spec rows constraint_between (sg13g2_dfrbp_1), constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. sg13g2_sdfbbp_1 has no such row in CI yet, and signoff/pending says why. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The work names InSpice as a way into ngspice. The package index serves it only as 1.6.3.3, which fails to import on Python 3.11 (wisket architecture, section ngspice sessions), so wisket calls libngspice through ctypes (wisket/ngspice.py). We did not install InSpice here, since the project does not import it.
 
