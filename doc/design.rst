@@ -1,12 +1,12 @@
 wisket design as built
 ======================
 
-wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt, and the Yosys mapping of small designs onto our Liberty. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
+wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt with their energy and leakage, the benches of sg13g2_sdfbbp_1, whose full run has not got through yet, and the Yosys mapping and linking of small designs onto our Liberty. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
 
 Flow
 ----
 
-``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables of each cell to direct searches between their index points. ``wisket map`` maps small designs onto each Liberty we write with Yosys.
+``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``wisket liberty --cells ...`` writes the Liberty again from the kept measurements of the cells it names, with no run. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables of each cell to direct searches between their index points. ``wisket map`` maps small designs onto each Liberty we write with Yosys.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +30,13 @@ Flow
    * - wisket/cells.py
      - the cells by kind, with the pins that the benches drive
    * - wisket/benches.py
-     - delay, slew and pin capacitance benches
+     - delay, slew, energy and pin capacitance benches of a flip-flop, and the clear and preset asserted together
    * - wisket/constraints.py
      - setup, hold, recovery, removal and pulse width benches of a flip-flop and their pass criterion
    * - wisket/latch_benches.py
-     - delay, slew and pin capacitance benches of a latch
+     - delay, slew, energy and pin capacitance benches of a latch
+   * - wisket/power.py
+     - leakage states and their bench, and the energy of an event from the supply
    * - wisket/latch_constraints.py
      - setup, hold, recovery, removal and pulse width benches of a latch, taken against its closing edge
    * - wisket/search.py
@@ -52,9 +54,9 @@ Flow
    * - wisket/pending.py
      - reads signoff/pending and refuses an accuracy row on it, for CI
    * - wisket/synthesis.py
-     - maps the designs of synth/ onto a Liberty with Yosys and checks what stat counts
-   * - synth/map.tcl, synth/\*.v
-     - the Yosys script and the designs that it maps
+     - maps or links the designs of synth/ onto a Liberty with Yosys and checks what stat counts and what each instance connects
+   * - synth/map.tcl, synth/link.tcl, synth/\*.v
+     - the Yosys scripts and the designs that they map or link
    * - wisket/cli.py
      - the ``wisket`` command
    * - sta/read_liberty.tcl
@@ -72,7 +74,7 @@ Each run has a fixed stop time and a largest step tied to its input ramp, an eig
 Characterisation
 ----------------
 
-Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the full ramp is the slew over 0.6. Delays run between 50% points. Slews are taken between 20% and 80% of VDD. The slew index is the kit's, seven points from 18.6 ps to 2.507 ns, and the load index starts as the kit's, seven points from 1 fF to 300 fF. Both outputs carry the load of the point, so each output's table holds the other output at the same load. A pin that is not under test switches with an 18.6 ps slew.
+Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the full ramp is the slew over 0.6. Delays run between 50% points. Slews are taken between 20% and 80% of VDD. The slew index is the kit's, seven points from 18.6 ps to 2.507 ns, and the load index starts as the kit's, seven points from 1 fF to 300 fF, or to 600 fF on sg13g2_dfrbp_2 at the same ratios, its max_capacitance in the kit. Both outputs carry the load of the point, so each output's table holds the other output at the same load. A pin that is not under test switches with an 18.6 ps slew. On sg13g2_sdfbbp_1 every pin that a bench leaves alone sits at its idle level, SET_B high, SCE low and SCD low.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +82,23 @@ Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the 
    * - Bench
      - Stimulus and outcome
    * - CLK to Q and Q_N
-     - One run captures 1 and then 0, giving both edges of both outputs.
+     - One run captures 1 and then 0, giving both edges of both outputs. On sg13g2_sdfbbp_1 the bit comes through D with SCE low or through SCD with SCE high, with the other data pin low or high, and each output takes the slowest of the four.
    * - RESET_B to Q and Q_N (clear, preset)
      - From a stored 1, RESET_B falls in each side state of CLK and D. Each output's table takes the side state in which its delay is longest, with that state's slew.
-   * - setup and hold of D
-     - A first clock edge stores the opposite of the bit under test, then D moves against the next rising edge. The delay from CLK to Q with D at the long end of the whole bracket is the reference, and a trial passes when Q reaches the captured bit, stays there and is at most 10% later. The delay runs from the 50% point of the capturing edge, which is looked for from the start of that edge's ramp. Both outputs carry 1 fF.
-   * - recovery and removal of RESET_B
-     - D is high and RESET_B is released around the rising edge. Recovery passes as setup does. Removal passes when Q never leaves 0 by more than 10% of VDD.
-   * - pulse width of CLK high, CLK low, RESET_B low
-     - A pulse of the given width between 50% points, which stops short of the rail when it is narrower than its ramp. CLK pulses must capture with at most 10% more delay than a long pulse. RESET_B pulses must clear Q and keep it cleared, with CLK low and with CLK high, and the wider width of the two is written.
-   * - pin capacitance
-     - Charge from the pin's source over a 96.6 ps ramp and 1 ns after it, over VDD, with CLK low, D low and RESET_B high so that no stored bit changes.
+   * - SET_B to Q and Q_N (preset, clear)
+     - The same from a stored 0, with SET_B falling, on sg13g2_sdfbbp_1.
+   * - clear and preset together
+     - RESET_B and SET_B fall together on sg13g2_sdfbbp_1 and each output's level 2 ns later gives clear_preset_var1 (Q) and clear_preset_var2 (Q_N) as L or H. The netlist holds Q high and Q_N low, so both are written from that run. A level away from both rails voids the run.
+   * - setup and hold of D, SCD and SCE
+     - A first clock edge stores the opposite of the bit under test, then the pin moves against the next rising edge. D is searched with SCE low and SCD with SCE high and D low. SCE moves the bit only while D and SCD differ, so it is searched with D low and SCD high and the other way round, and the table takes the greater value. The bit that each trial must capture comes from the next state function. The delay from CLK to Q with D at the long end of the whole bracket is the reference, and a trial passes when Q reaches the captured bit, stays there and is at most 10% later. The delay runs from the 50% point of the capturing edge, which is looked for from the start of that edge's ramp. Both outputs carry 1 fF.
+   * - recovery and removal of RESET_B and SET_B
+     - D stands against the bit that the pin forces and the pin is released around the rising edge. Recovery passes as setup does. Removal passes when Q never leaves the forced rail by more than 10% of VDD.
+   * - pulse width of CLK high, CLK low, RESET_B low, SET_B low
+     - A pulse of the given width between 50% points, which stops short of the rail when it is narrower than its ramp. CLK pulses must capture with at most 10% more delay than a long pulse. RESET_B and SET_B pulses must force Q and keep it there, with CLK low and with CLK high, and the wider width of the two is written.
+   * - pin capacitance and input energy
+     - Charge from the pin's source over a 96.6 ps ramp and 1 ns after it, over VDD, with CLK low, D low, RESET_B high and the other pins idle so that no stored bit changes. SET_B swings over a stored 1 with RESET_B high. The same run at every slew of the index gives the pin's energy from VDD at each edge.
+   * - leakage
+     - Three states, stored 0 and stored 1 with the clock low, and the clear asserted over a stored 1. Each is held 200 us and the supply current is averaged over the last 100 us.
 
 The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while high, and GATE_N on sg13g2_dllrq_1, open while low. The closing edge is the one that shuts the latch, GATE falling and GATE_N rising.
 
@@ -115,6 +123,15 @@ The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while
      - A gate pulse opens the shut latch with D high over a stored 0, and must pass the 1 with at most 10% more delay than a long pulse. A RESET_B pulse must clear a stored 1 and keep Q cleared, with the latch shut and D low or high, and the wider width of the two is written.
    * - pin capacitance
      - As for the flip-flop, after a fast gate pulse has stored 0 with D low, and with RESET_B high.
+
+Energy and leakage
+~~~~~~~~~~~~~~~~~~
+
+The energy of an event is the integral of VDD times the current drawn from VDD over a window from the start of the input ramp to the end of the output's settling time, less the leakage and less the charge that the supply put on any output that rose. Each delay run gives the energy of its own events on the same grid, so every output's internal_power tables share the index of its delay tables and cost no extra run. An output that rises takes its load's current off as it flows, C times the output's slope, rather than a whole C*VDD**2 at the end. A load of 300 fF has not settled when the delay window closes, and taking off the whole C*VDD**2 there gave -204 fJ against 26 fJ settled. The current left at the end of the window, with the load's current taken off, is the leakage that the window subtracts.
+
+Each output gets one internal_power group per related pin, with rise_power for the events in which it rises and fall_power for those in which it falls. A capture raises one output and lowers the other, so the energy of one capture stands in the rise_power of one output and the fall_power of the other, as in the kit's library. A clear or a preset only drives each output one way, and its group holds that edge alone. Each input gets a group without a related pin, from the pin capacitance run at every slew of the index, which swings the pin with no stored bit changing. Its when names the levels of the other inputs and the stored bit in that run. signoff draws side states for an input's energy, and on sg13g2_sdfbbp_1 its draw held no state with the master open to D, so a group without a when was held to states that it does not describe.
+
+Leakage is written for three states per cell, each with the when of every input and output in the kit's order, and cell_leakage_power is their mean. The flip-flops take stored 0 and stored 1 with the clock low, and the clear asserted. sg13g2_dlhq_1 takes the latch shut over a stored 0 and 1 and open with D high. sg13g2_dllrq_1 takes it shut over a stored 0 and 1 and the clear asserted. Some inner nodes are driven by leakage alone and drift for about 100 us after the last edge, and a 10 ns hold read two states of sg13g2_dfrbp_1 at 2 to 5 times their settled value. So each state is held for 200 us in 100 ns steps, which gave the same current as 1 ns steps within 0.01%, and the mean currents of the two halves of the last 100 us must agree within 1%. These are the only runs with steps that are not tied to an input ramp.
 
 Latch constraints
 ~~~~~~~~~~~~~~~~~
@@ -163,8 +180,13 @@ Yosys mapping
    * - synth/latch_pipeline.v
      - two bits through four stages, open while the enable is high and low in turn, the low stages with a reset
      - 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1
+   * - synth/direct_instances.v
+     - a scan chain of two sg13g2_sdfbbp_1 into two sg13g2_dfrbp_2, each instantiated by name
+     - linked, 2 sg13g2_dfrbp_2 and 2 sg13g2_sdfbbp_1
 
-The low stages carry a reset because Yosys 0.69 maps a low-enable latch without one onto sg13g2_dlhq_1 behind a $_NOT_ rather than onto sg13g2_dllrq_1 with RESET_B tied. ``make test`` maps onto the fresh CI sample and the committed library. The third design, which instantiates sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, comes with those cells.
+The low stages carry a reset because Yosys 0.69 maps a low-enable latch without one onto sg13g2_dlhq_1 behind a $_NOT_ rather than onto sg13g2_dllrq_1 with RESET_B tied. ``make test`` maps onto the fresh CI sample and the committed library.
+
+dfflibmap never picks sg13g2_dfrbp_2, whose function is that of sg13g2_dfrbp_1, or a scan flip-flop, so the third design instantiates both and synth/link.tcl links it instead of mapping it. Yosys reads the Liberty with ``read_liberty -lib``, and ``hierarchy -check`` refuses a cell or a port that the Liberty lacks. Without -check the same design links with a port name that the cell does not have. ``proc`` then turns any flip-flop written as behaviour into a $dff, which the judge refuses beside the instances, and ``check -assert`` refuses two drivers on one net. Neither catches an input left off an instance, so Yosys writes the linked netlist as JSON and every instance must connect every pin that the Liberty gives its cell, to a net or a constant, never to nothing, x or z. The design links against every Liberty that holds both cells, and the CI sample, which holds only sg13g2_dfrbp_1, lists it as not linked.
 
 The CI sample
 ~~~~~~~~~~~~~
@@ -366,7 +388,81 @@ The latches come from the run of ``wisket characterize --corner tt`` on 20 Decem
      - 9,737
      - 795
 
-The CI sample fills the same index points and refines nothing. The 8-worker times are those of ``wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib`` on 20 December 2026 on this machine. The 2-core times come from ``.ci/run`` in a fresh clone of commit bcb3ab5 on the same day and machine, held to two cores with taskset, which made the same runs. An earlier such run of commit 8aa6608 took 1,444 s for the same sample, so the 2-core times vary by about a fifth from run to run here.
+The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, with 8 workers, the run that added energy, leakage and sg13g2_dfrbp_2. With ``--grids`` each cell that the given library holds is filled on that library's index and refined no further, and each cell that it lacks is refined afresh. So sg13g2_dfrbp_1 and the latches kept the index that the runs above chose, with the same tables left out, and they took 2,271, 2,361 and 1,507 runs in 403, 183 and 155 s. Their delay and slew tables agree with the earlier ones within 0.005 ps. Their constraint tables moved by at most 0.38 ps, within the 0.5 ps of a search, because a search on a fixed index starts from other neighbours than during refinement. Each cell's energy and leakage added 14 to 21 runs of the pin capacitance bench, one per input and slew, and 3 leakage runs, 2 to 4 s of the 8 workers in all. On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included. The energy of the outputs comes from the delay runs and costs none.
+
+That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The same trial in a fresh session ran through, and so did the whole search from the full bracket. The run writes the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
+
+sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Final index
+     - ngspice runs
+     - 8 workers (s)
+   * - outputs from CLK, grid and centres
+     - 7 by 9
+     - 129
+     - 34.9
+   * - outputs from RESET_B, grid and centres
+     - 7 by 7
+     - 340
+     - 45.5
+   * - setup of D rising
+     - 6 by 8
+     - 913
+     - 1,067
+   * - setup of D falling
+     - 7 by 8
+     - 1,019
+     - 1,286
+   * - hold of D rising, left out
+     - 10 by 9
+     - 1,421
+     - 1,188
+   * - hold of D falling
+     - 9 by 10
+     - 1,573
+     - 1,264
+   * - recovery of RESET_B
+     - 6 by 9
+     - 996
+     - 972
+   * - removal of RESET_B
+     - 6 by 7
+     - 753
+     - 990
+   * - pulse width of CLK high, left out
+     - 7
+     - 236
+     - 306
+   * - pulse width of CLK low, left out
+     - 6
+     - 199
+     - 383
+   * - pulse width of RESET_B low
+     - 7
+     - 477
+     - 441
+   * - constraints and pulse widths together
+     - 
+     - 7,587
+     - 1,286
+   * - pin capacitance and input energy
+     - 
+     - 21
+     - 3.3
+   * - leakage
+     - 
+     - 3
+     - 1.9
+   * - all of sg13g2_dfrbp_2 at tt
+     - 
+     - 8,080
+     - 1,371
+
+The CI sample fills the same index points and refines nothing, and since this issue it also measures the energy and leakage of sg13g2_dfrbp_1. The 8-worker times are those of sg13g2_dfrbp_1 in the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, which fills the cell exactly as the sample does. The 2-core times come from ``.ci/run`` in a fresh clone of commit 813ce4a on the same day and machine, held to two cores with taskset, with a second CI run on the other six cores at the same time. Earlier two-core runs of one commit varied by about a fifth here.
 
 .. list-table::
    :header-rows: 1
@@ -377,26 +473,30 @@ The CI sample fills the same index points and refines nothing. The 8-worker time
      - 2 cores (s)
    * - outputs from CLK, grid
      - 63
-     - 16
-     - 41
+     - 12
+     - 42
    * - outputs from RESET_B, grid
      - 224
-     - 28
-     - 109
+     - 31
+     - 127
    * - constraints and pulse widths, grid
      - 1,960
-     - 368
-     - 1,551
-   * - pin capacitance
+     - 355
+     - 1,358
+   * - pin capacitance and input energy
+     - 21
+     - 2
+     - 9
+   * - leakage
      - 3
-     - 1
-     - 1
+     - 2
+     - 4
    * - the CI sample
-     - 2,250
-     - 413
-     - 1,702
+     - 2,271
+     - 403
+     - 1,540
 
-On two cores a constraint trial took about 1.6 s of one core and a delay run about 1 s. That whole ``.ci/run`` took 2,268 s on two cores, against 1,762 s on 8aa6608 before the latches. pytest took 79 s of it and the sample 1,702 s. Of ``signoff run``, the logic check took 134 s, the arcs check 354 s over the three cells, and the spec rows 444 s for the three constraint benches, which made 322, 183 and 183 runs.
+That whole ``.ci/run`` on two cores took 2,623 s, with rc 0, against 2,268 s before this issue. pytest took 242 s of it and the sample 1,540 s. Of ``signoff run``, the logic check took 128 s, the arcs check 603 s over four cells with their energy and leakage, and the spec rows 801 s for the four constraint benches. So CI keeps about 16 minutes of its hour on two cores. The tests grew from 79 s to 242 s, most of it in the transistor-level tests of the scan cell's searches.
 
 Setup and hold definition
 -------------------------
@@ -497,7 +597,7 @@ So the criterion explains part of that difference but not all of it. A looser cr
 Results
 -------
 
-``.ci/run`` in a fresh clone of commit d8b3ffc on 20 December 2026 on this machine, with 8 cores, ran ``signoff run signoff/wisket.toml`` on the committed library of the runs above and a CI sample filled on its index, and it ended SIGNOFF OPEN. lock, rebuilt, logic, arcs (85 of 85 over the three cells), reference and spec passed, and liberty is open only on sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which are not built yet. The median error of our delays and slews against the kit's tables at tt was 1.19%, against a bound of 10%. Our constraints of the three cells lie 19.9% from the kit's at the median, which signoff notes and does not judge. The whole ``.ci/run`` took 638 s.
+``.ci/run`` in a fresh clone of commit 813ce4a on 20 December 2026 on this machine, held to six cores with taskset and with HOME empty, ran ``signoff run signoff/wisket.toml`` on the committed library and a CI sample filled on its index, and it ended SIGNOFF OPEN with rc 0 in 1,203 s. lock, rebuilt, logic (6 of 6), arcs (149 of 149 over four cells, energy and leakage among them), reference and spec passed, and liberty is open only on sg13g2_sdfbbp_1, which is not in the Liberty yet. The median error of our delays and slews against the kit's tables at tt was 1.59%, against a bound of 10%. Our constraints of the four cells lie 19.3% from the kit's at the median, which signoff notes and does not judge.
 
 .. list-table::
    :header-rows: 1
@@ -506,21 +606,23 @@ Results
      - Points
      - Runs
      - error_ratio
-     - Worst point
    * - constraint_between (sg13g2_dfrbp_1)
      - 18
      - 322
-     - 0.768
-     - CLK low pulse width at 60.1 ps, table 165.31 ps against 159.20 ps
+     - 0.776
+   * - constraint_between_sg13g2_dfrbp_2
+     - 18
+     - 322
+     - 0.839
    * - constraint_between_sg13g2_dlhq_1
      - 12
      - 183
-     - 0.862
-     - GATE high pulse width at 60.1 ps, table 107.50 ps against 103.06 ps
+     - 0.854
    * - constraint_between_sg13g2_dllrq_1
      - 9
      - 183
-     - 0.277
-     - hold of D falling at 2.093 ns and 2.3 ns, table -246.44 ps against -249.90 ps
+     - 0.275
 
-Every bound is 1. The tables that are left out of the library stand in signoff/pending with their errors, and the bench of a cell skips only those. ``wisket map`` mapped the shift register onto 4 sg13g2_dfrbp_1 with the fresh sample and the committed library, and the latch pipeline onto 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1 with the committed library. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py).
+Every bound is 1. The worst point of sg13g2_dfrbp_2 is the removal of RESET_B at 101.6 ps and 184.5 ps, table -113.89 ps against -109.30 ps. The tables that are left out of the library stand in signoff/pending with their errors, and the bench of a cell skips only those. ``wisket map`` mapped the shift register onto 4 sg13g2_dfrbp_1 with the fresh sample and the committed library, and the latch pipeline onto 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1 with the committed library. It lists the direct instances as not linked, since neither file holds sg13g2_sdfbbp_1. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py).
+
+signoff's arcs check holds each leakage state and each pin's rise plus fall energy to a fresh ngspice run within a factor of 1.35. In that CI run its 17 energy items of the four cells lay within 4.1% of ours wherever they were above 1 fJ, the worst being GATE of sg13g2_dlhq_1 at 19.41 fJ against 20.23 fJ. Our leakage lay 0% to 17% under its value in each of the 10 states that it ran, since it counts the current of every source where we count VDD's alone. The probe library of all five cells that came before the full run gave sg13g2_sdfbbp_1 the same agreement, within 2.4% on energy.

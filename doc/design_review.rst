@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, and L1 to L4 from our own review and runs of the latch work. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, and P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,33 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - high
      - Every latch delay is looked for from the start of its own input ramp.
      - tests/test_latch_benches.py (a 2.507 ns opening into 1 fF of both latches lies between 0.35 and 0.7 ns), and signoff's arcs check.
+   * - P1
+     - The energy of a capture into 300 fF came out as -204 fJ with the window ending 2 ns after the clock, and 16 fJ at 4 ns, against 26 fJ once the load has settled. The load's whole C*VDD**2 was taken off while part of its charge had not yet come, and the current still flowing into it was read as leakage.
+     - high
+     - Each event takes off the current into a rising load as it flows (C dV/dt of that output), so the charge that is still to come counts on neither side, and the current left at the end of the window is the cell's own.
+     - tests/test_benches.py (the clock energy into 300 fF against a supply integral of the same run, within 3%, where the load's C*V**2 is 432 fJ), tests/test_power.py, and a check of the same point with the window 2 ns and 6 ns longer, which moved it by under 0.4%.
+   * - P2
+     - signoff's energy check of a probe library found D of sg13g2_sdfbbp_1 at 25.5 fJ against 0.9 to 15 fJ, because a group without a when was held to the states that signoff drew, none of which had the master open to D.
+     - medium
+     - Every input's internal_power carries the when of the state that its bench swings it in, with the stored bit. signoff then simulates that state and gave 25.5 fJ.
+     - signoff's arcs check, the probe library of the five cells.
+   * - P3
+     - Some inner nodes of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 are driven by leakage alone and drift for about 100 us after the last edge. A 10 ns hold read the stored 1 and the clear states of sg13g2_dfrbp_1 at 2 to 5 times their settled leakage.
+     - medium
+     - Each leakage state is held 200 us with 100 ns steps, and the mean current of the two halves of the last 100 us must agree within 1%.
+     - tests/test_power.py (a settling gap of 0.98% passes and 1.02% voids, in both directions).
+   * - P4
+     - A design of direct instances with a port left off an instance, or tied to x or z, linked cleanly, since neither hierarchy -check nor check -assert looks at unconnected inputs.
+     - medium
+     - Yosys writes the linked netlist as JSON, and every instance must connect every pin that the Liberty gives its cell.
+     - tests/test_synthesis.py (D left off, D empty, D at x or z, SCD left off, a JSON missing or garbled).
+   * - P5
+     - SCE moves the stored bit only while D and SCD differ, so a search in one scan state gives the edge for one stored level alone.
+     - medium
+     - SCE is searched with D at 0 and SCD at 1 and the other way round, and the table takes the greater value.
+     - tests/test_constraints.py (the greater of two stubbed searches in both orders, and a trial 30% short failing in one scan state).
+   * - P6
+     - The full characterisation of sg13g2_sdfbbp_1 voided after 161 minutes, when ngspice stopped one trial of the RESET_B low pulse width at a 1.263 ns slew with a time step too small at its stop time. The same trial ran through in a fresh session, so the failure depends on what the session ran before. The run keeps no table until the cell ends, and all of the cell's work was lost.
+     - high
+     - None yet. The Liberty was written from the four cells that the run kept, by ``wisket liberty``. A fresh session per table or keeping each finished table would bound the loss, and a void that a fresh session does not repeat needs its own review before any rerun enters the method.
+     - Not built yet. Held open by wisket:liberty:sg13g2_sdfbbp_1/tt/present.

@@ -17,30 +17,23 @@ TEMPLATE_GROUPS = {"power": "power_lut_template", "passive": "power_lut_template
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint", "fall_constraint")
 POWER_ORDER = ("rise_power", "fall_power")
 
+# the reset flip-flop, at either drive strength
+RESET_FLOP = {
+    "footprint": "dfrbp",
+    "pins": {
+        "Q": {"direction": "output", "function": "IQ"},
+        "Q_N": {"direction": "output", "function": "IQN"},
+        "CLK": {"direction": "input", "clock": True},
+        "D": {"direction": "input", "nextstate_type": "data"},
+        "RESET_B": {"direction": "input"},
+    },
+    "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+}
+
 # Cell views that the measurements do not give
 CELL_VIEWS = {
-    "sg13g2_dfrbp_1": {
-        "footprint": "dfrbp",
-        "pins": {
-            "Q": {"direction": "output", "function": "IQ"},
-            "Q_N": {"direction": "output", "function": "IQN"},
-            "CLK": {"direction": "input", "clock": True},
-            "D": {"direction": "input", "nextstate_type": "data"},
-            "RESET_B": {"direction": "input"},
-        },
-        "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
-    },
-    "sg13g2_dfrbp_2": {
-        "footprint": "dfrbp",
-        "pins": {
-            "Q": {"direction": "output", "function": "IQ"},
-            "Q_N": {"direction": "output", "function": "IQN"},
-            "CLK": {"direction": "input", "clock": True},
-            "D": {"direction": "input", "nextstate_type": "data"},
-            "RESET_B": {"direction": "input"},
-        },
-        "ff": {"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
-    },
+    "sg13g2_dfrbp_1": RESET_FLOP,
+    "sg13g2_dfrbp_2": RESET_FLOP,
     "sg13g2_sdfbbp_1": {
         "footprint": "sdfbbp",
         "pins": {

@@ -2,7 +2,7 @@
 
 Static timing treats the net that a cell drives as one capacitor. It looks up delay and slew in the driver's table at that load and passes the slew on to the next stage. wisket measures how far that holds when the net is a distributed RC line with a switching neighbour, on IHP SG13G2, for nets that the kit's flip-flops and latches drive and receive. Every number comes from our own ngspice runs on the kit's transistor netlists, extracted from its layout.
 
-The first model it ships is our own Liberty of the five cells at the typical corner (tt, 1.20 V, 25 C): the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 with set and reset, and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. The ss and ff corners, the coupled RC nets, their reductions, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
+The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. The scan flip-flop sg13g2_sdfbbp_1 has its benches but is not in the Liberty yet. The ss and ff corners, the coupled RC nets, their reductions, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
 
 ## Commands
 
@@ -11,7 +11,7 @@ The first model it ships is our own Liberty of the five cells at the typical cor
 | `make library` | sets up a virtual environment in build/venv, checks the cell names against the kit, extracts the cells with `signoff extract` and characterises the library at tt into lib/wisket_tt.lib and lib/sample/ |
 | `make test` | sets up the same environment, extracts the cells, runs the pytest tests, characterises the CI sample (sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/ on the index points of the committed lib/wisket_tt.lib, and maps or links small designs onto that sample and the committed library with Yosys |
 
-Both run from the repository's root on a fresh clone. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
+Both run from the repository's root on a fresh clone. `wisket liberty --corner tt --cells ...` writes lib/wisket_tt.lib and its sample again, with no simulation, from the measurements that `wisket characterize` kept in build/ for the cells named. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
 
 ## Tools
 
