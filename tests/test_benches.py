@@ -100,12 +100,27 @@ def test_clear_and_preset_need_a_preset_pin(spice):
         benches.both_forced(CELL, "tt", str(NETLIST))
 
 
-def test_an_output_between_the_rails_with_both_forced_voids(spice, monkeypatch):
-    def halfway(run, outputs):
+def held_at(q, q_n):
+    def simulate(run, outputs):
         run.time = np.linspace(0.0, run.stop, 101)
-        run.vectors = {f"v({pin.lower()})": np.full(101, VDD / 2) for pin in outputs}
+        run.vectors = {"v(q)": np.full(101, q), "v(q_n)": np.full(101, q_n)}
         return run
+    return simulate
 
-    monkeypatch.setattr(benches, "simulate", halfway)
+
+def test_an_output_between_the_rails_with_both_forced_voids(spice, monkeypatch):
+    monkeypatch.setattr(benches, "simulate", held_at(VDD / 2, VDD / 2))
     with pytest.raises(VoidPoint, match="at neither rail"):
         benches.both_forced("sg13g2_sdfbbp_1", "tt", "netlist")
+
+
+def test_both_forced_levels_just_inside_and_just_past_the_band(spice, monkeypatch):
+    # 10% of VDD from a rail reads as that rail, and the outputs may stand either way round
+    for q, q_n, expected in ((0.901 * VDD, 0.099 * VDD, {"Q": "H", "Q_N": "L"}),
+                             (0.099 * VDD, 0.901 * VDD, {"Q": "L", "Q_N": "H"})):
+        monkeypatch.setattr(benches, "simulate", held_at(q, q_n))
+        assert benches.both_forced("sg13g2_sdfbbp_1", "tt", "netlist")[0] == expected
+    for q, q_n in ((0.899 * VDD, 0.0), (VDD, 0.101 * VDD)):
+        monkeypatch.setattr(benches, "simulate", held_at(q, q_n))
+        with pytest.raises(VoidPoint, match="at neither rail"):
+            benches.both_forced("sg13g2_sdfbbp_1", "tt", "netlist")

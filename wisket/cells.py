@@ -30,6 +30,16 @@ class FlipFlop:
         return tuple(pin for pin in pins if pin)
 
     @property
+    def data_pins(self):
+        """The pins whose setup and hold are taken against the clock."""
+        return tuple(pin for pin in (self.data, self.scan_data, self.scan_enable) if pin)
+
+    @property
+    def forcing_pins(self):
+        """The clear and preset, whose recovery, removal and low pulse are taken."""
+        return tuple(pin for pin in (self.clear, self.preset) if pin)
+
+    @property
     def idle(self):
         """Logic levels of the pins that a bench leaves alone: preset released, scan off."""
         levels = {}
@@ -84,6 +94,14 @@ class Latch:
     @property
     def inputs(self):
         return tuple(pin for pin in (self.gate, self.data, self.clear) if pin)
+
+    @property
+    def data_pins(self):
+        return (self.data,)
+
+    @property
+    def forcing_pins(self):
+        return (self.clear,) if self.clear else ()
 
 
 CELL_KINDS = {

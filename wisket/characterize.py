@@ -86,11 +86,9 @@ def constraint_tables(kind, cell, corner, netlist):
         related, closing = kind.clock, "rising"
         search, pulse = constraints.constraint, constraints.pulse_width
         pulses = [(kind.clock, "high", 1), (kind.clock, "low", 1)]
-    data = [kind.data] + [pin for pin in (getattr(kind, "scan_data", None), getattr(kind, "scan_enable", None)) if pin]
-    forcing = [pin for pin in (kind.clear, getattr(kind, "preset", None)) if pin]
-    checks = [(check, pin, ("rise", "fall")) for pin in data for check in ("setup", "hold")]
-    checks += [(check, pin, (kind.release,)) for pin in forcing for check in ("recovery", "removal")]
-    pulses += [(pin, "low", 2) for pin in forcing]
+    checks = [(check, pin, ("rise", "fall")) for pin in kind.data_pins for check in ("setup", "hold")]
+    checks += [(check, pin, (kind.release,)) for pin in kind.forcing_pins for check in ("recovery", "removal")]
+    pulses += [(pin, "low", 2) for pin in kind.forcing_pins]
     grids = []
     for check, pin, edges in checks:
         for edge in edges:
@@ -259,10 +257,10 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
                                  for edge in ("rise", "fall")}
     internal = [{"pin": pin, "related_pin": related, "tables": tables} for (pin, related), tables in energies.items()]
     # an input's energy holds in the state that its bench swings it in, and says so
-    states = latch_benches if isinstance(kind, Latch) else benches
+    swinging = latch_benches if isinstance(kind, Latch) else benches
     for group in internal:
         if group["related_pin"] is None:
-            group["when"] = power.when(kind, *states.passive_state(kind, group["pin"]), leave_out=group["pin"])
+            group["when"] = power.when(kind, *swinging.passive_state(kind, group["pin"]), leave_out=group["pin"])
 
     with Step(log, "leakage") as step:
         states = power.leakage_states(kind)

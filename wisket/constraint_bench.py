@@ -34,13 +34,11 @@ def expected_tables(kind):
     else:
         closing = "rising"
         pulses = [(kind.clock, "min_pulse_width", "rise_constraint"), (kind.clock, "min_pulse_width", "fall_constraint")]
-    data = [pin for pin in (kind.data, getattr(kind, "scan_data", None), getattr(kind, "scan_enable", None)) if pin]
-    forcing = [pin for pin in (kind.clear, getattr(kind, "preset", None)) if pin]
     expected = []
-    for pin in data:
+    for pin in kind.data_pins:
         for check in ("setup", "hold"):
             expected += [(pin, f"{check}_{closing}", f"{edge}_constraint") for edge in ("rise", "fall")]
-    for pin in forcing:
+    for pin in kind.forcing_pins:
         for check in ("recovery", "removal"):
             expected.append((pin, f"{check}_{closing}", "rise_constraint"))
         pulses.append((pin, "min_pulse_width", "fall_constraint"))
@@ -81,7 +79,7 @@ def points(cell, corner, netlist, kind, tables):
                 result.append((f"{name} at {s:.4g}, {c:.4g} ns", value, jobs))
         elif t["timing_type"] == "min_pulse_width":
             level = "high" if edge == "rise" else "low"
-            sides = (0, 1) if t["pin"] in (kind.clear, getattr(kind, "preset", None)) else (0,)
+            sides = (0, 1) if t["pin"] in kind.forcing_pins else (0,)
             for s in between_points(t["index_1"]):
                 value = interpolate_line(t["index_1"], t["values"], s) * 1e-9
                 jobs = [(f"{prefix}pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION), {})

@@ -83,9 +83,9 @@ def constraint_span(ramp_pin, ramp_clock):
 def constrained_pin(kind, check, pin=None):
     """The pin of a check; D by default for setup and hold, the clear for recovery and removal."""
     if check in ("setup", "hold"):
-        pins = (kind.data, kind.scan_data, kind.scan_enable)
+        pins = kind.data_pins
     elif check in ("recovery", "removal"):
-        pins = (kind.clear, kind.preset)
+        pins = kind.forcing_pins
     else:
         raise VoidPoint(f"no bench for a {check} check")
     if pin is None:
@@ -256,7 +256,7 @@ def check_pulse(kind, pin, level):
     """A pulse width is taken of the clock either way, and of the clear or preset low."""
     if pin not in kind.inputs:
         raise VoidPoint(f"{pin} is not an input of {kind.name}")
-    if not (pin == kind.clock and level in ("high", "low") or pin in (kind.clear, kind.preset) and level == "low"):
+    if not (pin == kind.clock and level in ("high", "low") or pin in kind.forcing_pins and level == "low"):
         raise VoidPoint(f"{kind.name} has no pulse width of {pin} {level}")
 
 

@@ -37,11 +37,7 @@ CELL_VIEWS = {
     "sg13g2_sdfbbp_1": {
         "footprint": "sdfbbp",
         "pins": {
-            "Q": {"direction": "output", "function": "IQ"},
-            "Q_N": {"direction": "output", "function": "IQN"},
-            "CLK": {"direction": "input", "clock": True},
-            "D": {"direction": "input", "nextstate_type": "data"},
-            "RESET_B": {"direction": "input"},
+            **RESET_FLOP["pins"],
             "SCD": {"direction": "input", "nextstate_type": "scan_in"},
             "SCE": {"direction": "input", "nextstate_type": "scan_enable"},
             "SET_B": {"direction": "input"},
