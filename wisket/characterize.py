@@ -154,21 +154,64 @@ def delay_grids(kind, cell, corner, netlist):
     return grids
 
 
-def search_tables(workers, grids, refine=True):
-    """Fill and refine every table at once, one thread each."""
-    def run(grid):
-        start = clock.monotonic()
+def kept_table(store, name, start, compute, restore, voids):
+    """Take one table from the store where it is kept under the same key, else run it and keep it.
+
+    Gives the runs made now, or None after a void. A void is printed at once
+    and noted, and the cell's other tables go on, so that only the table that
+    voided is lost; the cell then stops with every void it met.
+    """
+    if store is not None:
+        state = store.take(name, start)
+        if state is not None:
+            try:
+                restore(state)
+                return 0
+            except (KeyError, TypeError, ValueError) as error:
+                print(f"  kept {name} does not read back ({error}); it runs again", flush=True)
+    began = clock.monotonic()
+    try:
+        state, runs = compute()
+    except VoidPoint as error:
+        print(f"  {name} voided: {error}", flush=True)
+        voids.append(f"{name}: {error}")
+        return None
+    if store is not None:
+        store.keep(name, start, state, runs, clock.monotonic() - began)
+    return runs
+
+
+def grid_start(grid, refine):
+    """What a table's key holds of its own: the index it starts from and whether it is refined."""
+    if isinstance(grid, SearchLine):
+        return {"index": list(grid.index), "refine": refine}
+    return {"index": [list(grid.slews), list(grid.loads)], "refine": refine}
+
+
+def run_grid(store, workers, grid, refine, voids):
+    """Fill a grid, refine it unless its index is fixed, and keep it; a kept grid is read back instead."""
+    def compute():
+        began = clock.monotonic()
         grid.fill(workers)
         if refine:
             grid.refine(workers)
-        size = f"{len(grid.slews)} by {len(grid.loads)}" if isinstance(grid, SearchGrid) else f"{len(grid.index)}"
-        print(f"    {grid.name}: {size} points, {grid.runs} runs in {clock.monotonic() - start:.0f} s", flush=True)
+        if isinstance(grid, (SearchGrid, SearchLine)):
+            size = f"{len(grid.slews)} by {len(grid.loads)}" if isinstance(grid, SearchGrid) else f"{len(grid.index)}"
+            print(f"    {grid.name}: {size} points, {grid.runs} runs in {clock.monotonic() - began:.0f} s", flush=True)
+        return grid.state(), grid.runs
 
+    return kept_table(store, grid.name, grid_start(grid, refine), compute, grid.restore, voids)
+
+
+def search_tables(workers, grids, refine=True, store=None, voids=None):
+    """Fill and refine every table at once, one thread each; gives the runs made now."""
+    voids = [] if voids is None else voids
     if not grids:
-        return
+        return 0
     with ThreadPoolExecutor(max_workers=len(grids)) as threads:
-        for future in [threads.submit(run, grid) for grid in grids]:
-            future.result()
+        made = [future.result() for future in [threads.submit(run_grid, store, workers, grid, refine, voids)
+                                               for grid in grids]]
+    return sum(runs or 0 for runs in made)
 
 
 def _take_grid(grid, fixed, group):
@@ -188,15 +231,17 @@ def _take_grid(grid, fixed, group):
     return True
 
 
-def characterize_cell(cell, corner, workers, netlist, fixed=None):
+def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None):
     """Every arc and constraint of a flip-flop or latch, as Liberty-ready tables.
 
     With fixed, the index of each table from a written library, every table is
     filled on that index and nothing is refined or checked between points.
+    With a store, each finished table is kept, and a table kept under the same
+    key is read back instead of run.
     """
     kind = cell_kind(cell)
     netlist = str(netlist)
-    log, arcs, pins, misses, energies = [], [], {}, [], {}
+    log, arcs, pins, misses, energies, voids = [], [], {}, [], {}, []
     refine = fixed is None
 
     grids = delay_grids(kind, cell, corner, netlist)
@@ -204,12 +249,58 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
         if not refine and not _take_grid(grid, fixed, groups[0][:3]):
             raise VoidPoint(f"the fixed grids of {cell} have no {' '.join(groups[0][:3])}")
         with Step(log, f"{grid.name}, grid{' and centres' if refine else ''}") as step:
-            grid.fill(workers)
-            if refine:
-                grid.refine(workers)
-            step.runs = grid.runs
-        misses += grid.misses
+            step.runs = run_grid(store, workers, grid, refine, voids) or 0
+
+    searches = constraint_tables(kind, cell, corner, netlist)
+    if not refine:
+        searches = [grid for grid in searches if _take_grid(grid, fixed, grid.group + (grid.table_name,))]
+    with Step(log, f"constraints and pulse widths, grid{' and between points' if refine else ''}") as step:
+        step.runs = search_tables(workers, searches, refine, store, voids)
+
+    bench = latch_benches.pin_capacitance if isinstance(kind, Latch) else benches.pin_capacitance
+    slews = kit.SLEW_INDEX
+    found = {}
+
+    def pin_runs():
+        jobs = [(cell, corner, netlist, pin, slew) for pin in kind.inputs for slew in slews]
+        found["pins"] = workers.map(bench, jobs)
+        return {"results": found["pins"]}, sum(r[1] for r in found["pins"])
+
+    def leakage_runs():
+        found["leakage"] = workers.map(power.leakage, [(cell, corner, netlist, number) for number in range(len(states))])
+        return {"results": found["leakage"]}, sum(r[1] for r in found["leakage"])
+
+    def forced_runs():
+        (levels, runs), = workers.map(benches.both_forced, [(cell, corner, netlist)])
+        found["forced"] = levels
+        return {"levels": levels, "runs": runs}, runs
+
+    def restore(name, count=None, field="results"):
+        def take(state):
+            value = state[field]
+            if count is not None and len(value) != count:
+                raise ValueError(f"{len(value)} results where {count} are due")
+            found[name] = value
+        return take
+
+    with Step(log, "pin capacitance and input energy") as step:
+        start = {"pins": list(kind.inputs), "slews": list(slews)}
+        step.runs = kept_table(store, "pin capacitance and input energy", start, pin_runs,
+                               restore("pins", len(kind.inputs) * len(slews)), voids) or 0
+    states = power.leakage_states(kind)
+    with Step(log, "leakage") as step:
+        start = {"states": [state.when for state in states]}
+        step.runs = kept_table(store, "leakage", start, leakage_runs, restore("leakage", len(states)), voids) or 0
+    if getattr(kind, "preset", None):
+        with Step(log, "clear and preset together") as step:
+            step.runs = kept_table(store, "clear and preset together", {}, forced_runs,
+                                   restore("forced", field="levels"), voids) or 0
+
+    if voids:
+        raise VoidPoint(f"{cell} at {corner} stopped; every other table is kept. " + " | ".join(voids))
+
     for grid, groups in grids:
+        misses += grid.misses
         for pin, related, timing_type, sense in groups:
             # an arc that misses between points stays out of the library, as does one the fixed grids left out
             if any(miss["table"].startswith(f"{pin}/") for miss in grid.misses):
@@ -220,14 +311,8 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
                          "tables": _grid_tables(grid, pin)})
             energies.setdefault((pin, related), {}).update(_grid_tables(grid, pin, energy=True))
 
-    grids = constraint_tables(kind, cell, corner, netlist)
-    if not refine:
-        grids = [grid for grid in grids if _take_grid(grid, fixed, grid.group + (grid.table_name,))]
-    with Step(log, f"constraints and pulse widths, grid{' and between points' if refine else ''}") as step:
-        search_tables(workers, grids, refine)
-        step.runs = sum(grid.runs for grid in grids)
     groups = {}
-    for grid in grids:
+    for grid in searches:
         log.append({"table": grid.name, "runs": grid.runs, "widest_interval_ps": round(grid.widest * 1e12, 3)})
         pin, _, timing_type = grid.group
         for miss in grid.misses:
@@ -243,12 +328,7 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
     for (pin, related, timing_type), tables in groups.items():
         arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": tables})
 
-    with Step(log, "pin capacitance and input energy") as step:
-        bench = latch_benches.pin_capacitance if isinstance(kind, Latch) else benches.pin_capacitance
-        slews = kit.SLEW_INDEX
-        jobs = [(cell, corner, netlist, pin, slew) for pin in kind.inputs for slew in slews]
-        results = workers.map(bench, jobs)
-        step.runs = sum(r[1] for r in results)
+    results = found["pins"]
     for number, pin in enumerate(kind.inputs):
         edges = [r[0] for r in results[number * len(slews):(number + 1) * len(slews)]]
         caps = edges[slews.index(benches.PIN_CAP_SLEW)]
@@ -262,17 +342,11 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None):
         if group["related_pin"] is None:
             group["when"] = power.when(kind, *swinging.passive_state(kind, group["pin"]), leave_out=group["pin"])
 
-    with Step(log, "leakage") as step:
-        states = power.leakage_states(kind)
-        found = workers.map(power.leakage, [(cell, corner, netlist, number) for number in range(len(states))])
-        step.runs = sum(r[1] for r in found)
-    leakage = [{"when": state.when, "value": watts * PW} for state, (watts, _) in zip(states, found)]
-
+    leakage = [{"when": state.when, "value": watts * PW} for state, (watts, _) in zip(states, found["leakage"])]
     state = {}
-    if getattr(kind, "preset", None):
-        with Step(log, "clear and preset together") as step:
-            (levels, step.runs), = workers.map(benches.both_forced, [(cell, corner, netlist)])
-        state = {"clear_preset_var1": levels["Q"], "clear_preset_var2": levels["Q_N"]}
+    if "forced" in found:
+        state = {"clear_preset_var1": found["forced"]["Q"], "clear_preset_var2": found["forced"]["Q_N"]}
+    tables = [] if store is None else [{**entry, "kept": True} for entry in store.taken] + store.made
 
     return {"cell": cell, "corner": corner, "pins": pins, "arcs": arcs, "internal_power": internal,
-            "leakage": leakage, "state": state, "steps": log, "misses": misses}
+            "leakage": leakage, "state": state, "steps": log, "tables": tables, "misses": misses}

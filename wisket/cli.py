@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, constraint_bench, decks, definition, kit, liberty, pending, pool, synthesis
+from . import characterize, constraint_bench, decks, definition, kept, kit, liberty, pending, pool, synthesis
 from .cells import CELL_KINDS
 
 SAMPLE_CELL = "sg13g2_dfrbp_1"
@@ -20,7 +20,9 @@ def _kit(args):
 def _characterize(args):
     command = args.command_line
     cells = [SAMPLE_CELL] if args.sample_only else [c for c in kit.CELLS if c in CELL_KINDS]
-    results_dir = Path(args.build) / "characterize" / args.corner
+    if args.cells:
+        cells = [c for c in cells if c in args.cells]
+    results_dir = Path(args.kept or Path(args.build) / "characterize") / args.corner
     results_dir.mkdir(parents=True, exist_ok=True)
     results = []
     with pool.Pool(Path(args.build) / "run") as workers:
@@ -33,11 +35,16 @@ def _characterize(args):
                 fixed = characterize.fixed_grids(args.grids, cell)
             elif args.grids:
                 print(f"  {args.grids} has no {cell}, so its grids are refined afresh", flush=True)
-            result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed)
+            store = kept.Store(results_dir / cell, cell, args.corner, netlist)
+            result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed, store)
             result["seconds"] = round(time.monotonic() - start, 1)
             result["workers"] = workers.count
             (results_dir / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
             results.append(result)
+    if args.cells and not args.sample_only:
+        # a run of some cells keeps its results, and `wisket liberty` writes the corner from them
+        print(f"kept the results of {', '.join(cells)} in {results_dir}; no Liberty written")
+        return 0
     write_libraries(results, args.corner, Path(args.lib_dir), command, not args.sample_only)
     return 0
 
@@ -95,6 +102,10 @@ def main(argv=None):
     run.add_argument("--lib-dir", default="lib")
     run.add_argument("--build", default="build")
     run.add_argument("--sample-only", action="store_true", help=f"only {SAMPLE_CELL}, the CI sample")
+    run.add_argument("--cells", nargs="+", choices=[c for c in kit.CELLS if c in CELL_KINDS],
+                     help="only these cells, kept for `wisket liberty`, with no Liberty written")
+    run.add_argument("--kept", help="folder of the finished tables and results, by corner and cell; "
+                                     "default: BUILD/characterize")
     run.add_argument("--grids", help="fill the index of every table of this written library and refine nothing; "
                                       "a cell that it lacks is refined afresh")
     run.set_defaults(handler=_characterize)

@@ -88,6 +88,22 @@ class DelayGrid:
     def fill(self, workers):
         self.evaluate(workers, [(s, c) for s in self.slews for c in self.loads])
 
+    def state(self):
+        """The finished grid as plain data, to be kept."""
+        return {"slews": list(self.slews), "loads": list(self.loads), "runs": self.runs, "misses": self.misses,
+                "values": [[s, c, entries] for (s, c), entries in self.values.items()]}
+
+    def restore(self, state):
+        """Take a kept grid back; one that lacks a point of its own index is refused."""
+        values = {(float(s), float(c)): dict(entries) for s, c, entries in state["values"]}
+        slews, loads = [float(s) for s in state["slews"]], [float(c) for c in state["loads"]]
+        missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
+        if missing or not slews or not loads:
+            raise ValueError(f"kept grid {self.name} lacks {len(missing)} of its points")
+        self.slews, self.loads, self.values = slews, loads, values
+        self.runs, self.misses = int(state["runs"]), list(state["misses"])
+        return self
+
     def refine(self, workers, passes=REFINE_PASSES):
         cells = [(i, j) for i in range(len(self.slews) - 1) for j in range(len(self.loads) - 1)]
         for _ in range(passes):
@@ -199,6 +215,18 @@ class SearchGrid(DelayGrid):
             self.runs += found.runs
             self.widest = max(self.widest, found.interval)
 
+    def state(self):
+        return {**super().state(), "known": self.known, "widest": self.widest}
+
+    def restore(self, state):
+        super().restore(state)
+        if any(set(entries) != {self.table_name} for entries in self.values.values()):
+            raise ValueError(f"kept grid {self.name} holds other tables than {self.table_name}")
+        known = state["known"]
+        self.known = None if known is None else ([float(s) for s in known[0]], [float(c) for c in known[1]])
+        self.widest = float(state["widest"])
+        return self
+
     def fill(self, workers):
         if self.known is None:
             for wave in range(len(self.slews) + len(self.loads) - 1):
@@ -258,6 +286,20 @@ class SearchLine:
         else:
             self.evaluate(workers, self.index)
         self.known = list(self.index)
+
+    def state(self):
+        return {"index": list(self.index), "known": self.known, "runs": self.runs, "widest": self.widest,
+                "misses": self.misses, "values": [[x, list(edges)] for x, edges in self.values.items()]}
+
+    def restore(self, state):
+        values = {float(x): tuple(float(v) for v in edges) for x, edges in state["values"]}
+        index = [float(x) for x in state["index"]]
+        if not index or any(x not in values or len(values[x]) != self.sides for x in index):
+            raise ValueError(f"kept line {self.name} lacks points of its index or sides")
+        self.index, self.values = index, values
+        self.known = None if state["known"] is None else [float(x) for x in state["known"]]
+        self.runs, self.widest, self.misses = int(state["runs"]), float(state["widest"]), list(state["misses"])
+        return self
 
     def worst(self, x):
         table_value = interpolate_line(self.index, self.table(), x)

@@ -46,6 +46,16 @@ def _troubles(lines):
     return [line for line in lines if _ERROR.search(line) and not _HARMLESS.search(line)]
 
 
+def exact(value):
+    """A number as ngspice must read it, to the last bit of the double.
+
+    A stop time rounded to 9 digits, or a PWL corner rounded to 12, left the
+    last time point of a quiet run 1e-20 s short of the stop, and ngspice
+    could not converge on that last step (design review P6).
+    """
+    return f"{float(value):.17g}"
+
+
 def _library_path():
     return ctypes.util.find_library("ngspice") or "libngspice.so.0"
 
@@ -131,7 +141,7 @@ class Session:
 
     def alter(self, params):
         for name, value in params.items():
-            self.command(f"alterparam {name}={value:.12g}")
+            self.command(f"alterparam {name}={exact(value)}")
         self.command("reset")
 
     def vector(self, name):
@@ -151,8 +161,7 @@ class Session:
 
     def transient(self, step, stop, max_step, vectors):
         """Run a transient and return time and the named vectors."""
-        stop = float(f"{stop:.9g}")
-        self.command(f"tran {step:.9g} {stop:.9g} 0 {max_step:.9g}")
+        self.command(f"tran {exact(step)} {exact(stop)} 0 {exact(max_step)}")
         time = self.vector("time")
         if time[-1] < stop * (1 - 1e-9):
             raise SpiceError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")

@@ -1,0 +1,95 @@
+"""Finished tables of a characterisation, kept on disk under the key that made them.
+
+A table is kept once it is finished, in build/characterize/CORNER/CELL/, so a
+run that voids loses only the table that voided. A run started again takes a
+kept table only where its key matches: the netlist's content, the corner,
+the index points it started from, whether it was refined, and the code.
+"""
+
+import hashlib
+import json
+import os
+import re
+from pathlib import Path
+
+PACKAGE = Path(__file__).parent
+
+
+class KeptError(ValueError):
+    """A kept file that cannot be read as a table."""
+
+
+def digest(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def code_version():
+    """One digest of every source file and deck template of the package."""
+    files = sorted(list(PACKAGE.glob("*.py")) + list(PACKAGE.glob("decks/*.sp")))
+    if not files:
+        raise KeptError(f"no source files under {PACKAGE}")
+    hasher = hashlib.sha256()
+    for path in files:
+        hasher.update(path.relative_to(PACKAGE).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    return hasher.hexdigest()
+
+
+def file_name(name):
+    """A table's file name from its name, e.g. 'setup rise of D' to setup_rise_of_D.json."""
+    stem = re.sub(r"[^A-Za-z0-9]+", "_", name).strip("_")
+    if not stem:
+        raise KeptError(f"table name {name!r} gives no file name")
+    return f"{stem}.json"
+
+
+class Store:
+    """The kept tables of one cell at one corner."""
+
+    def __init__(self, folder, cell, corner, netlist):
+        self.folder = Path(folder)
+        self.cell, self.corner = cell, corner
+        netlist = Path(netlist)
+        if not netlist.is_file():
+            raise KeptError(f"netlist {netlist} is missing")
+        self.netlist = digest(netlist.read_bytes())
+        self.code = code_version()
+        self.taken, self.made = [], []
+
+    def key(self, name, start):
+        """What a table depends on; start holds its first index points and whether it is refined."""
+        return {"cell": self.cell, "corner": self.corner, "table": name, "netlist": self.netlist,
+                "code": self.code, "start": start}
+
+    def take(self, name, start):
+        """The state of a kept table under this key, or None where it must run.
+
+        A file that is missing, garbled or kept under another key runs again,
+        and a garbled one says so.
+        """
+        path = self.folder / file_name(name)
+        if not path.is_file():
+            return None
+        try:
+            kept = json.loads(path.read_text())
+            if not isinstance(kept, dict) or not isinstance(kept.get("state"), dict):
+                raise KeptError("no state")
+            for field in ("key", "runs", "seconds"):
+                if field not in kept:
+                    raise KeptError(f"no {field}")
+        except (ValueError, KeptError) as error:
+            print(f"  kept {path} is garbled ({error}); {name} runs again", flush=True)
+            return None
+        if kept["key"] != json.loads(json.dumps(self.key(name, start))):
+            return None
+        self.taken.append({"table": name, "runs": kept["runs"], "seconds": kept["seconds"]})
+        return kept["state"]
+
+    def keep(self, name, start, state, runs, seconds):
+        """Write a finished table; the file appears whole or not at all."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / file_name(name)
+        record = {"key": self.key(name, start), "runs": runs, "seconds": round(seconds, 1), "state": state}
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(json.dumps(record) + "\n")
+        os.replace(partial, path)
+        self.made.append({"table": name, "runs": runs, "seconds": round(seconds, 1)})
