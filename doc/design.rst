@@ -71,6 +71,17 @@ Results come from the vectors in memory. Any line that ngspice writes to stderr 
 
 Each run has a fixed stop time and a largest step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
 
+Every number reaches ngspice with 17 significant digits, so that it reads the very doubles that we computed. We used to send the stop time rounded to 9 digits and the PWL corners rounded to 12. After the last corner of a quiet run ngspice steps at the cap, and its last point can land on the stop time that we computed, which the rounding had moved by up to 5e-17 s. Where the rounded stop lay above that point by more than ngspice's own equality of 100 units in the last place, ngspice tried to close the gap with one more step, and on a step much shorter than a femtosecond it may not converge. It then stops with a time step too small. That is the void of sg13g2_sdfbbp_1 below (design review P6), where the gap was 1.6e-19 s. A probe of 20 December on that very trial, outside the repository, sent every number in full and moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
+
+A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them.
+
+Kept tables
+~~~~~~~~~~~
+
+Each finished table is kept in build/characterize/CORNER/CELL/, one JSON file per table, with the runs and seconds that it took. Its key holds the digest of the netlist, the corner, the index points that the table started from, whether it was refined, and a digest of every source file and deck template of the package. ``wisket characterize`` run again reads back a table kept under the same key and runs every other one. A file that is missing, does not parse, or lacks a point of its own index runs again, and a garbled one says so. A file is written beside its final name and renamed, so a run stopped while writing leaves no half table.
+
+A void stops its own table at once and prints its message. The cell's other tables go on, because none of them needs another's result, and the cell then stops with every void that it met, writes no result and keeps every table that finished. ``--cells`` runs some cells alone and keeps their results for ``wisket liberty``, and ``--kept`` moves the folder, which ``make test`` uses to characterise the CI sample afresh in build/sample.
+
 Characterisation
 ----------------
 
@@ -195,6 +206,90 @@ The full characterisation chooses the index of every table. The CI sample, ``wis
 
 Runs and time
 ~~~~~~~~~~~~~
+
+A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 24 transients of sg13g2_dfrbp_1 at tt at each end of the slew index, with pin and clock at the same slew. Setup, hold and pulse trials lie 4 ps to either side of their edge beside a run at the long end of the bracket, and CLK to Q runs at 1 fF and 300 fF. The run of 20 December 2026 took 54 s on one core, with the deck loaded once in 0.15 s, while a characterisation ran on six other cores. Its time points repeat exactly from run to run. Its seconds moved by up to 40% between two runs under the same load, so a comparison of step policies should rest on the points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew
+     - Trial
+     - Runs
+     - Median s
+     - Median time points
+     - s per 1000 points
+   * - 18.6 ps
+     - setup of D
+     - 6
+     - 0.436
+     - 742
+     - 0.59
+   * - 
+     - hold of D
+     - 6
+     - 0.605
+     - 797
+     - 0.72
+   * - 
+     - CLK high pulse
+     - 3
+     - 0.429
+     - 583
+     - 0.69
+   * - 
+     - CLK low pulse
+     - 3
+     - 0.424
+     - 729
+     - 0.56
+   * - 
+     - CLK to Q into 1 fF
+     - 3
+     - 0.572
+     - 683
+     - 0.84
+   * - 
+     - CLK to Q into 300 fF
+     - 3
+     - 2.00
+     - 2,992
+     - 0.67
+   * - 2.507 ns
+     - setup of D
+     - 6
+     - 1.36
+     - 2,382
+     - 0.57
+   * - 
+     - hold of D
+     - 6
+     - 1.28
+     - 2,440
+     - 0.50
+   * - 
+     - CLK high pulse
+     - 3
+     - 1.43
+     - 2,320
+     - 0.44
+   * - 
+     - CLK low pulse
+     - 3
+     - 2.08
+     - 3,710
+     - 0.46
+   * - 
+     - CLK to Q into 1 fF
+     - 3
+     - 1.28
+     - 2,417
+     - 0.53
+   * - 
+     - CLK to Q into 300 fF
+     - 3
+     - 1.59
+     - 3,317
+     - 0.48
 
 The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the sg13g2_dfrbp_1 group of the committed lib/wisket_tt.lib. The run of 20 December that added the latches made the same runs for sg13g2_dfrbp_1 and the same cell group, in 1,648 s. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
 
@@ -390,7 +485,7 @@ The latches come from the run of ``wisket characterize --corner tt`` on 20 Decem
 
 The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, with 8 workers, the run that added energy, leakage and sg13g2_dfrbp_2. With ``--grids`` each cell that the given library holds is filled on that library's index and refined no further, and each cell that it lacks is refined afresh. So sg13g2_dfrbp_1 and the latches kept the index that the runs above chose, with the same tables left out, and they took 2,271, 2,361 and 1,507 runs in 403, 183 and 155 s. Their delay and slew tables agree with the earlier ones within 0.005 ps. Their constraint tables moved by at most 0.38 ps, within the 0.5 ps of a search, because a search on a fixed index starts from other neighbours than during refinement. Each cell's energy and leakage added 14 to 21 runs of the pin capacitance bench, one per input and slew, and 3 leakage runs, 2 to 4 s of the 8 workers in all. On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included. The energy of the outputs comes from the delay runs and costs none.
 
-That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The same trial in a fresh session ran through, and so did the whole search from the full bracket. The run writes the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
+That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too, and the cause was the rounding of the numbers sent to ngspice, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
 
 sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
 

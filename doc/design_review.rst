@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, and P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, and K1 and K2 from our own review of the kept tables that answer P6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,17 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - SCE is searched with D at 0 and SCD at 1 and the other way round, and the table takes the greater value.
      - tests/test_constraints.py (the greater of two stubbed searches in both orders, and a trial 30% short failing in one scan state).
    * - P6
-     - The full characterisation of sg13g2_sdfbbp_1 voided after 161 minutes, when ngspice stopped one trial of the RESET_B low pulse width at a 1.263 ns slew with a time step too small at its stop time. The same trial ran through in a fresh session, so the failure depends on what the session ran before. The run keeps no table until the cell ends, and all of the cell's work was lost.
+     - The full characterisation of sg13g2_sdfbbp_1 voided after 161 minutes, when ngspice stopped one trial of the RESET_B low pulse width at a 1.263 ns slew with CLK high, a width of 0.35732958984375 ns, with a time step too small at its stop time, 9.813 ns. The run kept no table until the cell ended, and all of the cell's work was lost. The record that the same trial ran through in a fresh session did not hold. Run alone in a fresh session, with the search's own width, it voids the same way, and it runs through with the width that the message printed to six digits. The cause is not the session's history. The stop was sent to ngspice rounded to 9 digits and the PWL corners to 12. After the pulse the cell is quiet, ngspice steps at the 5 ps cap from the last corner, and its last point landed 1.6e-19 s short of the rounded stop. ngspice could not converge on a step that short.
      - high
-     - None yet. The Liberty was written from the four cells that the run kept, by ``wisket liberty``. A fresh session per table or keeping each finished table would bound the loss, and a void that a fresh session does not repeat needs its own review before any rerun enters the method.
-     - Not built yet. Held open by wisket:liberty:sg13g2_sdfbbp_1/tt/present.
+     - Every number reaches ngspice with 17 digits (``ngspice.exact``), so the last point lands on the stop within ngspice's own equality. Each finished table is kept under a key of its netlist, corner, first index points, refinement and code, so a void costs one table. The cell's other tables go on after a void and are kept, and the cell then stops with its message.
+     - tests/test_history.py. On a copy of the package with tests/faults/stop_rounded.patch, the voided trial voids alone in a fresh session and at the end of the replayed search, and on the product it runs through as a failed trial. A fixed list of 48 trials over five benches, three cells and four slews, the replayed search among them, runs in one session and each in a fresh one, with every delay and slew within 0.1 ps and every outcome the same. tests/test_kept.py (resume after a void at the last table, a changed netlist, index or code, a kept file missing, garbled or short of its points). The run of sg13g2_sdfbbp_1 of 20 December with the fix, in doc/design.rst.
+   * - K1
+     - A kept table read back under a key that misses one of its inputs would carry an old netlist, index or code into the Liberty without a run.
+     - high
+     - The key holds the digest of the netlist's content, the corner, the index the table starts from, whether it is refined, and one digest of every source file and deck template of the package. Any edit of the code runs every table again.
+     - tests/test_kept.py (a changed netlist and other code run every table again, changed index points run that table alone, a table copied under another name is not taken).
+   * - K2
+     - A run stopped while it writes a kept table, or a file spoiled later, would leave part of a table that the next run reads as finished.
+     - medium
+     - Each file is written beside its final name and renamed into place. A file that does not parse, has no state, or lacks a point of its own index runs again and says so.
+     - tests/test_kept.py (a file missing, cut short, of another shape, without its state, or short of one grid point).

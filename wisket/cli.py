@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, constraint_bench, decks, definition, kept, kit, liberty, pending, pool, synthesis
+from . import characterize, constraint_bench, decks, definition, kept, kit, liberty, pending, pool, synthesis, trials
 from .cells import CELL_KINDS
 
 SAMPLE_CELL = "sg13g2_dfrbp_1"
@@ -132,6 +132,11 @@ def main(argv=None):
     criteria = studies.add_parser("definition", help=f"setup and hold of {SAMPLE_CELL} under five pass criteria")
     criteria.add_argument("--build", default="build")
     criteria.set_defaults(handler=definition.main)
+    costs = studies.add_parser("trials", help=f"seconds and time points per trial transient of {SAMPLE_CELL}")
+    costs.add_argument("--build", default="build")
+    costs.add_argument("--workers", type=int, default=1,
+                       help="worker processes; the default of 1 keeps the seconds clear of parallel runs")
+    costs.set_defaults(handler=trials.main)
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

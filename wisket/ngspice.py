@@ -50,7 +50,7 @@ def exact(value):
     """A number as ngspice must read it, to the last bit of the double.
 
     A stop time rounded to 9 digits, or a PWL corner rounded to 12, left the
-    last time point of a quiet run 1e-20 s short of the stop, and ngspice
+    last time point of a quiet run 1.6e-19 s short of the stop, and ngspice
     could not converge on that last step (design review P6).
     """
     return f"{float(value):.17g}"

@@ -47,9 +47,13 @@ def workers():
 
 
 class Pool:
-    """A fixed set of workers; jobs are module-level functions with picklable arguments."""
+    """A fixed set of workers; jobs are module-level functions with picklable arguments.
 
-    def __init__(self, root="build/run", count=None, kit_name=kit.KIT):
+    A fresh pool starts a new process, session and run folder for every job,
+    so that no job runs after another in the same session.
+    """
+
+    def __init__(self, root="build/run", count=None, kit_name=kit.KIT, fresh=False):
         self.root = Path(root).resolve()
         self.count = count or workers()
         if self.root.exists():
@@ -62,6 +66,7 @@ class Pool:
             mp_context=context,
             initializer=_start,
             initargs=(counter, str(self.root), kit_name),
+            max_tasks_per_child=1 if fresh else None,
         )
 
     def map(self, function, jobs):

@@ -1,0 +1,158 @@
+import json
+
+import pytest
+
+from wisket import characterize as ch
+from wisket import kept, liberty
+from wisket.decks import VoidPoint
+from wisket.grid import DelayGrid, SearchLine
+
+from test_characterize import StubWorkers
+
+CELL = "sg13g2_dfrbp_1"
+LAST = "pulse width of RESET_B low"
+
+
+class VoidsAtLastTable(StubWorkers):
+    @staticmethod
+    def pulse_width(cell, corner, netlist, pin, level, slew, side, guess):
+        if pin == "RESET_B":
+            raise VoidPoint(f"pulse width of {pin} {level} at {slew} ns: timestep too small")
+        return StubWorkers.pulse_width(cell, corner, netlist, pin, level, slew, side, guess)
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(f".subckt {CELL} CLK D Q Q_N RESET_B VDD VSS\n.ends\n")
+    return path
+
+
+def store(tmp_path, netlist):
+    return kept.Store(tmp_path / "kept" / CELL, CELL, "tt", netlist)
+
+
+def run(tmp_path, netlist, workers=None, fixed=None):
+    workers = workers or StubWorkers()
+    result = ch.characterize_cell(CELL, "tt", workers, str(netlist), fixed, store(tmp_path, netlist))
+    return result, workers
+
+
+def group(result, tmp_path, name):
+    path = liberty.write(tmp_path / f"{name}.lib", name, "tt", [result], {CELL: 52.6176}, "pytest")
+    return liberty.cell_group(path.read_text(), CELL)
+
+
+def kept_files(tmp_path):
+    return sorted(path.name for path in (tmp_path / "kept" / CELL).iterdir())
+
+
+def test_a_void_at_the_last_table_keeps_every_other_and_the_rerun_runs_it_alone(tmp_path, netlist):
+    with pytest.raises(VoidPoint, match=f"{LAST}: .*timestep too small"):
+        run(tmp_path, netlist, VoidsAtLastTable())
+    files = kept_files(tmp_path)
+    assert kept.file_name(LAST) not in files
+    # two delay grids, six constraint tables, the two clock pulse lines, pins and leakage
+    assert len(files) == 2 + 6 + 2 + 2
+    again, workers = run(tmp_path, netlist)
+    assert {(name, job[3]) for name, job in workers.jobs} == {("pulse_width", "RESET_B")}
+    assert all(entry["kept"] for entry in again["tables"] if entry["table"] != LAST)
+    clean = ch.characterize_cell(CELL, "tt", StubWorkers(), str(netlist))
+    assert group(again, tmp_path, "resumed") == group(clean, tmp_path, "clean")
+
+
+def test_a_changed_netlist_runs_every_table_again(tmp_path, netlist):
+    _, first = run(tmp_path, netlist)
+    netlist.write_text(netlist.read_text().replace(".ends", "C1 Q VSS 1f\n.ends"))
+    _, second = run(tmp_path, netlist)
+    assert len(second.jobs) == len(first.jobs)
+
+
+def test_changed_index_points_run_that_table_again(tmp_path, netlist):
+    first, _ = run(tmp_path, netlist)
+    path = liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {CELL: 52.6176}, "pytest")
+    fixed = ch.fixed_grids(path, CELL)
+    run(tmp_path, netlist, fixed=fixed)
+    _, same = run(tmp_path, netlist, fixed=fixed)
+    assert same.jobs == []
+    key = next(key for key in fixed if key[2] == "setup_rising" and key[3] == "rise_constraint")
+    index_1, index_2 = fixed[key]
+    fixed[key] = ([index_1[0], 0.3, index_1[-1]], index_2)
+    _, moved = run(tmp_path, netlist, fixed=fixed)
+    assert {job[3:5] for name, job in moved.jobs} == {("setup", "rise")}
+    assert len(moved.jobs) == 3 * len(index_2)
+
+
+def test_other_code_runs_every_table_again(tmp_path, netlist, monkeypatch):
+    _, first = run(tmp_path, netlist)
+    monkeypatch.setattr(kept, "code_version", lambda: "another version")
+    _, second = run(tmp_path, netlist)
+    assert len(second.jobs) == len(first.jobs)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda path: path.unlink(),
+    lambda path: path.write_text(path.read_text()[:200]),
+    lambda path: path.write_text("[]"),
+    lambda path: path.write_text(json.dumps({**json.loads(path.read_text()), "state": None})),
+])
+def test_a_kept_file_missing_or_garbled_runs_again(tmp_path, netlist, spoil, capsys):
+    _, first = run(tmp_path, netlist)
+    spoil(tmp_path / "kept" / CELL / kept.file_name("setup rise of D"))
+    capsys.readouterr()
+    again, second = run(tmp_path, netlist)
+    assert {job[3:5] for name, job in second.jobs} == {("setup", "rise")}
+    clean = ch.characterize_cell(CELL, "tt", StubWorkers(), str(netlist))
+    assert group(again, tmp_path, "again") == group(clean, tmp_path, "clean")
+
+
+def test_a_kept_grid_short_of_its_points_is_not_read_as_a_table(tmp_path, netlist, capsys):
+    run(tmp_path, netlist)
+    path = tmp_path / "kept" / CELL / kept.file_name("outputs from CLK")
+    record = json.loads(path.read_text())
+    record["state"]["values"] = record["state"]["values"][1:]
+    path.write_text(json.dumps(record))
+    _, workers = run(tmp_path, netlist)
+    assert "outputs from CLK does not read back" in capsys.readouterr().out
+    assert {name for name, _ in workers.jobs} == {"clock_arcs"}
+
+
+def test_a_table_kept_under_another_name_is_not_taken(tmp_path, netlist):
+    run(tmp_path, netlist)
+    folder = tmp_path / "kept" / CELL
+    (folder / kept.file_name("setup rise of D")).write_text((folder / kept.file_name("hold rise of D")).read_text())
+    _, workers = run(tmp_path, netlist)
+    assert {job[3:5] for name, job in workers.jobs} == {("setup", "rise")}
+
+
+def test_a_store_needs_its_netlist_and_a_table_a_name(tmp_path):
+    with pytest.raises(kept.KeptError, match="missing"):
+        kept.Store(tmp_path, CELL, "tt", tmp_path / "none.spice")
+    with pytest.raises(kept.KeptError):
+        kept.file_name(" / ")
+
+
+def test_a_kept_table_is_written_whole(tmp_path, netlist):
+    shelf = store(tmp_path, netlist)
+    shelf.keep("leakage", {"states": 3}, {"results": [[1e-9, 1]]}, 1, 0.5)
+    assert kept_files(tmp_path) == ["leakage.json"]
+    assert shelf.take("leakage", {"states": 3}) == {"results": [[1e-9, 1]]}
+    assert shelf.take("leakage", {"states": 4}) is None
+
+
+def test_grids_refuse_a_state_short_of_their_index():
+    grid = DelayGrid("outputs", None, None, None, [0.1, 0.2], [1.0, 2.0])
+    grid.values = {(s, c): {"Q/cell_rise": s + c} for s in grid.slews for c in grid.loads}
+    state = json.loads(json.dumps(grid.state()))
+    copy = DelayGrid("outputs", None, None, None, [0.1, 0.2], [1.0, 2.0]).restore(state)
+    assert copy.table("Q/cell_rise") == grid.table("Q/cell_rise")
+    state["values"].pop()
+    with pytest.raises(ValueError, match="lacks 1"):
+        DelayGrid("outputs", None, None, None, [0.1], [1.0]).restore(state)
+    line = SearchLine("pulse", "rise_constraint", None, None, 2, [0.1, 0.2])
+    line.values = {0.1: (1e-10, 2e-10), 0.2: (1.5e-10, 2.5e-10)}
+    state = json.loads(json.dumps(line.state()))
+    assert SearchLine("pulse", "rise_constraint", None, None, 2, [0.1]).restore(state).table() == line.table()
+    state["values"][1][1] = [1.5e-10]
+    with pytest.raises(ValueError, match="lacks"):
+        SearchLine("pulse", "rise_constraint", None, None, 2, [0.1]).restore(state)

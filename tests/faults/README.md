@@ -1,0 +1,7 @@
+# Test bugs
+
+Each patch here is a deliberate bug in our code, which a test applies to a copy of the wisket package and never to the product. The test runs the copy in a process of its own, with the copy first on PYTHONPATH, and shows that the bug gives what the fix removed.
+
+| patch | bug | test |
+|---|---|---|
+| stop_rounded.patch | the stop time rounded to 9 digits and every alterparam value to 12, as before the fix of Design review row P6 | tests/test_history.py, where the RESET_B low pulse trial that voided the full run of sg13g2_sdfbbp_1 voids on the copy and runs through on the product |
