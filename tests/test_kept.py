@@ -5,7 +5,7 @@ import pytest
 from wisket import characterize as ch
 from wisket import kept, liberty
 from wisket.decks import VoidPoint
-from wisket.grid import DelayGrid, SearchLine
+from wisket.grid import DelayGrid, SearchGrid, SearchLine
 
 from test_characterize import StubWorkers
 
@@ -156,3 +156,12 @@ def test_grids_refuse_a_state_short_of_their_index():
     state["values"][1][1] = [1.5e-10]
     with pytest.raises(ValueError, match="lacks"):
         SearchLine("pulse", "rise_constraint", None, None, 2, [0.1]).restore(state)
+
+
+def test_a_search_grid_kept_with_another_table_is_refused_and_left_as_it_was():
+    grid = SearchGrid("setup rise of D", "rise_constraint", None, None, [0.1, 0.2], [0.1, 0.2])
+    state = {"slews": [0.1, 0.2], "loads": [0.1, 0.2], "runs": 4, "misses": [], "known": None, "widest": 0.0,
+             "values": [[s, c, {"fall_constraint": 1e-10}] for s in (0.1, 0.2) for c in (0.1, 0.2)]}
+    with pytest.raises(ValueError, match="other tables"):
+        grid.restore(state)
+    assert grid.values == {} and grid.runs == 0

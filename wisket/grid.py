@@ -219,9 +219,9 @@ class SearchGrid(DelayGrid):
         return {**super().state(), "known": self.known, "widest": self.widest}
 
     def restore(self, state):
-        super().restore(state)
-        if any(set(entries) != {self.table_name} for entries in self.values.values()):
+        if any(set(entries) != {self.table_name} for _, _, entries in state["values"]):
             raise ValueError(f"kept grid {self.name} holds other tables than {self.table_name}")
+        super().restore(state)
         known = state["known"]
         self.known = None if known is None else ([float(s) for s in known[0]], [float(c) for c in known[1]])
         self.widest = float(state["widest"])
