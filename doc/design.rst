@@ -73,7 +73,7 @@ Each run has a fixed stop time and a largest step tied to its input ramp, an eig
 
 Every number reaches ngspice with 17 significant digits, so that it reads the very doubles that we computed. We used to send the stop time rounded to 9 digits and the PWL corners rounded to 12. After the last corner of a quiet run ngspice steps at the cap, and its last point can land on the stop time that we computed, which the rounding had moved by up to 5e-17 s. Where the rounded stop lay above that point by more than ngspice's own equality of 100 units in the last place, ngspice tried to close the gap with one more step, and on a step much shorter than a femtosecond it may not converge. It then stops with a time step too small. That is the void of sg13g2_sdfbbp_1 below (design review P6), where the gap was 1.6e-19 s. A probe of 20 December on that very trial, outside the repository, sent every number in full and moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
 
-A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them.
+A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both.
 
 Kept tables
 ~~~~~~~~~~~

@@ -9,6 +9,7 @@ the yardstick that a change of step policy is measured against.
 import contextlib
 import csv
 import os
+import statistics
 import sys
 import time
 from dataclasses import dataclass
@@ -129,13 +130,10 @@ def record(trial, run, seconds, load_seconds=None, captured=None, delay=None):
 
 
 def median(values):
-    ordered = sorted(values)
-    if not ordered:
+    values = list(values)
+    if not values:
         raise StudyError("no values to take a median of")
-    middle = len(ordered) // 2
-    if len(ordered) % 2:
-        return ordered[middle]
-    return (ordered[middle - 1] + ordered[middle]) / 2
+    return statistics.median(values)
 
 
 def group(records):
