@@ -79,6 +79,12 @@ VOIDED = pulse(SCAN, "RESET_B", "low", 1.263, 1, 0.35732958984375e-9, "fail")
 REPLAY = [pulse(SCAN, "RESET_B", "low", slew, 1, width) for slew, widths in REPLAYED.items() for width in widths]
 REPLAY[-1] = VOIDED
 
+# The short end of the setup bracket at the constraint bench's slowest point, which
+# voided the bench once every number went to ngspice in full and before the PWL
+# corner ahead of the stop was added
+SLOW_SHORT_END = Trial("constraint", FLOP, ("setup", "rise", "D", {}, 2.0926, 2.3,
+                                            -constraints.constraint_span(ramp_time(2.0926), ramp_time(2.3))), "fail")
+
 # Constraint and pulse trials sit 5 ps to either side of the edge of a search
 # with no latest delay, so each pair passes on one side and fails on the other.
 TRIALS = [
@@ -102,6 +108,7 @@ TRIALS = [
     pulse(FLOP, "RESET_B", "low", 0.0966, 0, 135e-12, "pass"),
     constrained(SCAN, "removal", "rise", "SET_B", {}, 0.0186, 0.0966, 81e-12, "pass"),
     arcs("clock_arcs", SCAN, 0.0186, 0.0234, 1),
+    SLOW_SHORT_END,
 ]
 
 
@@ -196,13 +203,13 @@ def run_apart(package_root, folder, trials, fresh=False):
     return report["results"]
 
 
-def code_before_fix(folder):
-    """A copy of wisket with the deliberate test bug of tests/faults/stop_rounded.patch."""
+def code_with(folder, patch):
+    """A copy of wisket with one deliberate test bug of tests/faults."""
     shutil.copytree(REPO / "wisket", folder / "wisket", ignore=shutil.ignore_patterns("__pycache__"))
     # patch refuses, rather than fuzzes, a hunk whose lines have moved on
-    command = ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(FAULTS / "stop_rounded.patch")]
+    command = ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(FAULTS / patch)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, f"stop_rounded.patch no longer applies: {done.stdout}{done.stderr}"
+    assert done.returncode == 0, f"{patch} no longer applies: {done.stdout}{done.stderr}"
     return folder
 
 
@@ -292,7 +299,7 @@ def test_a_fresh_pool_runs_each_job_in_a_process_and_folder_of_its_own(tmp_path)
 
 def test_the_voided_trial_voids_on_the_code_before_the_fix_and_runs_through_on_ours(tmp_path):
     """Review P6: a stop rounded to 9 digits left ngspice a last step of 1.6e-19 s that it could not take."""
-    before = code_before_fix(tmp_path / "before")
+    before = code_with(tmp_path / "before", "stop_rounded.patch")
     alone = run_apart(before, tmp_path / "before_alone", [VOIDED])[VOIDED.name]
     assert alone["outcome"] == "void" and "Timestep too small" in alone["message"]
     replayed = run_apart(before, tmp_path / "before_replay", REPLAY)
@@ -301,6 +308,15 @@ def test_the_voided_trial_voids_on_the_code_before_the_fix_and_runs_through_on_o
     assert "Timestep too small" in replayed[VOIDED.name]["message"]
     fixed = run_apart(REPO, tmp_path / "fixed_alone", [VOIDED])[VOIDED.name]
     # Q does not clear at this width, a failed trial and no void
+    assert fixed == {"outcome": "fail", "values": {"delay": None}}
+
+
+def test_full_precision_alone_voids_and_the_corner_before_the_stop_does_not(tmp_path):
+    """Review P6: with every number in full, a quiet run's last point can still land a sliver short of the stop."""
+    without = code_with(tmp_path / "without", "no_final_corner.patch")
+    found = run_apart(without, tmp_path / "without_run", [SLOW_SHORT_END])[SLOW_SHORT_END.name]
+    assert found["outcome"] == "void" and "Timestep too small" in found["message"]
+    fixed = run_apart(REPO, tmp_path / "fixed_run", [SLOW_SHORT_END])[SLOW_SHORT_END.name]
     assert fixed == {"outcome": "fail", "values": {"delay": None}}
 
 

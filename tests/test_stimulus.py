@@ -33,3 +33,32 @@ def test_overlapping_ramps_and_too_many_corners_are_refused():
         wave.ramp((index + 1) * 1e-9, VDD if index % 2 == 0 else 0.0, 0.1e-9)
     with pytest.raises(VoidPoint, match="PWL corners"):
         wave.params("CLK", 10e-9)
+
+
+def corners(params, pin="clk"):
+    count = len([name for name in params if name.startswith(f"{pin}_t")])
+    return [(params[f"{pin}_t{index}"], params[f"{pin}_v{index}"]) for index in range(count)]
+
+
+def test_a_corner_of_no_change_stands_one_picosecond_before_the_stop():
+    stop = 3e-9
+    points = corners(stimulus.Wave(0.0).ramp(1e-9, VDD, 0.2e-9).params("CLK", stop))
+    assert points[3] == (stop - stimulus.FINAL_STRETCH, VDD)
+    # every other unused corner waits past the stop
+    assert all(t > stop for t, _ in points[4:]) and all(v == VDD for _, v in points[3:])
+    # a wave whose last corner lies inside the last picosecond, just past the limit, gets none
+    late = stop - 0.9 * stimulus.FINAL_STRETCH
+    points = corners(stimulus.Wave(0.0).ramp(late - 0.1e-9, VDD, 0.2e-9).params("CLK", stop))
+    assert points[2][0] == pytest.approx(late) and all(t > stop for t, _ in points[3:])
+
+
+def test_a_wave_keeps_room_for_the_corner_before_the_stop():
+    # 11 corners fit beside it, 12 do not
+    wave = stimulus.Wave(0.0)
+    for index in range(5):
+        wave.ramp((index + 1) * 1e-9, VDD if index % 2 == 0 else 0.0, 0.1e-9)
+    assert len(wave.points) == 11
+    assert corners(wave.params("CLK", 10e-9))[11] == (10e-9 - stimulus.FINAL_STRETCH, VDD)
+    wave.points.append((9e-9, VDD))
+    with pytest.raises(VoidPoint, match="PWL corners"):
+        wave.params("CLK", 10e-9)

@@ -47,12 +47,7 @@ def _troubles(lines):
 
 
 def exact(value):
-    """A number as ngspice must read it, to the last bit of the double.
-
-    A stop time rounded to 9 digits, or a PWL corner rounded to 12, left the
-    last time point of a quiet run 1.6e-19 s short of the stop, and ngspice
-    could not converge on that last step (design review P6).
-    """
+    """A number as ngspice must read it, to the last bit of the double, so it simulates the times we computed."""
     return f"{float(value):.17g}"
 
 

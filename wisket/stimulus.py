@@ -4,6 +4,7 @@ from . import kit
 from .decks import PWL_POINTS, VoidPoint
 
 FAST_SLEW = kit.SLEW_INDEX[0]
+FINAL_STRETCH = 1e-12
 
 
 class Wave:
@@ -44,9 +45,15 @@ class Wave:
         return self
 
     def params(self, pin, stop):
-        if len(self.points) > PWL_POINTS:
-            raise VoidPoint(f"{pin} needs {len(self.points)} PWL corners, the deck has {PWL_POINTS}")
+        if len(self.points) > PWL_POINTS - 1:
+            raise VoidPoint(f"{pin} needs {len(self.points)} PWL corners, and the deck has {PWL_POINTS - 1} "
+                            "beside the one before the stop")
         points = list(self.points)
+        # A quiet run at the step cap can land short of the stop by less than ngspice can step, and
+        # it then stops with a time step too small. A corner of no change 1 ps before the stop makes
+        # ngspice reach the stop from a breakpoint, in steps that it takes (design review P6).
+        if points[-1][0] < stop - FINAL_STRETCH:
+            points.append((stop - FINAL_STRETCH, points[-1][1]))
         # unused corners wait past the stop time, where they set no breakpoint
         while len(points) < PWL_POINTS:
             points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))
