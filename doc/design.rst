@@ -71,9 +71,11 @@ Results come from the vectors in memory. Any line that ngspice writes to stderr 
 
 Each run has a fixed stop time and a largest step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
 
-Every number reaches ngspice with 17 significant digits, so that it reads the very doubles that we computed. We used to send the stop time rounded to 9 digits and the PWL corners rounded to 12. After the last corner of a quiet run ngspice steps at the cap, and its last point can land on the stop time that we computed, which the rounding had moved by up to 5e-17 s. Where the rounded stop lay above that point by more than ngspice's own equality of 100 units in the last place, ngspice tried to close the gap with one more step, and on a step much shorter than a femtosecond it may not converge. It then stops with a time step too small. That is the void of sg13g2_sdfbbp_1 below (design review P6), where the gap was 1.6e-19 s. A probe of 20 December on that very trial, outside the repository, sent every number in full and moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
+Every run reaches its stop from a PWL corner of no change 1 ps before it. Without that corner, ngspice steps at the cap after the last corner of a quiet run, and its last point can land short of the stop by less than a step that it can converge on. It then tries that step, fails to converge, cuts it below its least step and stops with a time step too small. That is the void of sg13g2_sdfbbp_1 below (design review P6). We used to send the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe of 20 December on that very trial, outside the repository, moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
 
-A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both.
+Our first fix sent every number with 17 significant digits, so that ngspice reads the very doubles that we computed. That made things worse. The march then lands short of the stop by the rounding of its own sum of steps, 1.4e-20 s on the short end of the slowest setup search of sg13g2_dfrbp_1, inside the band that voids, and the constraint benches of all four cells voided at their slowest points in CI on a fresh clone of a8ca62e. We keep the full digits, and the corner before the stop is the fix. From it ngspice steps 0.1, 0.2 and 0.4 ps and cuts its last step to 0.3 ps to land on the stop. With the corner, the same probe ran through at all 16 gaps from 1e-24 s to 1e-16 s. Against the code before the fix, the fixed code gives every delay and slew within 1e-20 s at three CLK to Q points of sg13g2_dfrbp_1, and a setup edge to the last bit. The energies of two of those points moved by 4e-6 and 7e-5 of their value, because an energy window closes at the stop and takes its leakage from the current there.
+
+A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and no corner before the stop, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
 
 Kept tables
 ~~~~~~~~~~~
@@ -485,7 +487,7 @@ The latches come from the run of ``wisket characterize --corner tt`` on 20 Decem
 
 The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, with 8 workers, the run that added energy, leakage and sg13g2_dfrbp_2. With ``--grids`` each cell that the given library holds is filled on that library's index and refined no further, and each cell that it lacks is refined afresh. So sg13g2_dfrbp_1 and the latches kept the index that the runs above chose, with the same tables left out, and they took 2,271, 2,361 and 1,507 runs in 403, 183 and 155 s. Their delay and slew tables agree with the earlier ones within 0.005 ps. Their constraint tables moved by at most 0.38 ps, within the 0.5 ps of a search, because a search on a fixed index starts from other neighbours than during refinement. Each cell's energy and leakage added 14 to 21 runs of the pin capacitance bench, one per input and slew, and 3 leakage runs, 2 to 4 s of the 8 workers in all. On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included. The energy of the outputs comes from the delay runs and costs none.
 
-That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too, and the cause was the rounding of the numbers sent to ngspice, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
+That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
 
 sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
 
