@@ -28,7 +28,9 @@ def test_a_clean_run_gives_every_vector(spice):
     run = simulate(clock_run(stop=2.5e-9), OUTPUTS)
     # a second point of the same deck is an alterparam and a reset, not a new load
     assert spice.loads == loads
-    assert run.time[-1] == pytest.approx(2.5e-9, rel=1e-9)
+    # the run ends on its stop, which lies less than a step past the one asked for
+    assert 2.5e-9 <= run.stop < 2.5e-9 + run.step
+    assert run.time[-1] == pytest.approx(run.stop, rel=1e-12, abs=0)
     assert set(run.vectors) >= {"v(q)", "v(clk)", "i(vclk)"}
     assert run.vectors["v(q)"][-1] == pytest.approx(1.2, abs=0.05)
 

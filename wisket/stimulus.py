@@ -4,7 +4,6 @@ from . import kit
 from .decks import PWL_POINTS, VoidPoint
 
 FAST_SLEW = kit.SLEW_INDEX[0]
-FINAL_STRETCH = 1e-12
 
 
 class Wave:
@@ -44,16 +43,14 @@ class Wave:
         self.points += [(start, base), (t50 + width / 2, top), (t50 + width + ramp / 2, base)]
         return self
 
-    def params(self, pin, stop):
+    def params(self, pin, stop, approach=None):
+        """The deck parameters of the wave, with a corner of no change at approach where it comes after the last."""
         if len(self.points) > PWL_POINTS - 1:
             raise VoidPoint(f"{pin} needs {len(self.points)} PWL corners, and the deck has {PWL_POINTS - 1} "
                             "beside the one before the stop")
         points = list(self.points)
-        # A quiet run at the step cap can land short of the stop by less than ngspice can step, and
-        # it then stops with a time step too small. A corner of no change 1 ps before the stop makes
-        # ngspice reach the stop from a breakpoint, in steps that it takes (design review P6).
-        if points[-1][0] < stop - FINAL_STRETCH:
-            points.append((stop - FINAL_STRETCH, points[-1][1]))
+        if approach is not None and points[-1][0] < approach < stop:
+            points.append((approach, points[-1][1]))
         # unused corners wait past the stop time, where they set no breakpoint
         while len(points) < PWL_POINTS:
             points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))
