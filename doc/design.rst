@@ -71,13 +71,13 @@ Results come from the vectors in memory. Any line that ngspice writes to stderr 
 
 Each run has a fixed stop time and a largest step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
 
-ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where its march lands that close short of a breakpoint or of its stop. In a quiet tail it steps at the cap, and our input times are round numbers, so its points can lie a whole number of steps from the stop that a bench asks for. That is the void of sg13g2_sdfbbp_1 below (design review P6). We sent the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe of 20 December on that very trial, outside the repository, moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
+ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where its march lands that close short of a PWL corner or of the stop. In a quiet stretch it steps at the cap from the corner before it, and our input times and the caps were round numbers, so a whole number of steps could lie between two corners and the march would land within its own rounding of the second. That is the void of sg13g2_sdfbbp_1 below (design review P6). We sent the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe of 20 December on that very trial, outside the repository, moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
 
-So a run now ends on a stop of its own. ``decks.end_of_run`` puts a PWL corner of no change a whole number of steps and a golden fraction of a step, 0.382, after the last corner of any input, at or past 1 ps before the stop that the bench asks for, and the stop 1 ps after it. The points of a quiet march lie a whole or simple fraction of a step after that last corner, and the golden section lies as far from any simple fraction as a number can. From the corner ngspice steps 0.1, 0.2 and 0.4 ps and cuts its last step to 0.3 ps to land on the stop. A run ends less than one step later than its bench asked. Every number goes to ngspice with 17 significant digits, so that it reads the very doubles that we computed.
+So ngspice steps at most ``decks.step_cap`` of a run's nominal step, the step times one plus a golden thousandth, 1.000382. Between round times that puts no whole or simple fraction of steps, and the golden section stays further from every simple fraction than any other number does. The caps grow by 0.04%, which no accuracy figure above can tell apart. Every number goes to ngspice with 17 significant digits, so that it reads the very doubles that we computed.
 
-We tried two fixes before this one, and CI on a fresh clone voided on both. Sending every number in full voided all four constraint benches at their slowest points. On sg13g2_dfrbp_1 that was the short end of the setup search, whose march landed 1.4e-20 s short of the stop, the rounding of its own sum of steps. A corner just 1 ps before the stop then moved the hazard to the corner, where the reference run of the CLK low pulse width of sg13g2_dfrbp_1 at a 2.507 ns slew landed a sliver short of it. Against the code before the fix, the fixed code gives every delay and slew within 1e-20 s at three CLK to Q points of sg13g2_dfrbp_1, and a setup edge to the last bit. The energies of two of those points moved by 4e-6 and 7e-5 of their value, because an energy window closes at the stop and takes its leakage from the current there.
+We tried two fixes before this one, and CI on a fresh clone voided on both. Sending every number in full voided all four constraint benches at their slowest points. On sg13g2_dfrbp_1 that was the short end of the setup search, whose march landed 1.4e-20 s short of the stop, the rounding of its own sum of steps. A PWL corner of no change 1 ps before the stop then moved the same landing onto that corner. A corner a golden fraction of a step off the last input corner kept the stop safe, but the march still landed a sliver short of an input's own corner, where CLK rises again after waiting 2 ns low in a pulse width trial of sg13g2_dfrbp_1. The fixed code runs all five trials and searches that had voided. Against the code before the fix, it moves the delays and slews of three CLK to Q points of sg13g2_dfrbp_1 (18.6 ps into 1 fF, 329 ps into 64.8 fF, 2.507 ns into 300 fF) by at most 0.037 ps and their energies by at most 0.02%, and a setup edge not at all.
 
-A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits that ends each run where its bench asks, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
+A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and a round cap, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
 
 Kept tables
 ~~~~~~~~~~~

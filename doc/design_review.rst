@@ -183,10 +183,10 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - SCE is searched with D at 0 and SCD at 1 and the other way round, and the table takes the greater value.
      - tests/test_constraints.py (the greater of two stubbed searches in both orders, and a trial 30% short failing in one scan state).
    * - P6
-     - The full characterisation of sg13g2_sdfbbp_1 voided after 161 minutes, when ngspice stopped one trial of the RESET_B low pulse width at a 1.263 ns slew with CLK high, a width of 0.35732958984375 ns, with a time step too small at its stop time, 9.813 ns. The run kept no table until the cell ended, and all of the cell's work was lost. The record that the same trial ran through in a fresh session did not hold. Run alone in a fresh session with the search's own width it voids the same way, and it runs through with the width that the message printed to six digits. The cause is not the session's history. After the pulse the cell is quiet and ngspice steps at the 5 ps cap, and its last point landed 1.6e-19 s short of the stop, which we sent rounded to 9 digits. ngspice cannot converge on a step shorter than about 4e-19 s. Sending every number in full left the march 1.4e-20 s short of the stop at the slowest points of the constraint benches, and a corner 1 ps before the stop moved the same landing to that corner, and CI voided on both.
+     - The full characterisation of sg13g2_sdfbbp_1 voided after 161 minutes, when ngspice stopped one trial of the RESET_B low pulse width at a 1.263 ns slew with CLK high, a width of 0.35732958984375 ns, with a time step too small at its stop time, 9.813 ns. The run kept no table until the cell ended, and all of the cell's work was lost. The record that the same trial ran through in a fresh session did not hold. Run alone in a fresh session with the search's own width it voids the same way, and it runs through with the width that the message printed to six digits. The cause is not the session's history. ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where a quiet march at the cap lands that close short of a corner or the stop. With round caps and round input times a whole number of steps lay between the last corner and the stop, and the march landed 1.6e-19 s short of the stop, which we sent rounded to 9 digits. Sending every number in full left the march 1.4e-20 s short at the slowest points of the constraint benches, and a corner placed just before the stop moved the landing onto that corner, and CI voided on both.
      - high
-     - ``decks.end_of_run`` ends each run on a stop of its own, 1 ps after a PWL corner of no change that lies a whole number of steps and a golden fraction of a step after the last corner of any input, off every point that a quiet march at the cap reaches, and ngspice reaches the stop from it in steps that it takes. Every number goes to ngspice with 17 digits. Each finished table is kept under a key of its netlist, corner, first index points, refinement and code, so a void costs one table, and the cell's other tables go on after a void and are kept before the cell stops with its message.
-     - tests/test_history.py. On a copy of the package with tests/faults/stop_rounded.patch, the voided trial voids alone in a fresh session and at the end of its replayed search, and on a copy with tests/faults/no_final_corner.patch the short end of the slowest setup search of the sg13g2_dfrbp_1 bench voids. On the product both run through as failed trials. A fixed list of 49 trials over five benches, three cells and six slews, the replayed search among them, runs in one session and each in a fresh one, with every delay and slew within 0.1 ps and every outcome the same. tests/test_stimulus.py (the end of a run off the step grid and never short of the stop asked for, and the corner before the stop). tests/test_kept.py (resume after a void at the last table, a changed netlist, index or code, a kept file missing, garbled or short of its points). The CI sample, the four constraint benches and the run of sg13g2_sdfbbp_1 with the fix, in doc/design.rst.
+     - ``decks.step_cap``: ngspice steps at most the nominal step times one plus a golden thousandth, so no whole or simple fraction of steps lies between round times. Every number goes to ngspice with 17 digits. Each finished table is kept under a key of its netlist, corner, first index points, refinement and code, so a void costs one table, and the cell's other tables go on after a void and are kept before the cell stops with its message.
+     - tests/test_history.py. On a copy of the package with tests/faults/stop_rounded.patch, the voided trial voids alone in a fresh session and at the end of its replayed search, and on a copy with tests/faults/round_cap.patch the short end of the slowest setup search of the sg13g2_dfrbp_1 bench voids. On the product both run through as failed trials. A fixed list of 49 trials over five benches, three cells and six slews, the replayed search among them, runs in one session and each in a fresh one, with every delay and slew within 0.1 ps and every outcome the same. tests/test_ngspice.py (a quiet stretch steps at the cap off the round step). tests/test_kept.py (resume after a void at the last table, a changed netlist, index or code, a kept file missing, garbled or short of its points). The CI sample, the four constraint benches and the run of sg13g2_sdfbbp_1 with the fix, in doc/design.rst.
    * - K1
      - A kept table read back under a key that misses one of its inputs would carry an old netlist, index or code into the Liberty without a run.
      - high

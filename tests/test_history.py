@@ -80,8 +80,7 @@ REPLAY = [pulse(SCAN, "RESET_B", "low", slew, 1, width) for slew, widths in REPL
 REPLAY[-1] = VOIDED
 
 # The short end of the setup bracket at the constraint bench's slowest point, which
-# voided the bench once every number went to ngspice in full and before the PWL
-# corner ahead of the stop was added
+# voided the bench once every number went to ngspice in full with a round step cap
 SLOW_SHORT_END = Trial("constraint", FLOP, ("setup", "rise", "D", {}, 2.0926, 2.3,
                                             -constraints.constraint_span(ramp_time(2.0926), ramp_time(2.3))), "fail")
 
@@ -311,9 +310,9 @@ def test_the_voided_trial_voids_on_the_code_before_the_fix_and_runs_through_on_o
     assert fixed == {"outcome": "fail", "values": {"delay": None}}
 
 
-def test_full_precision_alone_voids_and_the_corner_before_the_stop_does_not(tmp_path):
-    """Review P6: with every number in full, a quiet run's last point can still land a sliver short of the stop."""
-    without = code_with(tmp_path / "without", "no_final_corner.patch")
+def test_full_precision_alone_voids_and_the_cap_off_the_round_step_does_not(tmp_path):
+    """Review P6: with every number in full and a round cap, a quiet run's last point lands a sliver short of the stop."""
+    without = code_with(tmp_path / "without", "round_cap.patch")
     found = run_apart(without, tmp_path / "without_run", [SLOW_SHORT_END])[SLOW_SHORT_END.name]
     assert found["outcome"] == "void" and "Timestep too small" in found["message"]
     fixed = run_apart(REPO, tmp_path / "fixed_run", [SLOW_SHORT_END])[SLOW_SHORT_END.name]

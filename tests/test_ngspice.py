@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+from wisket import decks
 from wisket.cells import cell_kind
 from wisket.decks import Run, VoidPoint, simulate
 from wisket.ngspice import SpiceError
@@ -28,9 +30,7 @@ def test_a_clean_run_gives_every_vector(spice):
     run = simulate(clock_run(stop=2.5e-9), OUTPUTS)
     # a second point of the same deck is an alterparam and a reset, not a new load
     assert spice.loads == loads
-    # the run ends on its stop, which lies less than a step past the one asked for
-    assert 2.5e-9 <= run.stop < 2.5e-9 + run.step
-    assert run.time[-1] == pytest.approx(run.stop, rel=1e-12, abs=0)
+    assert run.time[-1] == pytest.approx(2.5e-9, rel=1e-9, abs=0)
     assert set(run.vectors) >= {"v(q)", "v(clk)", "i(vclk)"}
     assert run.vectors["v(q)"][-1] == pytest.approx(1.2, abs=0.05)
 
@@ -120,3 +120,13 @@ def test_a_nonzero_return_fails_a_command_that_prints_nothing(spice, monkeypatch
     monkeypatch.undo()
     assert not spice._exited
     assert spice.command("echo quiet") == ["stdout quiet"]
+
+
+def test_a_quiet_stretch_steps_at_a_cap_off_the_round_step(spice):
+    run = simulate(clock_run(stop=3e-9), OUTPUTS)
+    # the second half of the run is quiet, so ngspice steps at the cap there
+    quiet = np.diff(run.time[run.time > 1.5e-9])
+    assert quiet.max() == pytest.approx(10e-12 * (1 + decks.OFF_GRID), rel=1e-9)
+    assert decks.step_cap(5e-12) / 5e-12 - 1 == pytest.approx(0.000381966, rel=1e-6)
+    with pytest.raises(VoidPoint, match="step cap"):
+        decks.step_cap(0.0)

@@ -18,9 +18,8 @@ from . import kit, pool
 from .ngspice import SpiceError
 
 PWL_POINTS = 12
-FINAL_STRETCH = 1e-12
-# the golden section, as far from a simple fraction as a number gets
-OFF_GRID = (3 - math.sqrt(5)) / 2
+# a golden thousandth
+OFF_GRID = (3 - math.sqrt(5)) / 2 * 1e-3
 SPICE_OPTIONS = "reltol=1e-4 method=gear trtol=0.3"
 
 
@@ -99,23 +98,20 @@ class Run:
                 f"loads {loads}, stop {self.stop:.4g} s")
 
 
-def end_of_run(waves, stop, step):
-    """The stop of a run, at least the one asked for, and a corner of no change 1 ps before it.
+def step_cap(step):
+    """The largest step that ngspice may take for a run of this nominal step.
 
     ngspice cannot converge on a step shorter than about 4e-19 s, and it takes
-    one where its march lands that close short of a breakpoint or of the stop
-    (design review P6). In a quiet tail the march steps at the cap, at points
-    that our round input times put a whole or simple fraction of a step after
-    the last corner. So the corner before the stop goes a golden fraction of a
-    step off any such point, and ngspice reaches the stop from it in steps of
-    0.1, 0.2 and 0.4 ps and a cut one.
+    one where its march lands that close short of a PWL corner or the stop
+    (design review P6). A quiet stretch steps at the cap from the corner
+    before it, so a round cap and our round input times put whole numbers of
+    steps between corners, and the march lands within its own rounding of the
+    next one. A cap a golden thousandth over the nominal step puts no whole
+    or simple fraction of steps between round times.
     """
     if not step > 0:
-        raise VoidPoint(f"a step of {step!r} s sets no end of the run")
-    last = max(wave.end for wave in waves)
-    steps = max(math.ceil((stop - FINAL_STRETCH - last) / step - OFF_GRID), 1)
-    approach = last + (steps + OFF_GRID) * step
-    return approach + FINAL_STRETCH, approach
+        raise VoidPoint(f"a step of {step!r} s sets no step cap")
+    return step * (1 + OFF_GRID)
 
 
 def simulate(run, outputs):
@@ -127,20 +123,19 @@ def simulate(run, outputs):
         session.load(key, deck)
     except SpiceError as error:
         raise void(run, str(error)) from None
-    missing = [pin for pin in inputs if pin not in run.waves]
-    if missing:
-        raise VoidPoint(f"{run.describe()}: no wave for input {missing[0]}")
-    run.stop, approach = end_of_run([run.waves[pin] for pin in inputs], run.stop, run.step)
     params = {}
     for pin in inputs:
-        params.update(run.waves[pin].params(pin, run.stop, approach))
+        wave = run.waves.get(pin)
+        if wave is None:
+            raise VoidPoint(f"{run.describe()}: no wave for input {pin}")
+        params.update(wave.params(pin, run.stop))
     for pin in outputs:
         params[f"cl_{pin.lower()}"] = run.loads.get(pin, 0.0) or 1e-18
     names = [f"v({p.lower()})" for p in list(inputs) + list(outputs)] + [f"i(v{p.lower()})" for p in inputs]
     names.append("i(vvdd)")
     try:
         session.alter(params)
-        run.time, run.vectors = session.transient(run.step, run.stop, run.step, names)
+        run.time, run.vectors = session.transient(step_cap(run.step), run.stop, step_cap(run.step), names)
     except SpiceError as error:
         raise void(run, f"{error}; parameters {_format(params)}") from None
     return run

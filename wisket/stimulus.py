@@ -43,14 +43,10 @@ class Wave:
         self.points += [(start, base), (t50 + width / 2, top), (t50 + width + ramp / 2, base)]
         return self
 
-    def params(self, pin, stop, approach=None):
-        """The deck parameters of the wave, with a corner of no change at approach where it comes after the last."""
-        if len(self.points) > PWL_POINTS - 1:
-            raise VoidPoint(f"{pin} needs {len(self.points)} PWL corners, and the deck has {PWL_POINTS - 1} "
-                            "beside the one before the stop")
+    def params(self, pin, stop):
+        if len(self.points) > PWL_POINTS:
+            raise VoidPoint(f"{pin} needs {len(self.points)} PWL corners, the deck has {PWL_POINTS}")
         points = list(self.points)
-        if approach is not None and points[-1][0] < approach < stop:
-            points.append((approach, points[-1][1]))
         # unused corners wait past the stop time, where they set no breakpoint
         while len(points) < PWL_POINTS:
             points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))

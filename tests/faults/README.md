@@ -4,5 +4,5 @@ Each patch here is a deliberate bug in our code, which a test applies to a copy 
 
 | patch | bug | test |
 |---|---|---|
-| stop_rounded.patch | the stop time rounded to 9 digits, every alterparam value to 12, and the stop that a bench asks for with no PWL corner before it, as before the fix of Design review row P6 | tests/test_history.py, where the RESET_B low pulse trial that voided the full run of sg13g2_sdfbbp_1 voids on the copy and runs through on the product |
-| no_final_corner.patch | every number in full, but the stop that a bench asks for with no PWL corner before it, the first fix tried for P6 | tests/test_history.py, where the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids on the copy and fails as a trial on the product |
+| stop_rounded.patch | the stop time rounded to 9 digits, every alterparam value to 12, and a step cap of the round nominal step, as before the fix of Design review row P6 | tests/test_history.py, where the RESET_B low pulse trial that voided the full run of sg13g2_sdfbbp_1 voids on the copy and runs through on the product |
+| round_cap.patch | every number in full but a step cap of the round nominal step, the first fix tried for P6 | tests/test_history.py, where the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids on the copy and fails as a trial on the product |
