@@ -73,7 +73,7 @@ Each run has a fixed stop time and a largest step tied to its input ramp, an eig
 
 ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where its march lands that close short of a PWL corner or of the stop. In a quiet stretch it steps at the cap from the corner before it, and our input times and the caps were round numbers, so a whole number of steps could lie between two corners and the march would land within its own rounding of the second. That is the void of sg13g2_sdfbbp_1 below (design review P6). We sent the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe of 20 December on that very trial, outside the repository, moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
 
-So ngspice steps at most ``decks.step_cap`` of a run's nominal step, the step times one plus a golden thousandth, 1.000382. Between round times that puts no whole or simple fraction of steps, and the golden section stays further from every simple fraction than any other number does. The caps grow by 0.04%, which no accuracy figure above can tell apart. Every number goes to ngspice with 17 significant digits, so that it reads the very doubles that we computed.
+So ngspice steps at most ``decks.step_cap`` of a run's nominal step, the step times one plus a golden thousandth, 1.000382. Between round times that puts no whole or simple fraction of steps, and the golden section stays further from every simple fraction than any other number does. The caps grow by 0.04%. A march whose steps the truncation error sets can still land anywhere, so by the ratio of 4e-19 s to a step we expect a sliver before about one corner in ten million, and the history test and kept tables bound what such a void costs. Every number goes to ngspice with 17 significant digits, so that it reads the very doubles that we computed.
 
 We tried two fixes before this one, and CI on a fresh clone voided on both. Sending every number in full voided all four constraint benches at their slowest points. On sg13g2_dfrbp_1 that was the short end of the setup search, whose march landed 1.4e-20 s short of the stop, the rounding of its own sum of steps. A PWL corner of no change 1 ps before the stop then moved the same landing onto that corner. A corner a golden fraction of a step off the last input corner kept the stop safe, but the march still landed a sliver short of an input's own corner, where CLK rises again after waiting 2 ns low in a pulse width trial of sg13g2_dfrbp_1. The fixed code runs all five trials and searches that had voided. Against the code before the fix, it moves the delays and slews of three CLK to Q points of sg13g2_dfrbp_1 (18.6 ps into 1 fF, 329 ps into 64.8 fF, 2.507 ns into 300 fF) by at most 0.037 ps and their energies by at most 0.02%, and a setup edge not at all.
 
