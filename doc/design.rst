@@ -211,7 +211,7 @@ The full characterisation chooses the index of every table. The CI sample, ``wis
 Runs and time
 ~~~~~~~~~~~~~
 
-A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 24 transients of sg13g2_dfrbp_1 at tt at each end of the slew index, with pin and clock at the same slew. Setup, hold and pulse trials lie 4 ps to either side of their edge beside a run at the long end of the bracket, and CLK to Q runs at 1 fF and 300 fF. The run of 20 December 2026 took 54 s on one core, with the deck loaded once in 0.15 s, while a characterisation ran on six other cores. Its time points repeat exactly from run to run. Its seconds moved by up to 40% between two runs under the same load, so a comparison of step policies should rest on the points.
+A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 24 transients of sg13g2_dfrbp_1 at tt at each end of the slew index, with pin and clock at the same slew. Setup, hold and pulse trials lie 4 ps to either side of their edge beside a run at the long end of the bracket, and CLK to Q runs at 1 fF and 300 fF. The run of 20 December 2026 at 17:45 UTC, with the step cap of the fixed code, took 55 s on one core, with the deck loaded once in 0.14 s, while characterisations ran on the other cores. Its time points repeat from run to run. Its seconds moved by up to 40% between two runs under the same load, so a comparison of step policies should rest on the points.
 
 .. list-table::
    :header-rows: 1
@@ -225,75 +225,75 @@ A trial costs what its time points cost. ``wisket study trials --workers 1`` run
    * - 18.6 ps
      - setup of D
      - 6
-     - 0.436
-     - 742
-     - 0.59
+     - 0.437
+     - 741
+     - 0.60
    * - 
      - hold of D
      - 6
-     - 0.605
-     - 797
-     - 0.72
+     - 0.554
+     - 792
+     - 0.66
    * - 
      - CLK high pulse
      - 3
-     - 0.429
-     - 583
-     - 0.69
+     - 0.449
+     - 585
+     - 0.72
    * - 
      - CLK low pulse
      - 3
-     - 0.424
-     - 729
-     - 0.56
+     - 0.461
+     - 728
+     - 0.63
    * - 
      - CLK to Q into 1 fF
      - 3
-     - 0.572
-     - 683
-     - 0.84
+     - 0.523
+     - 676
+     - 0.77
    * - 
      - CLK to Q into 300 fF
      - 3
-     - 2.00
-     - 2,992
-     - 0.67
+     - 1.66
+     - 2,996
+     - 0.55
    * - 2.507 ns
      - setup of D
      - 6
-     - 1.36
+     - 1.24
      - 2,382
-     - 0.57
+     - 0.52
    * - 
      - hold of D
      - 6
-     - 1.28
-     - 2,440
-     - 0.50
+     - 1.48
+     - 2,434
+     - 0.52
    * - 
      - CLK high pulse
      - 3
-     - 1.43
+     - 2.03
      - 2,320
-     - 0.44
+     - 0.84
    * - 
      - CLK low pulse
      - 3
-     - 2.08
+     - 1.78
      - 3,710
-     - 0.46
+     - 0.48
    * - 
      - CLK to Q into 1 fF
      - 3
-     - 1.28
-     - 2,417
-     - 0.53
+     - 1.25
+     - 2,419
+     - 0.52
    * - 
      - CLK to Q into 300 fF
      - 3
-     - 1.59
-     - 3,317
-     - 0.48
+     - 1.55
+     - 3,318
+     - 0.47
 
 The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the sg13g2_dfrbp_1 group of the committed lib/wisket_tt.lib. The run of 20 December that added the latches made the same runs for sg13g2_dfrbp_1 and the same cell group, in 1,648 s. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
 
@@ -488,6 +488,8 @@ The latches come from the run of ``wisket characterize --corner tt`` on 20 Decem
      - 795
 
 The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, with 8 workers, the run that added energy, leakage and sg13g2_dfrbp_2. With ``--grids`` each cell that the given library holds is filled on that library's index and refined no further, and each cell that it lacks is refined afresh. So sg13g2_dfrbp_1 and the latches kept the index that the runs above chose, with the same tables left out, and they took 2,271, 2,361 and 1,507 runs in 403, 183 and 155 s. Their delay and slew tables agree with the earlier ones within 0.005 ps. Their constraint tables moved by at most 0.38 ps, within the 0.5 ps of a search, because a search on a fixed index starts from other neighbours than during refinement. Each cell's energy and leakage added 14 to 21 runs of the pin capacitance bench, one per input and slew, and 3 leakage runs, 2 to 4 s of the 8 workers in all. On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included. The energy of the outputs comes from the delay runs and costs none.
+
+The step cap of the fix of design review P6 moved the CI sample's energies at 300 fF by up to 1.2%, past the 1% of signoff's rebuilt check, so we wrote the committed files again with the fixed code. ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells on their committed index on 20 December 2026 with 3 workers, beside the run of sg13g2_sdfbbp_1 on 5 more, and ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` wrote lib/wisket_tt.lib and lib/sample/ from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,094, 2,362 and 1,509 runs in 529, 864, 257 and 155 s, 30 minutes together. Every delay and slew table moved by at most 0.32 ps and every constraint table by at most 0.5 ps, the resolution of a search. The energies moved more than the cap can explain. Output energies above 1 fJ moved by up to 3.9%, on GATE to Q of sg13g2_dlhq_1, and input energies by up to 0.3 fJ, 17% of the 1.4 fJ of D on sg13g2_dfrbp_2 at the slowest slew. So our energy tables hold to about 0.3 fJ or 4%, and no tighter.
 
 That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
 
