@@ -1,7 +1,7 @@
 wisket design as built
 ======================
 
-wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt with their energy and leakage, the benches of sg13g2_sdfbbp_1, whose full run has not got through yet, and the Yosys mapping and linking of small designs onto our Liberty. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
+wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt with their energy and leakage, the benches of sg13g2_sdfbbp_1, whose full run got through once a void at the end of a run was fixed and whose group enters the Liberty next, and the Yosys mapping and linking of small designs onto our Liberty. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
 
 Flow
 ----
@@ -492,6 +492,124 @@ The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize 
 The step cap of the fix of design review P6 moved the CI sample's energies at 300 fF by up to 1.2%, past the 1% of signoff's rebuilt check, so we wrote the committed files again with the fixed code. ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells on their committed index on 20 December 2026 with 3 workers, beside the run of sg13g2_sdfbbp_1 on 5 more, and ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` wrote lib/wisket_tt.lib and lib/sample/ from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,094, 2,362 and 1,509 runs in 529, 864, 257 and 155 s, 30 minutes together. Every delay and slew table moved by at most 0.32 ps and every constraint table by at most 0.5 ps, the resolution of a search. The energies moved more than the cap can explain. Output energies above 1 fJ moved by up to 3.9%, on GATE to Q of sg13g2_dlhq_1, and input energies by up to 0.3 fJ, 17% of the 1.4 fJ of D on sg13g2_dfrbp_2 at the slowest slew. So our energy tables hold to about 0.3 fJ or 4%, and no tighter.
 
 That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
+
+With the fix, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib`` refined sg13g2_sdfbbp_1 afresh on 20 December 2026 at commit 6a3f072, with 5 workers beside the rewrite of the other four cells and two CI runs, and ran through with no void. It took 31,858 runs in 7,134 s and kept every table. Each table's time is the wall time until it was done, since the constraint and pulse width tables run together. The four tables of SCE, searched in both scan states, took about 3,000 to 3,500 runs each. The run leaves out what misses between points after refinement. These are Q_N falling from SET_B, 1.63 of the bound at 9.4 fF and a 2.35 ns slew, the setup of SCE rising and falling and the hold of SCE rising, 1.44, 1.25 and 1.5 of the bound, and the pulse widths of CLK high, CLK low and RESET_B low, 2.16, 1.60 and 1.05 of the bound, each in the first interval of one of its axes. The cell enters the Liberty with its constraint bench under the remaining cells at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Final index
+     - ngspice runs
+     - 5 workers (s)
+   * - outputs from CLK
+     - 7 by 9
+     - 516
+     - 105
+   * - outputs from RESET_B
+     - 8 by 9
+     - 596
+     - 78
+   * - outputs from SET_B, Q_N left out
+     - 10 by 10
+     - 860
+     - 112
+   * - pulse width of CLK high, left out
+     - 6
+     - 201
+     - 1,088
+   * - pulse width of CLK low, left out
+     - 6
+     - 202
+     - 1,098
+   * - pulse width of RESET_B low, left out
+     - 7
+     - 485
+     - 1,123
+   * - pulse width of SET_B low
+     - 7
+     - 489
+     - 1,138
+   * - setup fall of D
+     - 4 by 5
+     - 363
+     - 2,310
+   * - setup rise of D
+     - 6 by 8
+     - 914
+     - 4,558
+   * - setup rise of SCD
+     - 6 by 8
+     - 893
+     - 4,602
+   * - hold rise of D
+     - 7 by 7
+     - 892
+     - 4,657
+   * - hold fall of D
+     - 10 by 12
+     - 1,983
+     - 4,898
+   * - hold rise of SCD
+     - 6 by 7
+     - 772
+     - 4,938
+   * - recovery rise of RESET_B
+     - 10 by 10
+     - 1,723
+     - 5,066
+   * - setup fall of SCD
+     - 7 by 8
+     - 1,028
+     - 5,151
+   * - removal rise of RESET_B
+     - 10 by 11
+     - 1,804
+     - 5,295
+   * - removal rise of SET_B
+     - 9 by 10
+     - 1,608
+     - 5,471
+   * - hold fall of SCD
+     - 9 by 8
+     - 1,292
+     - 5,584
+   * - recovery rise of SET_B
+     - 11 by 13
+     - 2,471
+     - 5,769
+   * - setup fall of SCE, left out
+     - 8 by 9
+     - 3,120
+     - 5,967
+   * - setup rise of SCE, left out
+     - 8 by 9
+     - 3,033
+     - 6,239
+   * - hold rise of SCE, left out
+     - 7 by 12
+     - 3,526
+     - 6,617
+   * - hold fall of SCE
+     - 8 by 9
+     - 3,041
+     - 6,828
+   * - pin capacitance and input energy
+     - 
+     - 42
+     - 7.6
+   * - leakage
+     - 
+     - 3
+     - 2.3
+   * - clear and preset together
+     - 
+     - 1
+     - 0.8
+   * - all of sg13g2_sdfbbp_1 at tt
+     - 
+     - 31,858
+     - 7,134
 
 sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
 
