@@ -130,3 +130,14 @@ def test_a_quiet_stretch_steps_at_a_cap_off_the_round_step(spice):
     assert decks.step_cap(5e-12) / 5e-12 - 1 == pytest.approx(0.000381966, rel=1e-6)
     with pytest.raises(VoidPoint, match="step cap"):
         decks.step_cap(0.0)
+
+
+def test_round_spans_stay_off_whole_and_simple_fractions_of_the_cap():
+    cap = decks.step_cap(5e-12)
+    spans = np.arange(1, 8000 * 5 * 6 + 1) / 6 * 1e-12
+    steps = spans / cap
+    nearest = min(np.min(np.abs(steps * q - np.round(steps * q)) / q) for q in (1, 2, 3, 4))
+    assert nearest * cap > 3e-18 > 4e-19
+    # a round cap lands whole steps on round spans
+    round_steps = spans / 5e-12
+    assert np.min(np.abs(round_steps - np.round(round_steps))) * 5e-12 < 4e-19

@@ -36,7 +36,7 @@ def event_energy(run, vdd, start, end, charging=()):
     supply = supply_current(run)
     for output, capacitance in charging:
         supply = supply - capacitance * np.gradient(voltage(run, output), run.time)
-    # a window that ends at the stop time ends at the last point, which the transient may round short of it
+    # a window that ends at the stop time ends at the last point, which ngspice may leave a few units in the last place short of it
     end = min(end, run.time[-1]) if end <= run.stop else end
     try:
         return float(power.energy(run.time, supply, vdd, start, end))

@@ -106,8 +106,9 @@ def step_cap(step):
     (design review P6). A quiet stretch steps at the cap from the corner
     before it, so a round cap and our round input times put whole numbers of
     steps between corners, and the march lands within its own rounding of the
-    next one. A cap a golden thousandth over the nominal step puts no whole
-    or simple fraction of steps between round times.
+    next one. With a cap a golden thousandth over the nominal 5 ps, every
+    span of whole sixths of a picosecond up to 8,000 steps lies at least 6e-7
+    of a step, 3e-18 s, off a whole, half, third or quarter number of steps.
     """
     if not step > 0:
         raise VoidPoint(f"a step of {step!r} s sets no step cap")

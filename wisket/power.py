@@ -126,7 +126,7 @@ def leakage(cell, corner, netlist, index):
     simulate(run, kind.outputs)
     for output, level in output_levels(kind, captured_bit(kind, state)).items():
         require_level(run, vdd, output, vdd * level, t_captured)
-    # ngspice rounds the stop time, so the window closes on the last sample
+    # ngspice may end a few units in the last place short of the stop, so the window closes on the last sample
     end = run.time[-1]
     start = end - WINDOW
     for output, level in output_levels(kind, state.stored).items():
