@@ -206,7 +206,29 @@ dfflibmap never picks sg13g2_dfrbp_2, whose function is that of sg13g2_dfrbp_1, 
 The CI sample
 ~~~~~~~~~~~~~
 
-The full characterisation chooses the index of every table. The CI sample, ``wisket characterize --sample-only --grids lib/wisket_tt.lib``, takes those index points from the committed library, fills them and refines nothing, so that the rebuilt check compares tables on the same points. Between the points the arcs check of signoff and our constraint bench judge the tables in every CI run.
+Every CI run characterises a fixed part of sg13g2_dfrbp_1 afresh, and signoff's rebuilt check holds it to the committed lib/sample within 1%. The sample is there to show that our code, the kit and ngspice still give the figures we committed, so it runs the CLK arcs, one setup search and one pulse width search, with the pin and leakage runs, rather than every table of the cell. It holds the tables below, named as ``wisket characterize`` names them and listed in wisket/sample.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - What it writes
+   * - outputs from CLK
+     - the delays and slews of Q and Q_N from CLK, with their energies
+   * - setup rise of D
+     - the rise_constraint of setup_rising on D
+   * - pulse width of CLK low
+     - the fall_constraint of min_pulse_width on CLK
+   * - pin capacitance and input energy
+     - the capacitance and energy of CLK, D and RESET_B
+   * - leakage
+     - the three leakage states and cell_leakage_power
+
+The full characterisation chooses the index of every table. The sample run, ``wisket characterize --sample-only --grids lib/wisket_tt.lib``, takes those index points from the committed library, fills the sample's tables on them and refines nothing, so that the rebuilt check compares tables on the same points. The cell's other tables do not run at all.
+
+``wisket characterize`` and ``wisket liberty`` write lib/sample from a full result too. They cut it down to the sample's tables first, so a full run writes exactly the tables that a sample run fills, while the corner's Liberty keeps every table. The writer refuses an input without a capacitance and Yosys maps onto the ff group, so the sample keeps the capacitance of every input and the cell's ff group. Each output's max_capacitance comes from the CLK arcs.
+
+The sample drops nothing that signoff checks. The rest of the cell, the RESET_B arcs, hold, recovery, removal and the other pulse widths, is judged between points in every CI run by signoff's arcs check and our constraint bench on the committed library. The rebuilt check compares the committed sample with the rebuilt one table by table, and both are written from the same list.
 
 Runs and time
 ~~~~~~~~~~~~~

@@ -198,7 +198,7 @@ def test_a_constraint_table_that_misses_is_left_out_with_its_pending_row():
 
 
 def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path, capsys):
-    from wisket import liberty
+    from wisket import liberty, sample
     from wisket.cli import main as wisket
     kept = tmp_path / "characterize" / "tt"
     kept.mkdir(parents=True)
@@ -208,8 +208,11 @@ def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path
     assert wisket(["liberty", "--cells", "sg13g2_dfrbp_1", "--build", str(tmp_path), "--lib-dir", str(lib)]) == 0
     text = (lib / "wisket_tt.lib").read_text()
     assert text.startswith("/* Written by `wisket liberty")
-    assert liberty.cell_group(text, "sg13g2_dfrbp_1") == liberty.cell_group(
+    # the sample holds the sample's tables of the same result, and the corner every table
+    cut = liberty.write(tmp_path / "cut.lib", "cut", "tt", [sample.cut(result)], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
+    assert liberty.cell_group(cut.read_text(), "sg13g2_dfrbp_1") == liberty.cell_group(
         (lib / "sample" / "wisket_tt_sg13g2_dfrbp_1.lib").read_text(), "sg13g2_dfrbp_1")
+    assert "hold_rising" in liberty.cell_group(text, "sg13g2_dfrbp_1")
     assert wisket(["liberty", "--cells", "sg13g2_dfrbp_1", "sg13g2_dlhq_1", "--build", str(tmp_path),
                    "--lib-dir", str(lib)]) == 1
     assert "sg13g2_dlhq_1.json is missing" in capsys.readouterr().err

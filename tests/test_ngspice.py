@@ -54,10 +54,16 @@ def test_the_session_recovers_after_a_void(spice):
 
 def test_a_missing_vector_fails(spice):
     simulate(clock_run(), OUTPUTS)
-    spice.command("tran 10p 1n")
     with pytest.raises(SpiceError, match="v\\(nowhere\\) is missing"):
-        spice.vector("v(nowhere)")
+        spice.transient(10e-12, 1e-9, 10e-12, ["v(nowhere)"])
     spice.command("destroy all")
+
+
+def test_a_transient_outside_session_transient_is_refused(spice):
+    # the step callback would not know the stop
+    simulate(clock_run(), OUTPUTS)
+    with pytest.raises(SpiceError, match="runs through Session.transient"):
+        spice.command("tran 10p 1n")
 
 
 def test_an_interrupted_transient_fails(spice):

@@ -68,7 +68,7 @@ def clock_arcs(cell, corner, netlist, slew, load, path=0):
     waves = {kind.clock: clk, data_pin: data, kind.clear: clear}
     waves.update({pin: Wave(vdd * level) for pin, level in sides.items()})
     run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd), {out: load * 1e-12 for out in kind.outputs},
-              stop, max_step(ramp), bench="clock_arcs")
+              stop, max_step(ramp), bench="clock_arcs", reach=settle_time(load))
     simulate(run, kind.outputs)
     # each capture raises one output, whose load the supply charges
     rising = {t: [(out, load * 1e-12)] for out in kind.outputs
@@ -119,7 +119,7 @@ def _forcing_arc(cell, corner, netlist, slew, load, clock_level, data_level, pre
     waves = {kind.clock: clk, kind.data: data, kind.clear: Wave(0.0).ramp(t_release, vdd, fast)}
     waves[pin] = (waves[pin] if pin == kind.clear else Wave(vdd)).ramp(t_force, 0.0, ramp)
     run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd), {out: load * 1e-12 for out in kind.outputs},
-              stop, max_step(ramp), bench="preset_arc" if preset else "clear_arc")
+              stop, max_step(ramp), bench="preset_arc" if preset else "clear_arc", reach=settle)
     simulate(run, kind.outputs)
     rising = [(out, load * 1e-12) for out in kind.outputs if (stored == kind.inverted(out))]
     energy = event_energy(run, vdd, t_force - ramp / 2, stop, rising)

@@ -17,6 +17,11 @@ from .grid import DelayGrid, SearchGrid, SearchLine
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
+# tables named outside the delay grids and searches
+PIN_TABLE = "pin capacitance and input energy"
+LEAKAGE_TABLE = "leakage"
+FORCED_TABLE = "clear and preset together"
+
 
 class Step:
     """Counts the runs and time of one characterisation step."""
@@ -231,31 +236,122 @@ def _take_grid(grid, fixed, group):
     return True
 
 
-def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None):
+class TableListError(ValueError):
+    """A list of tables to run that is empty, garbled or names a table that the cell lacks."""
+
+
+def table_outputs(cell):
+    """The name of every table of a cell in run order, with the timing groups that it gives.
+
+    A delay grid gives whole groups as (pin, related pin, timing type), and
+    their energies with them. A search gives one table of one group, named
+    last. The pin, leakage and clear and preset tables give no timing group.
+    """
+    kind = cell_kind(cell)
+    outputs = {grid.name: [group[:3] for group in groups] for grid, groups in delay_grids(kind, cell, None, None)}
+    outputs.update({grid.name: [grid.group + (grid.table_name,)]
+                    for grid in constraint_tables(kind, cell, None, None)})
+    outputs[PIN_TABLE] = []
+    outputs[LEAKAGE_TABLE] = []
+    if getattr(kind, "preset", None):
+        outputs[FORCED_TABLE] = []
+    return outputs
+
+
+def chosen_tables(cell, tables):
+    """A list of table names checked against the tables of a cell, as a set."""
+    if isinstance(tables, (str, bytes)) or not isinstance(tables, (list, tuple)):
+        raise TableListError(f"the tables to run on {cell} are not a list of names: {tables!r}")
+    if not tables:
+        raise TableListError(f"the list of tables to run on {cell} is empty")
+    garbled = [name for name in tables if not isinstance(name, str) or not name.strip()]
+    if garbled:
+        raise TableListError(f"the tables to run on {cell} hold {garbled[0]!r}, which names no table")
+    twice = sorted({name for name in tables if tables.count(name) > 1})
+    if twice:
+        raise TableListError(f"the tables to run on {cell} name {twice[0]!r} twice")
+    known = table_outputs(cell)
+    missing = [name for name in tables if name not in known]
+    if missing:
+        raise TableListError(f"{cell} has no table {missing[0]!r}; its tables are " + ", ".join(known))
+    return set(tables)
+
+
+def cut_result(result, tables):
+    """A cell's result cut down to the named tables: their arcs, energies, pins, leakage and state.
+
+    What is left is what a run of those tables alone gives, so a full run and
+    a run of the list write the same Liberty. The run's log stays as it was.
+    """
+    cell = result["cell"]
+    chosen = chosen_tables(cell, tables)
+    outputs = table_outputs(cell)
+    feeding = {}
+    for name, groups in outputs.items():
+        for group in groups:
+            if len(group) == 3:
+                feeding.setdefault(group[:2], set()).add(name)
+    whole, parts, energies = set(), set(), set()
+    for name in chosen:
+        for group in outputs[name]:
+            if len(group) == 4:
+                parts.add(group)
+                continue
+            whole.add(group)
+            # a latch's clear and release grids share one energy group, which cannot be split between them
+            if not feeding[group[:2]] <= chosen:
+                raise TableListError(f"the energies of {group[0]} from {group[1]} on {cell} come from "
+                                     f"{' and '.join(sorted(feeding[group[:2]]))} together, and {name} "
+                                     "cannot be cut from the others")
+            energies.add(group[:2])
+    arcs = []
+    for arc in result["arcs"]:
+        group = (arc["pin"], arc["related_pin"], arc["timing_type"])
+        if group in whole:
+            arcs.append(arc)
+            continue
+        kept = {name: values for name, values in arc["tables"].items() if group + (name,) in parts}
+        if kept:
+            arcs.append({**arc, "tables": kept})
+    inputs = PIN_TABLE in chosen
+    internal = [power for power in result["internal_power"]
+                if (power["pin"], power["related_pin"]) in energies or (inputs and power["related_pin"] is None)]
+    return {**result, "arcs": arcs, "internal_power": internal,
+            "pins": dict(result["pins"]) if inputs else {},
+            "leakage": list(result["leakage"]) if LEAKAGE_TABLE in chosen else [],
+            "state": dict(result["state"]) if FORCED_TABLE in chosen else {},
+            "misses": [miss for miss in result["misses"] if miss["grid"] in chosen]}
+
+
+def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, tables=None):
     """Every arc and constraint of a flip-flop or latch, as Liberty-ready tables.
 
     With fixed, the index of each table from a written library, every table is
     filled on that index and nothing is refined or checked between points.
     With a store, each finished table is kept, and a table kept under the same
-    key is read back instead of run.
+    key is read back instead of run. With tables, a list of table names, only
+    those run and the result holds only what they give; a name that the cell
+    lacks fails before any run.
     """
     kind = cell_kind(cell)
+    chosen = set(table_outputs(cell)) if tables is None else chosen_tables(cell, tables)
     netlist = str(netlist)
     log, arcs, pins, misses, energies, voids = [], [], {}, [], {}, []
     refine = fixed is None
 
-    grids = delay_grids(kind, cell, corner, netlist)
+    grids = [(grid, groups) for grid, groups in delay_grids(kind, cell, corner, netlist) if grid.name in chosen]
     for grid, groups in grids:
         if not refine and not _take_grid(grid, fixed, groups[0][:3]):
             raise VoidPoint(f"the fixed grids of {cell} have no {' '.join(groups[0][:3])}")
         with Step(log, f"{grid.name}, grid{' and centres' if refine else ''}") as step:
             step.runs = run_grid(store, workers, grid, refine, voids) or 0
 
-    searches = constraint_tables(kind, cell, corner, netlist)
+    searches = [grid for grid in constraint_tables(kind, cell, corner, netlist) if grid.name in chosen]
     if not refine:
         searches = [grid for grid in searches if _take_grid(grid, fixed, grid.group + (grid.table_name,))]
-    with Step(log, f"constraints and pulse widths, grid{' and between points' if refine else ''}") as step:
-        step.runs = search_tables(workers, searches, refine, store, voids)
+    if searches:
+        with Step(log, f"constraints and pulse widths, grid{' and between points' if refine else ''}") as step:
+            step.runs = search_tables(workers, searches, refine, store, voids)
 
     bench = latch_benches.pin_capacitance if isinstance(kind, Latch) else benches.pin_capacitance
     slews = kit.SLEW_INDEX
@@ -283,17 +379,20 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None):
             found[name] = value
         return take
 
-    with Step(log, "pin capacitance and input energy") as step:
-        start = {"pins": list(kind.inputs), "slews": list(slews)}
-        step.runs = kept_table(store, "pin capacitance and input energy", start, pin_runs,
-                               restore("pins", len(kind.inputs) * len(slews)), voids) or 0
+    if PIN_TABLE in chosen:
+        with Step(log, PIN_TABLE) as step:
+            start = {"pins": list(kind.inputs), "slews": list(slews)}
+            step.runs = kept_table(store, PIN_TABLE, start, pin_runs,
+                                   restore("pins", len(kind.inputs) * len(slews)), voids) or 0
     states = power.leakage_states(kind)
-    with Step(log, "leakage") as step:
-        start = {"states": [state.when for state in states]}
-        step.runs = kept_table(store, "leakage", start, leakage_runs, restore("leakage", len(states)), voids) or 0
-    if getattr(kind, "preset", None):
-        with Step(log, "clear and preset together") as step:
-            step.runs = kept_table(store, "clear and preset together", {}, forced_runs,
+    if LEAKAGE_TABLE in chosen:
+        with Step(log, LEAKAGE_TABLE) as step:
+            start = {"states": [state.when for state in states]}
+            step.runs = kept_table(store, LEAKAGE_TABLE, start, leakage_runs,
+                                   restore("leakage", len(states)), voids) or 0
+    if FORCED_TABLE in chosen:
+        with Step(log, FORCED_TABLE) as step:
+            step.runs = kept_table(store, FORCED_TABLE, {}, forced_runs,
                                    restore("forced", field="levels"), voids) or 0
 
     if voids:
@@ -325,28 +424,29 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None):
         else:
             written = table(grid.index, None, grid.table(), NS)
         groups.setdefault(grid.group, {})[grid.table_name] = written
-    for (pin, related, timing_type), tables in groups.items():
-        arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": tables})
+    for (pin, related, timing_type), by_name in groups.items():
+        arcs.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": by_name})
 
-    results = found["pins"]
-    for number, pin in enumerate(kind.inputs):
+    results = found.get("pins")
+    for number, pin in enumerate(kind.inputs if PIN_TABLE in chosen else ()):
         edges = [r[0] for r in results[number * len(slews):(number + 1) * len(slews)]]
         caps = edges[slews.index(benches.PIN_CAP_SLEW)]
         pins[pin] = {"rise_capacitance": caps["rise"] * PF, "fall_capacitance": caps["fall"] * PF}
         energies[(pin, None)] = {f"{edge}_power": table(slews, None, [e[f"{edge}_power"] for e in edges], PJ)
                                  for edge in ("rise", "fall")}
-    internal = [{"pin": pin, "related_pin": related, "tables": tables} for (pin, related), tables in energies.items()]
+    internal = [{"pin": pin, "related_pin": related, "tables": energy} for (pin, related), energy in energies.items()]
     # an input's energy holds in the state that its bench swings it in, and says so
     swinging = latch_benches if isinstance(kind, Latch) else benches
     for group in internal:
         if group["related_pin"] is None:
             group["when"] = power.when(kind, *swinging.passive_state(kind, group["pin"]), leave_out=group["pin"])
 
-    leakage = [{"when": state.when, "value": watts * PW} for state, (watts, _) in zip(states, found["leakage"])]
+    leakage = [{"when": state.when, "value": watts * PW}
+               for state, (watts, _) in zip(states, found.get("leakage", []))]
     state = {}
     if "forced" in found:
         state = {"clear_preset_var1": found["forced"]["Q"], "clear_preset_var2": found["forced"]["Q_N"]}
-    tables = [] if store is None else [{**entry, "kept": True} for entry in store.taken] + store.made
+    made = [] if store is None else [{**entry, "kept": True} for entry in store.taken] + store.made
 
     return {"cell": cell, "corner": corner, "pins": pins, "arcs": arcs, "internal_power": internal,
-            "leakage": leakage, "state": state, "steps": log, "tables": tables, "misses": misses}
+            "leakage": leakage, "state": state, "steps": log, "tables": made, "misses": misses}

@@ -7,10 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, constraint_bench, decks, definition, kept, kit, liberty, pending, pool, synthesis, trials
+from . import (characterize, constraint_bench, decks, definition, kept, kit, liberty, pending, pool, sample,
+               stability, steps, synthesis, trials)
 from .cells import CELL_KINDS
-
-SAMPLE_CELL = "sg13g2_dfrbp_1"
+from .sample import SAMPLE_CELL, SAMPLE_TABLES
 
 
 def _kit(args):
@@ -20,6 +20,7 @@ def _kit(args):
 def _characterize(args):
     command = args.command_line
     cells = [SAMPLE_CELL] if args.sample_only else [c for c in kit.CELLS if c in CELL_KINDS]
+    tables = list(SAMPLE_TABLES) if args.sample_only else None
     if args.cells:
         cells = [c for c in cells if c in args.cells]
     results_dir = Path(args.kept or Path(args.build) / "characterize") / args.corner
@@ -36,7 +37,11 @@ def _characterize(args):
             elif args.grids:
                 print(f"  {args.grids} has no {cell}, so its grids are refined afresh", flush=True)
             store = kept.Store(results_dir / cell, cell, args.corner, netlist)
-            result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed, store)
+            try:
+                result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed, store, tables)
+            except characterize.TableListError as error:
+                print(f"wisket characterize: {error}", file=sys.stderr)
+                return 1
             result["seconds"] = round(time.monotonic() - start, 1)
             result["workers"] = workers.count
             (results_dir / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -50,13 +55,17 @@ def _characterize(args):
 
 
 def write_libraries(results, corner, lib_dir, command, whole):
-    """The CI sample's Liberty, and with whole the corner's Liberty of every result, then the tables left out."""
+    """The CI sample's Liberty, and with whole the corner's Liberty of every result, then the tables left out.
+
+    The sample is written from the sample's tables alone, whether the results
+    come from a sample run or a full one, so that both write the same tables.
+    """
     areas = {r["cell"]: kit.cell_area(r["cell"]) for r in results}
-    sample = next((r for r in results if r["cell"] == SAMPLE_CELL), None)
-    if sample is None:
+    found = next((r for r in results if r["cell"] == SAMPLE_CELL), None)
+    if found is None:
         raise ValueError(f"the results hold no {SAMPLE_CELL}, the CI sample")
     written = [liberty.write(lib_dir / "sample" / f"wisket_{corner}_{SAMPLE_CELL}.lib",
-                             f"wisket_{corner}_{SAMPLE_CELL}", corner, [sample], areas, command)]
+                             f"wisket_{corner}_{SAMPLE_CELL}", corner, [sample.cut(found)], areas, command)]
     if whole:
         written.append(liberty.write(lib_dir / f"wisket_{corner}.lib", f"wisket_{corner}", corner,
                                      results, areas, command))
@@ -101,7 +110,8 @@ def main(argv=None):
     run.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     run.add_argument("--lib-dir", default="lib")
     run.add_argument("--build", default="build")
-    run.add_argument("--sample-only", action="store_true", help=f"only {SAMPLE_CELL}, the CI sample")
+    run.add_argument("--sample-only", action="store_true",
+                     help=f"only the CI sample, {len(SAMPLE_TABLES)} tables of {SAMPLE_CELL}")
     run.add_argument("--cells", nargs="+", choices=[c for c in kit.CELLS if c in CELL_KINDS],
                      help="only these cells, kept for `wisket liberty`, with no Liberty written")
     run.add_argument("--kept", help="folder of the finished tables and results, by corner and cell; "
@@ -136,7 +146,17 @@ def main(argv=None):
     costs.add_argument("--build", default="build")
     costs.add_argument("--workers", type=int, default=1,
                        help="worker processes; the default of 1 keeps the seconds clear of parallel runs")
+    costs.add_argument("--steps", choices=(steps.WINDOWS, steps.FINE), default=steps.WINDOWS,
+                       help="step policy of every trial; fine steps every run at its fine cap, as before the windows")
     costs.set_defaults(handler=trials.main)
+    policies = studies.add_parser("steps", help=f"fine steps against windows on fixed points of {SAMPLE_CELL} "
+                                                "and on the constraint benches")
+    policies.add_argument("--build", default="build")
+    policies.add_argument("--lib", default="lib/wisket_tt.lib")
+    policies.add_argument("--pending", default="signoff/pending")
+    policies.add_argument("--workers", type=int, default=pool.workers())
+    policies.add_argument("--points-only", action="store_true", help="leave out the constraint benches")
+    policies.set_defaults(handler=stability.main)
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

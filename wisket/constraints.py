@@ -25,6 +25,10 @@ GRID_RESOLUTION = 0.5e-12
 # Every trial steps at most 5 ps. A step that follows the ramps moved the edge
 # by up to 1 ps between neighbouring grid points.
 SEARCH_STEP = 5e-12
+# Fine steps run this long past the 80% point of each input edge of a trial.
+# Q into 1 fF settles within about 0.22 ns of the clock's 50% crossing, pushout
+# included, and a later output makes the trial run again with fine steps.
+SEARCH_REACH = 0.25e-9
 
 
 @dataclass(frozen=True)
@@ -170,7 +174,8 @@ def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_c
         expect = ("rise" if kind.next_state(levels) else "fall") if check == "recovery" else None
     stop = max(t_clock + ramp_clock / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
     run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd),
-              {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"{check}_{edge}_{pin}")
+              {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"{check}_{edge}_{pin}",
+              reach=SEARCH_REACH)
     return run, t_clock, expect
 
 
@@ -291,7 +296,8 @@ def pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd):
     waves.update({kind.clock: clk, kind.data: data})
     stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
     run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd),
-              {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"pulse_{pin}_{level}")
+              {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"pulse_{pin}_{level}",
+              reach=SEARCH_REACH)
     return run, t_edge, expect
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, pool
+from . import kit, pool, steps
 from .ngspice import SpiceError
 
 PWL_POINTS = 12
@@ -89,6 +89,11 @@ class Run:
     stop: float
     step: float
     bench: str = ""
+    # a run with a reach steps finely only in the windows of its input edges
+    reach: float | None = None
+    windows: list = field(default_factory=list, repr=False)
+    # why a windowed run was void and ran again with fine steps
+    outside: str | None = None
     time: np.ndarray = field(default=None, repr=False)
     vectors: dict = field(default_factory=dict, repr=False)
 
@@ -134,12 +139,34 @@ def simulate(run, outputs):
         params[f"cl_{pin.lower()}"] = run.loads.get(pin, 0.0) or 1e-18
     names = [f"v({p.lower()})" for p in list(inputs) + list(outputs)] + [f"i(v{p.lower()})" for p in inputs]
     names.append("i(vvdd)")
+    vdd = kit.CORNERS[run.corner].vdd
+    run.windows, run.outside = [], None
+    if run.reach is not None and steps.policy == steps.WINDOWS:
+        try:
+            run.windows = steps.input_windows(run.waves, vdd, run.reach)
+        except ValueError as error:
+            raise void(run, str(error)) from None
+    _transient(session, run, params, names)
+    if run.windows:
+        try:
+            steps.require_inside(run.time, {pin: voltage(run, pin) for pin in outputs}, run.windows, vdd)
+        except ValueError as error:
+            # An output that switches late, as a flip-flop near its removal edge may, is never
+            # measured on coarse steps. That run is void and the point runs again at the fine step throughout.
+            run.outside, run.windows = str(error), []
+            steps.reruns += 1
+            _transient(session, run, params, names)
+    return run
+
+
+def _transient(session, run, params, names):
+    fine = step_cap(run.step)
+    largest = step_cap(steps.COARSE_STEP) if run.windows else fine
     try:
         session.alter(params)
-        run.time, run.vectors = session.transient(step_cap(run.step), run.stop, step_cap(run.step), names)
+        run.time, run.vectors = session.transient(fine, run.stop, largest, names, run.windows, fine)
     except SpiceError as error:
         raise void(run, f"{error}; parameters {_format(params)}") from None
-    return run
 
 
 def _format(params):

@@ -29,7 +29,7 @@ def transparent_arcs(cell, corner, netlist, slew, load):
     data = Wave(0.0).ramp(t_rise, vdd, ramp).ramp(t_fall, 0.0, ramp)
     stop = t_fall + gap
     run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, stop,
-              max_step(ramp), bench="transparent_arcs")
+              max_step(ramp), bench="transparent_arcs", reach=settle_time(load))
     simulate(run, kind.outputs)
     results = {}
     for t_edge, edge, end in ((t_rise, "rise", t_fall - ramp / 2), (t_fall, "fall", stop)):
@@ -61,7 +61,7 @@ def gate_arcs(cell, corner, netlist, slew, load):
     data = Wave(0.0).ramp(t_shut + fast + 0.3e-9, vdd, fast).ramp(t_close + ramp / 2 + 0.3e-9, 0.0, fast)
     stop = t_open_2 + gap
     run = Run(cell, corner, str(netlist), _waves(kind, vdd, gate, data), {"Q": load * 1e-12}, stop,
-              max_step(ramp), bench="gate_arcs")
+              max_step(ramp), bench="gate_arcs", reach=settle_time(load))
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_open_1 - ramp / 2)
     results = {}
@@ -98,7 +98,7 @@ def clear_arc(cell, corner, netlist, slew, load, transparent, data_level):
     clear = Wave(0.0).ramp(T_RELEASE, vdd, fast).ramp(t_clear, 0.0, ramp)
     stop = t_clear + ramp / 2 + settle
     run = Run(cell, corner, str(netlist), {kind.gate: gate, kind.data: data, kind.clear: clear},
-              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_clear_arc")
+              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_clear_arc", reach=settle_time(load))
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", vdd, t_clear - ramp / 2)
     delay, slew_out = edge_delay(run, vdd, kind.clear, "fall", "Q", "fall", start=t_clear - ramp / 2)
@@ -119,7 +119,7 @@ def release_arc(cell, corner, netlist, slew, load):
     stop = t_release + ramp / 2 + settle
     run = Run(cell, corner, str(netlist), {kind.gate: Wave(kind.gate_level(vdd, True)), kind.data: Wave(vdd),
                                            kind.clear: clear},
-              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_release_arc")
+              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_release_arc", reach=settle_time(load))
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_release - ramp / 2)
     delay, slew_out = edge_delay(run, vdd, kind.clear, "rise", "Q", "rise", start=t_release - ramp / 2)

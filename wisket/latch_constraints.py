@@ -10,7 +10,8 @@ pin after the closing edge no longer moves Q by more than 10% of VDD.
 
 from . import kit, measure
 from .cells import cell_kind
-from .constraints import CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_STEP, captures, holds, search_edge
+from .constraints import (CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_REACH, SEARCH_STEP, captures, holds,
+                          search_edge)
 from .decks import Run, VoidPoint, simulate, void, voltage
 from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time
 
@@ -51,7 +52,7 @@ def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_g
         raise VoidPoint(f"no latch bench for a {check} check")
     stop = max(t_close + ramp_gate / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
     run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-              SEARCH_STEP, bench=f"latch_{check}_{edge}")
+              SEARCH_STEP, bench=f"latch_{check}_{edge}", reach=SEARCH_REACH)
     return run, pin, t_pin, start
 
 
@@ -128,7 +129,7 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
                 waves[kind.clear].pulse(t_edge, width, 0.0, ramp)
         stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
         run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-                  SEARCH_STEP, bench=f"latch_pulse_{pin}_{level}")
+                  SEARCH_STEP, bench=f"latch_pulse_{pin}_{level}", reach=SEARCH_REACH)
         simulate(run, kind.outputs)
         passed, delay = captures(run, vdd, "Q", expect, t_edge, latest)
         return passed, delay, run

@@ -16,7 +16,7 @@ class MeasureError(ValueError):
 EDGES = ("rise", "fall")
 
 
-def _arrays(time, wave):
+def samples(time, wave):
     if np.iscomplexobj(time) or np.iscomplexobj(wave):
         raise MeasureError("complex samples")
     try:
@@ -67,7 +67,7 @@ def opposite(edge):
 
 
 def check_wave(time, wave) -> None:
-    _arrays(time, wave)
+    samples(time, wave)
 
 
 def _crossings(time, wave, level, edge, start):
@@ -93,7 +93,7 @@ def _crossings(time, wave, level, edge, start):
 
 
 def crossing(time, wave, level, edge, start=0.0, which="first") -> float | None:
-    time, wave = _arrays(time, wave)
+    time, wave = samples(time, wave)
     level = _number("level", level)
     start = _number("start", start)
     _edge(edge)
@@ -106,7 +106,7 @@ def crossing(time, wave, level, edge, start=0.0, which="first") -> float | None:
 
 
 def slew(time, wave, vdd, edge, start=0.0, low=0.2, high=0.8) -> float | None:
-    time, wave = _arrays(time, wave)
+    time, wave = samples(time, wave)
     vdd = _positive("vdd", vdd)
     start = _number("start", start)
     low = _number("low", low)
@@ -128,8 +128,8 @@ def slew(time, wave, vdd, edge, start=0.0, low=0.2, high=0.8) -> float | None:
 
 
 def _arrival(time, wave_in, wave_out, vdd, edge_in, edge_out, start, level, which):
-    time, wave_in = _arrays(time, wave_in)
-    _, wave_out = _arrays(time, wave_out)
+    time, wave_in = samples(time, wave_in)
+    _, wave_out = samples(time, wave_out)
     vdd = _positive("vdd", vdd)
     level = _number("level", level)
     start = _number("start", start)
@@ -160,7 +160,7 @@ def last_crossing_delay(time, wave_in, wave_out, vdd, edge_in, edge_out, start=0
 
 
 def value_at(time, wave, t) -> float:
-    time, wave = _arrays(time, wave)
+    time, wave = samples(time, wave)
     t = _number("t", t)
     if not time[0] <= t <= time[-1]:
         raise MeasureError(f"t = {t:.6g} s is outside {time[0]:.6g} to {time[-1]:.6g} s")
@@ -168,7 +168,7 @@ def value_at(time, wave, t) -> float:
 
 
 def settled(time, wave, vdd, expect_high, after, band=0.1) -> bool:
-    time, wave = _arrays(time, wave)
+    time, wave = samples(time, wave)
     vdd = _positive("vdd", vdd)
     after = _number("after", after)
     band = _positive("band", band)
@@ -180,7 +180,7 @@ def settled(time, wave, vdd, expect_high, after, band=0.1) -> bool:
 
 
 def integral(time, wave, t0, t1) -> float:
-    time, wave = _arrays(time, wave)
+    time, wave = samples(time, wave)
     t0 = _number("t0", t0)
     t1 = _number("t1", t1)
     if t0 >= t1:
@@ -194,7 +194,7 @@ def integral(time, wave, t0, t1) -> float:
 
 
 def peak(time, wave, baseline, start=0.0, stop=None) -> float:
-    time, wave = _arrays(time, wave)
+    time, wave = samples(time, wave)
     baseline = _number("baseline", baseline)
     start = _number("start", start)
     stop = time[-1] if stop is None else _number("stop", stop)

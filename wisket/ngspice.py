@@ -8,6 +8,7 @@ once per deck.
 
 import ctypes
 import ctypes.util
+import math
 import os
 import re
 
@@ -35,6 +36,12 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_GET_SYNC = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                             ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+# dctran calls the sync callback before each step at 0 and after it, with the next step proposed, at 1
+_AFTER_STEP = 1
+# ngspice ends a run within 100 units in the last place of its final time
+_END_ULPS = 50
 
 # Every line that ngspice writes to stderr voids the run, but for these notes,
 # which it prints on a gmin stepping that succeeded.
@@ -81,6 +88,12 @@ class Session:
         lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         lib.ngSpice_Init(*self._callbacks, None)
+        self._windows, self._fine, self._stop = (), None, None
+        self._sync = _GET_SYNC(self._on_sync)
+        lib.ngSpice_Init_Sync.argtypes = [ctypes.c_void_p, ctypes.c_void_p, _GET_SYNC,
+                                          ctypes.POINTER(ctypes.c_int), ctypes.c_void_p]
+        self._ident = ctypes.c_int(0)
+        lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         Session._instance = self
         self.current = None
         self.loads = 0
@@ -94,6 +107,28 @@ class Session:
         self._exited = True
         return 0
 
+    def _on_sync(self, time, delta, old_delta, redo, ident, location, user):
+        """Cap the next step of a transient: the fine step inside a window, and up to the next window outside.
+
+        With a sync callback, ngspice cuts a step proposed past the final time
+        to 1.1 delmin short of it, and then cannot converge on that last
+        sliver. So after each step we end a step that would pass the final
+        time 50 units in the last place short of it, where ngspice counts
+        the run as done.
+        """
+        step = delta[0]
+        for start, end in self._windows:
+            if time >= end:
+                continue
+            step = min(step, self._fine if time >= start else start - time + self._fine)
+            break
+        if location == _AFTER_STEP and self._stop is not None:
+            last = self._stop - _END_ULPS * math.ulp(self._stop)
+            if time < last < time + step:
+                step = last - time
+        delta[0] = step
+        return 0
+
     def _take_lines(self):
         lines, self.lines = self.lines, []
         return lines
@@ -102,6 +137,9 @@ class Session:
         """Run one control command and return what ngspice printed."""
         if self._exited:
             raise SpiceError(f"'{text}' refused: ngspice stopped after an earlier error")
+        if text.split()[:1] == ["tran"] and self._stop is None:
+            # the step callback must know the stop, or the last step is cut to a sliver
+            raise SpiceError(f"'{text}' refused: a transient runs through Session.transient")
         self._take_lines()
         status = self._lib.ngSpice_Command(text.encode())
         lines = self._take_lines()
@@ -154,9 +192,20 @@ class Session:
             return data[0::2] + 1j * data[1::2]
         raise SpiceError(f"vector {name} holds no data")
 
-    def transient(self, step, stop, max_step, vectors):
-        """Run a transient and return time and the named vectors."""
-        self.command(f"tran {exact(step)} {exact(stop)} 0 {exact(max_step)}")
+    def transient(self, step, stop, max_step, vectors, windows=(), fine=None):
+        """Run a transient and return time and the named vectors.
+
+        windows are (start, end) stretches in which no step exceeds fine;
+        outside them the steps go up to max_step.
+        """
+        windows = tuple(sorted(windows))
+        if windows and not (fine and 0 < fine <= max_step):
+            raise SpiceError(f"a fine step of {fine!r} s inside windows, against a largest step of {max_step!r} s")
+        self._windows, self._fine, self._stop = windows, fine, float(stop)
+        try:
+            self.command(f"tran {exact(step)} {exact(stop)} 0 {exact(max_step)}")
+        finally:
+            self._windows, self._fine, self._stop = (), None, None
         time = self.vector("time")
         if time[-1] < stop * (1 - 1e-9):
             raise SpiceError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")

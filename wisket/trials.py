@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, constraints, decks, kit, pool
+from . import benches, constraints, decks, kit, pool, steps
 from .cells import cell_kind
 from .decks import VoidPoint, extracted_netlist
 from .ngspice import SpiceError
@@ -95,6 +95,8 @@ class Record:
     load_seconds: float | None = None
     captured: bool | None = None
     delay: float | None = None
+    # a windowed run that ran again with fine steps
+    rerun: bool = False
 
 
 def long_end(check, slew):
@@ -120,13 +122,13 @@ def trials():
     return listed
 
 
-def record(trial, run, seconds, load_seconds=None, captured=None, delay=None):
+def record(trial, run, seconds, load_seconds=None, captured=None, delay=None, rerun=False):
     """The figures of one run; a run with no time vector has no points to count and fails."""
     if run.time is None or np.ndim(run.time) != 1 or len(run.time) == 0:
         raise StudyError(f"{trial.describe()}: the run has no time vector, so its time points cannot be counted")
     if not seconds >= 0:
         raise StudyError(f"{trial.describe()}: {seconds!r} s is not a duration")
-    return Record(trial, float(seconds), len(run.time), load_seconds, captured, delay)
+    return Record(trial, float(seconds), len(run.time), load_seconds, captured, delay, rerun)
 
 
 def median(values):
@@ -237,12 +239,15 @@ def _run_trial(netlist, trial):
     return captured, delay
 
 
-def measure(netlist, trial):
-    """Run one trial in this worker and time its transient alone."""
-    netlist = str(netlist)
+def measure(netlist, trial, policy=steps.WINDOWS):
+    """Run one trial in this worker under a step policy and time its transient alone."""
+    return steps.under(policy, _measure, str(netlist), trial)
+
+
+def _measure(netlist, trial):
     session = pool.session()
     load_seconds = load_deck(netlist)
-    loads = session.loads
+    loads, reruns = session.loads, steps.reruns
     with timed_simulate() as taken:
         captured, delay = _run_trial(netlist, trial)
     if session.loads != loads:
@@ -251,7 +256,7 @@ def measure(netlist, trial):
     if len(taken) != 1:
         raise StudyError(f"{trial.describe()}: {len(taken)} transients where one was expected")
     run, seconds = taken[0]
-    return record(trial, run, seconds, load_seconds, captured, delay)
+    return record(trial, run, seconds, load_seconds, captured, delay, steps.reruns > reruns)
 
 
 def write_csv(path, rows):
@@ -284,17 +289,17 @@ def _load_average():
     return "/".join(f"{value:.2f}" for value in os.getloadavg())
 
 
-def run(build, workers, command, out=sys.stdout):
+def run(build, workers, command, policy=steps.WINDOWS, out=sys.stdout):
     build = Path(build)
     netlist = extracted_netlist(CELL, build / "extracted")
     study = trials()
     print(f"command: {command}", file=out)
-    print(f"{len(study)} trial transients of {CELL} at {CORNER} on {netlist}, {_workers(workers)}, "
+    print(f"{len(study)} trial transients of {CELL} at {CORNER} on {netlist}, {policy} steps, {_workers(workers)}, "
           f"{time.strftime('%d %B %Y %H:%M %Z')}, {os.cpu_count()} cores with load average {_load_average()}",
           file=out, flush=True)
     start = time.monotonic()
     with pool.Pool(build / "run_trials", count=workers) as running:
-        records = running.map(measure, [(str(netlist), trial) for trial in study])
+        records = running.map(measure, [(str(netlist), trial, policy) for trial in study])
     seconds = time.monotonic() - start
     judge(records)
     rows = summary(records)
@@ -303,7 +308,7 @@ def run(build, workers, command, out=sys.stdout):
     loads = [item.load_seconds for item in records if item.load_seconds is not None]
     print("deck load, once per worker: " + ", ".join(f"{value:.3f} s" for value in loads), file=out)
     print(f"{len(records)} runs in {seconds:.1f} s wall on {_workers(workers)}, load average {_load_average()} "
-          "at the end", file=out)
+          f"at the end; {sum(item.rerun for item in records)} windowed runs ran again with fine steps", file=out)
     print(f"wrote {path}", file=out)
     return 0
 
@@ -313,7 +318,7 @@ def main(args):
         print(f"trials study failed: --workers {args.workers} is not a count of workers", file=sys.stderr)
         return 1
     try:
-        return run(args.build, args.workers, args.command_line)
+        return run(args.build, args.workers, args.command_line, args.steps)
     except (StudyError, VoidPoint, SpiceError, FileNotFoundError) as error:
         print(f"trials study failed: {error}", file=sys.stderr)
         return 1
