@@ -25,6 +25,8 @@ Flow
      - crossings, delays, slews, integrals and peaks from waveforms in memory
    * - wisket/decks.py
      - the deck of one cell at one corner, and one transient on it
+   * - wisket/steps.py
+     - the windows in which a run takes its fine steps, and the check that its outputs switched inside them
    * - wisket/stimulus.py
      - straight-ramp input waves
    * - wisket/cells.py
@@ -49,6 +51,12 @@ Flow
      - the constraint bench that signoff runs at each corner
    * - wisket/definition.py
      - setup and hold under several pass criteria beside the kit's values
+   * - wisket/trials.py
+     - the cost in seconds and time points of a fixed list of trials, under either step policy
+   * - wisket/stability.py
+     - fine steps against windows on fixed grid points and on the constraint benches
+   * - wisket/sample.py
+     - the tables of the CI sample
    * - wisket/liberty.py
      - the Liberty writer and a reader of its tables
    * - wisket/pending.py
@@ -69,7 +77,7 @@ A worker is one process with one ngspice instance, in its own folder under build
 
 Results come from the vectors in memory. Any line that ngspice writes to stderr voids the run, except its two notes on a gmin stepping that succeeded. A warning counts too, since ngspice only warns about a PWL source whose corners run backwards. A transient that ends before its stop time, a vector that is missing and a crossing that a bench needs outside a search void the point as well. A voided point stops the step with a message that names the deck, bench, cell, corner, loads and every parameter. A search may see a trial that does not capture, which is a failed trial and not a void.
 
-Each run has a fixed stop time and a largest step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
+Each run has a fixed stop time and a fine step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. Search trials and delay runs take it only inside the windows below. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
 
 ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where its march lands that close short of a PWL corner or of the stop. In a quiet stretch it steps at the cap from the corner before it, and our input times and the caps were round numbers, so a whole number of steps could lie between two corners and the march would land within its own rounding of the second. That is the void of sg13g2_sdfbbp_1 below (design review P6). We sent the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe of 20 December on that very trial, outside the repository, moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
 
@@ -78,6 +86,17 @@ So ngspice steps at most ``decks.step_cap`` of a run's nominal step, the step ti
 We tried two fixes before this one, and CI on a fresh clone voided on both. Sending every number in full voided all four constraint benches at their slowest points. On sg13g2_dfrbp_1 that was the short end of the setup search, whose march landed 1.4e-20 s short of the stop, the rounding of its own sum of steps. A PWL corner of no change 1 ps before the stop then moved the same landing onto that corner. A corner a golden fraction of a step off the last input corner kept the stop safe, but the march still landed a sliver short of an input's own corner, where CLK rises again after waiting 2 ns low in a pulse width trial of sg13g2_dfrbp_1. The fixed code runs all five trials and searches that had voided. Against the code before the fix, it moves the delays and slews of three CLK to Q points of sg13g2_dfrbp_1 (18.6 ps into 1 fF, 329 ps into 64.8 fF, 2.507 ns into 300 fF) by at most 0.037 ps and their energies by at most 0.02%, and a setup edge not at all.
 
 A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and a round cap, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
+
+Step windows
+~~~~~~~~~~~~
+
+Search trials and delay runs spend their fine steps only where the cell switches. Each edge of an input opens a window that starts 20 ps before the input passes 20% of VDD and ends a reach after it passes 80%. A pulse too narrow to reach that band opens its window over its whole ramp. The reach is 0.25 ns for a search trial. Q into 1 fF passed 90% at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials of sg13g2_dfrbp_1 at 18.6 ps, from 6 ps short of the setup edge to 0.5 ps past it, and the 80% point of a fast clock lies a few picoseconds after its 50% point. For a delay run it is the settle time of the load, 0.4 ns and 10 ps per fF, which also spaces the events of the delay benches. Inside a window ngspice steps at most the run's fine step, and outside at most 100 ps, both times the golden factor of ``decks.step_cap``. A step outside a window may reach at most one fine step into the next window. The truncation controls stay as they were. The pin capacitance, leakage and clear and preset runs keep the fine step throughout.
+
+libngspice calls back before and after each time step once a caller registers ``ngSpice_Init_Sync``, and the callback may shorten the next step. That is how ``Session.transient`` caps the steps window by window. With any such callback ngspice cuts a step proposed past the final time to 1.1 delmin short of it, and then cannot converge on that sliver, so in our first probe every run voided at its stop. Our callback ends such a step 50 units in the last place short of the stop instead, which ngspice counts as the end of the run. The callback needs the stop, so a ``tran`` command that does not go through ``Session.transient`` is refused.
+
+After a windowed run every output must stay within 10% of VDD of a rail outside the windows, and this is read from its wave, never assumed. Each stretch away from both rails runs from where the output leaves 10% or 90% of VDD to where it reaches one again, interpolated between samples, and must lie inside one window. A run with a stretch outside is void, and ``decks.simulate`` runs that point again at the fine step throughout, so a late output is never measured on coarse steps. The test suite met one at once, with the reach of 0.41 ns that we tried first. In the removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value, Q switched from 1.302 to 1.327 ns and its window closed at 1.306 ns. We chose the second run over voiding the point because a search would lose its whole table to one slow trial near its edge.
+
+We looked at three policies before this one in probes outside the repository, on 20 December 2026, over the trials of ``wisket study trials`` with fine steps as the reference. Lifting the cap to 50 or 100 ps everywhere moved edges by up to 1 ps at the 2.507 ns slew. Windows with a reach of 0.2 to 0.4 ns for every run kept the search trials within 0.12 ps, but moved CLK to Q into 300 fF by 0.9 to 1.9 ps, because that output edge outlasts the reach. A band of 30% to 70% moved a failing CLK high pulse by 0.64 ps. Placing a trial's events from the start of its run, the first of the ways that we looked at, would save little once the quiet stretch before the edges steps at 100 ps. The stretch from the stored bit to the band of the edges under test takes 62 of the 985 time points of a setup trial at 2.507 ns, with the slow ramps' first fifth, and 9 of the 396 at 18.6 ps, so we left the events where they were.
 
 Kept tables
 ~~~~~~~~~~~
@@ -233,7 +252,7 @@ The sample drops nothing that signoff checks. The rest of the cell, the RESET_B 
 Runs and time
 ~~~~~~~~~~~~~
 
-A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 24 transients of sg13g2_dfrbp_1 at tt at each end of the slew index, with pin and clock at the same slew. Setup, hold and pulse trials lie 4 ps to either side of their edge beside a run at the long end of the bracket, and CLK to Q runs at 1 fF and 300 fF. The run of 20 December 2026 at 17:45 UTC, with the step cap of the fixed code, took 55 s on one core, with the deck loaded once in 0.14 s, while characterisations ran on the other cores. Its time points repeat from run to run. Its seconds moved by up to 40% between two runs under the same load, so a comparison of step policies should rest on the points.
+A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 48 transients of sg13g2_dfrbp_1 at tt at each end of the slew index, with pin and clock at the same slew. Setup, hold and pulse trials lie 4 ps to either side of their edge beside a run at the long end of the bracket, and CLK to Q runs at 1 fF and 300 fF. ``--steps fine`` runs every step at the fine cap, as all runs did before the windows, and ``--steps windows`` is the policy above. Both ran on 20 December 2026 at 20:53 UTC at commit 03806fd, side by side on one core each, while a characterisation ran on four more. The time points repeat from run to run, but the seconds moved by up to 40% between two runs under the same load, so the points are the yardstick. None of the 48 windowed runs had to run again with fine steps.
 
 .. list-table::
    :header-rows: 1
@@ -241,81 +260,96 @@ A trial costs what its time points cost. ``wisket study trials --workers 1`` run
    * - Slew
      - Trial
      - Runs
-     - Median s
-     - Median time points
-     - s per 1000 points
+     - Median points, fine
+     - Median points, windows
+     - Median s, fine
+     - Median s, windows
    * - 18.6 ps
      - setup of D
      - 6
-     - 0.437
      - 741
-     - 0.60
+     - 403.5
+     - 0.51
+     - 0.37
    * - 
      - hold of D
      - 6
-     - 0.554
      - 792
-     - 0.66
+     - 450.5
+     - 0.90
+     - 0.48
    * - 
      - CLK high pulse
      - 3
-     - 0.449
      - 585
-     - 0.72
+     - 239
+     - 0.41
+     - 0.36
    * - 
      - CLK low pulse
      - 3
-     - 0.461
      - 728
-     - 0.63
+     - 392
+     - 0.55
+     - 0.53
    * - 
      - CLK to Q into 1 fF
      - 3
-     - 0.523
      - 676
-     - 0.77
+     - 645
+     - 0.71
+     - 0.72
    * - 
      - CLK to Q into 300 fF
      - 3
-     - 1.66
      - 2,996
-     - 0.55
+     - 2,977
+     - 2.43
+     - 2.40
    * - 2.507 ns
      - setup of D
      - 6
-     - 1.24
-     - 2,382
-     - 0.52
+     - 2,381.5
+     - 988.5
+     - 1.47
+     - 1.21
    * - 
      - hold of D
      - 6
-     - 1.48
      - 2,434
-     - 0.52
+     - 1,036.5
+     - 1.69
+     - 1.11
    * - 
      - CLK high pulse
      - 3
-     - 2.03
      - 2,320
-     - 0.84
+     - 867
+     - 1.77
+     - 1.03
    * - 
      - CLK low pulse
      - 3
-     - 1.78
      - 3,710
-     - 0.48
+     - 1,507
+     - 2.82
+     - 1.71
    * - 
      - CLK to Q into 1 fF
      - 3
-     - 1.25
      - 2,419
-     - 0.52
+     - 1,226
+     - 1.14
+     - 1.46
    * - 
      - CLK to Q into 300 fF
      - 3
-     - 1.55
      - 3,318
-     - 0.47
+     - 2,644
+     - 1.87
+     - 2.48
+
+The search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations, read with ``rusage`` in a probe on the same commit, fell from 2,050 to 1,321 for a setup trial at 18.6 ps and from 5,679 to 2,889 at 2.507 ns. The iterations fall less than the points, since a long step takes more iterations to converge. Each trial also pays about 0.09 s for the ``reset`` that applies its alterparam values, whatever its steps.
 
 The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the sg13g2_dfrbp_1 group of the committed lib/wisket_tt.lib. The run of 20 December that added the latches made the same runs for sg13g2_dfrbp_1 and the same cell group, in 1,648 s. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
 
@@ -512,6 +546,10 @@ The latches come from the run of ``wisket characterize --corner tt`` on 20 Decem
 The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, with 8 workers, the run that added energy, leakage and sg13g2_dfrbp_2. With ``--grids`` each cell that the given library holds is filled on that library's index and refined no further, and each cell that it lacks is refined afresh. So sg13g2_dfrbp_1 and the latches kept the index that the runs above chose, with the same tables left out, and they took 2,271, 2,361 and 1,507 runs in 403, 183 and 155 s. Their delay and slew tables agree with the earlier ones within 0.005 ps. Their constraint tables moved by at most 0.38 ps, within the 0.5 ps of a search, because a search on a fixed index starts from other neighbours than during refinement. Each cell's energy and leakage added 14 to 21 runs of the pin capacitance bench, one per input and slew, and 3 leakage runs, 2 to 4 s of the 8 workers in all. On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included. The energy of the outputs comes from the delay runs and costs none.
 
 The step cap of the fix of design review P6 moved the CI sample's energies at 300 fF by up to 1.2%, past the 1% of signoff's rebuilt check, so we wrote the committed files again with the fixed code. ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells on their committed index on 20 December 2026 with 3 workers, beside the run of sg13g2_sdfbbp_1 on 5 more, and ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` wrote lib/wisket_tt.lib and lib/sample/ from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,094, 2,362 and 1,509 runs in 529, 864, 257 and 155 s, 30 minutes together. Every delay and slew table moved by at most 0.32 ps and every constraint table by at most 0.5 ps, the resolution of a search. The energies moved more than the cap can explain. Output energies above 1 fJ moved by up to 3.9%, on GATE to Q of sg13g2_dlhq_1, and input energies by up to 0.3 fJ, 17% of the 1.4 fJ of D on sg13g2_dfrbp_2 at the slowest slew. So our energy tables hold to about 0.3 fJ or 4%, and no tighter.
+
+With the step windows, ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells again on their committed index on 20 December 2026 at commit 03806fd, with 4 workers beside the studies of the step policies, and ``wisket liberty`` with the same cells wrote lib/wisket_tt.lib and the smaller lib/sample from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,095, 2,361 and 1,507 runs in 295, 548, 127 and 134 s, 18 minutes together. Every constraint table moved by at most 0.5 ps, the resolution of a search, and every delay and slew by at most 0.28 ps but one. Leakage and pin capacitance did not move at all, since their runs keep the fine step throughout. The energies of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhq_1 moved by at most 1.3 fJ or 3.8%, within what our energy tables hold. On sg13g2_dllrq_1 the release of RESET_B into 180 and 300 fF moved by up to 0.86 fJ, 11% of its 8 fJ. At 300 fF the supply gives that edge about 440 fJ and the load's own charge takes 432 fJ of it, so 0.2% of the supply's draw shows as 11% of what is left.
+
+The one exception is the RESET_B clear arc of sg13g2_dllrq_1 at a 252 ps slew into 1 fF. Its fall_transition moved from 25.15 to 23.94 ps and its fall_power from 16.5 to 9.4 fJ. The bench takes the side state of GATE and D with the slowest delay, and with it that state's slew and energy. Here three states lie within 0.03 ps of each other in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the windows moved the choice. Run state by state in a probe on the same commit, each state's delay moved by at most 0.03 ps and its slew by at most 0.1 ps between the policies. Design review W6 keeps this choice of state open.
 
 That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
 

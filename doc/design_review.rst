@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, and K1 and K2 from our own review of the kept tables that answer P6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, and W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,33 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - Each file is written beside its final name and renamed into place. A file that does not parse, has no state, or lacks a point of its own index runs again and says so.
      - tests/test_kept.py (a file missing, cut short, of another shape, without its state, or short of one grid point).
+   * - W1
+     - With any step callback registered in libngspice, ngspice cuts a step proposed past the final time to 1.1 delmin short of it and cannot converge on that sliver, so every run of our first probe voided at its stop time.
+     - high
+     - After each step the callback ends a step that would pass the stop 50 units in the last place short of it, which ngspice counts as the end of the run. Only ``Session.transient`` runs a transient, since the callback needs the stop, and a bare ``tran`` command is refused.
+     - Every test and run that simulates. tests/test_ngspice.py (a bare tran is refused). tests/test_history.py, whose copies of the code before the P6 fix also leave out the callback, as that code had none.
+   * - W2
+     - Steps of 50 or 100 ps throughout a run moved search edges and CLK to Q delays by up to 1 ps at the 2.507 ns slew, against fine steps, in a probe of 20 December 2026.
+     - medium
+     - Fine steps inside a window around each input edge, from 20 ps before 20% of VDD to a reach after 80%, and up to 100 ps outside.
+     - tests/test_steps.py (windows hold every 50% crossing and the output that answers, fine steps inside and coarse ones outside on a transistor-level run). tests/test_stability.py (18 fixed grid points of sg13g2_dfrbp_1 under both policies, and the limits of the comparison in either order). ``wisket study steps`` on the four constraint benches, in doc/design.rst.
+   * - W3
+     - An output that switches after its window closes, as Q did from 1.302 to 1.327 ns in a removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value while its window, with the reach of 0.41 ns that we tried first, closed at 1.306 ns, would be measured on coarse steps.
+     - high
+     - Each output's stretches away from both rails are read from its wave after the run and must each lie inside one window. A run with one outside is void, and the point runs again at the fine step throughout. We did not let the point void, since a search would lose its whole table to one slow trial near its edge.
+     - tests/test_steps.py (an edge just past the end of its window, one in a gap between windows, a jump over the band between two samples, a glitch past 10%, garbled samples, and a transistor-level run whose reach is shorter than its clock to Q delay runs again with fine steps). tests/test_constraints.py (the removal of SET_B on sg13g2_sdfbbp_1).
+   * - W4
+     - A reach of 0.2 to 0.4 ns for every run moved CLK to Q into 300 fF by 0.9 to 1.9 ps in the same probe, because that output edge outlasts the reach.
+     - medium
+     - A delay run's reach is the settle time of its load, 0.4 ns and 10 ps per fF, and only search trials, whose loads are 1 fF, take 0.25 ns.
+     - tests/test_stability.py (CLK arcs of sg13g2_dfrbp_1 at 300 fF and the RESET_B arcs at 39 fF and 300 fF, each delay and slew within 0.5 ps or 0.5%).
+   * - W5
+     - A CI sample that names a table its cell lacks, or a sample Liberty written from a full result that holds tables a sample run does not fill, would fail the rebuilt check or build the wrong sample.
+     - low
+     - The sample is a fixed list of tables in wisket/sample.py, checked against the cell before any run, and every writer cuts a full result down to the same list.
+     - tests/test_sample.py (a table the cell lacks fails before any run, a garbled or empty list fails, the cut keeps exactly the listed tables, a full run and a sample run write the same sample Liberty).
+   * - W6
+     - A delay grid over side states takes the state with the slowest delay, and that state's slew and energy with it. On the RESET_B clear arc of sg13g2_dllrq_1 at 252 ps into 1 fF three states lie within 0.03 ps in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the rewrite under the step windows moved the fall_transition from 25.15 to 23.94 ps and the fall_power from 16.5 to 9.4 fJ.
+     - medium
+     - None yet. The usual library practice is the worst over the states for each table on its own, which would rewrite every table that has side states. That comes with the rewrite of the library under the remaining cells at tt, and until then the tables follow the slowest delay.
+     - tests/test_characterize.py (each output takes its own slowest state, with that state's slew, in either order) holds the present rule. The move itself is in doc/design.rst, from a probe that ran each state under both policies.
