@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from wisket import liberty
+from wisket import characterize, liberty
+from wisket.sample import SAMPLE_TABLES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "wisket_tt.lib"
@@ -14,10 +15,20 @@ SAMPLE = ROOT / "lib" / "sample" / "wisket_tt_sg13g2_dfrbp_1.lib"
 CELL = "sg13g2_dfrbp_1"
 
 
-def test_the_sample_cell_equals_the_library_cell():
-    full = liberty.cell_group(LIBRARY.read_text(), CELL)
-    sample = liberty.cell_group(SAMPLE.read_text(), CELL)
-    assert sample == full
+def timing_tables(path):
+    return {(t["pin"], t["related_pin"], t["timing_type"], t["table"]): t for t in liberty.read_tables(path, CELL)}
+
+
+def test_the_sample_cell_is_the_library_cell_cut_to_the_sample_tables():
+    full, cut = timing_tables(LIBRARY), timing_tables(SAMPLE)
+    outputs = characterize.table_outputs(CELL)
+    expected = {key for name in SAMPLE_TABLES for group in outputs[name] for key in full
+                if key[:3] == group[:3] and group[3:] in ((), key[3:])}
+    assert set(cut) == expected
+    assert all(cut[key] == full[key] for key in cut)
+    # every line of the sample's cell lies in the library's cell, in the same order
+    lines = iter(liberty.cell_group(LIBRARY.read_text(), CELL).splitlines())
+    assert all(line in lines for line in liberty.cell_group(SAMPLE.read_text(), CELL).splitlines())
 
 
 def test_both_files_name_the_command_that_wrote_them():
