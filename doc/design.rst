@@ -351,6 +351,40 @@ A trial costs what its time points cost. ``wisket study trials --workers 1`` run
 
 The search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations, read with ``rusage`` in a probe on the same commit, fell from 2,050 to 1,321 for a setup trial at 18.6 ps and from 5,679 to 2,889 at 2.507 ns. The iterations fall less than the points, since a long step takes more iterations to converge. Each trial also pays about 0.09 s for the ``reset`` that applies its alterparam values, whatever its steps.
 
+``wisket study steps`` runs a fixed list of points under both policies and compares them, and tests/test_stability.py runs the same list in every CI run. The list holds 18 grid points of sg13g2_dfrbp_1: the CLK arcs at three points and the RESET_B arcs at three points and side states, from 18.6 ps into 1 fF to 2.507 ns into 300 fF, and the setup, hold and pulse width searches at both ends of the slew index, each started from its edge as ``wisket study trials`` lists it. The study then runs every point of the constraint benches of the four cells in the Liberty under both policies, on the committed library. A searched edge must agree within 0.5 ps, a delay or slew within 0.5 ps or 0.5% of the smaller value, and a bench's error ratio must move by less than 0.05. The run of 20 December 2026 at 20:55 UTC at commit 03806fd, on 3 workers, on the library before its rewrite, took 611 s and met all three. Every bench edge came out the same under both policies, since a search's result moves only when one of its trials passes under one policy and fails under the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Figures
+     - Largest move (ps)
+     - Windowed runs run again
+   * - CLK arcs and RESET_B arcs of sg13g2_dfrbp_1
+     - 36 delays and slews
+     - 0.066
+     - 3 over all 18 points
+   * - setup, hold and pulse width searches of sg13g2_dfrbp_1
+     - 12 edges
+     - 0.250
+     - 
+   * - bench of sg13g2_dfrbp_1, error_ratio 0.7678 under both
+     - 18 edges, 322 runs each way
+     - 0
+     - 4
+   * - bench of sg13g2_dlhq_1, error_ratio 0.8536 under both
+     - 12 edges, 183 runs each way
+     - 0
+     - 1
+   * - bench of sg13g2_dllrq_1, error_ratio 0.2746 under both
+     - 9 edges, 183 runs each way
+     - 0
+     - 5
+   * - bench of sg13g2_dfrbp_2, error_ratio 0.8084 under both
+     - 18 edges, 322 runs each way
+     - 0
+     - 14
+
 The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the sg13g2_dfrbp_1 group of the committed lib/wisket_tt.lib. The run of 20 December that added the latches made the same runs for sg13g2_dfrbp_1 and the same cell group, in 1,648 s. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
 
 .. list-table::
@@ -741,41 +775,48 @@ sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables 
      - 8,080
      - 1,371
 
-The CI sample fills the same index points and refines nothing, and since this issue it also measures the energy and leakage of sg13g2_dfrbp_1. The 8-worker times are those of sg13g2_dfrbp_1 in the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, which fills the cell exactly as the sample does. The 2-core times come from ``.ci/run`` in a fresh clone of commit 813ce4a on the same day and machine, held to two cores with taskset, with a second CI run on the other six cores at the same time. Earlier two-core runs of one commit varied by about a fifth here.
+CI on two cores
+~~~~~~~~~~~~~~~
+
+We ran ``.ci/run`` in a fresh clone of commit 6b92dff on 20 December 2026 at 21:17 UTC, held to two cores with taskset and with an empty HOME, while nothing else ran on the machine. It ended with rc 0 and SIGNOFF OPEN in 894 s. The step times below come from its log and from the times at which it wrote its files. The earlier run of commit 813ce4a, the column before, was held to two cores the same way but shared the machine with a second CI run on the other six cores, and earlier two-core runs of one commit varied by about a fifth. signoff runs its logic, arcs and spec checks side by side, so their seconds overlap, and the whole of ``signoff run`` took 287 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - ngspice runs
-     - 8 workers (s)
-     - 2 cores (s)
-   * - outputs from CLK, grid
-     - 63
-     - 12
-     - 42
-   * - outputs from RESET_B, grid
-     - 224
-     - 31
-     - 127
-   * - constraints and pulse widths, grid
-     - 1,960
-     - 355
-     - 1,358
-   * - pin capacitance and input energy
-     - 21
-     - 2
-     - 9
-   * - leakage
-     - 3
-     - 2
-     - 4
+     - 813ce4a (s)
+     - 6b92dff (s)
+     - Target (s)
+   * - virtual environment and ``signoff extract``
+     - 
+     - 22
+     - 
+   * - pytest
+     - 242
+     - 390
+     - 
    * - the CI sample
-     - 2,271
-     - 403
      - 1,540
+     - 192
+     - 
+   * - signoff logic check
+     - 128
+     - 167
+     - 
+   * - signoff arcs check
+     - 603
+     - 211
+     - 
+   * - signoff spec rows, the four constraint benches
+     - 801
+     - 289
+     - 360
+   * - the whole of ``.ci/run``
+     - 2,623
+     - 894
+     - 1,800
 
-That whole ``.ci/run`` on two cores took 2,623 s, with rc 0, against 2,268 s before this issue. pytest took 242 s of it and the sample 1,540 s. Of ``signoff run``, the logic check took 128 s, the arcs check 603 s over four cells with their energy and leakage, and the spec rows 801 s for the four constraint benches. So CI keeps about 16 minutes of its hour on two cores. The tests grew from 79 s to 242 s, most of it in the transistor-level tests of the scan cell's searches.
+Both targets are met. The sample fell most, because it now fills 5 tables of sg13g2_dfrbp_1, 534 runs, where it filled all 18 tables, 2,271 runs, and its searches take the windows. Its steps took 25 s for the CLK arcs, 157 s for setup of D rising and the CLK low pulse width together, and 9 s for pin capacitance and leakage. The four benches take 1,010 runs under either step policy, by the stability study above, and in that study 24 of the windowed runs ran again with fine steps. In CI they gave the same error ratios to four digits as before. Part of their fall and all of the arcs check's come from the quieter machine, since signoff's arcs check simulates with its own decks, which our step policy does not touch. pytest grew by 148 s, most of it in the history test of design review P6 and the comparison of the step policies on 18 grid points, about 80 s on two workers.
 
 Setup and hold definition
 -------------------------
