@@ -349,7 +349,7 @@ A trial costs what its time points cost. ``wisket study trials --workers 1`` run
      - 1.87
      - 2.48
 
-The search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations, read with ``rusage`` in a probe on the same commit, fell from 2,050 to 1,321 for a setup trial at 18.6 ps and from 5,679 to 2,889 at 2.507 ns. The iterations fall less than the points, since a long step takes more iterations to converge. Each trial also pays about 0.09 s for the ``reset`` that applies its alterparam values, whatever its steps.
+The search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations, read with ``rusage`` in a probe on the same commit, fell from 2,050 to 1,321 for a setup trial at 18.6 ps and from 5,679 to 2,889 at 2.507 ns. The iterations fall less than the points, since a long step takes more iterations to converge. Each trial also pays about 0.09 s for the ``reset`` that applies its alterparam values, whatever its steps, as a probe of the same day timed it on a setup trial.
 
 ``wisket study steps`` runs a fixed list of points under both policies and compares them, and tests/test_stability.py runs the same list in every CI run. The list holds 18 grid points of sg13g2_dfrbp_1: the CLK arcs at three points and the RESET_B arcs at three points and side states, from 18.6 ps into 1 fF to 2.507 ns into 300 fF, and the setup, hold and pulse width searches at both ends of the slew index, each started from its edge as ``wisket study trials`` lists it. The study then runs every point of the constraint benches of the four cells in the Liberty under both policies, on the committed library. A searched edge must agree within 0.5 ps, a delay or slew within 0.5 ps or 0.5% of the smaller value, and a bench's error ratio must move by less than 0.05. The run of 20 December 2026 at 20:55 UTC at commit 03806fd, on 3 workers, on the library before its rewrite, took 611 s and met all three. Every bench edge came out the same under both policies, since a search's result moves only when one of its trials passes under one policy and fails under the other.
 
