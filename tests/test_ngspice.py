@@ -1,3 +1,6 @@
+import ctypes
+import math
+
 import numpy as np
 import pytest
 
@@ -147,3 +150,48 @@ def test_round_spans_stay_off_whole_and_simple_fractions_of_the_cap():
     # a round cap lands whole steps on round spans
     round_steps = spans / 5e-12
     assert np.min(np.abs(round_steps - np.round(round_steps))) * 5e-12 < 4e-19
+
+
+def test_windows_need_a_fine_step_no_larger_than_the_largest(spice):
+    simulate(clock_run(), OUTPUTS)
+    for fine in (None, 0.0, 10.001e-12):
+        with pytest.raises(SpiceError, match="a fine step of"):
+            spice.transient(10e-12, 1e-9, 10e-12, ["v(q)"], [(0.2e-9, 0.4e-9)], fine)
+    time, _ = spice.transient(10e-12, 1e-9, 10e-12, ["v(q)"], [(0.2e-9, 0.4e-9)], 10e-12)
+    assert time[-1] == pytest.approx(1e-9, rel=1e-9, abs=0)
+
+
+def step_after(spice, time, proposed, location, windows=((1e-9, 2e-9),), fine=5e-12, stop=3e-9):
+    """The step that the sync callback leaves, called as dctran calls it."""
+    delta = ctypes.c_double(proposed)
+    saved = spice._windows, spice._fine, spice._stop
+    spice._windows, spice._fine, spice._stop = windows, fine, stop
+    try:
+        assert spice._on_sync(time, ctypes.pointer(delta), 0.0, 0, 0, location, None) == 0
+    finally:
+        spice._windows, spice._fine, spice._stop = saved
+    return delta.value
+
+
+def test_the_sync_callback_caps_steps_by_window(spice):
+    # inside a window the fine step, before it at most one fine step into it, after all windows untouched
+    assert step_after(spice, 1.5e-9, 100e-12, 0) == 5e-12
+    assert step_after(spice, 0.5e-9, 100e-12, 0) == 100e-12
+    assert step_after(spice, 0.95e-9, 100e-12, 0) == pytest.approx(55e-12)
+    assert step_after(spice, 2.5e-9, 100e-12, 0) == 100e-12
+    # the end of a window is the first time outside it
+    assert step_after(spice, 2e-9 - 1e-15, 100e-12, 0) == 5e-12
+    assert step_after(spice, 2e-9, 100e-12, 0) == 100e-12
+    # a step shorter than the cap stays as ngspice proposed it
+    assert step_after(spice, 1.5e-9, 2e-12, 0) == 2e-12
+
+
+def test_the_sync_callback_ends_a_step_past_the_stop_just_short_of_it(spice):
+    stop = 3e-9
+    last = stop - 50 * math.ulp(stop)
+    # after a step, one that would pass the stop ends 50 units in the last place short of it
+    assert step_after(spice, 2.95e-9, 100e-12, 1) == last - 2.95e-9
+    # one that ends just short of that point, or a proposal before the step, is left alone
+    short = last - 2.95e-9 - 1e-21
+    assert step_after(spice, 2.95e-9, short, 1) == short
+    assert step_after(spice, 2.95e-9, 100e-12, 0) == 100e-12

@@ -26,8 +26,8 @@ GRID_RESOLUTION = 0.5e-12
 # by up to 1 ps between neighbouring grid points.
 SEARCH_STEP = 5e-12
 # Fine steps run this long past the 80% point of each input edge of a trial.
-# Q into 1 fF settles within about 0.22 ns of the clock's 50% crossing, pushout
-# included, and a later output makes the trial run again with fine steps.
+# Near the setup edge at 18.6 ps, Q into 1 fF passed 90% at most 0.194 ns after
+# the clock's 50% crossing, and a later output runs the trial again with fine steps.
 SEARCH_REACH = 0.25e-9
 
 

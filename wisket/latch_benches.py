@@ -98,7 +98,7 @@ def clear_arc(cell, corner, netlist, slew, load, transparent, data_level):
     clear = Wave(0.0).ramp(T_RELEASE, vdd, fast).ramp(t_clear, 0.0, ramp)
     stop = t_clear + ramp / 2 + settle
     run = Run(cell, corner, str(netlist), {kind.gate: gate, kind.data: data, kind.clear: clear},
-              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_clear_arc", reach=settle_time(load))
+              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_clear_arc", reach=settle)
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", vdd, t_clear - ramp / 2)
     delay, slew_out = edge_delay(run, vdd, kind.clear, "fall", "Q", "fall", start=t_clear - ramp / 2)
@@ -119,7 +119,7 @@ def release_arc(cell, corner, netlist, slew, load):
     stop = t_release + ramp / 2 + settle
     run = Run(cell, corner, str(netlist), {kind.gate: Wave(kind.gate_level(vdd, True)), kind.data: Wave(vdd),
                                            kind.clear: clear},
-              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_release_arc", reach=settle_time(load))
+              {"Q": load * 1e-12}, stop, max_step(ramp), bench="latch_release_arc", reach=settle)
     simulate(run, kind.outputs)
     require_level(run, vdd, "Q", 0.0, t_release - ramp / 2)
     delay, slew_out = edge_delay(run, vdd, kind.clear, "rise", "Q", "rise", start=t_release - ramp / 2)

@@ -54,14 +54,19 @@ def grid_points(netlist):
     return listed
 
 
-def run_point(policy, kind, function, arguments):
-    """One point under one policy: a delay bench gives its figures, a search its edge; with the fine reruns of windowed runs."""
+def counted(policy, function, *arguments):
+    """Call function under a policy; gives its result and how many windowed runs ran again with fine steps."""
     before = steps.reruns
-    found = steps.under(policy, function, *arguments)
+    return steps.under(policy, function, *arguments), steps.reruns - before
+
+
+def run_point(policy, kind, function, arguments):
+    """One point under one policy: a delay bench gives its figures, a search its edge, each with its reruns."""
+    found, reruns = counted(policy, function, *arguments)
     if kind == "delay":
         figures, _ = found
-        return {name: value for name, value in figures.items() if not name.endswith("_power")}, steps.reruns - before
-    return {"edge": found.value}, steps.reruns - before
+        return {name: value for name, value in figures.items() if not name.endswith("_power")}, reruns
+    return {"edge": found.value}, reruns
 
 
 def _number(name, value):
@@ -106,25 +111,20 @@ def compare_points(workers, listed):
     rows, missed = [], []
     for (name, _, _, _), before, after in zip(listed, old, new):
         missed += misses(name, before, after)
-        rows += [(name, figure, before[figure], after.get(figure)) for figure in sorted(before)]
+        rows += [(name, figure, before[figure], after[figure]) for figure in sorted(before)]
     return rows, missed, reruns
 
 
-def bench_searches(policy, search, arguments, keywords):
-    before = steps.reruns
-    return steps.under(policy, constraint_bench.direct, search, arguments, keywords), steps.reruns - before
-
-
-def compare_bench(workers, cell, lib, pending_path):
+def compare_bench(workers, cell, lib, pending_path, extracted):
     """The constraint bench of one cell under both policies: rows per point, the two ratios, and the misses."""
     kind = cell_kind(cell)
     listed = {key for key, _ in pending.read(pending_path)}
     tables = constraint_bench.select(liberty.read_tables(lib, cell), kind, CORNER, listed)
-    planned = constraint_bench.points(cell, CORNER, str(extracted_netlist(cell)), kind, tables)
+    planned = constraint_bench.points(cell, CORNER, str(extracted_netlist(cell, extracted)), kind, tables)
     jobs = [job for _, _, point_jobs in planned for job in point_jobs]
     results, reruns = {}, 0
     for policy in (steps.FINE, steps.WINDOWS):
-        found = workers.map(bench_searches, [(policy, *job) for job in jobs])
+        found = workers.map(counted, [(policy, constraint_bench.direct, *job) for job in jobs])
         reruns += sum(count for _, count in found)
         found = [edge for edge, _ in found]
         results[policy] = (constraint_bench.compare(planned, found), sum(edge.runs for edge in found))
@@ -149,7 +149,8 @@ def run(build, lib, pending_path, workers, with_benches, out=sys.stdout):
         missed += point_misses
         if with_benches:
             for cell in BENCH_CELLS:
-                found, ratios[cell], bench_misses = compare_bench(running, cell, lib, pending_path)
+                found, ratios[cell], bench_misses = compare_bench(running, cell, lib, pending_path,
+                                                                  build / "extracted")
                 rows += found
                 missed += bench_misses
     report = build / "report" / "stability.csv"
