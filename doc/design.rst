@@ -943,6 +943,6 @@ Results
      - 183
      - 0.275
 
-Every bound is 1. The worst point of sg13g2_dfrbp_2 is the removal of RESET_B at 101.6 ps and 184.5 ps, table -113.89 ps against -109.30 ps. The tables that are left out of the library stand in signoff/pending with their errors, and the bench of a cell skips only those. ``wisket map`` mapped the shift register onto 4 sg13g2_dfrbp_1 with the fresh sample and the committed library, and the latch pipeline onto 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1 with the committed library. It lists the direct instances as not linked, since neither file holds sg13g2_sdfbbp_1. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing (tests/test_pin_capacitance.py).
+Every bound is 1. The worst point of sg13g2_dfrbp_2 is the removal of RESET_B at 101.6 ps and 184.5 ps, table -113.89 ps against -109.30 ps. The tables that are left out of the library stand in signoff/pending with their errors, and the bench of a cell skips only those. ``wisket map`` mapped the shift register onto 4 sg13g2_dfrbp_1 with the fresh sample and the committed library, and the latch pipeline onto 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1 with the committed library. It lists the direct instances as not linked, since neither file holds sg13g2_sdfbbp_1. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing, for the pins of sg13g2_dfrbp_1 and of sg13g2_dlhq_1 (tests/test_pin_capacitance.py). That comparison held nothing until design review F10, and it passes at 5% now.
 
 signoff's arcs check holds each leakage state and each pin's rise plus fall energy to a fresh ngspice run within a factor of 1.35. In that CI run its 17 energy items of the four cells lay within 4.1% of ours wherever they were above 1 fJ, the worst being GATE of sg13g2_dlhq_1 at 19.41 fJ against 20.23 fJ. Our leakage lay 0% to 17% under its value in each of the 10 states that it ran, since it counts the current of every source where we count VDD's alone. The probe library of all five cells that came before the full run gave sg13g2_sdfbbp_1 the same agreement, within 2.4% on energy.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 from a draw of single-line faults in our code, each of which no test noticed, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, and W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, and W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,36 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - The edge follows the cell's release edge, the bench refuses any other, and the steps are checked to write rise constraints for RESET_B.
      - tests/test_constraints.py and tests/test_characterize.py
+   * - F5
+     - The energy window of an input edge starting 50 ps after the ramp begins, in place of 50 ps before, passed every test.
+     - medium
+     - A synthetic run puts 2 fC from VDD in the first 40 ps of a pin's ramp over a steady leakage, and the input energy must be VDD times that charge to 0.1%.
+     - tests/test_benches.py (input energy takes the supply from before the ramp), and tests/test_faults.py, which applies the change to a copy and sees that test fail.
+   * - F6
+     - A clear or preset arc that timed the output which is not held as falling, when it rises, passed every test, since no test ran a clear or preset arc on the transistor cell.
+     - medium
+     - The RESET_B clear arc of sg13g2_dfrbp_1 runs on the transistor cell, Q falling and Q_N rising, and each delay and slew must equal the 50%, 20% and 80% crossings of the same run, found by a separate interpolation, to 0.05 ps.
+     - tests/test_benches.py (clear arcs against the crossings of the same run), and tests/test_faults.py, which applies the change to a copy and sees that test fail.
+   * - F7
+     - A removal trial that divided VDD by the forced bit, in place of multiplying, passed every test. The change raises ZeroDivisionError on RESET_B, which forces 0, and no test ran a removal trial through the trial function.
+     - medium
+     - Removal trials of RESET_B on sg13g2_dfrbp_1 on both sides of its edge, one span late, which holds Q cleared and passes, and one span early, which fails.
+     - tests/test_constraints.py (a removal trial holds Q cleared when RESET_B lets go late and fails early), and tests/test_faults.py, which applies the change to a copy and sees that test fail.
+   * - F8
+     - The store pulse of the latch pin capacitance bench moved 0.4 ns earlier, to before time 0, passed every test, since no test ran that bench on the transistor cell.
+     - medium
+     - The bench runs on sg13g2_dlhq_1 for GATE and D, and both edges must lie within 5% of the capacitance from the small-signal admittance at 1 MHz, averaged over the swing with the gate shut and D low.
+     - tests/test_pin_capacitance.py (latch pin capacitance against the small-signal admittance), and tests/test_faults.py, which applies the change to a copy and sees that test fail.
+   * - F9
+     - A header that wrote output_threshold_pct_fall twice and output_threshold_pct_rise never passed every test.
+     - medium
+     - The header of every corner, and that of lib/wisket_tt.lib, must hold the six units, the eight thresholds and the three nominal conditions of the kit's Liberty of the same corner, each once, by name and value.
+     - tests/test_liberty.py (every unit and threshold of the header is the kit's), and tests/test_faults.py, which applies the change to a copy and sees that test fail.
+   * - F10
+     - pytest.approx keeps an absolute tolerance of 1e-12 unless told otherwise, which is larger than any value in farads or joules. The test of F5 passed on its copy at first for that reason, and so did three comparisons that were there already. The clock energy against its supply integral (within 3%), each pin capacitance against its admittance (within 5%) and the energy of a clock edge into 300 fF (within 2%) held nothing. Comparisons of times in seconds and of leakage in watts had the same 1e-12 where they asked for a part in a million or less.
+     - high
+     - Every approx on a value in seconds, farads, joules or watts now names its absolute tolerance, abs=0 where the test means a relative one. All of them pass at that tolerance, and the F5 copy now fails.
+     - tests/test_benches.py, tests/test_pin_capacitance.py, tests/test_power.py, tests/test_ngspice.py, tests/test_constraints.py, tests/test_grid.py and tests/test_steps.py
    * - D5
      - The first constraint bench found the CLK low pulse width 10.8 ps under its table a third of the way into the first interval, 1.16 of the bound, where the middle of that interval had passed the characteriser's check at under half the bound.
      - high
@@ -161,7 +191,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The energy of a capture into 300 fF came out as -204 fJ with the window ending 2 ns after the clock, and 16 fJ at 4 ns, against 26 fJ once the load has settled. The load's whole C*VDD**2 was taken off while part of its charge had not yet come, and the current still flowing into it was read as leakage.
      - high
      - Each event takes off the current into a rising load as it flows (C dV/dt of that output), so the charge that is still to come counts on neither side, and the current left at the end of the window is the cell's own.
-     - tests/test_benches.py (the clock energy into 300 fF against a supply integral of the same run, within 3%, where the load's C*V**2 is 432 fJ), tests/test_power.py, and a check of the same point with the window 2 ns and 6 ns longer, which moved it by under 0.4%.
+     - tests/test_benches.py (the clock energy into 300 fF against a supply integral of the same run, within 3%, where the load's C*V**2 is 432 fJ), tests/test_power.py, and a check of the same point with the window 2 ns and 6 ns longer, which moved it by under 0.4%. The comparison of the bench's value with the integral held nothing until F10.
    * - P2
      - signoff's energy check of a probe library found D of sg13g2_sdfbbp_1 at 25.5 fJ against 0.9 to 15 fJ, because a group without a when was held to the states that signoff drew, none of which had the master open to D.
      - medium

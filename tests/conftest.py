@@ -1,10 +1,14 @@
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from wisket import pool
 
+REPO = Path(__file__).resolve().parents[1]
+FAULTS = Path(__file__).resolve().parent / "faults"
 FIXTURES = Path(__file__).parent / "fixtures"
 CASES = Path(__file__).parent / "cases"
 NETLIST = FIXTURES / "sg13g2_dfrbp_1.spice"
@@ -19,3 +23,13 @@ def spice(tmp_path_factory):
     session = pool.local_session(tmp_path_factory.mktemp("run") / "w00")
     os.chdir(here)
     return session
+
+
+def code_with(folder, patch):
+    """A copy of wisket with one deliberate test bug of tests/faults."""
+    shutil.copytree(REPO / "wisket", folder / "wisket", ignore=shutil.ignore_patterns("__pycache__"))
+    # patch refuses, rather than fuzzes, a hunk whose lines have moved on
+    command = ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(FAULTS / patch)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch} no longer applies: {done.stdout}{done.stderr}"
+    return folder

@@ -6,6 +6,7 @@ import pytest
 
 from wisket import benches, liberty, measure
 from wisket.decks import Run, VoidPoint
+from wisket.stimulus import ramp_time
 
 from conftest import NETLIST, NETLISTS
 
@@ -78,8 +79,60 @@ def test_clock_energy_against_the_supply_integral_of_the_same_run(spice, monkeyp
     by_hand = drawn - leaking - stored
     # about 26 fJ against 432 fJ for the load, so a missing C*V^2 or a factor of 2 is far outside 3%
     assert 15e-15 < by_hand < 40e-15
-    assert results["Q/rise_power"] == pytest.approx(by_hand, rel=0.03)
+    assert results["Q/rise_power"] == pytest.approx(by_hand, rel=0.03, abs=0)
     assert results["Q_N/fall_power"] == results["Q/rise_power"]
+
+
+def test_input_energy_takes_the_supply_from_before_the_ramp():
+    ramp = ramp_time(benches.PIN_CAP_SLEW)
+    window, t_edge = ramp / 2 + 1.0e-9, 1.5e-9
+    start = t_edge - ramp / 2
+    time = np.linspace(0.0, 4e-9, 40001)
+    run = Run(CELL, "tt", "none", {}, {}, 4e-9, 1e-12, bench="synthetic")
+    # 2.4 fC into the pin over its ramp, and 2 fC from VDD in the ramp's first 40 ps over 1 uA of leakage
+    into_pin = np.where((time >= start) & (time <= start + ramp), -2.4e-15 / ramp, 0.0)
+    pulse = np.interp(time, [start + 5e-12, start + 25e-12, start + 45e-12], [0.0, 1e-4, 0.0], left=0.0, right=0.0)
+    run.time, run.vectors = time, {"i(vclk)": into_pin, "i(vvdd)": -(1e-6 + pulse)}
+    result = benches.input_edges(run, "CLK", VDD, ramp, window, [("rise", t_edge)])
+    assert result["rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert result["rise_power"] == pytest.approx(VDD * 2e-15, rel=1e-3, abs=0)
+
+
+def first_crossing(time, wave, level, rising, after):
+    """The first time a wave passes a level after a given time, found apart from measure.crossing."""
+    above = wave > level
+    for i in np.flatnonzero(time > after):
+        if above[i] == rising and above[i - 1] != rising:
+            return time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1])
+    raise AssertionError(f"no crossing of {level} V after {after} s")
+
+
+def test_clear_arcs_against_the_crossings_of_the_same_run(spice, monkeypatch):
+    runs = []
+
+    def keep(run, outputs):
+        runs.append(simulate(run, outputs))
+        return run
+
+    simulate = benches.simulate
+    monkeypatch.setattr(benches, "simulate", keep)
+    results, _ = benches.clear_arc(CELL, "tt", str(NETLIST), 0.0966, 0.0234, clock_level=0, data_level=0)
+    run = runs[0]
+    t, reset = run.time, run.vectors["v(reset_b)"]
+    t_ramp = run.waves["RESET_B"].points[-2][0]
+    t_clear = first_crossing(t, reset, VDD / 2, False, after=t_ramp)
+    # Q held at 1 falls and Q_N rises, each timed from the same RESET_B edge
+    assert {key.split("/")[1] for key in results} == {"cell_fall", "fall_transition", "fall_power",
+                                                      "cell_rise", "rise_transition", "rise_power"}
+    for output, rising in (("Q", False), ("Q_N", True)):
+        edge = "rise" if rising else "fall"
+        wave = run.vectors[f"v({output.lower()})"]
+        t_out = first_crossing(t, wave, VDD / 2, rising, after=t_clear)
+        low, high = (first_crossing(t, wave, VDD * share, rising, after=t_ramp) for share in (0.2, 0.8))
+        assert results[f"{output}/cell_{edge}"] == pytest.approx(t_out - t_clear, abs=0.05e-12)
+        assert results[f"{output}/{edge}_transition"] == pytest.approx(abs(high - low), abs=0.05e-12)
+        # the library holds about 0.32 ns here, in the slowest side state
+        assert 0.2e-9 < t_out - t_clear < 0.45e-9
 
 
 @pytest.mark.xfail(strict=True, reason="lib/wisket_tt.lib lacks sg13g2_sdfbbp_1 until its characterisation runs "

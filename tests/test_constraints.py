@@ -34,7 +34,7 @@ def rising_output(t50, slope=40e-12):
 def test_capture_just_inside_and_just_past_the_pushout():
     reference = 0.2e-9
     latest = co.PUSHOUT.latest(reference)
-    assert latest == pytest.approx(0.22e-9)
+    assert latest == pytest.approx(0.22e-9, rel=1e-9, abs=0)
     inside = fake_run(rising_output(1e-9 + reference * 1.099))
     past = fake_run(rising_output(1e-9 + reference * 1.101))
     assert co.captures(inside, VDD, "Q", "rise", 1e-9, latest)[0]
@@ -42,10 +42,10 @@ def test_capture_just_inside_and_just_past_the_pushout():
 
 
 def test_the_other_pushouts_of_the_definition_study():
-    assert co.Pushout(share=0.05).latest(200e-12) == pytest.approx(210e-12)
-    assert co.Pushout(share=0.20).latest(200e-12) == pytest.approx(240e-12)
-    assert co.Pushout(fixed=10e-12).latest(200e-12) == pytest.approx(210e-12)
-    assert co.Pushout(fixed=10e-12).latest(400e-12) == pytest.approx(410e-12)
+    assert co.Pushout(share=0.05).latest(200e-12) == pytest.approx(210e-12, rel=1e-9, abs=0)
+    assert co.Pushout(share=0.20).latest(200e-12) == pytest.approx(240e-12, rel=1e-9, abs=0)
+    assert co.Pushout(fixed=10e-12).latest(200e-12) == pytest.approx(210e-12, rel=1e-9, abs=0)
+    assert co.Pushout(fixed=10e-12).latest(400e-12) == pytest.approx(410e-12, rel=1e-9, abs=0)
     assert co.Pushout(any_delay=True).latest(200e-12) is None
     late = fake_run(rising_output(1e-9 + 0.5e-9))
     assert co.captures(late, VDD, "Q", "rise", 1e-9, None)[0]
@@ -109,6 +109,16 @@ def test_reset_released_early_lets_the_clock_capture_and_late_keeps_q_cleared(sp
     run, t_clock, expect = co.constraint_run(KIND, CELL, "tt", str(NETLIST), "removal", "rise", -span, ramp, ramp, VDD)
     simulate(run, KIND.outputs)
     assert expect is None and not co.holds(run, VDD, "Q", 0.0, after=t_clock - ramp)
+
+
+def test_a_removal_trial_holds_q_cleared_when_reset_lets_go_late_and_fails_early(spice):
+    ramp = ramp_time(FAST_SLEW)
+    span = co.constraint_span(ramp, ramp)
+    state = co.scan_states(KIND, "RESET_B")[0]
+    outcomes = {x: co.constraint_trial(KIND, CELL, "tt", str(NETLIST), "removal", "rise", x, ramp, ramp, VDD,
+                                       "RESET_B", state, None)[:2]
+                for x in (span, -span)}
+    assert outcomes == {span: (True, None), -span: (False, None)}
 
 
 def test_a_setup_search_at_the_fastest_slews_ends_within_half_a_picosecond(spice):

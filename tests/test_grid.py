@@ -206,8 +206,8 @@ def test_a_pulse_line_takes_the_widest_side_and_refines_where_it_bends():
     line = SearchLine("pulse width of RESET_B low", "fall_constraint", pulse, lambda x, side, guess: (x, side, guess),
                       2, [0.0, 1.0, 4.0])
     line.fill(LocalWorkers())
-    assert line.table()[0] == pytest.approx(300e-12)
-    assert line.table()[1] == pytest.approx(100e-12 + 300e-12 * np.sqrt(1.25))
+    assert line.table()[0] == pytest.approx(300e-12, rel=1e-9, abs=0)
+    assert line.table()[1] == pytest.approx(100e-12 + 300e-12 * np.sqrt(1.25), rel=1e-9, abs=0)
     line.refine(LocalWorkers())
     # the widest changes side near 0.2 ns, which the quarters of the first interval see
     assert line.index == [0.0, 0.25, 0.5, 1.0, 2.5, 4.0] and not line.misses

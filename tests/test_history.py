@@ -8,7 +8,6 @@ import argparse
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -19,10 +18,8 @@ from wisket.cells import cell_kind
 from wisket.decks import VoidPoint
 from wisket.stimulus import ramp_time
 
-from conftest import NETLISTS
+from conftest import NETLISTS, REPO, code_with
 
-REPO = Path(__file__).resolve().parents[1]
-FAULTS = Path(__file__).resolve().parent / "faults"
 VDD = 1.2
 TOLERANCE = 0.1e-12
 OUTCOMES = ("ran", "pass", "fail", "void")
@@ -200,16 +197,6 @@ def run_apart(package_root, folder, trials, fresh=False):
     report = json.loads(done.stdout.splitlines()[-1])
     assert Path(report["package"]) == Path(package_root).resolve() / "wisket" / "__init__.py"
     return report["results"]
-
-
-def code_with(folder, patch):
-    """A copy of wisket with one deliberate test bug of tests/faults."""
-    shutil.copytree(REPO / "wisket", folder / "wisket", ignore=shutil.ignore_patterns("__pycache__"))
-    # patch refuses, rather than fuzzes, a hunk whose lines have moved on
-    command = ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(FAULTS / patch)]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, f"{patch} no longer applies: {done.stdout}{done.stderr}"
-    return folder
 
 
 def where():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wisket import characterize, liberty
+from wisket import characterize, kit, liberty
 from wisket.sample import SAMPLE_TABLES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -311,3 +311,35 @@ def test_an_empty_or_unknown_power_table_is_refused():
     result["internal_power"][0]["tables"]["rise_energy"] = table(2, 3)
     with pytest.raises(ValueError, match="rise_energy"):
         liberty.cell_lines(result, 52.6176)
+
+
+def library_attributes(lines):
+    """Attributes of the library group itself, as (name, value) in order, up to its first cell."""
+    found, depth = [], 0
+    for line in lines:
+        text = line.strip()
+        if text.startswith("cell ("):
+            break
+        if depth == 1 and text and not text.endswith("{") and text != "}":
+            match = re.fullmatch(r'(\w+) : "?([^";]*)"?;', text) or re.fullmatch(r"(\w+) \(([^)]*)\);", text)
+            assert match, f"unparsed library attribute: {text}"
+            found.append(match.groups())
+        depth += text.count("{") - text.count("}")
+    return found
+
+
+KIT_ATTRIBUTES = re.compile(r"\w+_unit|\w+_threshold_pct_(fall|rise)|nom_\w+")
+
+
+@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
+def test_every_unit_and_threshold_of_the_header_is_the_kits(corner):
+    theirs = [item for item in library_attributes(kit.liberty_path(corner).read_text().splitlines())
+              if KIT_ATTRIBUTES.fullmatch(item[0])]
+    # six units, eight thresholds and the three nominal conditions
+    assert len(theirs) == 17
+    written = [liberty.header(f"wisket_{corner}", corner, "wisket liberty", [])]
+    if corner == "tt":
+        written.append(LIBRARY.read_text().splitlines())
+    for lines in written:
+        ours = [item for item in library_attributes(lines) if KIT_ATTRIBUTES.fullmatch(item[0])]
+        assert sorted(ours) == sorted(theirs)

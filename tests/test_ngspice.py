@@ -80,7 +80,7 @@ def test_an_interrupted_transient_fails(spice):
         spice.command("delete all")
         spice.command("destroy all")
     run = simulate(clock_run(), OUTPUTS)
-    assert run.time[-1] == pytest.approx(2e-9, rel=1e-9)
+    assert run.time[-1] == pytest.approx(2e-9, rel=1e-9, abs=0)
 
 
 def test_a_transient_that_stops_short_fails(spice, monkeypatch):
@@ -135,7 +135,7 @@ def test_a_quiet_stretch_steps_at_a_cap_off_the_round_step(spice):
     run = simulate(clock_run(stop=3e-9), OUTPUTS)
     # the second half of the run is quiet, so ngspice steps at the cap there
     quiet = np.diff(run.time[run.time > 1.5e-9])
-    assert quiet.max() == pytest.approx(10e-12 * (1 + decks.OFF_GRID), rel=1e-9)
+    assert quiet.max() == pytest.approx(10e-12 * (1 + decks.OFF_GRID), rel=1e-9, abs=0)
     assert decks.step_cap(5e-12) / 5e-12 - 1 == pytest.approx(0.000381966, rel=1e-6)
     with pytest.raises(VoidPoint, match="step cap"):
         decks.step_cap(0.0)
@@ -177,7 +177,7 @@ def test_the_sync_callback_caps_steps_by_window(spice):
     # inside a window the fine step, before it at most one fine step into it, after all windows untouched
     assert step_after(spice, 1.5e-9, 100e-12, 0) == 5e-12
     assert step_after(spice, 0.5e-9, 100e-12, 0) == 100e-12
-    assert step_after(spice, 0.95e-9, 100e-12, 0) == pytest.approx(55e-12)
+    assert step_after(spice, 0.95e-9, 100e-12, 0) == pytest.approx(55e-12, rel=1e-9, abs=0)
     assert step_after(spice, 2.5e-9, 100e-12, 0) == 100e-12
     # the end of a window is the first time outside it
     assert step_after(spice, 2e-9 - 1e-15, 100e-12, 0) == 5e-12

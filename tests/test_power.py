@@ -103,7 +103,7 @@ def test_energy_of_a_clock_edge_that_charges_300_ff(spice):
     # the cell's own share is a few tens of fJ beside the 432 fJ of the load
     assert 0 < expected < 0.2 * load * VDD ** 2
     # the window runs 8 ns past the clock, so the load has all of its charge
-    assert power.energy(time, supply, VDD, start, end) - load * VDD ** 2 == pytest.approx(expected, rel=0.02)
+    assert power.energy(time, supply, VDD, start, end) - load * VDD ** 2 == pytest.approx(expected, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
@@ -149,7 +149,7 @@ def stub(monkeypatch, index, q=None, first=300e-12, second=300e-12, supply=True)
 def test_a_stubbed_state_gives_vdd_times_its_current(monkeypatch):
     stub(monkeypatch, 0)
     watts, _ = power.leakage(CELL, "tt", "unused", 0)
-    assert watts == pytest.approx(VDD * 300e-12, rel=1e-6)
+    assert watts == pytest.approx(VDD * 300e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("index", [0, 1])
@@ -177,7 +177,7 @@ def test_a_current_still_moving_just_past_the_share_voids_the_point(monkeypatch,
         stub(monkeypatch, 1, first=first, second=second)
         if settles:
             watts, _ = power.leakage(CELL, "tt", "unused", 1)
-            assert watts == pytest.approx(VDD * mean, rel=1e-5)
+            assert watts == pytest.approx(VDD * mean, rel=1e-5, abs=0)
         else:
             with pytest.raises(VoidPoint, match="not settled"):
                 power.leakage(CELL, "tt", "unused", 1)

@@ -58,11 +58,11 @@ def test_windows_hold_every_50_percent_crossing_and_the_outputs_that_answer():
 
 def test_the_band_of_an_edge_and_the_lead_and_reach():
     start, end = steps.edge_window(1e-9, 0.0, 2e-9, VDD, VDD, 0.4e-9)
-    assert start == pytest.approx(1.2e-9 - steps.LEAD)
-    assert end == pytest.approx(1.8e-9 + 0.4e-9)
+    assert start == pytest.approx(1.2e-9 - steps.LEAD, rel=1e-9, abs=0)
+    assert end == pytest.approx(1.8e-9 + 0.4e-9, rel=1e-9, abs=0)
     # a falling edge passes 80% first
     start, end = steps.edge_window(1e-9, VDD, 2e-9, 0.0, VDD, 0.4e-9)
-    assert (start, end) == (pytest.approx(1.2e-9 - steps.LEAD), pytest.approx(2.2e-9))
+    assert (start, end) == (pytest.approx(1.2e-9 - steps.LEAD, rel=1e-9, abs=0), pytest.approx(2.2e-9, rel=1e-9, abs=0))
     # the part of a pulse that stays below the band opens over its whole segment
     start, end = steps.edge_window(1e-9, VDD, 2e-9, 0.9 * VDD, VDD, 0.4e-9)
     assert (start, end) == (pytest.approx(1e-9 - steps.LEAD), pytest.approx(2.4e-9))
