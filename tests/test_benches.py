@@ -23,6 +23,20 @@ def flat_run(level, stop=4e-9):
     return run
 
 
+@pytest.fixture
+def kept_runs(spice, monkeypatch):
+    """Every run that the benches simulate, kept for the test to read."""
+    runs = []
+    simulate = benches.simulate
+
+    def keep(run, outputs):
+        runs.append(simulate(run, outputs))
+        return run
+
+    monkeypatch.setattr(benches, "simulate", keep)
+    return runs
+
+
 def test_clock_to_output_against_the_clock_edge(spice):
     results, runs = benches.clock_arcs(CELL, "tt", str(NETLIST), 0.0186, 0.001)
     assert runs == 1
@@ -52,18 +66,10 @@ def test_capacitance_from_charge_by_edge_and_sign():
             benches.capacitance_from_charge(charge, edge, VDD)
 
 
-def test_clock_energy_against_the_supply_integral_of_the_same_run(spice, monkeypatch):
-    runs = []
-
-    def keep(run, outputs):
-        runs.append(simulate(run, outputs))
-        return run
-
-    simulate = benches.simulate
-    monkeypatch.setattr(benches, "simulate", keep)
+def test_clock_energy_against_the_supply_integral_of_the_same_run(kept_runs):
     load, slew = 0.3, 0.0966
     results, _ = benches.clock_arcs(CELL, "tt", str(NETLIST), slew, load)
-    run = runs[0]
+    run = kept_runs[0]
     # the capture of 1, from the start of the clock ramp to the start of its fall
     ramp = slew * 1e-9 / 0.6
     rises = [t for t, v in run.waves["CLK"].points[1:] if v == VDD]
@@ -107,17 +113,9 @@ def first_crossing(time, wave, level, rising, after):
     raise AssertionError(f"no crossing of {level} V after {after} s")
 
 
-def test_clear_arcs_against_the_crossings_of_the_same_run(spice, monkeypatch):
-    runs = []
-
-    def keep(run, outputs):
-        runs.append(simulate(run, outputs))
-        return run
-
-    simulate = benches.simulate
-    monkeypatch.setattr(benches, "simulate", keep)
+def test_clear_arcs_against_the_crossings_of_the_same_run(kept_runs):
     results, _ = benches.clear_arc(CELL, "tt", str(NETLIST), 0.0966, 0.0234, clock_level=0, data_level=0)
-    run = runs[0]
+    run = kept_runs[0]
     t, reset = run.time, run.vectors["v(reset_b)"]
     t_ramp = run.waves["RESET_B"].points[-2][0]
     t_clear = first_crossing(t, reset, VDD / 2, False, after=t_ramp)

@@ -313,18 +313,18 @@ def test_an_empty_or_unknown_power_table_is_refused():
         liberty.cell_lines(result, 52.6176)
 
 
-def library_attributes(lines):
+def library_attributes(path):
     """Attributes of the library group itself, as (name, value) in order, up to its first cell."""
     found, depth = [], 0
-    for line in lines:
-        text = line.strip()
-        if text.startswith("cell ("):
+    for number, statement in kit.liberty_statements(path):
+        if statement.startswith("cell ("):
             break
-        if depth == 1 and text and not text.endswith("{") and text != "}":
-            match = re.fullmatch(r'(\w+) : "?([^";]*)"?;', text) or re.fullmatch(r"(\w+) \(([^)]*)\);", text)
-            assert match, f"unparsed library attribute: {text}"
+        if depth == 1 and not statement.endswith("{") and statement != "}":
+            match = (re.fullmatch(r'(\w+) : "?([^";]*)"?;', statement)
+                     or re.fullmatch(r"(\w+) \(([^)]*)\);", statement))
+            assert match, f"{path} line {number}: unparsed library attribute {statement}"
             found.append(match.groups())
-        depth += text.count("{") - text.count("}")
+        depth += statement.count("{") - statement.count("}")
     return found
 
 
@@ -332,14 +332,12 @@ KIT_ATTRIBUTES = re.compile(r"\w+_unit|\w+_threshold_pct_(fall|rise)|nom_\w+")
 
 
 @pytest.mark.parametrize("corner", sorted(kit.CORNERS))
-def test_every_unit_and_threshold_of_the_header_is_the_kits(corner):
-    theirs = [item for item in library_attributes(kit.liberty_path(corner).read_text().splitlines())
-              if KIT_ATTRIBUTES.fullmatch(item[0])]
+def test_every_unit_and_threshold_of_the_header_is_the_kits(tmp_path, corner):
+    theirs = [item for item in library_attributes(kit.liberty_path(corner)) if KIT_ATTRIBUTES.fullmatch(item[0])]
     # six units, eight thresholds and the three nominal conditions
     assert len(theirs) == 17
-    written = [liberty.header(f"wisket_{corner}", corner, "wisket liberty", [])]
-    if corner == "tt":
-        written.append(LIBRARY.read_text().splitlines())
-    for lines in written:
-        ours = [item for item in library_attributes(lines) if KIT_ATTRIBUTES.fullmatch(item[0])]
+    header = tmp_path / f"wisket_{corner}.lib"
+    header.write_text("\n".join(liberty.header(f"wisket_{corner}", corner, "wisket liberty", []) + ["}"]) + "\n")
+    for path in [header] + ([LIBRARY] if corner == "tt" else []):
+        ours = [item for item in library_attributes(path) if KIT_ATTRIBUTES.fullmatch(item[0])]
         assert sorted(ours) == sorted(theirs)
