@@ -80,9 +80,11 @@ def constraint_tables(kind, cell, corner, netlist):
     """The searched tables of a cell: setup and hold of D, recovery and removal, and pulse widths.
 
     A latch's checks are taken against its closing gate edge by the latch
-    method, a flip-flop's against the rising clock.
+    method, a flip-flop's against the rising clock. Every table starts from
+    the kit's slew index on each axis, which is dense at the fast end where
+    the tables bend most.
     """
-    index = kit.CONSTRAINT_INDEX
+    index = kit.SLEW_INDEX
     if isinstance(kind, Latch):
         related, closing = kind.gate, "falling" if kind.closing == "fall" else "rising"
         search, pulse = latch_constraints.latch_constraint, latch_constraints.latch_pulse_width
@@ -323,11 +325,14 @@ def cut_result(result, tables):
             "misses": [miss for miss in result["misses"] if miss["grid"] in chosen]}
 
 
-def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, tables=None):
+def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, tables=None, searches_afresh=False):
     """Every arc and constraint of a flip-flop or latch, as Liberty-ready tables.
 
     With fixed, the index of each table from a written library, every table is
     filled on that index and nothing is refined or checked between points.
+    With searches_afresh as well, only the delay grids take that index, and the
+    constraint and pulse width tables, those that the library left out among
+    them, start from the kit's index and are refined.
     With a store, each finished table is kept, and a table kept under the same
     key is read back instead of run. With tables, a list of table names, only
     those run and the result holds only what they give; a name that the cell
@@ -338,20 +343,21 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, ta
     netlist = str(netlist)
     log, arcs, pins, misses, energies, voids = [], [], {}, [], {}, []
     refine = fixed is None
+    refine_searches = refine or searches_afresh
 
     grids = [(grid, groups) for grid, groups in delay_grids(kind, cell, corner, netlist) if grid.name in chosen]
     for grid, groups in grids:
         if not refine and not _take_grid(grid, fixed, groups[0][:3]):
             raise VoidPoint(f"the fixed grids of {cell} have no {' '.join(groups[0][:3])}")
-        with Step(log, f"{grid.name}, grid{' and centres' if refine else ''}") as step:
+        with Step(log, f"{grid.name}, grid{' and checks' if refine else ''}") as step:
             step.runs = run_grid(store, workers, grid, refine, voids) or 0
 
     searches = [grid for grid in constraint_tables(kind, cell, corner, netlist) if grid.name in chosen]
-    if not refine:
+    if not refine_searches:
         searches = [grid for grid in searches if _take_grid(grid, fixed, grid.group + (grid.table_name,))]
     if searches:
-        with Step(log, f"constraints and pulse widths, grid{' and between points' if refine else ''}") as step:
-            step.runs = search_tables(workers, searches, refine, store, voids)
+        with Step(log, f"constraints and pulse widths, grid{' and between points' if refine_searches else ''}") as step:
+            step.runs = search_tables(workers, searches, refine_searches, store, voids)
 
     bench = latch_benches.pin_capacitance if isinstance(kind, Latch) else benches.pin_capacitance
     slews = kit.SLEW_INDEX

@@ -38,7 +38,8 @@ def _characterize(args):
                 print(f"  {args.grids} has no {cell}, so its grids are refined afresh", flush=True)
             store = kept.Store(results_dir / cell, cell, args.corner, netlist)
             try:
-                result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed, store, tables)
+                result = characterize.characterize_cell(cell, args.corner, workers, netlist, fixed, store, tables,
+                                                        args.refine_searches)
             except characterize.TableListError as error:
                 print(f"wisket characterize: {error}", file=sys.stderr)
                 return 1
@@ -118,6 +119,8 @@ def main(argv=None):
                                      "default: BUILD/characterize")
     run.add_argument("--grids", help="fill the index of every table of this written library and refine nothing; "
                                       "a cell that it lacks is refined afresh")
+    run.add_argument("--refine-searches", action="store_true",
+                     help="with --grids, refine the constraint and pulse width tables afresh from the kit's index")
     run.set_defaults(handler=_characterize)
 
     writer = commands.add_parser("liberty", help="write the Liberty of one corner from the kept results of some cells")

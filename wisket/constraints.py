@@ -14,6 +14,7 @@ from . import kit, measure, search
 from .benches import GLITCH_BAND
 from .cells import cell_kind
 from .decks import Run, VoidPoint, simulate, void, voltage
+from .grid import tolerance
 from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time, with_idle
 
 CONSTRAINT_LOAD = 0.001  # pF
@@ -192,11 +193,14 @@ def clock_time(run, kind, vdd, t_clock, ramp_clock):
     return t
 
 
-def search_edge(outcome, where, lower, upper, guess, resolution, pushout):
+def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within=None):
     """Run the reference at the long end, then search from the guess or over the whole bracket.
 
     outcome(x, latest) runs one trial and gives whether it passed, its delay
     and the run. The reference's delay sets the latest delay of every trial.
+    With within, a share of the bound, the search checks a table value given
+    as the guess and ends as soon as its bracket is no wider than the
+    tolerance of that share either side of it.
     """
     try:
         passed, delay, run = outcome(upper, None)
@@ -209,6 +213,9 @@ def search_edge(outcome, where, lower, upper, guess, resolution, pushout):
 
         if guess is None:
             found = search.bisect(trial, lower, upper, resolution, long_end_passed=True)
+        elif within is not None:
+            half = tolerance(guess, within)
+            found = search.bracket(trial, guess, half, lower, upper, 2 * half * (1 + 1e-9))
         else:
             found = search.bracket(trial, guess, SEED_HALF_WIDTH, lower, upper, resolution)
     except VoidPoint as error:
@@ -230,7 +237,7 @@ def constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp
 
 
 def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=None,
-               resolution=GRID_RESOLUTION, pushout=PUSHOUT, pin=None):
+               resolution=GRID_RESOLUTION, pushout=PUSHOUT, pin=None, within=None):
     """Setup or hold of D, SCD or SCE, or recovery or removal of RESET_B or SET_B, against CLK rising.
 
     SCE is searched in both scan states and gives the greater value, with the
@@ -250,7 +257,7 @@ def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=N
         others = "".join(f", {other} at {level}" for other, level in state.items())
         where = (f"{check} {edge} of {pin}{others} on {cell} at {corner}, "
                  f"slews {slew_pin:.6g} and {slew_clock:.6g} ns")
-        return search_edge(outcome, where, -span, span, guess, resolution, pushout)
+        return search_edge(outcome, where, -span, span, guess, resolution, pushout, within)
 
     edges = [one(state) for state in scan_states(kind, pin)]
     greatest = max(edges, key=lambda found: found.value)
@@ -310,7 +317,7 @@ def pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd,
 
 
 def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
-                resolution=GRID_RESOLUTION, pushout=PUSHOUT):
+                resolution=GRID_RESOLUTION, pushout=PUSHOUT, within=None):
     """Least pulse width of CLK high or low, or of RESET_B or SET_B low with CLK low (side 0) or high (side 1)."""
     kind = cell_kind(cell)
     check_pulse(kind, pin, level)
@@ -321,4 +328,4 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
         return pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest)
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return search_edge(outcome, where, 0.0, ramp + 2.0e-9, guess, resolution, pushout)
+    return search_edge(outcome, where, 0.0, ramp + 2.0e-9, guess, resolution, pushout, within)

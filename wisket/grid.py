@@ -1,18 +1,24 @@
 """Tables over input transitions and loads, filled by runs and refined where they miss between points.
 
 A table is read by bilinear interpolation, as a timer reads it. After its grid
-is run, a direct run at the centre of every cell is held to the interpolated
-table, and an index gains the midpoint of an interval where that misses by
-more than half the bound. Delay grids run every point at once; search grids
-start each search from a guess that their neighbours give.
+is run, each cell is checked by direct runs a quarter and three quarters
+across each axis, off its middle, because the tables bend most near the fast
+end of an interval. A cell that misses by more than half the bound gains an
+index point where its edges miss, and refinement goes on until no cell misses
+or its axes hold MOST_POINTS points each.
 """
+
+from functools import partial
 
 import numpy as np
 
 ERROR_PCT = 5.0
 ERROR_S = 2e-12
 REFINE_TARGET = 0.5
-REFINE_PASSES = 2
+# Index points per axis at most, the kit's seven and six more
+MOST_POINTS = 13
+CHECK_SHARES = (0.25, 0.75)
+LINE_SHARES = (0.25, 0.5, 0.75)
 
 
 def interpolate(index_1, index_2, values, x, y):
@@ -39,14 +45,40 @@ def error_ratio(table_value, measured):
     return abs(table_value - measured) / bound
 
 
+def tolerance(table_value, share=REFINE_TARGET):
+    """Half width around a table value inside which any edge lies within a share of the bound.
+
+    The bound is taken on the measured value, so its 5% part shrinks with an
+    edge below the table's; the half width allows for that.
+    """
+    part = share * ERROR_PCT / 100
+    return max(share * ERROR_S, part * abs(table_value) / (1 + part))
+
+
+def along(a, b, share):
+    return a + share * (b - a)
+
+
+def side_point(a, b, sides):
+    """Where an interval gains its point: on the side whose checks miss, or at its middle where both do."""
+    if len(sides) == 1:
+        return along(a, b, next(iter(sides)))
+    return along(a, b, 0.5)
+
+
+def by_worst(wanted, room):
+    """The intervals that gain a point while an axis has room, the worst miss first, then the fastest."""
+    ranked = sorted(wanted.items(), key=lambda item: (-item[1][1], item[0]))
+    return ranked[:max(room, 0)]
+
+
 class DelayGrid:
     """One output's delay and slew tables over input slew and load, with points added where they miss.
 
     point(slew, load) gives the jobs of one grid point, and reduce(results)
-    their table entries. A cell of the grid is refined when a direct run at its
-    centre lies further from the interpolated tables than half the arcs bound;
-    a one-axis run at the middle of each of its edges decides which index
-    gains the point.
+    their table entries. A cell of the grid is refined when a direct run off
+    its middle lies further from the interpolated tables than half the arcs
+    bound, and runs along its edges decide which index gains the point.
     """
 
     axes = ("slew_ns", "load_pf")
@@ -81,9 +113,15 @@ class DelayGrid:
             ratios.append((error_ratio(table_value, value), name, table_value, value))
         return max(ratios)
 
-    def centres(self, cells):
-        return {(i, j): ((self.slews[i] + self.slews[i + 1]) / 2, (self.loads[j] + self.loads[j + 1]) / 2)
-                for i, j in cells}
+    def cells(self):
+        """Each cell of the grid by its two intervals."""
+        return [((s0, s1), (c0, c1)) for s0, s1 in zip(self.slews, self.slews[1:])
+                for c0, c1 in zip(self.loads, self.loads[1:])]
+
+    def check(self, workers, points):
+        """Error ratio of the table at each point, from a direct run there."""
+        self.evaluate(workers, points)
+        return {point: self.worst(point)[0] for point in points}
 
     def fill(self, workers):
         self.evaluate(workers, [(s, c) for s in self.slews for c in self.loads])
@@ -104,55 +142,70 @@ class DelayGrid:
         self.runs, self.misses = int(state["runs"]), list(state["misses"])
         return self
 
-    def refine(self, workers, passes=REFINE_PASSES):
-        cells = [(i, j) for i in range(len(self.slews) - 1) for j in range(len(self.loads) - 1)]
-        for _ in range(passes):
-            centres = self.centres(cells)
-            self.evaluate(workers, centres.values())
-            failing = [cell for cell, point in centres.items() if self.worst(point)[0] > REFINE_TARGET]
-            if not failing:
-                return
-            edges = {}
-            for i, j in failing:
-                s0, s1, c0, c1 = self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1]
-                edges[(i, j)] = ((s0, (c0 + c1) / 2), ((s0 + s1) / 2, c0))
-            self.evaluate(workers, [p for pair in edges.values() for p in pair])
-            new_slews, new_loads = set(), set()
-            for (i, j), (along_load, along_slew) in edges.items():
-                load_miss = self._one_axis(along_load, i, j, axis="load") > REFINE_TARGET
-                slew_miss = self._one_axis(along_slew, i, j, axis="slew") > REFINE_TARGET
-                # a miss at the centre alone splits both intervals
-                if load_miss or not slew_miss:
-                    new_loads.add((self.loads[j] + self.loads[j + 1]) / 2)
-                if slew_miss or not load_miss:
-                    new_slews.add((self.slews[i] + self.slews[i + 1]) / 2)
-            old_slews, old_loads = self.slews, self.loads
-            self.slews = sorted(set(self.slews) | new_slews)
-            self.loads = sorted(set(self.loads) | new_loads)
+    def failing(self, workers, cells):
+        """The worst check of each cell that misses half the bound, as (ratio, point)."""
+        inside = {cell: [(along(*cell[0], u), along(*cell[1], w)) for u in CHECK_SHARES for w in CHECK_SHARES]
+                  for cell in cells}
+        ratios = self.check(workers, [point for points in inside.values() for point in points])
+        found = {}
+        for cell, points in inside.items():
+            worst = max((ratios[point] or 0.0, point) for point in points)
+            if worst[0] > REFINE_TARGET:
+                found[cell] = worst
+        return found
+
+    def splits(self, workers, failing, most):
+        """New points of each axis for the failing cells, decided by checks along the cells' edges.
+
+        An interval gains its point on the side where a check along an edge of
+        a failing cell misses, or at its middle where both sides miss. A cell
+        whose edges all hold splits both its intervals at their middles.
+        """
+        edges = {}
+        for cell in failing:
+            (s0, s1), (c0, c1) = cell
+            edges[cell] = ([(share, (along(s0, s1, share), c)) for share in CHECK_SHARES for c in (c0, c1)],
+                           [(share, (s, along(c0, c1, share))) for share in CHECK_SHARES for s in (s0, s1)])
+        points = list(dict.fromkeys(point for pair in edges.values() for axis in pair for _, point in axis))
+        ratios = self.check(workers, points)
+        wanted = ({}, {})
+        for cell, (ratio, _) in failing.items():
+            sides = [{share for share, point in edges[cell][axis] if (ratios[point] or 0.0) > REFINE_TARGET}
+                     for axis in (0, 1)]
+            if not sides[0] and not sides[1]:
+                sides = [{0.5}, {0.5}]
+            for axis in (0, 1):
+                if sides[axis]:
+                    entry = wanted[axis].setdefault(cell[axis], [set(), 0.0])
+                    entry[0] |= sides[axis]
+                    entry[1] = max(entry[1], ratio)
+        return tuple([side_point(a, b, sides) for (a, b), (sides, _) in by_worst(wanted[axis], most - len(index))]
+                     for axis, index in ((0, self.slews), (1, self.loads)))
+
+    def refine(self, workers, most=MOST_POINTS):
+        """Add points where cells miss, until none does or the axes they need hold most points."""
+        failing = self.failing(workers, self.cells())
+        while failing:
+            new_slews, new_loads = self.splits(workers, failing, most)
+            if not new_slews and not new_loads:
+                break
+            old = set(self.cells())
+            self.slews = sorted(set(self.slews) | set(new_slews))
+            self.loads = sorted(set(self.loads) | set(new_loads))
             self.fill(workers)
-            cells = [(i, j) for i in range(len(self.slews) - 1) for j in range(len(self.loads) - 1)
-                     if self.slews[i] not in old_slews or self.slews[i + 1] not in old_slews
-                     or self.loads[j] not in old_loads or self.loads[j + 1] not in old_loads]
-        centres = self.centres(cells)
-        self.evaluate(workers, centres.values())
-        for cell, point in centres.items():
+            cells = self.cells()
+            failing = {cell: worst for cell, worst in failing.items() if cell in cells}
+            failing.update(self.failing(workers, [cell for cell in cells if cell not in old]))
+        self.settle(workers, failing)
+
+    def settle(self, workers, failing):
+        """The misses of the cells that still fail once no point can be added."""
+        for ratio, point in failing.values():
             ratio, name, table_value, value = self.worst(point)
             if ratio > 1:
                 self.misses.append({"grid": self.name, "table": name, self.axes[0]: point[0], self.axes[1]: point[1],
                                     "table_ps": table_value * 1e12, "ngspice_ps": value * 1e12,
                                     "error_ratio": round(ratio, 3)})
-
-    def _one_axis(self, point, i, j, axis):
-        """Error ratio at the middle of one edge of a cell, interpolated along that edge alone."""
-        measured = timed(self.values[point])
-        worst = 0.0
-        for name, value in measured.items():
-            if axis == "load":
-                a, b = self.values[(self.slews[i], self.loads[j])][name], self.values[(self.slews[i], self.loads[j + 1])][name]
-            else:
-                a, b = self.values[(self.slews[i], self.loads[j])][name], self.values[(self.slews[i + 1], self.loads[j])][name]
-            worst = max(worst, error_ratio((a + b) / 2, value))
-        return worst
 
 
 def widest(widths):
@@ -189,6 +242,7 @@ class SearchGrid(DelayGrid):
         self.arguments = arguments
         self.known = None
         self.widest = 0.0
+        self.verified = {}
 
     def _value(self, i, j):
         return self.values[(self.slews[i], self.loads[j])][self.table_name]
@@ -207,13 +261,37 @@ class SearchGrid(DelayGrid):
             return self._value(i, j - 1)
         return None
 
-    def evaluate(self, workers, points):
+    def evaluate(self, workers, points, guesses=None):
         points = [p for p in dict.fromkeys(points) if p not in self.values]
-        jobs = [self.arguments(s, c, self.guess(s, c)) for s, c in points]
+        jobs = [self.arguments(s, c, self.guess(s, c) if guesses is None else guesses[(s, c)]) for s, c in points]
         for point, found in zip(points, workers.map(self.function, jobs)):
             self.values[point] = {self.table_name: found.value}
             self.runs += found.runs
             self.widest = max(self.widest, found.interval)
+
+    def check(self, workers, points):
+        """Error ratio of the table at each point, None where the edge lies within half the bound of it.
+
+        A check first searches only as finely as its tolerance around the table,
+        which two trials settle where the table holds. A point outside is then
+        searched to the grid's resolution from where that first search ended.
+        """
+        expected = {point: self.guess(*point) for point in dict.fromkeys(points)}
+        open_points = [point for point, value in expected.items()
+                       if point not in self.values and (point, value) not in self.verified]
+        jobs = [self.arguments(s, c, expected[(s, c)]) for s, c in open_points]
+        outside = {}
+        for point, found in zip(open_points, workers.map(partial(self.function, within=REFINE_TARGET), jobs)):
+            self.runs += found.runs
+            value, half = expected[point], tolerance(expected[point])
+            # a search that never widened ends on the bracket it started from
+            holds = found.value <= value + half * (1 + 1e-9) and found.value - found.interval >= value - half * (1 + 1e-9)
+            self.verified[(point, value)] = holds
+            if not holds:
+                outside[point] = found.value
+        self.evaluate(workers, list(outside), guesses=outside)
+        return {point: error_ratio(value, self.values[point][self.table_name]) if point in self.values else None
+                for point, value in expected.items()}
 
     def state(self):
         return {**super().state(), "known": self.known, "widest": self.widest}
@@ -242,9 +320,10 @@ class SearchLine:
 
     The first fill runs the index in order, each search starting from the one
     before it. Direct searches a quarter, a half and three quarters across each
-    interval are then held to the interpolated table, and an interval where one
-    misses by more than half the bound gains its middle, twice at most. A
-    middle alone let a bend in the first interval through.
+    interval are then held to the interpolated table. An interval where one
+    misses by more than half the bound gains the check on the side that
+    misses, or its middle, while the index has room. A middle alone let a bend
+    in the first interval through.
     """
 
     def __init__(self, name, table, function, arguments, sides, index):
@@ -305,33 +384,38 @@ class SearchLine:
         table_value = interpolate_line(self.index, self.table(), x)
         return error_ratio(table_value, self.entry(x)), table_value, self.entry(x)
 
-    def refine(self, workers, passes=REFINE_PASSES):
+    def refine(self, workers, most=MOST_POINTS):
+        """Add points where intervals miss, until none does or the index holds most points.
+
+        A check that misses is a search already run, so the point that an
+        interval gains costs nothing more.
+        """
         intervals = list(zip(self.index[:-1], self.index[1:]))
-        for _ in range(passes):
-            checks = self.quarters(intervals)
-            self.evaluate(workers, [x for points in checks.values() for x in points])
-            failing = [(a + b) / 2 for (a, b), points in checks.items()
-                       if max(self.worst(x)[0] for x in points) > REFINE_TARGET]
-            if not failing:
-                return
+        failing = {}
+        while True:
+            checks = {(a, b): [(share, along(a, b, share)) for share in LINE_SHARES] for a, b in intervals}
+            self.evaluate(workers, [x for points in checks.values() for _, x in points])
+            for interval, points in checks.items():
+                ratios = [(self.worst(x)[0], share) for share, x in points]
+                worst = max(ratios)[0]
+                if worst > REFINE_TARGET:
+                    failing[interval] = [{share for ratio, share in ratios if ratio > REFINE_TARGET}, worst]
+            chosen = by_worst(failing, most - len(self.index))
+            if not chosen:
+                break
             old = set(self.index)
-            self.index = sorted(old | set(failing))
-            # the middles already run become points of the index
+            self.index = sorted(old | {side_point(a, b, sides) for (a, b), (sides, _) in chosen})
+            # the checks already run become points of the index
             self.known = list(self.index)
             intervals = [(a, b) for a, b in zip(self.index[:-1], self.index[1:]) if a not in old or b not in old]
-        checks = self.quarters(intervals)
-        self.evaluate(workers, [x for points in checks.values() for x in points])
-        for x in sorted(x for points in checks.values() for x in points):
-            ratio, table_value, value = self.worst(x)
-            if ratio > 1:
-                self.misses.append({"grid": self.name, "table": self.table_name, "constrained_ns": x,
-                                    "table_ps": table_value * 1e12, "ngspice_ps": value * 1e12,
-                                    "error_ratio": round(ratio, 3)})
-
-    @staticmethod
-    def quarters(intervals):
-        """The points a quarter, a half and three quarters across each interval."""
-        return {(a, b): [a + share * (b - a) for share in (0.25, 0.5, 0.75)] for a, b in intervals}
+            failing = {interval: entry for interval, entry in failing.items() if interval not in dict(chosen)}
+        for a, b in sorted(failing):
+            for share in LINE_SHARES:
+                ratio, table_value, value = self.worst(along(a, b, share))
+                if ratio > 1:
+                    self.misses.append({"grid": self.name, "table": self.table_name, "constrained_ns": along(a, b, share),
+                                        "table_ps": table_value * 1e12, "ngspice_ps": value * 1e12,
+                                        "error_ratio": round(ratio, 3)})
 
 
 # Points the bench runs: off the grid in both axes, in the first, a middle and the last cell

@@ -65,7 +65,7 @@ def pin_time(run, pin, edge, vdd, t_pin, ramp_pin):
 
 
 def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, guess=None,
-                     resolution=GRID_RESOLUTION, pushout=PUSHOUT, margin=None):
+                     resolution=GRID_RESOLUTION, pushout=PUSHOUT, margin=None, within=None):
     """Setup or hold of D, or recovery or removal of the clear, against the closing gate edge.
 
     margin is how far inside the transparent phase the reference run moves the
@@ -89,11 +89,11 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
         return passed, delay, run
 
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns"
-    return search_edge(outcome, where, -margin, margin, guess, resolution, pushout)
+    return search_edge(outcome, where, -margin, margin, guess, resolution, pushout, within)
 
 
 def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
-                      resolution=GRID_RESOLUTION, pushout=PUSHOUT):
+                      resolution=GRID_RESOLUTION, pushout=PUSHOUT, within=None):
     """Least open pulse of the gate that passes D to Q and keeps it, or least low pulse of the clear.
 
     A gate pulse passes a 1 over a stored 0. A clear pulse clears a stored 1
@@ -137,4 +137,4 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
     upper = ramp + 2.0e-9
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
-    return search_edge(outcome, where, 0.0, upper, guess, resolution, pushout)
+    return search_edge(outcome, where, 0.0, upper, guess, resolution, pushout, within)
