@@ -58,11 +58,11 @@ class StubWorkers:
         return {"Q": "H", "Q_N": "L"}, 1
 
     @staticmethod
-    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None):
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None, within=None):
         return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock, 0.4e-12, 7)
 
     @staticmethod
-    def pulse_width(cell, corner, netlist, pin, level, slew, side, guess):
+    def pulse_width(cell, corner, netlist, pin, level, slew, side, guess, within=None):
         return Edge(110e-12 + 60e-12 * slew + 10e-12 * side, 0.4e-12, 7)
 
     @staticmethod
@@ -138,8 +138,8 @@ def test_every_arc_and_check_of_the_scan_flip_flop():
     # the slowest of the four ways in, D or SCD with the other mux pins either way
     assert found[("Q", "CLK", "rising_edge")]["cell_rise"]["values"][0][0] == pytest.approx(
         (150 + 40 * 0.0186 + 3 * 1 + 3) * 1e-3)
-    # at the 49 grid points and the 36 centres between them
-    assert len([job for name, job in workers.jobs if name == "clock_arcs"]) == 4 * (49 + 36)
+    # at the 49 grid points and four checks in each of the 36 cells between them
+    assert len([job for name, job in workers.jobs if name == "clock_arcs"]) == 4 * (49 + 4 * 36)
     assert set(result["pins"]) == {"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"}
     assert result["state"] == {"clear_preset_var1": "H", "clear_preset_var2": "L"}
     when = {group["pin"]: group.get("when") for group in result["internal_power"] if group["related_pin"] is None}
@@ -147,7 +147,7 @@ def test_every_arc_and_check_of_the_scan_flip_flop():
     assert when["SET_B"] == "!CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N"
     assert when["SCE"] == "!CLK&!D&RESET_B&!SCD&SET_B&!Q&Q_N"
     # each search names its constrained pin
-    assert {job[-1] for name, job in workers.jobs if name == "constraint"} == {"D", "SCD", "SCE", "RESET_B", "SET_B"}
+    assert {job[8] for name, job in workers.jobs if name == "constraint"} == {"D", "SCD", "SCE", "RESET_B", "SET_B"}
 
 
 def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
@@ -159,7 +159,7 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
             del arc["tables"]["fall_constraint"]
         if arc["timing_type"] == "setup_rising":
             arc["tables"]["rise_constraint"]["index_1"] = [0.0186, 0.3, 2.5074]
-            arc["tables"]["rise_constraint"]["values"] = [[0.1] * 4] * 3
+            arc["tables"]["rise_constraint"]["values"] = [[0.1] * 7] * 3
     path = liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
     workers = StubWorkers()
     again = ch.characterize_cell("sg13g2_dfrbp_1", "tt", workers, "netlist",
@@ -169,7 +169,7 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
     assert found[("D", "CLK", "setup_rising")]["rise_constraint"]["index_1"] == [0.0186, 0.3, 2.5074]
     setups = [job for name, job in workers.jobs if name == "constraint" and job[3:5] == ("setup", "rise")]
     # the grid alone, with no run between its points
-    assert len(setups) == 3 * 4
+    assert len(setups) == 3 * 7
     clocks = [job for name, job in workers.jobs if name == "clock_arcs"]
     assert len(clocks) == len(first["arcs"][0]["tables"]["cell_rise"]["index_1"]) * len(
         first["arcs"][0]["tables"]["cell_rise"]["index_2"])
@@ -182,7 +182,7 @@ def test_fixed_grids_without_a_delay_table_fail(tmp_path):
 
 class KinkedHold(StubWorkers):
     @staticmethod
-    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None):
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None, within=None):
         # the hold of D falling steps by 30 ps inside the first cell, which no index point catches
         step = 30e-12 if (check, edge) == ("hold", "fall") and slew_pin > 0.02 else 0.0
         return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock + step, 0.4e-12, 7)

@@ -250,14 +250,18 @@ def test_the_sce_search_takes_the_greater_of_its_scan_states_in_either_order(che
     for edges in (pair, pair[::-1]):
         searched = []
 
-        def stub(outcome, where, lower, upper, guess, resolution, pushout):
-            searched.append(where)
+        def stub(outcome, where, lower, upper, guess, resolution, pushout, within=None):
+            searched.append((where, guess, within))
             return edges[len(searched) - 1]
 
         monkeypatch.setattr(co, "search_edge", stub)
         found = co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, check, "rise", FAST_SLEW, FAST_SLEW, pin="SCE")
         assert found == Edge(12e-12, 0.4e-12, 30)
-        assert "D at 0, SCD at 1" in searched[0] and "D at 1, SCD at 0" in searched[1]
+        assert "D at 0, SCD at 1" in searched[0][0] and "D at 1, SCD at 0" in searched[1][0]
+        # a check between the grid checks both scan states against the same table value
+        searched.clear()
+        co.constraint(SCAN_CELL, "tt", SCAN_NETLIST, check, "rise", FAST_SLEW, FAST_SLEW, 10e-12, pin="SCE", within=0.5)
+        assert [entry[1:] for entry in searched] == [(10e-12, 0.5), (10e-12, 0.5)]
 
 
 # The scan flip-flop at transistor level

@@ -1,8 +1,11 @@
+import json
+
 import numpy as np
 import pytest
 
-from wisket.grid import (DelayGrid, SearchGrid, SearchLine, between_points, error_ratio, interpolate,
-                         interpolate_line, widest)
+from wisket.constraints import PUSHOUT, search_edge
+from wisket.grid import (LINE_SHARES, DelayGrid, SearchGrid, SearchLine, along, between_points, by_worst, error_ratio,
+                         interpolate, interpolate_line, side_point, tolerance, widest)
 from wisket.search import Edge
 
 # Interpolation and grid refinement
@@ -55,7 +58,8 @@ def test_refinement_adds_a_load_point_where_the_load_axis_bends():
     grid.fill(LocalWorkers())
     grid.refine(LocalWorkers())
     assert grid.slews == [0.0, 1.0, 2.0]
-    assert grid.loads == [0.0, 0.05, 0.1, 0.3]
+    # both sides of the first load interval miss, so it gains its middle, and then a quarter where the bend is
+    assert grid.loads == [0.0, 0.0125, 0.05, 0.1, 0.3]
     assert not grid.misses
 
 
@@ -66,7 +70,8 @@ def test_a_grid_that_still_misses_reports_it():
     grid = DelayGrid("kinked", kinked, lambda s, c: [(s, c)], lambda entries: entries[0],
                      [0.0, 1.0], [0.0, 0.1], )
     grid.fill(LocalWorkers())
-    grid.refine(LocalWorkers(), passes=1)
+    grid.refine(LocalWorkers(), most=3)
+    assert len(grid.slews) <= 3 and len(grid.loads) == 3
     assert grid.misses and grid.misses[0]["table"] == "cell_fall"
     assert grid.misses[0]["error_ratio"] > 1
 
@@ -94,6 +99,8 @@ def test_refinement_adds_a_slew_point_where_the_slew_axis_bends():
     assert grid.loads == [0.0, 0.1, 0.3]
     assert len(grid.slews) > 3 and 0.5 in grid.slews
     assert not grid.misses
+
+
 def test_widest_pulse_in_either_order():
     assert widest([117e-12, 98e-12]) == 117e-12
     assert widest([98e-12, 117e-12]) == 117e-12
@@ -148,6 +155,10 @@ def test_bench_points_lie_between_the_grid_in_both_axes():
     centres = {((a + b) / 2, (c + d) / 2) for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])}
     for x, y in points:
         assert x not in index_1 and y not in index_2 and (x, y) not in centres
+    # nor at a check of the refinement, whose ratio it already holds to half the bound
+    checks = {along(a, b, share) for a, b in zip(index_1, index_1[1:]) for share in LINE_SHARES}
+    checks |= {along(c, d, share) for c, d in zip(index_2, index_2[1:]) for share in LINE_SHARES}
+    assert not any(x == pytest.approx(check) or y == pytest.approx(check) for x, y in points for check in checks)
     # the last point lies in the last interval of both axes
     assert 3.0 < points[-1][0] < 7.0 and 40.0 < points[-1][1] < 80.0
     assert between_points(index_1) == pytest.approx([1 / 3, 1 + 4 / 3, 3 + 8 / 3])
@@ -160,12 +171,20 @@ def surface(s, c):
 
 
 class Searches:
-    def __init__(self, shape):
-        self.shape, self.guesses = shape, {}
+    """The characteriser's search on a made-up edge: a trial passes from the shape's value up.
 
-    def __call__(self, s, c, guess):
-        self.guesses[(s, c)] = guess
-        return Edge(self.shape(s, c), 0.75e-12, 13 if guess is None else 7)
+    Full searches end within a femtosecond, so that the tests see the table
+    and not the search's own step.
+    """
+
+    def __init__(self, shape):
+        self.shape, self.guesses, self.checks = shape, {}, {}
+
+    def __call__(self, s, c, guess, within=None):
+        edge = self.shape(s, c)
+        (self.guesses if within is None else self.checks)[(s, c)] = guess
+        return search_edge(lambda x, latest: (x >= edge, None, None), f"made-up edge at {s}, {c}",
+                           -1e-9, 1e-9, guess, 1e-15, PUSHOUT, within)
 
 
 def test_a_search_grid_guesses_from_its_neighbours_then_from_its_table():
@@ -175,15 +194,136 @@ def test_a_search_grid_guesses_from_its_neighbours_then_from_its_table():
     grid.fill(LocalWorkers())
     g = searches.guesses
     assert g[(0.0, 0.0)] is None
-    assert g[(1.0, 0.0)] == surface(0.0, 0.0) and g[(0.0, 2.0)] == surface(0.0, 1.0)
-    assert g[(4.0, 2.0)] == pytest.approx(surface(1.0, 2.0) + surface(4.0, 1.0) - surface(1.0, 1.0))
-    assert grid.runs == 13 + 8 * 7
+    assert g[(1.0, 0.0)] == pytest.approx(surface(0.0, 0.0), rel=0, abs=1e-15)
+    assert g[(0.0, 2.0)] == pytest.approx(surface(0.0, 1.0), rel=0, abs=1e-15)
+    assert g[(4.0, 2.0)] == pytest.approx(surface(1.0, 2.0) + surface(4.0, 1.0) - surface(1.0, 1.0), rel=0, abs=3e-15)
     grid.refine(LocalWorkers())
     # the bend along the constrained pin gains points there, the straight clock axis none
-    assert grid.loads == [0.0, 1.0, 2.0] and grid.slews == [0.0, 0.5, 1.0, 2.5, 4.0]
-    assert g[(0.5, 0.5)] == pytest.approx((surface(0, 0) + surface(1, 0) + surface(0, 1) + surface(1, 1)) / 4)
-    assert grid.widest == 0.75e-12 and not grid.misses
-    assert grid.table("rise_constraint")[0][0] == surface(0.0, 0.0)
+    assert grid.loads == [0.0, 1.0, 2.0] and len(grid.slews) > 3 and not grid.misses
+    # checks take the interpolated table as their guess
+    assert searches.checks[(0.25, 0.25)] == pytest.approx(
+        interpolate([0.0, 1.0], [0.0, 1.0], [[surface(0, 0), surface(0, 1)], [surface(1, 0), surface(1, 1)]],
+                    0.25, 0.25), rel=0, abs=3e-15)
+    assert grid.widest <= 1e-15
+    assert grid.table("rise_constraint")[0][0] == pytest.approx(surface(0.0, 0.0), rel=0, abs=1e-15)
+
+
+def test_a_check_that_holds_takes_three_runs_and_one_that_misses_is_searched_to_the_end():
+    # 1 ps off a 100 ps table is inside its 2.44 ps tolerance, 4 ps is not
+    for offset, holds in ((1e-12, True), (4e-12, False), (-4e-12, False)):
+        searches = Searches(lambda s, c: 100e-12 + offset * (s == 0.5))
+        grid = SearchGrid("removal rise of RESET_B", "rise_constraint", searches,
+                          lambda s, c, guess: (s, c, guess), [0.0, 1.0], [0.0, 1.0])
+        grid.fill(LocalWorkers())
+        runs = grid.runs
+        ratio = grid.check(LocalWorkers(), [(0.5, 0.5)])[(0.5, 0.5)]
+        if holds:
+            assert ratio is None and grid.runs == runs + 3 and (0.5, 0.5) not in grid.values
+        else:
+            assert ratio == pytest.approx(4 / (0.05 * (100 + offset * 1e12)), rel=1e-3) and grid.runs > runs + 3
+            assert grid.values[(0.5, 0.5)]["rise_constraint"] == pytest.approx(100e-12 + offset, rel=0, abs=1e-15)
+
+
+def test_the_tolerance_of_a_check_holds_half_the_bound_on_either_side():
+    for table_value in (20e-12, 100e-12, -300e-12):
+        half = tolerance(table_value)
+        toward_zero = -half if table_value > 0 else half
+        for edge in (table_value - half, table_value + half):
+            assert error_ratio(table_value, edge) <= 0.5 + 1e-9
+        # an edge nearer zero has the smaller bound, so the tolerance is tight on that side
+        assert error_ratio(table_value, table_value + toward_zero * 1.01) > 0.5
+    assert error_ratio(20e-12, 21.01e-12) > 0.5
+    # the 2 ps floor rules below 40 ps, and 5% above, taken on the edge below the table
+    assert tolerance(20e-12) == pytest.approx(1e-12, rel=1e-12)
+    assert tolerance(100e-12) == pytest.approx(2.5e-12 / 1.025, rel=1e-12)
+    assert tolerance(-300e-12) == pytest.approx(7.5e-12 / 1.025, rel=1e-12)
+
+
+def bent_at_the_fast_corner(s, c):
+    # a square root from the fast corner along the constrained pin, straight along the clock
+    return 100e-12 + 11e-12 * np.sqrt(s) + 2e-12 * c
+
+
+def test_a_bend_that_the_middle_of_a_cell_hides_gains_a_point_where_it_is():
+    middle = interpolate([0.0, 1.0], [0.0, 1.0], [[bent_at_the_fast_corner(a, b) for b in (0, 1)] for a in (0, 1)],
+                         0.5, 0.5)
+    quarter = interpolate([0.0, 1.0], [0.0, 1.0], [[bent_at_the_fast_corner(a, b) for b in (0, 1)] for a in (0, 1)],
+                          0.25, 0.25)
+    # the centre of the cell holds and a quarter across it misses
+    assert error_ratio(middle, bent_at_the_fast_corner(0.5, 0.5)) == pytest.approx(0.419, abs=0.001)
+    assert error_ratio(quarter, bent_at_the_fast_corner(0.25, 0.25)) == pytest.approx(0.519, abs=0.001)
+    searches = Searches(bent_at_the_fast_corner)
+    grid = SearchGrid("removal rise of RESET_B", "rise_constraint", searches, lambda s, c, guess: (s, c, guess),
+                      [0.0, 1.0, 2.0], [0.0, 1.0, 2.0])
+    grid.fill(LocalWorkers())
+    grid.refine(LocalWorkers())
+    assert grid.slews == [0.0, 0.25, 1.0, 2.0] and grid.loads == [0.0, 1.0, 2.0] and not grid.misses
+
+
+def test_the_worst_interval_gains_the_last_point_in_either_order():
+    for first, second in ((0.9, 2.1), (2.1, 0.9)):
+        wanted = {(0.0, 1.0): [{0.25}, first], (1.0, 2.0): [{0.75}, second]}
+        chosen = by_worst(wanted, 1)
+        assert len(chosen) == 1 and chosen[0][1][1] == 2.1
+    # equal misses go to the fast end first, and an axis with no room takes none
+    assert by_worst({(1.0, 2.0): [{0.5}, 1.5], (0.0, 1.0): [{0.5}, 1.5]}, 1)[0][0] == (0.0, 1.0)
+    assert by_worst({(0.0, 1.0): [{0.5}, 1.5]}, 0) == [] == by_worst({(0.0, 1.0): [{0.5}, 1.5]}, -1)
+    assert side_point(0.0, 4.0, {0.25}) == 1.0 and side_point(0.0, 4.0, {0.75}) == 3.0
+    assert side_point(0.0, 4.0, {0.25, 0.75}) == 2.0 == side_point(0.0, 4.0, {0.5})
+
+
+def test_the_worst_check_of_a_cell_in_either_order():
+    for high in ((0.25, 0.25), (0.75, 0.75)):
+        def shape(s, c, high=high):
+            return 100e-12 + (8e-12 if (s, c) == high else 3e-12 if (s, c) in ((0.25, 0.75), (0.75, 0.25)) else 0.0)
+        grid = SearchGrid("setup fall of D", "fall_constraint", Searches(shape), lambda s, c, guess: (s, c, guess),
+                          [0.0, 1.0], [0.0, 1.0])
+        grid.fill(LocalWorkers())
+        (cell, (ratio, point)), = grid.failing(LocalWorkers(), grid.cells()).items()
+        assert point == high and ratio == pytest.approx(8 / 5.4, rel=1e-3)
+
+
+def bump(x):
+    # a narrow bump three times the bound high, which the refinement must find inside the first interval
+    return 100e-12 + 15e-12 * max(0.0, 1 - abs(x - 0.3) / 0.1)
+
+
+def bump_line(x, side, guess, within=None):
+    edge = bump(x)
+    return search_edge(lambda w, latest: (w >= edge, None, None), "made-up pulse", 0.0, 2e-9, guess, 1e-15, PUSHOUT,
+                       within)
+
+
+def test_a_line_at_its_count_passes_and_one_past_it_is_left_out():
+    def refined(most):
+        line = SearchLine("pulse width of CLK high", "rise_constraint", bump_line,
+                          lambda x, side, guess: (x, side, guess), 1, [0.0, 1.0, 2.0])
+        line.fill(LocalWorkers())
+        line.refine(LocalWorkers(), most=most)
+        return line
+
+    at_count = refined(6)
+    assert at_count.index == [0.0, 0.125, 0.25, 0.625, 1.0, 2.0] and not at_count.misses
+    past = refined(5)
+    assert past.index == [0.0, 0.125, 0.25, 1.0, 2.0]
+    assert [miss["error_ratio"] for miss in past.misses] == [1.125]
+    assert past.misses[0]["table"] == "rise_constraint"
+
+
+def test_a_grid_at_its_count_passes_and_one_past_it_is_left_out():
+    def refined(most):
+        grid = SearchGrid("hold rise of D", "rise_constraint", Searches(lambda s, c: bump(s) + 1e-12 * c),
+                          lambda s, c, guess: (s, c, guess), [0.0, 1.0, 2.0], [0.0, 1.0, 2.0])
+        grid.fill(LocalWorkers())
+        grid.refine(LocalWorkers(), most=most)
+        return grid
+
+    at_count = refined(7)
+    assert at_count.slews == [0.0, 0.1875, 0.25, 0.296875, 0.4375, 1.0, 2.0] and not at_count.misses
+    past = refined(6)
+    assert past.slews == [0.0, 0.1875, 0.25, 0.4375, 1.0, 2.0] and past.loads == [0.0, 1.0, 2.0]
+    assert [miss["error_ratio"] for miss in past.misses] == [1.552, 1.539]
+    assert {miss["table"] for miss in past.misses} == {"rise_constraint"}
 
 
 def test_a_search_grid_that_still_misses_reports_it():
@@ -191,12 +331,31 @@ def test_a_search_grid_that_still_misses_reports_it():
     grid = SearchGrid("hold fall of D", "fall_constraint", kinked, lambda s, c, guess: (s, c, guess),
                       [0.0, 1.0], [0.0, 1.0])
     grid.fill(LocalWorkers())
-    grid.refine(LocalWorkers(), passes=1)
+    grid.refine(LocalWorkers(), most=4)
     assert grid.misses and grid.misses[0]["table"] == "fall_constraint"
     assert set(grid.misses[0]) >= {"constrained_ns", "related_ns", "error_ratio"}
 
 
-def pulse(x, side, guess):
+def test_a_kept_search_grid_that_is_garbled_or_missing_a_field_is_refused():
+    grid = SearchGrid("setup rise of D", "rise_constraint", Searches(surface), lambda s, c, guess: (s, c, guess),
+                      [0.0, 1.0], [0.0, 1.0])
+    grid.fill(LocalWorkers())
+    state = grid.state()
+    fresh = SearchGrid("setup rise of D", "rise_constraint", None, None, [0.0], [0.0])
+    assert fresh.restore(json.loads(json.dumps(state))).table("rise_constraint") == grid.table("rise_constraint")
+    for field in ("values", "slews", "known", "widest", "runs"):
+        with pytest.raises((KeyError, TypeError, ValueError)):
+            SearchGrid("setup rise of D", "rise_constraint", None, None, [0.0], [0.0]).restore(
+                {name: value for name, value in state.items() if name != field})
+    garbled = {**state, "values": state["values"][:-1]}
+    with pytest.raises(ValueError, match="lacks 1"):
+        SearchGrid("setup rise of D", "rise_constraint", None, None, [0.0], [0.0]).restore(garbled)
+    with pytest.raises((TypeError, ValueError)):
+        SearchGrid("setup rise of D", "rise_constraint", None, None, [0.0], [0.0]).restore(
+            {**state, "slews": ["fast", "slow"]})
+
+
+def pulse(x, side, guess, within=None):
     # side 1 is the wider at 0 and side 0 from 1 ns on, so the widest changes side
     width = 100e-12 + 300e-12 * np.sqrt(x + 0.25) if side == 0 else 300e-12 + 50e-12 * x
     return Edge(width, 0.9e-12, 9)
@@ -209,8 +368,8 @@ def test_a_pulse_line_takes_the_widest_side_and_refines_where_it_bends():
     assert line.table()[0] == pytest.approx(300e-12, rel=1e-9, abs=0)
     assert line.table()[1] == pytest.approx(100e-12 + 300e-12 * np.sqrt(1.25), rel=1e-9, abs=0)
     line.refine(LocalWorkers())
-    # the widest changes side near 0.2 ns, which the quarters of the first interval see
-    assert line.index == [0.0, 0.25, 0.5, 1.0, 2.5, 4.0] and not line.misses
+    # the widest changes side near 0.2 ns, which the quarter of the first interval sees
+    assert line.index[:3] == [0.0, 0.25, 1.0] and not line.misses
     assert line.runs == 9 * 2 * len(line.values)
 
 
@@ -221,8 +380,8 @@ def test_a_pulse_line_that_still_misses_reports_it():
     line = SearchLine("pulse width of CLK high", "rise_constraint", kinked, lambda x, side, guess: (x, side, guess),
                       1, [0.0, 1.0])
     line.fill(LocalWorkers())
-    line.refine(LocalWorkers(), passes=1)
-    assert line.misses and line.misses[0]["error_ratio"] > 1
+    line.refine(LocalWorkers(), most=3)
+    assert len(line.index) == 3 and line.misses and line.misses[0]["error_ratio"] > 1
 
 
 def flat_then_rising(x, side, guess):
@@ -237,4 +396,4 @@ def test_a_bend_that_the_middle_of_an_interval_hides_is_refined():
     assert error_ratio(150e-12, 148e-12) == pytest.approx(2 / 7.4) and error_ratio(125e-12, 112e-12) > 2
     line.fill(LocalWorkers())
     line.refine(LocalWorkers())
-    assert 0.5 in line.index and not line.misses
+    assert 0.25 in line.index and not line.misses

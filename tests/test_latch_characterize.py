@@ -34,11 +34,11 @@ class LatchStub(StubWorkers):
         return {"Q/cell_rise": delay, "Q/rise_transition": delay, "Q/rise_power": 6e-15}, 1
 
     @staticmethod
-    def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, guess):
+    def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, guess, within=None):
         return Edge(90e-12 + 50e-12 * slew_pin - 20e-12 * slew_gate, 0.4e-12, 7)
 
     @staticmethod
-    def latch_pulse_width(cell, corner, netlist, pin, level, slew, side, guess):
+    def latch_pulse_width(cell, corner, netlist, pin, level, slew, side, guess, within=None):
         return Edge(100e-12 + 60e-12 * slew + 10e-12 * side, 0.4e-12, 7)
 
 
