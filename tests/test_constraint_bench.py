@@ -112,7 +112,7 @@ def test_a_garbled_constraint_table_fails(library, tmp_path, capsys, monkeypatch
     garbled = tmp_path / "wisket_tt.lib"
     garbled.write_text(text[:row] + '"0.1, 0.2", ' + text[row:])
     assert bench.main(arguments(garbled)) == 1
-    assert "rows of 4 values" in capsys.readouterr().err
+    assert "rows of 7 values" in capsys.readouterr().err
     garbled.write_text(text[:row + 1] + "fast, " + text[row + 1:])
     assert bench.main(arguments(garbled)) == 1
     assert "not a list of numbers" in capsys.readouterr().err

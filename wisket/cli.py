@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (characterize, constraint_bench, decks, definition, kept, kit, liberty, pending, pool, sample,
-               stability, steps, synthesis, trials)
+from . import (characterize, constraint_bench, decks, definition, kept, kit, liberty, offgrid, pending, pool,
+               sample, stability, steps, synthesis, trials)
 from .cells import CELL_KINDS
 from .sample import SAMPLE_CELL, SAMPLE_TABLES
 
@@ -160,6 +160,17 @@ def main(argv=None):
     policies.add_argument("--workers", type=int, default=pool.workers())
     policies.add_argument("--points-only", action="store_true", help="leave out the constraint benches")
     policies.set_defaults(handler=stability.main)
+    draw = studies.add_parser("offgrid", help="constraint and pulse width tables against direct searches "
+                                              "at random points between their index points; a score, never a gate")
+    draw.add_argument("--cell", required=True)
+    draw.add_argument("--seed", type=int, required=True)
+    draw.add_argument("--per-table", type=int, required=True, help="points drawn in each table")
+    draw.add_argument("--corner", default="tt")
+    draw.add_argument("--lib", help="default: lib/wisket_CORNER.lib")
+    draw.add_argument("--netlist", help="default: the extracted cell")
+    draw.add_argument("--build", default="build")
+    draw.add_argument("--workers", type=int, default=pool.workers())
+    draw.set_defaults(handler=offgrid.main)
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

@@ -62,15 +62,24 @@ def direct(search, arguments, keywords):
     return SEARCHES[search](*arguments, **keywords)
 
 
-def points(cell, corner, netlist, kind, tables):
-    """Each bench point: its name, the table's value there, and the searches whose widest gives the direct value."""
+def fixed_points(table):
+    """The bench's own points between the index points of a table."""
+    return between_points(table["index_1"], table.get("index_2"))
+
+
+def points(cell, corner, netlist, kind, tables, place=fixed_points):
+    """Each point: its name, the table's value there, and the searches whose widest gives the direct value.
+
+    place gives the points of a table, as (constrained, related) slew pairs of
+    a constraint table and as single slews of a pulse width table.
+    """
     prefix = "latch_" if isinstance(kind, Latch) else ""
     result = []
     for t in tables:
         name = f"{t['timing_type']} {t['pin']} {t['table']}"
         edge = t["table"].split("_")[0]
         if t["timing_type"] in CHECKS:
-            for s, c in between_points(t["index_1"], t["index_2"]):
+            for s, c in place(t):
                 value = interpolate(t["index_1"], t["index_2"], t["values"], s, c) * 1e-9
                 check = CHECKS[t["timing_type"]]
                 # a flip-flop's search names its pin, a latch's has one pin for each check
@@ -80,7 +89,7 @@ def points(cell, corner, netlist, kind, tables):
         elif t["timing_type"] == "min_pulse_width":
             level = "high" if edge == "rise" else "low"
             sides = (0, 1) if t["pin"] in kind.forcing_pins else (0,)
-            for s in between_points(t["index_1"]):
+            for s in place(t):
                 value = interpolate_line(t["index_1"], t["values"], s) * 1e-9
                 jobs = [(f"{prefix}pulse", (cell, corner, netlist, t["pin"], level, s, side, None, RESOLUTION), {})
                         for side in sides]

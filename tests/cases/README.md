@@ -13,3 +13,5 @@ linked_flop.v holds direct instances of both cells and one behavioural flop, whi
 double_driver.v connects the Q outputs of two sg13g2_dfrbp_2 to one net, so Yosys's check of the linked netlist must fail.
 
 missing_data.v feeds a scan flop into a sg13g2_dfrbp_2 whose D is left off, which neither Yosys check notices, so our check of the linked netlist must fail naming the instance stage and its pin D.
+
+offgrid.lib was written for tests/test_offgrid.py as plain text. It holds sg13g2_dfrbp_1 with five of its constraint and pulse width tables, one of them on a narrower index than the others, and one delay table that the draw must pass over.
