@@ -184,18 +184,20 @@ We search the grid to 0.5 ps rather than 1 ps because the refinement below compa
 Points between the grid
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The arcs bound is 5% or 2 ps, whichever is larger, between points as on them. After the grid of an arc is simulated, a direct run at the centre of every cell of the grid is compared with the bilinear interpolation of its tables. A cell whose centre lies further off than half the bound gets two more runs at the middles of its edges, one along slew and one along load. The axis whose middle misses gains the midpoint of that interval in its index, and both axes do when only the centre misses. The new rows and columns are simulated and the new cells checked, twice at most. An arc that still misses the full bound is left out of the Liberty and reported with its error, for signoff/pending.
+The arcs bound is 5% or 2 ps, whichever is larger, between points as on them. After the grid of a table is run, each cell is checked at four points, a quarter and three quarters of the way across each axis, against the bilinear interpolation of the table. We check off the middle because the tables bend most near the fast end of an interval, and a check at the middle of a cell passed there while the table missed nearer the corner (design review C6). We took quarters rather than thirds so that the constraint bench, which runs at thirds, still sees points that no characterisation run saw (design review D3).
 
-In the run below, both CLK arcs gained loads of 6.6 fF and 12.2 fF, and both RESET_B arcs gained 12.2 fF. The new index points exist because the output slews bend sharply between 1 fF and 23.4 fF, where the cell's own capacitance dominates.
+A cell whose worst check lies further off than half the bound gets more checks, a quarter and three quarters of the way along each of its four edges. An interval gains a point where a check along it misses. The point goes a quarter of the way along where only the checks at a quarter miss, three quarters of the way where only those at three quarters miss, and to the middle where both do. A cell whose edges all hold splits both its intervals at their middles. The new rows and columns are run and their cells checked in turn, and refinement goes on while a cell misses, until each axis holds 13 points, ``grid.MOST_POINTS``. When an axis has room for fewer points than its cells want, the intervals with the worst misses get them first, and among equal misses the faster. A table that still misses the full bound then is left out of the Liberty, and signoff/pending lists it under left_out with its measured error.
 
-The constraint tables are refined the same way against the same bound, with a direct search at the centre of each cell and at the middles of its edges, each started from the interpolated table. The pulse width tables run along one axis. Direct searches a quarter, a half and three quarters across each interval are held to the table, and an interval where one misses by more than half the bound gains its middle. We checked the middle alone at first, and the constraint bench then found the CLK low pulse width 1.16 of the bound under its table a third of the way into the first interval. A constraint or pulse width table that still misses is left out of the Liberty, and signoff/pending lists it under left_out with its measured error.
+A delay grid checks a point with one direct run, which gives every table of the point at once. A search grid checks a point with a search that starts from the interpolated table, with a bracket as wide as the check's tolerance to either side, and stops as soon as that bracket holds. Where the table holds, the reference run and the two ends of the bracket settle the check in three runs, where a search to 0.5 ps from the same guess takes about eight. Only a point outside is then searched on to 0.5 ps, from where the first search ended, so that its error is measured. The tolerance is half the bound taken on the edge rather than on the table, 1 ps below 40 ps and 2.5% of the table's value over 1.025 above it, because the 5% bound shrinks with an edge nearer zero than the table.
+
+Constraint grids start from the kit's slew index on both axes, seven points from 18.6 ps to 2.507 ns, dense at the fast end. Before, they started from the four points of the kit's constraint template, 18.6 ps, 516 ps, 1.263 ns and 2.507 ns, and split cells at their arithmetic middles, so their first interval ran to 267 ps and its checks sat at 143 ps. Pulse width tables start from the same seven points and check each interval a quarter, a half and three quarters of the way across with full searches. An interval gains the check on the side that misses, or its middle, so the new point costs no run. Delay grids start from the kit's slew and load index and follow the same refinement. The delay grids of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 in the committed library were refined earlier, at the middles of their cells and twice at most, and they keep that index, since signoff's arcs check holds every one of them between points. In the run of 19 December below, both CLK arcs of sg13g2_dfrbp_1 gained loads of 6.6 fF and 12.2 fF that way, and both RESET_B arcs 12.2 fF, because the output slews bend sharply between 1 fF and 23.4 fF, where the cell's own capacitance dominates.
 
 The max_capacitance of an output is the largest load that our tables of that output cover. The writer takes it from the end of the load index of the output's cell_rise, cell_fall, rise_transition and fall_transition tables, and refuses an output whose tables end at different loads or that has no delay table. A test reads the committed library and checks that every delay table of each output ends exactly at that output's max_capacitance.
 
 The constraint bench
 ~~~~~~~~~~~~~~~~~~~~
 
-``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of one cell, runs a direct search at three fixed points between the index points. signoff runs it once for each characterised cell, as the benches constraints (sg13g2_dfrbp_1), constraints_sg13g2_dlhq_1 and constraints_sg13g2_dllrq_1. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec rows constraint_between, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. A latch's points take the latch searches. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
+``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of one cell, runs a direct search at three fixed points between the index points. signoff runs it once for each characterised cell, as the benches constraints (sg13g2_dfrbp_1), constraints_sg13g2_dfrbp_2, constraints_sg13g2_dlhq_1 and constraints_sg13g2_dllrq_1. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec rows constraint_between, constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. A latch's points take the latch searches. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
 
 Yosys mapping
 ~~~~~~~~~~~~~
@@ -775,6 +777,301 @@ sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables 
      - 8,080
      - 1,371
 
+Constraint tables written again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every constraint and pulse width table of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 in the committed lib/wisket_tt.lib comes from a run at commit ec71fb6 under the refinement described under points between the grid. ``wisket characterize --corner tt --cells CELL --grids lib/wisket_tt.lib --refine-searches --build build_CELL`` ran for each cell on 21 December 2026 from 00:42 UTC, one process per cell with 3 workers each, so 12 workers shared the 8 cores of this machine, with up to 4 more processes of draws and tests beside them. ``--refine-searches`` keeps the committed index of each delay grid, and refines every constraint and pulse width table afresh from the kit's slew index, those that the library had left out among them. ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` then wrote lib/wisket_tt.lib and lib/sample from the four results. The delay grids, with their energies, were filled on their committed index as in the rewrites above and came out the same to the last digit, and the pin capacitance and leakage runs were made again.
+
+The table compares the runs of each table with the runs that wrote it before, those of 19 and 20 December above. Seconds are not compared, since the earlier runs had 8 workers to themselves and this one shared them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Index before
+     - Runs before
+     - Index now
+     - Runs now
+   * - sg13g2_dfrbp_1
+     - setup rise of D
+     - 6 by 8
+     - 922
+     - 7 by 8
+     - 1,252
+   * - 
+     - setup fall of D
+     - 7 by 8
+     - 1,020
+     - 10 by 12
+     - 3,805
+   * - 
+     - hold rise of D
+     - 11 by 11, left out
+     - 1,854
+     - 13 by 13
+     - 5,373
+   * - 
+     - hold fall of D
+     - 9 by 9, left out
+     - 1,434
+     - 11 by 10
+     - 3,095
+   * - 
+     - recovery rise of RESET_B
+     - 5 by 8
+     - 754
+     - 7 by 8
+     - 1,260
+   * - 
+     - removal rise of RESET_B
+     - 6 by 7
+     - 753
+     - 7 by 8
+     - 1,209
+   * - 
+     - pulse width of CLK high
+     - 7, left out
+     - 241
+     - 8
+     - 269
+   * - 
+     - pulse width of CLK low
+     - 6
+     - 200
+     - 7
+     - 231
+   * - 
+     - pulse width of RESET_B low
+     - 7
+     - 478
+     - 7
+     - 479
+   * - 
+     - all of the cell's constraints and pulse widths
+     - 
+     - 7,656
+     - 
+     - 16,973
+   * - sg13g2_dfrbp_2
+     - setup rise of D
+     - 6 by 8
+     - 913
+     - 7 by 9
+     - 1,509
+   * - 
+     - setup fall of D
+     - 7 by 8
+     - 1,019
+     - 10 by 13
+     - 4,311
+   * - 
+     - hold rise of D
+     - 10 by 9, left out
+     - 1,421
+     - 13 by 13
+     - 5,799
+   * - 
+     - hold fall of D
+     - 9 by 10
+     - 1,573
+     - 12 by 10
+     - 3,733
+   * - 
+     - recovery rise of RESET_B
+     - 6 by 9
+     - 996
+     - 7 by 8
+     - 1,260
+   * - 
+     - removal rise of RESET_B
+     - 6 by 7
+     - 753
+     - 7 by 8
+     - 1,244
+   * - 
+     - pulse width of CLK high
+     - 7, left out
+     - 236
+     - 8
+     - 266
+   * - 
+     - pulse width of CLK low
+     - 6, left out
+     - 199
+     - 7
+     - 231
+   * - 
+     - pulse width of RESET_B low
+     - 7
+     - 477
+     - 7
+     - 483
+   * - 
+     - all of the cell's constraints and pulse widths
+     - 
+     - 7,587
+     - 
+     - 18,836
+   * - sg13g2_dlhq_1
+     - setup rise of D
+     - 6 by 6
+     - 698
+     - 7 by 7
+     - 888
+   * - 
+     - setup fall of D
+     - 11 by 10
+     - 1,792
+     - 11 by 12
+     - 3,864
+   * - 
+     - hold rise of D
+     - 7 by 8, left out
+     - 1,037
+     - 7 by 7
+     - 865
+   * - 
+     - hold fall of D
+     - 11 by 9
+     - 1,645
+     - 11 by 11
+     - 3,745
+   * - 
+     - pulse width of GATE high
+     - 7
+     - 239
+     - 8
+     - 269
+   * - 
+     - all of the cell's constraints and pulse widths
+     - 
+     - 5,411
+     - 
+     - 9,631
+   * - sg13g2_dllrq_1
+     - setup rise of D
+     - 9 by 12, left out
+     - 1,704
+     - 11 by 12
+     - 4,250
+   * - 
+     - setup fall of D
+     - 6 by 6
+     - 696
+     - 7 by 7
+     - 880
+   * - 
+     - hold rise of D
+     - 8 by 12, left out
+     - 1,567
+     - 12 by 11
+     - 3,867
+   * - 
+     - hold fall of D
+     - 7 by 8
+     - 1,064
+     - 7 by 7
+     - 863
+   * - 
+     - recovery rise of RESET_B
+     - 8 by 10, left out
+     - 1,425
+     - 7 by 9
+     - 1,417
+   * - 
+     - removal rise of RESET_B
+     - 9 by 10, left out
+     - 1,588
+     - 7 by 7
+     - 911
+   * - 
+     - pulse width of GATE_N low
+     - 6, left out
+     - 202
+     - 8
+     - 267
+   * - 
+     - pulse width of RESET_B low
+     - 7
+     - 476
+     - 7
+     - 466
+   * - 
+     - all of the cell's constraints and pulse widths
+     - 
+     - 8,722
+     - 
+     - 12,921
+   * - all four cells
+     - 
+     - 
+     - 29,376
+     - 
+     - 58,361
+
+No table is left out any more. The hold of D rising on both reset flip-flops spent the count on both axes, 13 by 13 points in 5,373 and 5,799 runs, and then held the full bound at every check, so it is written with some cells between half the bound and the bound. Every other table stopped short of the count. A 7 by 7 table that held at once took 860 to 910 runs, 49 searches on the grid and four checks in each of its 36 cells, most of the checks three runs each. All four cells took 58,361 runs against 29,376 before, twice as many, and the constraints and pulse widths of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 16,973, 18,836, 9,631 and 12,921 runs in 8,217, 9,737, 2,287 and 3,046 s of the shared machine.
+
+We chose a count of 13 points per axis, the kit's seven and six more. It lets each of the kit's six intervals gain a point, or the first interval, where the tables bend most, be cut again and again, and it bounds the grid of a table at 169 searches. At that count a hold table cost about six times a table that holds at once.
+
+We measured the checks at thirds, as first proposed, against ours at quarters on one table, the setup of D falling on sg13g2_dlhq_1, which refined more than most. A copy of the code with checks at thirds, outside the repository, refined that table on 21 December 2026 with 2 workers to 12 by 13 points in 4,826 runs, where quarters took it to 11 by 12 in 3,864. A draw of 30 points of that table with seed 20261221 found the same worst point for both, 0.46 of the bound, and a median of 0.084 of the bound at thirds and 0.100 at quarters. Quarters cost a fifth fewer runs here and hold the table as well, and checks at thirds would sit on the bench's points (design review G1).
+
+``wisket study offgrid --cell CELL --seed 20261221 --per-table 7`` draws seven points in each constraint and pulse width table of a cell, uniform in log slew inside the table's index on each axis. At each it holds the interpolated table to a search of the whole bracket to 0.5 ps, the constraint bench's own, and it prints the worst error over the bound and writes build/report/offgrid_CELL.csv. It is a score and never a gate, and what it misses stands in signoff/pending. The generator takes the seed and the cell's name, and every table that a cell carries takes its draw whether or not the Liberty holds it, so one seed puts the same points in a table of any library. We ran it with 2 workers per cell on the library before this change, on 21 December 2026 while the run above went on, and on the committed library once it was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points before
+     - Misses before
+     - Worst before
+     - Points now
+     - Misses now
+     - Worst now
+     - Runs now
+   * - sg13g2_dfrbp_1
+     - 42 in 6 tables
+     - 1
+     - 1.39
+     - 63 in 9 tables
+     - 0
+     - 0.33
+     - 1,041
+   * - sg13g2_dfrbp_2
+     - 42 in 6 tables
+     - 2
+     - 1.35
+     - 63 in 9 tables
+     - 0
+     - 0.66
+     - 1,039
+   * - sg13g2_dlhq_1
+     - 28 in 4 tables
+     - 0
+     - 0.82
+     - 35 in 5 tables
+     - 0
+     - 0.33
+     - 523
+   * - sg13g2_dllrq_1
+     - 21 in 3 tables
+     - 0
+     - 0.68
+     - 56 in 8 tables
+     - 0
+     - 0.52
+     - 935
+   * - all four
+     - 133
+     - 3
+     - 1.39
+     - 217
+     - 0
+     - 0.66
+     - 3,538
+
+Before, all three misses lay in the removal of RESET_B at fast slews of both pins, 1.39 of the bound on sg13g2_dfrbp_1 at a 24.1 ps RESET_B slew and an 81.9 ps CLK slew, and 1.35 and 1.04 on sg13g2_dfrbp_2 at 24.3 and 69.7 ps and at 113 and 136 ps. That is the same place as the point of design review C6, which now holds at 0.08 of the bound (tests/test_held_points.py). On the committed library the draw holds 31 tables, the 12 that were left out among them, and none of its 217 points misses. The worst is the hold of D rising on sg13g2_dfrbp_2 at 0.66 of the bound, at a 150 ps D slew and a 60.2 ps CLK slew, table -38.79 ps against -37.47 ps. The median fell from 0.19 to 0.11 of the bound, and the points over half the bound from 19 of 133 to 5 of 217. The draw that found C6 used another seed and is not repeated here.
+
 CI on two cores
 ~~~~~~~~~~~~~~~
 
@@ -910,7 +1207,7 @@ The table below comes from the run of ``wisket study definition`` on 20 December
      - -155.5
      - -94.2
 
-The 10% column of setup agrees with our written library within 0.3 ps at its four points. Our hold tables are left out of the library for now, so the hold rows have nothing to agree with. No single criterion comes near the kit at every point. The kit's setup sits on our capture limit at 18.6 ps, 1.5 ps above it with D rising and 4.6 ps with D falling. At 516.36 ps it lies 17 to 24 ps below the capture limit, and since a trial that does not capture fails under every criterion, no pass criterion reaches it there. The kit's hold falls within the range of our pushout criteria. With D rising it is 1.4 ps from our 20% value at 18.6 ps and lies between our 10% and 20% values at 516.36 ps. With D falling it is 1.6 ps from our 10% value at 18.6 ps and lies between our 5% and 10% values at 516.36 ps. Over these eight values the median of our difference from the kit, relative to the kit's value, is 29% at 10% pushout, 21% at 20%, 22% for capture, 44% at 5% and 49% at 10 ps.
+The 10% column of setup agreed with our written library within 0.3 ps at its four points. Our hold tables were left out of the library when this study ran, so the hold rows had nothing to agree with. No single criterion comes near the kit at every point. The kit's setup sits on our capture limit at 18.6 ps, 1.5 ps above it with D rising and 4.6 ps with D falling. At 516.36 ps it lies 17 to 24 ps below the capture limit, and since a trial that does not capture fails under every criterion, no pass criterion reaches it there. The kit's hold falls within the range of our pushout criteria. With D rising it is 1.4 ps from our 20% value at 18.6 ps and lies between our 10% and 20% values at 516.36 ps. With D falling it is 1.6 ps from our 10% value at 18.6 ps and lies between our 5% and 10% values at 516.36 ps. Over these eight values the median of our difference from the kit, relative to the kit's value, is 29% at 10% pushout, 21% at 20%, 22% for capture, 44% at 5% and 49% at 10 ps.
 
 So the criterion explains part of that difference but not all of it. A looser criterion brings our setup closer to the kit's and takes our hold below it, at three of the four hold values at 20% and at all four for capture. The rest of the setup difference at 516.36 ps comes from something that this study does not vary. The table does not show 10% pushout to be wrong for the cell. Its values lie between those of 5% and 20% at every point, and the kit's values follow no one criterion. Our definition stays 10% pushout.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, and W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - C1
      - Constraints had no own bound, and their searches ended 9.3 ps wide at the slowest slews, coarser than the 2 ps floor of the bound. Between points the 4 by 4 tables missed direct searches by up to 2.9 times the bound, worst on hold of D falling in the first interval.
      - high
-     - Every search of a grid point ends within 0.5 ps, at a fixed 5 ps step. Constraint and pulse width tables gain index points where a direct search at the middle of a cell misses by more than half the bound, and a table that still misses is left out and listed. The constraint bench holds every table to whole-bracket searches to 0.5 ps at points between the grid, under the spec row constraint_between.
+     - Every search of a grid point ends within 0.5 ps, at a fixed 5 ps step. Constraint and pulse width tables gain index points where a direct search between their points misses by more than half the bound, now off the middle of each cell (C6), and a table that still misses is left out and listed. The constraint bench holds every table to whole-bracket searches to 0.5 ps at points between the grid, under the spec row constraint_between.
      - tests/test_search.py (final interval on a synthetic edge at both resolutions), tests/test_grid.py (search grids and pulse lines refined and reported), tests/test_constraint_bench.py, and the bench in every ``signoff run``.
    * - D1
      - A search that starts from a neighbour's guess can land on another pass and fail edge than a search of the whole bracket, where the outcome is not monotonic in the margin.
@@ -100,8 +100,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - D3
      - A bench that checks the points where the characteriser refined its tables would pass by construction.
      - medium
-     - The characteriser checks the middles of cells and their edges, and the quarters of each pulse width interval. The bench runs at a third and two thirds of a cell, in the first, a middle and the last cell of each table, points that no characterisation run saw.
-     - tests/test_grid.py (bench points lie off the grid in both axes and off every cell centre).
+     - The characteriser checks each cell a quarter and three quarters of the way across each axis, and along its edges at the same shares, and each pulse width interval at its quarters and middle. The bench runs at a third and two thirds of a cell, in the first, a middle and the last cell of each table, points that no characterisation run saw. A check at thirds, as first proposed for C6, would have sat on the bench's points.
+     - tests/test_grid.py (bench points lie off the grid in both axes, off every cell centre and off every share that the refinement checks).
    * - D4
      - With a clock ramp slower than about 2.9 ns, the search for the capturing edge's 50% point started before the edge that stored the first bit, so setup and hold took their delays, and the 10% allowance, from that earlier edge. The allowance grew from about 45 ps to 356 ps, and the committed setup and hold at the 2.507 ns clock slew were optimistic. The refinement of the setup table showed it as a step of about 20 ps running diagonally across the table.
      - high
@@ -257,3 +257,38 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - None yet. The usual library practice is the worst over the states for each table on its own, which would rewrite every table that has side states. That comes with the rewrite of the library under the remaining cells at tt, and until then the tables follow the slowest delay.
      - tests/test_characterize.py (each output takes its own slowest state, with that state's slew, in either order) holds the present rule. The move itself is in doc/design.rst, from a probe that ran each state under both policies.
+   * - C5
+     - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
+     - medium
+     - The refinement of C6. The hold tables start from the kit's slew index and gain points until they hold or each axis has 13 points.
+     - The rewrite of the four cells under C6, in doc/design.rst, and signoff/pending for what it still leaves out.
+   * - C6
+     - A random draw of 95 points at 02b415c found the removal of RESET_B on sg13g2_dfrbp_1 1.54 of the bound off at a 22.13 ps RESET_B slew and a 97.65 ps CLK slew, in a table that passes its three bench points. Its grid started from four points and split cells at their arithmetic middles, so its first interval ran to 267 ps, and the check at the middle, 143 ps, passed while the table missed nearer the fast corner.
+     - high
+     - Constraint and pulse width tables start from the kit's slew index on both axes. Each cell is checked a quarter and three quarters across each axis (G1), and refinement goes on while a cell misses, by a count of 13 points per axis rather than two passes. The point is a fixed case, and the four cells were written again under the new method ahead of sg13g2_sdfbbp_1.
+     - tests/test_grid.py (a square root bend at the fast corner that the middle of the cell passes and a quarter misses gains its point there, a line and a grid at their count and one past it, the worst interval first in either order). tests/test_held_points.py (the point of the draw against lib/wisket_tt.lib). ``wisket study offgrid`` with seed 20261221, in doc/design.rst.
+   * - C7
+     - pytest runs serially and took 742 s of a 1,092 s CI on a fresh clone with 8 cores, against the 390 s measured on two cores elsewhere, so CI's share on a slower two-core host is larger than the design notes show.
+     - low
+     - None in this change. The test that this change adds to pytest runs one search at transistor level, about 17 s.
+     - CI's own run time, watched at each review.
+   * - G1
+     - Checks at a third and two thirds of each cell, as first proposed for C6, sit exactly on the constraint bench's points, which lie a third and two thirds across its first, a middle and its last cell. The bench would then hold each table at points that the refinement had already held to half the bound.
+     - medium
+     - Checks at a quarter and three quarters, so that the bench's thirds stay unseen (D3).
+     - tests/test_grid.py (bench points lie off every share that the refinement checks).
+   * - G2
+     - A check searched to 0.5 ps from the interpolated table costs about eight runs, so four checks in each of the 36 cells of a 7 by 7 grid would cost three times the grid itself.
+     - medium
+     - A check searches only as finely as its tolerance around the table and stops once its first bracket holds, three runs where the table holds. Only a point outside is searched on to 0.5 ps, to measure its error.
+     - tests/test_grid.py (a check 1 ps off a 100 ps table takes three runs and measures nothing, checks 4 ps off either way are searched to the end with their error).
+   * - G3
+     - Half the bound taken on the table value lets a check pass an edge 2.5% under a positive table, whose own bound is smaller, at 0.513 of the bound.
+     - low
+     - The tolerance is taken on the edge, 1 ps below 40 ps and 2.5% of the table over 1.025 above it.
+     - tests/test_grid.py (the tolerance holds half the bound on both sides of a positive and a negative table, and 1% past it on the tight side misses).
+   * - G4
+     - Under a count of points an axis can want more points than it has room for, and which interval gets them decides what is left out.
+     - low
+     - The intervals with the worst miss get the points first, and among equal misses the faster one.
+     - tests/test_grid.py (two intervals with unequal misses in either order, equal misses, and an axis with no room).

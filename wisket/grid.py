@@ -196,9 +196,9 @@ class DelayGrid:
             cells = self.cells()
             failing = {cell: worst for cell, worst in failing.items() if cell in cells}
             failing.update(self.failing(workers, [cell for cell in cells if cell not in old]))
-        self.settle(workers, failing)
+        self.settle(failing)
 
-    def settle(self, workers, failing):
+    def settle(self, failing):
         """The misses of the cells that still fail once no point can be added."""
         for ratio, point in failing.values():
             ratio, name, table_value, value = self.worst(point)

@@ -1,4 +1,4 @@
-/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`; do not edit. */
+/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`; do not edit. */
 library (wisket_tt_sg13g2_dfrbp_1) {
   comment : "wisket characterisation of IHP SG13G2 cells in ngspice";
   delay_model : table_lookup;
@@ -40,15 +40,15 @@ library (wisket_tt_sg13g2_dfrbp_1) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  lu_table_template (constraint_template_6x8) {
+  lu_table_template (constraint_template_7x8) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-    index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
   }
-  lu_table_template (pulse_template_6) {
+  lu_table_template (pulse_template_7) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   power_lut_template (power_template_7x9) {
     variable_1 : input_transition_time;
@@ -268,10 +268,10 @@ library (wisket_tt_sg13g2_dfrbp_1) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        fall_constraint (pulse_template_6) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+        fall_constraint (pulse_template_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.161647, 0.172647, 0.211647, 0.267647, 0.364397, 0.453647" \
+            "0.161647, 0.161147, 0.182647, 0.228147, 0.288647, 0.364397, 0.453647" \
           );
         }
       }
@@ -301,16 +301,17 @@ library (wisket_tt_sg13g2_dfrbp_1) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_6x8) {
-          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+        rise_constraint (constraint_template_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.166685, 0.120185, 0.0976851, 0.0741851, 0.0506851, 0.0321851, 0.00718506, -0.0138149", \
-            "0.261685, 0.214685, 0.192185, 0.166685, 0.142185, 0.123185, 0.0966851, 0.0751851", \
-            "0.338685, 0.291185, 0.266435, 0.238185, 0.211685, 0.191685, 0.164685, 0.142685", \
-            "0.424685, 0.376435, 0.349935, 0.318685, 0.289435, 0.267935, 0.239935, 0.216935", \
-            "0.492185, 0.443185, 0.415935, 0.382435, 0.351185, 0.328685, 0.299185, 0.275685", \
-            "0.653685, 0.602185, 0.573435, 0.536935, 0.502185, 0.477685, 0.445935, 0.420935" \
+            "0.166685, 0.132685, 0.112685, 0.0904351, 0.0654351, 0.0324351, 0.00718506, -0.0140649", \
+            "0.197185, 0.163185, 0.143185, 0.120435, 0.0954351, 0.0619351, 0.0364351, 0.0149351", \
+            "0.227185, 0.193185, 0.173185, 0.150435, 0.124435, 0.0904351, 0.0649351, 0.0434351", \
+            "0.282935, 0.249185, 0.228685, 0.204935, 0.177435, 0.142435, 0.116185, 0.0939351", \
+            "0.369935, 0.336185, 0.314685, 0.287935, 0.257185, 0.219685, 0.192435, 0.170185", \
+            "0.492185, 0.457935, 0.435185, 0.405935, 0.370685, 0.328685, 0.299185, 0.275685", \
+            "0.653685, 0.617435, 0.593685, 0.562435, 0.523685, 0.477685, 0.44606, 0.420935" \
           );
         }
       }

@@ -1,0 +1,63 @@
+"""Fixed points between the index points of lib/wisket_tt.lib, each against a direct search."""
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from wisket import constraint_bench, liberty, pending
+from wisket.cells import Latch, cell_kind
+from wisket.grid import error_ratio, interpolate
+
+from conftest import CASES, NETLISTS
+
+ROOT = Path(__file__).resolve().parents[1]
+POINTS = tomllib.loads((CASES / "held_points.toml").read_text())["point"]
+LISTED = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+
+
+def held_key(point):
+    return (f"held:{point['cell']}/tt/{point['pin']}/{point['timing_type']}/{point['table']}"
+            f"/{point['constrained_ns']:g}_{point['related_ns']:g}")
+
+
+def cases():
+    """Each point, a listed miss where its key stands in signoff/pending."""
+    found = []
+    for point in POINTS:
+        key = held_key(point)
+        marks = [pytest.mark.xfail(strict=True, reason=f"a listed miss, {key} in signoff/pending")] if key in LISTED else []
+        found.append(pytest.param(point, id=key, marks=marks))
+    return found
+
+
+def table_of(point):
+    for table in liberty.read_tables(ROOT / "lib" / "wisket_tt.lib", point["cell"]):
+        if (table["pin"], table["timing_type"], table["table"]) == (point["pin"], point["timing_type"], point["table"]):
+            return table
+    raise AssertionError(f"lib/wisket_tt.lib has no {point['timing_type']} {point['table']} of {point['pin']}")
+
+
+@pytest.mark.parametrize("point", cases())
+def test_a_held_point_against_a_direct_search(spice, point):
+    table = table_of(point)
+    s, c = point["constrained_ns"], point["related_ns"]
+    value = interpolate(table["index_1"], table["index_2"], table["values"], s, c) * 1e-9
+    check = constraint_bench.CHECKS[point["timing_type"]]
+    latch = isinstance(cell_kind(point["cell"]), Latch)
+    edge = constraint_bench.direct(
+        "latch_constraint" if latch else "constraint",
+        (point["cell"], "tt", str(NETLISTS[point["cell"]]), check, point["table"].split("_")[0], s, c, None,
+         constraint_bench.RESOLUTION), {} if latch else {"pin": point["pin"]})
+    assert edge.interval <= constraint_bench.RESOLUTION
+    assert error_ratio(value, edge.value) <= 1, (
+        f"table {value * 1e12:.2f} ps against {edge.value * 1e12:.2f} ps, "
+        f"{error_ratio(value, edge.value):.2f} of the bound")
+
+
+def test_every_held_point_names_a_table_and_lies_between_its_points():
+    for point in POINTS:
+        table = table_of(point)
+        assert table["index_1"][0] < point["constrained_ns"] < table["index_1"][-1]
+        assert table["index_2"][0] < point["related_ns"] < table["index_2"][-1]
+        assert point["constrained_ns"] not in table["index_1"] and point["related_ns"] not in table["index_2"]

@@ -15,3 +15,5 @@ double_driver.v connects the Q outputs of two sg13g2_dfrbp_2 to one net, so Yosy
 missing_data.v feeds a scan flop into a sg13g2_dfrbp_2 whose D is left off, which neither Yosys check notices, so our check of the linked netlist must fail naming the instance stage and its pin D.
 
 offgrid.lib was written for tests/test_offgrid.py as plain text. It holds sg13g2_dfrbp_1 with five of its constraint and pulse width tables, one of them on a narrower index than the others, and one delay table that the draw must pass over.
+
+held_points.toml holds points between the index points of our constraint tables, each with its cell, pin, timing type and table, for tests/test_held_points.py. The first is the point where a random draw of 95 points at commit 02b415c found the removal of RESET_B on sg13g2_dfrbp_1 1.54 of the bound off.
