@@ -55,6 +55,8 @@ Flow
      - the cost in seconds and time points of a fixed list of trials, under either step policy
    * - wisket/stability.py
      - fine steps against windows on fixed grid points and on the constraint benches
+   * - wisket/offgrid.py
+     - a seeded draw of points between the index points of a cell's constraint and pulse width tables, each against a direct search, as a score
    * - wisket/sample.py
      - the tables of the CI sample
    * - wisket/liberty.py
@@ -453,7 +455,7 @@ The full characterisation below is the run of ``wisket characterize --corner tt`
      - 8,228
      - 1,530
 
-The latches come from the run of ``wisket characterize --corner tt`` on 20 December 2026 on this machine, with 8 workers, which wrote their groups of lib/wisket_tt.lib. A left-out table is in signoff/pending with its worst miss. Every miss of a latch table lies at the middle of the first interval of one slew, 80.8 ps, or inside it, where the tables bend more than two refinements follow.
+The latches come from the run of ``wisket characterize --corner tt`` on 20 December 2026 on this machine, with 8 workers, which wrote their groups of lib/wisket_tt.lib. A left-out table is in signoff/pending with its worst miss. Every miss of a latch table lies at the middle of the first interval of one slew, 80.8 ps, or inside it, where the tables bend more than two refinements follow. Those tables came back once they were refined by a count of points, under constraint tables written again below.
 
 .. list-table::
    :header-rows: 1
@@ -1071,6 +1073,8 @@ We measured the checks at thirds, as first proposed, against ours at quarters on
      - 3,538
 
 Before, all three misses lay in the removal of RESET_B at fast slews of both pins, 1.39 of the bound on sg13g2_dfrbp_1 at a 24.1 ps RESET_B slew and an 81.9 ps CLK slew, and 1.35 and 1.04 on sg13g2_dfrbp_2 at 24.3 and 69.7 ps and at 113 and 136 ps. That is the same place as the point of design review C6, which now holds at 0.08 of the bound (tests/test_held_points.py). On the committed library the draw holds 31 tables, the 12 that were left out among them, and none of its 217 points misses. The worst is the hold of D rising on sg13g2_dfrbp_2 at 0.66 of the bound, at a 150 ps D slew and a 60.2 ps CLK slew, table -38.79 ps against -37.47 ps. The median fell from 0.19 to 0.11 of the bound, and the points over half the bound from 19 of 133 to 5 of 217. The draw that found C6 used another seed and is not repeated here.
+
+``.ci/run`` on a fresh clone of commit 17db20d on 21 December 2026, held to six cores with taskset and with an empty HOME, ended SIGNOFF OPEN with rc 0 in 1,206 s, open only on sg13g2_sdfbbp_1, which is not in the Liberty yet. pytest took 708 s, the CI sample 200 s on the new index of its setup table, 7 by 8, and signoff's arcs check passed 161 of 161 items, 12 more than before for the tables that came back. The four constraint benches now run 93 points and 1,553 runs, where they ran 57 points and 1,010 runs, and gave error ratios of 0.847 on sg13g2_dfrbp_1, 0.791 on sg13g2_dfrbp_2, 0.377 on sg13g2_dlhq_1 and 0.499 on sg13g2_dllrq_1. The worst of them, on both reset flip-flops, is the hold of D rising at a 31.6 ps D slew and a 70.6 ps CLK slew, the bench's point in the first cell, 1.7 ps and 1.6 ps off a hold near zero, where the 2 ps floor of the bound rules. On two cores alone, ``signoff run signoff/wisket.toml --only spec`` under taskset took 585 s at the same commit, and 560 s while the CI run above used the other six cores. That is past the 6 minutes that the benches are held to, because of the 36 points that the returned tables add, and signoff/pending holds it open as unmet:constraint_bench_two_cores.
 
 CI on two cores
 ~~~~~~~~~~~~~~~

@@ -271,7 +271,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - pytest runs serially and took 742 s of a 1,092 s CI on a fresh clone with 8 cores, against the 390 s measured on two cores elsewhere, so CI's share on a slower two-core host is larger than the design notes show.
      - low
      - None in this change. The test that this change adds to pytest runs one search at transistor level, about 17 s.
-     - CI's own run time, watched at each review.
+     - CI's own run time, watched at each review. At 17db20d pytest took 708 s of a 1,206 s CI on a fresh clone held to six cores.
    * - G1
      - Checks at a third and two thirds of each cell, as first proposed for C6, sit exactly on the constraint bench's points, which lie a third and two thirds across its first, a middle and its last cell. The bench would then hold each table at points that the refinement had already held to half the bound.
      - medium

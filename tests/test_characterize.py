@@ -175,6 +175,30 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
         first["arcs"][0]["tables"]["cell_rise"]["index_2"])
 
 
+def test_fixed_delay_grids_with_the_searches_refined_afresh(tmp_path):
+    from wisket import kit, liberty
+    first = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    # a library that left the hold of D falling out and holds setup on a coarser index
+    for arc in first["arcs"]:
+        if arc["timing_type"] == "hold_rising":
+            del arc["tables"]["fall_constraint"]
+        if arc["timing_type"] == "setup_rising":
+            arc["tables"]["rise_constraint"]["index_1"] = [0.0186, 0.3, 2.5074]
+            arc["tables"]["rise_constraint"]["values"] = [[0.1] * 7] * 3
+    path = liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
+    workers = StubWorkers()
+    again = ch.characterize_cell("sg13g2_dfrbp_1", "tt", workers, "netlist", ch.fixed_grids(path, "sg13g2_dfrbp_1"),
+                                 searches_afresh=True)
+    found = groups(again)
+    # the table left out is back, and every search table starts from the kit's index and is checked between points
+    assert set(found[("D", "CLK", "hold_rising")]) == {"rise_constraint", "fall_constraint"}
+    assert found[("D", "CLK", "setup_rising")]["rise_constraint"]["index_1"] == list(kit.SLEW_INDEX)
+    assert any(job[-1] == 0.5 for name, job in workers.jobs if name == "constraint")
+    # the delay grids take the library's index and run nothing between its points
+    clocks = [job for name, job in workers.jobs if name == "clock_arcs"]
+    assert len(clocks) == 49 and found[("Q", "CLK", "rising_edge")] == groups(first)[("Q", "CLK", "rising_edge")]
+
+
 def test_fixed_grids_without_a_delay_table_fail(tmp_path):
     with pytest.raises(VoidPoint, match="rising_edge"):
         ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist", {})
