@@ -150,17 +150,21 @@ def test_every_arc_and_check_of_the_scan_flip_flop():
     assert {job[8] for name, job in workers.jobs if name == "constraint"} == {"D", "SCD", "SCE", "RESET_B", "SET_B"}
 
 
-def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
+def written_with_a_table_left_out(tmp_path):
+    """A stub result and its Liberty, which leaves the hold of D falling out and holds setup on a coarser index."""
     from wisket import liberty
     first = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
-    # leave the hold of D falling out, as a table that missed would be
     for arc in first["arcs"]:
         if arc["timing_type"] == "hold_rising":
             del arc["tables"]["fall_constraint"]
         if arc["timing_type"] == "setup_rising":
             arc["tables"]["rise_constraint"]["index_1"] = [0.0186, 0.3, 2.5074]
             arc["tables"]["rise_constraint"]["values"] = [[0.1] * 7] * 3
-    path = liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
+    return first, liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
+
+
+def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
+    first, path = written_with_a_table_left_out(tmp_path)
     workers = StubWorkers()
     again = ch.characterize_cell("sg13g2_dfrbp_1", "tt", workers, "netlist",
                                       ch.fixed_grids(path, "sg13g2_dfrbp_1"))
@@ -176,16 +180,8 @@ def test_fixed_grids_are_filled_and_nothing_else(tmp_path):
 
 
 def test_fixed_delay_grids_with_the_searches_refined_afresh(tmp_path):
-    from wisket import kit, liberty
-    first = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
-    # a library that left the hold of D falling out and holds setup on a coarser index
-    for arc in first["arcs"]:
-        if arc["timing_type"] == "hold_rising":
-            del arc["tables"]["fall_constraint"]
-        if arc["timing_type"] == "setup_rising":
-            arc["tables"]["rise_constraint"]["index_1"] = [0.0186, 0.3, 2.5074]
-            arc["tables"]["rise_constraint"]["values"] = [[0.1] * 7] * 3
-    path = liberty.write(tmp_path / "fixed.lib", "fixed", "tt", [first], {"sg13g2_dfrbp_1": 52.6176}, "pytest")
+    from wisket import kit
+    first, path = written_with_a_table_left_out(tmp_path)
     workers = StubWorkers()
     again = ch.characterize_cell("sg13g2_dfrbp_1", "tt", workers, "netlist", ch.fixed_grids(path, "sg13g2_dfrbp_1"),
                                  searches_afresh=True)
