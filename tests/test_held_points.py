@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from wisket import constraint_bench, liberty, pending
-from wisket.cells import Latch, cell_kind
-from wisket.grid import error_ratio, interpolate
+from wisket.cells import cell_kind
+from wisket.grid import error_ratio
 
 from conftest import CASES, NETLISTS
 
@@ -40,19 +40,14 @@ def table_of(point):
 
 @pytest.mark.parametrize("point", cases())
 def test_a_held_point_against_a_direct_search(spice, point):
-    table = table_of(point)
-    s, c = point["constrained_ns"], point["related_ns"]
-    value = interpolate(table["index_1"], table["index_2"], table["values"], s, c) * 1e-9
-    check = constraint_bench.CHECKS[point["timing_type"]]
-    latch = isinstance(cell_kind(point["cell"]), Latch)
-    edge = constraint_bench.direct(
-        "latch_constraint" if latch else "constraint",
-        (point["cell"], "tt", str(NETLISTS[point["cell"]]), check, point["table"].split("_")[0], s, c, None,
-         constraint_bench.RESOLUTION), {} if latch else {"pin": point["pin"]})
-    assert edge.interval <= constraint_bench.RESOLUTION
-    assert error_ratio(value, edge.value) <= 1, (
-        f"table {value * 1e12:.2f} ps against {edge.value * 1e12:.2f} ps, "
-        f"{error_ratio(value, edge.value):.2f} of the bound")
+    # the bench's own jobs and comparison, at this point alone
+    cell = point["cell"]
+    planned = constraint_bench.points(cell, "tt", str(NETLISTS[cell]), cell_kind(cell), [table_of(point)],
+                                      place=lambda table: [(point["constrained_ns"], point["related_ns"])])
+    found = [constraint_bench.direct(*job) for _, _, jobs in planned for job in jobs]
+    (name, value, direct), = constraint_bench.compare(planned, found)
+    assert error_ratio(value, direct) <= 1, (
+        f"{name}: table {value * 1e12:.2f} ps against {direct * 1e12:.2f} ps, {error_ratio(value, direct):.2f} of the bound")
 
 
 def test_every_held_point_names_a_table_and_lies_between_its_points():
