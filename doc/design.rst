@@ -105,6 +105,10 @@ Kept tables
 
 Each finished table is kept in build/characterize/CORNER/CELL/, one JSON file per table, with the runs and seconds that it took. Its key holds the digest of the netlist, the corner, the index points that the table started from, whether it was refined, and a digest of every source file and deck template of the package. ``wisket characterize`` run again reads back a table kept under the same key and runs every other one. A file that is missing, does not parse, or lacks a point of its own index runs again, and a garbled one says so. A file is written beside its final name and renamed, so a run stopped while writing leaves no half table.
 
+A table that is refined is also kept after each round, in a round file such as setup_rise_of_D.round.json beside the finished one and under the same key. A round ends after the first fill and after each refill. The finished file replaces it, and the round file is removed. The 16 two-dimensional constraint tables of sg13g2_sdfbbp_1 run side by side for more than three hours, so a run that ends part way now loses at most one round of each table. A run started again takes a finished table first, and failing that goes on from the last round kept under the same key. A round file that is garbled, or kept under another key, is passed over with a printed line and the table starts afresh.
+
+A round holds everything that refinement goes on from, so that a resumed table makes exactly the same points, values and misses as one run straight through, and makes only the runs of the rounds after it. That is the grid's index, values and runs, and for a search grid the index its guesses interpolate, its widest final interval and its cache of checks that held, which lets a check asked again cost no runs. It also holds the cells still failing, in the order that refinement met them, since that order sets the order of the misses. A pulse width line keeps the intervals that it checks next and those still failing instead. The runs that a table's finished file gives count each run once, and the step's count holds only the runs made now.
+
 A void stops its own table at once and prints its message. The cell's other tables go on, because none of them needs another's result, and the cell then stops with every void that it met, writes no result and keeps every table that finished. ``--cells`` runs some cells alone and keeps their results for ``wisket liberty``, and ``--kept`` moves the folder, which ``make test`` uses to characterise the CI sample afresh in build/sample.
 
 Characterisation

@@ -397,3 +397,55 @@ def test_a_bend_that_the_middle_of_an_interval_hides_is_refined():
     line.fill(LocalWorkers())
     line.refine(LocalWorkers())
     assert 0.25 in line.index and not line.misses
+
+
+# Refinement kept after each round and resumed
+class CountingWorkers(LocalWorkers):
+    def __init__(self):
+        self.jobs = []
+
+    def map(self, function, jobs):
+        self.jobs += [(getattr(function, "keywords", {}).get("within"), job) for job in jobs]
+        return super().map(function, jobs)
+
+
+def bent_delay_grid():
+    return DelayGrid("synthetic", bent_in_load, lambda s, c: [(s, c)], lambda entries: entries[0],
+                     [0.0, 1.0, 2.0], [0.0, 0.1, 0.3])
+
+
+def bumped_search_grid():
+    return SearchGrid("hold rise of D", "rise_constraint", Searches(lambda s, c: bump(s) + 1e-12 * c),
+                      lambda s, c, guess: (s, c, guess), [0.0, 1.0, 2.0], [0.0, 1.0, 2.0])
+
+
+def bumped_line():
+    return SearchLine("pulse width of CLK high", "rise_constraint", bump_line,
+                      lambda x, side, guess: (x, side, guess), 1, [0.0, 1.0, 2.0])
+
+
+def plain(data):
+    return json.loads(json.dumps(data))
+
+
+def refined_in_rounds(grid, workers, most, rounds=None):
+    """Refine a grid, noting each round's kept state and the jobs run by then."""
+    rounds = [] if rounds is None else rounds
+    grid.refine(workers, most=most, kept=lambda state: rounds.append((plain(state), len(workers.jobs))))
+    return rounds
+
+
+@pytest.mark.parametrize("make, most", [(bent_delay_grid, 13), (bumped_search_grid, 7), (bumped_search_grid, 6),
+                                        (bumped_line, 6), (bumped_line, 5)])
+def test_a_refinement_resumed_after_any_round_ends_as_one_run_straight_through(make, most):
+    straight, workers = make(), CountingWorkers()
+    straight.fill(workers)
+    rounds = refined_in_rounds(straight, workers, most)
+    assert len(rounds) >= 3 and [state["round"] for state, _ in rounds] == list(range(1, len(rounds) + 1))
+    for k, (state, jobs) in enumerate(rounds):
+        resumed, again = make().restore_round(state), CountingWorkers()
+        later = refined_in_rounds(resumed, again, most)
+        assert plain(resumed.state()) == plain(straight.state())
+        assert resumed.misses == straight.misses
+        assert again.jobs == workers.jobs[jobs:]
+        assert [(state, number + jobs) for state, number in later] == rounds[k + 1:]

@@ -4,13 +4,15 @@ import pytest
 
 from wisket import characterize as ch
 from wisket import kept, liberty
+from wisket.cells import cell_kind
 from wisket.decks import VoidPoint
 from wisket.grid import DelayGrid, SearchGrid, SearchLine
 
-from test_characterize import StubWorkers
+from test_characterize import KinkedHold, StubWorkers
 
 CELL = "sg13g2_dfrbp_1"
 LAST = "pulse width of RESET_B low"
+KINKED = "hold fall of D"
 
 
 class VoidsAtLastTable(StubWorkers):
@@ -165,3 +167,88 @@ def test_a_search_grid_kept_with_another_table_is_refused_and_left_as_it_was():
     with pytest.raises(ValueError, match="other tables"):
         grid.restore(state)
     assert grid.values == {} and grid.runs == 0
+
+
+def kinked_grid(netlist):
+    return next(grid for grid in ch.constraint_tables(cell_kind(CELL), CELL, "tt", str(netlist)) if grid.name == KINKED)
+
+
+def plain(data):
+    return json.loads(json.dumps(data))
+
+
+def straight_rounds(netlist):
+    """The hold of D falling refined straight through, with its state and jobs after each round."""
+    grid, workers, rounds = kinked_grid(netlist), KinkedHold(), []
+    grid.fill(workers)
+    grid.refine(workers, kept=lambda state: rounds.append((plain(state), len(workers.jobs))))
+    return grid, workers, rounds
+
+
+def test_a_table_stopped_after_a_round_goes_on_from_it_and_leaves_no_round_file(tmp_path, netlist, capsys):
+    straight, workers, rounds = straight_rounds(netlist)
+    assert len(rounds) >= 3 and straight.misses
+    for k, (state, jobs) in enumerate(rounds):
+        folder = tmp_path / f"stopped after round {k + 1}"
+        shelf = kept.Store(folder, CELL, "tt", netlist)
+        shelf.keep_round(KINKED, ch.grid_start(kinked_grid(netlist), True), state)
+        resumed, again = kinked_grid(netlist), KinkedHold()
+        made = ch.run_grid(kept.Store(folder, CELL, "tt", netlist), again, resumed, True, [])
+        assert f"goes on after round {k + 1}" in capsys.readouterr().out
+        assert plain(resumed.state()) == plain(straight.state()) and resumed.misses == straight.misses
+        assert again.jobs == workers.jobs[jobs:] and made == straight.runs - state["runs"]
+        assert [path.name for path in folder.iterdir()] == [kept.file_name(KINKED)]
+        assert json.loads((folder / kept.file_name(KINKED)).read_text())["runs"] == straight.runs
+
+
+def test_a_finished_run_keeps_its_rounds_on_the_way_and_none_at_the_end(tmp_path, netlist, monkeypatch):
+    written = []
+    keep_round = kept.Store.keep_round
+
+    def noting(self, name, start, state):
+        keep_round(self, name, start, state)
+        written.append(kept.round_name(name))
+
+    monkeypatch.setattr(kept.Store, "keep_round", noting)
+    run(tmp_path, netlist, KinkedHold())
+    assert kept.round_name(KINKED) in written
+    assert not [name for name in kept_files(tmp_path) if not name.endswith(".json") or ".round." in name]
+
+
+@pytest.mark.parametrize("other", ["code", "start"])
+def test_a_round_kept_under_another_key_is_not_taken(tmp_path, netlist, capsys, other):
+    straight, workers, rounds = straight_rounds(netlist)
+    shelf, start = store(tmp_path, netlist), ch.grid_start(kinked_grid(netlist), True)
+    if other == "code":
+        shelf.code = "another version"
+    else:
+        start = {**start, "index": [start["index"][0][:-1], start["index"][1]]}
+    shelf.keep_round(KINKED, start, rounds[1][0])
+    fresh, again = kinked_grid(netlist), KinkedHold()
+    assert ch.run_grid(store(tmp_path, netlist), again, fresh, True, []) == straight.runs
+    assert "made under another key" in capsys.readouterr().out
+    assert again.jobs == workers.jobs and plain(fresh.state()) == plain(straight.state())
+
+
+def outside_its_grid(path):
+    record = json.loads(path.read_text())
+    record["state"]["failing"][0][0] = [7.0, 8.0]
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("spoil, said", [
+    (lambda path: path.write_text(path.read_text()[:200]), "is garbled"),
+    (lambda path: path.write_text("[]"), "is garbled"),
+    (lambda path: path.write_text(json.dumps({**json.loads(path.read_text()), "state": None})), "is garbled"),
+    (lambda path: path.write_text(json.dumps({"state": json.loads(path.read_text())["state"]})), "is garbled"),
+    (outside_its_grid, "does not read back"),
+])
+def test_a_garbled_round_is_passed_over_and_said_so(tmp_path, netlist, capsys, spoil, said):
+    straight, workers, rounds = straight_rounds(netlist)
+    shelf = store(tmp_path, netlist)
+    shelf.keep_round(KINKED, ch.grid_start(kinked_grid(netlist), True), rounds[1][0])
+    spoil(tmp_path / "kept" / CELL / kept.round_name(KINKED))
+    fresh, again = kinked_grid(netlist), KinkedHold()
+    assert ch.run_grid(store(tmp_path, netlist), again, fresh, True, []) == straight.runs
+    assert said in capsys.readouterr().out
+    assert again.jobs == workers.jobs and plain(fresh.state()) == plain(straight.state())

@@ -195,19 +195,48 @@ def grid_start(grid, refine):
     return {"index": [list(grid.slews), list(grid.loads)], "refine": refine}
 
 
+def resume_round(store, grid, start):
+    """Restore a grid from its last kept round; gives the runs that round had made, or None where there is none."""
+    state = store.take_round(grid.name, start)
+    if state is None:
+        return None
+    try:
+        grid.restore_round(state)
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"  kept round of {grid.name} does not read back ({error}); it starts afresh", flush=True)
+        return None
+    print(f"    {grid.name}: goes on after round {grid.rounds}, {grid.runs} runs made before", flush=True)
+    return grid.runs
+
+
 def run_grid(store, workers, grid, refine, voids):
-    """Fill a grid, refine it unless its index is fixed, and keep it; a kept grid is read back instead."""
+    """Fill a grid, refine it unless its index is fixed, and keep it; a kept grid is read back instead.
+
+    A refined grid is kept after each round as well, and one that has a round
+    kept under the same key goes on from it. The runs given are those made now.
+    """
+    start = grid_start(grid, refine)
+    earlier = []
+
+    def keep_round(state):
+        store.keep_round(grid.name, start, state)
+
     def compute():
         began = clock.monotonic()
-        grid.fill(workers)
+        before = resume_round(store, grid, start) if refine and store is not None else None
+        if before is None:
+            grid.fill(workers)
+        else:
+            earlier.append(before)
         if refine:
-            grid.refine(workers)
+            grid.refine(workers, kept=None if store is None else keep_round)
         if isinstance(grid, (SearchGrid, SearchLine)):
             size = f"{len(grid.slews)} by {len(grid.loads)}" if isinstance(grid, SearchGrid) else f"{len(grid.index)}"
             print(f"    {grid.name}: {size} points, {grid.runs} runs in {clock.monotonic() - began:.0f} s", flush=True)
         return grid.state(), grid.runs
 
-    return kept_table(store, grid.name, grid_start(grid, refine), compute, grid.restore, voids)
+    runs = kept_table(store, grid.name, start, compute, grid.restore, voids)
+    return None if runs is None else runs - sum(earlier)
 
 
 def search_tables(workers, grids, refine=True, store=None, voids=None):

@@ -89,6 +89,8 @@ class DelayGrid:
         self.values = {}
         self.runs = 0
         self.misses = []
+        self.rounds = 0
+        self.resumed = None
 
     def evaluate(self, workers, points):
         points = [p for p in dict.fromkeys(points) if p not in self.values]
@@ -132,15 +134,54 @@ class DelayGrid:
                 "values": [[s, c, entries] for (s, c), entries in self.values.items()]}
 
     def restore(self, state):
-        """Take a kept grid back; one that lacks a point of its own index is refused."""
+        """Take a kept grid back; one that lacks a point of its own index is refused and leaves the grid as it was."""
         values = {(float(s), float(c)): dict(entries) for s, c, entries in state["values"]}
         slews, loads = [float(s) for s in state["slews"]], [float(c) for c in state["loads"]]
         missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
         if missing or not slews or not loads:
             raise ValueError(f"kept grid {self.name} lacks {len(missing)} of its points")
+        runs, misses = int(state["runs"]), list(state["misses"])
         self.slews, self.loads, self.values = slews, loads, values
-        self.runs, self.misses = int(state["runs"]), list(state["misses"])
+        self.runs, self.misses = runs, misses
         return self
+
+    def round_state(self, failing=None):
+        """The grid part way through refinement, to be kept after a round.
+
+        failing is None after the first fill, whose cells are not checked yet,
+        and otherwise holds the cells still failing in the order refinement met
+        them, which is the order their misses are reported in.
+        """
+        state = {**self.state(), "round": self.rounds}
+        if failing is not None:
+            state["failing"] = [[list(cell[0]), list(cell[1]), ratio, list(point)]
+                                for cell, (ratio, point) in failing.items()]
+        return state
+
+    def _failing_of(self, state):
+        if "failing" not in state:
+            return None
+        slews, loads = [float(s) for s in state["slews"]], [float(c) for c in state["loads"]]
+        cells = {((s0, s1), (c0, c1)) for s0, s1 in zip(slews, slews[1:]) for c0, c1 in zip(loads, loads[1:])}
+        failing = {}
+        for (s0, s1), (c0, c1), ratio, (s, c) in state["failing"]:
+            cell = ((float(s0), float(s1)), (float(c0), float(c1)))
+            if cell not in cells:
+                raise ValueError(f"kept round of {self.name} fails a cell outside its grid")
+            failing[cell] = (float(ratio), (float(s), float(c)))
+        return failing
+
+    def restore_round(self, state):
+        """Take back a grid kept after a round, so that refine goes on from there."""
+        failing, rounds = self._failing_of(state), int(state["round"])
+        self.restore(state)
+        self.rounds, self.resumed = rounds, (failing,)
+        return self
+
+    def _kept_round(self, kept, failing=None):
+        self.rounds += 1
+        if kept is not None:
+            kept(self.round_state(failing))
 
     def failing(self, workers, cells):
         """The worst check of each cell that misses half the bound, as (ratio, point)."""
@@ -182,9 +223,19 @@ class DelayGrid:
         return tuple([side_point(a, b, sides) for (a, b), (sides, _) in by_worst(wanted[axis], most - len(index))]
                      for axis, index in ((0, self.slews), (1, self.loads)))
 
-    def refine(self, workers, most=MOST_POINTS):
-        """Add points where cells miss, until none does or the axes they need hold most points."""
-        failing = self.failing(workers, self.cells())
+    def refine(self, workers, most=MOST_POINTS, kept=None):
+        """Add points where cells miss, until none does or the axes they need hold most points.
+
+        kept, where given, takes the grid's round state after the first fill
+        and after each refill. A grid restored from a round goes on from there.
+        """
+        if self.resumed is None:
+            self._kept_round(kept)
+            failing = None
+        else:
+            (failing,), self.resumed = self.resumed, None
+        if failing is None:
+            failing = self.failing(workers, self.cells())
         while failing:
             new_slews, new_loads = self.splits(workers, failing, most)
             if not new_slews and not new_loads:
@@ -196,6 +247,7 @@ class DelayGrid:
             cells = self.cells()
             failing = {cell: worst for cell, worst in failing.items() if cell in cells}
             failing.update(self.failing(workers, [cell for cell in cells if cell not in old]))
+            self._kept_round(kept, failing)
         self.settle(failing)
 
     def settle(self, failing):
@@ -299,10 +351,23 @@ class SearchGrid(DelayGrid):
     def restore(self, state):
         if any(set(entries) != {self.table_name} for _, _, entries in state["values"]):
             raise ValueError(f"kept grid {self.name} holds other tables than {self.table_name}")
-        super().restore(state)
         known = state["known"]
-        self.known = None if known is None else ([float(s) for s in known[0]], [float(c) for c in known[1]])
-        self.widest = float(state["widest"])
+        known = None if known is None else ([float(s) for s in known[0]], [float(c) for c in known[1]])
+        widest = float(state["widest"])
+        super().restore(state)
+        self.known, self.widest = known, widest
+        return self
+
+    def round_state(self, failing=None):
+        # a check already settled costs no runs when it comes again
+        verified = [[s, c, value, holds] for ((s, c), value), holds in self.verified.items()]
+        return {**super().round_state(failing), "verified": verified}
+
+    def restore_round(self, state):
+        verified = {((float(s), float(c)), None if value is None else float(value)): bool(holds)
+                    for s, c, value, holds in state["verified"]}
+        super().restore_round(state)
+        self.verified = verified
         return self
 
     def fill(self, workers):
@@ -335,6 +400,8 @@ class SearchLine:
         self.runs = 0
         self.widest = 0.0
         self.misses = []
+        self.rounds = 0
+        self.resumed = None
 
     def table(self):
         return [self.entry(x) for x in self.index]
@@ -375,23 +442,61 @@ class SearchLine:
         index = [float(x) for x in state["index"]]
         if not index or any(x not in values or len(values[x]) != self.sides for x in index):
             raise ValueError(f"kept line {self.name} lacks points of its index or sides")
-        self.index, self.values = index, values
-        self.known = None if state["known"] is None else [float(x) for x in state["known"]]
-        self.runs, self.widest, self.misses = int(state["runs"]), float(state["widest"]), list(state["misses"])
+        known = None if state["known"] is None else [float(x) for x in state["known"]]
+        runs, widest, misses = int(state["runs"]), float(state["widest"]), list(state["misses"])
+        self.index, self.values, self.known = index, values, known
+        self.runs, self.widest, self.misses = runs, widest, misses
         return self
+
+    def round_state(self, progress=None):
+        """The line part way through refinement, with the intervals to check next and those still failing."""
+        state = {**self.state(), "round": self.rounds}
+        if progress is not None:
+            intervals, failing = progress
+            state["intervals"] = [list(interval) for interval in intervals]
+            state["failing"] = [[a, b, sorted(shares), worst] for (a, b), (shares, worst) in failing.items()]
+        return state
+
+    def restore_round(self, state):
+        """Take back a line kept after a round, so that refine goes on from there."""
+        progress = None
+        if "intervals" in state:
+            intervals = [(float(a), float(b)) for a, b in state["intervals"]]
+            failing = {(float(a), float(b)): [{float(share) for share in shares}, float(worst)]
+                       for a, b, shares, worst in state["failing"]}
+            index = [float(x) for x in state["index"]]
+            within = set(zip(index, index[1:]))
+            if any(interval not in within for interval in intervals + list(failing)):
+                raise ValueError(f"kept round of {self.name} holds an interval outside its index")
+            progress = (intervals, failing)
+        rounds = int(state["round"])
+        self.restore(state)
+        self.rounds, self.resumed = rounds, (progress,)
+        return self
+
+    def _kept_round(self, kept, progress=None):
+        self.rounds += 1
+        if kept is not None:
+            kept(self.round_state(progress))
 
     def worst(self, x):
         table_value = interpolate_line(self.index, self.table(), x)
         return error_ratio(table_value, self.entry(x)), table_value, self.entry(x)
 
-    def refine(self, workers, most=MOST_POINTS):
+    def refine(self, workers, most=MOST_POINTS, kept=None):
         """Add points where intervals miss, until none does or the index holds most points.
 
         A check that misses is a search already run, so the point that an
-        interval gains costs nothing more.
+        interval gains costs nothing more. kept, where given, takes the line's
+        round state after the first fill and after each round of checks that
+        adds points; a line restored from a round goes on from there.
         """
-        intervals = list(zip(self.index[:-1], self.index[1:]))
-        failing = {}
+        if self.resumed is None:
+            self._kept_round(kept)
+            progress = None
+        else:
+            (progress,), self.resumed = self.resumed, None
+        intervals, failing = progress or (list(zip(self.index[:-1], self.index[1:])), {})
         while True:
             checks = {(a, b): [(share, along(a, b, share)) for share in LINE_SHARES] for a, b in intervals}
             self.evaluate(workers, [x for points in checks.values() for _, x in points])
@@ -409,6 +514,7 @@ class SearchLine:
             self.known = list(self.index)
             intervals = [(a, b) for a, b in zip(self.index[:-1], self.index[1:]) if a not in old or b not in old]
             failing = {interval: entry for interval, entry in failing.items() if interval not in dict(chosen)}
+            self._kept_round(kept, (intervals, failing))
         for a, b in sorted(failing):
             for share in LINE_SHARES:
                 ratio, table_value, value = self.worst(along(a, b, share))

@@ -4,6 +4,8 @@ A table is kept once it is finished, in build/characterize/CORNER/CELL/, so a
 run that voids loses only the table that voided. A run started again takes a
 kept table only where its key matches: the netlist's content, the corner,
 the index points it started from, whether it was refined, and the code.
+A table being refined is also kept after each round in a round file beside
+it, so that a run that ends part way goes on from its last round.
 """
 
 import hashlib
@@ -42,6 +44,29 @@ def file_name(name):
     return f"{stem}.json"
 
 
+def round_name(name):
+    """The file of a table kept part way, e.g. 'setup rise of D' to setup_rise_of_D.round.json."""
+    return file_name(name)[:-len(".json")] + ".round.json"
+
+
+def write_whole(path, record):
+    """Write a record so that the file appears whole or not at all."""
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(record) + "\n")
+    os.replace(partial, path)
+
+
+def read_record(path, fields):
+    """A kept record with a state and the named fields; raises KeptError or ValueError where garbled."""
+    kept = json.loads(path.read_text())
+    if not isinstance(kept, dict) or not isinstance(kept.get("state"), dict):
+        raise KeptError("no state")
+    for field in fields:
+        if field not in kept:
+            raise KeptError(f"no {field}")
+    return kept
+
+
 class Store:
     """The kept tables of one cell at one corner."""
 
@@ -70,12 +95,7 @@ class Store:
         if not path.is_file():
             return None
         try:
-            kept = json.loads(path.read_text())
-            if not isinstance(kept, dict) or not isinstance(kept.get("state"), dict):
-                raise KeptError("no state")
-            for field in ("key", "runs", "seconds"):
-                if field not in kept:
-                    raise KeptError(f"no {field}")
+            kept = read_record(path, ("key", "runs", "seconds"))
         except (ValueError, KeptError) as error:
             print(f"  kept {path} is garbled ({error}); {name} runs again", flush=True)
             return None
@@ -85,11 +105,34 @@ class Store:
         return kept["state"]
 
     def keep(self, name, start, state, runs, seconds):
-        """Write a finished table; the file appears whole or not at all."""
+        """Write a finished table, whole or not at all, in place of its last round."""
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / file_name(name)
         record = {"key": self.key(name, start), "runs": runs, "seconds": round(seconds, 1), "state": state}
-        partial = path.with_name(path.name + ".partial")
-        partial.write_text(json.dumps(record) + "\n")
-        os.replace(partial, path)
+        write_whole(path, record)
+        (self.folder / round_name(name)).unlink(missing_ok=True)
         self.made.append({"table": name, "runs": runs, "seconds": round(seconds, 1)})
+
+    def keep_round(self, name, start, state):
+        """Write a table part way through refinement, whole or not at all, over its round before."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_whole(self.folder / round_name(name), {"key": self.key(name, start), "state": state})
+
+    def take_round(self, name, start):
+        """The state of a table kept part way under this key, or None where it starts afresh.
+
+        A round file that is garbled or kept under another key is passed over
+        and says so.
+        """
+        path = self.folder / round_name(name)
+        if not path.is_file():
+            return None
+        try:
+            kept = read_record(path, ("key",))
+        except (ValueError, KeptError) as error:
+            print(f"  kept round {path} is garbled ({error}); {name} starts afresh", flush=True)
+            return None
+        if kept["key"] != json.loads(json.dumps(self.key(name, start))):
+            print(f"  kept round {path} was made under another key; {name} starts afresh", flush=True)
+            return None
+        return kept["state"]

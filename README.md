@@ -11,7 +11,7 @@ The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 2
 | `make library` | sets up a virtual environment in build/venv, checks the cell names against the kit, extracts the cells with `signoff extract` and characterises the library at tt into lib/wisket_tt.lib and lib/sample/ |
 | `make test` | sets up the same environment, extracts the cells, runs the pytest tests, characterises the CI sample (the CLK arcs, setup of D rising, the CLK low pulse width, pin capacitance and leakage of sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/ on the index points of the committed lib/wisket_tt.lib, and maps or links small designs onto that sample and the committed library with Yosys |
 
-Both run from the repository's root on a fresh clone. `wisket characterize` keeps each finished table in build/characterize/CORNER/CELL/, and run again it simulates only the tables that are not kept under the same netlist, corner, index points and code, so a void costs one table. `wisket characterize --cells ...` characterises some cells alone and keeps their results, and `wisket liberty --corner tt --cells ...` writes lib/wisket_tt.lib and its sample again, with no simulation, from the results kept for the cells named. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
+Both run from the repository's root on a fresh clone. `wisket characterize` keeps each finished table in build/characterize/CORNER/CELL/, and run again it simulates only the tables that are not kept under the same netlist, corner, index points and code, so a void costs one table. A table being refined is also kept after each round, and a run that ends part way goes on from its last round. `wisket characterize --cells ...` characterises some cells alone and keeps their results, and `wisket liberty --corner tt --cells ...` writes lib/wisket_tt.lib and its sample again, with no simulation, from the results kept for the cells named. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
 
 ## Tools
 
