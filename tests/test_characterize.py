@@ -217,6 +217,28 @@ def test_a_constraint_table_that_misses_is_left_out_with_its_pending_row():
     assert all(miss["error_ratio"] > 1 for miss in result["misses"])
 
 
+class KinkedPresetSlew(StubWorkers):
+    @staticmethod
+    def preset_arc(cell, corner, netlist, slew, load, clock_level, data_level):
+        entries, runs = StubWorkers.preset_arc(cell, corner, netlist, slew, load, clock_level, data_level)
+        # the fall slew of Q_N steps by 30 ps inside the first interval of the slew index
+        if slew > 0.02:
+            entries["Q_N/fall_transition"] += 30e-12
+        return entries, runs
+
+
+def test_a_delay_arc_that_misses_is_left_out_with_its_pending_row():
+    result = ch.characterize_cell("sg13g2_sdfbbp_1", "tt", KinkedPresetSlew(), "netlist")
+    found = groups(result)
+    assert ("Q_N", "SET_B", "clear") not in found
+    assert set(found[("Q", "SET_B", "preset")]) == {"cell_rise", "rise_transition"}
+    assert {miss["pending"] for miss in result["misses"]} == {"left_out:sg13g2_sdfbbp_1/tt/Q_N/SET_B/clear"}
+    assert all(miss["table"] == "Q_N/fall_transition" and miss["error_ratio"] > 1 for miss in result["misses"])
+    # the energy of the arc left out goes with it
+    assert not [group for group in result["internal_power"]
+                if (group["pin"], group["related_pin"]) == ("Q_N", "SET_B")]
+
+
 def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path, capsys):
     from wisket import liberty, sample
     from wisket.cli import main as wisket

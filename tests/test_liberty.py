@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from wisket import characterize, kit, liberty
+from wisket import characterize, kit, liberty, pending
+from wisket.cells import cell_kind
 from wisket.sample import SAMPLE_TABLES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -341,3 +342,51 @@ def test_every_unit_and_threshold_of_the_header_is_the_kits(tmp_path, corner):
     for path in [header] + ([LIBRARY] if corner == "tt" else []):
         ours = [item for item in library_attributes(path) if KIT_ATTRIBUTES.fullmatch(item[0])]
         assert sorted(ours) == sorted(theirs)
+
+
+def arc_problems(path, cell, listed):
+    """Delay arcs of the characteriser that the Liberty lacks with no row, or that it holds with one."""
+    found = {(t["pin"], t["related_pin"], t["timing_type"]) for t in liberty.read_tables(path, cell)}
+    problems = []
+    for _, arcs in characterize.delay_grids(cell_kind(cell), cell, "tt", "netlist"):
+        for pin, related, timing_type, _ in arcs:
+            key = pending.left_out_arc_key(cell, "tt", pin, related, timing_type)
+            if (pin, related, timing_type) not in found and key not in listed:
+                problems.append(f"{key} is left out and not listed")
+            elif (pin, related, timing_type) in found and key in listed:
+                problems.append(f"{key} is listed and written")
+    return problems
+
+
+def library_cells(path):
+    return re.findall(r"^  cell \((\w+)\) \{", Path(path).read_text(), re.MULTILINE)
+
+
+def test_every_delay_arc_is_written_or_listed():
+    listed = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+    assert library_cells(LIBRARY)
+    for cell in library_cells(LIBRARY):
+        assert arc_problems(LIBRARY, cell, listed) == []
+
+
+def without_timing(text, pin, related):
+    """The library without the first timing group of a pin of sg13g2_dfrbp_1 whose related pin is given."""
+    group = liberty.cell_group(text, CELL)
+    start = group.index(f"    pin ({pin}) {{")
+    related_at = group.index(f'related_pin : "{related}";', start)
+    opening = group.rindex("timing () {", start, related_at)
+    depth, end = 0, opening
+    for end in range(group.index("{", opening), len(group)):
+        depth += {"{": 1, "}": -1}.get(group[end], 0)
+        if depth == 0:
+            break
+    return text.replace(group, group[:opening] + group[end + 1:])
+
+
+def test_an_arc_left_out_must_stand_in_the_list_and_a_written_one_must_not(tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_text(without_timing(LIBRARY.read_text(), "Q_N", "RESET_B"))
+    key = "left_out:sg13g2_dfrbp_1/tt/Q_N/RESET_B/preset"
+    assert arc_problems(cut, CELL, set()) == [f"{key} is left out and not listed"]
+    assert arc_problems(cut, CELL, {key}) == []
+    assert arc_problems(LIBRARY, CELL, {key}) == [f"{key} is listed and written"]

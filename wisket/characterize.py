@@ -437,7 +437,10 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, ta
         misses += grid.misses
         for pin, related, timing_type, sense in groups:
             # an arc that misses between points stays out of the library, as does one the fixed grids left out
-            if any(miss["table"].startswith(f"{pin}/") for miss in grid.misses):
+            left_out = [miss for miss in grid.misses if miss["table"].startswith(f"{pin}/")]
+            for miss in left_out:
+                miss["pending"] = pending.left_out_arc_key(cell, corner, pin, related, timing_type)
+            if left_out:
                 continue
             if not refine and not any(key[:3] == (pin, related, timing_type) for key in fixed):
                 continue

@@ -39,6 +39,11 @@ def left_out_key(cell, corner, pin, timing_type, table):
     return f"left_out:{cell}/{corner}/{pin}/{timing_type}/{table}"
 
 
+def left_out_arc_key(cell, corner, pin, related_pin, timing_type):
+    """The row of a delay arc whose delay or slew missed between points and was left out of the Liberty."""
+    return f"left_out:{cell}/{corner}/{pin}/{related_pin}/{timing_type}"
+
+
 def accuracy_rows(rows):
     return [key for key, _ in rows if ACCURACY.match(key)]
 
