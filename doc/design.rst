@@ -713,6 +713,46 @@ With the fix, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids 
      - 31,858
      - 7,134
 
+The refinement by a count of points, described under points between the grid, was run on sg13g2_sdfbbp_1 by ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit a03ba29 on 21 December 2026 from 05:23 UTC, with 7 workers and a one-core probe beside it. It finished the delay grids and the pulse width tables below. Its 16 two-dimensional constraint tables ran side by side from 05:59 and none of them had finished when we stopped the run at 09:29 UTC, 3.5 hours later, to free the cores for CI before the session ended. A table was kept only once finished, so none of their runs was kept (design review K3). Each refined table is now kept after every round, and the next run goes on from there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Final index
+     - ngspice runs
+     - 7 workers (s)
+   * - outputs from CLK
+     - 7 by 8
+     - 1,116
+     - 400
+   * - outputs from RESET_B
+     - 7 by 8
+     - 1,116
+     - 234
+   * - outputs from SET_B, both outputs left out
+     - 13 by 13
+     - 5,140
+     - 1,002
+   * - pulse width of CLK high
+     - 8
+     - 268
+     - 3,350
+   * - pulse width of SET_B low
+     - 8
+     - 542
+     - 3,552
+   * - pulse width of CLK low
+     - 8
+     - 263
+     - 3,582
+   * - pulse width of RESET_B low
+     - 8
+     - 540
+     - 3,750
+
+The pulse width times are wall times from the start of the constraint step, shared with the 16 tables that ran beside them. All four pulse widths now hold between their points, where the run of 20 December left three out. The grid of SET_B used its 13 points on each axis and still misses in its slew tables, Q_N falling at 2.88 of the bound at a 2.24 ns slew into 7.65 fF and Q rising at 1.32 at a 2.39 ns slew into 1.7 fF. A probe on the same commit ran each side state at four of the points that missed. At 2.24 ns and 7.65 fF the delay of Q_N lies within 0.4 ps over the four states of CLK and D, while its fall slew is 104.8 ps with CLK low and 88.5 ps with CLK high. The state with the slowest delay flips between neighbouring points, so the table jumps between the two slews and no count of points makes it hold. That is design review W6, which now costs an arc, and the rule for side states changes before the cell goes in.
+
 sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
 
 .. list-table::

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,16 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - Each file is written beside its final name and renamed into place. A file that does not parse, has no state, or lacks a point of its own index runs again and says so.
      - tests/test_kept.py (a file missing, cut short, of another shape, without its state, or short of one grid point).
+   * - K3
+     - A table was kept only once finished. The run of sg13g2_sdfbbp_1 of 21 December refined its 16 two-dimensional constraint tables side by side for over three hours without finishing one, so a run stopped then, or the end of a session, loses all of them.
+     - high
+     - A refined table is kept after each round under the same key as the finished one, and a run started again goes on from its last round. The round holds everything that refinement goes on from, the checks that held and the cells still failing in the order refinement met them among it, so the resumed table makes the same points, values and misses as one run straight through. The finished file replaces the round file.
+     - tests/test_grid.py (a delay grid, a search grid and a pulse width line resumed after every round end as one run straight through, with only the later rounds' jobs). tests/test_kept.py (a table resumed through the store leaves no round file and counts its runs once, a round under other code or another start is not taken, five garbled round files are passed over and said so).
+   * - K4
+     - Reading back a kept grid set its index and values before it read its runs, widest interval or known index, so a record garbled late left the grid half overwritten and the run went on from those values.
+     - medium
+     - restore reads and converts every field first and changes the grid only when all have read.
+     - tests/test_grid.py (a search grid, a delay grid and a pulse width line each keep their state when a late field of the record is garbled). The same test fails on the code before the fix.
    * - W1
      - With any step callback registered in libngspice, ngspice cuts a step proposed past the final time to 1.1 delmin short of it and cannot converge on that sliver, so every run of our first probe voided at its stop time.
      - high
@@ -253,10 +263,10 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The sample is a fixed list of tables in wisket/sample.py, checked against the cell before any run, and every writer cuts a full result down to the same list.
      - tests/test_sample.py (a table the cell lacks fails before any run, a garbled or empty list fails, the cut keeps exactly the listed tables, a full run and a sample run write the same sample Liberty).
    * - W6
-     - A delay grid over side states takes the state with the slowest delay, and that state's slew and energy with it. On the RESET_B clear arc of sg13g2_dllrq_1 at 252 ps into 1 fF three states lie within 0.03 ps in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the rewrite under the step windows moved the fall_transition from 25.15 to 23.94 ps and the fall_power from 16.5 to 9.4 fJ.
-     - medium
-     - None yet. The usual library practice is the worst over the states for each table on its own, which would rewrite every table that has side states. That comes with the rewrite of the library under the remaining cells at tt, and until then the tables follow the slowest delay.
-     - tests/test_characterize.py (each output takes its own slowest state, with that state's slew, in either order) holds the present rule. The move itself is in doc/design.rst, from a probe that ran each state under both policies.
+     - A delay grid over side states takes the state with the slowest delay, and that state's slew and energy with it. On the RESET_B clear arc of sg13g2_dllrq_1 at 252 ps into 1 fF three states lie within 0.03 ps in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the rewrite under the step windows moved the fall_transition from 25.15 to 23.94 ps and the fall_power from 16.5 to 9.4 fJ. On sg13g2_sdfbbp_1 the same tie costs the SET_B arcs. At a 2.24 ns SET_B slew into 7.65 fF the four states of CLK and D give Q_N falling within 0.4 ps of each other, while the fall slew of Q_N is 104.8 ps with CLK low and 88.5 ps with CLK high. The slowest state flips between neighbouring points, so the slew table jumps, and the run of 21 December refined that grid to 13 by 13 points and still left Q_N at 2.88 of the bound and Q at 1.32.
+     - high
+     - None yet. The usual library practice is the worst over the states for each table on its own, which would rewrite every table that has side states. Another is an arc for each level of CLK, with a when, since within one level the states of D agree to 0.1 ps in slew. Which of the two fits depends on whether signoff takes the slew of a side state from its slowest delay or as the worst over the states, which we have not tried yet. The rule must change for all five cells at once, and it comes with the run that puts sg13g2_sdfbbp_1 into the Liberty. Until then the tables follow the slowest delay.
+     - tests/test_characterize.py (each output takes its own slowest state, with that state's slew, in either order) holds the present rule. The move itself is in doc/design.rst, from a probe that ran each state under both policies, and the tie on sg13g2_sdfbbp_1 from a probe that ran each state at four points where the grid missed. A delay arc that misses is left out with its row in signoff/pending (tests/test_characterize.py, tests/test_liberty.py).
    * - C5
      - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
      - medium

@@ -449,3 +449,18 @@ def test_a_refinement_resumed_after_any_round_ends_as_one_run_straight_through(m
         assert resumed.misses == straight.misses
         assert again.jobs == workers.jobs[jobs:]
         assert [(state, number + jobs) for state, number in later] == rounds[k + 1:]
+
+
+@pytest.mark.parametrize("make, field", [(bumped_search_grid, "widest"), (bumped_search_grid, "runs"),
+                                         (bent_delay_grid, "runs"), (bumped_line, "widest")])
+def test_a_kept_state_garbled_late_leaves_the_grid_as_it_was(make, field):
+    grid = make()
+    grid.fill(LocalWorkers())
+    before = plain(grid.state())
+    other = make()
+    other.fill(LocalWorkers())
+    other.refine(LocalWorkers(), most=5)
+    spoiled = {**plain(other.state()), field: "garbled"}
+    with pytest.raises(ValueError):
+        grid.restore(spoiled)
+    assert plain(grid.state()) == before
