@@ -390,3 +390,12 @@ def test_an_arc_left_out_must_stand_in_the_list_and_a_written_one_must_not(tmp_p
     assert arc_problems(cut, CELL, set()) == [f"{key} is left out and not listed"]
     assert arc_problems(cut, CELL, {key}) == []
     assert arc_problems(LIBRARY, CELL, {key}) == [f"{key} is listed and written"]
+
+
+def test_arcs_of_a_missing_or_garbled_library_fail(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        arc_problems(tmp_path / "absent.lib", CELL, set())
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(LIBRARY.read_text().replace('related_pin : "CLK";', 'related_pin "CLK"', 1))
+    with pytest.raises(liberty.LibertyError):
+        arc_problems(garbled, CELL, set())

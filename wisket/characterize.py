@@ -216,18 +216,19 @@ def run_grid(store, workers, grid, refine, voids):
     kept under the same key goes on from it. The runs given are those made now.
     """
     start = grid_start(grid, refine)
-    earlier = []
+    made_before = 0
 
     def keep_round(state):
         store.keep_round(grid.name, start, state)
 
     def compute():
+        nonlocal made_before
         began = clock.monotonic()
         before = resume_round(store, grid, start) if refine and store is not None else None
         if before is None:
             grid.fill(workers)
         else:
-            earlier.append(before)
+            made_before = before
         if refine:
             grid.refine(workers, kept=None if store is None else keep_round)
         if isinstance(grid, (SearchGrid, SearchLine)):
@@ -236,7 +237,7 @@ def run_grid(store, workers, grid, refine, voids):
         return grid.state(), grid.runs
 
     runs = kept_table(store, grid.name, start, compute, grid.restore, voids)
-    return None if runs is None else runs - sum(earlier)
+    return None if runs is None else runs - made_before
 
 
 def search_tables(workers, grids, refine=True, store=None, voids=None):

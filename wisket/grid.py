@@ -72,7 +72,29 @@ def by_worst(wanted, room):
     return ranked[:max(room, 0)]
 
 
-class DelayGrid:
+class Rounds:
+    """Refinement kept after each round, and taken back to go on from there.
+
+    rounds counts the rounds kept so far, so a grid that starts refining with
+    none is fresh. carried holds what a restored round goes on from.
+    """
+
+    rounds = 0
+    carried = None
+
+    def _kept_round(self, kept, carried=None):
+        self.rounds += 1
+        if kept is not None:
+            kept(self.round_state(carried))
+
+    def _resume(self, state, carried):
+        rounds = int(state["round"])
+        self.restore(state)
+        self.rounds, self.carried = rounds, carried
+        return self
+
+
+class DelayGrid(Rounds):
     """One output's delay and slew tables over input slew and load, with points added where they miss.
 
     point(slew, load) gives the jobs of one grid point, and reduce(results)
@@ -89,8 +111,6 @@ class DelayGrid:
         self.values = {}
         self.runs = 0
         self.misses = []
-        self.rounds = 0
-        self.resumed = None
 
     def evaluate(self, workers, points):
         points = [p for p in dict.fromkeys(points) if p not in self.values]
@@ -173,15 +193,7 @@ class DelayGrid:
 
     def restore_round(self, state):
         """Take back a grid kept after a round, so that refine goes on from there."""
-        failing, rounds = self._failing_of(state), int(state["round"])
-        self.restore(state)
-        self.rounds, self.resumed = rounds, (failing,)
-        return self
-
-    def _kept_round(self, kept, failing=None):
-        self.rounds += 1
-        if kept is not None:
-            kept(self.round_state(failing))
+        return self._resume(state, self._failing_of(state))
 
     def failing(self, workers, cells):
         """The worst check of each cell that misses half the bound, as (ratio, point)."""
@@ -229,11 +241,9 @@ class DelayGrid:
         kept, where given, takes the grid's round state after the first fill
         and after each refill. A grid restored from a round goes on from there.
         """
-        if self.resumed is None:
+        if not self.rounds:
             self._kept_round(kept)
-            failing = None
-        else:
-            (failing,), self.resumed = self.resumed, None
+        failing, self.carried = self.carried, None
         if failing is None:
             failing = self.failing(workers, self.cells())
         while failing:
@@ -380,7 +390,7 @@ class SearchGrid(DelayGrid):
         self.known = (list(self.slews), list(self.loads))
 
 
-class SearchLine:
+class SearchLine(Rounds):
     """A pulse width table along one transition, each entry the widest of one or more searches.
 
     The first fill runs the index in order, each search starting from the one
@@ -400,8 +410,6 @@ class SearchLine:
         self.runs = 0
         self.widest = 0.0
         self.misses = []
-        self.rounds = 0
-        self.resumed = None
 
     def table(self):
         return [self.entry(x) for x in self.index]
@@ -469,15 +477,7 @@ class SearchLine:
             if any(interval not in within for interval in intervals + list(failing)):
                 raise ValueError(f"kept round of {self.name} holds an interval outside its index")
             progress = (intervals, failing)
-        rounds = int(state["round"])
-        self.restore(state)
-        self.rounds, self.resumed = rounds, (progress,)
-        return self
-
-    def _kept_round(self, kept, progress=None):
-        self.rounds += 1
-        if kept is not None:
-            kept(self.round_state(progress))
+        return self._resume(state, progress)
 
     def worst(self, x):
         table_value = interpolate_line(self.index, self.table(), x)
@@ -491,11 +491,9 @@ class SearchLine:
         round state after the first fill and after each round of checks that
         adds points; a line restored from a round goes on from there.
         """
-        if self.resumed is None:
+        if not self.rounds:
             self._kept_round(kept)
-            progress = None
-        else:
-            (progress,), self.resumed = self.resumed, None
+        progress, self.carried = self.carried, None
         intervals, failing = progress or (list(zip(self.index[:-1], self.index[1:])), {})
         while True:
             checks = {(a, b): [(share, along(a, b, share)) for share in LINE_SHARES] for a, b in intervals}
