@@ -7,16 +7,31 @@ from wisket.decks import VoidPoint
 from wisket.search import Edge
 
 
-def test_slowest_side_state_in_either_order():
-    fast = {"Q/cell_fall": 200e-12, "Q/fall_transition": 18e-12, "Q_N/cell_rise": 250e-12, "Q_N/rise_transition": 30e-12}
-    slow = {"Q/cell_fall": 240e-12, "Q/fall_transition": 16e-12, "Q_N/cell_rise": 210e-12, "Q_N/rise_transition": 33e-12}
+def test_worst_of_side_states_entry_by_entry_in_either_order():
+    fast = {"Q/cell_fall": 200e-12, "Q/fall_transition": 18e-12, "Q/fall_power": 9e-15,
+            "Q_N/cell_rise": 250e-12, "Q_N/rise_transition": 30e-12}
+    slow = {"Q/cell_fall": 240e-12, "Q/fall_transition": 16e-12, "Q/fall_power": 16e-15,
+            "Q_N/cell_rise": 210e-12, "Q_N/rise_transition": 33e-12}
     for order in ([fast, slow], [slow, fast]):
-        picked = ch.slowest(order)
-        # each output takes its own slowest state, with that state's slew
-        assert picked == {"Q/cell_fall": 240e-12, "Q/fall_transition": 16e-12,
-                          "Q_N/cell_rise": 250e-12, "Q_N/rise_transition": 30e-12}
+        # the slew of Q comes from the state with the shorter delay
+        assert ch.worst_of_states(order) == {
+            "Q/cell_fall": 240e-12, "Q/fall_transition": 18e-12, "Q/fall_power": 16e-15,
+            "Q_N/cell_rise": 250e-12, "Q_N/rise_transition": 33e-12}
     with pytest.raises(VoidPoint):
-        ch.slowest([])
+        ch.worst_of_states([])
+    short = {k: v for k, v in slow.items() if k != "Q/fall_power"}
+    for order in ([fast, short], [short, fast]):
+        with pytest.raises(VoidPoint):
+            ch.worst_of_states(order)
+
+
+def test_states_that_tie_in_delay_give_a_smooth_slew():
+    # two states that swap the slowest delay at every step, with slews 16 ps apart as on SET_B
+    points = [{"clk_low": {"Q_N/cell_fall": 300e-12 + (i % 2) * 0.2e-12, "Q_N/fall_transition": 104.8e-12 + i * 1e-12},
+               "clk_high": {"Q_N/cell_fall": 300.1e-12, "Q_N/fall_transition": 88.5e-12 + i * 1e-12}}
+              for i in range(4)]
+    slews = [ch.worst_of_states(list(states.values()))["Q_N/fall_transition"] for states in points]
+    assert slews == pytest.approx([104.8e-12 + i * 1e-12 for i in range(4)])
 
 
 class StubWorkers:
@@ -135,7 +150,7 @@ def test_every_arc_and_check_of_the_scan_flip_flop():
     assert set(found[("Q", "SET_B", "preset")]) == {"cell_rise", "rise_transition"}
     assert set(found[("Q_N", "SET_B", "clear")]) == {"cell_fall", "fall_transition"}
     assert set(found[("Q", "RESET_B", "clear")]) == {"cell_fall", "fall_transition"}
-    # the slowest of the four ways in, D or SCD with the other mux pins either way
+    # the worst of the four ways in, D or SCD with the other mux pins either way
     assert found[("Q", "CLK", "rising_edge")]["cell_rise"]["values"][0][0] == pytest.approx(
         (150 + 40 * 0.0186 + 3 * 1 + 3) * 1e-3)
     # at the 49 grid points and four checks in each of the 36 cells between them

@@ -61,7 +61,7 @@ def test_the_latch_with_reset_closes_on_gate_n_rising():
     assert set(clear["tables"]) == {"cell_fall", "fall_transition"}
     # a release that the open latch passes on raises Q, as the kit's preset arc
     assert set(found[("Q", "RESET_B", "preset")]["tables"]) == {"cell_rise", "rise_transition"}
-    # the slowest side state is the shut latch with D high
+    # the longest delay comes from the shut latch with D high
     assert clear["tables"]["cell_fall"]["values"][0][0] == pytest.approx((150 + 30 * 0.0186 + 3 + 4 + 2) * 1e-3)
     # GATE_N opens low, so its pulse is a fall constraint
     assert set(found[("GATE_N", "GATE_N", "min_pulse_width")]["tables"]) == {"fall_constraint"}

@@ -41,17 +41,20 @@ class Step:
             print(f"  {self.name}: {self.runs} runs in {seconds:.0f} s", flush=True)
 
 
-def slowest(results):
-    """For each output, its entries from the side state in which its delay is longest."""
+def worst_of_states(results):
+    """Each table entry at its worst over the side states, the largest delay, slew and energy.
+
+    Each entry is taken on its own, so a slew may come from another state than
+    its delay. States that tie in delay but differ in slew then give a table
+    that runs on smoothly between points, where following the slowest delay
+    made the slew jump as the slowest state changed (design review W6).
+    """
     if not results:
         raise VoidPoint("no side state was measured")
-    picked = {}
-    for output in sorted({name.split("/")[0] for name in results[0]}):
-        def delay(entries, output=output):
-            return next(v for k, v in entries.items() if k.startswith(f"{output}/cell_"))
-        worst = max(results, key=delay)
-        picked.update({k: v for k, v in worst.items() if k.startswith(f"{output}/")})
-    return picked
+    names = set(results[0])
+    if any(set(entries) != names for entries in results):
+        raise VoidPoint("the side states measured different tables")
+    return {name: max(entries[name] for entries in results) for name in sorted(names)}
 
 
 def table(index_1, index_2, values, scale):
@@ -135,7 +138,7 @@ def delay_grids(kind, cell, corner, netlist):
             sides = latch_benches.CLEAR_SIDES
             grid = DelayGrid(f"outputs from {kind.clear} falling", latch_benches.clear_arc,
                              lambda s, c: [(cell, corner, netlist, s, c, gate, d) for gate, d in sides],
-                             slowest, slews, loads)
+                             worst_of_states, slews, loads)
             grids.append((grid, [("Q", kind.clear, "clear", "positive_unate")]))
             # the kit's own timing type for a release that an open latch passes on to Q
             grid = DelayGrid(f"outputs from {kind.clear} rising", latch_benches.release_arc, one, first, slews, loads)
@@ -149,13 +152,13 @@ def delay_grids(kind, cell, corner, netlist):
     def paths(s, c):
         return [(cell, corner, netlist, s, c, path) for path in range(len(kind.data_paths))]
 
-    clock = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs, paths, slowest, slews, loads)
+    clock = DelayGrid(f"outputs from {kind.clock}", benches.clock_arcs, paths, worst_of_states, slews, loads)
     grids = [(clock, [(out, kind.clock, "rising_edge", "non_unate") for out in kind.outputs])]
     # a clear lowers Q and raises Q_N, a preset the other way round
     for pin, bench, lowers in ((kind.clear, benches.clear_arc, "Q"), (kind.preset, benches.preset_arc, "Q_N")):
         if pin is None:
             continue
-        grid = DelayGrid(f"outputs from {pin}", bench, side_states, slowest, slews, loads)
+        grid = DelayGrid(f"outputs from {pin}", bench, side_states, worst_of_states, slews, loads)
         grids.append((grid, [(out, pin, "clear" if out == lowers else "preset",
                               "positive_unate" if out == lowers else "negative_unate") for out in kind.outputs]))
     return grids
