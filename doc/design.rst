@@ -122,9 +122,9 @@ Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the 
    * - Bench
      - Stimulus and outcome
    * - CLK to Q and Q_N
-     - One run captures 1 and then 0, giving both edges of both outputs. On sg13g2_sdfbbp_1 the bit comes through D with SCE low or through SCD with SCE high, with the other data pin low or high, and each output takes the slowest of the four.
+     - One run captures 1 and then 0, giving both edges of both outputs. On sg13g2_sdfbbp_1 the bit comes through D with SCE low or through SCD with SCE high, with the other data pin low or high, and each table entry takes the worst of the four.
    * - RESET_B to Q and Q_N (clear, preset)
-     - From a stored 1, RESET_B falls in each side state of CLK and D. Each output's table takes the side state in which its delay is longest, with that state's slew.
+     - From a stored 1, RESET_B falls in each side state of CLK and D. Each entry of each output's tables is the worst over the states on its own, the longest delay, the slowest slew and the largest energy.
    * - SET_B to Q and Q_N (preset, clear)
      - The same from a stored 0, with SET_B falling, on sg13g2_sdfbbp_1.
    * - clear and preset together
@@ -152,7 +152,7 @@ The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while
    * - GATE or GATE_N to Q (rising_edge or falling_edge)
      - A fast pulse of the gate stores 0. D then changes with the latch shut, and the gate opens at the slew of the point, once with D high and once with D low.
    * - RESET_B to Q (clear)
-     - From a stored 1, RESET_B falls with the latch shut and D low, shut and D high, or open and D high. Q's table takes the side state in which its delay is longest.
+     - From a stored 1, RESET_B falls with the latch shut and D low, shut and D high, or open and D high. Each entry of Q's tables is the worst over the three states.
    * - RESET_B rising to Q (preset)
      - The latch is open with D high and RESET_B low, and RESET_B rises. That is the one state in which the release moves Q, and the kit writes this arc with the timing type preset.
    * - setup of D, recovery of RESET_B
@@ -591,7 +591,7 @@ The step cap of the fix of design review P6 moved the CI sample's energies at 30
 
 With the step windows, ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells again on their committed index on 20 December 2026 at commit 03806fd, with 4 workers beside the studies of the step policies, and ``wisket liberty`` with the same cells wrote lib/wisket_tt.lib and the smaller lib/sample from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,095, 2,361 and 1,507 runs in 295, 548, 127 and 134 s, 18 minutes together. Every constraint table moved by at most 0.5 ps, the resolution of a search, and every delay and slew by at most 0.28 ps but one. Leakage and pin capacitance did not move at all, since their runs keep the fine step throughout. The energies of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhq_1 moved by at most 1.3 fJ or 3.8%, within what our energy tables hold. On sg13g2_dllrq_1 the release of RESET_B into 180 and 300 fF moved by up to 0.86 fJ, 11% of its 8 fJ. At 300 fF the supply gives that edge about 440 fJ and the load's own charge takes 432 fJ of it, so 0.2% of the supply's draw shows as 11% of what is left.
 
-The one exception is the RESET_B clear arc of sg13g2_dllrq_1 at a 252 ps slew into 1 fF. Its fall_transition moved from 25.15 to 23.94 ps and its fall_power from 16.5 to 9.4 fJ. The bench takes the side state of GATE and D with the slowest delay, and with it that state's slew and energy. Here three states lie within 0.03 ps of each other in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the windows moved the choice. Run state by state in a probe on the same commit, each state's delay moved by at most 0.03 ps and its slew by at most 0.1 ps between the policies. Design review W6 keeps this choice of state open.
+The one exception is the RESET_B clear arc of sg13g2_dllrq_1 at a 252 ps slew into 1 fF. Its fall_transition moved from 25.15 to 23.94 ps and its fall_power from 16.5 to 9.4 fJ. The bench takes the side state of GATE and D with the slowest delay, and with it that state's slew and energy. Here three states lie within 0.03 ps of each other in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the windows moved the choice. Run state by state in a probe on the same commit, each state's delay moved by at most 0.03 ps and its slew by at most 0.1 ps between the policies. Design review W6 kept this choice of state open until each entry took its own worst over the states, described below.
 
 That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
 
@@ -1119,6 +1119,53 @@ We measured the checks at thirds, as first proposed, against ours at quarters on
 Before, all three misses lay in the removal of RESET_B at fast slews of both pins, 1.39 of the bound on sg13g2_dfrbp_1 at a 24.1 ps RESET_B slew and an 81.9 ps CLK slew, and 1.35 and 1.04 on sg13g2_dfrbp_2 at 24.3 and 69.7 ps and at 113 and 136 ps. That is the same place as the point of design review C6, which now holds at 0.08 of the bound (tests/test_held_points.py). On the committed library the draw holds 31 tables, the 12 that were left out among them, and none of its 217 points misses. The worst is the hold of D rising on sg13g2_dfrbp_2 at 0.66 of the bound, at a 150 ps D slew and a 60.2 ps CLK slew, table -38.79 ps against -37.47 ps. The median fell from 0.19 to 0.11 of the bound, and the points over half the bound from 19 of 133 to 5 of 217. The draw that found C6 used another seed and is not repeated here.
 
 ``.ci/run`` on a fresh clone of commit 17db20d on 21 December 2026, held to six cores with taskset and with an empty HOME, ended SIGNOFF OPEN with rc 0 in 1,206 s, open only on sg13g2_sdfbbp_1, which is not in the Liberty yet. pytest took 708 s, the CI sample 200 s on the new index of its setup table, 7 by 8, and signoff's arcs check passed 161 of 161 items, 12 more than before for the tables that came back. The four constraint benches now run 93 points and 1,553 runs, where they ran 57 points and 1,010 runs, and gave error ratios of 0.847 on sg13g2_dfrbp_1, 0.791 on sg13g2_dfrbp_2, 0.377 on sg13g2_dlhq_1 and 0.499 on sg13g2_dllrq_1. The worst of them, on both reset flip-flops, is the hold of D rising at a 31.6 ps D slew and a 70.6 ps CLK slew, the bench's point in the first cell, 1.7 ps and 1.6 ps off a hold near zero, where the 2 ps floor of the bound rules. On two cores alone, ``signoff run signoff/wisket.toml --only spec`` under taskset took 585 s at the same commit, and 560 s while the CI run above used the other six cores. That is past the 6 minutes that the benches are held to, because of the 36 points that the returned tables add, and signoff/pending holds it open as unmet:constraint_bench_two_cores.
+
+Worst over side states
+~~~~~~~~~~~~~~~~~~~~~~
+
+A table over side states now takes each entry at its worst over the states on its own, the longest delay, the slowest slew and the largest energy (design review W6). Before, each output took every entry from the state with its slowest delay, so states that tied in delay but differed in slew made the slew table jump wherever the slowest state changed. The delay is the same under both rules. signoff times a delay in the slowest state that its when allows, and takes a slew anywhere between the states' own slews. We found that in a probe on a copy of the committed library, where the fall_transition of the RESET_B clear arc of sg13g2_dllrq_1 at 1.263 ns into 12.2 fF was moved from 84.25 to 77 ps, 8.6% under the states' largest slew of 84.27 ps, and signoff's arcs check still passed it.
+
+``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells again on their committed index under the new rule at commit 2f9d592 on 21 December 2026, with 2 workers beside the run of sg13g2_sdfbbp_1 on 8 more, and ``wisket liberty`` with the same cells wrote lib/wisket_tt.lib and lib/sample from it. The cells took 5,568, 5,756, 3,246 and 4,824 runs in 2,998, 2,797, 528 and 897 s. Every delay, and every table of an arc with no side states, came out the same to the last digit. Constraint and pulse width tables moved by at most 0.44 ps, within the 0.5 ps of a search.
+
+Only the slews and energies of the clear and preset arcs moved, and each only upwards. The table lists the largest move of each of their slew tables and the two largest moves of energy. The other energies of RESET_B to the outputs moved by up to 6.3 fJ.
+
+The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Largest move
+     - Entry before and after
+   * - sg13g2_dfrbp_1
+     - RESET_B to Q_N rise_transition
+     - 10.3 ps
+     - 68.5 to 78.8 ps
+   * - sg13g2_dfrbp_1
+     - RESET_B to Q fall_transition
+     - 2.3 ps
+     - 15.7 to 18.0 ps
+   * - sg13g2_dfrbp_2
+     - RESET_B to Q_N rise_transition
+     - 12.1 ps
+     - 111.2 to 123.3 ps
+   * - sg13g2_dfrbp_2
+     - RESET_B to Q fall_transition
+     - 3.0 ps
+     - 17.9 to 21.0 ps
+   * - sg13g2_dllrq_1
+     - RESET_B to Q fall_transition
+     - 15.4 ps
+     - 205.6 to 221.0 ps
+   * - sg13g2_dfrbp_2
+     - RESET_B to Q_N rise_power
+     - 14.9 fJ
+     - 30.1 to 45.0 fJ
+   * - sg13g2_dllrq_1
+     - RESET_B to Q fall_power
+     - 7.6 fJ
+     - 9.5 to 17.0 fJ
 
 CI on two cores
 ~~~~~~~~~~~~~~~

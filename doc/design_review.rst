@@ -265,8 +265,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - W6
      - A delay grid over side states takes the state with the slowest delay, and that state's slew and energy with it. On the RESET_B clear arc of sg13g2_dllrq_1 at 252 ps into 1 fF three states lie within 0.03 ps in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the rewrite under the step windows moved the fall_transition from 25.15 to 23.94 ps and the fall_power from 16.5 to 9.4 fJ. On sg13g2_sdfbbp_1 the same tie costs the SET_B arcs. At a 2.24 ns SET_B slew into 7.65 fF the four states of CLK and D give Q_N falling within 0.4 ps of each other, while the fall slew of Q_N is 104.8 ps with CLK low and 88.5 ps with CLK high. The slowest state flips between neighbouring points, so the slew table jumps, and the run of 21 December refined that grid to 13 by 13 points and still left Q_N at 2.88 of the bound and Q at 1.32.
      - high
-     - None yet. The usual library practice is the worst over the states for each table on its own, which would rewrite every table that has side states. Another is an arc for each level of CLK, with a when, since within one level the states of D agree to 0.1 ps in slew. Which of the two fits depends on whether signoff takes the slew of a side state from its slowest delay or as the worst over the states, which we have not tried yet. The rule must change for all five cells at once, and it comes with the run that puts sg13g2_sdfbbp_1 into the Liberty. Until then the tables follow the slowest delay.
-     - tests/test_characterize.py (each output takes its own slowest state, with that state's slew, in either order) holds the present rule. The move itself is in doc/design.rst, from a probe that ran each state under both policies, and the tie on sg13g2_sdfbbp_1 from a probe that ran each state at four points where the grid missed. A delay arc that misses is left out with its row in signoff/pending (tests/test_characterize.py, tests/test_liberty.py).
+     - Each entry of a table over side states is the worst over the states on its own, the largest delay, slew and energy, as the usual library practice has it. The largest of smooth curves is itself continuous, so a tie in delay no longer moves the slew. A probe showed that signoff takes a slew anywhere between the side states' own slews. With the fall_transition of the RESET_B clear arc of sg13g2_dllrq_1 at 1.263 ns into 12.2 fF moved from 84.25 to 77 ps, inside the states' 75.46 to 84.27 ps and 8.6% under the largest, its arcs check still passed. The delay is the slowest state's, as signoff asks. An arc for each level of CLK was not needed. The rule changed for all five cells at once, and the four cells already in the Liberty were filled again under it.
+     - tests/test_characterize.py (each entry takes its own worst, the slew of one output from the state with the shorter delay, in either order, side states that measured different tables fail, and two states that swap the slowest delay at every point give a smooth slew). The tie on sg13g2_sdfbbp_1 comes from a probe that ran each state at four points where the grid missed, and the fill of the four other cells under the new rule, with what it moved, is in doc/design.rst (Worst over side states), as is the SET_B grid of sg13g2_sdfbbp_1 that now holds.
    * - C5
      - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
      - medium

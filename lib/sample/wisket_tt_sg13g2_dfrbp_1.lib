@@ -1,4 +1,4 @@
-/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`; do not edit. */
+/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`; do not edit. */
 library (wisket_tt_sg13g2_dfrbp_1) {
   comment : "wisket characterisation of IHP SG13G2 cells in ngspice";
   delay_model : table_lookup;
@@ -305,13 +305,13 @@ library (wisket_tt_sg13g2_dfrbp_1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.166685, 0.132685, 0.112685, 0.0904351, 0.0654351, 0.0324351, 0.00718506, -0.0140649", \
+            "0.166685, 0.132685, 0.112685, 0.0904351, 0.0654351, 0.0324351, 0.00693506, -0.0140649", \
             "0.197185, 0.163185, 0.143185, 0.120435, 0.0954351, 0.0619351, 0.0364351, 0.0149351", \
             "0.227185, 0.193185, 0.173185, 0.150435, 0.124435, 0.0904351, 0.0649351, 0.0434351", \
-            "0.282935, 0.249185, 0.228685, 0.204935, 0.177435, 0.142435, 0.116185, 0.0939351", \
-            "0.369935, 0.336185, 0.314685, 0.287935, 0.257185, 0.219685, 0.192435, 0.170185", \
+            "0.282935, 0.249185, 0.228685, 0.204935, 0.177435, 0.142435, 0.115935, 0.0939351", \
+            "0.369935, 0.336185, 0.314685, 0.287935, 0.257185, 0.219685, 0.192185, 0.170185", \
             "0.492185, 0.457935, 0.435185, 0.405935, 0.370685, 0.328685, 0.299185, 0.275685", \
-            "0.653685, 0.617435, 0.593685, 0.562435, 0.523685, 0.477685, 0.44606, 0.420935" \
+            "0.653685, 0.617435, 0.593685, 0.562435, 0.523685, 0.477685, 0.445935, 0.420935" \
           );
         }
       }
