@@ -1131,6 +1131,10 @@ Only the slews and energies of the clear and preset arcs moved, and each only up
 
 The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out.
 
+The 16 setup, hold, recovery and removal tables of that run were still being refined when this was written, so sg13g2_sdfbbp_1 enters the Liberty without them, and each of them stands in signoff/pending under its left_out row (design review P7). A library written from the finished tables of the refined run, with the pin capacitance, leakage and clear and preset runs of the cell made on top of them, passed signoff's liberty, logic, arcs and reference checks with 215 of 215 arcs items and 8 of 8 logic items, where the library without the cell had 161 and 6. ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids`` on that library, with ``--build build/sdfpart``, then filled the cell again on the refined index at commit a86fc1a with 3 workers, beside the refinement on 8. It took 224, 224 and 360 runs for the outputs from CLK, RESET_B and SET_B in 173, 122 and 168 s, 547 runs for the four pulse widths in 378 s and 46 runs for the pin capacitances, leakage and clear and preset. Every table came out the same as in the refined run but one entry of the RESET_B low pulse width, 0.25 ps lower. ``wisket liberty`` with all five cells, on the four results of the fill above and this one, wrote the committed lib/wisket_tt.lib.
+
+The constraint bench of sg13g2_sdfbbp_1 now runs in CI as the spec row constraint_between_sg13g2_sdfbbp_1, over the four pulse widths until the other tables come. ``wisket bench constraints --cell sg13g2_sdfbbp_1 --corner tt`` with 2 workers beside the refinement took 12 points and 276 runs in 403 s and gave an error ratio of 0.301, worst on the CLK high pulse width at a 31.6 ps slew, table 101.99 ps against 100.48 ps.
+
 .. list-table::
    :header-rows: 1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P6 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,11 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - high
      - ``decks.step_cap``: ngspice steps at most the nominal step times one plus a golden thousandth, so no whole or simple fraction of steps lies between round times. Every number goes to ngspice with 17 digits. Each finished table is kept under a key of its netlist, corner, first index points, refinement and code, so a void costs one table, and the cell's other tables go on after a void and are kept before the cell stops with its message.
      - tests/test_history.py. On a copy of the package with tests/faults/stop_rounded.patch, the voided trial voids alone in a fresh session and at the end of its replayed search, and on a copy with tests/faults/round_cap.patch the short end of the slowest setup search of the sg13g2_dfrbp_1 bench voids. On the product both run through as failed trials. A fixed list of 49 trials over five benches, three cells and six slews, the replayed search among them, runs in one session and each in a fresh one, with every delay and slew within 0.1 ps and every outcome the same. tests/test_ngspice.py (a quiet stretch steps at the cap off the round step). tests/test_kept.py (resume after a void at the last table, a changed netlist, index or code, a kept file missing, garbled or short of its points). The CI sample, the four constraint benches and the run of sg13g2_sdfbbp_1 with the fix, in doc/design.rst.
+   * - P7
+     - sg13g2_sdfbbp_1 enters the Liberty with its delays, pulse widths, energy, leakage and pin capacitances while its 16 setup, hold, recovery and removal tables are still being refined. A flip-flop without them lets STA time a path into D, SCD, SCE, RESET_B or SET_B with no check at all, which reads as a path with room to spare.
+     - high
+     - Each of the 16 tables stands in signoff/pending under its own left_out row, which says that STA makes no such check, and the README says the same. The constraint bench of the cell fails on a table that is missing and not listed, and its spec row holds the four pulse widths until the tables come. Each table enters once its refinement holds between its points.
+     - tests/test_constraint_bench.py (a table missing from the Liberty and not listed fails, and listed it is passed over). signoff's arcs check on the library with the cell in, in doc/design.rst (Worst over side states).
    * - K1
      - A kept table read back under a key that misses one of its inputs would carry an old netlist, index or code into the Liberty without a run.
      - high

@@ -133,8 +133,6 @@ def test_clear_arcs_against_the_crossings_of_the_same_run(kept_runs):
         assert 0.2e-9 < t_out - t_clear < 0.45e-9
 
 
-@pytest.mark.xfail(strict=True, reason="lib/wisket_tt.lib lacks sg13g2_sdfbbp_1 until its characterisation runs "
-                                      "through, held open in signoff/pending")
 def test_clear_and_preset_together_as_the_library_writes_them(spice):
     scan = "sg13g2_sdfbbp_1"
     levels, runs = benches.both_forced(scan, "tt", str(NETLISTS[scan]))

@@ -131,8 +131,6 @@ def test_the_direct_instances_link_against_the_test_liberty():
     assert synthesis.map_liberty(DIRECT_LIBERTY) == {"direct_instances": DIRECT_CELLS}
 
 
-@pytest.mark.xfail(strict=True, reason="lib/wisket_tt.lib lacks sg13g2_sdfbbp_1 until its characterisation runs "
-                                      "through, held open in signoff/pending")
 def test_the_direct_instances_link_against_the_library():
     assert synthesis.map_design(LIBRARY, DIRECT) == DIRECT_CELLS
 

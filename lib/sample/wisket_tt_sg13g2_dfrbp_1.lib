@@ -1,4 +1,4 @@
-/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`; do not edit. */
+/* Written by `wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 --build build/sdfpart`; do not edit. */
 library (wisket_tt_sg13g2_dfrbp_1) {
   comment : "wisket characterisation of IHP SG13G2 cells in ngspice";
   delay_model : table_lookup;

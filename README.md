@@ -2,7 +2,7 @@
 
 Static timing treats the net that a cell drives as one capacitor. It looks up delay and slew in the driver's table at that load and passes the slew on to the next stage. wisket measures how far that holds when the net is a distributed RC line with a switching neighbour, on IHP SG13G2, for nets that the kit's flip-flops and latches drive and receive. Every number comes from our own ngspice runs on the kit's transistor netlists, extracted from its layout.
 
-The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. The scan flip-flop sg13g2_sdfbbp_1 has its benches but is not in the Liberty yet. The ss and ff corners, the coupled RC nets, their reductions, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
+The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. sg13g2_sdfbbp_1 has its delays, pulse widths, pin capacitances, energy and leakage, while its setup, hold, recovery and removal tables are still being characterised, and signoff/pending lists each of them. The ss and ff corners, the coupled RC nets, their reductions, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
 
 ## Commands
 
@@ -25,7 +25,7 @@ wisket needs these tools on PATH, with the kit in $PDK_ROOT/ihp-sg13g2:
 | Magic, through `signoff extract` | extracts the cells with their capacitances |
 | `signoff` | the project's sign-off |
 
-`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. The first of these, `wisket bench constraints`, holds the setup, hold, recovery, removal and pulse width tables of each cell to direct searches at points between their index points, as the spec rows constraint_between (sg13g2_dfrbp_1), constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. sg13g2_sdfbbp_1 has no such row in CI yet, and signoff/pending says why. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. The first of these, `wisket bench constraints`, holds the setup, hold, recovery, removal and pulse width tables of each cell to direct searches at points between their index points, as the spec rows constraint_between (sg13g2_dfrbp_1), constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1, constraint_between_sg13g2_dllrq_1 and constraint_between_sg13g2_sdfbbp_1. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The work names InSpice as a way into ngspice. The package index serves it only as 1.6.3.3, which fails to import on Python 3.11 (wisket architecture, section ngspice sessions), so wisket calls libngspice through ctypes (wisket/ngspice.py). We did not install InSpice here, since the project does not import it.
 
