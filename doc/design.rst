@@ -1135,6 +1135,8 @@ The 16 setup, hold, recovery and removal tables of that run were still being ref
 
 The constraint bench of sg13g2_sdfbbp_1 now runs in CI as the spec row constraint_between_sg13g2_sdfbbp_1, over the four pulse widths until the other tables come. ``wisket bench constraints --cell sg13g2_sdfbbp_1 --corner tt`` with 2 workers beside the refinement took 12 points and 276 runs in 403 s and gave an error ratio of 0.301, worst on the CLK high pulse width at a 31.6 ps slew, table 101.99 ps against 100.48 ps.
 
+``.ci/run`` on a fresh clone of commit 8bc8521 on 21 December 2026, with an empty HOME on the 8 cores that the refinement of sg13g2_sdfbbp_1 was using too, ended rc 0 in 1,170 s. pytest passed 491 tests in 612 s, with the two that had waited for the cell, the clear and preset together and the link of the direct instances, among them. ``signoff run`` ended SIGNOFF PASS, with 215 of 215 arcs items, 8 of 8 logic items and 5 of 5 spec rows, the five constraint benches in 318 s. signoff/pending still holds the 16 tables of sg13g2_sdfbbp_1 and the parts of the design not built yet. We have not measured CI on two cores with the cell in.
+
 .. list-table::
    :header-rows: 1
 
