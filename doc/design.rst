@@ -591,7 +591,7 @@ The step cap of the fix of design review P6 moved the CI sample's energies at 30
 
 With the step windows, ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells again on their committed index on 20 December 2026 at commit 03806fd, with 4 workers beside the studies of the step policies, and ``wisket liberty`` with the same cells wrote lib/wisket_tt.lib and the smaller lib/sample from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,095, 2,361 and 1,507 runs in 295, 548, 127 and 134 s, 18 minutes together. Every constraint table moved by at most 0.5 ps, the resolution of a search, and every delay and slew by at most 0.28 ps but one. Leakage and pin capacitance did not move at all, since their runs keep the fine step throughout. The energies of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhq_1 moved by at most 1.3 fJ or 3.8%, within what our energy tables hold. On sg13g2_dllrq_1 the release of RESET_B into 180 and 300 fF moved by up to 0.86 fJ, 11% of its 8 fJ. At 300 fF the supply gives that edge about 440 fJ and the load's own charge takes 432 fJ of it, so 0.2% of the supply's draw shows as 11% of what is left.
 
-The one exception is the RESET_B clear arc of sg13g2_dllrq_1 at a 252 ps slew into 1 fF. Its fall_transition moved from 25.15 to 23.94 ps and its fall_power from 16.5 to 9.4 fJ. The bench takes the side state of GATE and D with the slowest delay, and with it that state's slew and energy. Here three states lie within 0.03 ps of each other in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the windows moved the choice. Run state by state in a probe on the same commit, each state's delay moved by at most 0.03 ps and its slew by at most 0.1 ps between the policies. Design review W6 kept this choice of state open until each entry took its own worst over the states, described below.
+The one exception is the RESET_B clear arc of sg13g2_dllrq_1 at a 252 ps slew into 1 fF. Its fall_transition moved from 25.15 to 23.94 ps and its fall_power from 16.5 to 9.4 fJ. The bench then took the side state of GATE and D with the slowest delay, and with it that state's slew and energy. Here three states lie within 0.03 ps of each other in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the windows moved the choice. Run state by state in a probe on the same commit, each state's delay moved by at most 0.03 ps and its slew by at most 0.1 ps between the policies. Design review W6 kept this choice of state open until each entry took its own worst over the states, described below.
 
 That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
 
@@ -751,7 +751,7 @@ The refinement by a count of points, described under points between the grid, wa
      - 540
      - 3,750
 
-The pulse width times are wall times from the start of the constraint step, shared with the 16 tables that ran beside them. All four pulse widths now hold between their points, where the run of 20 December left three out. The grid of SET_B used its 13 points on each axis and still misses in its slew tables, Q_N falling at 2.88 of the bound at a 2.24 ns slew into 7.65 fF and Q rising at 1.32 at a 2.39 ns slew into 1.7 fF. A probe on the same commit ran each side state at four of the points that missed. At 2.24 ns and 7.65 fF the delay of Q_N lies within 0.4 ps over the four states of CLK and D, while its fall slew is 104.8 ps with CLK low and 88.5 ps with CLK high. The state with the slowest delay flips between neighbouring points, so the table jumps between the two slews and no count of points makes it hold. That is design review W6, which now costs an arc, and the rule for side states changes before the cell goes in.
+The pulse width times are wall times from the start of the constraint step, shared with the 16 tables that ran beside them. All four pulse widths now hold between their points, where the run of 20 December left three out. The grid of SET_B used its 13 points on each axis and still misses in its slew tables, Q_N falling at 2.88 of the bound at a 2.24 ns slew into 7.65 fF and Q rising at 1.32 at a 2.39 ns slew into 1.7 fF. A probe on the same commit ran each side state at four of the points that missed. At 2.24 ns and 7.65 fF the delay of Q_N lies within 0.4 ps over the four states of CLK and D, while its fall slew is 104.8 ps with CLK low and 88.5 ps with CLK high. The state with the slowest delay flips between neighbouring points, so the table jumps between the two slews and no count of points makes it hold. That is design review W6, and the rule for side states changed before the cell went in, as described under worst over side states.
 
 sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
 
@@ -1129,7 +1129,7 @@ A table over side states now takes each entry at its worst over the states on it
 
 Only the slews and energies of the clear and preset arcs moved, and each only upwards. The table lists the largest move of each of their slew tables and the two largest moves of energy. The other energies of RESET_B to the outputs moved by up to 6.3 fJ.
 
-The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out.
+The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out. Its four pulse widths hold at 8 points each, with 268, 263, 540 and 542 runs for CLK high, CLK low, RESET_B low and SET_B low. By 14:25 UTC two of its 16 constraint tables had finished with no miss, the setup of D rising at 7 by 9 points in 1,531 runs and the setup of SCD rising at 7 by 8 points in 1,259 runs, about 9,800 s after the constraint step began. The other 14 had kept their first fill of 7 by 7 points, in 436 to 484 runs each and about 1,030 to 1,060 for the four tables of SCE, and were in their second round. The run goes on past this session.
 
 The 16 setup, hold, recovery and removal tables of that run were still being refined when this was written, so sg13g2_sdfbbp_1 enters the Liberty without them, and each of them stands in signoff/pending under its left_out row (design review P7). A library written from the finished tables of the refined run, with the pin capacitance, leakage and clear and preset runs of the cell made on top of them, passed signoff's liberty, logic, arcs and reference checks with 215 of 215 arcs items and 8 of 8 logic items, where the library without the cell had 161 and 6. ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids`` on that library, with ``--build build/sdfpart``, then filled the cell again on the refined index at commit a86fc1a with 3 workers, beside the refinement on 8. It took 224, 224 and 360 runs for the outputs from CLK, RESET_B and SET_B in 173, 122 and 168 s, 547 runs for the four pulse widths in 378 s and 46 runs for the pin capacitances, leakage and clear and preset. Every table came out the same as in the refined run but one entry of the RESET_B low pulse width, 0.25 ps lower. ``wisket liberty`` with all five cells, on the four results of the fill above and this one, wrote the committed lib/wisket_tt.lib.
 
@@ -1184,37 +1184,47 @@ We ran ``.ci/run`` in a fresh clone of commit 6b92dff on 20 December 2026 at 21:
    * - Step
      - 813ce4a (s)
      - 6b92dff (s)
+     - 2112786 (s)
      - Target (s)
    * - virtual environment and ``signoff extract``
      - 
      - 22
+     - 36
      - 
    * - pytest
      - 242
      - 390
+     - 674
      - 
    * - the CI sample
      - 1,540
      - 192
+     - 320
      - 
    * - signoff logic check
      - 128
      - 167
+     - 349
      - 
    * - signoff arcs check
      - 603
      - 211
+     - 815
      - 
-   * - signoff spec rows, the four constraint benches
+   * - signoff spec rows, the constraint benches
      - 801
      - 289
+     - 805
      - 360
    * - the whole of ``.ci/run``
      - 2,623
      - 894
+     - 1,853
      - 1,800
 
-Both targets are met. The sample fell most, because it now fills 5 tables of sg13g2_dfrbp_1, 534 runs, where it filled all 18 tables, 2,271 runs, and its searches take the windows. Its steps took 25 s for the CLK arcs, 157 s for setup of D rising and the CLK low pulse width together, and 9 s for pin capacitance and leakage. The four benches take 1,010 runs under either step policy, by the stability study above, and in that study 24 of the windowed runs ran again with fine steps. In CI they gave the same error ratios to four digits as before. Part of their fall and all of the arcs check's come from the quieter machine, since signoff's arcs check simulates with its own decks, which our step policy does not touch. pytest grew by 148 s, most of it in the history test of design review P6 and the comparison of the step policies on 18 grid points, about 80 s on two workers.
+At 6b92dff both targets were met. The sample fell most, because it now fills 5 tables of sg13g2_dfrbp_1, 534 runs, where it filled all 18 tables, 2,271 runs, and its searches take the windows. Its steps took 25 s for the CLK arcs, 157 s for setup of D rising and the CLK low pulse width together, and 9 s for pin capacitance and leakage. The four benches take 1,010 runs under either step policy, by the stability study above, and in that study 24 of the windowed runs ran again with fine steps. In CI they gave the same error ratios to four digits as before. Part of their fall and all of the arcs check's come from the quieter machine, since signoff's arcs check simulates with its own decks, which our step policy does not touch. pytest grew by 148 s, most of it in the history test of design review P6 and the comparison of the step policies on 18 grid points, about 80 s on two workers.
+
+We ran it again on a fresh clone of commit 2112786 on 21 December 2026 from 13:53 UTC, held to cores 0 and 1 with taskset and with an empty HOME, with sg13g2_sdfbbp_1 now in the Liberty and five constraint benches. The refinement of that cell went on meanwhile on the other six cores, held there with taskset. It ended with rc 0 and SIGNOFF PASS in 1,853 s, within the hour that CI is held to and 53 s past the 1,800 s target of this table. The CI sample's time is about the span from the end of pytest to the sample's file. ``signoff run`` took about 811 s, its arcs and spec checks side by side. The arcs check grew with the 54 items of the new cell and the logic check with its two outputs, and the spec rows took 805 s for the five benches, against the 360 s that they are held to (unmet:constraint_bench_two_cores). pytest grew by 284 s, and we have not split that growth by test.
 
 Setup and hold definition
 -------------------------
