@@ -1129,14 +1129,6 @@ A table over side states now takes each entry at its worst over the states on it
 
 Only the slews and energies of the clear and preset arcs moved, and each only upwards. The table lists the largest move of each of their slew tables and the two largest moves of energy. The other energies of RESET_B to the outputs moved by up to 6.3 fJ.
 
-The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out. Its four pulse widths hold at 8 points each, with 268, 263, 540 and 542 runs for CLK high, CLK low, RESET_B low and SET_B low. By 14:25 UTC two of its 16 constraint tables had finished with no miss, the setup of D rising at 7 by 9 points in 1,531 runs and the setup of SCD rising at 7 by 8 points in 1,259 runs, about 9,800 s after the constraint step began. The other 14 had kept their first fill of 7 by 7 points, in 436 to 484 runs each and about 1,030 to 1,060 for the four tables of SCE, and were in their second round. By 14:52 UTC the hold of SCD rising had finished too, at 7 by 8 points in 1,209 runs with no miss. The run goes on past this session.
-
-The 16 setup, hold, recovery and removal tables of that run were still being refined when this was written, so sg13g2_sdfbbp_1 enters the Liberty without them, and each of them stands in signoff/pending under its left_out row (design review P7). A library written from the finished tables of the refined run, with the pin capacitance, leakage and clear and preset runs of the cell made on top of them, passed signoff's liberty, logic, arcs and reference checks with 215 of 215 arcs items and 8 of 8 logic items, where the library without the cell had 161 and 6. ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids`` on that library, with ``--build build/sdfpart``, then filled the cell again on the refined index at commit a86fc1a with 3 workers, beside the refinement on 8. It took 224, 224 and 360 runs for the outputs from CLK, RESET_B and SET_B in 173, 122 and 168 s, 547 runs for the four pulse widths in 378 s and 46 runs for the pin capacitances, leakage and clear and preset. Every table came out the same as in the refined run but one entry of the RESET_B low pulse width, 0.25 ps lower. ``wisket liberty`` with all five cells, on the four results of the fill above and this one, wrote the committed lib/wisket_tt.lib.
-
-The constraint bench of sg13g2_sdfbbp_1 now runs in CI as the spec row constraint_between_sg13g2_sdfbbp_1, over the four pulse widths until the other tables come. ``wisket bench constraints --cell sg13g2_sdfbbp_1 --corner tt`` with 2 workers beside the refinement took 12 points and 276 runs in 403 s and gave an error ratio of 0.301, worst on the CLK high pulse width at a 31.6 ps slew, table 101.99 ps against 100.48 ps.
-
-``.ci/run`` on a fresh clone of commit 8bc8521 on 21 December 2026, with an empty HOME on the 8 cores that the refinement of sg13g2_sdfbbp_1 was using too, ended rc 0 in 1,170 s. pytest passed 491 tests in 612 s, with the two that had waited for the cell, the clear and preset together and the link of the direct instances, among them. ``signoff run`` ended SIGNOFF PASS, with 215 of 215 arcs items, 8 of 8 logic items and 5 of 5 spec rows, the five constraint benches in 318 s. signoff/pending still holds the 16 tables of sg13g2_sdfbbp_1 and the parts of the design not built yet. We have not measured CI on two cores with the cell in.
-
 .. list-table::
    :header-rows: 1
 
@@ -1172,6 +1164,14 @@ The constraint bench of sg13g2_sdfbbp_1 now runs in CI as the spec row constrain
      - RESET_B to Q fall_power
      - 7.6 fJ
      - 9.5 to 17.0 fJ
+
+The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out. Its four pulse widths hold at 8 points each, with 268, 263, 540 and 542 runs for CLK high, CLK low, RESET_B low and SET_B low. By 14:25 UTC two of its 16 constraint tables had finished with no miss, the setup of D rising at 7 by 9 points in 1,531 runs and the setup of SCD rising at 7 by 8 points in 1,259 runs, about 9,800 s after the constraint step began. The other 14 had kept their first fill of 7 by 7 points, in 436 to 484 runs each and about 1,030 to 1,060 for the four tables of SCE, and were in their second round. By 14:52 UTC the hold of SCD rising had finished too, at 7 by 8 points in 1,209 runs with no miss. The run goes on past this session.
+
+The 16 setup, hold, recovery and removal tables of that run were still being refined when this was written, so sg13g2_sdfbbp_1 enters the Liberty without them, and each of them stands in signoff/pending under its left_out row (design review P7). A library written from the finished tables of the refined run, with the pin capacitance, leakage and clear and preset runs of the cell made on top of them, passed signoff's liberty, logic, arcs and reference checks with 215 of 215 arcs items and 8 of 8 logic items, where the library without the cell had 161 and 6. ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids`` on that library, with ``--build build/sdfpart``, then filled the cell again on the refined index at commit a86fc1a with 3 workers, beside the refinement on 8. It took 224, 224 and 360 runs for the outputs from CLK, RESET_B and SET_B in 173, 122 and 168 s, 547 runs for the four pulse widths in 378 s and 46 runs for the pin capacitances, leakage and clear and preset. Every table came out the same as in the refined run but one entry of the RESET_B low pulse width, 0.25 ps lower. ``wisket liberty`` with all five cells, on the four results of the fill above and this one, wrote the committed lib/wisket_tt.lib.
+
+The constraint bench of sg13g2_sdfbbp_1 now runs in CI as the spec row constraint_between_sg13g2_sdfbbp_1, over the four pulse widths until the other tables come. ``wisket bench constraints --cell sg13g2_sdfbbp_1 --corner tt`` with 2 workers beside the refinement took 12 points and 276 runs in 403 s and gave an error ratio of 0.301, worst on the CLK high pulse width at a 31.6 ps slew, table 101.99 ps against 100.48 ps.
+
+``.ci/run`` on a fresh clone of commit 8bc8521 on 21 December 2026, with an empty HOME on the 8 cores that the refinement of sg13g2_sdfbbp_1 was using too, ended rc 0 in 1,170 s. pytest passed 491 tests in 612 s, with the two that had waited for the cell, the clear and preset together and the link of the direct instances, among them. ``signoff run`` ended SIGNOFF PASS, with 215 of 215 arcs items, 8 of 8 logic items and 5 of 5 spec rows, the five constraint benches in 318 s. signoff/pending still holds the 16 tables of sg13g2_sdfbbp_1 and the parts of the design not built yet. We have not measured CI on two cores with the cell in.
 
 CI on two cores
 ~~~~~~~~~~~~~~~
