@@ -15,49 +15,49 @@ Flow
      - Contents
    * - wisket/kit.py
      - kit paths, cells, corners, the kit's index grids and thresholds, cell areas from the LEF, and the kit check
-   * - wisket/ngspice.py
+   * - wisket/spice/ngspice.py
      - libngspice through ctypes, one session per process
-   * - wisket/pool.py
+   * - wisket/spice/pool.py
      - worker processes, one run folder and one session each
-   * - wisket/decks/cell.sp
+   * - wisket/spice/decks/cell.sp
      - the deck template of one cell, every input a PWL source whose corners are parameters
-   * - wisket/measure.py
+   * - wisket/spice/measure.py
      - crossings, delays, slews, integrals and peaks from waveforms in memory
-   * - wisket/decks.py
+   * - wisket/spice/decks.py
      - the deck of one cell at one corner, and one transient on it
-   * - wisket/steps.py
+   * - wisket/spice/steps.py
      - the windows in which a run takes its fine steps, and the check that its outputs switched inside them
-   * - wisket/stimulus.py
+   * - wisket/spice/stimulus.py
      - straight-ramp input waves
-   * - wisket/cells.py
+   * - wisket/cells/kinds.py
      - the cells by kind, with the pins that the benches drive
-   * - wisket/benches.py
+   * - wisket/cells/benches.py
      - delay, slew, energy and pin capacitance benches of a flip-flop, and the clear and preset asserted together
-   * - wisket/constraints.py
+   * - wisket/cells/constraints.py
      - setup, hold, recovery, removal and pulse width benches of a flip-flop and their pass criterion
-   * - wisket/latch_benches.py
+   * - wisket/cells/latch_benches.py
      - delay, slew, energy and pin capacitance benches of a latch
-   * - wisket/power.py
+   * - wisket/cells/power.py
      - leakage states and their bench, and the energy of an event from the supply
-   * - wisket/latch_constraints.py
+   * - wisket/cells/latch_constraints.py
      - setup, hold, recovery, removal and pulse width benches of a latch, taken against its closing edge
-   * - wisket/search.py
+   * - wisket/cells/search.py
      - bracketed searches for the edge between failing and passing trials
-   * - wisket/grid.py
+   * - wisket/cells/grid.py
      - delay grids, search grids and pulse width lines, their interpolation and refinement
-   * - wisket/characterize.py
+   * - wisket/cells/characterize.py
      - the steps of one cell, from grids to Liberty-ready tables
-   * - wisket/constraint_bench.py
+   * - wisket/cells/constraint_bench.py
      - the constraint bench that signoff runs at each corner
-   * - wisket/definition.py
+   * - wisket/cells/definition.py
      - setup and hold under several pass criteria beside the kit's values
-   * - wisket/trials.py
+   * - wisket/cells/trials.py
      - the cost in seconds and time points of a fixed list of trials, under either step policy
-   * - wisket/stability.py
+   * - wisket/cells/stability.py
      - fine steps against windows on fixed grid points and on the constraint benches
-   * - wisket/offgrid.py
+   * - wisket/cells/offgrid.py
      - a seeded draw of points between the index points of a cell's constraint and pulse width tables, each against a direct search, as a score
-   * - wisket/sample.py
+   * - wisket/cells/sample.py
      - the tables of the CI sample
    * - wisket/liberty.py
      - the Liberty writer and a reader of its tables
@@ -233,7 +233,7 @@ dfflibmap never picks sg13g2_dfrbp_2, whose function is that of sg13g2_dfrbp_1, 
 The CI sample
 ~~~~~~~~~~~~~
 
-Every CI run characterises a fixed part of sg13g2_dfrbp_1 afresh, and signoff's rebuilt check holds it to the committed lib/sample within 1%. The sample is there to show that our code, the kit and ngspice still give the figures we committed, so it runs the CLK arcs, one setup search and one pulse width search, with the pin and leakage runs, rather than every table of the cell. It holds the tables below, named as ``wisket characterize`` names them and listed in wisket/sample.py.
+Every CI run characterises a fixed part of sg13g2_dfrbp_1 afresh, and signoff's rebuilt check holds it to the committed lib/sample within 1%. The sample is there to show that our code, the kit and ngspice still give the figures we committed, so it runs the CLK arcs, one setup search and one pulse width search, with the pin and leakage runs, rather than every table of the cell. It holds the tables below, named as ``wisket characterize`` names them and listed in wisket/cells/sample.py.
 
 .. list-table::
    :header-rows: 1

@@ -265,7 +265,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - W5
      - A CI sample that names a table its cell lacks, or a sample Liberty written from a full result that holds tables a sample run does not fill, would fail the rebuilt check or build the wrong sample.
      - low
-     - The sample is a fixed list of tables in wisket/sample.py, checked against the cell before any run, and every writer cuts a full result down to the same list.
+     - The sample is a fixed list of tables in wisket/cells/sample.py, checked against the cell before any run, and every writer cuts a full result down to the same list.
      - tests/test_sample.py (a table the cell lacks fails before any run, a garbled or empty list fails, the cut keeps exactly the listed tables, a full run and a sample run write the same sample Liberty).
    * - W6
      - A delay grid over side states takes the state with the slowest delay, and that state's slew and energy with it. On the RESET_B clear arc of sg13g2_dllrq_1 at 252 ps into 1 fF three states lie within 0.03 ps in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the rewrite under the step windows moved the fall_transition from 25.15 to 23.94 ps and the fall_power from 16.5 to 9.4 fJ. On sg13g2_sdfbbp_1 the same tie costs the SET_B arcs. At a 2.24 ns SET_B slew into 7.65 fF the four states of CLK and D give Q_N falling within 0.4 ps of each other, while the fall slew of Q_N is 104.8 ps with CLK low and 88.5 ps with CLK high. The slowest state flips between neighbouring points, so the slew table jumps, and the run of 21 December refined that grid to 13 by 13 points and still left Q_N at 2.88 of the bound and Q at 1.32.

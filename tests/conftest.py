@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wisket import pool
+from wisket.spice import pool
 
 REPO = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).resolve().parent / "faults"

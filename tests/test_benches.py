@@ -4,9 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wisket import benches, liberty, measure
-from wisket.decks import Run, VoidPoint
-from wisket.stimulus import ramp_time
+from wisket.cells import benches
+from wisket import liberty
+from wisket.spice import measure
+from wisket.spice.decks import Run, VoidPoint
+from wisket.spice.stimulus import ramp_time
 
 from conftest import NETLIST, NETLISTS
 

@@ -2,9 +2,9 @@ import json
 
 import pytest
 
-from wisket import characterize as ch
-from wisket.decks import VoidPoint
-from wisket.search import Edge
+from wisket.cells import characterize as ch
+from wisket.spice.decks import VoidPoint
+from wisket.cells.search import Edge
 
 
 def test_worst_of_side_states_entry_by_entry_in_either_order():
@@ -255,7 +255,8 @@ def test_a_delay_arc_that_misses_is_left_out_with_its_pending_row():
 
 
 def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path, capsys):
-    from wisket import liberty, sample
+    from wisket import liberty
+    from wisket.cells import sample
     from wisket.cli import main as wisket
     kept = tmp_path / "characterize" / "tt"
     kept.mkdir(parents=True)

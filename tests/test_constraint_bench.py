@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from wisket import characterize, kit, liberty, pending
-from wisket import constraint_bench as bench
-from wisket.cells import cell_kind
-from wisket.search import Edge
+from wisket.cells import characterize
+from wisket import kit, liberty, pending
+from wisket.cells import constraint_bench as bench
+from wisket.cells.kinds import cell_kind
+from wisket.cells.search import Edge
 
 from test_characterize import StubWorkers
 

@@ -1,12 +1,12 @@
 import numpy as np
 import pytest
 
-from wisket import constraints as co
-from wisket import measure
-from wisket.cells import cell_kind
-from wisket.decks import Run, VoidPoint, simulate, voltage
-from wisket.search import Edge
-from wisket.stimulus import FAST_SLEW, Wave, ramp_time
+from wisket.cells import constraints as co
+from wisket.spice import measure
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import Run, VoidPoint, simulate, voltage
+from wisket.cells.search import Edge
+from wisket.spice.stimulus import FAST_SLEW, Wave, ramp_time
 
 from conftest import NETLIST, NETLISTS
 

@@ -3,9 +3,9 @@ import csv
 import pytest
 
 from wisket import cli
-from wisket import definition as study
-from wisket.constraints import Pushout
-from wisket.search import Edge
+from wisket.cells import definition as study
+from wisket.cells.constraints import Pushout
+from wisket.cells.search import Edge
 
 INDEX = "0.0186, 0.51636, 1.263, 2.5074"
 

@@ -3,10 +3,10 @@ import json
 import numpy as np
 import pytest
 
-from wisket.constraints import PUSHOUT, search_edge
-from wisket.grid import (LINE_SHARES, DelayGrid, SearchGrid, SearchLine, along, between_points, by_worst, error_ratio,
+from wisket.cells.constraints import PUSHOUT, search_edge
+from wisket.cells.grid import (LINE_SHARES, DelayGrid, SearchGrid, SearchLine, along, between_points, by_worst, error_ratio,
                          interpolate, interpolate_line, side_point, tolerance, widest)
-from wisket.search import Edge
+from wisket.cells.search import Edge
 
 # Interpolation and grid refinement
 INDEX_1 = [0.0, 1.0, 3.0]

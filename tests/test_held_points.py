@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from wisket import constraint_bench, liberty, pending
-from wisket.cells import cell_kind
-from wisket.grid import error_ratio
+from wisket.cells import constraint_bench
+from wisket import liberty, pending
+from wisket.cells.kinds import cell_kind
+from wisket.cells.grid import error_ratio
 
 from conftest import CASES, NETLISTS
 

@@ -13,10 +13,11 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from wisket import benches, constraints, latch_benches, pool
-from wisket.cells import cell_kind
-from wisket.decks import VoidPoint
-from wisket.stimulus import ramp_time
+from wisket.cells import benches, constraints, latch_benches
+from wisket.spice import pool
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import VoidPoint
+from wisket.spice.stimulus import ramp_time
 
 from conftest import NETLISTS, REPO, code_with
 

@@ -2,11 +2,12 @@ import json
 
 import pytest
 
-from wisket import characterize as ch
-from wisket import kept, liberty
-from wisket.cells import cell_kind
-from wisket.decks import VoidPoint
-from wisket.grid import DelayGrid, SearchGrid, SearchLine
+from wisket.cells import characterize as ch
+from wisket.cells import kept
+from wisket import liberty
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import VoidPoint
+from wisket.cells.grid import DelayGrid, SearchGrid, SearchLine
 
 from test_characterize import KinkedHold, StubWorkers
 

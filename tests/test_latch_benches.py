@@ -1,12 +1,12 @@
 import pytest
 
-from wisket import latch_benches as lb
-from wisket import latch_constraints as lc
-from wisket import measure
-from wisket.cells import cell_kind
-from wisket.constraints import CONSTRAINT_LOAD, captures, holds
-from wisket.decks import VoidPoint, simulate, voltage
-from wisket.stimulus import ramp_time
+from wisket.cells import latch_benches as lb
+from wisket.cells import latch_constraints as lc
+from wisket.spice import measure
+from wisket.cells.kinds import cell_kind
+from wisket.cells.constraints import CONSTRAINT_LOAD, captures, holds
+from wisket.spice.decks import VoidPoint, simulate, voltage
+from wisket.spice.stimulus import ramp_time
 
 from conftest import NETLISTS
 

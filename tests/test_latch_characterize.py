@@ -1,8 +1,8 @@
 import pytest
 
-from wisket import characterize as ch
+from wisket.cells import characterize as ch
 from wisket import kit, liberty
-from wisket.search import Edge
+from wisket.cells.search import Edge
 
 from test_characterize import StubWorkers
 from test_liberty import read_with_opensta

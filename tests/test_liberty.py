@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from wisket import characterize, kit, liberty, pending
-from wisket.cells import cell_kind
-from wisket.sample import SAMPLE_TABLES
+from wisket.cells import characterize
+from wisket import kit, liberty, pending
+from wisket.cells.kinds import cell_kind
+from wisket.cells.sample import SAMPLE_TABLES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "wisket_tt.lib"

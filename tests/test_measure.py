@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wisket.measure import (
+from wisket.spice.measure import (
     MeasureError,
     check_wave,
     crossing,

@@ -4,11 +4,11 @@ import math
 import numpy as np
 import pytest
 
-from wisket import decks
-from wisket.cells import cell_kind
-from wisket.decks import Run, VoidPoint, simulate
-from wisket.ngspice import SpiceError
-from wisket.stimulus import FAST_SLEW, Wave, ramp_time
+from wisket.spice import decks
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import Run, VoidPoint, simulate
+from wisket.spice.ngspice import SpiceError
+from wisket.spice.stimulus import FAST_SLEW, Wave, ramp_time
 
 from conftest import NETLIST
 
@@ -98,7 +98,7 @@ def test_a_transient_that_stops_short_fails(spice, monkeypatch):
 
 
 def test_stderr_lines_void_a_run_but_for_the_gmin_notes():
-    from wisket.ngspice import _troubles
+    from wisket.spice.ngspice import _troubles
     notes = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
     assert _troubles(notes + ["stdout No. of Data Rows : 263"]) == []
     for line in ("stderr Warning : voltage source vclk has non-increasing PWL time points.",

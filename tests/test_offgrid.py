@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from wisket import constraint_bench as bench
-from wisket import liberty, offgrid, pool
-from wisket.cells import cell_kind
-from wisket.decks import VoidPoint
-from wisket.search import Edge
+from wisket.cells import constraint_bench as bench
+from wisket import liberty
+from wisket.cells import offgrid
+from wisket.spice import pool
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import VoidPoint
+from wisket.cells.search import Edge
 
 from conftest import CASES, NETLISTS
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from wisket import benches, kit, latch_benches
+from wisket.cells import benches, latch_benches
+from wisket import kit
 
 from conftest import NETLIST, NETLISTS
 

@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from wisket import measure, power
-from wisket.cells import cell_kind
-from wisket.decks import Run, VoidPoint, simulate, supply_current
-from wisket.stimulus import FAST_SLEW, Wave, max_step, ramp_time
+from wisket.spice import measure
+from wisket.cells import power
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import Run, VoidPoint, simulate, supply_current
+from wisket.spice.stimulus import FAST_SLEW, Wave, max_step, ramp_time
 
 from conftest import NETLIST, NETLISTS
 

@@ -2,10 +2,11 @@ import json
 
 import pytest
 
-from wisket import characterize as ch
-from wisket import cli, kept, liberty, sample, synthesis
-from wisket.characterize import TableListError
-from wisket.sample import SAMPLE_CELL, SAMPLE_TABLES
+from wisket.cells import characterize as ch
+from wisket import cli, liberty, synthesis
+from wisket.cells import kept, sample
+from wisket.cells.characterize import TableListError
+from wisket.cells.sample import SAMPLE_CELL, SAMPLE_TABLES
 
 from test_characterize import StubWorkers, groups
 from test_liberty import read_with_opensta

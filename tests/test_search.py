@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from wisket import search
-from wisket.decks import VoidPoint
+from wisket.cells import search
+from wisket.spice.decks import VoidPoint
 
 
 def edge_at(threshold, calls=None):

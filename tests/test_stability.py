@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from wisket import pool, stability
+from wisket.spice import pool
+from wisket.cells import stability
 
 from conftest import NETLIST
 

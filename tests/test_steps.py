@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from wisket import steps
-from wisket.cells import cell_kind
-from wisket.decks import OFF_GRID, Run, simulate, voltage
-from wisket.stimulus import FAST_SLEW, Wave, ramp_time, settle_time
+from wisket.spice import steps
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import OFF_GRID, Run, simulate, voltage
+from wisket.spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time
 
 from conftest import NETLIST
 

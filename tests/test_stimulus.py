@@ -1,7 +1,7 @@
 import pytest
 
-from wisket import stimulus
-from wisket.decks import VoidPoint
+from wisket.spice import stimulus
+from wisket.spice.decks import VoidPoint
 
 VDD = 1.2
 

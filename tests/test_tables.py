@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wisket import liberty
-from wisket.characterize import NS, table
+from wisket.cells.characterize import NS, table
 
 SLEWS = [0.0186, 0.51636, 1.263]
 LOADS = [0.001, 0.3]

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from wisket import cli, kit
-from wisket import trials as study
-from wisket.cells import cell_kind
-from wisket.constraints import constraint_run
-from wisket.decks import Run, simulate
-from wisket.stimulus import ramp_time
+from wisket.cells import trials as study
+from wisket.cells.kinds import cell_kind
+from wisket.cells.constraints import constraint_run
+from wisket.spice.decks import Run, simulate
+from wisket.spice.stimulus import ramp_time
 
 from conftest import NETLIST
 

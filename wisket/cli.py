@@ -7,10 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import (characterize, constraint_bench, decks, definition, kept, kit, liberty, offgrid, pending, pool,
-               sample, stability, steps, synthesis, trials)
-from .cells import CELL_KINDS
-from .sample import SAMPLE_CELL, SAMPLE_TABLES
+from . import kit, liberty, pending, synthesis
+from .cells import characterize, constraint_bench, definition, kept, offgrid, sample, stability, trials
+from .cells.kinds import CELL_KINDS
+from .cells.sample import SAMPLE_CELL, SAMPLE_TABLES
+from .spice import decks, pool, steps
 
 
 def _kit(args):

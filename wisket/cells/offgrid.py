@@ -14,11 +14,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import constraint_bench, kit, liberty, pool
-from .cells import cell_kind
-from .decks import VoidPoint, extracted_netlist
+from .. import kit, liberty
+from ..spice import pool
+from ..spice.decks import VoidPoint, extracted_netlist
+from ..spice.ngspice import SpiceError
+from . import constraint_bench
 from .grid import error_ratio
-from .ngspice import SpiceError
+from .kinds import cell_kind
 
 PULSE = "min_pulse_width"
 

@@ -15,10 +15,12 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import constraints, kit, liberty, pool, search
+from .. import kit, liberty
+from ..spice import pool
+from ..spice.decks import VoidPoint, extracted_netlist
+from ..spice.ngspice import SpiceError
+from . import constraints, search
 from .constraints import Pushout
-from .decks import VoidPoint, extracted_netlist
-from .ngspice import SpiceError
 
 CELL = "sg13g2_dfrbp_1"
 CORNER = "tt"

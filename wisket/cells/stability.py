@@ -1,7 +1,7 @@
 """The step policies side by side, on a fixed set of grid points and on the constraint benches.
 
 Each point runs once with every step at its fine cap, as all runs did before
-the windows, and once with the windows of wisket.steps. Every searched edge
+the windows, and once with the windows of wisket.spice.steps. Every searched edge
 must agree within 0.5 ps, every delay and slew within 0.5 ps or 0.5%, and each
 bench's error ratio must move by less than 0.05.
 """
@@ -11,10 +11,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, constraint_bench, constraints, kit, liberty, pending, pool, steps
-from .cells import cell_kind
-from .decks import VoidPoint, extracted_netlist
-from .ngspice import SpiceError
+from .. import kit, liberty, pending
+from ..spice import pool, steps
+from ..spice.decks import VoidPoint, extracted_netlist
+from ..spice.ngspice import SpiceError
+from . import benches, constraint_bench, constraints
+from .kinds import cell_kind
 from .trials import FOUND_EDGES
 
 EDGE_LIMIT = 0.5e-12

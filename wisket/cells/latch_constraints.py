@@ -8,12 +8,13 @@ well inside the transparent phase. Hold and removal pass when a change of the
 pin after the closing edge no longer moves Q by more than 10% of VDD.
 """
 
-from . import kit, measure
-from .cells import cell_kind
+from .. import kit
+from ..spice import measure
+from ..spice.decks import Run, VoidPoint, simulate, void, voltage
+from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time
 from .constraints import (CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_REACH, SEARCH_STEP, captures, holds,
                           search_edge)
-from .decks import Run, VoidPoint, simulate, void, voltage
-from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time
+from .kinds import cell_kind
 
 T_READY = 0.3e-9
 

@@ -9,7 +9,7 @@ the resolution alone.
 import math
 from dataclasses import dataclass
 
-from .decks import VoidPoint
+from ..spice.decks import VoidPoint
 
 RESOLUTION = 1e-12
 

@@ -10,12 +10,14 @@ passing end.
 
 from dataclasses import dataclass
 
-from . import kit, measure, search
+from .. import kit
+from ..spice import measure
+from ..spice.decks import Run, VoidPoint, simulate, void, voltage
+from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time, with_idle
+from . import search
 from .benches import GLITCH_BAND
-from .cells import cell_kind
-from .decks import Run, VoidPoint, simulate, void, voltage
 from .grid import tolerance
-from .stimulus import FAST_SLEW, Wave, ramp_time, settle_time, with_idle
+from .kinds import cell_kind
 
 CONSTRAINT_LOAD = 0.001  # pF
 # half width of a bracket around a guess, a little over the error of a neighbour's guess

@@ -10,10 +10,11 @@ import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 
-from . import benches, constraints, kit, latch_benches, latch_constraints, liberty, pending, power
-from .cells import Latch, cell_kind
-from .decks import VoidPoint
+from .. import kit, liberty, pending
+from ..spice.decks import VoidPoint
+from . import benches, constraints, latch_benches, latch_constraints, power
 from .grid import DelayGrid, SearchGrid, SearchLine
+from .kinds import Latch, cell_kind
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 

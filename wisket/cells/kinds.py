@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from . import kit
+from .. import kit
 
 
 @dataclass(frozen=True)

@@ -14,7 +14,7 @@ import os
 import re
 from pathlib import Path
 
-PACKAGE = Path(__file__).parent
+PACKAGE = Path(__file__).resolve().parents[1]
 
 
 class KeptError(ValueError):
@@ -27,7 +27,7 @@ def digest(data):
 
 def code_version():
     """One digest of every source file and deck template of the package."""
-    files = sorted(list(PACKAGE.glob("*.py")) + list(PACKAGE.glob("decks/*.sp")))
+    files = sorted(list(PACKAGE.rglob("*.py")) + list(PACKAGE.rglob("decks/*.sp")))
     if not files:
         raise KeptError(f"no source files under {PACKAGE}")
     hasher = hashlib.sha256()

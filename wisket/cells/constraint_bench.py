@@ -10,10 +10,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import constraints, kit, latch_constraints, liberty, pending, pool
-from .cells import Latch, cell_kind
-from .decks import VoidPoint, extracted_netlist
+from .. import kit, liberty, pending
+from ..spice import pool
+from ..spice.decks import VoidPoint, extracted_netlist
+from . import constraints, latch_constraints
 from .grid import between_points, error_ratio, interpolate, interpolate_line, widest
+from .kinds import Latch, cell_kind
 
 RESOLUTION = 0.5e-12
 CHECKS = {f"{check}_{edge}": check

@@ -2,10 +2,11 @@
 
 import numpy as np
 
-from . import kit, measure
-from .cells import cell_kind
-from .decks import Run, VoidPoint, current, simulate, supply_current, voltage, void
-from .stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time, with_idle
+from .. import kit
+from ..spice import measure
+from ..spice.decks import Run, VoidPoint, current, simulate, supply_current, voltage, void
+from ..spice.stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time, with_idle
+from .kinds import cell_kind
 
 GLITCH_BAND = 0.10
 PIN_CAP_SLEW = 0.0966  # ns

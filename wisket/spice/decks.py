@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, pool, steps
+from .. import kit
+from . import pool, steps
 from .ngspice import SpiceError
 
 PWL_POINTS = 12
@@ -59,7 +60,7 @@ def build_deck(cell, corner_name, netlist, outputs):
     for pin in outputs:
         params.append(f".param cl_{pin.lower()}=1e-15")
         loads.append(f"CL{pin} {pin} 0 {{cl_{pin.lower()}}}")
-    template = string.Template(resources.files("wisket").joinpath("decks/cell.sp").read_text())
+    template = string.Template(resources.files("wisket.spice").joinpath("decks/cell.sp").read_text())
     text = template.substitute(
         cell=cell,
         corner=corner_name,

@@ -10,11 +10,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, measure
+from .. import kit
+from ..spice import measure
+from ..spice.decks import Run, VoidPoint, simulate, supply_current, void
+from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, with_idle
 from .benches import require_level
-from .cells import Latch, cell_kind
-from .decks import Run, VoidPoint, simulate, supply_current, void
-from .stimulus import FAST_SLEW, Wave, ramp_time, with_idle
+from .kinds import Latch, cell_kind
 
 T_RELEASE = 0.1e-9
 # Nodes that only leakage drives keep drifting for about 100 us after the last

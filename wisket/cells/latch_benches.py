@@ -1,10 +1,10 @@
 """Delay, slew and pin capacitance benches of a latch: one transient each, every crossing required."""
 
-from . import kit
+from .. import kit
+from ..spice.decks import Run, VoidPoint, simulate
+from ..spice.stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
 from .benches import PIN_CAP_SLEW, edge_delay, event_energy, input_edges, require_level
-from .cells import cell_kind
-from .decks import Run, VoidPoint, simulate
-from .stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
+from .kinds import cell_kind
 
 T_RELEASE = 0.1e-9
 

@@ -6,7 +6,7 @@ import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import kit
+from .. import kit
 from .ngspice import Session
 
 _session = None

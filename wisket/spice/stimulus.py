@@ -1,6 +1,6 @@
 """Straight-ramp input waves and the time steps tied to them."""
 
-from . import kit
+from .. import kit
 from .decks import PWL_POINTS, VoidPoint
 
 FAST_SLEW = kit.SLEW_INDEX[0]

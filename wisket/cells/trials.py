@@ -17,11 +17,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, constraints, decks, kit, pool, steps
-from .cells import cell_kind
-from .decks import VoidPoint, extracted_netlist
-from .ngspice import SpiceError
-from .stimulus import ramp_time
+from .. import kit
+from ..spice import decks, pool, steps
+from ..spice.decks import VoidPoint, extracted_netlist
+from ..spice.ngspice import SpiceError
+from ..spice.stimulus import ramp_time
+from . import benches, constraints
+from .kinds import cell_kind
 
 CELL = "sg13g2_dfrbp_1"
 CORNER = "tt"

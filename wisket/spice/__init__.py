@@ -1,0 +1,1 @@
+"""ngspice sessions, deck templates, stimulus and measurements."""

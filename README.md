@@ -27,7 +27,7 @@ wisket needs these tools on PATH, with the kit in $PDK_ROOT/ihp-sg13g2:
 
 `signoff` is a tool the project needs. It re-simulates our Liberty against ngspice, compares it with the kit's tables and runs our own benches. The first of these, `wisket bench constraints`, holds the setup, hold, recovery, removal and pulse width tables of each cell to direct searches at points between their index points, as the spec rows constraint_between (sg13g2_dfrbp_1), constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1, constraint_between_sg13g2_dllrq_1 and constraint_between_sg13g2_sdfbbp_1. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. signoff judges what is built, so it can pass while parts are still missing. Those parts, the 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 among them, stand in signoff/pending too, which CI prints, and no release is cut while it holds a row.
 
-The work names InSpice as a way into ngspice. The package index serves it only as 1.6.3.3, which fails to import on Python 3.11 (wisket architecture, section ngspice sessions), so wisket calls libngspice through ctypes (wisket/ngspice.py). We did not install InSpice here, since the project does not import it.
+The work names InSpice as a way into ngspice. The package index serves it only as 1.6.3.3, which fails to import on Python 3.11 (wisket architecture, section ngspice sessions), so wisket calls libngspice through ctypes (wisket/spice/ngspice.py). We did not install InSpice here, since the project does not import it.
 
 ## Documents
 
