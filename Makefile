@@ -20,6 +20,7 @@ library: $(BIN)/wisket extract
 
 test: $(BIN)/wisket extract
 	$(BIN)/python -m pytest -q
+	$(BIN)/wisket check nets
 	rm -rf build/sample
 	$(BIN)/wisket characterize --corner tt --sample-only --grids lib/wisket_tt.lib --lib-dir build/lib --kept build/sample
 	$(BIN)/wisket map --lib build/lib/sample/wisket_tt_sg13g2_dfrbp_1.lib --lib lib/wisket_tt.lib

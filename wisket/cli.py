@@ -11,6 +11,11 @@ from . import kit, liberty, pending, synthesis
 from .cells import characterize, constraint_bench, definition, kept, offgrid, sample, stability, trials
 from .cells.kinds import CELL_KINDS
 from .cells.sample import SAMPLE_CELL, SAMPLE_TABLES
+from .nets import case as net_cases
+from .nets import check as net_check
+from .nets import layers as net_layers
+from .nets import plan as net_plan
+from .nets import writer as net_writer
 from .spice import decks, pool, steps
 
 
@@ -79,6 +84,17 @@ def write_libraries(results, corner, lib_dir, command, whole):
             print(f"left out: {miss.get('pending', result['cell'])} {miss['grid']} {miss['table']} at {place}: "
                   f"table {miss['table_ps']:.2f} ps, ngspice {miss['ngspice_ps']:.2f} ps, "
                   f"{miss['error_ratio']:.2f} of the bound")
+
+
+def _nets(args):
+    try:
+        drawn = net_plan.draw(net_plan.read(args.plan))
+        written = net_writer.write_all(args.out, drawn)
+    except (net_plan.PlanError, net_cases.CaseError, net_layers.LayerError, liberty.LibertyError) as error:
+        print(f"wisket nets: {error}; nothing written", file=sys.stderr)
+        return 1
+    print(f"wrote {len(written)} cases under {args.out}")
+    return 0
 
 
 def _liberty(args):
@@ -172,6 +188,19 @@ def main(argv=None):
     draw.add_argument("--build", default="build")
     draw.add_argument("--workers", type=int, default=pool.workers())
     draw.set_defaults(handler=offgrid.main)
+
+    nets = commands.add_parser("nets", help="draw the coupled net cases of the plan and write their files")
+    nets.add_argument("--plan", default="tests/cases/plan.toml")
+    nets.add_argument("--out", default="tests/cases")
+    nets.set_defaults(handler=_nets)
+
+    checks = commands.add_parser("check", help="a check of written files against their own sources")
+    checked = checks.add_subparsers(dest="check", required=True)
+    written_nets = checked.add_parser("nets", help="every case's coupling, ground capacitance and receivers "
+                                                   "against its case.toml and the layer RC")
+    written_nets.add_argument("--cases", default="tests/cases")
+    written_nets.add_argument("--lib", default="lib/wisket_tt.lib", help="the Liberty that OpenSTA reads with them")
+    written_nets.set_defaults(handler=lambda args: net_check.main(args.cases, args.lib))
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

@@ -419,3 +419,45 @@ def read_tables(path, cell):
     if not found:
         raise LibertyError(f"{path} has no cell {cell}")
     return tables
+
+
+PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+
+
+def read_pins(path, cell):
+    """Capacitance figures of each pin of one cell, in pF as the library writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    try:
+        statements = list(kit.liberty_statements(path))
+    except kit.KitError as error:
+        raise LibertyError(str(error)) from None
+    stack, pins, found = [], {}, False
+    for number, line in statements:
+        if line == "}":
+            if not stack:
+                raise LibertyError(f"{path} line {number}: a brace closes no group")
+            stack.pop()
+            continue
+        group = kit.LIBERTY_GROUP.match(line)
+        if group:
+            stack.append((group.group(1), group.group(2).strip('"')))
+            if len(stack) == 2 and stack[1] == ("cell", cell):
+                found = True
+            elif len(stack) == 3 and stack[1] == ("cell", cell) and group.group(1) == "pin":
+                pins[stack[2][1]] = {}
+            continue
+        simple = kit.LIBERTY_SIMPLE.match(line)
+        if simple and len(stack) == 3 and stack[1] == ("cell", cell) and stack[2][0] == "pin":
+            key, value = simple.group(1), simple.group(2)
+            if key in PIN_FIGURES:
+                try:
+                    pins[stack[2][1]][key] = float(value)
+                except ValueError:
+                    raise LibertyError(f"{path} line {number}: {key} {value!r} is not a number") from None
+    if stack:
+        raise LibertyError(f"{path}: the file ends inside a {stack[-1][0]} group")
+    if not found:
+        raise LibertyError(f"{path} has no cell {cell}")
+    return pins

@@ -1,0 +1,634 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "top"
+*DATE "none"
+*VENDOR "wisket"
+*PROGRAM "wisket nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET victim 75.5006
+*CONN
+*I victim_driver:Q O *D sg13g2_dfrbp_1
+*I victim_receiver_1:CLK I *D sg13g2_dfrbp_1
+*CAP
+1 victim_driver:Q 0.162757
+2 victim:1 0.325514
+3 victim:2 0.325514
+4 victim:3 0.325514
+5 victim:4 0.325514
+6 victim:5 0.325514
+7 victim:6 0.325514
+8 victim:7 0.325514
+9 victim:8 0.325514
+10 victim:9 0.325514
+11 victim:10 0.325514
+12 victim:11 0.325514
+13 victim:12 0.325514
+14 victim:13 0.325514
+15 victim:14 0.325514
+16 victim:15 0.325514
+17 victim:16 0.325514
+18 victim:17 0.325514
+19 victim:18 0.325514
+20 victim:19 0.325514
+21 victim:20 0.325514
+22 victim:21 0.325514
+23 victim:22 0.325514
+24 victim:23 0.325514
+25 victim:24 0.325514
+26 victim:25 0.325514
+27 victim:26 0.325514
+28 victim:27 0.325514
+29 victim:28 0.325514
+30 victim:29 0.325514
+31 victim:30 0.325514
+32 victim:31 0.325514
+33 victim:32 0.325514
+34 victim:33 0.325514
+35 victim:34 0.325514
+36 victim:35 0.325514
+37 victim:36 0.325514
+38 victim:37 0.325514
+39 victim:38 0.325514
+40 victim:39 0.325514
+41 victim:40 0.325514
+42 victim:41 0.325514
+43 victim:42 0.325514
+44 victim:43 0.325514
+45 victim:44 0.325514
+46 victim:45 0.325514
+47 victim:46 0.325514
+48 victim:47 0.325514
+49 victim:48 0.325514
+50 victim:49 0.325514
+51 victim:50 0.325514
+52 victim:51 0.325514
+53 victim:52 0.325514
+54 victim:53 0.325514
+55 victim:54 0.325514
+56 victim:55 0.325514
+57 victim:56 0.325514
+58 victim:57 0.325514
+59 victim:58 0.325514
+60 victim:59 0.325514
+61 victim:60 0.325514
+62 victim:61 0.325514
+63 victim:62 0.325514
+64 victim:63 0.325514
+65 victim:64 0.325514
+66 victim:65 0.325514
+67 victim:66 0.325514
+68 victim:67 0.325514
+69 victim:68 0.325514
+70 victim:69 0.325514
+71 victim:70 0.325514
+72 victim:71 0.325514
+73 victim:72 0.325514
+74 victim:73 0.325514
+75 victim:74 0.325514
+76 victim:75 0.252144
+77 victim:76 0.178775
+78 victim:77 0.178775
+79 victim:78 0.178775
+80 victim:79 0.178775
+81 victim:80 0.178775
+82 victim:81 0.178775
+83 victim:82 0.178775
+84 victim:83 0.178775
+85 victim:84 0.178775
+86 victim:85 0.178775
+87 victim:86 0.178775
+88 victim:87 0.178775
+89 victim:88 0.178775
+90 victim:89 0.178775
+91 victim:90 0.178775
+92 victim:91 0.178775
+93 victim:92 0.178775
+94 victim:93 0.178775
+95 victim:94 0.178775
+96 victim:95 0.178775
+97 victim:96 0.178775
+98 victim:97 0.178775
+99 victim:98 0.178775
+100 victim:99 0.178775
+101 victim:100 0.178775
+102 victim:101 0.178775
+103 victim:102 0.178775
+104 victim:103 0.178775
+105 victim:104 0.178775
+106 victim:105 0.178775
+107 victim:106 0.178775
+108 victim:107 0.178775
+109 victim:108 0.178775
+110 victim:109 0.178775
+111 victim:110 0.178775
+112 victim:111 0.178775
+113 victim:112 0.178775
+114 victim:113 0.178775
+115 victim:114 0.178775
+116 victim:115 0.178775
+117 victim:116 0.178775
+118 victim:117 0.178775
+119 victim:118 0.178775
+120 victim:119 0.178775
+121 victim:120 0.178775
+122 victim:121 0.178775
+123 victim:122 0.178775
+124 victim:123 0.178775
+125 victim:124 0.178775
+126 victim:125 0.178775
+127 victim:126 0.178775
+128 victim:127 0.178775
+129 victim:128 0.178775
+130 victim:129 0.178775
+131 victim:130 0.178775
+132 victim:131 0.178775
+133 victim:132 0.178775
+134 victim:133 0.178775
+135 victim:134 0.178775
+136 victim:135 0.178775
+137 victim:136 0.178775
+138 victim:137 0.178775
+139 victim:138 0.178775
+140 victim:139 0.178775
+141 victim:140 0.178775
+142 victim:141 0.178775
+143 victim:142 0.178775
+144 victim:143 0.178775
+145 victim:144 0.178775
+146 victim:145 0.178775
+147 victim:146 0.178775
+148 victim:147 0.178775
+149 victim:148 0.178775
+150 victim:149 0.178775
+151 victim_receiver_1:CLK 0.0893873
+152 victim:75 aggressor_driver:Q 0.251193
+153 victim:76 aggressor:1 0.502387
+154 victim:77 aggressor:2 0.502387
+155 victim:78 aggressor:3 0.502387
+156 victim:79 aggressor:4 0.502387
+157 victim:80 aggressor:5 0.502387
+158 victim:81 aggressor:6 0.502387
+159 victim:82 aggressor:7 0.502387
+160 victim:83 aggressor:8 0.502387
+161 victim:84 aggressor:9 0.502387
+162 victim:85 aggressor:10 0.502387
+163 victim:86 aggressor:11 0.502387
+164 victim:87 aggressor:12 0.502387
+165 victim:88 aggressor:13 0.502387
+166 victim:89 aggressor:14 0.502387
+167 victim:90 aggressor:15 0.502387
+168 victim:91 aggressor:16 0.502387
+169 victim:92 aggressor:17 0.502387
+170 victim:93 aggressor:18 0.502387
+171 victim:94 aggressor:19 0.502387
+172 victim:95 aggressor:20 0.502387
+173 victim:96 aggressor:21 0.502387
+174 victim:97 aggressor:22 0.502387
+175 victim:98 aggressor:23 0.502387
+176 victim:99 aggressor:24 0.502387
+177 victim:100 aggressor:25 0.502387
+178 victim:101 aggressor:26 0.502387
+179 victim:102 aggressor:27 0.502387
+180 victim:103 aggressor:28 0.502387
+181 victim:104 aggressor:29 0.502387
+182 victim:105 aggressor:30 0.502387
+183 victim:106 aggressor:31 0.502387
+184 victim:107 aggressor:32 0.502387
+185 victim:108 aggressor:33 0.502387
+186 victim:109 aggressor:34 0.502387
+187 victim:110 aggressor:35 0.502387
+188 victim:111 aggressor:36 0.502387
+189 victim:112 aggressor:37 0.502387
+190 victim:113 aggressor:38 0.502387
+191 victim:114 aggressor:39 0.502387
+192 victim:115 aggressor:40 0.502387
+193 victim:116 aggressor:41 0.502387
+194 victim:117 aggressor:42 0.502387
+195 victim:118 aggressor:43 0.502387
+196 victim:119 aggressor:44 0.502387
+197 victim:120 aggressor:45 0.502387
+198 victim:121 aggressor:46 0.502387
+199 victim:122 aggressor:47 0.502387
+200 victim:123 aggressor:48 0.502387
+201 victim:124 aggressor:49 0.502387
+202 victim:125 aggressor:50 0.502387
+203 victim:126 aggressor:51 0.502387
+204 victim:127 aggressor:52 0.502387
+205 victim:128 aggressor:53 0.502387
+206 victim:129 aggressor:54 0.502387
+207 victim:130 aggressor:55 0.502387
+208 victim:131 aggressor:56 0.502387
+209 victim:132 aggressor:57 0.502387
+210 victim:133 aggressor:58 0.502387
+211 victim:134 aggressor:59 0.502387
+212 victim:135 aggressor:60 0.502387
+213 victim:136 aggressor:61 0.502387
+214 victim:137 aggressor:62 0.502387
+215 victim:138 aggressor:63 0.502387
+216 victim:139 aggressor:64 0.502387
+217 victim:140 aggressor:65 0.502387
+218 victim:141 aggressor:66 0.502387
+219 victim:142 aggressor:67 0.502387
+220 victim:143 aggressor:68 0.502387
+221 victim:144 aggressor:69 0.502387
+222 victim:145 aggressor:70 0.502387
+223 victim:146 aggressor:71 0.502387
+224 victim:147 aggressor:72 0.502387
+225 victim:148 aggressor:73 0.502387
+226 victim:149 aggressor:74 0.502387
+227 victim_receiver_1:CLK aggressor_receiver:D 0.251193
+*RES
+1 victim_driver:Q victim:1 2.2
+2 victim:1 victim:2 2.2
+3 victim:2 victim:3 2.2
+4 victim:3 victim:4 2.2
+5 victim:4 victim:5 2.2
+6 victim:5 victim:6 2.2
+7 victim:6 victim:7 2.2
+8 victim:7 victim:8 2.2
+9 victim:8 victim:9 2.2
+10 victim:9 victim:10 2.2
+11 victim:10 victim:11 2.2
+12 victim:11 victim:12 2.2
+13 victim:12 victim:13 2.2
+14 victim:13 victim:14 2.2
+15 victim:14 victim:15 2.2
+16 victim:15 victim:16 2.2
+17 victim:16 victim:17 2.2
+18 victim:17 victim:18 2.2
+19 victim:18 victim:19 2.2
+20 victim:19 victim:20 2.2
+21 victim:20 victim:21 2.2
+22 victim:21 victim:22 2.2
+23 victim:22 victim:23 2.2
+24 victim:23 victim:24 2.2
+25 victim:24 victim:25 2.2
+26 victim:25 victim:26 2.2
+27 victim:26 victim:27 2.2
+28 victim:27 victim:28 2.2
+29 victim:28 victim:29 2.2
+30 victim:29 victim:30 2.2
+31 victim:30 victim:31 2.2
+32 victim:31 victim:32 2.2
+33 victim:32 victim:33 2.2
+34 victim:33 victim:34 2.2
+35 victim:34 victim:35 2.2
+36 victim:35 victim:36 2.2
+37 victim:36 victim:37 2.2
+38 victim:37 victim:38 2.2
+39 victim:38 victim:39 2.2
+40 victim:39 victim:40 2.2
+41 victim:40 victim:41 2.2
+42 victim:41 victim:42 2.2
+43 victim:42 victim:43 2.2
+44 victim:43 victim:44 2.2
+45 victim:44 victim:45 2.2
+46 victim:45 victim:46 2.2
+47 victim:46 victim:47 2.2
+48 victim:47 victim:48 2.2
+49 victim:48 victim:49 2.2
+50 victim:49 victim:50 2.2
+51 victim:50 victim:51 2.2
+52 victim:51 victim:52 2.2
+53 victim:52 victim:53 2.2
+54 victim:53 victim:54 2.2
+55 victim:54 victim:55 2.2
+56 victim:55 victim:56 2.2
+57 victim:56 victim:57 2.2
+58 victim:57 victim:58 2.2
+59 victim:58 victim:59 2.2
+60 victim:59 victim:60 2.2
+61 victim:60 victim:61 2.2
+62 victim:61 victim:62 2.2
+63 victim:62 victim:63 2.2
+64 victim:63 victim:64 2.2
+65 victim:64 victim:65 2.2
+66 victim:65 victim:66 2.2
+67 victim:66 victim:67 2.2
+68 victim:67 victim:68 2.2
+69 victim:68 victim:69 2.2
+70 victim:69 victim:70 2.2
+71 victim:70 victim:71 2.2
+72 victim:71 victim:72 2.2
+73 victim:72 victim:73 2.2
+74 victim:73 victim:74 2.2
+75 victim:74 victim:75 2.2
+76 victim:75 victim:76 2.2
+77 victim:76 victim:77 2.2
+78 victim:77 victim:78 2.2
+79 victim:78 victim:79 2.2
+80 victim:79 victim:80 2.2
+81 victim:80 victim:81 2.2
+82 victim:81 victim:82 2.2
+83 victim:82 victim:83 2.2
+84 victim:83 victim:84 2.2
+85 victim:84 victim:85 2.2
+86 victim:85 victim:86 2.2
+87 victim:86 victim:87 2.2
+88 victim:87 victim:88 2.2
+89 victim:88 victim:89 2.2
+90 victim:89 victim:90 2.2
+91 victim:90 victim:91 2.2
+92 victim:91 victim:92 2.2
+93 victim:92 victim:93 2.2
+94 victim:93 victim:94 2.2
+95 victim:94 victim:95 2.2
+96 victim:95 victim:96 2.2
+97 victim:96 victim:97 2.2
+98 victim:97 victim:98 2.2
+99 victim:98 victim:99 2.2
+100 victim:99 victim:100 2.2
+101 victim:100 victim:101 2.2
+102 victim:101 victim:102 2.2
+103 victim:102 victim:103 2.2
+104 victim:103 victim:104 2.2
+105 victim:104 victim:105 2.2
+106 victim:105 victim:106 2.2
+107 victim:106 victim:107 2.2
+108 victim:107 victim:108 2.2
+109 victim:108 victim:109 2.2
+110 victim:109 victim:110 2.2
+111 victim:110 victim:111 2.2
+112 victim:111 victim:112 2.2
+113 victim:112 victim:113 2.2
+114 victim:113 victim:114 2.2
+115 victim:114 victim:115 2.2
+116 victim:115 victim:116 2.2
+117 victim:116 victim:117 2.2
+118 victim:117 victim:118 2.2
+119 victim:118 victim:119 2.2
+120 victim:119 victim:120 2.2
+121 victim:120 victim:121 2.2
+122 victim:121 victim:122 2.2
+123 victim:122 victim:123 2.2
+124 victim:123 victim:124 2.2
+125 victim:124 victim:125 2.2
+126 victim:125 victim:126 2.2
+127 victim:126 victim:127 2.2
+128 victim:127 victim:128 2.2
+129 victim:128 victim:129 2.2
+130 victim:129 victim:130 2.2
+131 victim:130 victim:131 2.2
+132 victim:131 victim:132 2.2
+133 victim:132 victim:133 2.2
+134 victim:133 victim:134 2.2
+135 victim:134 victim:135 2.2
+136 victim:135 victim:136 2.2
+137 victim:136 victim:137 2.2
+138 victim:137 victim:138 2.2
+139 victim:138 victim:139 2.2
+140 victim:139 victim:140 2.2
+141 victim:140 victim:141 2.2
+142 victim:141 victim:142 2.2
+143 victim:142 victim:143 2.2
+144 victim:143 victim:144 2.2
+145 victim:144 victim:145 2.2
+146 victim:145 victim:146 2.2
+147 victim:146 victim:147 2.2
+148 victim:147 victim:148 2.2
+149 victim:148 victim:149 2.2
+150 victim:149 victim_receiver_1:CLK 2.2
+*END
+
+*D_NET aggressor 51.0871
+*CONN
+*I aggressor_driver:Q O *D sg13g2_sdfbbp_1
+*I aggressor_receiver:D I *D sg13g2_dllrq_1
+*CAP
+1 aggressor_driver:Q 0.0893873
+2 aggressor:1 0.178775
+3 aggressor:2 0.178775
+4 aggressor:3 0.178775
+5 aggressor:4 0.178775
+6 aggressor:5 0.178775
+7 aggressor:6 0.178775
+8 aggressor:7 0.178775
+9 aggressor:8 0.178775
+10 aggressor:9 0.178775
+11 aggressor:10 0.178775
+12 aggressor:11 0.178775
+13 aggressor:12 0.178775
+14 aggressor:13 0.178775
+15 aggressor:14 0.178775
+16 aggressor:15 0.178775
+17 aggressor:16 0.178775
+18 aggressor:17 0.178775
+19 aggressor:18 0.178775
+20 aggressor:19 0.178775
+21 aggressor:20 0.178775
+22 aggressor:21 0.178775
+23 aggressor:22 0.178775
+24 aggressor:23 0.178775
+25 aggressor:24 0.178775
+26 aggressor:25 0.178775
+27 aggressor:26 0.178775
+28 aggressor:27 0.178775
+29 aggressor:28 0.178775
+30 aggressor:29 0.178775
+31 aggressor:30 0.178775
+32 aggressor:31 0.178775
+33 aggressor:32 0.178775
+34 aggressor:33 0.178775
+35 aggressor:34 0.178775
+36 aggressor:35 0.178775
+37 aggressor:36 0.178775
+38 aggressor:37 0.178775
+39 aggressor:38 0.178775
+40 aggressor:39 0.178775
+41 aggressor:40 0.178775
+42 aggressor:41 0.178775
+43 aggressor:42 0.178775
+44 aggressor:43 0.178775
+45 aggressor:44 0.178775
+46 aggressor:45 0.178775
+47 aggressor:46 0.178775
+48 aggressor:47 0.178775
+49 aggressor:48 0.178775
+50 aggressor:49 0.178775
+51 aggressor:50 0.178775
+52 aggressor:51 0.178775
+53 aggressor:52 0.178775
+54 aggressor:53 0.178775
+55 aggressor:54 0.178775
+56 aggressor:55 0.178775
+57 aggressor:56 0.178775
+58 aggressor:57 0.178775
+59 aggressor:58 0.178775
+60 aggressor:59 0.178775
+61 aggressor:60 0.178775
+62 aggressor:61 0.178775
+63 aggressor:62 0.178775
+64 aggressor:63 0.178775
+65 aggressor:64 0.178775
+66 aggressor:65 0.178775
+67 aggressor:66 0.178775
+68 aggressor:67 0.178775
+69 aggressor:68 0.178775
+70 aggressor:69 0.178775
+71 aggressor:70 0.178775
+72 aggressor:71 0.178775
+73 aggressor:72 0.178775
+74 aggressor:73 0.178775
+75 aggressor:74 0.178775
+76 aggressor_receiver:D 0.0893873
+77 aggressor_driver:Q victim:75 0.251193
+78 aggressor:1 victim:76 0.502387
+79 aggressor:2 victim:77 0.502387
+80 aggressor:3 victim:78 0.502387
+81 aggressor:4 victim:79 0.502387
+82 aggressor:5 victim:80 0.502387
+83 aggressor:6 victim:81 0.502387
+84 aggressor:7 victim:82 0.502387
+85 aggressor:8 victim:83 0.502387
+86 aggressor:9 victim:84 0.502387
+87 aggressor:10 victim:85 0.502387
+88 aggressor:11 victim:86 0.502387
+89 aggressor:12 victim:87 0.502387
+90 aggressor:13 victim:88 0.502387
+91 aggressor:14 victim:89 0.502387
+92 aggressor:15 victim:90 0.502387
+93 aggressor:16 victim:91 0.502387
+94 aggressor:17 victim:92 0.502387
+95 aggressor:18 victim:93 0.502387
+96 aggressor:19 victim:94 0.502387
+97 aggressor:20 victim:95 0.502387
+98 aggressor:21 victim:96 0.502387
+99 aggressor:22 victim:97 0.502387
+100 aggressor:23 victim:98 0.502387
+101 aggressor:24 victim:99 0.502387
+102 aggressor:25 victim:100 0.502387
+103 aggressor:26 victim:101 0.502387
+104 aggressor:27 victim:102 0.502387
+105 aggressor:28 victim:103 0.502387
+106 aggressor:29 victim:104 0.502387
+107 aggressor:30 victim:105 0.502387
+108 aggressor:31 victim:106 0.502387
+109 aggressor:32 victim:107 0.502387
+110 aggressor:33 victim:108 0.502387
+111 aggressor:34 victim:109 0.502387
+112 aggressor:35 victim:110 0.502387
+113 aggressor:36 victim:111 0.502387
+114 aggressor:37 victim:112 0.502387
+115 aggressor:38 victim:113 0.502387
+116 aggressor:39 victim:114 0.502387
+117 aggressor:40 victim:115 0.502387
+118 aggressor:41 victim:116 0.502387
+119 aggressor:42 victim:117 0.502387
+120 aggressor:43 victim:118 0.502387
+121 aggressor:44 victim:119 0.502387
+122 aggressor:45 victim:120 0.502387
+123 aggressor:46 victim:121 0.502387
+124 aggressor:47 victim:122 0.502387
+125 aggressor:48 victim:123 0.502387
+126 aggressor:49 victim:124 0.502387
+127 aggressor:50 victim:125 0.502387
+128 aggressor:51 victim:126 0.502387
+129 aggressor:52 victim:127 0.502387
+130 aggressor:53 victim:128 0.502387
+131 aggressor:54 victim:129 0.502387
+132 aggressor:55 victim:130 0.502387
+133 aggressor:56 victim:131 0.502387
+134 aggressor:57 victim:132 0.502387
+135 aggressor:58 victim:133 0.502387
+136 aggressor:59 victim:134 0.502387
+137 aggressor:60 victim:135 0.502387
+138 aggressor:61 victim:136 0.502387
+139 aggressor:62 victim:137 0.502387
+140 aggressor:63 victim:138 0.502387
+141 aggressor:64 victim:139 0.502387
+142 aggressor:65 victim:140 0.502387
+143 aggressor:66 victim:141 0.502387
+144 aggressor:67 victim:142 0.502387
+145 aggressor:68 victim:143 0.502387
+146 aggressor:69 victim:144 0.502387
+147 aggressor:70 victim:145 0.502387
+148 aggressor:71 victim:146 0.502387
+149 aggressor:72 victim:147 0.502387
+150 aggressor:73 victim:148 0.502387
+151 aggressor:74 victim:149 0.502387
+152 aggressor_receiver:D victim_receiver_1:CLK 0.251193
+*RES
+1 aggressor_driver:Q aggressor:1 2.2
+2 aggressor:1 aggressor:2 2.2
+3 aggressor:2 aggressor:3 2.2
+4 aggressor:3 aggressor:4 2.2
+5 aggressor:4 aggressor:5 2.2
+6 aggressor:5 aggressor:6 2.2
+7 aggressor:6 aggressor:7 2.2
+8 aggressor:7 aggressor:8 2.2
+9 aggressor:8 aggressor:9 2.2
+10 aggressor:9 aggressor:10 2.2
+11 aggressor:10 aggressor:11 2.2
+12 aggressor:11 aggressor:12 2.2
+13 aggressor:12 aggressor:13 2.2
+14 aggressor:13 aggressor:14 2.2
+15 aggressor:14 aggressor:15 2.2
+16 aggressor:15 aggressor:16 2.2
+17 aggressor:16 aggressor:17 2.2
+18 aggressor:17 aggressor:18 2.2
+19 aggressor:18 aggressor:19 2.2
+20 aggressor:19 aggressor:20 2.2
+21 aggressor:20 aggressor:21 2.2
+22 aggressor:21 aggressor:22 2.2
+23 aggressor:22 aggressor:23 2.2
+24 aggressor:23 aggressor:24 2.2
+25 aggressor:24 aggressor:25 2.2
+26 aggressor:25 aggressor:26 2.2
+27 aggressor:26 aggressor:27 2.2
+28 aggressor:27 aggressor:28 2.2
+29 aggressor:28 aggressor:29 2.2
+30 aggressor:29 aggressor:30 2.2
+31 aggressor:30 aggressor:31 2.2
+32 aggressor:31 aggressor:32 2.2
+33 aggressor:32 aggressor:33 2.2
+34 aggressor:33 aggressor:34 2.2
+35 aggressor:34 aggressor:35 2.2
+36 aggressor:35 aggressor:36 2.2
+37 aggressor:36 aggressor:37 2.2
+38 aggressor:37 aggressor:38 2.2
+39 aggressor:38 aggressor:39 2.2
+40 aggressor:39 aggressor:40 2.2
+41 aggressor:40 aggressor:41 2.2
+42 aggressor:41 aggressor:42 2.2
+43 aggressor:42 aggressor:43 2.2
+44 aggressor:43 aggressor:44 2.2
+45 aggressor:44 aggressor:45 2.2
+46 aggressor:45 aggressor:46 2.2
+47 aggressor:46 aggressor:47 2.2
+48 aggressor:47 aggressor:48 2.2
+49 aggressor:48 aggressor:49 2.2
+50 aggressor:49 aggressor:50 2.2
+51 aggressor:50 aggressor:51 2.2
+52 aggressor:51 aggressor:52 2.2
+53 aggressor:52 aggressor:53 2.2
+54 aggressor:53 aggressor:54 2.2
+55 aggressor:54 aggressor:55 2.2
+56 aggressor:55 aggressor:56 2.2
+57 aggressor:56 aggressor:57 2.2
+58 aggressor:57 aggressor:58 2.2
+59 aggressor:58 aggressor:59 2.2
+60 aggressor:59 aggressor:60 2.2
+61 aggressor:60 aggressor:61 2.2
+62 aggressor:61 aggressor:62 2.2
+63 aggressor:62 aggressor:63 2.2
+64 aggressor:63 aggressor:64 2.2
+65 aggressor:64 aggressor:65 2.2
+66 aggressor:65 aggressor:66 2.2
+67 aggressor:66 aggressor:67 2.2
+68 aggressor:67 aggressor:68 2.2
+69 aggressor:68 aggressor:69 2.2
+70 aggressor:69 aggressor:70 2.2
+71 aggressor:70 aggressor:71 2.2
+72 aggressor:71 aggressor:72 2.2
+73 aggressor:72 aggressor:73 2.2
+74 aggressor:73 aggressor:74 2.2
+75 aggressor:74 aggressor_receiver:D 2.2
+*END

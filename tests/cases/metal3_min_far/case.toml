@@ -1,0 +1,52 @@
+# drawn by `wisket nets` from the plan's seed 20261221; the length cap at ss is 937.2 um; do not edit
+name = "metal3_min_far"
+corner = "tt"
+layer = "Metal3"
+width_um = 0.2
+spacing_um = 0.21
+length_um = 540
+coupling = "far"
+direction = "same"
+segment_um = 5
+
+[driver]
+instance = "victim_driver"
+cell = "sg13g2_sdfbbp_1"
+pin = "Q"
+max_capacitance_ff = 300
+
+[[receivers]]
+instance = "victim_receiver_1"
+cell = "sg13g2_sdfbbp_1"
+pin = "CLK"
+capacitance_ff = 3.6821
+tap_um = 320
+stub_um = 40
+
+[[receivers]]
+instance = "victim_receiver_2"
+cell = "sg13g2_dllrq_1"
+pin = "GATE_N"
+capacitance_ff = 2.91576
+tap_um = 375
+stub_um = 10
+
+[[receivers]]
+instance = "victim_receiver_3"
+cell = "sg13g2_dllrq_1"
+pin = "GATE_N"
+capacitance_ff = 2.91576
+tap_um = 540
+stub_um = 0
+
+[aggressor]
+instance = "aggressor_driver"
+cell = "sg13g2_dlhq_1"
+pin = "Q"
+max_capacitance_ff = 300
+
+[aggressor_receiver]
+instance = "aggressor_receiver"
+cell = "sg13g2_sdfbbp_1"
+pin = "D"
+capacitance_ff = 2.34519

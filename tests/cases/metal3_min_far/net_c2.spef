@@ -1,0 +1,378 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "top"
+*DATE "none"
+*VENDOR "wisket"
+*PROGRAM "wisket nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET victim 153.53
+*CONN
+*I victim_driver:Q O *D sg13g2_sdfbbp_1
+*I victim_receiver_1:CLK I *D sg13g2_sdfbbp_1
+*I victim_receiver_2:GATE_N I *D sg13g2_dllrq_1
+*I victim_receiver_3:GATE_N I *D sg13g2_dllrq_1
+*CAP
+1 victim_driver:Q 0.162757
+2 victim:1 0.325514
+3 victim:2 0.325514
+4 victim:3 0.325514
+5 victim:4 0.325514
+6 victim:5 0.325514
+7 victim:6 0.325514
+8 victim:7 0.325514
+9 victim:8 0.325514
+10 victim:9 0.325514
+11 victim:10 0.325514
+12 victim:11 0.325514
+13 victim:12 0.325514
+14 victim:13 0.325514
+15 victim:14 0.325514
+16 victim:15 0.325514
+17 victim:16 0.325514
+18 victim:17 0.325514
+19 victim:18 0.325514
+20 victim:19 0.325514
+21 victim:20 0.325514
+22 victim:21 0.325514
+23 victim:22 0.325514
+24 victim:23 0.325514
+25 victim:24 0.325514
+26 victim:25 0.325514
+27 victim:26 0.325514
+28 victim:27 0.325514
+29 victim:28 0.325514
+30 victim:29 0.325514
+31 victim:30 0.325514
+32 victim:31 0.325514
+33 victim:32 0.325514
+34 victim:33 0.325514
+35 victim:34 0.325514
+36 victim:35 0.325514
+37 victim:36 0.325514
+38 victim:37 0.325514
+39 victim:38 0.325514
+40 victim:39 0.325514
+41 victim:40 0.325514
+42 victim:41 0.325514
+43 victim:42 0.325514
+44 victim:43 0.325514
+45 victim:44 0.325514
+46 victim:45 0.325514
+47 victim:46 0.325514
+48 victim:47 0.325514
+49 victim:48 0.325514
+50 victim:49 0.325514
+51 victim:50 0.325514
+52 victim:51 0.325514
+53 victim:52 0.325514
+54 victim:53 0.325514
+55 victim:54 1.39143
+56 victim:55 2.45735
+57 victim:56 2.45735
+58 victim:57 2.45735
+59 victim:58 2.45735
+60 victim:59 2.45735
+61 victim:60 2.45735
+62 victim:61 2.45735
+63 victim:62 2.45735
+64 victim:63 2.45735
+65 victim:64 2.62011
+66 victim:65 2.45735
+67 victim:66 2.45735
+68 victim:67 2.45735
+69 victim:68 2.45735
+70 victim:69 2.45735
+71 victim:70 2.45735
+72 victim:71 2.45735
+73 victim:72 2.45735
+74 victim:73 2.45735
+75 victim:74 2.45735
+76 victim:75 2.62011
+77 victim:76 2.45735
+78 victim:77 2.45735
+79 victim:78 2.45735
+80 victim:79 2.45735
+81 victim:80 2.45735
+82 victim:81 2.45735
+83 victim:82 2.45735
+84 victim:83 2.45735
+85 victim:84 2.45735
+86 victim:85 2.45735
+87 victim:86 2.45735
+88 victim:87 2.45735
+89 victim:88 2.45735
+90 victim:89 2.45735
+91 victim:90 2.45735
+92 victim:91 2.45735
+93 victim:92 2.45735
+94 victim:93 2.45735
+95 victim:94 2.45735
+96 victim:95 2.45735
+97 victim:96 2.45735
+98 victim:97 2.45735
+99 victim:98 2.45735
+100 victim:99 2.45735
+101 victim:100 2.45735
+102 victim:101 2.45735
+103 victim:102 2.45735
+104 victim:103 2.45735
+105 victim:104 2.45735
+106 victim:105 2.45735
+107 victim:106 2.45735
+108 victim:107 2.45735
+109 victim_receiver_3:GATE_N 1.22868
+110 victim:109 0.325514
+111 victim:110 0.325514
+112 victim:111 0.325514
+113 victim:112 0.325514
+114 victim:113 0.325514
+115 victim:114 0.325514
+116 victim:115 0.325514
+117 victim_receiver_1:CLK 0.162757
+118 victim:116 0.325514
+119 victim_receiver_2:GATE_N 0.162757
+*RES
+1 victim_driver:Q victim:1 2.2
+2 victim:1 victim:2 2.2
+3 victim:2 victim:3 2.2
+4 victim:3 victim:4 2.2
+5 victim:4 victim:5 2.2
+6 victim:5 victim:6 2.2
+7 victim:6 victim:7 2.2
+8 victim:7 victim:8 2.2
+9 victim:8 victim:9 2.2
+10 victim:9 victim:10 2.2
+11 victim:10 victim:11 2.2
+12 victim:11 victim:12 2.2
+13 victim:12 victim:13 2.2
+14 victim:13 victim:14 2.2
+15 victim:14 victim:15 2.2
+16 victim:15 victim:16 2.2
+17 victim:16 victim:17 2.2
+18 victim:17 victim:18 2.2
+19 victim:18 victim:19 2.2
+20 victim:19 victim:20 2.2
+21 victim:20 victim:21 2.2
+22 victim:21 victim:22 2.2
+23 victim:22 victim:23 2.2
+24 victim:23 victim:24 2.2
+25 victim:24 victim:25 2.2
+26 victim:25 victim:26 2.2
+27 victim:26 victim:27 2.2
+28 victim:27 victim:28 2.2
+29 victim:28 victim:29 2.2
+30 victim:29 victim:30 2.2
+31 victim:30 victim:31 2.2
+32 victim:31 victim:32 2.2
+33 victim:32 victim:33 2.2
+34 victim:33 victim:34 2.2
+35 victim:34 victim:35 2.2
+36 victim:35 victim:36 2.2
+37 victim:36 victim:37 2.2
+38 victim:37 victim:38 2.2
+39 victim:38 victim:39 2.2
+40 victim:39 victim:40 2.2
+41 victim:40 victim:41 2.2
+42 victim:41 victim:42 2.2
+43 victim:42 victim:43 2.2
+44 victim:43 victim:44 2.2
+45 victim:44 victim:45 2.2
+46 victim:45 victim:46 2.2
+47 victim:46 victim:47 2.2
+48 victim:47 victim:48 2.2
+49 victim:48 victim:49 2.2
+50 victim:49 victim:50 2.2
+51 victim:50 victim:51 2.2
+52 victim:51 victim:52 2.2
+53 victim:52 victim:53 2.2
+54 victim:53 victim:54 2.2
+55 victim:54 victim:55 2.2
+56 victim:55 victim:56 2.2
+57 victim:56 victim:57 2.2
+58 victim:57 victim:58 2.2
+59 victim:58 victim:59 2.2
+60 victim:59 victim:60 2.2
+61 victim:60 victim:61 2.2
+62 victim:61 victim:62 2.2
+63 victim:62 victim:63 2.2
+64 victim:63 victim:64 2.2
+65 victim:64 victim:65 2.2
+66 victim:65 victim:66 2.2
+67 victim:66 victim:67 2.2
+68 victim:67 victim:68 2.2
+69 victim:68 victim:69 2.2
+70 victim:69 victim:70 2.2
+71 victim:70 victim:71 2.2
+72 victim:71 victim:72 2.2
+73 victim:72 victim:73 2.2
+74 victim:73 victim:74 2.2
+75 victim:74 victim:75 2.2
+76 victim:75 victim:76 2.2
+77 victim:76 victim:77 2.2
+78 victim:77 victim:78 2.2
+79 victim:78 victim:79 2.2
+80 victim:79 victim:80 2.2
+81 victim:80 victim:81 2.2
+82 victim:81 victim:82 2.2
+83 victim:82 victim:83 2.2
+84 victim:83 victim:84 2.2
+85 victim:84 victim:85 2.2
+86 victim:85 victim:86 2.2
+87 victim:86 victim:87 2.2
+88 victim:87 victim:88 2.2
+89 victim:88 victim:89 2.2
+90 victim:89 victim:90 2.2
+91 victim:90 victim:91 2.2
+92 victim:91 victim:92 2.2
+93 victim:92 victim:93 2.2
+94 victim:93 victim:94 2.2
+95 victim:94 victim:95 2.2
+96 victim:95 victim:96 2.2
+97 victim:96 victim:97 2.2
+98 victim:97 victim:98 2.2
+99 victim:98 victim:99 2.2
+100 victim:99 victim:100 2.2
+101 victim:100 victim:101 2.2
+102 victim:101 victim:102 2.2
+103 victim:102 victim:103 2.2
+104 victim:103 victim:104 2.2
+105 victim:104 victim:105 2.2
+106 victim:105 victim:106 2.2
+107 victim:106 victim:107 2.2
+108 victim:107 victim_receiver_3:GATE_N 2.2
+109 victim:64 victim:109 2.2
+110 victim:109 victim:110 2.2
+111 victim:110 victim:111 2.2
+112 victim:111 victim:112 2.2
+113 victim:112 victim:113 2.2
+114 victim:113 victim:114 2.2
+115 victim:114 victim:115 2.2
+116 victim:115 victim_receiver_1:CLK 2.2
+117 victim:75 victim:116 2.2
+118 victim:116 victim_receiver_2:GATE_N 2.2
+*END
+
+*D_NET aggressor 132.697
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dlhq_1
+*I aggressor_receiver:D I *D sg13g2_sdfbbp_1
+*CAP
+1 aggressor_driver:Q 1.22868
+2 aggressor:1 2.45735
+3 aggressor:2 2.45735
+4 aggressor:3 2.45735
+5 aggressor:4 2.45735
+6 aggressor:5 2.45735
+7 aggressor:6 2.45735
+8 aggressor:7 2.45735
+9 aggressor:8 2.45735
+10 aggressor:9 2.45735
+11 aggressor:10 2.45735
+12 aggressor:11 2.45735
+13 aggressor:12 2.45735
+14 aggressor:13 2.45735
+15 aggressor:14 2.45735
+16 aggressor:15 2.45735
+17 aggressor:16 2.45735
+18 aggressor:17 2.45735
+19 aggressor:18 2.45735
+20 aggressor:19 2.45735
+21 aggressor:20 2.45735
+22 aggressor:21 2.45735
+23 aggressor:22 2.45735
+24 aggressor:23 2.45735
+25 aggressor:24 2.45735
+26 aggressor:25 2.45735
+27 aggressor:26 2.45735
+28 aggressor:27 2.45735
+29 aggressor:28 2.45735
+30 aggressor:29 2.45735
+31 aggressor:30 2.45735
+32 aggressor:31 2.45735
+33 aggressor:32 2.45735
+34 aggressor:33 2.45735
+35 aggressor:34 2.45735
+36 aggressor:35 2.45735
+37 aggressor:36 2.45735
+38 aggressor:37 2.45735
+39 aggressor:38 2.45735
+40 aggressor:39 2.45735
+41 aggressor:40 2.45735
+42 aggressor:41 2.45735
+43 aggressor:42 2.45735
+44 aggressor:43 2.45735
+45 aggressor:44 2.45735
+46 aggressor:45 2.45735
+47 aggressor:46 2.45735
+48 aggressor:47 2.45735
+49 aggressor:48 2.45735
+50 aggressor:49 2.45735
+51 aggressor:50 2.45735
+52 aggressor:51 2.45735
+53 aggressor:52 2.45735
+54 aggressor:53 2.45735
+55 aggressor_receiver:D 1.22868
+*RES
+1 aggressor_driver:Q aggressor:1 2.2
+2 aggressor:1 aggressor:2 2.2
+3 aggressor:2 aggressor:3 2.2
+4 aggressor:3 aggressor:4 2.2
+5 aggressor:4 aggressor:5 2.2
+6 aggressor:5 aggressor:6 2.2
+7 aggressor:6 aggressor:7 2.2
+8 aggressor:7 aggressor:8 2.2
+9 aggressor:8 aggressor:9 2.2
+10 aggressor:9 aggressor:10 2.2
+11 aggressor:10 aggressor:11 2.2
+12 aggressor:11 aggressor:12 2.2
+13 aggressor:12 aggressor:13 2.2
+14 aggressor:13 aggressor:14 2.2
+15 aggressor:14 aggressor:15 2.2
+16 aggressor:15 aggressor:16 2.2
+17 aggressor:16 aggressor:17 2.2
+18 aggressor:17 aggressor:18 2.2
+19 aggressor:18 aggressor:19 2.2
+20 aggressor:19 aggressor:20 2.2
+21 aggressor:20 aggressor:21 2.2
+22 aggressor:21 aggressor:22 2.2
+23 aggressor:22 aggressor:23 2.2
+24 aggressor:23 aggressor:24 2.2
+25 aggressor:24 aggressor:25 2.2
+26 aggressor:25 aggressor:26 2.2
+27 aggressor:26 aggressor:27 2.2
+28 aggressor:27 aggressor:28 2.2
+29 aggressor:28 aggressor:29 2.2
+30 aggressor:29 aggressor:30 2.2
+31 aggressor:30 aggressor:31 2.2
+32 aggressor:31 aggressor:32 2.2
+33 aggressor:32 aggressor:33 2.2
+34 aggressor:33 aggressor:34 2.2
+35 aggressor:34 aggressor:35 2.2
+36 aggressor:35 aggressor:36 2.2
+37 aggressor:36 aggressor:37 2.2
+38 aggressor:37 aggressor:38 2.2
+39 aggressor:38 aggressor:39 2.2
+40 aggressor:39 aggressor:40 2.2
+41 aggressor:40 aggressor:41 2.2
+42 aggressor:41 aggressor:42 2.2
+43 aggressor:42 aggressor:43 2.2
+44 aggressor:43 aggressor:44 2.2
+45 aggressor:44 aggressor:45 2.2
+46 aggressor:45 aggressor:46 2.2
+47 aggressor:46 aggressor:47 2.2
+48 aggressor:47 aggressor:48 2.2
+49 aggressor:48 aggressor:49 2.2
+50 aggressor:49 aggressor:50 2.2
+51 aggressor:50 aggressor:51 2.2
+52 aggressor:51 aggressor:52 2.2
+53 aggressor:52 aggressor:53 2.2
+54 aggressor:53 aggressor_receiver:D 2.2
+*END

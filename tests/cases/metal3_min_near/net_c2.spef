@@ -1,0 +1,158 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "top"
+*DATE "none"
+*VENDOR "wisket"
+*PROGRAM "wisket nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET victim 58.4402
+*CONN
+*I victim_driver:Q O *D sg13g2_dlhq_1
+*I victim_receiver_1:GATE_N I *D sg13g2_dllrq_1
+*CAP
+1 victim_driver:Q 1.22868
+2 victim:1 2.45735
+3 victim:2 2.45735
+4 victim:3 2.45735
+5 victim:4 2.45735
+6 victim:5 2.45735
+7 victim:6 2.45735
+8 victim:7 2.45735
+9 victim:8 2.45735
+10 victim:9 2.45735
+11 victim:10 2.45735
+12 victim:11 2.45735
+13 victim:12 2.45735
+14 victim:13 2.45735
+15 victim:14 2.45735
+16 victim:15 2.45735
+17 victim:16 2.45735
+18 victim:17 2.45735
+19 victim:18 2.45735
+20 victim:19 2.45735
+21 victim:20 2.45735
+22 victim:21 1.39143
+23 victim:22 0.325514
+24 victim:23 0.325514
+25 victim:24 0.325514
+26 victim:25 0.325514
+27 victim:26 0.325514
+28 victim:27 0.325514
+29 victim:28 0.325514
+30 victim:29 0.325514
+31 victim:30 0.325514
+32 victim:31 0.325514
+33 victim:32 0.325514
+34 victim:33 0.325514
+35 victim:34 0.325514
+36 victim:35 0.325514
+37 victim:36 0.325514
+38 victim:37 0.325514
+39 victim:38 0.325514
+40 victim:39 0.325514
+41 victim:40 0.325514
+42 victim:41 0.325514
+43 victim_receiver_1:GATE_N 0.162757
+*RES
+1 victim_driver:Q victim:1 2.2
+2 victim:1 victim:2 2.2
+3 victim:2 victim:3 2.2
+4 victim:3 victim:4 2.2
+5 victim:4 victim:5 2.2
+6 victim:5 victim:6 2.2
+7 victim:6 victim:7 2.2
+8 victim:7 victim:8 2.2
+9 victim:8 victim:9 2.2
+10 victim:9 victim:10 2.2
+11 victim:10 victim:11 2.2
+12 victim:11 victim:12 2.2
+13 victim:12 victim:13 2.2
+14 victim:13 victim:14 2.2
+15 victim:14 victim:15 2.2
+16 victim:15 victim:16 2.2
+17 victim:16 victim:17 2.2
+18 victim:17 victim:18 2.2
+19 victim:18 victim:19 2.2
+20 victim:19 victim:20 2.2
+21 victim:20 victim:21 2.2
+22 victim:21 victim:22 2.2
+23 victim:22 victim:23 2.2
+24 victim:23 victim:24 2.2
+25 victim:24 victim:25 2.2
+26 victim:25 victim:26 2.2
+27 victim:26 victim:27 2.2
+28 victim:27 victim:28 2.2
+29 victim:28 victim:29 2.2
+30 victim:29 victim:30 2.2
+31 victim:30 victim:31 2.2
+32 victim:31 victim:32 2.2
+33 victim:32 victim:33 2.2
+34 victim:33 victim:34 2.2
+35 victim:34 victim:35 2.2
+36 victim:35 victim:36 2.2
+37 victim:36 victim:37 2.2
+38 victim:37 victim:38 2.2
+39 victim:38 victim:39 2.2
+40 victim:39 victim:40 2.2
+41 victim:40 victim:41 2.2
+42 victim:41 victim_receiver_1:GATE_N 2.2
+*END
+
+*D_NET aggressor 51.6044
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dlhq_1
+*CAP
+1 aggressor_driver:Q 1.22868
+2 aggressor:1 2.45735
+3 aggressor:2 2.45735
+4 aggressor:3 2.45735
+5 aggressor:4 2.45735
+6 aggressor:5 2.45735
+7 aggressor:6 2.45735
+8 aggressor:7 2.45735
+9 aggressor:8 2.45735
+10 aggressor:9 2.45735
+11 aggressor:10 2.45735
+12 aggressor:11 2.45735
+13 aggressor:12 2.45735
+14 aggressor:13 2.45735
+15 aggressor:14 2.45735
+16 aggressor:15 2.45735
+17 aggressor:16 2.45735
+18 aggressor:17 2.45735
+19 aggressor:18 2.45735
+20 aggressor:19 2.45735
+21 aggressor:20 2.45735
+22 aggressor_receiver:D 1.22868
+*RES
+1 aggressor_driver:Q aggressor:1 2.2
+2 aggressor:1 aggressor:2 2.2
+3 aggressor:2 aggressor:3 2.2
+4 aggressor:3 aggressor:4 2.2
+5 aggressor:4 aggressor:5 2.2
+6 aggressor:5 aggressor:6 2.2
+7 aggressor:6 aggressor:7 2.2
+8 aggressor:7 aggressor:8 2.2
+9 aggressor:8 aggressor:9 2.2
+10 aggressor:9 aggressor:10 2.2
+11 aggressor:10 aggressor:11 2.2
+12 aggressor:11 aggressor:12 2.2
+13 aggressor:12 aggressor:13 2.2
+14 aggressor:13 aggressor:14 2.2
+15 aggressor:14 aggressor:15 2.2
+16 aggressor:15 aggressor:16 2.2
+17 aggressor:16 aggressor:17 2.2
+18 aggressor:17 aggressor:18 2.2
+19 aggressor:18 aggressor:19 2.2
+20 aggressor:19 aggressor:20 2.2
+21 aggressor:20 aggressor_receiver:D 2.2
+*END

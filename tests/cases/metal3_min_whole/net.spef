@@ -1,0 +1,358 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "top"
+*DATE "none"
+*VENDOR "wisket"
+*PROGRAM "wisket nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET victim 70.0369
+*CONN
+*I victim_driver:Q O *D sg13g2_dfrbp_1
+*I victim_receiver_1:SCE I *D sg13g2_sdfbbp_1
+*I victim_receiver_2:CLK I *D sg13g2_dfrbp_1
+*I victim_receiver_3:GATE_N I *D sg13g2_dllrq_1
+*CAP
+1 victim_driver:Q 0.0868885
+2 victim:1 0.173777
+3 victim:2 0.173777
+4 victim:3 0.173777
+5 victim:4 0.173777
+6 victim:5 0.173777
+7 victim:6 0.173777
+8 victim:7 0.173777
+9 victim:8 0.173777
+10 victim:9 0.173777
+11 victim:10 0.173777
+12 victim:11 0.173777
+13 victim:12 0.173777
+14 victim:13 0.173777
+15 victim:14 0.173777
+16 victim:15 0.173777
+17 victim:16 0.173777
+18 victim:17 0.173777
+19 victim:18 0.173777
+20 victim:19 0.173777
+21 victim:20 0.173777
+22 victim:21 0.173777
+23 victim:22 0.173777
+24 victim:23 0.173777
+25 victim:24 0.173777
+26 victim:25 0.173777
+27 victim:26 0.173777
+28 victim:27 0.173777
+29 victim:28 0.173777
+30 victim:29 0.173777
+31 victim:30 0.336534
+32 victim:31 0.173777
+33 victim:32 0.173777
+34 victim:33 0.173777
+35 victim:34 0.173777
+36 victim:35 0.173777
+37 victim:36 0.336534
+38 victim:37 0.173777
+39 victim:38 0.173777
+40 victim:39 0.173777
+41 victim:40 0.173777
+42 victim:41 0.173777
+43 victim:42 0.173777
+44 victim:43 0.173777
+45 victim:44 0.173777
+46 victim:45 0.173777
+47 victim:46 0.173777
+48 victim:47 0.173777
+49 victim:48 0.173777
+50 victim:49 0.173777
+51 victim:50 0.173777
+52 victim:51 0.173777
+53 victim_receiver_3:GATE_N 0.0868885
+54 victim:53 0.325514
+55 victim:54 0.325514
+56 victim_receiver_1:SCE 0.162757
+57 victim:55 0.325514
+58 victim_receiver_2:CLK 0.162757
+59 victim_receiver_3:GATE_N aggressor_driver:Q 0.570894
+60 victim:51 aggressor:1 1.14179
+61 victim:50 aggressor:2 1.14179
+62 victim:49 aggressor:3 1.14179
+63 victim:48 aggressor:4 1.14179
+64 victim:47 aggressor:5 1.14179
+65 victim:46 aggressor:6 1.14179
+66 victim:45 aggressor:7 1.14179
+67 victim:44 aggressor:8 1.14179
+68 victim:43 aggressor:9 1.14179
+69 victim:42 aggressor:10 1.14179
+70 victim:41 aggressor:11 1.14179
+71 victim:40 aggressor:12 1.14179
+72 victim:39 aggressor:13 1.14179
+73 victim:38 aggressor:14 1.14179
+74 victim:37 aggressor:15 1.14179
+75 victim:36 aggressor:16 1.14179
+76 victim:35 aggressor:17 1.14179
+77 victim:34 aggressor:18 1.14179
+78 victim:33 aggressor:19 1.14179
+79 victim:32 aggressor:20 1.14179
+80 victim:31 aggressor:21 1.14179
+81 victim:30 aggressor:22 1.14179
+82 victim:29 aggressor:23 1.14179
+83 victim:28 aggressor:24 1.14179
+84 victim:27 aggressor:25 1.14179
+85 victim:26 aggressor:26 1.14179
+86 victim:25 aggressor:27 1.14179
+87 victim:24 aggressor:28 1.14179
+88 victim:23 aggressor:29 1.14179
+89 victim:22 aggressor:30 1.14179
+90 victim:21 aggressor:31 1.14179
+91 victim:20 aggressor:32 1.14179
+92 victim:19 aggressor:33 1.14179
+93 victim:18 aggressor:34 1.14179
+94 victim:17 aggressor:35 1.14179
+95 victim:16 aggressor:36 1.14179
+96 victim:15 aggressor:37 1.14179
+97 victim:14 aggressor:38 1.14179
+98 victim:13 aggressor:39 1.14179
+99 victim:12 aggressor:40 1.14179
+100 victim:11 aggressor:41 1.14179
+101 victim:10 aggressor:42 1.14179
+102 victim:9 aggressor:43 1.14179
+103 victim:8 aggressor:44 1.14179
+104 victim:7 aggressor:45 1.14179
+105 victim:6 aggressor:46 1.14179
+106 victim:5 aggressor:47 1.14179
+107 victim:4 aggressor:48 1.14179
+108 victim:3 aggressor:49 1.14179
+109 victim:2 aggressor:50 1.14179
+110 victim:1 aggressor:51 1.14179
+111 victim_driver:Q aggressor_receiver:D 0.570894
+*RES
+1 victim_driver:Q victim:1 2.2
+2 victim:1 victim:2 2.2
+3 victim:2 victim:3 2.2
+4 victim:3 victim:4 2.2
+5 victim:4 victim:5 2.2
+6 victim:5 victim:6 2.2
+7 victim:6 victim:7 2.2
+8 victim:7 victim:8 2.2
+9 victim:8 victim:9 2.2
+10 victim:9 victim:10 2.2
+11 victim:10 victim:11 2.2
+12 victim:11 victim:12 2.2
+13 victim:12 victim:13 2.2
+14 victim:13 victim:14 2.2
+15 victim:14 victim:15 2.2
+16 victim:15 victim:16 2.2
+17 victim:16 victim:17 2.2
+18 victim:17 victim:18 2.2
+19 victim:18 victim:19 2.2
+20 victim:19 victim:20 2.2
+21 victim:20 victim:21 2.2
+22 victim:21 victim:22 2.2
+23 victim:22 victim:23 2.2
+24 victim:23 victim:24 2.2
+25 victim:24 victim:25 2.2
+26 victim:25 victim:26 2.2
+27 victim:26 victim:27 2.2
+28 victim:27 victim:28 2.2
+29 victim:28 victim:29 2.2
+30 victim:29 victim:30 2.2
+31 victim:30 victim:31 2.2
+32 victim:31 victim:32 2.2
+33 victim:32 victim:33 2.2
+34 victim:33 victim:34 2.2
+35 victim:34 victim:35 2.2
+36 victim:35 victim:36 2.2
+37 victim:36 victim:37 2.2
+38 victim:37 victim:38 2.2
+39 victim:38 victim:39 2.2
+40 victim:39 victim:40 2.2
+41 victim:40 victim:41 2.2
+42 victim:41 victim:42 2.2
+43 victim:42 victim:43 2.2
+44 victim:43 victim:44 2.2
+45 victim:44 victim:45 2.2
+46 victim:45 victim:46 2.2
+47 victim:46 victim:47 2.2
+48 victim:47 victim:48 2.2
+49 victim:48 victim:49 2.2
+50 victim:49 victim:50 2.2
+51 victim:50 victim:51 2.2
+52 victim:51 victim_receiver_3:GATE_N 2.2
+53 victim:30 victim:53 2.2
+54 victim:53 victim:54 2.2
+55 victim:54 victim_receiver_1:SCE 2.2
+56 victim:36 victim:55 2.2
+57 victim:55 victim_receiver_2:CLK 2.2
+*END
+
+*D_NET aggressor 68.4094
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dfrbp_2
+*CAP
+1 aggressor_driver:Q 0.0868885
+2 aggressor:1 0.173777
+3 aggressor:2 0.173777
+4 aggressor:3 0.173777
+5 aggressor:4 0.173777
+6 aggressor:5 0.173777
+7 aggressor:6 0.173777
+8 aggressor:7 0.173777
+9 aggressor:8 0.173777
+10 aggressor:9 0.173777
+11 aggressor:10 0.173777
+12 aggressor:11 0.173777
+13 aggressor:12 0.173777
+14 aggressor:13 0.173777
+15 aggressor:14 0.173777
+16 aggressor:15 0.173777
+17 aggressor:16 0.173777
+18 aggressor:17 0.173777
+19 aggressor:18 0.173777
+20 aggressor:19 0.173777
+21 aggressor:20 0.173777
+22 aggressor:21 0.173777
+23 aggressor:22 0.173777
+24 aggressor:23 0.173777
+25 aggressor:24 0.173777
+26 aggressor:25 0.173777
+27 aggressor:26 0.173777
+28 aggressor:27 0.173777
+29 aggressor:28 0.173777
+30 aggressor:29 0.173777
+31 aggressor:30 0.173777
+32 aggressor:31 0.173777
+33 aggressor:32 0.173777
+34 aggressor:33 0.173777
+35 aggressor:34 0.173777
+36 aggressor:35 0.173777
+37 aggressor:36 0.173777
+38 aggressor:37 0.173777
+39 aggressor:38 0.173777
+40 aggressor:39 0.173777
+41 aggressor:40 0.173777
+42 aggressor:41 0.173777
+43 aggressor:42 0.173777
+44 aggressor:43 0.173777
+45 aggressor:44 0.173777
+46 aggressor:45 0.173777
+47 aggressor:46 0.173777
+48 aggressor:47 0.173777
+49 aggressor:48 0.173777
+50 aggressor:49 0.173777
+51 aggressor:50 0.173777
+52 aggressor:51 0.173777
+53 aggressor_receiver:D 0.0868885
+54 aggressor_driver:Q victim_receiver_3:GATE_N 0.570894
+55 aggressor:1 victim:51 1.14179
+56 aggressor:2 victim:50 1.14179
+57 aggressor:3 victim:49 1.14179
+58 aggressor:4 victim:48 1.14179
+59 aggressor:5 victim:47 1.14179
+60 aggressor:6 victim:46 1.14179
+61 aggressor:7 victim:45 1.14179
+62 aggressor:8 victim:44 1.14179
+63 aggressor:9 victim:43 1.14179
+64 aggressor:10 victim:42 1.14179
+65 aggressor:11 victim:41 1.14179
+66 aggressor:12 victim:40 1.14179
+67 aggressor:13 victim:39 1.14179
+68 aggressor:14 victim:38 1.14179
+69 aggressor:15 victim:37 1.14179
+70 aggressor:16 victim:36 1.14179
+71 aggressor:17 victim:35 1.14179
+72 aggressor:18 victim:34 1.14179
+73 aggressor:19 victim:33 1.14179
+74 aggressor:20 victim:32 1.14179
+75 aggressor:21 victim:31 1.14179
+76 aggressor:22 victim:30 1.14179
+77 aggressor:23 victim:29 1.14179
+78 aggressor:24 victim:28 1.14179
+79 aggressor:25 victim:27 1.14179
+80 aggressor:26 victim:26 1.14179
+81 aggressor:27 victim:25 1.14179
+82 aggressor:28 victim:24 1.14179
+83 aggressor:29 victim:23 1.14179
+84 aggressor:30 victim:22 1.14179
+85 aggressor:31 victim:21 1.14179
+86 aggressor:32 victim:20 1.14179
+87 aggressor:33 victim:19 1.14179
+88 aggressor:34 victim:18 1.14179
+89 aggressor:35 victim:17 1.14179
+90 aggressor:36 victim:16 1.14179
+91 aggressor:37 victim:15 1.14179
+92 aggressor:38 victim:14 1.14179
+93 aggressor:39 victim:13 1.14179
+94 aggressor:40 victim:12 1.14179
+95 aggressor:41 victim:11 1.14179
+96 aggressor:42 victim:10 1.14179
+97 aggressor:43 victim:9 1.14179
+98 aggressor:44 victim:8 1.14179
+99 aggressor:45 victim:7 1.14179
+100 aggressor:46 victim:6 1.14179
+101 aggressor:47 victim:5 1.14179
+102 aggressor:48 victim:4 1.14179
+103 aggressor:49 victim:3 1.14179
+104 aggressor:50 victim:2 1.14179
+105 aggressor:51 victim:1 1.14179
+106 aggressor_receiver:D victim_driver:Q 0.570894
+*RES
+1 aggressor_driver:Q aggressor:1 2.2
+2 aggressor:1 aggressor:2 2.2
+3 aggressor:2 aggressor:3 2.2
+4 aggressor:3 aggressor:4 2.2
+5 aggressor:4 aggressor:5 2.2
+6 aggressor:5 aggressor:6 2.2
+7 aggressor:6 aggressor:7 2.2
+8 aggressor:7 aggressor:8 2.2
+9 aggressor:8 aggressor:9 2.2
+10 aggressor:9 aggressor:10 2.2
+11 aggressor:10 aggressor:11 2.2
+12 aggressor:11 aggressor:12 2.2
+13 aggressor:12 aggressor:13 2.2
+14 aggressor:13 aggressor:14 2.2
+15 aggressor:14 aggressor:15 2.2
+16 aggressor:15 aggressor:16 2.2
+17 aggressor:16 aggressor:17 2.2
+18 aggressor:17 aggressor:18 2.2
+19 aggressor:18 aggressor:19 2.2
+20 aggressor:19 aggressor:20 2.2
+21 aggressor:20 aggressor:21 2.2
+22 aggressor:21 aggressor:22 2.2
+23 aggressor:22 aggressor:23 2.2
+24 aggressor:23 aggressor:24 2.2
+25 aggressor:24 aggressor:25 2.2
+26 aggressor:25 aggressor:26 2.2
+27 aggressor:26 aggressor:27 2.2
+28 aggressor:27 aggressor:28 2.2
+29 aggressor:28 aggressor:29 2.2
+30 aggressor:29 aggressor:30 2.2
+31 aggressor:30 aggressor:31 2.2
+32 aggressor:31 aggressor:32 2.2
+33 aggressor:32 aggressor:33 2.2
+34 aggressor:33 aggressor:34 2.2
+35 aggressor:34 aggressor:35 2.2
+36 aggressor:35 aggressor:36 2.2
+37 aggressor:36 aggressor:37 2.2
+38 aggressor:37 aggressor:38 2.2
+39 aggressor:38 aggressor:39 2.2
+40 aggressor:39 aggressor:40 2.2
+41 aggressor:40 aggressor:41 2.2
+42 aggressor:41 aggressor:42 2.2
+43 aggressor:42 aggressor:43 2.2
+44 aggressor:43 aggressor:44 2.2
+45 aggressor:44 aggressor:45 2.2
+46 aggressor:45 aggressor:46 2.2
+47 aggressor:46 aggressor:47 2.2
+48 aggressor:47 aggressor:48 2.2
+49 aggressor:48 aggressor:49 2.2
+50 aggressor:49 aggressor:50 2.2
+51 aggressor:50 aggressor:51 2.2
+52 aggressor:51 aggressor_receiver:D 2.2
+*END

@@ -1,0 +1,24 @@
+// metal4_min_far. Written by `wisket nets` from case.toml; do not edit.
+module top (clk, aggressor_clk, victim_driver_d, victim_driver_reset_b, victim_receiver_2_reset_b, aggressor_driver_d, aggressor_driver_reset_b, aggressor_driver_scd, aggressor_driver_sce, aggressor_driver_set_b, aggressor_receiver_reset_b, aggressor_receiver_scd, aggressor_receiver_sce, aggressor_receiver_set_b);
+  input clk;
+  input aggressor_clk;
+  input victim_driver_d;
+  input victim_driver_reset_b;
+  input victim_receiver_2_reset_b;
+  input aggressor_driver_d;
+  input aggressor_driver_reset_b;
+  input aggressor_driver_scd;
+  input aggressor_driver_sce;
+  input aggressor_driver_set_b;
+  input aggressor_receiver_reset_b;
+  input aggressor_receiver_scd;
+  input aggressor_receiver_sce;
+  input aggressor_receiver_set_b;
+  wire victim;
+  wire aggressor;
+  sg13g2_dfrbp_2 victim_driver (.Q(victim), .Q_N(), .CLK(clk), .D(victim_driver_d), .RESET_B(victim_driver_reset_b));
+  sg13g2_dlhq_1 victim_receiver_1 (.Q(), .D(victim), .GATE(clk));
+  sg13g2_dfrbp_2 victim_receiver_2 (.Q(), .Q_N(), .CLK(clk), .D(victim), .RESET_B(victim_receiver_2_reset_b));
+  sg13g2_sdfbbp_1 aggressor_driver (.Q(aggressor), .Q_N(), .CLK(aggressor_clk), .D(aggressor_driver_d), .RESET_B(aggressor_driver_reset_b), .SCD(aggressor_driver_scd), .SCE(aggressor_driver_sce), .SET_B(aggressor_driver_set_b));
+  sg13g2_sdfbbp_1 aggressor_receiver (.Q(), .Q_N(), .CLK(clk), .D(aggressor), .RESET_B(aggressor_receiver_reset_b), .SCD(aggressor_receiver_scd), .SCE(aggressor_receiver_sce), .SET_B(aggressor_receiver_set_b));
+endmodule

@@ -1,0 +1,52 @@
+# drawn by `wisket nets` from the plan's seed 20261221; the length cap at ss is 941.4 um; do not edit
+name = "metal4_min_near"
+corner = "tt"
+layer = "Metal4"
+width_um = 0.2
+spacing_um = 0.21
+length_um = 470
+coupling = "near"
+direction = "opposite"
+segment_um = 5
+
+[driver]
+instance = "victim_driver"
+cell = "sg13g2_dfrbp_1"
+pin = "Q"
+max_capacitance_ff = 300
+
+[[receivers]]
+instance = "victim_receiver_1"
+cell = "sg13g2_dlhq_1"
+pin = "GATE"
+capacitance_ff = 2.90408
+tap_um = 235
+stub_um = 30
+
+[[receivers]]
+instance = "victim_receiver_2"
+cell = "sg13g2_dlhq_1"
+pin = "GATE"
+capacitance_ff = 2.90408
+tap_um = 305
+stub_um = 35
+
+[[receivers]]
+instance = "victim_receiver_3"
+cell = "sg13g2_dlhq_1"
+pin = "GATE"
+capacitance_ff = 2.90408
+tap_um = 470
+stub_um = 0
+
+[aggressor]
+instance = "aggressor_driver"
+cell = "sg13g2_dfrbp_2"
+pin = "Q"
+max_capacitance_ff = 600
+
+[aggressor_receiver]
+instance = "aggressor_receiver"
+cell = "sg13g2_dlhq_1"
+pin = "D"
+capacitance_ff = 2.67849

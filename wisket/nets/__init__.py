@@ -1,0 +1,1 @@
+"""Coupled RC nets: layer RC, the net writer and its checks."""

@@ -1,0 +1,253 @@
+"""Checks of the written nets whose expectations come from case.toml and the layer RC alone.
+
+Every coupling capacitor must join the victim to the aggressor, the coupling,
+ground capacitance and receivers' resistance of each file must be what the
+geometry of case.toml gives at the layer RC of its corner, and every receiver
+must hang on its net. None of these reads one written file to judge another
+(design review R3).
+"""
+
+import sys
+from pathlib import Path
+
+from .. import sta
+from . import case as cases
+from . import layers, plan, spef
+from .writer import COUPLING_FACTORS, spice_node, subcircuit_ports
+
+TOLERANCE = 0.01
+
+
+class NetCheckError(ValueError):
+    """A case folder cannot be read well enough to be checked."""
+
+
+def expected(case):
+    """Coupling, ground capacitance of each line, and the resistance from the driver to each receiver."""
+    rc = layers.layer(case.layer, case.corner)
+    alone = rc.ground_per_um(case.width_um)
+    beside = rc.ground_per_um(case.width_um, case.spacing_um)
+    ohms = rc.resistance_per_um(case.width_um)
+    stubs = sum(receiver.stub_um for receiver in case.receivers)
+    return {
+        "coupling": rc.coupling_per_um(case.spacing_um) * case.coupled_um,
+        "victim": beside * case.coupled_um + alone * (case.length_um - case.coupled_um + stubs),
+        "aggressor": beside * case.coupled_um,
+        "paths": {receiver.node: ohms * (receiver.tap_um + receiver.stub_um) for receiver in case.receivers},
+        "aggressor_path": ohms * case.coupled_um,
+    }
+
+
+def _off(found, wanted):
+    if wanted == 0:
+        return found != 0
+    return abs(found - wanted) > TOLERANCE * abs(wanted)
+
+
+def _component(start, resistors):
+    """Nodes joined to start through resistors, with the resistance of the path to each."""
+    links = {}
+    for a, b, ohms in resistors:
+        links.setdefault(a, []).append((b, ohms))
+        links.setdefault(b, []).append((a, ohms))
+    reach = {start: 0.0}
+    queue = [start]
+    for node in queue:
+        for other, ohms in links.get(node, []):
+            if other not in reach:
+                reach[other] = reach[node] + ohms
+                queue.append(other)
+    return reach
+
+
+def read_netlist(path):
+    """Ports, resistors and capacitors of the subcircuit in net.sp, values in ohm and F."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise NetCheckError(f"cannot read {path}: {error.strerror}") from None
+    ports, resistors, capacitors, inside, ended = None, [], [], False, False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside, ended = False, True
+        elif inside and words[0][0].upper() in "RC" and len(words) == 4:
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise NetCheckError(f"{path} line {number}: {words[3]!r} is not a number") from None
+            (resistors if words[0][0].upper() == "R" else capacitors).append((words[1], words[2], value))
+        else:
+            raise NetCheckError(f"{path} line {number}: cannot parse {line.strip()[:60]!r}")
+    if ports is None or not ended:
+        raise NetCheckError(f"{path} holds no whole .subckt")
+    return ports, resistors, capacitors
+
+
+def check_netlist(case, want, path):
+    ports, resistors, capacitors = read_netlist(path)
+    problems = []
+    missing = [port for port in subcircuit_ports(case) if port not in ports]
+    if missing:
+        problems.append(f"{path}: the subcircuit lacks the ports {', '.join(missing)}")
+    victim = _component(spice_node(f"{case.driver.instance}:{case.driver.pin}"), resistors)
+    aggressor = _component(spice_node(f"{case.aggressor.instance}:{case.aggressor.pin}"), resistors)
+    if set(victim) & set(aggressor):
+        problems.append(f"{path}: resistors join the victim to the aggressor")
+    ground = {"victim": 0.0, "aggressor": 0.0}
+    coupling = 0.0
+    for a, b, farads in capacitors:
+        if "0" in (a, b):
+            node = b if a == "0" else a
+            owner = "victim" if node in victim else "aggressor" if node in aggressor else None
+            if owner is None:
+                problems.append(f"{path}: a capacitor to ground hangs on {node}, which is on neither net")
+            else:
+                ground[owner] += farads
+        elif (a in victim and b in aggressor) or (a in aggressor and b in victim):
+            coupling += farads
+        else:
+            problems.append(f"{path}: the capacitor between {a} and {b} does not join the victim to the aggressor")
+    problems += _totals(path, want, coupling, ground["victim"], ground["aggressor"])
+    problems += _receivers(path, case, want, {spice_node(n): o for n, o in victim.items()},
+                           {spice_node(n): o for n, o in aggressor.items()}, spice_node)
+    return problems
+
+
+def _totals(path, want, coupling, victim, aggressor, factor=None):
+    problems = []
+    label = "coupling as capacitors" if factor is None else f"coupling grounded at {factor}"
+    shown = [("victim", victim), ("aggressor", aggressor)]
+    if factor is None:
+        shown.append(("coupling", coupling))
+    for name, found in shown:
+        wanted = want[name] + (0 if factor is None or name == "coupling" else factor * want["coupling"])
+        if _off(found, wanted):
+            what = "coupling" if name == "coupling" else f"{name} capacitance to ground"
+            problems.append(f"{path}: {what} is {found * 1e15:.4g} fF where the case gives {wanted * 1e15:.4g} fF "
+                            f"({label})")
+    return problems
+
+
+def _receivers(path, case, want, victim, aggressor, name):
+    problems = []
+    for receiver in case.receivers:
+        node = name(receiver.node)
+        if node not in victim:
+            problems.append(f"{path}: receiver {receiver.node} is not on the victim net")
+        elif _off(victim[node], want["paths"][receiver.node]):
+            problems.append(f"{path}: {victim[node]:.4g} ohm from the driver to {receiver.node}, "
+                            f"where the case gives {want['paths'][receiver.node]:.4g} ohm")
+    node = name(case.aggressor_receiver.node)
+    if node not in aggressor:
+        problems.append(f"{path}: receiver {case.aggressor_receiver.node} is not on the aggressor net")
+    elif _off(aggressor[node], want["aggressor_path"]):
+        problems.append(f"{path}: {aggressor[node]:.4g} ohm along the aggressor, "
+                        f"where the case gives {want['aggressor_path']:.4g} ohm")
+    return problems
+
+
+def check_spef(case, want, path, factor=None):
+    nets = spef.read(path)
+    problems = []
+    for name in (cases.VICTIM, cases.AGGRESSOR):
+        if name not in nets:
+            problems.append(f"{path}: no net {name}")
+    if problems:
+        return problems
+    victim, aggressor = nets[cases.VICTIM], nets[cases.AGGRESSOR]
+    pins = {cases.VICTIM: [f"{case.driver.instance}:{case.driver.pin}", *(r.node for r in case.receivers)],
+            cases.AGGRESSOR: [f"{case.aggressor.instance}:{case.aggressor.pin}", case.aggressor_receiver.node]}
+    for name, wanted in pins.items():
+        for pin in wanted:
+            if pin not in nets[name].pins:
+                problems.append(f"{path}: pin {pin} is not in the *CONN of {name}")
+    coupling = 0.0
+    for a, b, farads in victim.coupling:
+        if spef.owner(b, nets) != cases.AGGRESSOR:
+            problems.append(f"{path}: the coupling from {a} reaches {b}, which is not on the aggressor")
+        coupling += farads
+    if factor is not None and (victim.coupling or aggressor.coupling):
+        problems.append(f"{path}: holds coupling capacitors, where the coupling should be grounded at {factor}")
+    problems += _totals(path, want, coupling, sum(f for _, f in victim.ground), sum(f for _, f in aggressor.ground),
+                        factor)
+    problems += _receivers(path, case, want, _component(pins[cases.VICTIM][0], victim.resistors),
+                           _component(pins[cases.AGGRESSOR][0], aggressor.resistors), lambda node: node)
+    return problems
+
+
+def check_sta(case, want, folder, liberty):
+    """OpenSTA reads every SPEF with no warning, and the coupling grounded at 2 loads each driver by one coupling
+    more than at 1, and at 1 by one more than at 0."""
+    drivers = [f"{case.driver.instance}/{case.driver.pin}", f"{case.aggressor.instance}/{case.aggressor.pin}"]
+    loads = {}
+    for name in ("net.spef", *(f"net_c{factor}.spef" for factor in COUPLING_FACTORS)):
+        loads[name] = sta.net_loads(folder, name, liberty, drivers)
+    problems = []
+    for net in (cases.VICTIM, cases.AGGRESSOR):
+        for low, high in ((0, 1), (1, 2)):
+            step = loads[f"net_c{high}.spef"][net][0] - loads[f"net_c{low}.spef"][net][0]
+            if _off(step, want["coupling"]):
+                problems.append(f"{folder}: OpenSTA's load on the {net} driver grows by {step * 1e15:.4g} fF "
+                                f"from net_c{low}.spef to net_c{high}.spef, where the coupling is "
+                                f"{want['coupling'] * 1e15:.4g} fF")
+    return problems
+
+
+def check_case(folder, liberty, cap_corner="ss"):
+    """Every problem of one case folder, each naming the case and the file."""
+    folder = Path(folder)
+    try:
+        case = cases.read(folder / "case.toml")
+        want = expected(case)
+    except (cases.CaseError, layers.LayerError) as error:
+        return [str(error)]
+    problems = []
+    for name, load, limit in plan.overloads(case, cap_corner):
+        problems.append(f"{folder}: the {name} driver sees {load * 1e15:.4g} fF at {cap_corner}, "
+                        f"past its max_capacitance of {limit * 1e15:.4g} fF")
+    try:
+        problems += check_netlist(case, want, folder / "net.sp")
+    except NetCheckError as error:
+        problems.append(str(error))
+    for factor in (None, *COUPLING_FACTORS):
+        path = folder / ("net.spef" if factor is None else f"net_c{factor}.spef")
+        try:
+            problems += check_spef(case, want, path, factor)
+        except spef.SpefError as error:
+            problems.append(str(error))
+    try:
+        problems += check_sta(case, want, folder, liberty)
+    except sta.StaError as error:
+        problems.append(str(error))
+    return problems
+
+
+def case_folders(root):
+    root = Path(root)
+    folders = sorted(path.parent for path in root.glob("*/case.toml"))
+    if not folders:
+        raise NetCheckError(f"{root} holds no case folder with a case.toml")
+    return folders
+
+
+def main(root, liberty, out=sys.stdout):
+    try:
+        folders = case_folders(root)
+    except NetCheckError as error:
+        print(f"net check failed: {error}", file=out)
+        return 2
+    failed = 0
+    for folder in folders:
+        problems = check_case(folder, liberty)
+        if problems:
+            failed += 1
+            for problem in problems:
+                print(f"net check failed: {folder.name}: {problem}", file=out)
+    print(f"net check: {len(folders) - failed} of {len(folders)} cases hold", file=out)
+    return 1 if failed else 0

@@ -17,3 +17,5 @@ missing_data.v feeds a scan flop into a sg13g2_dfrbp_2 whose D is left off, whic
 offgrid.lib was written for tests/test_offgrid.py as plain text. It holds sg13g2_dfrbp_1 with five of its constraint and pulse width tables, one of them on a narrower index than the others, and one delay table that the draw must pass over.
 
 held_points.toml holds points between the index points of our constraint tables, each with its cell, pin, timing type and table, for tests/test_held_points.py. The first is the point where a random draw of 95 points at commit 02b415c found the removal of RESET_B on sg13g2_dfrbp_1 1.54 of the bound off.
+
+plan.toml is the plan of the coupled net cases. `wisket nets` draws every case of it with its fixed seed and writes each into a folder of its own here, named by layer, spacing and coupled span, such as metal2_min_whole. A folder holds case.toml, net.sp, net.spef, net_c0.spef, net_c1.spef, net_c2.spef, top.v and top.sdc, and every file says that `wisket nets` wrote it.
