@@ -14,6 +14,7 @@ from .cells.sample import SAMPLE_CELL, SAMPLE_TABLES
 from .nets import case as net_cases
 from .nets import check as net_check
 from .nets import layers as net_layers
+from .nets import magic as net_magic
 from .nets import plan as net_plan
 from .nets import writer as net_writer
 from .spice import decks, pool, steps
@@ -201,6 +202,10 @@ def main(argv=None):
     written_nets.add_argument("--cases", default="tests/cases")
     written_nets.add_argument("--lib", default="lib/wisket_tt.lib", help="the Liberty that OpenSTA reads with them")
     written_nets.set_defaults(handler=lambda args: net_check.main(args.cases, args.lib))
+
+    layer_study = studies.add_parser("layers", help="our layer RC beside Magic's extraction of wire pairs, "
+                                                    "and the kit's other RC sources")
+    layer_study.set_defaults(handler=lambda args: net_magic.main())
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

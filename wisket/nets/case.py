@@ -102,8 +102,15 @@ def _receiver(table, where, on_trunk=True):
                     _need(table, "pin", str, where), _need(table, "capacitance_ff", float, where) * FEMTO, tap, stub)
 
 
+KEYS = ("name", "corner", "layer", "width_um", "spacing_um", "length_um", "coupling", "direction", "segment_um",
+        "driver", "receivers", "aggressor", "aggressor_receiver")
+
+
 def from_table(data, where):
     """A case from the parsed table of its case.toml, with every field and limit checked."""
+    unknown = sorted(set(data) - set(KEYS))
+    if unknown:
+        raise CaseError(f"{where}: unknown keys {', '.join(unknown)}")
     receivers = data.get("receivers")
     if not isinstance(receivers, list) or not receivers:
         raise CaseError(f"{where}: no [[receivers]]")
@@ -297,16 +304,19 @@ def elmore(line, pins, coupling=None, factor=1.0):
     caps = dict(line.ground)
     for node, farads in pins.items():
         caps[node] = caps.get(node, 0.0) + farads
-    for (a, b), farads in (coupling or {}).items():
-        for node in (a, b):
-            if node in caps:
-                caps[node] = caps.get(node, 0.0) + factor * farads
-    children = {}
+    mine = {line.driver} | {node for a, b, _ in line.resistors for node in (a, b)}
+    for pair, farads in (coupling or {}).items():
+        for node in mine.intersection(pair):
+            caps[node] = caps.get(node, 0.0) + factor * farads
+    links = {}
     for a, b, ohms in line.resistors:
-        children.setdefault(a, []).append((b, ohms))
+        links.setdefault(a, []).append((b, ohms))
+        links.setdefault(b, []).append((a, ohms))
     order, parent = [line.driver], {line.driver: (None, 0.0)}
     for node in order:
-        for child, ohms in children.get(node, []):
+        for child, ohms in links.get(node, []):
+            if child == parent[node][0]:
+                continue
             if child in parent:
                 raise CaseError(f"net {line.name} is not a tree at {child}")
             parent[child] = (node, ohms)

@@ -45,7 +45,10 @@ def _off(found, wanted):
 
 
 def _component(start, resistors):
-    """Nodes joined to start through resistors, with the resistance of the path to each."""
+    """Nodes joined to start through resistors, with the resistance of the path to each.
+
+    A net must be a tree, so a resistor that closes a loop raises NetCheckError.
+    """
     links = {}
     for a, b, ohms in resistors:
         links.setdefault(a, []).append((b, ohms))
@@ -57,6 +60,9 @@ def _component(start, resistors):
             if other not in reach:
                 reach[other] = reach[node] + ohms
                 queue.append(other)
+    inside = sum(1 for a, b, _ in resistors if a in reach or b in reach)
+    if inside != len(reach) - 1:
+        raise NetCheckError(f"the net of {start} is no tree: {inside} resistors join its {len(reach)} nodes")
     return reach
 
 
@@ -95,8 +101,11 @@ def check_netlist(case, want, path):
     missing = [port for port in subcircuit_ports(case) if port not in ports]
     if missing:
         problems.append(f"{path}: the subcircuit lacks the ports {', '.join(missing)}")
-    victim = _component(spice_node(f"{case.driver.instance}:{case.driver.pin}"), resistors)
-    aggressor = _component(spice_node(f"{case.aggressor.instance}:{case.aggressor.pin}"), resistors)
+    try:
+        victim = _component(spice_node(f"{case.driver.instance}:{case.driver.pin}"), resistors)
+        aggressor = _component(spice_node(f"{case.aggressor.instance}:{case.aggressor.pin}"), resistors)
+    except NetCheckError as error:
+        return [f"{path}: {error}"]
     if set(victim) & set(aggressor):
         problems.append(f"{path}: resistors join the victim to the aggressor")
     ground = {"victim": 0.0, "aggressor": 0.0}
@@ -152,7 +161,30 @@ def _receivers(path, case, want, victim, aggressor, name):
     return problems
 
 
-def check_spef(case, want, path, factor=None):
+def _node_loads(net, factor):
+    loads = {}
+    for node, farads in net.ground:
+        loads[node] = loads.get(node, 0.0) + farads
+    for node, _, farads in net.coupling:
+        loads[node] = loads.get(node, 0.0) + factor * farads
+    return loads
+
+
+def check_grounded(base, nets, path, factor):
+    """Each node of a grounded file carries its capacitance in net.spef plus the factor times its coupling."""
+    problems = []
+    for name in (cases.VICTIM, cases.AGGRESSOR):
+        wanted, found = _node_loads(base[name], factor), _node_loads(nets[name], 0)
+        for node in sorted(set(wanted) | set(found)):
+            a, b = wanted.get(node, 0.0), found.get(node, 0.0)
+            if abs(a - b) > 1e-4 * max(a, b) + 1e-21:
+                problems.append(f"{path}: node {node} carries {b * 1e15:.4g} fF, where net.spef gives "
+                                f"{a * 1e15:.4g} fF with its coupling grounded at {factor}")
+                break
+    return problems
+
+
+def check_spef(case, want, path, factor=None, base=None):
     nets = spef.read(path)
     problems = []
     for name in (cases.VICTIM, cases.AGGRESSOR):
@@ -174,10 +206,15 @@ def check_spef(case, want, path, factor=None):
         coupling += farads
     if factor is not None and (victim.coupling or aggressor.coupling):
         problems.append(f"{path}: holds coupling capacitors, where the coupling should be grounded at {factor}")
+    elif factor is not None and base is not None:
+        problems += check_grounded(base, nets, path, factor)
     problems += _totals(path, want, coupling, sum(f for _, f in victim.ground), sum(f for _, f in aggressor.ground),
                         factor)
-    problems += _receivers(path, case, want, _component(pins[cases.VICTIM][0], victim.resistors),
-                           _component(pins[cases.AGGRESSOR][0], aggressor.resistors), lambda node: node)
+    try:
+        reach = [_component(pins[name][0], nets[name].resistors) for name in (cases.VICTIM, cases.AGGRESSOR)]
+    except NetCheckError as error:
+        return problems + [f"{path}: {error}"]
+    problems += _receivers(path, case, want, *reach, lambda node: node)
     return problems
 
 
@@ -215,10 +252,14 @@ def check_case(folder, liberty, cap_corner="ss"):
         problems += check_netlist(case, want, folder / "net.sp")
     except NetCheckError as error:
         problems.append(str(error))
+    try:
+        base = spef.read(folder / "net.spef")
+    except spef.SpefError:
+        base = None
     for factor in (None, *COUPLING_FACTORS):
         path = folder / ("net.spef" if factor is None else f"net_c{factor}.spef")
         try:
-            problems += check_spef(case, want, path, factor)
+            problems += check_spef(case, want, path, factor, base)
         except spef.SpefError as error:
             problems.append(str(error))
     try:

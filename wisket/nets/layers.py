@@ -124,6 +124,8 @@ def read_magic(path):
                 numbers = [float(word) for word in values]
             except ValueError:
                 raise LayerError(f"{path} line {number}: {keyword} does not parse: {' '.join(words)}") from None
+            if not numbers:
+                raise LayerError(f"{path} line {number}: {keyword} has no value")
             for variant in current or [""]:
                 figures.setdefault(variant, {}).setdefault(types, {})[keyword] = numbers
     if halo is None:

@@ -54,6 +54,9 @@ def read(path):
     for cell in plan["drivers"]:
         if cell not in kit.CELLS:
             raise PlanError(f"{path}: driver {cell} is not one of the five cells")
+    for count in plan["receivers"]:
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise PlanError(f"{path}: a case needs one receiver or more, not {count!r}")
     for key in ("length_um", "stub_um"):
         low, high = plan[key]
         if not 0 < low <= high:

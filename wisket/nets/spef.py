@@ -176,6 +176,7 @@ def _check_nodes(path, nets):
         for a, b, farads in net.coupling:
             listed.setdefault(frozenset((a, b)), []).append((net.name, farads))
     for nodes, entries in listed.items():
-        if len(entries) != 2 or abs(entries[0][1] - entries[1][1]) > 1e-6 * entries[0][1]:
+        if (len(entries) != 2 or entries[0][0] == entries[1][0]
+                or abs(entries[0][1] - entries[1][1]) > 1e-6 * entries[0][1]):
             raise SpefError(f"{path}: the coupling between {' and '.join(sorted(nodes))} "
                             "is not listed once in each of its two nets with one value")

@@ -112,7 +112,7 @@ def texts(case):
 
 
 def write_all(out, drawn):
-    """Write every case folder under out, each from its case.toml text; nothing is written unless all build."""
+    """Write every drawn case, its case.toml beside the files built from it; nothing is written unless all build."""
     out = Path(out)
     contents = {}
     for name, (case, case_text) in drawn.items():
