@@ -16,6 +16,7 @@ from .nets import check as net_check
 from .nets import layers as net_layers
 from .nets import magic as net_magic
 from .nets import plan as net_plan
+from .nets import sources as net_sources
 from .nets import writer as net_writer
 from .spice import decks, pool, steps
 
@@ -96,6 +97,17 @@ def _nets(args):
         return 1
     print(f"wrote {len(written)} cases under {args.out}")
     return 0
+
+
+def _layer_study(args):
+    status = net_magic.main()
+    try:
+        for layer in ("Metal2", "Metal3"):
+            print("\n" + "\n".join(net_sources.lines(layer)))
+    except net_sources.SourceError as error:
+        print(f"layer study failed: {error}")
+        return 2
+    return status
 
 
 def _liberty(args):
@@ -189,6 +201,9 @@ def main(argv=None):
     draw.add_argument("--build", default="build")
     draw.add_argument("--workers", type=int, default=pool.workers())
     draw.set_defaults(handler=offgrid.main)
+    layer_study = studies.add_parser("layers", help="our layer RC beside Magic's extraction of wire pairs, "
+                                                    "and the kit's other RC sources")
+    layer_study.set_defaults(handler=_layer_study)
 
     nets = commands.add_parser("nets", help="draw the coupled net cases of the plan and write their files")
     nets.add_argument("--plan", default="tests/cases/plan.toml")
@@ -202,10 +217,6 @@ def main(argv=None):
     written_nets.add_argument("--cases", default="tests/cases")
     written_nets.add_argument("--lib", default="lib/wisket_tt.lib", help="the Liberty that OpenSTA reads with them")
     written_nets.set_defaults(handler=lambda args: net_check.main(args.cases, args.lib))
-
-    layer_study = studies.add_parser("layers", help="our layer RC beside Magic's extraction of wire pairs, "
-                                                    "and the kit's other RC sources")
-    layer_study.set_defaults(handler=lambda args: net_magic.main())
 
     open_items = commands.add_parser("pending", help="print the open items and refuse an accuracy row among them")
     open_items.add_argument("path", nargs="?", default="signoff/pending")

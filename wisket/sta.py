@@ -43,6 +43,7 @@ def net_loads(case_folder, spef_name, liberty, drivers):
         found = LOAD.match(line)
         if found:
             loads[found.group(1)] = tuple(float(value) for value in found.group(2, 3, 4))
-    if set(loads) != {"victim", "aggressor"}:
-        raise StaError(f"{case_folder}/{spef_name}: sta printed no load of {', '.join({'victim', 'aggressor'} - set(loads))}")
+    missing = sorted({"victim", "aggressor"} - set(loads))
+    if missing:
+        raise StaError(f"{case_folder}/{spef_name}: sta printed no load of {' or '.join(missing)}")
     return loads
