@@ -1,12 +1,12 @@
 wisket design as built
 ======================
 
-wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt with their energy and leakage, the benches of sg13g2_sdfbbp_1, whose full run got through once a void at the end of a run was fixed and whose group enters the Liberty next, and the Yosys mapping and linking of small designs onto our Liberty. The nets, reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
+wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty, and it writes the coupled RC nets that the study times. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of the five cells at tt with their energy and leakage, the Yosys mapping and linking of small designs onto our Liberty, and the layer RC of the routing metals with the 24 coupled net cases and their check. The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 are still left out of the Liberty. The reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
 
 Flow
 ----
 
-``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``wisket liberty --cells ...`` writes the Liberty again from the kept measurements of the cells it names, with no run. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables of each cell to direct searches between their index points. ``wisket map`` maps small designs onto each Liberty we write with Yosys.
+``wisket kit`` checks the five cells against the kit's SPICE, Liberty and LEF. ``signoff extract signoff/wisket.toml`` then writes build/extracted/CELL.spice, the netlist with the capacitances that Magic extracts from the kit's layout. ``wisket characterize`` simulates exactly that netlist with the corner's models, keeps each cell's measurements in build/characterize/CORNER/CELL.json and writes the Liberty from them. ``wisket liberty --cells ...`` writes the Liberty again from the kept measurements of the cells it names, with no run. ``signoff run`` re-simulates that Liberty and runs our constraint bench, ``wisket bench constraints``, which holds the constraint tables of each cell to direct searches between their index points. ``wisket map`` maps small designs onto each Liberty we write with Yosys. ``wisket nets`` draws the coupled net cases of tests/cases/plan.toml and writes their files, and ``wisket check nets`` holds every written file to its case.toml and the layer RC.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,26 @@ Flow
      - a seeded draw of points between the index points of a cell's constraint and pulse width tables, each against a direct search, as a score
    * - wisket/cells/sample.py
      - the tables of the CI sample
+   * - wisket/nets/layers.py
+     - the layer RC of each routing metal at each corner, from the kit's Magic extraction rules and the tech LEF
+   * - wisket/nets/magic.py
+     - Magic's own extraction of parallel wire pairs, the second computation of the layer RC
+   * - wisket/nets/sources.py
+     - the kit's other RC sources for one layer, read for the record
+   * - wisket/nets/plan.py
+     - the case plan, the draw of each case and the length cap
+   * - wisket/nets/case.py
+     - case.toml, and the RC tree of the victim and aggressor lines built from it
+   * - wisket/nets/spef.py
+     - the detailed SPEF writer and a strict reader
+   * - wisket/nets/writer.py
+     - net.sp, the four SPEF files, top.v and top.sdc of a case
+   * - wisket/nets/check.py
+     - the net check, whose expectations come from case.toml and the layer RC
+   * - wisket/sta.py, sta/net_load.tcl
+     - OpenSTA runs that fail on any warning, and the load that each driver of a case sees
    * - wisket/liberty.py
-     - the Liberty writer and a reader of its tables
+     - the Liberty writer and a reader of its tables and pin capacitances
    * - wisket/pending.py
      - reads signoff/pending and refuses an accuracy row on it, for CI
    * - wisket/synthesis.py
@@ -1225,6 +1243,129 @@ We ran ``.ci/run`` in a fresh clone of commit 6b92dff on 20 December 2026 at 21:
 At 6b92dff both targets were met. The sample fell most, because it now fills 5 tables of sg13g2_dfrbp_1, 534 runs, where it filled all 18 tables, 2,271 runs, and its searches take the windows. Its steps took 25 s for the CLK arcs, 157 s for setup of D rising and the CLK low pulse width together, and 9 s for pin capacitance and leakage. The four benches take 1,010 runs under either step policy, by the stability study above, and in that study 24 of the windowed runs ran again with fine steps. In CI they gave the same error ratios to four digits as before. Part of their fall and all of the arcs check's come from the quieter machine, since signoff's arcs check simulates with its own decks, which our step policy does not touch. pytest grew by 148 s, most of it in the history test of design review P6 and the comparison of the step policies on 18 grid points, about 80 s on two workers.
 
 We ran it again on a fresh clone of commit 2112786 on 21 December 2026 from 13:53 UTC, held to cores 0 and 1 with taskset and with an empty HOME, with sg13g2_sdfbbp_1 now in the Liberty and five constraint benches. The refinement of that cell went on meanwhile on the other six cores, held there with taskset. It ended with rc 0 and SIGNOFF PASS in 1,853 s, within the hour that CI is held to and 53 s past the 1,800 s target of this table. The CI sample's time is about the span from the end of pytest to the sample's file. ``signoff run`` took about 811 s, its arcs and spec checks side by side. The arcs check grew with the 54 items of the new cell and the logic check with its two outputs, and the spec rows took 805 s for the five benches, against the 360 s that they are held to (unmet:constraint_bench_two_cores). pytest grew by 284 s, and we have not split that growth by test.
+
+Coupled RC nets
+---------------
+
+Layer RC
+~~~~~~~~
+
+The nets take their resistance, ground capacitance and coupling from one source, the extract section of the kit's Magic tech file, so that the three figures of a corner belong together. The style ngspice() serves tt, ngspice(hrhc) ss and ngspice(lrlc) ff. Each style gives a layer's sheet resistance, its area and perimeter capacitance to substrate, and its sidewall coupling to a neighbour as a coefficient over the spacing plus an offset. Widths and minimum spacings come from the tech LEF. Its RPERSQ is the high R figure (0.103 ohm per square on Metal2, the value of the hrhc style) and is never used.
+
+A neighbour shields the fringe of the edge that faces it. Magic keeps a share of 2/pi atan(0.02 Ca s) of that edge's perimeter capacitance, with the area capacitance Ca in aF/um² and the spacing s in um (FRINGE_MULT of its ExtCouple.c), and drops the rest. At minimum spacing on the thin metals only 5% to 12% of that fringe is left, so a wire beside its neighbour has about 55% of the ground capacitance of a wire alone, and the plain sum of area and both perimeters would overstate it by 51% to 92%. We take the same share, and past Magic's side halo of 8 um a wire counts as alone.
+
+.. list-table:: Layer RC at tt, minimum width, per um (``wisket study layers`` at 5e084f6)
+   :header-rows: 1
+
+   * - Layer
+     - Width, spacing (um)
+     - R (ohm)
+     - Ground alone (aF)
+     - Ground beside (aF)
+     - Coupling at s (aF)
+     - Coupling at 2s (aF)
+   * - Metal2
+     - 0.20, 0.21
+     - 0.44
+     - 73.2
+     - 40.1
+     - 231.5
+     - 105.9
+   * - Metal3
+     - 0.20, 0.21
+     - 0.44
+     - 65.1
+     - 34.8
+     - 228.4
+     - 100.5
+   * - Metal4
+     - 0.20, 0.21
+     - 0.44
+     - 60.0
+     - 31.6
+     - 231.4
+     - 116.8
+   * - Metal5
+     - 0.20, 0.21
+     - 0.44
+     - 56.5
+     - 29.5
+     - 230.0
+     - 120.5
+
+``wisket study layers`` has Magic itself draw two parallel wires of each metal at minimum width, at minimum and double spacing, 100 um and 200 um long, and extract them in each style. The difference of the two lengths takes out the wire ends. Over Metal1 to Metal5 and TopMetal1 at the three corners, Magic's ground capacitance equals ours to 0.01%, and its coupling lies within 6.92% of ours, the largest on Metal3 at ff. Magic keeps the sidewall offset in steps of 0.01 um, so -0.051 um becomes -0.04 um, while we take the offset as the tech file writes it. tests/test_layers.py holds Metal2 and Metal3 at both spacings and all three corners within 10% of Magic.
+
+The kit's other sources disagree with Magic and with each other. ``wisket study layers`` reads them too, and none of them gates anything.
+
+.. list-table:: Metal2 at 0.2 um wide and 0.21 um apart, per um (``wisket study layers`` at 5e084f6)
+   :header-rows: 1
+
+   * - Source
+     - Coupling to one neighbour (aF)
+     - Ground alone (aF)
+     - R (ohm)
+   * - Magic ngspice(), ours
+     - 231.5
+     - 73.2
+     - 0.440
+   * - IHP OpenRCX patterns (libs.tech/librelane/openrcx/IHP_rcx_patterns.rules)
+     - 117.6
+     - 81.5
+     - 0.440
+   * - OpenRCX magic rules (ihp-sg13g2.nom.magic.rules)
+     - 459.9
+     - 104.1
+     - 0.444
+   * - ITF parallel plate
+     - 84.7
+     - 
+     - 0.440
+   * - ITF, Sakurai and Tamaru
+     - 115.4
+     - 78.6
+     - 0.440
+   * - tech LEF
+     - 
+     - 93.0
+     - 0.515
+
+The OpenRCX magic rules hold about twice Magic's coupling at every spacing, and OpenRCX applies that figure to each neighbour. The IHP patterns are the rules that the flow scripts' platform uses, and they put no coupling past 0.21 um, where they fold it into the fringe. The ITF estimates take the stack with ground at the top of its Trench dielectric, the one choice that gives Magic's area capacitance back. A two-dimensional field solve of the same ITF stack, a probe outside the repository, gave about 125 aF/um, near the IHP patterns and a little over half of Magic's figure. Our nets take Magic's, as the architecture does, and design review row N4 keeps the spread.
+
+The cases
+~~~~~~~~~
+
+``wisket nets`` reads tests/cases/plan.toml and writes one case for every layer, spacing and coupled span: Metal2 to Metal5, minimum and double spacing, and coupling over the whole line, its near half or its far half, 24 cases in all. Its fixed seed draws the rest of each case. Drivers, receiver counts of one to three, receiving pins and the aggressor's direction are each dealt out about equally over the cases in a shuffled order, so every one of the five cells drives four or five victims and every receiving pin among D, CLK, GATE, GATE_N and SCE appears. The aggressor's driver and its receiver, a D pin, are drawn from the five cells. A case's folder is named by its layer, spacing and span, such as metal2_min_whole.
+
+The victim is a straight trunk from its driver's Q. The last receiver sits at the trunk's end, and the others on stubs of 10 to 60 um off the trunk, at a fifth to nine tenths of its length, which makes a branching tree. The aggressor runs beside the trunk at the case's spacing over the coupled span only, driven by its own Q from the end nearer the victim's driver or from the far end, with its receiver at the other end. Every piece of wire is cut into equal segments of at most 5 um, with half of each segment's capacitance at either end, and each coupling capacitor joins the victim and aggressor nodes at one place along the span. The wire between the pins is all we model. Vias and the cells' own pin shapes are left out, and the receivers' pin loads come from our Liberty, not from the net files.
+
+A case's length is drawn between 200 and 1000 um, in steps of 10 um, and capped so that neither driver is overloaded in the high C style (design review R10). The load on the victim's driver is its ground capacitance, twice the coupling, which is the Miller load of an opposite aggressor, and the pin loads, the larger of each pin's rise and fall capacitance. The aggressor's load counts the same way, and both must stay within their Q pins' max_capacitance. On Metal2 at minimum spacing coupled over its whole length, the cap falls near 530 um, as the architecture expects. The cap at ss stands in each case.toml's first line.
+
+.. list-table:: The files of a case, each written by ``wisket nets``
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - case.toml
+     - the drawn case: layer, width, spacing, length, span, direction, segment, drivers, receivers with their taps, stubs and pin loads
+   * - net.sp
+     - the subcircuit coupled_net of both lines, ports at the drivers' and receivers' pins
+   * - net.spef
+     - detailed SPEF of both nets, every coupling capacitor listed in both
+   * - net_c0.spef, net_c1.spef, net_c2.spef
+     - the same with the coupling grounded at factors 0, 1 and 2 on both nets
+   * - top.v, top.sdc
+     - the gate-level top that OpenSTA times, with a port for every other input, and its clocks and input slews
+
+The nets are written at tt. The high and low RC styles are in layers.py, and the ss and ff nets come with those corners (unbuilt:nets_ss_ff).
+
+The net check
+~~~~~~~~~~~~~
+
+``wisket check nets`` reads each case.toml and computes from it and the layer RC alone what the files must hold: the coupling, the coupled length times the coupling per um; each line's ground capacitance, in and out of the span and along the stubs; and the resistance from each driver to each of its receivers. It never reads one written file to set the expectation of another (design review R3). In net.sp, the resistors from each driver's port make that line, every capacitor to ground must hang on one of the two lines, and every other capacitor must join the victim to the aggressor. Each total must agree within 1%, each receiver must be on its own line at the right resistance, and each line must be a tree. The detailed SPEF is held to the same, with every receiver in its net's *CONN and joined to the driver through *RES. Each grounded file must hold no coupling capacitor, its totals must carry the factor times the coupling, and each of its nodes must carry what net.spef gives that node with its coupling grounded at the factor. A case that overloads a driver at ss fails too. ``make test`` runs the check on the committed cases, and a test writes all 24 again from the plan and holds them byte for byte to the committed files.
+
+OpenSTA 3.1.0 reads a SPEF with a wrong net total, a pin left out of *CONN, a coupling listed in one net only, where it drops the capacitor from the net that leaves it out, and another unit scale without a word (design review N1). Our SPEF reader refuses each of these. The check also has OpenSTA read every SPEF of every case with our Liberty, top.v and top.sdc through sta/net_load.tcl. Any warning or error fails, and so does a driver with no parasitics or a load pin with no resistor path. The load that each driver sees must then grow by the case's coupling from net_c0.spef to net_c1.spef and again to net_c2.spef, within 1%.
+
+The two faults of the net writer are [[fault]] entries of signoff/wisket.toml. The patch tests/faults/coupling_grounded.patch ties each coupling capacitor to ground at its aggressor end, and tests/faults/receiver_dropped.patch leaves the last receiver of every case off its net. signoff writes the nets again in a copy with the patched writer and runs the net check there, which fails on all 24 cases with the coupling at 0 fF, or with the receiver off the victim net. The copy's commands run ``build/venv/bin/python -m wisket``, because the venv's own ``wisket`` script would import our unpatched package through its editable install (design review N7).
 
 Setup and hold definition
 -------------------------

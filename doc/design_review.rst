@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, and N1 to N8 from our own review and probes of the coupled nets. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +20,18 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - R2
      - OpenSTA 3.1.0 gives the same load for any nonzero coupling factor of read_spef, and with -reduce the arnoldi calculator drops the wire.
      - medium
-     - One SPEF per coupling factor with the scaled coupling grounded, read with the defaults and never -reduce.
-     - Not built yet (Pi and Elmore reductions). Held open by unbuilt:reductions.
+     - One SPEF per coupling factor with the scaled coupling grounded, read with the defaults and never -reduce. The three files of each case are written.
+     - ``wisket check nets`` (OpenSTA's load on each driver grows by the case's coupling from net_c0.spef to net_c1.spef and to net_c2.spef). The reductions come with Pi and Elmore reductions, held open by unbuilt:reductions. See N2.
    * - R3
      - With the coupling grounded by a fault, prediction and playback agree at about 0 mV and every row passes.
      - high
-     - A coupling check whose expectation comes from case.toml and kit.py, and a locked row that the largest glitch of the CI sample is above 100 mV.
-     - Not built yet (Layer RC and coupled RC nets, Crosstalk). Held open by unbuilt:nets, unbuilt:crosstalk and unbuilt:fault_coupling_grounded.
+     - A coupling check whose expectation comes from case.toml and the layer RC, and a locked row that the largest glitch of the CI sample is above 100 mV. The net check is built, and every coupling capacitor of net.sp and net.spef must join the victim to the aggressor, with the coupled length times the coupling per um within 1%.
+     - ``wisket check nets`` in ``make test``, tests/test_nets.py (the coupling of a copy moved to ground, doubled in net_c2.spef, or grounded on the wrong node, each failing naming the file), and the [[fault]] coupling_grounded, which signoff catches. The glitch row comes with the crosstalk benches and is held open by unbuilt:crosstalk.
    * - R4
      - The kit's RC sources disagree by up to four times on Metal2 coupling, and the tech LEF's RPERSQ is the high R figure.
      - medium
-     - Resistance and capacitance of each corner from one Magic style, checked within 10% against a Magic extraction of a two-wire layout.
-     - Not built yet (Layer RC from the kit). Held open by unbuilt:nets.
+     - Resistance and capacitance of each corner from one Magic style, with Magic's fringe shielding, checked within 10% against a Magic extraction of a two-wire layout. The other sources are read for the record (N4).
+     - tests/test_layers.py (Magic extracts Metal2 and Metal3 at minimum and double spacing at the three corners within 10% of the layer RC, and the coupling and ground of Metal2 by hand), and ``wisket study layers`` at 5e084f6 in doc/design.rst, all six layers within 6.92%.
    * - R5
      - dfflibmap never maps sg13g2_sdfbbp_1 or sg13g2_dfrbp_2, a scan chain leaves $_MUX_ cells, and abc stops on a library with no combinational cell.
      - medium
@@ -60,8 +60,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - R10
      - 1000 um of Metal2 at minimum spacing with three receivers loads a 300 fF driver with 342 fF at high C, and about 556 fF with an opposite aggressor.
      - medium
-     - Each case's length capped so that ground capacitance, twice the coupling and the pin loads stay within max_capacitance at high C.
-     - Not built yet (Coupled RC nets). Held open by unbuilt:nets.
+     - Each case's length capped so that ground capacitance, twice the coupling and the pin loads stay within max_capacitance at high C, for the victim's driver and the aggressor's. The net check fails a case that overloads either.
+     - tests/test_nets.py (a case at its length cap passes and 1% past it fails, with the victim and then the aggressor as the limiting driver, against hand figures).
    * - S1
      - D of sg13g2_dfrbp_1 tolerates a full-height 200 ps glitch with CLK low and with CLK high, but the same glitch across the rising edge is captured, and the table would ship it as tolerated. SCD and SCE share the case.
      - high
@@ -272,6 +272,51 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - high
      - Each entry of a table over side states is the worst over the states on its own, the largest delay, slew and energy, as the usual library practice has it. The largest of smooth curves is itself continuous, so a tie in delay no longer moves the slew. A probe showed that signoff takes a slew anywhere between the side states' own slews. With the fall_transition of the RESET_B clear arc of sg13g2_dllrq_1 at 1.263 ns into 12.2 fF moved from 84.25 to 77 ps, inside the states' 75.46 to 84.27 ps and 8.6% under the largest, its arcs check still passed. The delay is the slowest state's, as signoff asks. An arc for each level of CLK was not needed. The rule changed for all five cells at once, and the four cells already in the Liberty were filled again under it.
      - tests/test_characterize.py (each entry takes its own worst, the slew of one output from the state with the shorter delay, in either order, side states that measured different tables fail, and two states that swap the slowest delay at every point give a smooth slew). The tie on sg13g2_sdfbbp_1 comes from a probe that ran each state at four points where the grid missed, and the fill of the four other cells under the new rule, with what it moved, is in doc/design.rst (Worst over side states), as is the SET_B grid of sg13g2_sdfbbp_1 that now holds.
+   * - C4
+     - The package was flat, 22 modules side by side, so which step a file served was not visible, and benches.py and power.py imported each other.
+     - medium
+     - Folders by domain: the ngspice session, pool, decks, stimulus, steps and measurements in wisket/spice/, the characterisation of the cells in wisket/cells/, the nets in wisket/nets/. The move changed nothing else. benches.py still imports power.py inside the function that needs it.
+     - The whole test suite: 491 passed in the last CI before the move, at 5ac7e89, and 491 passed on the moved package before its import lines were put in order for 4516912. The CI runs of the later commits cover it since.
+   * - N1
+     - OpenSTA 3.1.0 reads without a word a SPEF whose *D_NET total is wrong, whose *CONN leaves a pin out, whose coupling capacitor stands in one net only, which it then drops from the other net (an aggressor went from 64 to 40 fF of wire in a probe), or whose *C_UNIT is PF.
+     - medium
+     - Our SPEF reader refuses each of these, every coupling is written in both nets, and the check has OpenSTA read every file and fails on any warning.
+     - tests/test_spef.py (each garbled form fails with its message), and ``wisket check nets``.
+   * - N2
+     - With -keep_capacitive_coupling, OpenSTA 3.1.0 scales the coupling by -coupling_reduction_factor linearly, 62 fF of wire at 0.5 and 98 fF at 2 where 74 fF is the factor 1, so R2 holds for the default reading only.
+     - low
+     - None needed here. We write the grounded files and read them with the defaults, as R2 fixes.
+     - A probe of OpenSTA outside the repository. The reductions issue reads the files.
+   * - N3
+     - Magic keeps the sidewall offset in steps of 0.01 um, so its extraction lies up to 6.92% under the coupling that the tech file's coefficient and offset give (Metal3 at ff, offset -0.051 um taken as -0.04 um).
+     - low
+     - We take the offset as the kit writes it, and hold Magic's extraction within the 10% of R4.
+     - tests/test_layers.py and ``wisket study layers``.
+   * - N4
+     - Magic's nominal coupling on Metal2 at minimum spacing, 231.5 aF/um, is about twice the IHP OpenRCX patterns' 117.6 aF/um and a two-dimensional field solve of the ITF stack, about 125 aF/um in a probe outside the repository. The OpenRCX magic rules give 459.9 aF/um, which OpenRCX applies to each neighbour.
+     - medium
+     - None in the nets. The architecture takes one consistent source for R, ground and coupling (R4), and that is Magic's. The spread is recorded, and a coupling that is high by this much makes the study's glitches and delta delays larger than a flow with the IHP patterns would see.
+     - ``wisket study layers`` at 5e084f6 in doc/design.rst, and tests/test_sources.py (each source's Metal2 figure against its own row or by hand).
+   * - N5
+     - Area plus both perimeters overstates the ground capacitance of a wire beside its neighbour by 51% to 92%, because Magic keeps only 5% to 12% of the facing edge's fringe at minimum spacing on the thin metals.
+     - high
+     - The layer RC takes Magic's shielding of the facing fringe, 2/pi atan(0.02 Ca s), and no neighbour past its 8 um side halo.
+     - tests/test_layers.py (Magic's ground capacitance within 10%, at the halo and just inside it).
+   * - N6
+     - A first draft of the net check found the path to each receiver by the first walk that reached it, accepted a coupling capacitor listed twice in one net, and compared the grounded files by their totals only. A resistor closing a loop beside the first 200 um, a coupling moved from the aggressor's list to the victim's, and grounded coupling moved to the next node all passed.
+     - medium
+     - Each net must be a tree, each coupling must stand once in each of its two nets, and each node of a grounded file must carry what net.spef gives it with its coupling grounded at the factor.
+     - tests/test_nets.py and tests/test_spef.py, with a node just within and past its limit.
+   * - N7
+     - signoff plants a fault in a copy of the project and its build, but the venv's ``wisket`` script imports the package of its editable install, ours, so a fault command through it would run unpatched code and pass.
+     - medium
+     - The fault entries run ``build/venv/bin/python -m wisket`` from the copy's root, which imports the copy's package first.
+     - signoff's faults check, where both faults fail the net check in the copy and the same commands pass on ours.
+   * - N8
+     - pytest.approx adds an absolute tolerance of 1e-12 even when a relative one is given, so a comparison of farads per um passes whatever the value. The first draft of tests/test_layers.py compared that way.
+     - medium
+     - The new tests compare with an absolute tolerance of zero.
+     - A doubled coupling per um in a scratch copy of layers.py, on which 14 of the 25 tests of tests/test_layers.py fail.
    * - C5
      - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
      - medium
