@@ -31,7 +31,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The kit's RC sources disagree by up to four times on Metal2 coupling, and the tech LEF's RPERSQ is the high R figure.
      - medium
      - Resistance and capacitance of each corner from one Magic style, with Magic's fringe shielding, checked within 10% against a Magic extraction of a two-wire layout. The other sources are read for the record (N4).
-     - tests/test_layers.py (Magic extracts Metal2 and Metal3 at minimum and double spacing at the three corners within 10% of the layer RC, and the coupling and ground of Metal2 by hand), and ``wisket study layers`` at 5e084f6 in doc/design.rst, all six layers within 6.92%.
+     - tests/test_layers.py (Magic extracts Metal2 and Metal3 at minimum and double spacing at the three corners within 10% of the layer RC, and the coupling and ground of Metal2 against a hand calculation), and ``wisket study layers`` at 5e084f6 in doc/design.rst, all six layers within 6.92%.
    * - R5
      - dfflibmap never maps sg13g2_sdfbbp_1 or sg13g2_dfrbp_2, a scan chain leaves $_MUX_ cells, and abc stops on a library with no combinational cell.
      - medium
@@ -296,7 +296,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - Magic's nominal coupling on Metal2 at minimum spacing, 231.5 aF/um, is about twice the IHP OpenRCX patterns' 117.6 aF/um and a two-dimensional field solve of the ITF stack, about 125 aF/um in a probe outside the repository. The OpenRCX magic rules give 459.9 aF/um, which OpenRCX applies to each neighbour.
      - medium
      - None in the nets. The architecture takes one consistent source for R, ground and coupling (R4), and that is Magic's. The spread is recorded, and a coupling that is high by this much makes the study's glitches and delta delays larger than a flow with the IHP patterns would see.
-     - ``wisket study layers`` at 5e084f6 in doc/design.rst, and tests/test_sources.py (each source's Metal2 figure against its own row or by hand).
+     - ``wisket study layers`` at 5e084f6 in doc/design.rst, and tests/test_sources.py (each source's Metal2 figure against its own row or a hand calculation).
    * - N5
      - Area plus both perimeters overstates the ground capacitance of a wire beside its neighbour by 51% to 92%, because Magic keeps only 5% to 12% of the facing edge's fringe at minimum spacing on the thin metals.
      - high

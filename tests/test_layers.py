@@ -44,7 +44,7 @@ def test_magic_extracts_what_the_layer_rc_gives_within_ten_percent(corner, name,
     assert rc.ground_per_um(rc.width, spacing) == pytest.approx(found.ground, rel=0.10, abs=0)
 
 
-def test_metal2_coupling_and_ground_by_hand():
+def test_metal2_coupling_and_ground_against_a_hand_calculation():
     rc = layers.layer("Metal2", "tt")
     assert (rc.width, rc.spacing) == (WIDTH, SPACING)
     assert rc.coupling_per_um(SPACING) == pytest.approx(SIDEWALL / (SPACING + OFFSET) * ATTO, rel=1e-3, abs=0)

@@ -75,7 +75,7 @@ def test_halving_the_segment_moves_the_far_end_delay_by_under_half_a_picosecond(
     assert abs(delays[0] - delays[1]) < 0.5 * PICO
 
 
-# RC tree of the hand-made case
+# RC tree of the plain-text case
 
 def path_ohms(line, node):
     parent = {b: (a, ohms) for a, b, ohms in line.resistors}
@@ -86,7 +86,7 @@ def path_ohms(line, node):
     return total
 
 
-def test_the_tree_of_a_hand_made_case():
+def test_the_tree_of_the_plain_text_case():
     case = cases.read(HAND)
     pair = cases.build(case)
     # near span 0 to 50 um; stub of 12 um at 30 um

@@ -16,7 +16,7 @@ def by_source(layer="Metal2"):
     return {figures.source: figures for figures in sources.spread(layer)}
 
 
-def test_metal2_of_each_source_against_its_row_or_by_hand():
+def test_metal2_of_each_source_against_its_row_or_a_hand_calculation():
     found = by_source()
     # IHP_rcx_patterns.rules, Metal 2 OVER 0 at width 0.2: "0.21 0.000117597 1.62371e-05 0.00022",
     # and the lone last row "2.52 0 4.0774e-05 0.00022"

@@ -1,4 +1,4 @@
-"""The SPEF writer and its strict reader, on a hand-made pair and hand-written files."""
+"""The SPEF writer and its strict reader, on a pair built in the test and files written as plain text."""
 
 import pytest
 

@@ -1,4 +1,4 @@
-# written by hand for tests/test_nets.py
+# written as plain text for tests/test_nets.py, not by `wisket nets`
 name = "near_stub"
 corner = "tt"
 layer = "Metal2"

@@ -20,6 +20,6 @@ held_points.toml holds points between the index points of our constraint tables,
 
 plan.toml is the plan of the coupled net cases. `wisket nets` draws every case of it with its fixed seed and writes each into a folder of its own here, named by layer, spacing and coupled span, such as metal2_min_whole. A folder holds case.toml, net.sp, net.spef, net_c0.spef, net_c1.spef, net_c2.spef, top.v and top.sdc, and every file says that `wisket nets` wrote it.
 
-nets/near_stub/case.toml was written by hand for tests/test_nets.py. Its Metal2 victim couples over the first half of a 100 um trunk to an aggressor that runs the other way, with one receiver on a 12 um stub, so that the tree, the Elmore delay and the length cap can be worked out by hand. It sits one folder down so that `wisket check nets` never takes it for a case of the plan.
+nets/near_stub/case.toml was written for tests/test_nets.py as plain text, not by `wisket nets`. Its Metal2 victim couples over the first half of a 100 um trunk to an aggressor that runs the other way, with one receiver on a 12 um stub, so that the tree, the Elmore delay and the length cap can be worked out by hand. It sits one folder down so that `wisket check nets` never takes it for a case of the plan.
 
-nets/pair.spef was written by hand for tests/test_spef.py. It holds a victim and an aggressor of three nodes each with one coupling capacitor, in pF and kohm, and the tests break it one way at a time.
+nets/pair.spef was written for tests/test_spef.py as plain text, not by our SPEF writer. It holds a victim and an aggressor of three nodes each with one coupling capacitor, in pF and kohm, and the tests break it one way at a time.
