@@ -1203,46 +1203,68 @@ We ran ``.ci/run`` in a fresh clone of commit 6b92dff on 20 December 2026 at 21:
      - 813ce4a (s)
      - 6b92dff (s)
      - 2112786 (s)
+     - d0983ab (s)
      - Target (s)
    * - virtual environment and ``signoff extract``
      - 
      - 22
      - 36
+     - 30
      - 
    * - pytest
      - 242
      - 390
      - 674
+     - 558
+     - 
+   * - the net check
+     - 
+     - 
+     - 
+     - 8
      - 
    * - the CI sample
      - 1,540
      - 192
      - 320
+     - 269
      - 
    * - signoff logic check
      - 128
      - 167
      - 349
+     - 266
      - 
    * - signoff arcs check
      - 603
      - 211
      - 815
+     - 645
      - 
    * - signoff spec rows, the constraint benches
      - 801
      - 289
      - 805
+     - 661
      - 360
+   * - signoff faults, the two faults of the net writer
+     - 
+     - 
+     - 
+     - 18
+     - 
    * - the whole of ``.ci/run``
      - 2,623
      - 894
      - 1,853
+     - 1,549
      - 1,800
 
 At 6b92dff both targets were met. The sample fell most, because it now fills 5 tables of sg13g2_dfrbp_1, 534 runs, where it filled all 18 tables, 2,271 runs, and its searches take the windows. Its steps took 25 s for the CLK arcs, 157 s for setup of D rising and the CLK low pulse width together, and 9 s for pin capacitance and leakage. The four benches take 1,010 runs under either step policy, by the stability study above, and in that study 24 of the windowed runs ran again with fine steps. In CI they gave the same error ratios to four digits as before. Part of their fall and all of the arcs check's come from the quieter machine, since signoff's arcs check simulates with its own decks, which our step policy does not touch. pytest grew by 148 s, most of it in the history test of design review P6 and the comparison of the step policies on 18 grid points, about 80 s on two workers.
 
 We ran it again on a fresh clone of commit 2112786 on 21 December 2026 from 13:53 UTC, held to cores 0 and 1 with taskset and with an empty HOME, with sg13g2_sdfbbp_1 now in the Liberty and five constraint benches. The refinement of that cell went on meanwhile on the other six cores, held there with taskset. It ended with rc 0 and SIGNOFF PASS in 1,853 s, within the hour that CI is held to and 53 s past the 1,800 s target of this table. The CI sample's time is about the span from the end of pytest to the sample's file. ``signoff run`` took about 811 s, its arcs and spec checks side by side. The arcs check grew with the 54 items of the new cell and the logic check with its two outputs, and the spec rows took 805 s for the five benches, against the 360 s that they are held to (unmet:constraint_bench_two_cores). pytest grew by 284 s, and we have not split that growth by test.
+
+We ran it a third time on a fresh clone of commit d0983ab on 21 December 2026 from 17:40 UTC, held to cores 0 and 1 with taskset and with an empty HOME, with the coupled nets in. A CI run of commit 965683c went on meanwhile on the other six cores. It ended with rc 0 and SIGNOFF PASS in 1,549 s, within the hour and the 1,800 s target, with 586 tests passed. The nets add little. Their 95 tests take about 7 s of pytest on two cores, ``wisket check nets`` 8 s, most of it in 96 OpenSTA runs, and the two faults 18 s of signoff. ``signoff run`` took 678 s in all, and the five constraint benches 661 s of it, still past their 360 s (unmet:constraint_bench_two_cores). The step times come from the log and from the times of the files that each step wrote. The 8-core run of 965683c ended with rc 0 and SIGNOFF PASS in 1,001 s, its pytest 542 s of it.
 
 Coupled RC nets
 ---------------
