@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from wisket.cells import characterize
 from wisket import kit, liberty, pending
+from wisket.cells import characterize
 from wisket.cells.kinds import cell_kind
 from wisket.cells.sample import SAMPLE_TABLES
 
@@ -400,3 +400,22 @@ def test_arcs_of_a_missing_or_garbled_library_fail(tmp_path):
     garbled.write_text(LIBRARY.read_text().replace('related_pin : "CLK";', 'related_pin "CLK"', 1))
     with pytest.raises(liberty.LibertyError):
         arc_problems(garbled, CELL, set())
+
+
+def test_pin_figures_of_a_cell_read_from_the_committed_library():
+    pins = liberty.read_pins(LIBRARY, "sg13g2_sdfbbp_1")
+    assert pins["Q"] == {"max_capacitance": 0.3}
+    assert set(pins["SCE"]) == {"capacitance", "rise_capacitance", "fall_capacitance"}
+    assert liberty.read_pins(LIBRARY, "sg13g2_dfrbp_2")["Q"]["max_capacitance"] == 0.6
+
+
+def test_pin_figures_of_a_missing_file_cell_or_number_fail(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="is missing"):
+        liberty.read_pins(tmp_path / "none.lib", "sg13g2_dfrbp_1")
+    with pytest.raises(liberty.LibertyError, match="has no cell sg13g2_inv_1"):
+        liberty.read_pins(LIBRARY, "sg13g2_inv_1")
+    text = LIBRARY.read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace("max_capacitance : 0.3;", "max_capacitance : O.3;", 1))
+    with pytest.raises(liberty.LibertyError, match=r"garbled.lib line \d+: max_capacitance 'O.3' is not a number"):
+        liberty.read_pins(garbled, "sg13g2_dfrbp_1")

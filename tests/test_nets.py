@@ -364,3 +364,33 @@ def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(sta.StaError, match="sta is not on PATH"):
         sta.net_loads(CASES / COMMITTED, "net.spef", LIBERTY, DRIVERS)
+
+
+def test_a_plan_whose_shortest_line_is_past_a_cap_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(REPO)
+    # metal2_min_whole is capped at 528.3 um at ss
+    text = (CASES / "plan.toml").read_text().replace("length_um = [200.0, 1000.0]", "length_um = [530.0, 1000.0]")
+    path = tmp_path / "plan.toml"
+    path.write_text(text)
+    with pytest.raises(plan.PlanError, match=r"metal2_min_whole: the length cap of 528.3 um at ss is below "
+                                             r"the plan's shortest line of 530.0 um"):
+        plan.draw(plan.read(path))
+    text = text.replace("length_um = [530.0, 1000.0]", "length_um = [520.0, 1000.0]")
+    path.write_text(text)
+    assert len(plan.draw(plan.read(path))) == 24
+
+
+def test_an_sta_that_hangs_or_warns_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "sta"
+    fake.write_text("#!/bin/sh\nsleep 5\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    monkeypatch.setattr(sta, "TIMEOUT", 0.5)
+    with pytest.raises(sta.StaError, match="took longer than 0.5 s"):
+        sta.net_loads(CASES / COMMITTED, "net.spef", LIBERTY, DRIVERS)
+    fake.write_text("#!/bin/sh\necho 'Warning: something'\necho 'wisket load victim total 1 pin 1 wire 1'\n")
+    with pytest.raises(sta.StaError, match="Warning: something"):
+        sta.net_loads(CASES / COMMITTED, "net.spef", LIBERTY, DRIVERS)
+    fake.write_text("#!/bin/sh\necho 'wisket load victim total 1 pin 1 wire 1'\n")
+    with pytest.raises(sta.StaError, match="printed no load of aggressor"):
+        sta.net_loads(CASES / COMMITTED, "net.spef", LIBERTY, DRIVERS)

@@ -353,15 +353,19 @@ def _finish_table(path, number, table):
     return table
 
 
-def read_tables(path, cell):
-    """Every timing table of one cell, each with its pin, related pin and timing type."""
-    path = Path(path)
+def _statements(path):
     if not path.is_file():
         raise LibertyError(f"{path} is missing")
     try:
-        statements = list(kit.liberty_statements(path))
+        return list(kit.liberty_statements(path))
     except kit.KitError as error:
         raise LibertyError(str(error)) from None
+
+
+def read_tables(path, cell):
+    """Every timing table of one cell, each with its pin, related pin and timing type."""
+    path = Path(path)
+    statements = _statements(path)
     stack, tables, found = [], [], False
     timing = table = None
     for number, line in statements:
@@ -427,12 +431,7 @@ PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capac
 def read_pins(path, cell):
     """Capacitance figures of each pin of one cell, in pF as the library writes them."""
     path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path} is missing")
-    try:
-        statements = list(kit.liberty_statements(path))
-    except kit.KitError as error:
-        raise LibertyError(str(error)) from None
+    statements = _statements(path)
     stack, pins, found = [], {}, False
     for number, line in statements:
         if line == "}":
