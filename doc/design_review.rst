@@ -36,7 +36,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - dfflibmap never maps sg13g2_sdfbbp_1 or sg13g2_dfrbp_2, a scan chain leaves $_MUX_ cells, and abc stops on a library with no combinational cell.
      - medium
      - dfflibmap alone on logic-free designs, no $_ cell left in stat, and a third design that instantiates the two cells. The shift register and the latch pipeline are built. Yosys 0.69 maps a low-enable latch without reset onto sg13g2_dlhq_1 behind a $_NOT_, so the low stages of the pipeline carry their reset and map onto sg13g2_dllrq_1.
-     - tests/test_synthesis.py (both designs on our Liberty files, a set flop that leaves a $_NOT_ and fails, garbled stat output, a missing Liberty or tool) and ``wisket map`` in ``make test`` on the fresh CI sample and the committed library. The third design comes with the remaining cells and is held open by unbuilt:yosys_direct_instances.
+     - tests/test_synthesis.py (both designs on our Liberty files, a set flop that leaves a $_NOT_ and fails, garbled stat output, a missing Liberty or tool) and ``wisket map`` in ``make test`` on the fresh CI sample and the committed library. The third design, synth/direct_instances.v, links against the committed library in ``make test`` and against tests/cases/direct.lib in tests/test_synthesis.py.
    * - R6
      - A setup trial with too short a margin never reaches 50% at Q, and voiding every point with an error voided every search.
      - high
