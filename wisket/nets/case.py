@@ -191,6 +191,17 @@ def to_text(case, header):
     return "\n".join(lines) + "\n"
 
 
+def wire_totals(case, corner):
+    """Coupling and each line's ground capacitance, from the geometry and the layer RC alone, in F."""
+    rc = layers.layer(case.layer, corner)
+    alone = rc.ground_per_um(case.width_um)
+    beside = rc.ground_per_um(case.width_um, case.spacing_um)
+    stubs = sum(receiver.stub_um for receiver in case.receivers)
+    return {"coupling": rc.coupling_per_um(case.spacing_um) * case.coupled_um,
+            VICTIM: beside * case.coupled_um + alone * (case.length_um - case.coupled_um + stubs),
+            AGGRESSOR: beside * case.coupled_um}
+
+
 # RC tree
 
 @dataclass

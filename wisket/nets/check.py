@@ -24,15 +24,9 @@ class NetCheckError(ValueError):
 
 def expected(case):
     """Coupling, ground capacitance of each line, and the resistance from the driver to each receiver."""
-    rc = layers.layer(case.layer, case.corner)
-    alone = rc.ground_per_um(case.width_um)
-    beside = rc.ground_per_um(case.width_um, case.spacing_um)
-    ohms = rc.resistance_per_um(case.width_um)
-    stubs = sum(receiver.stub_um for receiver in case.receivers)
+    ohms = layers.layer(case.layer, case.corner).resistance_per_um(case.width_um)
     return {
-        "coupling": rc.coupling_per_um(case.spacing_um) * case.coupled_um,
-        "victim": beside * case.coupled_um + alone * (case.length_um - case.coupled_um + stubs),
-        "aggressor": beside * case.coupled_um,
+        **cases.wire_totals(case, case.corner),
         "paths": {receiver.node: ohms * (receiver.tap_um + receiver.stub_um) for receiver in case.receivers},
         "aggressor_path": ohms * case.coupled_um,
     }

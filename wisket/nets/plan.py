@@ -6,6 +6,7 @@ the victim and the aggressor stay within their drivers' max_capacitance in
 the high C style (design review R10).
 """
 
+import dataclasses
 import math
 import random
 import tomllib
@@ -77,14 +78,10 @@ def pin_load(pins, pin):
 
 def loads(case, corner):
     """The worst load on the victim's and the aggressor's driver: ground, twice the coupling and the pins."""
-    rc = layers.layer(case.layer, corner)
-    alone = rc.ground_per_um(case.width_um)
-    beside = rc.ground_per_um(case.width_um, case.spacing_um)
-    coupling = 2 * rc.coupling_per_um(case.spacing_um) * case.coupled_um
-    stubs = sum(receiver.stub_um for receiver in case.receivers)
-    victim = (beside * case.coupled_um + alone * (case.length_um - case.coupled_um + stubs) + coupling
-              + sum(receiver.capacitance for receiver in case.receivers))
-    aggressor = beside * case.coupled_um + coupling + case.aggressor_receiver.capacitance
+    totals = cases.wire_totals(case, corner)
+    miller = 2 * totals["coupling"]
+    victim = totals[cases.VICTIM] + miller + sum(receiver.capacitance for receiver in case.receivers)
+    aggressor = totals[cases.AGGRESSOR] + miller + case.aggressor_receiver.capacitance
     return victim, aggressor
 
 
@@ -100,18 +97,11 @@ def overloads(case, corner):
 
 def length_cap(case, corner):
     """The longest trunk, other things equal, at which neither driver is overloaded."""
-    base = cases.Case(**{**case.__dict__, "length_um": 1.0})
-    per_um = [load - fixed for load, fixed in zip(loads(base, corner), _fixed(case, corner))]
-    fixed = _fixed(case, corner)
-    limits = [(driver.max_capacitance - constant) / slope
-              for driver, constant, slope in zip((case.driver, case.aggressor), fixed, per_um)]
-    return min(limits)
-
-
-def _fixed(case, corner):
-    """The part of each load that does not grow with the trunk."""
-    none = cases.Case(**{**case.__dict__, "length_um": 0.0})
-    return loads(none, corner)
+    # each load grows in proportion to the trunk, from its pins and stubs at zero length
+    fixed = loads(dataclasses.replace(case, length_um=0.0), corner)
+    unit = loads(dataclasses.replace(case, length_um=1.0), corner)
+    return min((driver.max_capacitance - constant) / (one - constant)
+               for driver, constant, one in zip((case.driver, case.aggressor), fixed, unit))
 
 
 def _cycle(values, count, draw):

@@ -58,7 +58,7 @@ def netlist(case, pair):
 
 def verilog(case):
     """The gate-level top that OpenSTA times: both drivers, the receivers, and a port for every other input."""
-    ports, declarations, instances = ["clk", "aggressor_clk"], [], []
+    ports, instances = ["clk", "aggressor_clk"], []
     nets = {f"{case.driver.instance}:{case.driver.pin}": cases.VICTIM,
             f"{case.aggressor.instance}:{case.aggressor.pin}": cases.AGGRESSOR,
             case.aggressor_receiver.node: cases.AGGRESSOR}
