@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4 and F5 to F9 from two draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, and N1 to N8 from our own review and probes of the coupled nets. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, and N1 to N8 from our own review and probes of the coupled nets. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,51 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - high
      - Every approx on a value in seconds, farads, joules or watts now names its absolute tolerance, abs=0 where the test means a relative one. All of them pass at that tolerance, and the F5 copy now fails.
      - tests/test_benches.py, tests/test_pin_capacitance.py, tests/test_power.py, tests/test_ngspice.py, tests/test_constraints.py, tests/test_grid.py and tests/test_steps.py
+   * - F11
+     - The preset arc of sg13g2_sdfbbp_1 running the clear arc instead passed every test, since no test ran a preset arc.
+     - medium
+     - None to the bench, whose preset arc was right. The preset arc is now held to a run of our own that stores 0 with RESET_B high throughout and then drops SET_B. Q must rise and Q_N fall, and each delay and slew must equal the crossings of that run to 0.5 ps. They agree to 0.03 ps.
+     - tests/test_benches.py (the preset arc against a run that asserts SET_B), and tests/test_faults.py with preset_as_clear.patch.
+   * - F12
+     - A latch's inputs idling with the latch open in passive_state passed every test. The state only fed the when of each input's internal_power, while the bench kept its own shut gate, so the library would have said the energy of D was taken with the latch open. D's energy with the latch open is about four times that with it shut.
+     - medium
+     - The latch pin capacitance bench now takes the levels of the other inputs and the stored bit from passive_state, so the bench and the when cannot part. Q must also stay within 10% of VDD of the stored bit from the first swing to the stop, where it was looked at only at the stop, which an open latch passes once D has fallen back. No written table changed, since every capacitance and energy of both latches at all seven slews came out the same.
+     - tests/test_latch_benches.py (the when of D names the latch shut on both latches, and the D bench matches a swing with the latch shut to 1% on all four figures and not one with it open), and tests/test_faults.py with latch_idle_open.patch, whose copy voids on the new Q check.
+   * - F13
+     - The latch clear arc checking that Q is high at the end of the clear's ramp, in place of its start, passed every test, since the tests ran fast clears only, where Q is still high at the ramp's end.
+     - medium
+     - None to the bench, which checked at the right time. At the slowest slew Q is down 0.34 ns after the clear's 50% point, well before its 4.2 ns ramp ends, so the late check voids that point.
+     - tests/test_latch_benches.py (a clear whose Q is low when the ramp starts and is set half way down it voids, and a 2.507 ns clear of sg13g2_dllrq_1 in each side state is timed from the crossings of the same run to 0.05 ps), and tests/test_faults.py with latch_clear_checked_late.patch.
+   * - F14
+     - The fourth load of LOAD_INDEX_STRONG doubled to 0.2592 pF, out of order and off the kit's steps, passed every test, since only the plain load index was held to the kit.
+     - medium
+     - The load index of each of the five cells must equal the index_2 of every delay and transition table of that cell in the kit's Liberty, and must rise.
+     - tests/test_kit.py (each cell loads on the steps of its kit tables), and tests/test_faults.py with strong_load_doubled.patch.
+   * - F15
+     - The stability study reporting its smallest move as the largest, max swapped for min, passed every test.
+     - low
+     - The pick is a function of its own, which refuses an empty list.
+     - tests/test_stability.py (the largest move in either order and whichever its sign), and tests/test_faults.py with stability_smallest_move.patch.
+   * - F16
+     - A trial record that counts as run again with fine steps unless told otherwise passed every test. Every record the study makes says so explicitly, so only a record built elsewhere would have been miscounted.
+     - low
+     - The count of runs that ran again is a function of its own, tested on records built with and without the flag.
+     - tests/test_trials.py (a trial counts as run again only when its record says so), and tests/test_faults.py with trial_rerun_by_default.patch.
+   * - F17
+     - The energy window of a latch's opening edge running on to the end of the closing ramp passed every test. Q rise_power of the gate arc grows 1.40 times at a 1.263 ns slew on sg13g2_dlhq_1 and turns negative at 18.6 ps.
+     - medium
+     - None to the bench, whose window ends where the closing ramp starts. The gate arc's rising energy is now held to a run of our own in which the gate opens and never shuts again.
+     - tests/test_latch_benches.py (the energy of an opening edge ends before the gate shuts, within 2% at 18.6 ps and 1.263 ns, where the two runs differ by 1.4% and 0.1%), and tests/test_faults.py with gate_energy_into_closing.patch.
+   * - F18
+     - A search trial whose output crossed 50% but stayed more than 10% of VDD off its rail at the stop passing, with no delay, passed every test. A reference run like that would drop the pushout of its whole search.
+     - high
+     - None to the trial, which failed such a run. Outputs that stall at 80% and 89% of VDD, rising and falling, must fail, and one that stalls at 91% must pass with the delay of its 50% crossing.
+     - tests/test_constraints.py (an output that crosses half and stalls off its rail fails as a trial), and tests/test_faults.py with stalled_output_captures.patch.
+   * - F19
+     - The trial study's fixed hold of D falling at 2.5074 ns doubled to -568.2 ps passed every test, since nothing held the 12 fixed edges to the library.
+     - low
+     - Each of the 12 fixed edges must lie within the study's 4 ps margin of lib/wisket_tt.lib with pin and clock at the same slew. They lie within 0.3 ps.
+     - tests/test_trials.py (each fixed edge lies within the margin of the committed library), and tests/test_faults.py with trial_hold_edge_doubled.patch.
    * - D5
      - The first constraint bench found the CLK low pulse width 10.8 ps under its table a third of the way into the first interval, 1.16 of the bound, where the middle of that interval had passed the characteriser's check at under half the bound.
      - high

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from wisket.spice import pool
@@ -33,3 +34,12 @@ def code_with(folder, patch):
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, f"{patch} no longer applies: {done.stdout}{done.stderr}"
     return folder
+
+
+def first_crossing(time, wave, level, rising, after):
+    """The first time a wave passes a level after a given time, found apart from measure.crossing."""
+    above = wave > level
+    for i in np.flatnonzero(time > after):
+        if above[i] == rising and above[i - 1] != rising:
+            return time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1])
+    raise AssertionError(f"no crossing of {level} V after {after} s")

@@ -7,10 +7,11 @@ import pytest
 from wisket.cells import benches
 from wisket import liberty
 from wisket.spice import measure
-from wisket.spice.decks import Run, VoidPoint
-from wisket.spice.stimulus import ramp_time
+from wisket.cells.kinds import cell_kind
+from wisket.spice.decks import Run, VoidPoint, simulate, voltage
+from wisket.spice.stimulus import FAST_SLEW, Wave, max_step, ramp_time
 
-from conftest import NETLIST, NETLISTS
+from conftest import NETLIST, NETLISTS, first_crossing
 
 LIBRARY = Path(__file__).resolve().parents[1] / "lib" / "wisket_tt.lib"
 
@@ -57,6 +58,32 @@ def test_a_held_level_just_inside_and_just_past_the_band():
         benches.require_level(run, VDD, "Q", VDD, 1e-9)
     with pytest.raises(measure.MeasureError):
         benches.require_level(run, VDD, "Q", VDD, 5e-9)
+
+
+def bumped_run(level, bump, at=2e-9, stop=4e-9):
+    run = flat_run(level, stop)
+    run.vectors["v(q)"] = run.vectors["v(q)"] + np.interp(run.time, [at - 0.1e-9, at, at + 0.1e-9], [0.0, bump, 0.0])
+    return run
+
+
+def test_a_level_held_from_a_start_just_inside_and_just_past_the_band_either_way():
+    for level, sign in ((0.0, 1), (VDD, -1)):
+        benches.require_held(bumped_run(level, sign * 0.099 * VDD), VDD, "Q", level, 1e-9)
+        with pytest.raises(VoidPoint, match="leaves"):
+            benches.require_held(bumped_run(level, sign * 0.101 * VDD), VDD, "Q", level, 1e-9)
+    # a bump before the start does not count, and one after it does
+    benches.require_held(bumped_run(0.0, 0.5 * VDD, at=1e-9), VDD, "Q", 0.0, 1.2e-9)
+    with pytest.raises(VoidPoint, match="leaves"):
+        benches.require_held(bumped_run(0.0, 0.5 * VDD, at=1e-9), VDD, "Q", 0.0, 0.95e-9)
+
+
+def test_a_held_level_past_the_stop_or_on_a_garbled_wave_fails():
+    with pytest.raises(measure.MeasureError):
+        benches.require_held(flat_run(0.0), VDD, "Q", 0.0, 5e-9)
+    garbled = flat_run(0.0)
+    garbled.vectors["v(q)"][200] = np.nan
+    with pytest.raises(measure.MeasureError):
+        benches.require_held(garbled, VDD, "Q", 0.0, 1e-9)
 
 
 def test_capacitance_from_charge_by_edge_and_sign():
@@ -106,15 +133,6 @@ def test_input_energy_takes_the_supply_from_before_the_ramp():
     assert result["rise_power"] == pytest.approx(VDD * 2e-15, rel=1e-3, abs=0)
 
 
-def first_crossing(time, wave, level, rising, after):
-    """The first time a wave passes a level after a given time, found apart from measure.crossing."""
-    above = wave > level
-    for i in np.flatnonzero(time > after):
-        if above[i] == rising and above[i - 1] != rising:
-            return time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1])
-    raise AssertionError(f"no crossing of {level} V after {after} s")
-
-
 def test_clear_arcs_against_the_crossings_of_the_same_run(kept_runs):
     results, _ = benches.clear_arc(CELL, "tt", str(NETLIST), 0.0966, 0.0234, clock_level=0, data_level=0)
     run = kept_runs[0]
@@ -133,6 +151,33 @@ def test_clear_arcs_against_the_crossings_of_the_same_run(kept_runs):
         assert results[f"{output}/{edge}_transition"] == pytest.approx(abs(high - low), abs=0.05e-12)
         # the library holds about 0.32 ns here, in the slowest side state
         assert 0.2e-9 < t_out - t_clear < 0.45e-9
+
+
+def test_the_preset_arc_against_a_run_that_asserts_set_b(spice):
+    scan, slew, load = "sg13g2_sdfbbp_1", 0.0966, 0.0234
+    netlist = str(NETLISTS[scan])
+    results, _ = benches.preset_arc(scan, "tt", netlist, slew, load, clock_level=0, data_level=0)
+    # a run of our own: a clock edge stores 0 with RESET_B high throughout, then SET_B falls
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    t_set = 2.0e-9
+    waves = {"CLK": Wave(0.0).ramp(0.3e-9, VDD, fast).ramp(0.8e-9, 0.0, fast), "D": Wave(0.0), "SCD": Wave(0.0),
+             "SCE": Wave(0.0), "RESET_B": Wave(VDD), "SET_B": Wave(VDD).ramp(t_set, 0.0, ramp)}
+    run = Run(scan, "tt", netlist, waves, {"Q": load * 1e-12, "Q_N": load * 1e-12}, t_set + 1.5e-9, max_step(ramp),
+              bench="own_preset")
+    simulate(run, cell_kind(scan).outputs)
+    t = run.time
+    t_preset = first_crossing(t, voltage(run, "SET_B"), VDD / 2, False, after=t_set - ramp)
+    # Q stored low rises and Q_N falls
+    assert sorted(results) == ["Q/cell_rise", "Q/rise_power", "Q/rise_transition",
+                               "Q_N/cell_fall", "Q_N/fall_power", "Q_N/fall_transition"]
+    for output, rising in (("Q", True), ("Q_N", False)):
+        edge = "rise" if rising else "fall"
+        wave = voltage(run, output)
+        assert measure.value_at(t, wave, t_set - ramp) == pytest.approx(0.0 if rising else VDD, abs=0.05 * VDD)
+        t_out = first_crossing(t, wave, VDD / 2, rising, after=t_preset)
+        low, high = (first_crossing(t, wave, VDD * share, rising, after=t_preset - ramp) for share in (0.2, 0.8))
+        assert results[f"{output}/cell_{edge}"] == pytest.approx(t_out - t_preset, rel=0, abs=0.5e-12)
+        assert results[f"{output}/{edge}_transition"] == pytest.approx(abs(high - low), rel=0, abs=0.5e-12)
 
 
 def test_clear_and_preset_together_as_the_library_writes_them(spice):

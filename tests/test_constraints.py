@@ -60,6 +60,20 @@ def test_capture_fails_when_the_output_never_crosses_or_falls_back():
     assert not co.captures(back, VDD, "Q", "rise", 1e-9)[0]
 
 
+def stalled(share, edge="rise"):
+    level = share * VDD if edge == "rise" else (1 - share) * VDD
+    start = 0.0 if edge == "rise" else VDD
+    return fake_run([(0.0, start), (1.18e-9, start), (1.22e-9, level), (4e-9, level)])
+
+
+def test_an_output_that_crosses_half_and_stalls_off_its_rail_fails_as_a_trial():
+    for edge in ("rise", "fall"):
+        assert co.captures(stalled(0.80, edge), VDD, "Q", edge, 1e-9) == (False, None)
+        assert co.captures(stalled(0.89, edge), VDD, "Q", edge, 1e-9) == (False, None)
+        captured, delay = co.captures(stalled(0.91, edge), VDD, "Q", edge, 1e-9)
+        assert captured and delay == pytest.approx(0.18e-9 + 0.04e-9 * 0.5 / 0.91, rel=0, abs=0.1e-12)
+
+
 def test_holding_just_inside_and_just_past_the_glitch_band():
     inside = fake_run([(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.099 * VDD), (1.2e-9, 0.0), (4e-9, 0.0)])
     past = fake_run([(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.101 * VDD), (1.2e-9, 0.0), (4e-9, 0.0)])

@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 
 from wisket import kit as kitpaths
+from wisket import liberty
+from wisket.cells.kinds import CELL_KINDS, cell_kind
 
 TOY_KIT = "toykit"
 TOY = {
@@ -405,6 +407,17 @@ def test_index_grids_are_those_of_the_kit_templates():
     assert kitpaths.CONSTRAINT_INDEX == constraint["index_1"] == constraint["index_2"]
     for grid in (kitpaths.SLEW_INDEX, kitpaths.LOAD_INDEX, kitpaths.CONSTRAINT_INDEX):
         assert rising(grid), grid
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@pytest.mark.parametrize("cell", sorted(CELL_KINDS))
+def test_each_cell_loads_on_the_steps_of_its_kit_tables(cell):
+    tables = liberty.read_tables(kitpaths.liberty_path("tt"), cell)
+    grids = {tuple(table["index_2"]) for table in tables if table["table"] in DELAY_TABLES}
+    assert grids == {cell_kind(cell).load_index}
+    assert rising(cell_kind(cell).load_index)
 
 
 def test_a_grid_that_stalls_or_falls_is_not_rising():

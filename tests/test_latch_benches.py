@@ -1,14 +1,17 @@
+import numpy as np
 import pytest
 
+from wisket import kit
+from wisket.cells import benches, power
 from wisket.cells import latch_benches as lb
 from wisket.cells import latch_constraints as lc
 from wisket.spice import measure
 from wisket.cells.kinds import cell_kind
 from wisket.cells.constraints import CONSTRAINT_LOAD, captures, holds
-from wisket.spice.decks import VoidPoint, simulate, voltage
-from wisket.spice.stimulus import ramp_time
+from wisket.spice.decks import Run, VoidPoint, simulate, voltage
+from wisket.spice.stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
 
-from conftest import NETLISTS
+from conftest import NETLISTS, first_crossing
 
 HIGH, LOW = "sg13g2_dlhq_1", "sg13g2_dllrq_1"
 VDD = 1.2
@@ -131,3 +134,105 @@ def test_a_constrained_pin_that_never_moves_voids_the_trial(spice):
     # D rises once, so a falling edge is not there to time from
     with pytest.raises(VoidPoint, match="no fall edge"):
         lc.pin_time(run, pin, "fall", VDD, t_pin, ramp)
+
+
+def test_the_input_energy_of_d_is_written_for_the_latch_shut():
+    written = {cell: power.when(cell_kind(cell), *lb.passive_state(cell_kind(cell), "D"), leave_out="D")
+               for cell in (HIGH, LOW)}
+    assert written == {HIGH: "!GATE&!Q", LOW: "GATE_N&RESET_B&!Q"}
+
+
+def d_swing(cell, transparent, slew):
+    """D up and back over a stored 0, from a run of our own with the latch open or shut throughout the swing."""
+    kind = cell_kind(cell)
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    shut, open_ = kind.gate_level(VDD, False), kind.gate_level(VDD, True)
+    gate = Wave(shut).ramp(0.3e-9, open_, fast)
+    if not transparent:
+        gate.ramp(0.8e-9, shut, fast)
+    t_rise = 1.5e-9 + ramp / 2
+    t_fall, window = t_rise + ramp + 1.5e-9, ramp / 2 + 1.0e-9
+    waves = {kind.gate: gate, kind.data: Wave(0.0).ramp(t_rise, VDD, ramp).ramp(t_fall, 0.0, ramp)}
+    if kind.clear:
+        waves[kind.clear] = Wave(VDD)
+    run = Run(cell, "tt", str(NETLISTS[cell]), waves, {}, t_fall + window + 0.2e-9, max_step(ramp), bench="d_swing")
+    simulate(run, kind.outputs)
+    moved = measure.peak(run.time, voltage(run, "Q"), 0.0, start=t_rise)
+    return benches.input_edges(run, kind.data, VDD, ramp, window, [("rise", t_rise), ("fall", t_fall)]), moved
+
+
+@pytest.mark.parametrize("cell", [HIGH, LOW])
+def test_the_d_bench_matches_a_swing_with_the_latch_shut_and_not_one_with_it_open(spice, cell):
+    slew = kit.SLEW_INDEX[-2]
+    bench, _ = lb.pin_capacitance(cell, "tt", str(NETLISTS[cell]), "D", slew=slew)
+    shut, shut_moved = d_swing(cell, False, slew)
+    open_, open_moved = d_swing(cell, True, slew)
+    # the stored 0 stays put only with the latch shut
+    assert abs(shut_moved) < 0.1 * VDD < open_moved
+    for figure in ("rise", "fall", "rise_power", "fall_power"):
+        assert bench[figure] == pytest.approx(shut[figure], rel=0.01, abs=0), figure
+    # D passing through to Q costs about four times the energy of each D edge
+    for edge in ("rise", "fall"):
+        assert open_[f"{edge}_power"] > 2 * shut[f"{edge}_power"]
+
+
+def q_set_late(run, outputs):
+    """Synthetic waves: Q is low when the clear's ramp starts, is set half way down it, and falls after it ends."""
+    start, end = (t for t, _ in run.waves["RESET_B"].points[-2:])
+    run.time = np.linspace(0.0, run.stop, 4001)
+    corners = run.waves["RESET_B"].points
+    run.vectors = {"v(reset_b)": np.interp(run.time, [t for t, _ in corners], [v for _, v in corners]),
+                   "v(q)": np.interp(run.time, [0.0, start + 0.02e-9, (start + end) / 2, end + 0.1e-9, end + 0.14e-9,
+                                                run.stop], [0.0, 0.0, VDD, VDD, 0.0, 0.0]),
+                   "i(vvdd)": np.zeros_like(run.time)}
+    return run
+
+
+def test_a_clear_arc_whose_q_is_low_when_the_clear_starts_voids(monkeypatch):
+    monkeypatch.setattr(lb, "simulate", q_set_late)
+    with pytest.raises(VoidPoint, match="Q holds 0.000 V"):
+        lb.clear_arc(LOW, "tt", str(NETLISTS[LOW]), 0.0966, 0.001, False, 0)
+
+
+@pytest.mark.parametrize("transparent, data_level", lb.CLEAR_SIDES)
+def test_a_slow_clear_is_timed_from_its_own_crossing(spice, monkeypatch, transparent, data_level):
+    kept = []
+
+    def keep(run, outputs):
+        kept.append(simulate(run, outputs))
+        return run
+
+    monkeypatch.setattr(lb, "simulate", keep)
+    cleared, _ = lb.clear_arc(LOW, "tt", str(NETLISTS[LOW]), kit.SLEW_INDEX[-1], 0.001, transparent, data_level)
+    run = kept[0]
+    t, q = run.time, voltage(run, "Q")
+    start, end = (corner for corner, _ in run.waves["RESET_B"].points[-2:])
+    t_clear = first_crossing(t, voltage(run, "RESET_B"), VDD / 2, False, after=start)
+    t_q = first_crossing(t, q, VDD / 2, False, after=start)
+    assert cleared["Q/cell_fall"] == pytest.approx(t_q - t_clear, rel=0, abs=0.05e-12)
+    # at the slowest slew Q is down long before the clear's ramp ends
+    assert measure.value_at(t, q, start) > 0.9 * VDD and measure.value_at(t, q, end) < 0.1 * VDD
+    assert 0.25e-9 < cleared["Q/cell_fall"] < 0.45e-9
+
+
+def opening_only(cell, slew, load):
+    """The energy of an opening edge that passes a 1 to Q, from a run of our own in which the gate never shuts again."""
+    kind = cell_kind(cell)
+    ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
+    shut, open_ = kind.gate_level(VDD, False), kind.gate_level(VDD, True)
+    t_open = 1.5e-9 + ramp / 2
+    gate = Wave(shut).ramp(0.3e-9, open_, fast).ramp(0.8e-9, shut, fast).ramp(t_open, open_, ramp)
+    waves = {kind.gate: gate, kind.data: Wave(0.0).ramp(1.1e-9, VDD, fast)}
+    if kind.clear:
+        waves[kind.clear] = Wave(VDD)
+    stop = t_open + ramp / 2 + settle_time(load)
+    run = Run(cell, "tt", str(NETLISTS[cell]), waves, {"Q": load * 1e-12}, stop, max_step(ramp), bench="opening_only")
+    simulate(run, kind.outputs)
+    return benches.event_energy(run, VDD, t_open - ramp / 2, stop, [("Q", load * 1e-12)])
+
+
+@pytest.mark.parametrize("slew", [kit.SLEW_INDEX[0], kit.SLEW_INDEX[-2]])
+def test_the_energy_of_an_opening_edge_ends_before_the_gate_shuts(spice, slew):
+    opened, _ = lb.gate_arcs(HIGH, "tt", str(NETLISTS[HIGH]), slew, 0.001)
+    alone = opening_only(HIGH, slew, 0.001)
+    assert opened["Q/rise_power"] == pytest.approx(alone, rel=0.02, abs=0)

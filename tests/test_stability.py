@@ -53,6 +53,21 @@ def test_a_garbled_ratio_fails():
         stability.ratio_move("bench", math.inf, 0.8)
 
 
+def test_the_largest_move_is_picked_in_either_order_and_whichever_its_sign():
+    small = ("setup", "edge", 166.0e-12, 166.2e-12)
+    large = ("hold", "edge", -30.0e-12, -30.9e-12)
+    assert stability.largest_move([small, large]) == large
+    assert stability.largest_move([large, small]) == large
+    rising = ("arcs", "Q/cell_rise", 300.0e-12, 300.5e-12)
+    assert stability.largest_move([rising, small]) == rising
+    assert stability.largest_move([small, rising]) == rising
+
+
+def test_no_figures_have_no_largest_move():
+    with pytest.raises(stability.StabilityError):
+        stability.largest_move([])
+
+
 def test_the_fixed_points_agree_between_fine_steps_and_windows(tmp_path):
     listed = stability.grid_points(str(NETLIST))
     assert len(listed) >= 12

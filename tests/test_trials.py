@@ -1,9 +1,10 @@
 import csv
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from wisket import cli, kit
+from wisket import cli, kit, liberty
 from wisket.cells import trials as study
 from wisket.cells.kinds import cell_kind
 from wisket.cells.constraints import constraint_run
@@ -11,6 +12,8 @@ from wisket.spice.decks import Run, simulate
 from wisket.spice.stimulus import ramp_time
 
 from conftest import NETLIST
+
+LIBRARY = Path(__file__).resolve().parents[1] / "lib" / "wisket_tt.lib"
 
 KIND = cell_kind(study.CELL)
 
@@ -45,6 +48,15 @@ def test_rows_by_slew_and_kind_in_either_order():
     assert [row["kind"] for row in study.summary(records)] == ["setup of D", "CLK low pulse", "CLK to Q, 300 fF"]
 
 
+def test_a_trial_counts_as_run_again_only_when_its_record_says_so():
+    trial = study.Trial(0.0186, "hold", "fall", -26.5e-12, "pass")
+    plain, again = study.Record(trial, 0.3, 600), study.Record(trial, 0.5, 900, rerun=True)
+    assert not plain.rerun
+    assert study.rerun_count([plain, again, fake(trial, 0.3, 600)]) == 1
+    assert study.rerun_count([fake(trial, 0.3, 600), again, plain]) == 1
+    assert study.rerun_count([plain]) == 0
+
+
 def test_the_list_holds_a_fixed_count_of_each_kind_at_both_slews():
     listed = study.trials()
     assert listed == study.trials()
@@ -59,6 +71,28 @@ def test_the_list_holds_a_fixed_count_of_each_kind_at_both_slews():
         if trial.role == "pass":
             assert trial.offset == pytest.approx(study.FOUND_EDGES[(trial.slew, trial.check, trial.edge)] * 1e-12
                                                  + study.MARGIN)
+
+
+def written_edge(tables, slew, check, edge):
+    """The committed library's figure of one fixed edge, in ps, with pin and clock at the same slew."""
+    if check == "pulse":
+        pin, timing_type, table = "CLK", "min_pulse_width", "rise_constraint" if edge == "high" else "fall_constraint"
+    else:
+        pin, timing_type, table = "D", f"{check}_rising", f"{edge}_constraint"
+    found = [t for t in tables if (t["pin"], t["timing_type"], t["table"]) == (pin, timing_type, table)]
+    assert len(found) == 1, (slew, check, edge)
+    row = found[0]["index_1"].index(slew)
+    values = found[0]["values"]
+    if found[0].get("index_2") is None:
+        return values[row] * 1e3
+    return values[row][found[0]["index_2"].index(slew)] * 1e3
+
+
+def test_each_fixed_edge_lies_within_the_margin_of_the_committed_library():
+    tables = liberty.read_tables(LIBRARY, study.CELL)
+    assert len(study.FOUND_EDGES) == 12
+    for (slew, check, edge), value in study.FOUND_EDGES.items():
+        assert abs(value - written_edge(tables, slew, check, edge)) < study.MARGIN * 1e12, (slew, check, edge)
 
 
 def test_no_runs_and_no_values_fail():

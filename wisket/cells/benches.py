@@ -243,3 +243,10 @@ def require_level(run, vdd, output, level, t):
     held = measure.value_at(run.time, voltage(run, output), t)
     if abs(held - level) > GLITCH_BAND * vdd:
         raise void(run, f"{output} holds {held:.3f} V at {t:.4g} s, not {level:.2f} V")
+
+
+def require_held(run, vdd, output, level, start):
+    """Void the point unless the output stays within 10% of VDD of the level from start to the stop."""
+    excursion = measure.peak(run.time, voltage(run, output), level, start=start)
+    if abs(excursion) > GLITCH_BAND * vdd:
+        raise void(run, f"{output} leaves {level:.2f} V by {excursion:+.3f} V after {start:.4g} s")

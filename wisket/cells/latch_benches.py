@@ -3,7 +3,7 @@
 from .. import kit
 from ..spice.decks import Run, VoidPoint, simulate
 from ..spice.stimulus import FAST_SLEW, Wave, max_step, ramp_time, settle_time
-from .benches import PIN_CAP_SLEW, edge_delay, event_energy, input_edges, require_level
+from .benches import PIN_CAP_SLEW, edge_delay, event_energy, input_edges, require_held, require_level
 from .kinds import cell_kind
 
 T_RELEASE = 0.1e-9
@@ -144,13 +144,15 @@ def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
     kind = cell_kind(cell)
     vdd = kit.CORNERS[corner].vdd
     ramp, fast = ramp_time(slew), ramp_time(FAST_SLEW)
-    shut, open_ = kind.gate_level(vdd, False), kind.gate_level(vdd, True)
+    # the levels that the internal_power group's when names
+    levels, stored = passive_state(kind, pin)
+    idle, open_ = vdd * levels[kind.gate], kind.gate_level(vdd, True)
     t_store = T_RELEASE + 2 * fast + 0.2e-9
     t_first = t_store + 0.4e-9 + fast + ramp / 2 + 1.0e-9
     t_second = t_first + ramp + 1.5e-9
     window = ramp / 2 + 1.0e-9
-    gate = Wave(shut).ramp(t_store, open_, fast).ramp(t_store + 0.4e-9, shut, fast)
-    waves = _waves(kind, vdd, gate, Wave(0.0))
+    gate = Wave(idle).ramp(t_store, open_, fast).ramp(t_store + 0.4e-9, idle, fast)
+    waves = _waves(kind, vdd, gate, Wave(vdd * levels[kind.data]))
     idle = waves[pin].level
     swing = 0.0 if idle == vdd else vdd
     waves[pin].ramp(t_first, swing, ramp).ramp(t_second, idle, ramp)
@@ -158,5 +160,5 @@ def pin_capacitance(cell, corner, netlist, pin, slew=PIN_CAP_SLEW):
     run = Run(cell, corner, str(netlist), waves, {}, t_second + window + 0.2e-9, max_step(ramp),
               bench=f"pin_cap_{pin}")
     simulate(run, kind.outputs)
-    require_level(run, vdd, "Q", 0.0, t_second + window)
+    require_held(run, vdd, "Q", vdd * stored, t_first - ramp / 2 - 0.05e-9)
     return input_edges(run, pin, vdd, ramp, window, list(zip(order, (t_first, t_second)))), 1

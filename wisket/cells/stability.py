@@ -140,6 +140,13 @@ def compare_bench(workers, cell, lib, pending_path, extracted):
     return rows, (old_ratio, new_ratio, old_runs, new_runs, reruns), missed
 
 
+def largest_move(rows):
+    """The row of (point, figure, fine, windows) whose figure moves most between the two policies."""
+    if not rows:
+        raise StabilityError("no figures to compare")
+    return max(rows, key=lambda row: abs(row[3] - row[2]))
+
+
 def run(build, lib, pending_path, workers, with_benches, out=sys.stdout):
     build = Path(build)
     netlist = str(extracted_netlist(CELL, build / "extracted"))
@@ -161,7 +168,7 @@ def run(build, lib, pending_path, workers, with_benches, out=sys.stdout):
         handle.write("point,figure,fine_ps,windows_ps,difference_ps\n")
         for name, figure, before, after in rows:
             handle.write(f"\"{name}\",{figure},{before * 1e12:.3f},{after * 1e12:.3f},{(after - before) * 1e12:.3f}\n")
-    largest = max(rows, key=lambda row: abs(row[3] - row[2]))
+    largest = largest_move(rows)
     print(f"{len(rows)} figures, largest move {abs(largest[3] - largest[2]) * 1e12:.3f} ps at {largest[0]} "
           f"{largest[1]}", file=out)
     print(f"the fixed points ran {reruns} windowed runs again with fine steps", file=out)

@@ -140,6 +140,11 @@ def median(values):
     return statistics.median(values)
 
 
+def rerun_count(records):
+    """How many windowed runs ran again with fine steps."""
+    return sum(item.rerun for item in records)
+
+
 def group(records):
     """Records by slew and kind, in the order that each group first appears."""
     if not records:
@@ -310,7 +315,7 @@ def run(build, workers, command, policy=steps.WINDOWS, out=sys.stdout):
     loads = [item.load_seconds for item in records if item.load_seconds is not None]
     print("deck load, once per worker: " + ", ".join(f"{value:.3f} s" for value in loads), file=out)
     print(f"{len(records)} runs in {seconds:.1f} s wall on {_workers(workers)}, load average {_load_average()} "
-          f"at the end; {sum(item.rerun for item in records)} windowed runs ran again with fine steps", file=out)
+          f"at the end; {rerun_count(records)} windowed runs ran again with fine steps", file=out)
     print(f"wrote {path}", file=out)
     return 0
 
