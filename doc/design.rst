@@ -1,7 +1,7 @@
 wisket design as built
 ======================
 
-wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty, and it writes the coupled RC nets that the study times. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of the five cells at tt with their energy and leakage, the Yosys mapping and linking of small designs onto our Liberty, and the layer RC of the routing metals with the 24 coupled net cases and their check. The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 are still left out of the Liberty. The reductions, drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
+wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty, and it writes the coupled RC nets that the study times. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of the five cells at tt with their energy and leakage, the Yosys mapping and linking of small designs onto our Liberty, and the layer RC of the routing metals with the 24 coupled net cases, their pi and Elmore reductions, their check, and their whole timed paths in OpenSTA against transistor level. The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 are still left out of the Liberty. The Thevenin drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
 
 Flow
 ----
@@ -1375,6 +1375,8 @@ A case's length is drawn between 200 and 1000 um, in steps of 10 um, and capped 
      - detailed SPEF of both nets, every coupling capacitor listed in both
    * - net_c0.spef, net_c1.spef, net_c2.spef
      - the same with the coupling grounded at factors 0, 1 and 2 on both nets
+   * - net_pi.spef
+     - reduced SPEF of both nets with the coupling grounded at 1, a pi at each driver and an Elmore delay to each receiver
    * - top.v, top.sdc
      - the gate-level top that OpenSTA times, with a port for every other input, and its clocks and input slews
 
@@ -1387,7 +1389,90 @@ The net check
 
 OpenSTA 3.1.0 reads a SPEF with a wrong net total, a pin left out of *CONN, a coupling listed in one net only, where it drops the capacitor from the net that leaves it out, and another unit scale without a word (design review N1). Our SPEF reader refuses each of these. The check also has OpenSTA read every SPEF of every case with our Liberty, top.v and top.sdc through sta/net_load.tcl. Any warning or error fails, and so does a driver with no parasitics or a load pin with no resistor path. The load that each driver sees must then grow by the case's coupling from net_c0.spef to net_c1.spef and again to net_c2.spef, within 1%.
 
+The reduced nets
+~~~~~~~~~~~~~~~~
+
+reduce.py takes one line of a case with its receivers' pin capacitances at their nodes. With the coupling grounded at a factor it walks the line's tree from the driver with the same walk as the Elmore delays (case.tree). Seen through a series resistor r, a subtree's admittance Y becomes Y / (1 + rY), and the subtrees of a node add, which gives the first three moments of Y(s) = y1 s + y2 s² + y3 s³ at the driver. The pi of O'Brien and Savarino matches them with C1 = y2²/y3 behind R1 = -y3²/y2³ and the rest of y1 at the driver as C2, which is also how OpenSTA's own reduction names them. A loop, a resistor or capacitor that the driver does not reach, a line with no capacitance or no resistance, and a pi with a part at or under zero all fail. A receiver that no resistor reaches gets no Elmore delay, so that a writer that drops a receiver's wire still writes a net for the check to refuse.
+
+A quiet neighbour is no ground, though. Its own driver holds it, and a switching line drags it part of the way, so the line sees less than its whole coupling while it switches (design review C11 and N11). net_pi.spef therefore reduces each line with the other line in place, held at its driver through the resistance of a quiet Q pin (below). The pair is no tree once the coupling joins the lines, so these moments come from the nodal equations of both lines. With the driver's node at 1, G m0 = -g and G mk = -C m(k-1), and each yk is the current of the driver's row. The first moment still holds the whole coupling, since at DC the other line sits at its rail, and so do the Elmore delays, which we take with the coupling grounded once. Only the higher moments move, and with them the pi puts part of the coupling behind its resistance. A neighbour held through nearly no resistance at its driver gives the pi of net_c1.spef on a line without its own resistance, and a test holds that to a hand reduction of a victim coupled to a held node.
+
+net_pi.spef holds an *R_NET for each line. Each has its *DRIVER, *CELL, *C2_R1_C1 in fF and ohm to nine digits, and an *RC in ns for each receiver. Its total is the wire's and the whole coupling, as in net_c1.spef, while the pi holds the pins as OpenSTA's reduction of a detailed net does. Over the 24 cases the written pi matches the moments of its line within 1.2e-8.
+
+Quiet Q pins
+~~~~~~~~~~~~
+
+``wisket quiet`` measures how hard each cell's quiet Q holds its level and writes models/quiet_tt.json, which is committed and says what wrote it. Each cell stores its bit as in the path decks below, and the inner nodes of that resting state seed a DC operating point in which a voltage source forces Q off its rail. The figure is the chord of Q's I-V from the rail to 10% of VDD towards the other rail, the band that a quiet pin may leave its rail by.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Held at 0 (ohm)
+     - Held at 1 (ohm)
+   * - sg13g2_dfrbp_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1
+     - 1113.2
+     - 1871.5
+   * - sg13g2_dfrbp_2
+     - 556.6
+     - 935.8
+
+The four single-strength cells share an output stage. The reduced nets hold a neighbour through the mean of its driver's two figures, 1492 ohm or 746 ohm, because a timer does not know at which level a quiet neighbour rests. A test measures the model again in every run of the tests and holds it to the committed file within 0.1%, and a second run with a current source of the chord's current in place of the voltage source must put Q at 10% of VDD off its rail within 0.1 mV. This is the slope of the quiet I-V tables of the architecture at one point, and those tables come with the Thevenin drivers.
+
+We measured what OpenSTA 3.1.0 makes of it on metal2_min_far with our Liberty, and tests/test_reduce.py holds each answer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Question
+     - Run
+     - Answer
+   * - Which capacitance sits at the driver?
+     - A detailed victim with 100 fF at the driver's pin and 1 fF behind 5 kohm, against two *R_NET with C2 and C1 of 100 fF and 9.103 fF (the far 1 fF and the pins) one way and the other
+     - C2. The detailed net and C2 = 100 fF both give a Ceff of 108.114 fF and a rising CLK to Q of 444.500 ps. With C1 = 100 fF, Ceff is 18.80 fF and the delay 198.851 ps.
+   * - In what unit is *RC read?
+     - *RC 0.05 under *T_UNIT 1 NS against *RC 50 under *T_UNIT 1 PS, and *RC 0.00001 under 1 NS
+     - The file's *T_UNIT. Both of the first read back as 50.0 ps with the same wire delay of 49.26 ps, and the last reads back as 10 fs, which is also its wire delay, as the calculator takes an Elmore delay under a thousandth of the driver's slew as the wire's delay.
+   * - Which edges use the pi?
+     - The pi that OpenSTA holds on the driver, and the rising and falling CLK to Q
+     - The rising edge at max only. The falling edge and the min analysis find no pi and load the driver with the pins alone, 8.111 fF on the victim of metal2_min_far where the pi holds 108.08 fF, with no wire delay. sta/paths.tcl therefore sets the pi and Elmore delays that OpenSTA read for the rising edge at max onto the falling edge and min too (design review N9).
+   * - What load does Net_capacitance give?
+     - net_pi.spef against net_c1.spef on the 24 cases
+     - The pi less the pins' rise capacitance, which OpenSTA takes for the wire, plus the pins' larger capacitance. That stands up to 0.22% above net_c1.spef, so the check uses the pi itself.
+
+The net check reads net_pi.spef with a strict reader of its own. Each line must have its *R_NET at its driver with the driver's cell, an *RC for each receiver and for nothing else, and a total within 1% of the case's wire with the whole coupling. Each Elmore delay must lie between the receiver's path resistance times its own pin and times the whole load. OpenSTA then times the case on net_pi.spef with dmp_ceff_elmore, where any warning, an unannotated driver or a failed effective capacitance iteration fails, and the pi that it holds on each driver must carry the case's wire, coupling and pins within 1e-6, which all 24 cases meet. net_c1.spef could not set that figure, since its six digits and OpenSTA's larger pin capacitance per edge put its own load up to 4.0e-5 away from the case.
+
 The two faults of the net writer are [[fault]] entries of signoff/wisket.toml. The patch tests/faults/coupling_grounded.patch ties each coupling capacitor to ground at its aggressor end, and tests/faults/receiver_dropped.patch leaves the last receiver of every case off its net. signoff writes the nets again in a copy with the patched writer and runs the net check there, which fails on all 24 cases with the coupling at 0 fF, or with the receiver off the victim net. The copy's commands run ``build/venv/bin/python -m wisket``, because the venv's own ``wisket`` script would import our unpatched package through its editable install (design review N7).
+
+Whole timed paths
+~~~~~~~~~~~~~~~~~
+
+A case's victim path runs from the launching clock pin of its driver, through the driver's clock to Q arc and the net, to each receiving pin. The launching edge is CLK rising on the flip-flops and the opening edge on the latches, GATE rising on sg13g2_dlhq_1 and GATE_N falling on sg13g2_dllrq_1. We time it twice, once in OpenSTA with our Liberty and once at transistor level, and compare the delay from the clock pin's 50% point to the receiving pin's, and the slew there, on both edges of Q.
+
+sta/paths.tcl reads lib/wisket_tt.lib, top.v and top.sdc and one SPEF of the case, each reader quiet, and times it with one calculator. We run five such sessions per case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calculator
+     - SPEF
+     - What it stands for
+   * - lumped_cap
+     - net_c1.spef
+     - the claim under study, the driver into the whole load with no wire delay. It gives the same arrivals as set_load of that total with no SPEF.
+   * - dmp_ceff_elmore
+     - net_pi.spef
+     - our reduced net, the path_delay row
+   * - arnoldi
+     - net_c0.spef, net_c1.spef, net_c2.spef
+     - the detailed line with its coupling grounded at 0, 1 and 2
+
+top.sdc propagates its clocks. An ideal clock reaches its pins with no slew at all, whatever the port's input transition, and in a probe of 21 December the launching arc of metal2_min_whole came out 40.6 ps fast that way (design review N10). A path lists its pins back to the clock port, and the script takes the one path at each receiving pin that came through the driver's clock pin. D arriving while a latch is open makes a path of its own, which can be the worst arrival at the pin. Each session writes its SDF, and a second session reads it back onto the design with every arc annotated, no warning, and every delay within 2 fs.
+
+wisket/nets/playback.py builds one transistor-level deck per case from the extracted cells, net.sp, and the corner's models, supply and temperature. The victim driver's clock is a ramp at top.sdc's 0.0966 ns, and it launches Q rising and then falling, with D set 0.5 ns before each launch at the benches' fast slew. Every receiving cell sits on its pin with its other inputs at the levels of its pin capacitance bench, and the aggressor's own driver holds the aggressor at 0 or at 1 with its clock shut. Each cell starts from a resting state, the inner node voltages of a short run of that cell alone that clocks its bit in, so no cell starts from a state that the operating point chose. The step is capped at 10 ps throughout. In probes of 21 December, windows saved 7 to 15% of the time points and moved no figure by more than 0.09 ps, so we left them out. Every crossing is required, and every measured node must lie within 10% of VDD of its rail as each launch begins and at the stop, and so must the aggressor at its level. The aggressor may leave its level while the victim switches, by 0.12 to 0.56 V on these cases in the same probes, because that is the coupling at work (design review N13). A run took 3.6 to 5.6 s on one core there, about half of it in the resting states.
+
+The victim driver's Q_N drives nothing in a path, as in top.v, while our tables load Q_N as much as Q. In a probe of 21 December, a driver into a lumped load with Q_N open was slower than with Q_N loaded alike, by 17.2 ps rising and 10.2 ps falling on sg13g2_dfrbp_2 into 72.7 fF, and by 6.4 to 6.6 ps rising and 3.0 to 3.6 ps falling on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1. The path figures below hold that difference with the rest (design review N12).
+
+``wisket bench paths`` is the [[bench]] paths of signoff/wisket.toml. It runs the five cases of tests/cases/ci.toml, one for each driver cell, at transistor level with the aggressor held at 0 and at 1, times them under dmp_ceff_elmore on net_pi.spef, and prints paths.delay_error_pct, the worst error of a path delay over the 52 path edges. The spec row path_delay holds it to 10%. ``wisket study paths`` runs every case under all five sessions against both levels and writes build/report/paths.csv, with the error of each calculator at each receiving pin, and doc/results.rst gives its figures.
 
 Setup and hold definition
 -------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, and N1 to N8 from our own review and probes of the coupled nets. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, and N9 to N14 from our own runs of the reduced nets and the whole timed paths. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +362,36 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - The new tests compare with an absolute tolerance of zero.
      - A doubled coupling per um in a scratch copy of layers.py, on which 14 of the 25 tests of tests/test_layers.py fail.
+   * - N9
+     - OpenSTA 3.1.0 keeps the pi and Elmore delays of an *R_NET for the rising edge at max only. The falling edge and the min analysis find no pi and time the driver into its pins alone, with no wire delay. On metal2_min_far the victim's falling path under dmp_ceff_elmore came out at 209 ps on the reduced net against 430 ps on net_c1.spef.
+     - high
+     - sta/paths.tcl sets the pi and the Elmore delays that OpenSTA read for the rising edge at max onto the falling edge and min as well. It reads every Elmore delay first, since a new pi drops those of its edge. The Python side fails a run of a reduced SPEF whose victim was not set so.
+     - tests/test_sta_paths.py (a reduced SPEF with the coupling grounded once times both edges of two cases as OpenSTA's own reduction of net_c1.spef does, within 0.1 ps)
+   * - N10
+     - An ideal clock reaches its pins with no slew, whatever set_input_transition gives the port, so OpenSTA timed every launching arc at a clock slew of 0. The launching arc of metal2_min_whole came out 40.6 ps faster than our table at 0.0966 ns.
+     - medium
+     - top.sdc propagates its clocks, and sta/paths.tcl fails on a case whose clk is ideal.
+     - tests/test_sta_paths.py (lumped_cap on two cases against the driver's table at the total load by hand, within 0.1 ps), and tests/test_nets.py (the committed cases written again byte for byte)
+   * - N11
+     - With the coupling grounded once, which is OpenSTA's own reduction of net_c1.spef and our first net_pi.spef, the paths bench missed its row. D rising at the first receiver of metal4_min_far came out at 388.05 ps against 345.97 ps at transistor level, 12.3% off. The aggressor's sg13g2_sdfbbp_1 holds its line through about 1.1 kohm, and the line follows the victim part of the way. With the coupling tied to ground in the transistor-level deck the same path took 403.89 ps.
+     - high
+     - net_pi.spef reduces each line with the other line in place, held at its driver through the resistance of a quiet Q pin, measured by ``wisket quiet`` into models/quiet_tt.json. The pi then puts part of the coupling behind its resistance. The paths bench came to 5.80% over both levels of the aggressor, and the study to 9.02% at worst and 1.98% at the median.
+     - The paths bench and the spec row path_delay, tests/test_reduce.py (a victim coupled to a held node against a hand reduction, and the written pi against the held reduction of its case), and tests/test_quiet.py
+   * - N12
+     - Our tables load Q_N as much as Q, as the kit's do, while Q_N drives nothing in a path. Into the same lumped load a driver with Q_N open was slower by 17.2 ps rising and 10.2 ps falling on sg13g2_dfrbp_2 into 72.7 fF, and by 3.0 to 6.6 ps on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1, in a probe of 21 December.
+     - medium
+     - None yet. The path figures hold the difference with the rest, and the tables stay as characterised. It stands in signoff/pending as unmet:other_output_load until a table can say which load its other output carries.
+     - The paths bench and study, which time every path with Q_N open
+   * - N13
+     - The first path decks voided a run whenever the quiet aggressor left its level by more than 10% of VDD, and so voided 17 of the 24 cases with the aggressor held low and 23 held high. The aggressor glitched by 0.12 to 0.56 V while the victim switched, which is the coupling at work and no fault of the run.
+     - medium
+     - The aggressor must lie within 10% of VDD of its level as each launch begins and at the stop, so that it never switched, and may move in between.
+     - tests/test_playback.py (an aggressor just inside and just past 10% as a launch begins and at the stop, and a glitch of 0.36 V either way while the victim switches, which stands)
+   * - N14
+     - The resistance that holds a quiet neighbour depends on its level, 1113 ohm held low and 1872 ohm held high on the single-strength cells. A net_pi.spef built for the neighbour held low missed the paths held high by up to 12.6% in the study, against 3.94% held low. Built for each level alone it gave 3.94% and 5.98%, but a timer reads one file and does not know the level.
+     - medium
+     - The reduced nets hold a neighbour through the mean of its driver's two resistances, and the bench runs every case with the aggressor held at 0 and at 1 and takes the worst. The study gave 4.84% held low and 9.02% held high at worst.
+     - The paths bench, and ``wisket study paths`` in doc/results.rst
    * - C5
      - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
      - medium

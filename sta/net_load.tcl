@@ -1,4 +1,6 @@
-# One case's top.v and one of its SPEF files with our Liberty: every reader quiet, and the load of each driver
+# One case's top.v and one of its SPEF files with our Liberty: every reader quiet, and the load of each driver.
+# With WISKET_CALCULATOR set, that calculator times the case as well, and the pi and Elmore delays that
+# OpenSTA holds for each driver are printed.
 proc fail {message} {
   puts "wisket failed: $message"
   exit 2
@@ -16,6 +18,9 @@ proc quietly {step script} {
   if {[regexp -line {^(Warning|Error)} $log]} {
     fail "$step printed a warning"
   }
+  if {[regexp -line {DMP failed} $log]} {
+    fail "$step: the dmp_ceff calculator failed"
+  }
   return $log
 }
 
@@ -23,6 +28,12 @@ quietly liberty {read_liberty $::env(WISKET_LIBERTY)}
 quietly verilog {read_verilog $::env(WISKET_CASE)/top.v}
 quietly link {link_design top}
 quietly sdc {read_sdc $::env(WISKET_CASE)/top.sdc}
+set calculator [expr {[info exists ::env(WISKET_CALCULATOR)] ? $::env(WISKET_CALCULATOR) : ""}]
+if {$calculator ne ""} {
+  quietly calculator {set_delay_calculator $calculator}
+  # the calculator gives up on a net without a word unless this is on
+  sta::set_debug dcalc_error 1
+}
 quietly spef {read_spef $::env(WISKET_CASE)/$::env(WISKET_SPEF)}
 
 # unconnected outputs and the top's inputs always stand as unannotated drivers
@@ -43,4 +54,22 @@ foreach name {victim aggressor} {
     [sta::Net_capacitance $net $scene max] \
     [sta::Net_pin_capacitance $net $scene max] \
     [sta::Net_wire_capacitance $net $scene max]]
+}
+
+if {$calculator ne ""} {
+  quietly timing {report_checks -path_delay min_max -format end}
+  # an *R_NET is kept for the rising edge at max only, so that is where its pi is read back
+  foreach name {victim aggressor} driver $::env(WISKET_DRIVERS) {
+    set pin [get_pins $driver]
+    set pi [sta::find_pi_elmore $pin rise max]
+    if {[llength $pi] == 3} {
+      puts [format "wisket pi %s c2 %.9e r1 %.9e c1 %.9e" $name {*}$pi]
+    }
+    foreach load [get_pins -of_objects [get_nets $name]] {
+      if {[get_property $load direction] eq "input"} {
+        puts [format "wisket elmore %s %s %.9e" $name [get_full_name $load] \
+          [sta::find_elmore $pin $load rise max]]
+      }
+    }
+  }
 }

@@ -8,6 +8,7 @@ import shutil
 import pytest
 
 from wisket import sta
+from wisket.driver import models as quiet
 from wisket.nets import case as cases
 from wisket.nets import check, plan, writer
 
@@ -338,7 +339,8 @@ def test_the_plan_draws_the_committed_cases_byte_for_byte(tmp_path, monkeypatch)
         for name in ("case.toml", *writer.FILES):
             assert (folder / name).read_bytes() == (CASES / folder.name / name).read_bytes(), f"{folder.name}/{name}"
         # the files follow from case.toml alone
-        assert writer.texts(cases.read(folder / "case.toml")) == {
+        case = cases.read(folder / "case.toml")
+        assert writer.texts(case, quiet.read(case.corner, REPO / "models")) == {
             name: (folder / name).read_text() for name in writer.FILES}, folder.name
 
 

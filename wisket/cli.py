@@ -7,15 +7,18 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, liberty, pending, synthesis
+from . import kit, liberty, paths, pending, synthesis
 from .cells import characterize, constraint_bench, definition, kept, offgrid, sample, stability, trials
 from .cells.kinds import CELL_KINDS
 from .cells.sample import SAMPLE_CELL, SAMPLE_TABLES
+from .driver import models as quiet_models
+from .driver import quiet
 from .nets import case as net_cases
 from .nets import check as net_check
 from .nets import layers as net_layers
 from .nets import magic as net_magic
 from .nets import plan as net_plan
+from .nets import playback as net_playback
 from .nets import sources as net_sources
 from .nets import writer as net_writer
 from .spice import decks, pool, steps
@@ -92,7 +95,8 @@ def _nets(args):
     try:
         drawn = net_plan.draw(net_plan.read(args.plan))
         written = net_writer.write_all(args.out, drawn)
-    except (net_plan.PlanError, net_cases.CaseError, net_layers.LayerError, liberty.LibertyError) as error:
+    except (net_plan.PlanError, net_cases.CaseError, net_layers.LayerError, liberty.LibertyError,
+            quiet_models.QuietError) as error:
         print(f"wisket nets: {error}; nothing written", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} cases under {args.out}")
@@ -169,6 +173,13 @@ def main(argv=None):
     between.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else the extracted cell")
     between.add_argument("--pending", default="signoff/pending")
     between.set_defaults(handler=constraint_bench.main)
+    timed_paths = benches.add_parser("paths", help="whole paths of the fixed CI cases under dmp_ceff_elmore on "
+                                                   "net_pi.spef against transistor level")
+    timed_paths.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    timed_paths.add_argument("--lib", help="default: lib/wisket_CORNER.lib")
+    timed_paths.add_argument("--cases", default=str(paths.CI_CASES))
+    timed_paths.add_argument("--netlists", default="build/extracted", help="the folder of the cells' netlists")
+    timed_paths.set_defaults(handler=paths.bench)
 
     study = commands.add_parser("study", help="a study that measures a difference from the kit")
     studies = study.add_subparsers(dest="study", required=True)
@@ -204,11 +215,36 @@ def main(argv=None):
     layer_study = studies.add_parser("layers", help="our layer RC beside Magic's extraction of wire pairs, "
                                                     "and the kit's other RC sources")
     layer_study.set_defaults(handler=_layer_study)
+    path_study = studies.add_parser("paths", help="every case's paths under every delay calculator against "
+                                                  "transistor level, into build/report/paths.csv")
+    path_study.add_argument("--cases", default=str(paths.CASES))
+    path_study.add_argument("--lib-dir", default="lib")
+    path_study.add_argument("--netlists", default="build/extracted", help="the folder of the cells' netlists")
+    path_study.add_argument("--build", default="build")
+    path_study.add_argument("--workers", type=int, default=pool.workers())
+    path_study.set_defaults(handler=paths.study)
+
+    holding = commands.add_parser("quiet", help="measure how hard each cell's quiet Q holds its level, into "
+                                                "models/quiet_CORNER.json")
+    holding.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    holding.add_argument("--netlists", default="build/extracted", help="the folder of the cells' netlists")
+    holding.add_argument("--models", default="models")
+    holding.set_defaults(handler=quiet.main)
 
     nets = commands.add_parser("nets", help="draw the coupled net cases of the plan and write their files")
     nets.add_argument("--plan", default="tests/cases/plan.toml")
     nets.add_argument("--out", default="tests/cases")
     nets.set_defaults(handler=_nets)
+
+    played = commands.add_parser("playback", help="transistor-level runs of the victim path of net cases, "
+                                                 "with the delay and slew at every receiving pin")
+    played.add_argument("cases", nargs="+", help="case folders, such as tests/cases/metal2_min_whole")
+    played.add_argument("--netlists", default="build/extracted", help="the folder of the cells' extracted netlists")
+    played.add_argument("--aggressor-level", type=int, choices=(0, 1), default=0,
+                       help="the level at which the quiet aggressor is held")
+    played.add_argument("--build", default="build")
+    played.add_argument("--workers", type=int, default=pool.workers())
+    played.set_defaults(handler=net_playback.main)
 
     checks = commands.add_parser("check", help="a check of written files against their own sources")
     checked = checks.add_subparsers(dest="check", required=True)

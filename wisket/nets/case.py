@@ -310,15 +310,14 @@ def build(case):
     return pair
 
 
-def elmore(line, pins, coupling=None, factor=1.0):
-    """Elmore delay from the driver to every node, with pin loads and the coupling grounded at a factor."""
-    caps = dict(line.ground)
-    for node, farads in pins.items():
-        caps[node] = caps.get(node, 0.0) + farads
-    mine = {line.driver} | {node for a, b, _ in line.resistors for node in (a, b)}
-    for pair, farads in (coupling or {}).items():
-        for node in mine.intersection(pair):
-            caps[node] = caps.get(node, 0.0) + factor * farads
+def tree(line, pins, coupling=None, factor=1.0):
+    """The driver's tree of a line: its nodes from the driver out, each node's parent and the resistance to it,
+    and the capacitance at each node with the pin loads and the coupling grounded at a factor.
+
+    A resistor that closes a loop or that no path from the driver reaches, and a capacitor to ground on a node
+    off the tree, raise CaseError. A pin that no resistor reaches is left off the tree, because that is how a
+    writer that drops a receiver's wire fails, and the net check names such a pin from the written files.
+    """
     links = {}
     for a, b, ohms in line.resistors:
         links.setdefault(a, []).append((b, ohms))
@@ -332,7 +331,27 @@ def elmore(line, pins, coupling=None, factor=1.0):
                 raise CaseError(f"net {line.name} is not a tree at {child}")
             parent[child] = (node, ohms)
             order.append(child)
-    downstream = {node: caps.get(node, 0.0) for node in order}
+    if len(line.resistors) != len(order) - 1:
+        stray = next(f"{a}-{b}" for a, b, _ in line.resistors if a not in parent)
+        raise CaseError(f"net {line.name} is not a tree: the resistor {stray} is not joined to {line.driver}")
+    stray = sorted(node for node in line.ground if node not in parent)
+    if stray:
+        raise CaseError(f"net {line.name} has capacitance on {stray[0]}, which no resistor joins to {line.driver}")
+    caps = {node: line.ground.get(node, 0.0) for node in order}
+    for node, farads in pins.items():
+        if node in caps:
+            caps[node] += farads
+    for pair, farads in (coupling or {}).items():
+        for node in caps.keys() & set(pair):
+            caps[node] += factor * farads
+    return order, parent, caps
+
+
+def elmore(line, pins, coupling=None, factor=1.0):
+    """Elmore delay from the driver to every node of its tree, with pin loads and the coupling grounded at a
+    factor."""
+    order, parent, caps = tree(line, pins, coupling, factor)
+    downstream = dict(caps)
     for node in reversed(order[1:]):
         downstream[parent[node][0]] += downstream[node]
     delay = {line.driver: 0.0}

@@ -3,7 +3,8 @@
 Every coupling capacitor must join the victim to the aggressor, the coupling,
 ground capacitance and receivers' resistance of each file must be what the
 geometry of case.toml gives at the layer RC of its corner, and every receiver
-must hang on its net. None of these reads one written file to judge another
+must hang on its net. The pi that OpenSTA reads from the reduced net must hold
+the case's capacitance. None of these reads one written file to judge another
 (design review R3).
 """
 
@@ -13,9 +14,13 @@ from pathlib import Path
 from .. import sta
 from . import case as cases
 from . import layers, plan, spef
-from .writer import COUPLING_FACTORS, spice_node, subcircuit_ports
+from .writer import COUPLING_FACTORS, REDUCED, spice_node, subcircuit_ports
 
 TOLERANCE = 0.01
+# the pi is written to nine digits and OpenSTA holds it in single precision
+PI_TOLERANCE = 1e-6
+# a pi carries the whole coupling at its first moment, whatever holds the other line
+PI_COUPLING = 1
 
 
 class NetCheckError(ValueError):
@@ -212,9 +217,75 @@ def check_spef(case, want, path, factor=None, base=None):
     return problems
 
 
+def _nets(case):
+    """Each net's driver pin and cell, and its receivers with their pin capacitance."""
+    return {cases.VICTIM: (f"{case.driver.instance}:{case.driver.pin}", case.driver.cell,
+                           {receiver.node: receiver.capacitance for receiver in case.receivers}),
+            cases.AGGRESSOR: (f"{case.aggressor.instance}:{case.aggressor.pin}", case.aggressor.cell,
+                              {case.aggressor_receiver.node: case.aggressor_receiver.capacitance})}
+
+
+def pi_total(case, want, name):
+    """The capacitance that the pi of a net must hold: its wire, its whole coupling and its receivers' pins."""
+    return want[name] + PI_COUPLING * want["coupling"] + sum(_nets(case)[name][2].values())
+
+
+def check_reduced(case, want, path):
+    """net_pi.spef has an *R_NET at each driver with an *RC for each of its receivers and no other pin, a total
+    with the whole coupling, and Elmore delays that the path resistance bounds: above it times the receiver's
+    own pin, below it times the whole load."""
+    nets = spef.read_reduced(path)
+    problems = []
+    paths = {cases.VICTIM: want["paths"], cases.AGGRESSOR: {case.aggressor_receiver.node: want["aggressor_path"]}}
+    for name, (driver, cell, receivers) in _nets(case).items():
+        if name not in nets:
+            problems.append(f"{path}: no net {name}")
+            continue
+        net = nets[name]
+        if (net.driver, net.cell) != (driver, cell):
+            problems.append(f"{path}: net {name} is driven by {net.driver} of {net.cell}, "
+                            f"where the case gives {driver} of {cell}")
+        wanted = want[name] + PI_COUPLING * want["coupling"]
+        if _off(net.total, wanted):
+            problems.append(f"{path}: {name} capacitance is {net.total * 1e15:.4g} fF where the case gives "
+                            f"{wanted * 1e15:.4g} fF with its whole coupling")
+        for node in sorted(set(net.loads) - set(receivers)):
+            problems.append(f"{path}: {node} has an *RC on the {name} net but is none of its receivers")
+        whole = pi_total(case, want, name)
+        for node, farads in receivers.items():
+            if node not in net.loads:
+                problems.append(f"{path}: receiver {node} is not on the {name} net")
+                continue
+            low, high = paths[name][node] * farads, paths[name][node] * whole
+            if not low < net.loads[node] < high:
+                problems.append(f"{path}: the Elmore delay to {node} is {net.loads[node] * 1e12:.4g} ps, outside "
+                                f"the {low * 1e12:.4g} to {high * 1e12:.4g} ps of its path resistance times its own "
+                                "pin and times the whole load")
+    return problems
+
+
+def check_pi_in_sta(case, want, folder, liberty, drivers):
+    """OpenSTA times the case on net_pi.spef with dmp_ceff_elmore and no warning, and the pi it holds for each
+    driver carries the case's capacitance within PI_TOLERANCE. A receiver with no *RC leaves its driver
+    unannotated, which the run refuses.
+
+    Its Net_capacitance is no measure here: OpenSTA keeps an *R_NET for the rising edge only, takes the pins'
+    rise capacitance off the pi for the wire, and adds the pins' larger capacitance back.
+    """
+    _, pis, _ = sta.net_models(folder, REDUCED, liberty, drivers)
+    problems = []
+    for name in _nets(case):
+        near, _, far = pis[name]
+        wanted = pi_total(case, want, name)
+        if abs(near + far - wanted) > PI_TOLERANCE * wanted:
+            problems.append(f"{folder / REDUCED}: OpenSTA's pi on the {name} driver holds {(near + far) * 1e15:.7g} "
+                            f"fF, where the case gives {wanted * 1e15:.7g} fF")
+    return problems
+
+
 def check_sta(case, want, folder, liberty):
-    """OpenSTA reads every SPEF with no warning, and the coupling grounded at 2 loads each driver by one coupling
-    more than at 1, and at 1 by one more than at 0."""
+    """OpenSTA reads every SPEF with no warning, the coupling grounded at 2 loads each driver by one coupling more
+    than at 1, and at 1 by one more than at 0, and the pi of net_pi.spef holds the case's capacitance."""
     drivers = [f"{case.driver.instance}/{case.driver.pin}", f"{case.aggressor.instance}/{case.aggressor.pin}"]
     loads = {}
     for name in ("net.spef", *(f"net_c{factor}.spef" for factor in COUPLING_FACTORS)):
@@ -227,7 +298,7 @@ def check_sta(case, want, folder, liberty):
                 problems.append(f"{folder}: OpenSTA's load on the {net} driver grows by {step * 1e15:.4g} fF "
                                 f"from net_c{low}.spef to net_c{high}.spef, where the coupling is "
                                 f"{want['coupling'] * 1e15:.4g} fF")
-    return problems
+    return problems + check_pi_in_sta(case, want, folder, liberty, drivers)
 
 
 def check_case(folder, liberty, cap_corner="ss"):
@@ -256,6 +327,10 @@ def check_case(folder, liberty, cap_corner="ss"):
             problems += check_spef(case, want, path, factor, base)
         except spef.SpefError as error:
             problems.append(str(error))
+    try:
+        problems += check_reduced(case, want, folder / REDUCED)
+    except spef.SpefError as error:
+        problems.append(str(error))
     try:
         problems += check_sta(case, want, folder, liberty)
     except sta.StaError as error:

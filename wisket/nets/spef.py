@@ -1,8 +1,8 @@
-"""Detailed SPEF of a coupled pair, and a strict reader of what we write.
+"""Detailed and reduced SPEF of a coupled pair, and strict readers of what we write.
 
 OpenSTA 3.1.0 reads a SPEF with a wrong total, a coupling listed in one net
 only, a pin left out of *CONN or another unit scale without a word, so the
-reader here refuses each of those instead.
+readers here refuse each of those instead.
 """
 
 import re
@@ -14,7 +14,9 @@ HEADER = ('*SPEF "IEEE 1481-1998"', '*DESIGN "top"', '*DATE "none"', '*VENDOR "w
           '*VERSION "1"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "*DIVIDER /", "*DELIMITER :",
           "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY")
 UNITS = {"*C_UNIT": {"FF": 1e-15, "PF": 1e-12}, "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
+TIME_UNITS = {"NS": 1e-9, "PS": 1e-12}
 FEMTO = 1e-15
+NANO = 1e-9
 
 
 class SpefError(ValueError):
@@ -33,6 +35,11 @@ class Net:
 
 def _value(value):
     return f"{value:.6g}"
+
+
+def _fine(value):
+    # the pi that OpenSTA reads must hold the case's capacitance within 1e-6, which six digits cannot
+    return f"{value:.9g}"
 
 
 def text(pair, cells, factor=None):
@@ -180,3 +187,106 @@ def _check_nodes(path, nets):
                 or abs(entries[0][1] - entries[1][1]) > 1e-6 * entries[0][1]):
             raise SpefError(f"{path}: the coupling between {' and '.join(sorted(nodes))} "
                             "is not listed once in each of its two nets with one value")
+
+
+# what may follow each part of an *R_NET
+NEXT = {"*R_NET": ("*DRIVER",), "*DRIVER": ("*CELL",), "*CELL": ("*C2_R1_C1",), "*C2_R1_C1": ("*LOADS",),
+        "*LOADS": ("*RC",), "*RC": ("*RC", "*END")}
+
+
+@dataclass
+class ReducedNet:
+    name: str
+    total: float
+    driver: str = None
+    cell: str = None
+    pi: tuple = None                           # C2 in F, R1 in ohm, C1 in F
+    loads: dict = field(default_factory=dict)  # instance:pin -> Elmore delay in s
+
+
+def reduced_text(reductions, cells):
+    """Reduced SPEF: an *R_NET for each line with its pi at the driver and an *RC with the Elmore delay of each
+    load, the figures in fF, ohm and ns."""
+    lines = list(HEADER)
+    for reduction in reductions:
+        pi = reduction.pi
+        lines += ["", f"*R_NET {reduction.line} {_value(reduction.wire / FEMTO)}", f"*DRIVER {reduction.driver}",
+                  f"*CELL {cells[reduction.driver]}",
+                  f"*C2_R1_C1 {_fine(pi.near / FEMTO)} {_fine(pi.resistance)} {_fine(pi.far / FEMTO)}", "*LOADS"]
+        lines += [f"*RC {load} {_value(seconds / NANO)}" for load, seconds in reduction.elmore.items()]
+        lines.append("*END")
+    return "\n".join(lines) + "\n"
+
+
+def _positive(path, number, word):
+    value = _number(path, number, word)
+    if not value > 0:
+        raise _fail(path, number, f"{word} is not above zero")
+    return value
+
+
+def read_reduced(path):
+    """Every *R_NET of a file, its figures in F, ohm and s, each part in the order that we write it."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpefError(f"cannot read {path}: {error.strerror}") from None
+    units = {**UNITS, "*T_UNIT": TIME_UNITS}
+    scale = {}
+    nets, net, step = {}, None, None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("//"):
+            continue
+        key = words[0]
+        if net is None:
+            if key in units:
+                if len(words) != 3 or words[1] != "1" or words[2] not in units[key]:
+                    raise _fail(path, number, f"unknown unit {' '.join(words[1:])}")
+                scale[key] = units[key][words[2]]
+            elif key == "*R_NET":
+                if len(words) != 3:
+                    raise _fail(path, number, "*R_NET needs a name and a total")
+                if words[1] in nets:
+                    raise _fail(path, number, f"net {words[1]} is written twice")
+                if set(scale) != set(units):
+                    raise _fail(path, number, "*T_UNIT, *C_UNIT and *R_UNIT must come before the first net")
+                net = ReducedNet(words[1], _number(path, number, words[2]) * scale["*C_UNIT"])
+                nets[net.name] = net
+                step = "*R_NET"
+            elif key == "*D_NET" or not key.startswith("*"):
+                raise _fail(path, number, f"cannot parse {line.strip()[:60]!r} in a reduced SPEF")
+            continue
+        allowed = NEXT[step]
+        if key not in allowed:
+            raise _fail(path, number, f"net {net.name} has {key} where {' or '.join(allowed)} should come")
+        if key == "*END":
+            net, step = None, None
+        elif key in ("*DRIVER", "*CELL"):
+            if len(words) != 2:
+                raise _fail(path, number, f"{key} needs one name")
+            setattr(net, key[1:].lower(), words[1])
+            step = key
+        elif key == "*C2_R1_C1":
+            if len(words) != 4:
+                raise _fail(path, number, f"*C2_R1_C1 needs three numbers: {line.strip()}")
+            near, resistance, far = (_positive(path, number, word) for word in words[1:])
+            net.pi = (near * scale["*C_UNIT"], resistance * scale["*R_UNIT"], far * scale["*C_UNIT"])
+            step = key
+        elif key == "*LOADS":
+            if len(words) != 1:
+                raise _fail(path, number, f"cannot parse {line.strip()[:60]!r}")
+            step = key
+        else:
+            if len(words) != 3:
+                raise _fail(path, number, f"*RC needs a pin and a delay: {line.strip()}")
+            if words[1] in net.loads:
+                raise _fail(path, number, f"net {net.name} lists load {words[1]} twice")
+            net.loads[words[1]] = _number(path, number, words[2]) * scale["*T_UNIT"]
+            step = key
+    if net is not None:
+        raise SpefError(f"{path}: net {net.name} has no *END")
+    if not nets:
+        raise SpefError(f"{path} holds no *R_NET")
+    return nets

@@ -1,4 +1,4 @@
-"""The files of a case: net.sp, the detailed SPEF at each coupling treatment, top.v and top.sdc."""
+"""The files of a case: net.sp, the detailed SPEF at each coupling treatment, the reduced SPEF, top.v and top.sdc."""
 
 import os
 import shutil
@@ -6,15 +6,17 @@ import tempfile
 from pathlib import Path
 
 from .. import liberty
+from ..driver import models as quiet
 from . import case as cases
-from . import spef
+from . import reduce, spef
 
 GENERATED = "Written by `wisket nets` from case.toml; do not edit."
 COUPLING_FACTORS = (0, 1, 2)
+REDUCED = "net_pi.spef"
 CLOCK_PERIOD_NS = 10
 # a point of the kit's slew index, so that the drivers' tables are read on their grid
 CLOCK_SLEW_NS = 0.0966
-FILES = ("net.sp", "net.spef", *(f"net_c{factor}.spef" for factor in COUPLING_FACTORS), "top.v", "top.sdc")
+FILES = ("net.sp", "net.spef", *(f"net_c{factor}.spef" for factor in COUPLING_FACTORS), REDUCED, "top.v", "top.sdc")
 
 
 def spice_node(node):
@@ -27,6 +29,27 @@ def pin_cells(case):
              case.aggressor_receiver.node: case.aggressor_receiver.cell}
     cells.update({receiver.node: receiver.cell for receiver in case.receivers})
     return cells
+
+
+def pin_loads(case):
+    """The capacitance of every receiving pin, victim and aggressor, in F."""
+    loads = {receiver.node: receiver.capacitance for receiver in case.receivers}
+    loads[case.aggressor_receiver.node] = case.aggressor_receiver.capacitance
+    return loads
+
+
+def holding_ohms(holding, cell):
+    """The resistance through which a quiet Q of a cell holds its line in the reduced nets: the mean of its
+    resistance held low and held high, since a timer does not know at which level a quiet neighbour rests."""
+    return (holding[cell][0] + holding[cell][1]) / 2
+
+
+def reductions(case, pair, holding):
+    """The pi and Elmore delays of both lines, each with the other held quiet by its own driver."""
+    loads = pin_loads(case)
+    held = {pair.victim.name: holding_ohms(holding, case.aggressor.cell),
+            pair.aggressor.name: holding_ohms(holding, case.driver.cell)}
+    return [reduce.reduce_held(pair, loads, line, held[line.name]) for line in pair.lines()]
 
 
 def subcircuit_ports(case):
@@ -96,17 +119,23 @@ def constraints(case):
         f"create_clock -name aggressor_clk -period {CLOCK_PERIOD_NS} [get_ports aggressor_clk]",
         "set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports {clk aggressor_clk}]]",
         f"set_input_transition {CLOCK_SLEW_NS} [all_inputs]",
+        # an ideal clock reaches its pins with no slew at all, whatever the port's input transition
+        "set_propagated_clock [all_clocks]",
     ]) + "\n"
 
 
-def texts(case):
-    """Every file of a case, by name, built in memory before anything is written."""
+def texts(case, holding):
+    """Every file of a case, by name, built in memory before anything is written; holding gives the quiet
+    resistance of each cell's Q at 0 and 1 at the case's corner."""
     pair = cases.build(case)
     cells = pin_cells(case)
+    # the top first, since it names a cell that is not ours before the quiet model is asked for it
+    top = verilog(case)
     files = {"net.sp": netlist(case, pair), "net.spef": spef.text(pair, cells)}
     for factor in COUPLING_FACTORS:
         files[f"net_c{factor}.spef"] = spef.text(pair, cells, factor)
-    files["top.v"] = verilog(case)
+    files[REDUCED] = spef.reduced_text(reductions(case, pair, holding), cells)
+    files["top.v"] = top
     files["top.sdc"] = constraints(case)
     return files
 
@@ -114,9 +143,11 @@ def texts(case):
 def write_all(out, drawn):
     """Write every drawn case, its case.toml beside the files built from it; nothing is written unless all build."""
     out = Path(out)
-    contents = {}
+    contents, holding = {}, {}
     for name, (case, case_text) in drawn.items():
-        contents[name] = {"case.toml": case_text, **texts(case)}
+        if case.corner not in holding:
+            holding[case.corner] = quiet.read(case.corner)
+        contents[name] = {"case.toml": case_text, **texts(case, holding[case.corner])}
     out.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=".nets_", dir=out))
     try:

@@ -93,6 +93,8 @@ class Run:
     # a run with a reach steps finely only in the windows of its input edges
     reach: float | None = None
     windows: list = field(default_factory=list, repr=False)
+    # nodes inside the cell whose voltages are read with its pins
+    probes: tuple = ()
     # why a windowed run was void and ran again with fine steps
     outside: str | None = None
     time: np.ndarray = field(default=None, repr=False)
@@ -140,6 +142,7 @@ def simulate(run, outputs):
         params[f"cl_{pin.lower()}"] = run.loads.get(pin, 0.0) or 1e-18
     names = [f"v({p.lower()})" for p in list(inputs) + list(outputs)] + [f"i(v{p.lower()})" for p in inputs]
     names.append("i(vvdd)")
+    names += [f"xdut.{node}".lower() for node in run.probes]
     vdd = kit.CORNERS[run.corner].vdd
     run.windows, run.outside = [], None
     if run.reach is not None and steps.policy == steps.WINDOWS:

@@ -1,0 +1,1 @@
+"""Models of the Q pins as drivers."""
