@@ -1416,7 +1416,7 @@ Quiet Q pins
      - 556.6
      - 935.8
 
-The four single-strength cells share an output stage. The reduced nets hold a neighbour through the mean of its driver's two figures, 1492 ohm or 746 ohm, because a timer does not know at which level a quiet neighbour rests. A test measures the model again in every run of the tests and holds it to the committed file within 0.1%, and a second run with a current source of the chord's current in place of the voltage source must put Q at 10% of VDD off its rail within 0.1 mV. This is the slope of the quiet I-V tables of the architecture at one point, and those tables come with the Thevenin drivers.
+The four single-strength cells give the same figures to the digit. The reduced nets hold a neighbour through the mean of its driver's two figures, 1492 ohm or 746 ohm, because a timer does not know at which level a quiet neighbour rests. A test measures the model again in every run of the tests and holds it to the committed file within 0.1%, and a second run with a current source of the chord's current in place of the voltage source must put Q at 10% of VDD off its rail within 0.1 mV. This is the slope of the quiet I-V tables of the architecture at one point, and those tables come with the Thevenin drivers.
 
 We measured what OpenSTA 3.1.0 makes of it on metal2_min_far with our Liberty, and tests/test_reduce.py holds each answer.
 

@@ -371,7 +371,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - An ideal clock reaches its pins with no slew, whatever set_input_transition gives the port, so OpenSTA timed every launching arc at a clock slew of 0. The launching arc of metal2_min_whole came out 40.6 ps faster than our table at 0.0966 ns.
      - medium
      - top.sdc propagates its clocks, and sta/paths.tcl fails on a case whose clk is ideal.
-     - tests/test_sta_paths.py (lumped_cap on two cases against the driver's table at the total load by hand, within 0.1 ps), and tests/test_nets.py (the committed cases written again byte for byte)
+     - tests/test_sta_paths.py (lumped_cap on two cases against the driver's table at the total load, interpolated in the test, within 0.1 ps), and tests/test_nets.py (the committed cases written again byte for byte)
    * - N11
      - With the coupling grounded once, which is OpenSTA's own reduction of net_c1.spef and our first net_pi.spef, the paths bench missed its row. D rising at the first receiver of metal4_min_far came out at 388.05 ps against 345.97 ps at transistor level, 12.3% off. The aggressor's sg13g2_sdfbbp_1 holds its line through about 1.1 kohm, and the line follows the victim part of the way. With the coupling tied to ground in the transistor-level deck the same path took 403.89 ps.
      - high

@@ -131,7 +131,7 @@ def test_the_written_pi_holds_the_neighbour_through_its_drivers_quiet_q():
     assert (case.driver.cell, case.aggressor.cell) == ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2")
     written = spef.read_reduced(CASES / BRANCHING / "net_pi.spef")
     for line, other in ((pair.victim, case.aggressor), (pair.aggressor, case.driver)):
-        # the mean of the two levels, by hand
+        # the mean of the two levels, taken here apart from the writer
         ohms = (holding[other.cell][0] + holding[other.cell][1]) / 2
         pi = reduce.reduce_held(pair, writer.pin_loads(case), line, ohms).pi
         assert written[line.name].pi == (close(pi.near, rel=1e-8), close(pi.resistance, rel=1e-8),
