@@ -1448,7 +1448,7 @@ Whole timed paths
 
 A case's victim path runs from the launching clock pin of its driver, through the driver's clock to Q arc and the net, to each receiving pin. The launching edge is CLK rising on the flip-flops and the opening edge on the latches, GATE rising on sg13g2_dlhq_1 and GATE_N falling on sg13g2_dllrq_1. We time it twice, once in OpenSTA with our Liberty and once at transistor level, and compare the delay from the clock pin's 50% point to the receiving pin's, and the slew there, on both edges of Q.
 
-sta/paths.tcl reads lib/wisket_tt.lib, top.v and top.sdc and one SPEF of the case, each reader quiet, and times it with one calculator. We run five such sessions per case.
+sta/paths.tcl reads lib/wisket_tt.lib, top.v and top.sdc and one SPEF of the case, each reader quiet, and times it with one calculator. We run five such sessions per case. It shares its quiet reader with sta/net_load.tcl through sta/quiet.tcl, which fails any step that prints a warning or an error, and any in which the effective capacitance iteration gave up, which OpenSTA only reports with its dcalc_error debug switch on.
 
 .. list-table::
    :header-rows: 1

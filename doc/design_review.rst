@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, and N9 to N14 from our own runs of the reduced nets and the whole timed paths. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, N9 to N14 from our own runs of the reduced nets and the whole timed paths, and N15 from our own reading of that change. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -392,6 +392,11 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - medium
      - The reduced nets hold a neighbour through the mean of its driver's two resistances, and the bench runs every case with the aggressor held at 0 and at 1 and takes the worst. The study gave 4.84% held low and 9.02% held high at worst.
      - The paths bench, and ``wisket study paths`` in doc/results.rst
+   * - N15
+     - sta/paths.tcl carried its own copy of the quiet reader of sta/net_load.tcl, without the check for a failed effective capacitance iteration and without the debug switch that makes OpenSTA report one. A path timed under dmp_ceff_elmore on a net where that iteration gave up would have passed with whatever delay OpenSTA fell back to.
+     - medium
+     - Both scripts source sta/quiet.tcl, whose quiet reader fails on a warning, an error or a failed iteration, and whose calculator step turns the debug switch on.
+     - tests/test_sta_paths.py (a step that prints nothing amiss passes, and one that prints a warning or a failed iteration fails)
    * - C5
      - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
      - medium

@@ -1,28 +1,7 @@
 # One case's top.v and one of its SPEF files with our Liberty: every reader quiet, and the load of each driver.
 # With WISKET_CALCULATOR set, that calculator times the case as well, and the pi and Elmore delays that
 # OpenSTA holds for each driver are printed.
-proc fail {message} {
-  puts "wisket failed: $message"
-  exit 2
-}
-
-# the readers print warnings rather than stop, so each is caught and any warning fails the run
-proc quietly {step script} {
-  sta::redirect_string_begin
-  set code [catch {uplevel 1 $script} message]
-  set log [sta::redirect_string_end]
-  puts -nonewline $log
-  if {$code} {
-    fail "$step: $message"
-  }
-  if {[regexp -line {^(Warning|Error)} $log]} {
-    fail "$step printed a warning"
-  }
-  if {[regexp -line {DMP failed} $log]} {
-    fail "$step: the dmp_ceff calculator failed"
-  }
-  return $log
-}
+source [file join [file dirname [info script]] quiet.tcl]
 
 quietly liberty {read_liberty $::env(WISKET_LIBERTY)}
 quietly verilog {read_verilog $::env(WISKET_CASE)/top.v}
@@ -30,9 +9,7 @@ quietly link {link_design top}
 quietly sdc {read_sdc $::env(WISKET_CASE)/top.sdc}
 set calculator [expr {[info exists ::env(WISKET_CALCULATOR)] ? $::env(WISKET_CALCULATOR) : ""}]
 if {$calculator ne ""} {
-  quietly calculator {set_delay_calculator $calculator}
-  # the calculator gives up on a net without a word unless this is on
-  sta::set_debug dcalc_error 1
+  calculator $calculator
 }
 quietly spef {read_spef $::env(WISKET_CASE)/$::env(WISKET_SPEF)}
 

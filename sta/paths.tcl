@@ -1,23 +1,5 @@
 # The victim's paths of one case from the launching clock pin to each receiver, from a SPEF or read back from SDF
-proc fail {message} {
-  puts "wisket failed: $message"
-  exit 2
-}
-
-# the readers print warnings rather than stop, so each is caught and any warning fails the run
-proc quietly {step script} {
-  sta::redirect_string_begin
-  set code [catch {uplevel 1 $script} message]
-  set log [sta::redirect_string_end]
-  puts -nonewline $log
-  if {$code} {
-    fail "$step: $message"
-  }
-  if {[regexp -line {^(Warning|Error)} $log]} {
-    fail "$step printed a warning"
-  }
-  return $log
-}
+source [file join [file dirname [info script]] quiet.tcl]
 
 proc victim_pin {name} {
   set pin [get_pins -quiet $name]
@@ -111,7 +93,7 @@ if {[info exists ::env(WISKET_READ_SDF)]} {
     fail "read_sdf left arcs unannotated"
   }
 } else {
-  quietly calculator {set_delay_calculator $::env(WISKET_CALCULATOR)}
+  calculator $::env(WISKET_CALCULATOR)
   quietly spef {read_spef $::env(WISKET_CASE)/$::env(WISKET_SPEF)}
   set annotation [quietly annotation {report_parasitic_annotation -report_unannotated}]
   if {[regexp -line "^ [get_full_name $driver]\$" $annotation]} {

@@ -158,3 +158,10 @@ def test_a_signoff_netlist_that_is_missing_or_holds_none_of_our_cells_fails(tmp_
     (tmp_path / "cells.spice").write_text((FIXTURES / "sg13g2_dfrbp_1.spice").read_text())
     with pytest.raises(paths.PathError, match="nowhere/sg13g2_dfrbp_2.spice is missing"):
         paths.netlist_folder(tmp_path / "cells.spice", tmp_path / "nowhere", tmp_path / "netlists")
+
+
+def test_a_study_of_a_folder_without_cases_fails(tmp_path, capsys):
+    args = argparse.Namespace(cases=str(tmp_path), lib_dir=str(REPO / "lib"), netlists=str(FIXTURES),
+                              build=str(tmp_path / "build"), workers=1)
+    assert paths.study(args) == 1
+    assert "holds no case folder with a case.toml" in capsys.readouterr().err

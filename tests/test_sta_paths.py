@@ -3,6 +3,7 @@
 import math
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -273,7 +274,8 @@ def fake_sta(tmp_path, monkeypatch, written, read_back=None, writes_sdf=True):
                     f"{touch}\ncat {tmp_path}/written.txt\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    return lambda: sta.victim_paths(CASES / LATCH_CASE, LIBERTY, "arnoldi", "net_c1.spef", tmp_path / "out")
+    return lambda spef="net_c1.spef", calculator="arnoldi": sta.victim_paths(CASES / LATCH_CASE, LIBERTY, calculator,
+                                                                             spef, tmp_path / "out")
 
 
 def test_a_fake_sta_that_prints_every_path_passes(tmp_path, monkeypatch):
@@ -342,3 +344,32 @@ def test_a_reduced_spef_times_both_edges_as_opensta_reduces_the_detailed_one(tmp
         for edge, arrival in edges.items():
             assert reduced[node][edge].delay == pytest.approx(arrival.delay, abs=0.1 * PICO), (node, edge)
             assert reduced[node][edge].wire > 5 * FEMTO
+
+
+@pytest.mark.parametrize("printed, failure", [
+    ("all is well", None),
+    ("Warning: a reader's note", "wisket failed: probe printed a warning"),
+    ("DMP failed for driver victim_driver/Q", "wisket failed: probe: the dmp_ceff calculator failed"),
+])
+def test_every_step_of_the_scripts_fails_on_a_warning_or_a_failed_dmp(tmp_path, printed, failure):
+    script = tmp_path / "probe.tcl"
+    script.write_text(f"source {sta.STA / 'quiet.tcl'}\nquietly probe {{puts \"{printed}\"}}\nputs done\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=60)
+    if failure is None:
+        assert (done.returncode, done.stdout.splitlines()[-1]) == (0, "done")
+    else:
+        assert done.returncode == 2 and done.stdout.splitlines()[-1] == failure, done.stdout
+
+
+def test_a_reduced_spef_whose_falling_edge_was_not_set_fails(tmp_path, monkeypatch):
+    fake_sta(tmp_path, monkeypatch, all_lines() + ["wisket reduced victim"])("net_pi.spef", "dmp_ceff_elmore")
+    with pytest.raises(sta.StaError, match="the victim's pi was not set for the falling edge"):
+        fake_sta(tmp_path, monkeypatch, all_lines())("net_pi.spef", "dmp_ceff_elmore")
+
+
+def test_a_case_whose_clock_is_ideal_fails(tmp_path):
+    folder = copied(tmp_path)
+    edit(folder / "top.sdc", "set_propagated_clock [all_clocks]\n", "")
+    with pytest.raises(sta.StaError, match="top.sdc leaves clk ideal"):
+        sta.victim_paths(folder, LIBERTY, "lumped_cap", "net_c1.spef", tmp_path / "out")

@@ -19,7 +19,7 @@ from . import kit, liberty, sta
 from .cells.constraint_bench import BenchError, check_header
 from .cells.kinds import CELL_KINDS
 from .nets import case as net_cases
-from .nets import playback
+from .nets import check, playback
 from .spice import pool
 from .spice.decks import VoidPoint
 from .spice.ngspice import SpiceError
@@ -106,13 +106,6 @@ def ci_cases(path=CI_CASES):
     for folder in folders:
         if not (folder / "case.toml").is_file():
             raise PathError(f"{path} names {folder.name}, which has no case.toml under {path.parent}")
-    return folders
-
-
-def all_cases(root=CASES):
-    folders = sorted(folder for folder in Path(root).iterdir() if (folder / "case.toml").is_file())
-    if not folders:
-        raise PathError(f"{root} holds no cases")
     return folders
 
 
@@ -234,7 +227,7 @@ def study(args, out=None):
     out = out or sys.stdout
     build = Path(args.build)
     try:
-        folders = all_cases(args.cases)
+        folders = check.case_folders(args.cases)
         corners = sorted({net_cases.read(folder / "case.toml").corner for folder in folders})
         rows = []
         for corner in corners:
@@ -250,7 +243,7 @@ def study(args, out=None):
                 print(f"{'both' if level is None else f'held {level}':<9}  {calculator:<16} {spef:<13} {count:>5}  "
                       f"{largest:7.2f}  {middle:8.2f}", file=out)
         return 0
-    except (PathError, VoidPoint, SpiceError, sta.StaError, net_cases.CaseError, liberty.LibertyError,
-            FileNotFoundError) as error:
+    except (PathError, VoidPoint, SpiceError, sta.StaError, net_cases.CaseError, check.NetCheckError,
+            liberty.LibertyError, FileNotFoundError) as error:
         print(f"paths study failed: {error}", file=sys.stderr)
         return 1

@@ -103,12 +103,9 @@ class Paths:
 def launching_pin(cell):
     """The clock pin of a driver cell and the edge of it that launches Q."""
     try:
-        kind = kinds.cell_kind(cell)
+        return kinds.cell_kind(cell).launching
     except KeyError:
         raise StaError(f"{cell} is not one of our cells") from None
-    if isinstance(kind, kinds.Latch):
-        return kind.gate, kind.opening
-    return kind.clock, "rise"
 
 
 def _arrivals(lines, nodes, label):

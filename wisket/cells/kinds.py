@@ -50,6 +50,11 @@ class FlipFlop:
             levels[self.scan_data] = 0
         return levels
 
+    @property
+    def launching(self):
+        """The pin and edge that launch Q."""
+        return self.clock, "rise"
+
     def next_state(self, levels):
         """The bit that a clock edge stores, from logic levels by pin name."""
         if self.scan_enable and levels[self.scan_enable]:
@@ -85,6 +90,11 @@ class Latch:
     @property
     def closing(self):
         return "rise" if self.opening == "fall" else "fall"
+
+    @property
+    def launching(self):
+        """The pin and edge that launch Q: the gate's opening edge."""
+        return self.gate, self.opening
 
     def gate_level(self, vdd, transparent):
         """The gate's voltage that opens the latch, or that closes it."""

@@ -40,19 +40,11 @@ class VoidPlayback(VoidPoint):
     """A case whose path run cannot be built or measured; none of its figures stands."""
 
 
-def clock_pin(kind):
-    return kind.gate if isinstance(kind, Latch) else kind.clock
-
-
 def clock_levels(kind, vdd):
     """The clock's voltage with the cell shut, and with it open to D: low and high on a flip-flop."""
     if isinstance(kind, Latch):
         return kind.gate_level(vdd, False), kind.gate_level(vdd, True)
     return 0.0, vdd
-
-
-def launching_edge(kind):
-    return kind.opening if isinstance(kind, Latch) else "rise"
 
 
 def resting_levels(kind):
@@ -110,7 +102,7 @@ def resting_state(cell, corner, netlist, levels):
     vdd = kit.CORNERS[corner].vdd
     fast = ramp_time(FAST_SLEW)
     bit = stored_bit(kind, levels)
-    clock = clock_pin(kind)
+    clock = kind.launching[0]
     shut, opened = clock_levels(kind, vdd)
     t_store = T_START + fast
     t_back = t_store + 0.4e-9
@@ -305,7 +297,7 @@ def plan(folder, netlists="build/extracted", aggressor_level=0, lumped=False, ev
     total = net_capacitance(case, net)
 
     # Q rises on the first launch and falls on the second, each with D long settled at its new level
-    clock = clock_pin(kind)
+    clock = kind.launching[0]
     shut, opened = clock_levels(kind, vdd)
     # D moves fast, as in the benches: a slow D edge left the clock to Q delay of sg13g2_dlhq_1 0.6 ps
     # shorter, although it ended half a nanosecond before the launch
@@ -339,7 +331,7 @@ def plan(folder, netlists="build/extracted", aggressor_level=0, lumped=False, ev
         members.append(_receiver(case, case.aggressor_receiver, netlists, aggressor_level))
         quiet.append((case.aggressor_receiver.node, members[-1].nodes[case.aggressor_receiver.pin]))
     return PathDeck(case, vdd, ramp, aggressor_level, members, None if lumped else net, total if lumped else None,
-                    loads, waves, source.nodes[clock], launching_edge(kind), ((t_first, "rise"), (t_second, "fall")),
+                    loads, waves, source.nodes[clock], kind.launching[1], ((t_first, "rise"), (t_second, "fall")),
                     measured, quiet, stop, max_step(ramp))
 
 

@@ -87,13 +87,24 @@ def _number(path, number, word):
     return value
 
 
+def _lines(path):
+    try:
+        return path.read_text().splitlines()
+    except OSError as error:
+        raise SpefError(f"cannot read {path}: {error.strerror}") from None
+
+
+def _unit(path, number, words, units):
+    """The scale to SI of a unit line such as *C_UNIT 1 FF."""
+    if len(words) != 3 or words[1] != "1" or words[2] not in units[words[0]]:
+        raise _fail(path, number, f"unknown unit {' '.join(words[1:])}")
+    return units[words[0]][words[2]]
+
+
 def read(path):
     """Every *D_NET of a file, its figures in F and ohm, each node checked to be a pin or a node of a net here."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SpefError(f"cannot read {path}: {error.strerror}") from None
+    lines = _lines(path)
     scale = {}
     nets, net, section = {}, None, None
     for number, line in enumerate(lines, 1):
@@ -103,9 +114,7 @@ def read(path):
         key = words[0]
         if net is None:
             if key in UNITS:
-                if len(words) != 3 or words[1] != "1" or words[2] not in UNITS[key]:
-                    raise _fail(path, number, f"unknown unit {' '.join(words[1:])}")
-                scale[key] = UNITS[key][words[2]]
+                scale[key] = _unit(path, number, words, UNITS)
             elif key == "*D_NET":
                 if len(words) != 3:
                     raise _fail(path, number, "*D_NET needs a name and a total")
@@ -228,10 +237,7 @@ def _positive(path, number, word):
 def read_reduced(path):
     """Every *R_NET of a file, its figures in F, ohm and s, each part in the order that we write it."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SpefError(f"cannot read {path}: {error.strerror}") from None
+    lines = _lines(path)
     units = {**UNITS, "*T_UNIT": TIME_UNITS}
     scale = {}
     nets, net, step = {}, None, None
@@ -242,9 +248,7 @@ def read_reduced(path):
         key = words[0]
         if net is None:
             if key in units:
-                if len(words) != 3 or words[1] != "1" or words[2] not in units[key]:
-                    raise _fail(path, number, f"unknown unit {' '.join(words[1:])}")
-                scale[key] = units[key][words[2]]
+                scale[key] = _unit(path, number, words, units)
             elif key == "*R_NET":
                 if len(words) != 3:
                     raise _fail(path, number, "*R_NET needs a name and a total")
