@@ -1,7 +1,7 @@
 wisket design as built
 ======================
 
-wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty, and it writes the coupled RC nets that the study times. This page describes what is built so far: the kit check, the ngspice sessions, the characterisation of the five cells at tt with their energy and leakage, the Yosys mapping and linking of small designs onto our Liberty, and the layer RC of the routing metals with the 24 coupled net cases, their pi and Elmore reductions, their check, and their whole timed paths in OpenSTA against transistor level. The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 are still left out of the Liberty. The Thevenin drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open.
+wisket characterises IHP SG13G2 sequential cells in ngspice and writes their Liberty, and it writes the coupled RC nets that the study times. It checks the five cells against the kit, simulates them in ngspice sessions of its own, characterises them at tt with their energy and leakage, and maps and links small designs onto the Liberty with Yosys. For the nets it takes the layer RC of the routing metals, draws 24 coupled net cases, reduces them to pi and Elmore models, checks every file it writes, and times whole paths through them in OpenSTA against transistor level. The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 are still left out of the Liberty. The Thevenin drivers, crosstalk predictors and glitch tolerance of the architecture are not built yet, and signoff/pending holds each of them open. The figures on this page name the run that made them in wisket runs, which logs each run with its date, commit and workers.
 
 Flow
 ----
@@ -18,9 +18,9 @@ Flow
    * - wisket/spice/ngspice.py
      - libngspice through ctypes, one session per process
    * - wisket/spice/pool.py
-     - worker processes, one run folder and one session each
+     - worker processes, one run folder and one session each, no more than the cores, under a root of each flow's own
    * - wisket/spice/decks/cell.sp
-     - the deck template of one cell, every input a PWL source whose corners are parameters
+     - the deck template of one cell, every input a PWL source and every output a load that each run sets in place
    * - wisket/spice/measure.py
      - crossings, delays, slews, integrals and peaks from waveforms in memory
    * - wisket/spice/decks.py
@@ -52,7 +52,9 @@ Flow
    * - wisket/cells/definition.py
      - setup and hold under several pass criteria beside the kit's values
    * - wisket/cells/trials.py
-     - the cost in seconds and time points of a fixed list of trials, under either step policy
+     - the cost in CPU seconds and time points of a fixed list of search trials of two cells, under either step policy
+   * - wisket/cells/references.py
+     - reference runs over whole constraint tables, against the rule that shares one down a column
    * - wisket/cells/stability.py
      - fine steps against windows on fixed grid points and on the constraint benches
    * - wisket/cells/offgrid.py
@@ -93,37 +95,43 @@ Flow
 ngspice sessions
 ----------------
 
-A worker is one process with one ngspice instance, in its own folder under build/run/ with the kit's .spiceinit, PDK=ihp-sg13g2, OMP_NUM_THREADS=1 and ngspice's own ``num_threads`` at 1. There is one worker per core that the process may run on. A session loads the deck of one cell and corner once. Each further point is a set of alterparam commands, a reset and a transient, so the models are read once per deck. alterparam only reaches the deck loaded last, so a session holds one circuit and a new deck replaces it.
+A worker is one process with one ngspice instance, in a run folder of its own with the kit's .spiceinit, PDK=ihp-sg13g2, OMP_NUM_THREADS=1 and ngspice's own ``num_threads`` at 1. There is one worker per core that the process may run on, and a pool never starts more, whatever it is asked for or WISKET_WORKERS says. Each pool makes a folder of its own under the root that its flow names, such as build/run, holds its workers' run folders in it and removes it when it closes. Two flows on one machine therefore never share or wipe a run folder, where before each pool emptied its whole root as it started.
 
-Results come from the vectors in memory. Any line that ngspice writes to stderr voids the run, except its two notes on a gmin stepping that succeeded. A warning counts too, since ngspice only warns about a PWL source whose corners run backwards. A transient that ends before its stop time, a vector that is missing and a crossing that a bench needs outside a search void the point as well. A voided point stops the step with a message that names the deck, bench, cell, corner, loads and every parameter. A search may see a trial that does not capture, which is a failed trial and not a void.
+A session loads the deck of one cell and corner once. Each further point alters the corners of every PWL source and the value of every load capacitor in place with ``alter``, then runs its transient, with no reset. A reset re-parses the whole deck. It cost 0.048 s on the deck of sg13g2_dfrbp_1 and 0.067 s on that of sg13g2_sdfbbp_1, where an alter of the sources and loads cost 0.02 ms, and a search trial of these cells costs 0.12 to 1.0 s (wisket runs, 21 December 2026, the cost of a reset). ``Session.alter`` checks every device that it is asked to change against the deck's own lines before it sends the first, so a change to a source that the deck lacks fails with its name and leaves the circuit as it was. A session holds one circuit and a new deck replaces it. The quiet Q runs keep alterparam and a reset, since they move a .nodeset operating point.
+
+Results come from the vectors in memory. Any line that ngspice writes to stderr voids the run, except its two notes on a gmin stepping that succeeded. A warning counts too, since ngspice only warns about a PWL source whose corners run backwards. A transient that ends before its stop time, a vector that is missing and a crossing that a bench needs outside a search void the point as well. A voided point stops the step with a message that names the deck, bench, cell, corner, loads and every source and load that the run set. A search may see a trial that does not capture, which is a failed trial and not a void.
 
 Each run has a fixed stop time and a fine step tied to its input ramp, an eighth of the full-swing ramp, floored at 2 ps and capped at 10 ps. Search trials and delay runs take it only inside the windows below. The cap is set by the outputs rather than the inputs. Q into 1 fF switches in about 20 ps however slow the clock is, and with the step capped at 10 ps and ``trtol=0.3`` the delays and slews of four test points (18.6 ps and 2.507 ns input slews, 1 fF to 300 fF) stayed within 0.5 ps of runs with a 0.5 ps step. Without the cap, steps of ramp/8 missed a 30 ps slew by 10 ps. Search trials step at most 5 ps whatever their ramps. With steps of an eighth of the ramp between 10 and 40 ps, as we had first, a setup edge moved by up to 1 ps from one grid point to the next against runs at 2 ps, half the 2 ps floor of the bound. At 5 ps the edges of six test points lay within 0.5 ps of the 2 ps runs. Steps of 1 and 2 ps are not used, because ngspice stopped some of those runs with a time step too small at a PWL corner or at the stop time. Options are ``reltol=1e-4 method=gear trtol=0.3``.
 
-ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where its march lands that close short of a PWL corner or of the stop. In a quiet stretch it steps at the cap from the corner before it, and our input times and the caps were round numbers, so a whole number of steps could lie between two corners and the march would land within its own rounding of the second. That is the void of sg13g2_sdfbbp_1 below (design review P6). We sent the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe of 20 December on that very trial, outside the repository, moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged.
+ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where its march lands that close short of a PWL corner or of the stop. In a quiet stretch it steps at the cap from the corner before it, and our input times and the caps were round numbers, so a whole number of steps could lie between two corners and the march would land within its own rounding of the second. That is the void of sg13g2_sdfbbp_1 in wisket runs (20 December 2026, the characterisation that added energy, leakage and sg13g2_dfrbp_2) and design review P6. We sent the stop rounded to 9 digits and the PWL corners to 12, and on that trial the last point landed 1.6e-19 s short of the rounded stop. A probe on that very trial moved the stop past the landing point by a set gap. The 5 gaps up to 2e-22 s ended cleanly, within ngspice's own equality of 100 units in the last place, 10 of the 12 gaps from 5e-22 s to 3e-19 s voided, and the 14 gaps from 4e-19 s to 1e-15 s converged (wisket runs, 20 December 2026, the probe of the last step).
 
 So ngspice steps at most ``decks.step_cap`` of a run's nominal step, the step times one plus a golden thousandth, 1.000382. Between round times that puts no whole or simple fraction of steps, and the golden section stays further from every simple fraction than any other number does. The caps grow by 0.04%. A march whose steps the truncation error sets can still land anywhere, so by the ratio of 4e-19 s to a step we expect a sliver before about one corner in ten million, and the history test and kept tables bound what such a void costs. Every number goes to ngspice with 17 significant digits, so that it reads the very doubles that we computed.
 
 We tried two fixes before this one, and CI on a fresh clone voided on both. Sending every number in full voided all four constraint benches at their slowest points. On sg13g2_dfrbp_1 that was the short end of the setup search, whose march landed 1.4e-20 s short of the stop, the rounding of its own sum of steps. A PWL corner of no change 1 ps before the stop then moved the same landing onto that corner. A corner a golden fraction of a step off the last input corner kept the stop safe, but the march still landed a sliver short of an input's own corner, where CLK rises again after waiting 2 ns low in a pulse width trial of sg13g2_dfrbp_1. The fixed code runs all five trials and searches that had voided. Against the code before the fix, it moves the delays and slews of three CLK to Q points of sg13g2_dfrbp_1 (18.6 ps into 1 fF, 329 ps into 64.8 fF, 2.507 ns into 300 fF) by at most 0.037 ps and their energies by at most 0.02%, and a setup edge not at all.
 
-A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and a round cap, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
+A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. It holds with runs altered in place and no reset, and both voids of design review P6 below come back on the copies that put the old rounding back. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and a round cap, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
 
 Step windows
 ~~~~~~~~~~~~
 
-Search trials and delay runs spend their fine steps only where the cell switches. Each edge of an input opens a window that starts 20 ps before the input passes 20% of VDD and ends a reach after it passes 80%. A pulse too narrow to reach that band opens its window over its whole ramp. The reach is 0.25 ns for a search trial. Q into 1 fF passed 90% at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials of sg13g2_dfrbp_1 at 18.6 ps, from 6 ps short of the setup edge to 0.5 ps past it, and the 80% point of a fast clock lies a few picoseconds after its 50% point. For a delay run it is the settle time of the load, 0.4 ns and 10 ps per fF, which also spaces the events of the delay benches. Inside a window ngspice steps at most the run's fine step, and outside at most 100 ps, both times the golden factor of ``decks.step_cap``. A step outside a window may reach at most one fine step into the next window. The truncation controls stay as they were. The pin capacitance, leakage and clear and preset runs keep the fine step throughout.
+Search trials and delay runs spend their fine steps only where the cell switches. Each edge of an input opens a window that starts 20 ps before the input passes 20% of VDD and ends a reach after it passes 80%. A pulse too narrow to reach that band opens its window over its whole ramp. For a delay run the reach is the settle time of the load, 0.4 ns and 10 ps per fF, which also spaces the events of the delay benches.
+
+A search takes the reach of its trials from its own reference run. The reference steps finely to 0.5 ns past the 50% point of each input edge, and at least 0.25 ns past its 80% point, which holds the slowest output of the five cells, and ``steps.needed_reaches`` then reads from its outputs which input edges they answered and how far past each edge's 80% point they stayed away from their rails. In the other trials of the search an edge that an output answered steps finely to 1.3 times that, and never less than 0.25 ns, since a passing trial may answer up to the pushout later than its reference and with a slower edge. An edge that no output answered, such as the release of the clear or a falling clock, steps finely only 50 ps past its band, for the cell's inner nodes. The least reach of 0.25 ns comes from sg13g2_dfrbp_1, whose Q into 1 fF passed 90% at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials at 18.6 ps. Q of sg13g2_sdfbbp_1 reaches 90% about 0.29 ns past the clock's 80% point, so with a fixed reach of 0.25 ns for every edge about 60% of that cell's trials ran twice (design review C8). An edge keeps its name, its pin and its count on that pin, from the reference to the trials, since every trial of a search drives the same edges in the same order and moves only their times, or at a pulse width of zero leaves the pulse out.
+
+Inside a window ngspice steps at most the run's fine step, and outside at most 100 ps, both times the golden factor of ``decks.step_cap``. A step outside a window may reach at most one fine step into the next window. The truncation controls stay as they were. The pin capacitance, leakage and clear and preset runs keep the fine step throughout.
 
 libngspice calls back before and after each time step once a caller registers ``ngSpice_Init_Sync``, and the callback may shorten the next step. That is how ``Session.transient`` caps the steps window by window. With any such callback ngspice cuts a step proposed past the final time to 1.1 delmin short of it, and then cannot converge on that sliver, so in our first probe every run voided at its stop. Our callback ends such a step 50 units in the last place short of the stop instead, which ngspice counts as the end of the run. The callback needs the stop, so a ``tran`` command that does not go through ``Session.transient`` is refused.
 
-After a windowed run every output must stay within 10% of VDD of a rail outside the windows, and this is read from its wave, never assumed. Each stretch away from both rails runs from where the output leaves 10% or 90% of VDD to where it reaches one again, interpolated between samples, and must lie inside one window. A run with a stretch outside is void, and ``decks.simulate`` runs that point again at the fine step throughout, so a late output is never measured on coarse steps. The test suite met one at once, with the reach of 0.41 ns that we tried first. In the removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value, Q switched from 1.302 to 1.327 ns and its window closed at 1.306 ns. We chose the second run over voiding the point because a search would lose its whole table to one slow trial near its edge.
+After a windowed run every output must stay within 10% of VDD of a rail outside the windows, and this is read from its wave, never assumed. Each stretch away from both rails runs from where the output leaves 10% or 90% of VDD to where it reaches one again, interpolated between samples, and must lie inside one window. A run with a stretch outside is void, and ``decks.simulate`` runs that point again at the fine step throughout, so a late output is never measured on coarse steps. Each table's progress line and its entry in the run log count the runs that ran again. Some always will, a reference whose output outlasts the least reach and a failing removal trial whose Q resolves late near the edge, 1.3 to 1.6 ns after the clock on sg13g2_sdfbbp_1. The test suite met one at once, with the reach of 0.41 ns that we tried first. In the removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value, Q switched from 1.302 to 1.327 ns and its window closed at 1.306 ns. We chose the second run over voiding the point because a search would lose its whole table to one slow trial near its edge.
 
-We looked at three policies before this one in probes outside the repository, on 20 December 2026, over the trials of ``wisket study trials`` with fine steps as the reference. Lifting the cap to 50 or 100 ps everywhere moved edges by up to 1 ps at the 2.507 ns slew. Windows with a reach of 0.2 to 0.4 ns for every run kept the search trials within 0.12 ps, but moved CLK to Q into 300 fF by 0.9 to 1.9 ps, because that output edge outlasts the reach. A band of 30% to 70% moved a failing CLK high pulse by 0.64 ps. Placing a trial's events from the start of its run, the first of the ways that we looked at, would save little once the quiet stretch before the edges steps at 100 ps. The stretch from the stored bit to the band of the edges under test takes 62 of the 985 time points of a setup trial at 2.507 ns, with the slow ramps' first fifth, and 9 of the 396 at 18.6 ps, so we left the events where they were.
+We looked at three policies before this one, over the trials of ``wisket study trials`` with fine steps as the reference (wisket runs, 20 December 2026, the probes of three step policies). Lifting the cap to 50 or 100 ps everywhere moved edges by up to 1 ps at the 2.507 ns slew. Windows with a reach of 0.2 to 0.4 ns for every run kept the search trials within 0.12 ps, but moved CLK to Q into 300 fF by 0.9 to 1.9 ps, because that output edge outlasts the reach. A band of 30% to 70% moved a failing CLK high pulse by 0.64 ps. Placing a trial's events from the start of its run, the first of the ways that we looked at, would save little once the quiet stretch before the edges steps at 100 ps. The stretch from the stored bit to the band of the edges under test takes 62 of the 985 time points of a setup trial at 2.507 ns, with the slow ramps' first fifth, and 9 of the 396 at 18.6 ps, so we left the events where they were.
 
 Kept tables
 ~~~~~~~~~~~
 
 Each finished table is kept in build/characterize/CORNER/CELL/, one JSON file per table, with the runs and seconds that it took. Its key holds the digest of the netlist, the corner, the index points that the table started from, whether it was refined, and a digest of every source file and deck template of the package. ``wisket characterize`` run again reads back a table kept under the same key and runs every other one. A file that is missing, does not parse, or lacks a point of its own index runs again, and a garbled one says so. A file is written beside its final name and renamed, so a run stopped while writing leaves no half table.
 
-A table that is refined is also kept after each round, in a round file such as setup_rise_of_D.round.json beside the finished one and under the same key. A round ends after the first fill and after each refill. The finished file replaces it, and the round file is removed. The 16 two-dimensional constraint tables of sg13g2_sdfbbp_1 run side by side for more than three hours, so a run that ends part way now loses at most one round of each table. A run started again takes a finished table first, and failing that goes on from the last round kept under the same key. A round file that is garbled, or kept under another key, is passed over with a printed line and the table starts afresh.
+A table that is refined is also kept after each round, in a round file such as setup_rise_of_D.round.json beside the finished one and under the same key. A round ends after the first fill and after each refill. The finished file replaces it, and the round file is removed. The 16 two-dimensional constraint tables of sg13g2_sdfbbp_1 run side by side for more than three hours (wisket runs, 21 December 2026, the refinement by count of sg13g2_sdfbbp_1), so a run that ends part way now loses at most one round of each table. A run started again takes a finished table first, and failing that goes on from the last round kept under the same key. A round file that is garbled, or kept under another key, is passed over with a printed line and the table starts afresh.
 
 A round holds everything that refinement goes on from, so that a resumed table makes exactly the same points, values and misses as one run straight through, and makes only the runs of the rounds after it. That is the grid's index, values and runs, and for a search grid the index its guesses interpolate, its widest final interval and its cache of checks that held, which lets a check asked again cost no runs. It also holds the cells still failing, in the order that refinement met them, since that order sets the order of the misses. A pulse width line keeps the intervals that it checks next and those still failing instead. The runs that a table's finished file gives count each run once, and the step's count holds only the runs made now.
 
@@ -182,6 +190,13 @@ The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while
    * - pin capacitance
      - As for the flip-flop, after a fast gate pulse has stored 0 with D low, and with RESET_B high.
 
+Worst over side states
+~~~~~~~~~~~~~~~~~~~~~~
+
+A table over side states takes each entry at its worst over the states on its own, the longest delay, the slowest slew and the largest energy (design review W6). Each output used to take every entry from the state with its slowest delay, so states that tied in delay but differed in slew made the slew table jump wherever the slowest state changed. On sg13g2_sdfbbp_1 at a 2.24 ns SET_B slew into 7.65 fF, the delay of Q_N lies within 0.4 ps over the four states of CLK and D, while its fall slew is 104.8 ps with CLK low and 88.5 ps with CLK high, and that grid still missed at 13 by 13 points (wisket runs, 21 December 2026, the refinement by count of sg13g2_sdfbbp_1). Under the worst over the states it holds at 9 by 10 points (wisket runs, 21 December 2026, sg13g2_sdfbbp_1 under the worst over side states).
+
+The delay is the same under both rules. signoff times a delay in the slowest state that its when allows, and takes a slew anywhere between the states' own slews. We found that in a probe on a copy of the committed library, where the fall_transition of the RESET_B clear arc of sg13g2_dllrq_1 at 1.263 ns into 12.2 fF was moved from 84.25 to 77 ps, 8.6% under the states' largest slew of 84.27 ps, and signoff's arcs check still passed it. Filled again under this rule, the four other cells kept every delay, and every table of an arc with no side states, to the last digit. Only the slews and energies of their clear and preset arcs moved, and each only upwards (wisket runs, 21 December 2026, the fill of four cells under the worst over side states).
+
 Energy and leakage
 ~~~~~~~~~~~~~~~~~~
 
@@ -191,37 +206,49 @@ Each output gets one internal_power group per related pin, with rise_power for t
 
 Leakage is written for three states per cell, each with the when of every input and output in the kit's order, and cell_leakage_power is their mean. The flip-flops take stored 0 and stored 1 with the clock low, and the clear asserted. sg13g2_dlhq_1 takes the latch shut over a stored 0 and 1 and open with D high. sg13g2_dllrq_1 takes it shut over a stored 0 and 1 and the clear asserted. Some inner nodes are driven by leakage alone and drift for about 100 us after the last edge, and a 10 ns hold read two states of sg13g2_dfrbp_1 at 2 to 5 times their settled value. So each state is held for 200 us in 100 ns steps, which gave the same current as 1 ns steps within 0.01%, and the mean currents of the two halves of the last 100 us must agree within 1%. These are the only runs with steps that are not tied to an input ramp.
 
+Our energy tables hold to about 0.3 fJ or 4%, and no tighter. When the step cap of design review P6 came in, every delay and slew table moved by at most 0.32 ps, while output energies above 1 fJ moved by up to 3.9%, on GATE to Q of sg13g2_dlhq_1, and input energies by up to 0.3 fJ, 17% of the 1.4 fJ of D on sg13g2_dfrbp_2 at the slowest slew, more than the cap can explain (wisket runs, 20 December 2026, the four cells written again with the step cap). A small energy left after a large load's charge moves a lot by share. On sg13g2_dllrq_1 the supply gives the release of RESET_B into 300 fF about 440 fJ and the load's own charge takes 432 fJ of it, so 0.2% of the supply's draw shows as 11% of what is left (wisket runs, 20 December 2026, the four cells written again under the step windows).
+
+On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included, and the energy of the outputs comes from the delay runs and costs none (wisket runs, 20 December 2026, the characterisation that added energy, leakage and sg13g2_dfrbp_2).
+
 Latch constraints
 ~~~~~~~~~~~~~~~~~
 
-A latch passes D while it is open, so Q can switch before the closing edge and its gate-to-Q delay says nothing about setup. We take latch setup on the delay from D to Q. With D well inside the open phase that delay is the transparent D to Q delay, and as D nears the closing edge it grows. Setup is where it has grown by 10%, the same pushout as for the flip-flop. Hold is the earliest change of D after the closing edge that no longer moves Q by more than 10% of VDD. Recovery of RESET_B on sg13g2_dllrq_1 follows setup with D high, since a release while the latch is open lets Q rise, and removal follows hold. The gate-to-Q delay is never used for a latch constraint. A test holds the setup to the same value within 1 ps whether the reference moves D 0.5 ns or 1 ns before the closing edge.
+A latch passes D while it is open, so Q can switch before the closing edge and its gate-to-Q delay says nothing about setup. We take latch setup on the delay from D to Q. With D well inside the open phase that delay is the transparent D to Q delay, and as D nears the closing edge it grows. Setup is where it has grown by 10%, the same pushout as for the flip-flop. Hold is the earliest change of D after the closing edge that no longer moves Q by more than 10% of VDD. Recovery of RESET_B on sg13g2_dllrq_1 follows setup with D high, since a release while the latch is open lets Q rise, and removal follows hold. The gate-to-Q delay is never used for a latch constraint. Hold and removal pass while Q holds its rail, so like a flip-flop's removal they take their reference, and with it their reach, at the short end of the bracket, where Q follows the pin. A test holds the setup to the same value within 1 ps whether the reference moves D 0.5 ns or 1 ns before the closing edge.
 
 Searches
 ~~~~~~~~
 
-A constraint's whole bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width's runs from zero to the ramp plus 2 ns. Every search first runs the long end of the whole bracket, which gives the reference delay and must pass. The first point of a table then searches the whole bracket. Every other point starts from a guess, a bracket 8 ps to either side of it. On the first fill of a table the guess is the sum of the two neighbours before the point less the one across, or the one neighbour on the edge of the table, and a point between the grid takes the interpolated table. An end of the bracket that does not hold moves outwards by twice the bracket, so a guess that is far off costs two runs for each doubling. A short end that passes at the limit of the whole bracket voids the point.
+A constraint's whole bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width's runs from zero to the ramp plus 2 ns. Every search first runs its reference, which sets the latest delay of its trials and their reach. For a check taken on a delay that is the long end of the whole bracket, which must pass. A removal trial passes while Q holds its rail, so its long end shows no output edge to take a reach from, and its reference is the short end instead, where the clock still captures and which must fail. The first point of a table then searches the whole bracket. Every other point starts from a guess, a bracket 8 ps to either side of it. On the first fill of a table the guess is the sum of the two neighbours before the point less the one across, or the one neighbour on the edge of the table, and a point between the grid takes the interpolated table. An end of the bracket that does not hold moves outwards by twice the bracket, so a guess that is far off costs two runs for each doubling. A short end that passes at the limit of the whole bracket voids the point.
 
-Inside the bracket each trial halves it. Every grid search ends with a bracket of at most 0.5 ps and writes its passing end, and the halvings follow from the bracket and the resolution, so the runs are bounded by count. We also tried a pair of trials a quarter picosecond to either side of where the delays of the two ends put the edge, by false position. In two runs of ``wisket characterize --corner tt`` on 19 December 2026 with 8 workers, one with each way, the five constraint tables that both finished took 5,394 runs by false position against 5,303 by halving, and the pulse widths 451 against 464. The delay flattens or turns sharply near the edge, so the pair seldom straddles it, and the searches halve.
+The points of a flip-flop's table share one reference for each related slew and scan state. Before the first point of a column runs, the references at the fastest and slowest constrained slew of the index run, and where their delays agree within 0.1 ps every point of the column takes the smaller delay and the longer reach of the two and runs no reference of its own. Where they differ, each point runs its own. A shared reference has shown neither end of a bracket, so a first point that searches the whole bracket runs both. The shared references are kept with each round of a refined table. ``wisket study references`` runs the reference at all 49 points of every setup, hold, recovery and removal table of a flip-flop. On sg13g2_dfrbp_1 and sg13g2_dfrbp_2 no column that the rule shares held a slew further than 0.1 ps from the shared delay. On sg13g2_sdfbbp_1 two columns of SCE did, by 0.111 and 0.108 ps at the 18.6 ps clock, so the tables of SCE keep one reference per point. A latch times its reference from the constrained pin, which moves with that pin's slew, so a latch shares none (wisket runs, 21 December 2026, reference runs over whole tables).
+
+Inside the bracket each trial halves it. Every grid search ends with a bracket of at most 0.5 ps and writes its passing end, and the halvings follow from the bracket and the resolution, so the runs are bounded by count. We also tried a pair of trials a quarter picosecond to either side of where the delays of the two ends put the edge, by false position. In two characterisations, one with each way, the five constraint tables that both finished took 5,394 runs by false position against 5,303 by halving, and the pulse widths 451 against 464 (wisket runs, 19 December 2026, false position against halving). The delay flattens or turns sharply near the edge, so the pair seldom straddles it, and the searches halve.
 
 We search the grid to 0.5 ps rather than 1 ps because the refinement below compares the table with a direct search against half the bound, which is 1 ps where a constraint is under 40 ps.
 
 Points between the grid
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The arcs bound is 5% or 2 ps, whichever is larger, between points as on them. After the grid of a table is run, each cell is checked at four points, a quarter and three quarters of the way across each axis, against the bilinear interpolation of the table. We check off the middle because the tables bend most near the fast end of an interval, and a check at the middle of a cell passed there while the table missed nearer the corner (design review C6). We took quarters rather than thirds so that the constraint bench, which runs at thirds, still sees points that no characterisation run saw (design review D3).
+The arcs bound is 5% or 2 ps, whichever is larger, between points as on them. After the grid of a table is run, each cell is checked at four points, a quarter and three quarters of the way across each axis, against the bilinear interpolation of the table. We check off the middle because the tables bend most near the fast end of an interval, and a check at the middle of a cell passed there while the table missed nearer the corner (design review C6). We took quarters rather than thirds so that the constraint bench, which runs at thirds, still sees points that no characterisation run saw (design review D3). On the setup of D falling of sg13g2_dlhq_1, checks at thirds took the table to 12 by 13 points in 4,826 runs, where quarters took it to 11 by 12 in 3,864, and a draw of 30 points found the same worst point for both, 0.46 of the bound (wisket runs, 21 December 2026, checks at thirds against quarters).
 
 A cell whose worst check lies further off than half the bound gets more checks, a quarter and three quarters of the way along each of its four edges. An interval gains a point where a check along it misses. The point goes a quarter of the way along where only the checks at a quarter miss, three quarters of the way where only those at three quarters miss, and to the middle where both do. A cell whose edges all hold splits both its intervals at their middles. The new rows and columns are run and their cells checked in turn, and refinement goes on while a cell misses, until each axis holds 13 points, ``grid.MOST_POINTS``. When an axis has room for fewer points than its cells want, the intervals with the worst misses get them first, and among equal misses the faster. A table that still misses the full bound then is left out of the Liberty, and signoff/pending lists it under left_out with its measured error.
 
-A delay grid checks a point with one direct run, which gives every table of the point at once. A search grid checks a point with a search that starts from the interpolated table, with a bracket as wide as the check's tolerance to either side, and stops as soon as that bracket holds. Where the table holds, the reference run and the two ends of the bracket settle the check in three runs, where a search to 0.5 ps from the same guess takes about eight. Only a point outside is then searched on to 0.5 ps, from where the first search ended, so that its error is measured. The tolerance is half the bound taken on the edge rather than on the table, 1 ps below 40 ps and 2.5% of the table's value over 1.025 above it, because the 5% bound shrinks with an edge nearer zero than the table.
+We chose a count of 13 points per axis, the kit's seven and six more. It lets each of the kit's six intervals gain a point, or the first interval, where the tables bend most, be cut again and again, and it bounds the grid of a table at 169 searches. At that count a hold table cost about six times a table that holds at once (wisket runs, 21 December 2026, constraint tables written again at ec71fb6).
 
-Constraint grids start from the kit's slew index on both axes, seven points from 18.6 ps to 2.507 ns, dense at the fast end. Before, they started from the four points of the kit's constraint template, 18.6 ps, 516 ps, 1.263 ns and 2.507 ns, and split cells at their arithmetic middles, so their first interval ran to 267 ps and its checks sat at 143 ps. Pulse width tables start from the same seven points and check each interval a quarter, a half and three quarters of the way across with full searches. An interval gains the check on the side that misses, or its middle, so the new point costs no run. Delay grids start from the kit's slew and load index and follow the same refinement. The delay grids of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 in the committed library were refined earlier, at the middles of their cells and twice at most, and they keep that index, since signoff's arcs check holds every one of them between points. In the run of 19 December below, both CLK arcs of sg13g2_dfrbp_1 gained loads of 6.6 fF and 12.2 fF that way, and both RESET_B arcs 12.2 fF, because the output slews bend sharply between 1 fF and 23.4 fF, where the cell's own capacitance dominates.
+A delay grid checks a point with one direct run, which gives every table of the point at once. A search grid checks a point with a search that starts from the interpolated table, with a bracket as wide as the check's tolerance to either side, and stops as soon as that bracket holds. Where the table holds, the two ends of the bracket settle the check in two runs, three where the point runs its own reference, against about eight for a search to 0.5 ps from the same guess. Only a point outside is then searched on to 0.5 ps, from where the first search ended, so that its error is measured. The tolerance is half the bound taken on the edge rather than on the table, 1 ps below 40 ps and 2.5% of the table's value over 1.025 above it, because the 5% bound shrinks with an edge nearer zero than the table.
+
+Constraint grids start from the kit's slew index on both axes, seven points from 18.6 ps to 2.507 ns, dense at the fast end. Before, they started from the four points of the kit's constraint template, 18.6 ps, 516 ps, 1.263 ns and 2.507 ns, and split cells at their arithmetic middles, so their first interval ran to 267 ps and its checks sat at 143 ps. Pulse width tables start from the same seven points and check each interval a quarter, a half and three quarters of the way across with full searches. An interval gains the check on the side that misses, or its middle, so the new point costs no run. Delay grids start from the kit's slew and load index and follow the same refinement. The delay grids of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 in the committed library were refined earlier, at the middles of their cells and twice at most, and they keep that index, since signoff's arcs check holds every one of them between points. Both CLK arcs of sg13g2_dfrbp_1 gained loads of 6.6 fF and 12.2 fF that way, and both RESET_B arcs 12.2 fF, because the output slews bend sharply between 1 fF and 23.4 fF, where the cell's own capacitance dominates (wisket runs, 19 December 2026, the characterisation of sg13g2_dfrbp_1).
 
 The max_capacitance of an output is the largest load that our tables of that output cover. The writer takes it from the end of the load index of the output's cell_rise, cell_fall, rise_transition and fall_transition tables, and refuses an output whose tables end at different loads or that has no delay table. A test reads the committed library and checks that every delay table of each output ends exactly at that output's max_capacitance.
+
+``wisket study offgrid --cell CELL --seed 20261221 --per-table 7`` draws seven points in each constraint and pulse width table of a cell, uniform in log slew inside the table's index on each axis. At each it holds the interpolated table to a search of the whole bracket to 0.5 ps, the constraint bench's own, and it prints the worst error over the bound and writes build/report/offgrid_CELL.csv. It is a score and never a gate, and what it misses stands in signoff/pending. The generator takes the seed and the cell's name, and every table that a cell carries takes its draw whether or not the Liberty holds it, so one seed puts the same points in a table of any library. On the library that the refinement by a count of points wrote, none of its 217 points in 31 tables missed, and the worst lay at 0.66 of the bound, where the library before had missed at 3 of 133 points, worst at 1.39 (wisket runs, 21 December 2026, the off-grid draw with seed 20261221).
 
 The constraint bench
 ~~~~~~~~~~~~~~~~~~~~
 
 ``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of one cell, runs a direct search at three fixed points between the index points. signoff runs it once for each characterised cell, as the benches constraints (sg13g2_dfrbp_1), constraints_sg13g2_dfrbp_2, constraints_sg13g2_dlhq_1 and constraints_sg13g2_dllrq_1. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec rows constraint_between, constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. A latch's points take the latch searches. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
+
+The bench of sg13g2_sdfbbp_1, constraints_sg13g2_sdfbbp_1, runs as the spec row constraint_between_sg13g2_sdfbbp_1 over the four pulse widths until the cell's other tables come. The four other benches ran 93 points and 1,553 runs in CI at 17db20d, where they had run 57 points and 1,010 runs before the tables that the count of points brought back (wisket runs, 21 December 2026, CI at 17db20d on six cores), and that of sg13g2_sdfbbp_1 ran 12 points and 276 runs (wisket runs, 21 December 2026, the constraint bench of sg13g2_sdfbbp_1).
 
 Yosys mapping
 ~~~~~~~~~~~~~
@@ -275,996 +302,39 @@ The full characterisation chooses the index of every table. The sample run, ``wi
 
 The sample drops nothing that signoff checks. The rest of the cell, the RESET_B arcs, hold, recovery, removal and the other pulse widths, is judged between points in every CI run by signoff's arcs check and our constraint bench on the committed library. The rebuilt check compares the committed sample with the rebuilt one table by table, and both are written from the same list.
 
+The committed library
+~~~~~~~~~~~~~~~~~~~~~
+
+lib/wisket_tt.lib holds all five cells at tt, and lib/sample the CI sample cut from it. ``wisket characterize --grids LIB`` fills each cell that LIB holds on that library's index and refines it no further, and refines afresh each cell that LIB lacks. ``--refine-searches`` keeps the committed index of each delay grid and refines every constraint and pulse width table afresh from the kit's slew index. A constraint table filled again on a fixed index moves within the 0.5 ps of a search, at most 0.38 ps when energy and leakage came in, because a search then starts from other neighbours than during refinement (wisket runs, 20 December 2026, the characterisation that added energy, leakage and sg13g2_dfrbp_2).
+
+The constraint and pulse width tables of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 come from their refinement by a count of points, which left none of them out and took 58,361 runs against 29,376 under the refinement before (wisket runs, 21 December 2026, constraint tables written again at ec71fb6). The four cells were then filled again on their index under the worst over side states (wisket runs, 21 December 2026, the fill of four cells under the worst over side states). sg13g2_sdfbbp_1 was refined under the same rule and filled again on its refined index, and ``wisket liberty`` wrote the library from the results of both fills (wisket runs, 21 December 2026, sg13g2_sdfbbp_1 in the Liberty at a86fc1a).
+
+sg13g2_sdfbbp_1 is in the Liberty with its delays, pulse widths, pin capacitances, energy, leakage and clear and preset, while its 16 setup, hold, recovery and removal tables are still being refined. Each of them stands in signoff/pending under its left_out row, which says that STA makes no such check (design review P7). In the run that refines them, the first two finished about 9,800 s after the constraint step began (wisket runs, 21 December 2026, sg13g2_sdfbbp_1 under the worst over side states).
+
+What signoff holds
+~~~~~~~~~~~~~~~~~~
+
+signoff's reference check holds the median error of our delays and slews against the kit's tables at tt to 10%. In CI at 813ce4a it was 1.59%, and our constraints of the four cells then lay 19.3% from the kit's at the median, which signoff notes and does not judge (wisket runs, 20 December 2026, CI at 813ce4a on six cores). The setup and hold definition below looks at where that difference comes from.
+
+signoff's arcs check holds each leakage state and each pin's rise plus fall energy to a fresh ngspice run within a factor of 1.35. In that CI run our leakage lay 0% to 17% under its value in each of the 10 states that it ran, since it counts the current of every source where we count VDD's alone. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing, for the pins of sg13g2_dfrbp_1 and of sg13g2_dlhq_1 (tests/test_pin_capacitance.py). That comparison held nothing until design review F10, and it passes at 5% now.
+
 Runs and time
 ~~~~~~~~~~~~~
 
-A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 48 transients of sg13g2_dfrbp_1 at tt at each end of the slew index, with pin and clock at the same slew. Setup, hold and pulse trials lie 4 ps to either side of their edge beside a run at the long end of the bracket, and CLK to Q runs at 1 fF and 300 fF. ``--steps fine`` runs every step at the fine cap, as all runs did before the windows, and ``--steps windows`` is the policy above. Both ran on 20 December 2026 at 20:53 UTC at commit 03806fd, side by side on one core each, while a characterisation ran on four more. The time points repeat from run to run, but the seconds moved by up to 40% between two runs under the same load, so the points are the yardstick. None of the 48 windowed runs had to run again with fine steps.
+A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 48 search trials of each of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 at tt, at each end of the slew index with pin and clock at the same slew. Each setup and hold of D, recovery and removal of RESET_B, and CLK pulse width has its reference and a trial 4 ps to either side of its edge, and the three run in one worker in that order, so that the two others take their latest delay and their reach from the reference as in a search. It gives each trial's CPU seconds, time points and whether it ran again, and ``--list`` writes the list as JSON so that other code can run the same trials. ``--steps fine`` runs every step at the fine cap, as all runs did before the windows, and ``--steps windows`` is the policy above. The time points repeat from run to run, and CPU seconds vary less than wall seconds under load. Before this study took both cells, it ran 48 transients of sg13g2_dfrbp_1 alone, with CLK to Q runs at 1 fF and 300 fF, and its seconds moved by up to 40% between two runs under the same load (wisket runs, 20 December 2026, the study of trials at 03806fd).
 
-.. list-table::
-   :header-rows: 1
+Under the windows the search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations falls less than the points, since a long step takes more iterations to converge. Each trial also paid about 0.09 s for the ``reset`` that applied its alterparam values then, whatever its steps (wisket runs, 20 December 2026, the study of trials at 03806fd), which the runs altered in place no longer pay.
 
-   * - Slew
-     - Trial
-     - Runs
-     - Median points, fine
-     - Median points, windows
-     - Median s, fine
-     - Median s, windows
-   * - 18.6 ps
-     - setup of D
-     - 6
-     - 741
-     - 403.5
-     - 0.51
-     - 0.37
-   * - 
-     - hold of D
-     - 6
-     - 792
-     - 450.5
-     - 0.90
-     - 0.48
-   * - 
-     - CLK high pulse
-     - 3
-     - 585
-     - 239
-     - 0.41
-     - 0.36
-   * - 
-     - CLK low pulse
-     - 3
-     - 728
-     - 392
-     - 0.55
-     - 0.53
-   * - 
-     - CLK to Q into 1 fF
-     - 3
-     - 676
-     - 645
-     - 0.71
-     - 0.72
-   * - 
-     - CLK to Q into 300 fF
-     - 3
-     - 2,996
-     - 2,977
-     - 2.43
-     - 2.40
-   * - 2.507 ns
-     - setup of D
-     - 6
-     - 2,381.5
-     - 988.5
-     - 1.47
-     - 1.21
-   * - 
-     - hold of D
-     - 6
-     - 2,434
-     - 1,036.5
-     - 1.69
-     - 1.11
-   * - 
-     - CLK high pulse
-     - 3
-     - 2,320
-     - 867
-     - 1.77
-     - 1.03
-   * - 
-     - CLK low pulse
-     - 3
-     - 3,710
-     - 1,507
-     - 2.82
-     - 1.71
-   * - 
-     - CLK to Q into 1 fF
-     - 3
-     - 2,419
-     - 1,226
-     - 1.14
-     - 1.46
-   * - 
-     - CLK to Q into 300 fF
-     - 3
-     - 3,318
-     - 2,644
-     - 1.87
-     - 2.48
+``wisket study steps`` runs a fixed list of points under both policies and compares them, and tests/test_stability.py runs the same list in every CI run. The list holds 18 grid points of sg13g2_dfrbp_1: the CLK arcs at three points and the RESET_B arcs at three points and side states, from 18.6 ps into 1 fF to 2.507 ns into 300 fF, and the setup, hold and pulse width searches at both ends of the slew index, each started from its edge as ``wisket study trials`` lists it. The study then runs every point of the constraint benches of the four cells in the Liberty under both policies, on the committed library. A searched edge must agree within 0.5 ps, a delay or slew within 0.5 ps or 0.5% of the smaller value, and a bench's error ratio must move by less than 0.05. The study met all three, and every bench edge came out the same under both policies, since a search's result moves only when one of its trials passes under one policy and fails under the other (wisket runs, 20 December 2026, the study of the step policies at 03806fd).
 
-The search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations, read with ``rusage`` in a probe on the same commit, fell from 2,050 to 1,321 for a setup trial at 18.6 ps and from 5,679 to 2,889 at 2.507 ns. The iterations fall less than the points, since a long step takes more iterations to converge. Each trial also pays about 0.09 s for the ``reset`` that applies its alterparam values, whatever its steps, as a probe of the same day timed it on a setup trial.
-
-``wisket study steps`` runs a fixed list of points under both policies and compares them, and tests/test_stability.py runs the same list in every CI run. The list holds 18 grid points of sg13g2_dfrbp_1: the CLK arcs at three points and the RESET_B arcs at three points and side states, from 18.6 ps into 1 fF to 2.507 ns into 300 fF, and the setup, hold and pulse width searches at both ends of the slew index, each started from its edge as ``wisket study trials`` lists it. The study then runs every point of the constraint benches of the four cells in the Liberty under both policies, on the committed library. A searched edge must agree within 0.5 ps, a delay or slew within 0.5 ps or 0.5% of the smaller value, and a bench's error ratio must move by less than 0.05. The run of 20 December 2026 at 20:55 UTC at commit 03806fd, on 3 workers, on the library before its rewrite, took 611 s and met all three. Every bench edge came out the same under both policies, since a search's result moves only when one of its trials passes under one policy and fails under the other.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Points
-     - Figures
-     - Largest move (ps)
-     - Windowed runs run again
-   * - CLK arcs and RESET_B arcs of sg13g2_dfrbp_1
-     - 36 delays and slews
-     - 0.066
-     - 3 over all 18 points
-   * - setup, hold and pulse width searches of sg13g2_dfrbp_1
-     - 12 edges
-     - 0.250
-     - 
-   * - bench of sg13g2_dfrbp_1, error_ratio 0.7678 under both
-     - 18 edges, 322 runs each way
-     - 0
-     - 4
-   * - bench of sg13g2_dlhq_1, error_ratio 0.8536 under both
-     - 12 edges, 183 runs each way
-     - 0
-     - 1
-   * - bench of sg13g2_dllrq_1, error_ratio 0.2746 under both
-     - 9 edges, 183 runs each way
-     - 0
-     - 5
-   * - bench of sg13g2_dfrbp_2, error_ratio 0.8084 under both
-     - 18 edges, 322 runs each way
-     - 0
-     - 14
-
-The full characterisation below is the run of ``wisket characterize --corner tt`` on 19 December 2026 on this machine, with 8 workers, which wrote the sg13g2_dfrbp_1 group of the committed lib/wisket_tt.lib. The run of 20 December that added the latches made the same runs for sg13g2_dfrbp_1 and the same cell group, in 1,648 s. The constraint and pulse width tables run together, one thread each and sharing the workers, so each table's time is the wall time until it was done. Before this change the same command took 1,916 runs and 219 s, of which the constraints and pulse widths took 1,344 runs, with searches that ended up to 9.3 ps wide and nothing checked between their points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Final index
-     - ngspice runs
-     - 8 workers (s)
-   * - outputs from CLK, grid and centres
-     - 7 by 9
-     - 129
-     - 34.8
-   * - outputs from RESET_B, grid and centres
-     - 7 by 8
-     - 440
-     - 58.6
-   * - setup of D rising
-     - 6 by 8
-     - 922
-     - 1,200
-   * - setup of D falling
-     - 7 by 8
-     - 1,020
-     - 1,168
-   * - hold of D rising, left out
-     - 11 by 11
-     - 1,854
-     - 1,366
-   * - hold of D falling, left out
-     - 9 by 9
-     - 1,434
-     - 1,436
-   * - recovery of RESET_B
-     - 5 by 8
-     - 754
-     - 1,038
-   * - removal of RESET_B
-     - 6 by 7
-     - 753
-     - 1,028
-   * - pulse width of CLK high, left out
-     - 7
-     - 241
-     - 321
-   * - pulse width of CLK low
-     - 6
-     - 200
-     - 397
-   * - pulse width of RESET_B low
-     - 7
-     - 478
-     - 422
-   * - constraints and pulse widths together
-     - 
-     - 7,656
-     - 1,436
-   * - pin capacitance
-     - 
-     - 3
-     - 0.8
-   * - all of sg13g2_dfrbp_1 at tt
-     - 
-     - 8,228
-     - 1,530
-
-The latches come from the run of ``wisket characterize --corner tt`` on 20 December 2026 on this machine, with 8 workers, which wrote their groups of lib/wisket_tt.lib. A left-out table is in signoff/pending with its worst miss. Every miss of a latch table lies at the middle of the first interval of one slew, 80.8 ps, or inside it, where the tables bend more than two refinements follow. Those tables came back once they were refined by a count of points, under constraint tables written again below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Step
-     - Final index
-     - ngspice runs
-     - 8 workers (s)
-   * - sg13g2_dlhq_1
-     - D to Q, grid and centres
-     - 8 by 9
-     - 149
-     - 12.4
-   * - 
-     - GATE to Q, grid and centres
-     - 8 by 9
-     - 149
-     - 21.4
-   * - 
-     - setup of D rising
-     - 6 by 6
-     - 698
-     - 
-   * - 
-     - setup of D falling
-     - 11 by 10
-     - 1,792
-     - 
-   * - 
-     - hold of D rising, left out
-     - 7 by 8
-     - 1,037
-     - 
-   * - 
-     - hold of D falling
-     - 11 by 9
-     - 1,645
-     - 
-   * - 
-     - pulse width of GATE high
-     - 7
-     - 239
-     - 
-   * - 
-     - constraints and pulse widths together
-     - 
-     - 5,411
-     - 408
-   * - 
-     - all of the cell
-     - 
-     - 5,711
-     - 442
-   * - sg13g2_dllrq_1
-     - D to Q, grid and centres
-     - 7 by 7
-     - 85
-     - 7.8
-   * - 
-     - GATE_N to Q, grid and centres
-     - 7 by 7
-     - 85
-     - 12.1
-   * - 
-     - RESET_B falling to Q, grid and centres
-     - 11 by 9
-     - 633
-     - 44.7
-   * - 
-     - RESET_B rising to Q, grid and centres
-     - 11 by 9
-     - 209
-     - 9.4
-   * - 
-     - setup of D rising, left out
-     - 9 by 12
-     - 1,704
-     - 
-   * - 
-     - setup of D falling
-     - 6 by 6
-     - 696
-     - 
-   * - 
-     - hold of D rising, left out
-     - 8 by 12
-     - 1,567
-     - 
-   * - 
-     - hold of D falling
-     - 7 by 8
-     - 1,064
-     - 
-   * - 
-     - recovery of RESET_B, left out
-     - 8 by 10
-     - 1,425
-     - 
-   * - 
-     - removal of RESET_B, left out
-     - 9 by 10
-     - 1,588
-     - 
-   * - 
-     - pulse width of GATE_N low, left out
-     - 6
-     - 202
-     - 
-   * - 
-     - pulse width of RESET_B low
-     - 7
-     - 476
-     - 
-   * - 
-     - constraints and pulse widths together
-     - 
-     - 8,722
-     - 720
-   * - 
-     - all of the cell
-     - 
-     - 9,737
-     - 795
-
-The committed lib/wisket_tt.lib now comes from the run of ``wisket characterize --corner tt --grids lib/wisket_tt.lib`` on 20 December 2026 on this machine, with 8 workers, the run that added energy, leakage and sg13g2_dfrbp_2. With ``--grids`` each cell that the given library holds is filled on that library's index and refined no further, and each cell that it lacks is refined afresh. So sg13g2_dfrbp_1 and the latches kept the index that the runs above chose, with the same tables left out, and they took 2,271, 2,361 and 1,507 runs in 403, 183 and 155 s. Their delay and slew tables agree with the earlier ones within 0.005 ps. Their constraint tables moved by at most 0.38 ps, within the 0.5 ps of a search, because a search on a fixed index starts from other neighbours than during refinement. Each cell's energy and leakage added 14 to 21 runs of the pin capacitance bench, one per input and slew, and 3 leakage runs, 2 to 4 s of the 8 workers in all. On one core a pin capacitance run takes about 0.5 s and a leakage run 1.5 to 4.4 s, the 200 us hold included. The energy of the outputs comes from the delay runs and costs none.
-
-The step cap of the fix of design review P6 moved the CI sample's energies at 300 fF by up to 1.2%, past the 1% of signoff's rebuilt check, so we wrote the committed files again with the fixed code. ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells on their committed index on 20 December 2026 with 3 workers, beside the run of sg13g2_sdfbbp_1 on 5 more, and ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` wrote lib/wisket_tt.lib and lib/sample/ from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,094, 2,362 and 1,509 runs in 529, 864, 257 and 155 s, 30 minutes together. Every delay and slew table moved by at most 0.32 ps and every constraint table by at most 0.5 ps, the resolution of a search. The energies moved more than the cap can explain. Output energies above 1 fJ moved by up to 3.9%, on GATE to Q of sg13g2_dlhq_1, and input energies by up to 0.3 fJ, 17% of the 1.4 fJ of D on sg13g2_dfrbp_2 at the slowest slew. So our energy tables hold to about 0.3 fJ or 4%, and no tighter.
-
-With the step windows, ``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells again on their committed index on 20 December 2026 at commit 03806fd, with 4 workers beside the studies of the step policies, and ``wisket liberty`` with the same cells wrote lib/wisket_tt.lib and the smaller lib/sample from it. sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 2,270, 3,095, 2,361 and 1,507 runs in 295, 548, 127 and 134 s, 18 minutes together. Every constraint table moved by at most 0.5 ps, the resolution of a search, and every delay and slew by at most 0.28 ps but one. Leakage and pin capacitance did not move at all, since their runs keep the fine step throughout. The energies of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhq_1 moved by at most 1.3 fJ or 3.8%, within what our energy tables hold. On sg13g2_dllrq_1 the release of RESET_B into 180 and 300 fF moved by up to 0.86 fJ, 11% of its 8 fJ. At 300 fF the supply gives that edge about 440 fJ and the load's own charge takes 432 fJ of it, so 0.2% of the supply's draw shows as 11% of what is left.
-
-The one exception is the RESET_B clear arc of sg13g2_dllrq_1 at a 252 ps slew into 1 fF. Its fall_transition moved from 25.15 to 23.94 ps and its fall_power from 16.5 to 9.4 fJ. The bench then took the side state of GATE and D with the slowest delay, and with it that state's slew and energy. Here three states lie within 0.03 ps of each other in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the windows moved the choice. Run state by state in a probe on the same commit, each state's delay moved by at most 0.03 ps and its slew by at most 0.1 ps between the policies. Design review W6 kept this choice of state open until each entry took its own worst over the states, described below.
-
-That run then refined sg13g2_sdfbbp_1 afresh and voided after 161 minutes in all. Its delay grids and 19 of its 20 constraint and pulse width tables were done, and the last, the RESET_B low pulse width, met a trial at a 1.263 ns slew with CLK high that ngspice stopped with a time step too small at its stop time. The note of that run said that the same trial ran through in a fresh session. That did not hold. The trial voids in a fresh session too. The cause was a last step too short for ngspice to converge on, described under ngspice sessions. The run then wrote the Liberty only at its end, so ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` wrote the committed files from the four cells that the run had kept. sg13g2_sdfbbp_1 stands in signoff/pending until a run gets through it. Its tables took about 1.2 hours of the 8 workers apart from the last one, and the four tables of SCE, searched in both scan states, took about 3,000 runs each to 8 by 9 points.
-
-With the fix, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib`` refined sg13g2_sdfbbp_1 afresh on 20 December 2026 at commit 6a3f072, with 5 workers beside the rewrite of the other four cells and two CI runs, and ran through with no void. It took 31,858 runs in 7,134 s and kept every table. Each table's time is the wall time until it was done, since the constraint and pulse width tables run together. The four tables of SCE, searched in both scan states, took about 3,000 to 3,500 runs each. The run leaves out what misses between points after refinement. These are Q_N falling from SET_B, 1.63 of the bound at 9.4 fF and a 2.35 ns slew, the setup of SCE rising and falling and the hold of SCE rising, 1.44, 1.25 and 1.5 of the bound, and the pulse widths of CLK high, CLK low and RESET_B low, 2.16, 1.60 and 1.05 of the bound, each in the first interval of one of its axes. The cell enters the Liberty with its constraint bench under the remaining cells at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Table
-     - Final index
-     - ngspice runs
-     - 5 workers (s)
-   * - outputs from CLK
-     - 7 by 9
-     - 516
-     - 105
-   * - outputs from RESET_B
-     - 8 by 9
-     - 596
-     - 78
-   * - outputs from SET_B, Q_N left out
-     - 10 by 10
-     - 860
-     - 112
-   * - pulse width of CLK high, left out
-     - 6
-     - 201
-     - 1,088
-   * - pulse width of CLK low, left out
-     - 6
-     - 202
-     - 1,098
-   * - pulse width of RESET_B low, left out
-     - 7
-     - 485
-     - 1,123
-   * - pulse width of SET_B low
-     - 7
-     - 489
-     - 1,138
-   * - setup fall of D
-     - 4 by 5
-     - 363
-     - 2,310
-   * - setup rise of D
-     - 6 by 8
-     - 914
-     - 4,558
-   * - setup rise of SCD
-     - 6 by 8
-     - 893
-     - 4,602
-   * - hold rise of D
-     - 7 by 7
-     - 892
-     - 4,657
-   * - hold fall of D
-     - 10 by 12
-     - 1,983
-     - 4,898
-   * - hold rise of SCD
-     - 6 by 7
-     - 772
-     - 4,938
-   * - recovery rise of RESET_B
-     - 10 by 10
-     - 1,723
-     - 5,066
-   * - setup fall of SCD
-     - 7 by 8
-     - 1,028
-     - 5,151
-   * - removal rise of RESET_B
-     - 10 by 11
-     - 1,804
-     - 5,295
-   * - removal rise of SET_B
-     - 9 by 10
-     - 1,608
-     - 5,471
-   * - hold fall of SCD
-     - 9 by 8
-     - 1,292
-     - 5,584
-   * - recovery rise of SET_B
-     - 11 by 13
-     - 2,471
-     - 5,769
-   * - setup fall of SCE, left out
-     - 8 by 9
-     - 3,120
-     - 5,967
-   * - setup rise of SCE, left out
-     - 8 by 9
-     - 3,033
-     - 6,239
-   * - hold rise of SCE, left out
-     - 7 by 12
-     - 3,526
-     - 6,617
-   * - hold fall of SCE
-     - 8 by 9
-     - 3,041
-     - 6,828
-   * - pin capacitance and input energy
-     - 
-     - 42
-     - 7.6
-   * - leakage
-     - 
-     - 3
-     - 2.3
-   * - clear and preset together
-     - 
-     - 1
-     - 0.8
-   * - all of sg13g2_sdfbbp_1 at tt
-     - 
-     - 31,858
-     - 7,134
-
-The refinement by a count of points, described under points between the grid, was run on sg13g2_sdfbbp_1 by ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit a03ba29 on 21 December 2026 from 05:23 UTC, with 7 workers and a one-core probe beside it. It finished the delay grids and the pulse width tables below. Its 16 two-dimensional constraint tables ran side by side from 05:59 and none of them had finished when we stopped the run at 09:29 UTC, 3.5 hours later, to free the cores for CI before the session ended. A table was kept only once finished, so none of their runs was kept (design review K3). Each refined table is now kept after every round, and the next run goes on from there.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Table
-     - Final index
-     - ngspice runs
-     - 7 workers (s)
-   * - outputs from CLK
-     - 7 by 8
-     - 1,116
-     - 400
-   * - outputs from RESET_B
-     - 7 by 8
-     - 1,116
-     - 234
-   * - outputs from SET_B, both outputs left out
-     - 13 by 13
-     - 5,140
-     - 1,002
-   * - pulse width of CLK high
-     - 8
-     - 268
-     - 3,350
-   * - pulse width of SET_B low
-     - 8
-     - 542
-     - 3,552
-   * - pulse width of CLK low
-     - 8
-     - 263
-     - 3,582
-   * - pulse width of RESET_B low
-     - 8
-     - 540
-     - 3,750
-
-The pulse width times are wall times from the start of the constraint step, shared with the 16 tables that ran beside them. All four pulse widths now hold between their points, where the run of 20 December left three out. The grid of SET_B used its 13 points on each axis and still misses in its slew tables, Q_N falling at 2.88 of the bound at a 2.24 ns slew into 7.65 fF and Q rising at 1.32 at a 2.39 ns slew into 1.7 fF. A probe on the same commit ran each side state at four of the points that missed. At 2.24 ns and 7.65 fF the delay of Q_N lies within 0.4 ps over the four states of CLK and D, while its fall slew is 104.8 ps with CLK low and 88.5 ps with CLK high. The state with the slowest delay flips between neighbouring points, so the table jumps between the two slews and no count of points makes it hold. That is design review W6, and the rule for side states changed before the cell went in, as described under worst over side states.
-
-sg13g2_dfrbp_2 was refined afresh on the 600 fF load index. Its left-out tables stand in signoff/pending with their worst misses. As for sg13g2_dfrbp_1, each constraint table's time is the wall time until it was done.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Final index
-     - ngspice runs
-     - 8 workers (s)
-   * - outputs from CLK, grid and centres
-     - 7 by 9
-     - 129
-     - 34.9
-   * - outputs from RESET_B, grid and centres
-     - 7 by 7
-     - 340
-     - 45.5
-   * - setup of D rising
-     - 6 by 8
-     - 913
-     - 1,067
-   * - setup of D falling
-     - 7 by 8
-     - 1,019
-     - 1,286
-   * - hold of D rising, left out
-     - 10 by 9
-     - 1,421
-     - 1,188
-   * - hold of D falling
-     - 9 by 10
-     - 1,573
-     - 1,264
-   * - recovery of RESET_B
-     - 6 by 9
-     - 996
-     - 972
-   * - removal of RESET_B
-     - 6 by 7
-     - 753
-     - 990
-   * - pulse width of CLK high, left out
-     - 7
-     - 236
-     - 306
-   * - pulse width of CLK low, left out
-     - 6
-     - 199
-     - 383
-   * - pulse width of RESET_B low
-     - 7
-     - 477
-     - 441
-   * - constraints and pulse widths together
-     - 
-     - 7,587
-     - 1,286
-   * - pin capacitance and input energy
-     - 
-     - 21
-     - 3.3
-   * - leakage
-     - 
-     - 3
-     - 1.9
-   * - all of sg13g2_dfrbp_2 at tt
-     - 
-     - 8,080
-     - 1,371
-
-Constraint tables written again
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every constraint and pulse width table of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 in the committed lib/wisket_tt.lib comes from a run at commit ec71fb6 under the refinement described under points between the grid. ``wisket characterize --corner tt --cells CELL --grids lib/wisket_tt.lib --refine-searches --build build_CELL`` ran for each cell on 21 December 2026 from 00:42 UTC, one process per cell with 3 workers each, so 12 workers shared the 8 cores of this machine, with up to 4 more processes of draws and tests beside them. ``--refine-searches`` keeps the committed index of each delay grid, and refines every constraint and pulse width table afresh from the kit's slew index, those that the library had left out among them. ``wisket liberty --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1`` then wrote lib/wisket_tt.lib and lib/sample from the four results. The delay grids, with their energies, were filled on their committed index as in the rewrites above and came out the same to the last digit, and the pin capacitance and leakage runs were made again.
-
-The table compares the runs of each table with the runs that wrote it before, those of 19 and 20 December above. Seconds are not compared, since the earlier runs had 8 workers to themselves and this one shared them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Table
-     - Index before
-     - Runs before
-     - Index now
-     - Runs now
-   * - sg13g2_dfrbp_1
-     - setup rise of D
-     - 6 by 8
-     - 922
-     - 7 by 8
-     - 1,252
-   * - 
-     - setup fall of D
-     - 7 by 8
-     - 1,020
-     - 10 by 12
-     - 3,805
-   * - 
-     - hold rise of D
-     - 11 by 11, left out
-     - 1,854
-     - 13 by 13
-     - 5,373
-   * - 
-     - hold fall of D
-     - 9 by 9, left out
-     - 1,434
-     - 11 by 10
-     - 3,095
-   * - 
-     - recovery rise of RESET_B
-     - 5 by 8
-     - 754
-     - 7 by 8
-     - 1,260
-   * - 
-     - removal rise of RESET_B
-     - 6 by 7
-     - 753
-     - 7 by 8
-     - 1,209
-   * - 
-     - pulse width of CLK high
-     - 7, left out
-     - 241
-     - 8
-     - 269
-   * - 
-     - pulse width of CLK low
-     - 6
-     - 200
-     - 7
-     - 231
-   * - 
-     - pulse width of RESET_B low
-     - 7
-     - 478
-     - 7
-     - 479
-   * - 
-     - all of the cell's constraints and pulse widths
-     - 
-     - 7,656
-     - 
-     - 16,973
-   * - sg13g2_dfrbp_2
-     - setup rise of D
-     - 6 by 8
-     - 913
-     - 7 by 9
-     - 1,509
-   * - 
-     - setup fall of D
-     - 7 by 8
-     - 1,019
-     - 10 by 13
-     - 4,311
-   * - 
-     - hold rise of D
-     - 10 by 9, left out
-     - 1,421
-     - 13 by 13
-     - 5,799
-   * - 
-     - hold fall of D
-     - 9 by 10
-     - 1,573
-     - 12 by 10
-     - 3,733
-   * - 
-     - recovery rise of RESET_B
-     - 6 by 9
-     - 996
-     - 7 by 8
-     - 1,260
-   * - 
-     - removal rise of RESET_B
-     - 6 by 7
-     - 753
-     - 7 by 8
-     - 1,244
-   * - 
-     - pulse width of CLK high
-     - 7, left out
-     - 236
-     - 8
-     - 266
-   * - 
-     - pulse width of CLK low
-     - 6, left out
-     - 199
-     - 7
-     - 231
-   * - 
-     - pulse width of RESET_B low
-     - 7
-     - 477
-     - 7
-     - 483
-   * - 
-     - all of the cell's constraints and pulse widths
-     - 
-     - 7,587
-     - 
-     - 18,836
-   * - sg13g2_dlhq_1
-     - setup rise of D
-     - 6 by 6
-     - 698
-     - 7 by 7
-     - 888
-   * - 
-     - setup fall of D
-     - 11 by 10
-     - 1,792
-     - 11 by 12
-     - 3,864
-   * - 
-     - hold rise of D
-     - 7 by 8, left out
-     - 1,037
-     - 7 by 7
-     - 865
-   * - 
-     - hold fall of D
-     - 11 by 9
-     - 1,645
-     - 11 by 11
-     - 3,745
-   * - 
-     - pulse width of GATE high
-     - 7
-     - 239
-     - 8
-     - 269
-   * - 
-     - all of the cell's constraints and pulse widths
-     - 
-     - 5,411
-     - 
-     - 9,631
-   * - sg13g2_dllrq_1
-     - setup rise of D
-     - 9 by 12, left out
-     - 1,704
-     - 11 by 12
-     - 4,250
-   * - 
-     - setup fall of D
-     - 6 by 6
-     - 696
-     - 7 by 7
-     - 880
-   * - 
-     - hold rise of D
-     - 8 by 12, left out
-     - 1,567
-     - 12 by 11
-     - 3,867
-   * - 
-     - hold fall of D
-     - 7 by 8
-     - 1,064
-     - 7 by 7
-     - 863
-   * - 
-     - recovery rise of RESET_B
-     - 8 by 10, left out
-     - 1,425
-     - 7 by 9
-     - 1,417
-   * - 
-     - removal rise of RESET_B
-     - 9 by 10, left out
-     - 1,588
-     - 7 by 7
-     - 911
-   * - 
-     - pulse width of GATE_N low
-     - 6, left out
-     - 202
-     - 8
-     - 267
-   * - 
-     - pulse width of RESET_B low
-     - 7
-     - 476
-     - 7
-     - 466
-   * - 
-     - all of the cell's constraints and pulse widths
-     - 
-     - 8,722
-     - 
-     - 12,921
-   * - all four cells
-     - 
-     - 
-     - 29,376
-     - 
-     - 58,361
-
-No table is left out any more. The hold of D rising on both reset flip-flops spent the count on both axes, 13 by 13 points in 5,373 and 5,799 runs, and then held the full bound at every check, so it is written with some cells between half the bound and the bound. Every other table stopped short of the count. A 7 by 7 table that held at once took 860 to 910 runs, 49 searches on the grid and four checks in each of its 36 cells, most of the checks three runs each. All four cells took 58,361 runs against 29,376 before, twice as many, and the constraints and pulse widths of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 took 16,973, 18,836, 9,631 and 12,921 runs in 8,217, 9,737, 2,287 and 3,046 s of the shared machine.
-
-We chose a count of 13 points per axis, the kit's seven and six more. It lets each of the kit's six intervals gain a point, or the first interval, where the tables bend most, be cut again and again, and it bounds the grid of a table at 169 searches. At that count a hold table cost about six times a table that holds at once.
-
-We measured the checks at thirds, as first proposed, against ours at quarters on one table, the setup of D falling on sg13g2_dlhq_1, which refined more than most. A copy of the code with checks at thirds, outside the repository, refined that table on 21 December 2026 with 2 workers to 12 by 13 points in 4,826 runs, where quarters took it to 11 by 12 in 3,864. A draw of 30 points of that table with seed 20261221 found the same worst point for both, 0.46 of the bound, and a median of 0.084 of the bound at thirds and 0.100 at quarters. Quarters cost a fifth fewer runs here and hold the table as well, and checks at thirds would sit on the bench's points (design review G1).
-
-``wisket study offgrid --cell CELL --seed 20261221 --per-table 7`` draws seven points in each constraint and pulse width table of a cell, uniform in log slew inside the table's index on each axis. At each it holds the interpolated table to a search of the whole bracket to 0.5 ps, the constraint bench's own, and it prints the worst error over the bound and writes build/report/offgrid_CELL.csv. It is a score and never a gate, and what it misses stands in signoff/pending. The generator takes the seed and the cell's name, and every table that a cell carries takes its draw whether or not the Liberty holds it, so one seed puts the same points in a table of any library. We ran it with 2 workers per cell on the library before this change, on 21 December 2026 while the run above went on, and on the committed library once it was written.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Points before
-     - Misses before
-     - Worst before
-     - Points now
-     - Misses now
-     - Worst now
-     - Runs now
-   * - sg13g2_dfrbp_1
-     - 42 in 6 tables
-     - 1
-     - 1.39
-     - 63 in 9 tables
-     - 0
-     - 0.33
-     - 1,041
-   * - sg13g2_dfrbp_2
-     - 42 in 6 tables
-     - 2
-     - 1.35
-     - 63 in 9 tables
-     - 0
-     - 0.66
-     - 1,039
-   * - sg13g2_dlhq_1
-     - 28 in 4 tables
-     - 0
-     - 0.82
-     - 35 in 5 tables
-     - 0
-     - 0.33
-     - 523
-   * - sg13g2_dllrq_1
-     - 21 in 3 tables
-     - 0
-     - 0.68
-     - 56 in 8 tables
-     - 0
-     - 0.52
-     - 935
-   * - all four
-     - 133
-     - 3
-     - 1.39
-     - 217
-     - 0
-     - 0.66
-     - 3,538
-
-Before, all three misses lay in the removal of RESET_B at fast slews of both pins, 1.39 of the bound on sg13g2_dfrbp_1 at a 24.1 ps RESET_B slew and an 81.9 ps CLK slew, and 1.35 and 1.04 on sg13g2_dfrbp_2 at 24.3 and 69.7 ps and at 113 and 136 ps. That is the same place as the point of design review C6, which now holds at 0.08 of the bound (tests/test_held_points.py). On the committed library the draw holds 31 tables, the 12 that were left out among them, and none of its 217 points misses. The worst is the hold of D rising on sg13g2_dfrbp_2 at 0.66 of the bound, at a 150 ps D slew and a 60.2 ps CLK slew, table -38.79 ps against -37.47 ps. The median fell from 0.19 to 0.11 of the bound, and the points over half the bound from 19 of 133 to 5 of 217. The draw that found C6 used another seed and is not repeated here.
-
-``.ci/run`` on a fresh clone of commit 17db20d on 21 December 2026, held to six cores with taskset and with an empty HOME, ended SIGNOFF OPEN with rc 0 in 1,206 s, open only on sg13g2_sdfbbp_1, which is not in the Liberty yet. pytest took 708 s, the CI sample 200 s on the new index of its setup table, 7 by 8, and signoff's arcs check passed 161 of 161 items, 12 more than before for the tables that came back. The four constraint benches now run 93 points and 1,553 runs, where they ran 57 points and 1,010 runs, and gave error ratios of 0.847 on sg13g2_dfrbp_1, 0.791 on sg13g2_dfrbp_2, 0.377 on sg13g2_dlhq_1 and 0.499 on sg13g2_dllrq_1. The worst of them, on both reset flip-flops, is the hold of D rising at a 31.6 ps D slew and a 70.6 ps CLK slew, the bench's point in the first cell, 1.7 ps and 1.6 ps off a hold near zero, where the 2 ps floor of the bound rules. On two cores alone, ``signoff run signoff/wisket.toml --only spec`` under taskset took 585 s at the same commit, and 560 s while the CI run above used the other six cores. That is past the 6 minutes that the benches are held to, because of the 36 points that the returned tables add, and signoff/pending holds it open as unmet:constraint_bench_two_cores.
-
-Worst over side states
-~~~~~~~~~~~~~~~~~~~~~~
-
-A table over side states now takes each entry at its worst over the states on its own, the longest delay, the slowest slew and the largest energy (design review W6). Before, each output took every entry from the state with its slowest delay, so states that tied in delay but differed in slew made the slew table jump wherever the slowest state changed. The delay is the same under both rules. signoff times a delay in the slowest state that its when allows, and takes a slew anywhere between the states' own slews. We found that in a probe on a copy of the committed library, where the fall_transition of the RESET_B clear arc of sg13g2_dllrq_1 at 1.263 ns into 12.2 fF was moved from 84.25 to 77 ps, 8.6% under the states' largest slew of 84.27 ps, and signoff's arcs check still passed it.
-
-``wisket characterize --corner tt --grids lib/wisket_tt.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 --build build/regen`` filled the four cells again on their committed index under the new rule at commit 2f9d592 on 21 December 2026, with 2 workers beside the run of sg13g2_sdfbbp_1 on 8 more, and ``wisket liberty`` with the same cells wrote lib/wisket_tt.lib and lib/sample from it. The cells took 5,568, 5,756, 3,246 and 4,824 runs in 2,998, 2,797, 528 and 897 s. Every delay, and every table of an arc with no side states, came out the same to the last digit. Constraint and pulse width tables moved by at most 0.44 ps, within the 0.5 ps of a search.
-
-Only the slews and energies of the clear and preset arcs moved, and each only upwards. The table lists the largest move of each of their slew tables and the two largest moves of energy. The other energies of RESET_B to the outputs moved by up to 6.3 fJ.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Table
-     - Largest move
-     - Entry before and after
-   * - sg13g2_dfrbp_1
-     - RESET_B to Q_N rise_transition
-     - 10.3 ps
-     - 68.5 to 78.8 ps
-   * - sg13g2_dfrbp_1
-     - RESET_B to Q fall_transition
-     - 2.3 ps
-     - 15.7 to 18.0 ps
-   * - sg13g2_dfrbp_2
-     - RESET_B to Q_N rise_transition
-     - 12.1 ps
-     - 111.2 to 123.3 ps
-   * - sg13g2_dfrbp_2
-     - RESET_B to Q fall_transition
-     - 3.0 ps
-     - 17.9 to 21.0 ps
-   * - sg13g2_dllrq_1
-     - RESET_B to Q fall_transition
-     - 15.4 ps
-     - 205.6 to 221.0 ps
-   * - sg13g2_dfrbp_2
-     - RESET_B to Q_N rise_power
-     - 14.9 fJ
-     - 30.1 to 45.0 fJ
-   * - sg13g2_dllrq_1
-     - RESET_B to Q fall_power
-     - 7.6 fJ
-     - 9.5 to 17.0 fJ
-
-The run of sg13g2_sdfbbp_1 under the new rule, ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids lib/wisket_tt.lib --build build/sdf`` at commit 2f9d592 with 8 workers from 10:34 UTC, refined its delay grids afresh, and all three now hold. The outputs from CLK took 7 by 8 points and 1,116 runs in 287 s, those from RESET_B 7 by 8 points and 1,116 runs in 208 s. The outputs from SET_B took 9 by 10 points and 2,292 runs in 409 s, where the slowest-delay rule had taken 13 by 13 points and 5,140 runs and still left both SET_B arcs out. Its four pulse widths hold at 8 points each, with 268, 263, 540 and 542 runs for CLK high, CLK low, RESET_B low and SET_B low. By 14:25 UTC two of its 16 constraint tables had finished with no miss, the setup of D rising at 7 by 9 points in 1,531 runs and the setup of SCD rising at 7 by 8 points in 1,259 runs, about 9,800 s after the constraint step began. The other 14 had kept their first fill of 7 by 7 points, in 436 to 484 runs each and about 1,030 to 1,060 for the four tables of SCE, and were in their second round. By 14:52 UTC the hold of SCD rising had finished too, at 7 by 8 points in 1,209 runs with no miss. The run goes on past this session.
-
-The 16 setup, hold, recovery and removal tables of that run were still being refined when this was written, so sg13g2_sdfbbp_1 enters the Liberty without them, and each of them stands in signoff/pending under its left_out row (design review P7). A library written from the finished tables of the refined run, with the pin capacitance, leakage and clear and preset runs of the cell made on top of them, passed signoff's liberty, logic, arcs and reference checks with 215 of 215 arcs items and 8 of 8 logic items, where the library without the cell had 161 and 6. ``wisket characterize --corner tt --cells sg13g2_sdfbbp_1 --grids`` on that library, with ``--build build/sdfpart``, then filled the cell again on the refined index at commit a86fc1a with 3 workers, beside the refinement on 8. It took 224, 224 and 360 runs for the outputs from CLK, RESET_B and SET_B in 173, 122 and 168 s, 547 runs for the four pulse widths in 378 s and 46 runs for the pin capacitances, leakage and clear and preset. Every table came out the same as in the refined run but one entry of the RESET_B low pulse width, 0.25 ps lower. ``wisket liberty`` with all five cells, on the four results of the fill above and this one, wrote the committed lib/wisket_tt.lib.
-
-The constraint bench of sg13g2_sdfbbp_1 now runs in CI as the spec row constraint_between_sg13g2_sdfbbp_1, over the four pulse widths until the other tables come. ``wisket bench constraints --cell sg13g2_sdfbbp_1 --corner tt`` with 2 workers beside the refinement took 12 points and 276 runs in 403 s and gave an error ratio of 0.301, worst on the CLK high pulse width at a 31.6 ps slew, table 101.99 ps against 100.48 ps.
-
-``.ci/run`` on a fresh clone of commit 8bc8521 on 21 December 2026, with an empty HOME on the 8 cores that the refinement of sg13g2_sdfbbp_1 was using too, ended rc 0 in 1,170 s. pytest passed 491 tests in 612 s, with the two that had waited for the cell, the clear and preset together and the link of the direct instances, among them. ``signoff run`` ended SIGNOFF PASS, with 215 of 215 arcs items, 8 of 8 logic items and 5 of 5 spec rows, the five constraint benches in 318 s. signoff/pending still holds the 16 tables of sg13g2_sdfbbp_1 and the parts of the design not built yet. We have not measured CI on two cores with the cell in.
+The constraint and pulse width tables of a cell run together, one thread each and sharing the workers, so each table's time in a characterisation is the wall time until it was done. wisket runs gives the runs and seconds of each characterisation table by table.
 
 CI on two cores
 ~~~~~~~~~~~~~~~
 
-We ran ``.ci/run`` in a fresh clone of commit 6b92dff on 20 December 2026 at 21:17 UTC, held to two cores with taskset and with an empty HOME, while nothing else ran on the machine. It ended with rc 0 and SIGNOFF OPEN in 894 s. The step times below come from its log and from the times at which it wrote its files. The earlier run of commit 813ce4a, the column before, was held to two cores the same way but shared the machine with a second CI run on the other six cores, and earlier two-core runs of one commit varied by about a fifth. signoff runs its logic, arcs and spec checks side by side, so their seconds overlap, and the whole of ``signoff run`` took 287 s.
+CI is held to the hour, and on two cores we hold the whole of ``.ci/run`` to 1,800 s and signoff's spec rows, the constraint benches, to 360 s. We time it in a fresh clone held to two cores with taskset and with an empty HOME, and take the step times from its log and from the times at which each step wrote its files. Two-core runs of one commit have varied by about a fifth (wisket runs, 20 December 2026, CI on two cores at 6b92dff). signoff runs its logic, arcs and spec checks side by side, so their seconds overlap. signoff's arcs check simulates with its own decks, which our step policy does not touch.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - 813ce4a (s)
-     - 6b92dff (s)
-     - 2112786 (s)
-     - d0983ab (s)
-     - Target (s)
-   * - virtual environment and ``signoff extract``
-     - 
-     - 22
-     - 36
-     - 30
-     - 
-   * - pytest
-     - 242
-     - 390
-     - 674
-     - 558
-     - 
-   * - the net check
-     - 
-     - 
-     - 
-     - 8
-     - 
-   * - the CI sample
-     - 1,540
-     - 192
-     - 320
-     - 269
-     - 
-   * - signoff logic check
-     - 128
-     - 167
-     - 349
-     - 266
-     - 
-   * - signoff arcs check
-     - 603
-     - 211
-     - 815
-     - 645
-     - 
-   * - signoff spec rows, the constraint benches
-     - 801
-     - 289
-     - 805
-     - 661
-     - 360
-   * - signoff faults, the two faults of the net writer
-     - 
-     - 
-     - 
-     - 18
-     - 
-   * - the whole of ``.ci/run``
-     - 2,623
-     - 894
-     - 1,853
-     - 1,549
-     - 1,800
-
-At 6b92dff both targets were met. The sample fell most, because it now fills 5 tables of sg13g2_dfrbp_1, 534 runs, where it filled all 18 tables, 2,271 runs, and its searches take the windows. Its steps took 25 s for the CLK arcs, 157 s for setup of D rising and the CLK low pulse width together, and 9 s for pin capacitance and leakage. The four benches take 1,010 runs under either step policy, by the stability study above, and in that study 24 of the windowed runs ran again with fine steps. In CI they gave the same error ratios to four digits as before. Part of their fall and all of the arcs check's come from the quieter machine, since signoff's arcs check simulates with its own decks, which our step policy does not touch. pytest grew by 148 s, most of it in the history test of design review P6 and the comparison of the step policies on 18 grid points, about 80 s on two workers.
-
-We ran it again on a fresh clone of commit 2112786 on 21 December 2026 from 13:53 UTC, held to cores 0 and 1 with taskset and with an empty HOME, with sg13g2_sdfbbp_1 now in the Liberty and five constraint benches. The refinement of that cell went on meanwhile on the other six cores, held there with taskset. It ended with rc 0 and SIGNOFF PASS in 1,853 s, within the hour that CI is held to and 53 s past the 1,800 s target of this table. The CI sample's time is about the span from the end of pytest to the sample's file. ``signoff run`` took about 811 s, its arcs and spec checks side by side. The arcs check grew with the 54 items of the new cell and the logic check with its two outputs, and the spec rows took 805 s for the five benches, against the 360 s that they are held to (unmet:constraint_bench_two_cores). pytest grew by 284 s, and we have not split that growth by test.
-
-We ran it a third time on a fresh clone of commit d0983ab on 21 December 2026 from 17:40 UTC, held to cores 0 and 1 with taskset and with an empty HOME, with the coupled nets in. A CI run of commit 965683c went on meanwhile on the other six cores. It ended with rc 0 and SIGNOFF PASS in 1,549 s, within the hour and the 1,800 s target, with 586 tests passed. The nets add little. Their 95 tests take about 7 s of pytest on two cores, ``wisket check nets`` 8 s, most of it in 96 OpenSTA runs, and the two faults 18 s of signoff. ``signoff run`` took 678 s in all, and the five constraint benches 661 s of it, still past their 360 s (unmet:constraint_bench_two_cores). The step times come from the log and from the times of the files that each step wrote. The 8-core run of 965683c ended with rc 0 and SIGNOFF PASS in 1,001 s, its pytest 542 s of it.
+At d0983ab, with the coupled nets in, ``.ci/run`` took 1,549 s on two cores, within its target, and the five constraint benches 661 s, still past theirs, which signoff/pending holds open as unmet:constraint_bench_two_cores. The nets add little, about 7 s of pytest, 8 s for ``wisket check nets`` and 18 s for the two faults (wisket runs, 21 December 2026, CI on two cores at d0983ab). The CI sample fell most when it was cut from all 18 tables of sg13g2_dfrbp_1, 2,271 runs, to 5 tables, 534 runs, whose searches take the windows (wisket runs, 20 December 2026, CI on two cores at 6b92dff).
 
 Coupled RC nets
 ---------------
@@ -1315,41 +385,9 @@ A neighbour shields the fringe of the edge that faces it. Magic keeps a share of
      - 230.0
      - 120.5
 
-``wisket study layers`` has Magic itself draw two parallel wires of each metal at minimum width, at minimum and double spacing, 100 um and 200 um long, and extract them in each style. The difference of the two lengths takes out the wire ends. Over Metal1 to Metal5 and TopMetal1 at the three corners, Magic's ground capacitance equals ours to 0.01%, and its coupling lies within 6.92% of ours, the largest on Metal3 at ff. Magic keeps the sidewall offset in steps of 0.01 um, so -0.051 um becomes -0.04 um, while we take the offset as the tech file writes it. tests/test_layers.py holds Metal2 and Metal3 at both spacings and all three corners within 10% of Magic.
+``wisket study layers`` has Magic itself draw two parallel wires of each metal at minimum width, at minimum and double spacing, 100 um and 200 um long, and extract them in each style. The difference of the two lengths takes out the wire ends. Over Metal1 to Metal5 and TopMetal1 at the three corners, Magic's ground capacitance equals ours to 0.01%, and its coupling lies within 6.92% of ours, the largest on Metal3 at ff (wisket runs, Undated runs, wisket study layers at 5e084f6). Magic keeps the sidewall offset in steps of 0.01 um, so -0.051 um becomes -0.04 um, while we take the offset as the tech file writes it. tests/test_layers.py holds Metal2 and Metal3 at both spacings and all three corners within 10% of Magic.
 
-The kit's other sources disagree with Magic and with each other. ``wisket study layers`` reads them too, and none of them gates anything.
-
-.. list-table:: Metal2 at 0.2 um wide and 0.21 um apart, per um (``wisket study layers`` at 5e084f6)
-   :header-rows: 1
-
-   * - Source
-     - Coupling to one neighbour (aF)
-     - Ground alone (aF)
-     - R (ohm)
-   * - Magic ngspice(), ours
-     - 231.5
-     - 73.2
-     - 0.440
-   * - IHP OpenRCX patterns (libs.tech/librelane/openrcx/IHP_rcx_patterns.rules)
-     - 117.6
-     - 81.5
-     - 0.440
-   * - OpenRCX magic rules (ihp-sg13g2.nom.magic.rules)
-     - 459.9
-     - 104.1
-     - 0.444
-   * - ITF parallel plate
-     - 84.7
-     - 
-     - 0.440
-   * - ITF, Sakurai and Tamaru
-     - 115.4
-     - 78.6
-     - 0.440
-   * - tech LEF
-     - 
-     - 93.0
-     - 0.515
+The kit's other sources disagree with Magic and with each other. ``wisket study layers`` reads them too, and none of them gates anything. For Metal2 at 0.2 um wide and 0.21 um apart they give 117.6 aF/um of coupling to one neighbour in the IHP OpenRCX patterns and 459.9 aF/um in the OpenRCX magic rules, against Magic's 231.5 aF/um (wisket runs, Undated runs, wisket study layers at 5e084f6).
 
 The OpenRCX magic rules hold about twice Magic's coupling at every spacing, and OpenRCX applies that figure to each neighbour. The IHP patterns are the rules that the flow scripts' platform uses, and they put no coupling past 0.21 um, where they fold it into the fringe. The ITF estimates take the stack with ground at the top of its Trench dielectric, the one choice that gives Magic's area capacitance back. A two-dimensional field solve of the same ITF stack, a probe outside the repository, gave about 125 aF/um, near the IHP patterns and a little over half of Magic's figure. Our nets take Magic's, as the architecture does, and design review row N4 keeps the spread.
 
@@ -1385,9 +423,9 @@ The nets are written at tt. The high and low RC styles are in layers.py, and the
 The net check
 ~~~~~~~~~~~~~
 
-``wisket check nets`` reads each case.toml and computes from it and the layer RC alone what the files must hold: the coupling, the coupled length times the coupling per um; each line's ground capacitance, in and out of the span and along the stubs; and the resistance from each driver to each of its receivers. It never reads one written file to set the expectation of another (design review R3). In net.sp, the resistors from each driver's port make that line, every capacitor to ground must hang on one of the two lines, and every other capacitor must join the victim to the aggressor. Each total must agree within 1%, each receiver must be on its own line at the right resistance, and each line must be a tree. The detailed SPEF is held to the same, with every receiver in its net's *CONN and joined to the driver through *RES. Each grounded file must hold no coupling capacitor, its totals must carry the factor times the coupling, and each of its nodes must carry what net.spef gives that node with its coupling grounded at the factor. A case that overloads a driver at ss fails too. ``make test`` runs the check on the committed cases, and a test writes all 24 again from the plan and holds them byte for byte to the committed files.
+``wisket check nets`` reads each case.toml and computes from it and the layer RC alone what the files must hold: the coupling, the coupled length times the coupling per um; each line's ground capacitance, in and out of the span and along the stubs; and the resistance from each driver to each of its receivers. It never reads one written file to set the expectation of another (design review R3). In net.sp, the resistors from each driver's port make that line, every capacitor to ground must hang on one of the two lines, and every other capacitor must join the victim to the aggressor. Each total must agree within 1%, each receiver must be on its own line at the right resistance, and each line must be a tree. The detailed SPEF is held to the same, with every receiver in its net's \*CONN and joined to the driver through \*RES. Each grounded file must hold no coupling capacitor, its totals must carry the factor times the coupling, and each of its nodes must carry what net.spef gives that node with its coupling grounded at the factor. A case that overloads a driver at ss fails too. ``make test`` runs the check on the committed cases, and a test writes all 24 again from the plan and holds them byte for byte to the committed files.
 
-OpenSTA 3.1.0 reads a SPEF with a wrong net total, a pin left out of *CONN, a coupling listed in one net only, where it drops the capacitor from the net that leaves it out, and another unit scale without a word (design review N1). Our SPEF reader refuses each of these. The check also has OpenSTA read every SPEF of every case with our Liberty, top.v and top.sdc through sta/net_load.tcl. Any warning or error fails, and so does a driver with no parasitics or a load pin with no resistor path. The load that each driver sees must then grow by the case's coupling from net_c0.spef to net_c1.spef and again to net_c2.spef, within 1%.
+OpenSTA 3.1.0 reads a SPEF with a wrong net total, a pin left out of \*CONN, a coupling listed in one net only, where it drops the capacitor from the net that leaves it out, and another unit scale without a word (design review N1). Our SPEF reader refuses each of these. The check also has OpenSTA read every SPEF of every case with our Liberty, top.v and top.sdc through sta/net_load.tcl. Any warning or error fails, and so does a driver with no parasitics or a load pin with no resistor path. The load that each driver sees must then grow by the case's coupling from net_c0.spef to net_c1.spef and again to net_c2.spef, within 1%.
 
 The reduced nets
 ~~~~~~~~~~~~~~~~
@@ -1396,7 +434,7 @@ reduce.py takes one line of a case with its receivers' pin capacitances at their
 
 A quiet neighbour is no ground, though. Its own driver holds it, and a switching line drags it part of the way, so the line sees less than its whole coupling while it switches (design review C11 and N11). net_pi.spef therefore reduces each line with the other line in place, held at its driver through the resistance of a quiet Q pin (below). The pair is no tree once the coupling joins the lines, so these moments come from the nodal equations of both lines. With the driver's node at 1, G m0 = -g and G mk = -C m(k-1), and each yk is the current of the driver's row. The first moment still holds the whole coupling, since at DC the other line sits at its rail, and so do the Elmore delays, which we take with the coupling grounded once. Only the higher moments move, and with them the pi puts part of the coupling behind its resistance. A neighbour held through nearly no resistance at its driver gives the pi of net_c1.spef on a line without its own resistance, and a test holds that to a hand reduction of a victim coupled to a held node.
 
-net_pi.spef holds an *R_NET for each line. Each has its *DRIVER, *CELL, *C2_R1_C1 in fF and ohm to nine digits, and an *RC in ns for each receiver. Its total is the wire's and the whole coupling, as in net_c1.spef, while the pi holds the pins as OpenSTA's reduction of a detailed net does. Over the 24 cases the written pi matches the moments of its line within 1.2e-8.
+net_pi.spef holds an \*R_NET for each line. Each has its \*DRIVER, \*CELL, \*C2_R1_C1 in fF and ohm to nine digits, and an \*RC in ns for each receiver. Its total is the wire's and the whole coupling, as in net_c1.spef, while the pi holds the pins as OpenSTA's reduction of a detailed net does. Over the 24 cases the written pi matches the moments of its line within 1.2e-8.
 
 Quiet Q pins
 ~~~~~~~~~~~~
@@ -1427,11 +465,11 @@ We measured what OpenSTA 3.1.0 makes of it on metal2_min_far with our Liberty, a
      - Run
      - Answer
    * - Which capacitance sits at the driver?
-     - A detailed victim with 100 fF at the driver's pin and 1 fF behind 5 kohm, against two *R_NET with C2 and C1 of 100 fF and 9.103 fF (the far 1 fF and the pins) one way and the other
+     - A detailed victim with 100 fF at the driver's pin and 1 fF behind 5 kohm, against two \*R_NET with C2 and C1 of 100 fF and 9.103 fF (the far 1 fF and the pins) one way and the other
      - C2. The detailed net and C2 = 100 fF both give a Ceff of 108.114 fF and a rising CLK to Q of 444.500 ps. With C1 = 100 fF, Ceff is 18.80 fF and the delay 198.851 ps.
-   * - In what unit is *RC read?
-     - *RC 0.05 under *T_UNIT 1 NS against *RC 50 under *T_UNIT 1 PS, and *RC 0.00001 under 1 NS
-     - The file's *T_UNIT. Both of the first read back as 50.0 ps with the same wire delay of 49.26 ps, and the last reads back as 10 fs, which is also its wire delay, as the calculator takes an Elmore delay under a thousandth of the driver's slew as the wire's delay.
+   * - In what unit is \*RC read?
+     - \*RC 0.05 under \*T_UNIT 1 NS against \*RC 50 under \*T_UNIT 1 PS, and \*RC 0.00001 under 1 NS
+     - The file's \*T_UNIT. Both of the first read back as 50.0 ps with the same wire delay of 49.26 ps, and the last reads back as 10 fs, which is also its wire delay, as the calculator takes an Elmore delay under a thousandth of the driver's slew as the wire's delay.
    * - Which edges use the pi?
      - The pi that OpenSTA holds on the driver, and the rising and falling CLK to Q
      - The rising edge at max only. The falling edge and the min analysis find no pi and load the driver with the pins alone, 8.111 fF on the victim of metal2_min_far where the pi holds 108.08 fF, with no wire delay. sta/paths.tcl therefore sets the pi and Elmore delays that OpenSTA read for the rising edge at max onto the falling edge and min too (design review N9).
@@ -1439,7 +477,7 @@ We measured what OpenSTA 3.1.0 makes of it on metal2_min_far with our Liberty, a
      - net_pi.spef against net_c1.spef on the 24 cases
      - The pi less the pins' rise capacitance, which OpenSTA takes for the wire, plus the pins' larger capacitance. That stands up to 0.22% above net_c1.spef, so the check uses the pi itself.
 
-The net check reads net_pi.spef with a strict reader of its own. Each line must have its *R_NET at its driver with the driver's cell, an *RC for each receiver and for nothing else, and a total within 1% of the case's wire with the whole coupling. Each Elmore delay must lie between the receiver's path resistance times its own pin and times the whole load. OpenSTA then times the case on net_pi.spef with dmp_ceff_elmore, where any warning, an unannotated driver or a failed effective capacitance iteration fails, and the pi that it holds on each driver must carry the case's wire, coupling and pins within 1e-6, which all 24 cases meet. net_c1.spef could not set that figure, since its six digits and OpenSTA's larger pin capacitance per edge put its own load up to 4.0e-5 away from the case.
+The net check reads net_pi.spef with a strict reader of its own. Each line must have its \*R_NET at its driver with the driver's cell, an \*RC for each receiver and for nothing else, and a total within 1% of the case's wire with the whole coupling. Each Elmore delay must lie between the receiver's path resistance times its own pin and times the whole load. OpenSTA then times the case on net_pi.spef with dmp_ceff_elmore, where any warning, an unannotated driver or a failed effective capacitance iteration fails, and the pi that it holds on each driver must carry the case's wire, coupling and pins within 1e-6, which all 24 cases meet. net_c1.spef could not set that figure, since its six digits and OpenSTA's larger pin capacitance per edge put its own load up to 4.0e-5 away from the case.
 
 The two faults of the net writer are [[fault]] entries of signoff/wisket.toml. The patch tests/faults/coupling_grounded.patch ties each coupling capacitor to ground at its aggressor end, and tests/faults/receiver_dropped.patch leaves the last receiver of every case off its net. signoff writes the nets again in a copy with the patched writer and runs the net check there, which fails on all 24 cases with the coupling at 0 fF, or with the receiver off the victim net. The copy's commands run ``build/venv/bin/python -m wisket``, because the venv's own ``wisket`` script would import our unpatched package through its editable install (design review N7).
 
@@ -1466,139 +504,19 @@ sta/paths.tcl reads lib/wisket_tt.lib, top.v and top.sdc and one SPEF of the cas
      - net_c0.spef, net_c1.spef, net_c2.spef
      - the detailed line with its coupling grounded at 0, 1 and 2
 
-top.sdc propagates its clocks. An ideal clock reaches its pins with no slew at all, whatever the port's input transition, and in a probe of 21 December the launching arc of metal2_min_whole came out 40.6 ps fast that way (design review N10). A path lists its pins back to the clock port, and the script takes the one path at each receiving pin that came through the driver's clock pin. D arriving while a latch is open makes a path of its own, which can be the worst arrival at the pin. Each session writes its SDF, and a second session reads it back onto the design with every arc annotated, no warning, and every delay within 2 fs.
+top.sdc propagates its clocks. An ideal clock reaches its pins with no slew at all, whatever the port's input transition, and in a probe the launching arc of metal2_min_whole came out 40.6 ps fast that way (wisket runs, 21 December 2026, the probes of the path decks). That is design review N10. A path lists its pins back to the clock port, and the script takes the one path at each receiving pin that came through the driver's clock pin. D arriving while a latch is open makes a path of its own, which can be the worst arrival at the pin. Each session writes its SDF, and a second session reads it back onto the design with every arc annotated, no warning, and every delay within 2 fs.
 
-wisket/nets/playback.py builds one transistor-level deck per case from the extracted cells, net.sp, and the corner's models, supply and temperature. The victim driver's clock is a ramp at top.sdc's 0.0966 ns, and it launches Q rising and then falling, with D set 0.5 ns before each launch at the benches' fast slew. Every receiving cell sits on its pin with its other inputs at the levels of its pin capacitance bench, and the aggressor's own driver holds the aggressor at 0 or at 1 with its clock shut. Each cell starts from a resting state, the inner node voltages of a short run of that cell alone that clocks its bit in, so no cell starts from a state that the operating point chose. The step is capped at 10 ps throughout. In probes of 21 December, windows saved 7 to 15% of the time points and moved no figure by more than 0.09 ps, so we left them out. Every crossing is required, and every measured node must lie within 10% of VDD of its rail as each launch begins and at the stop, and so must the aggressor at its level. The aggressor may leave its level while the victim switches, by 0.12 to 0.56 V on these cases in the same probes, because that is the coupling at work (design review N13). A run took 3.6 to 5.6 s on one core there, about half of it in the resting states.
+wisket/nets/playback.py builds one transistor-level deck per case from the extracted cells, net.sp, and the corner's models, supply and temperature. The victim driver's clock is a ramp at top.sdc's 0.0966 ns, and it launches Q rising and then falling, with D set 0.5 ns before each launch at the benches' fast slew. Every receiving cell sits on its pin with its other inputs at the levels of its pin capacitance bench, and the aggressor's own driver holds the aggressor at 0 or at 1 with its clock shut. Each cell starts from a resting state, the inner node voltages of a short run of that cell alone that clocks its bit in, so no cell starts from a state that the operating point chose. The step is capped at 10 ps throughout. Windows saved only 7 to 15% of the time points and moved no figure by more than 0.09 ps, so we left them out (wisket runs, 21 December 2026, the probes of the path decks). Every crossing is required, and every measured node must lie within 10% of VDD of its rail as each launch begins and at the stop, and so must the aggressor at its level. The aggressor may leave its level while the victim switches, by 0.12 to 0.56 V on these cases, because that is the coupling at work (design review N13). A run takes 3.6 to 5.6 s on one core, about half of it in the resting states.
 
-The victim driver's Q_N drives nothing in a path, as in top.v, while our tables load Q_N as much as Q. In a probe of 21 December, a driver into a lumped load with Q_N open was slower than with Q_N loaded alike, by 17.2 ps rising and 10.2 ps falling on sg13g2_dfrbp_2 into 72.7 fF, and by 6.4 to 6.6 ps rising and 3.0 to 3.6 ps falling on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1. The path figures below hold that difference with the rest (design review N12).
+The victim driver's Q_N drives nothing in a path, as in top.v, while our tables load Q_N as much as Q. A driver into a lumped load with Q_N open was slower than with Q_N loaded alike, by 17.2 ps rising and 10.2 ps falling on sg13g2_dfrbp_2 into 72.7 fF, and by 6.4 to 6.6 ps rising and 3.0 to 3.6 ps falling on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 (wisket runs, 21 December 2026, the probes of the path decks). The path figures below hold that difference with the rest (design review N12).
 
-``wisket bench paths`` is the [[bench]] paths of signoff/wisket.toml. It runs the five cases of tests/cases/ci.toml, one for each driver cell, at transistor level with the aggressor held at 0 and at 1, times them under dmp_ceff_elmore on net_pi.spef, and prints paths.delay_error_pct, the worst error of a path delay over the 52 path edges. The spec row path_delay holds it to 10%. ``wisket study paths`` runs every case under all five sessions against both levels and writes build/report/paths.csv, with the error of each calculator at each receiving pin, and doc/results.rst gives its figures.
+``wisket bench paths`` is the [[bench]] paths of signoff/wisket.toml. It runs the five cases of tests/cases/ci.toml, one for each driver cell, at transistor level with the aggressor held at 0 and at 1, times them under dmp_ceff_elmore on net_pi.spef, and prints paths.delay_error_pct, the worst error of a path delay over the 52 path edges. The spec row path_delay holds it to 10%. ``wisket study paths`` runs every case under all five sessions against both levels and writes build/report/paths.csv, with the error of each calculator at each receiving pin, and wisket results (Whole timed paths) gives its figures.
 
 Setup and hold definition
 -------------------------
 
-Our constraints of sg13g2_dfrbp_1 lay 23% from the kit's tables at the median before the searches were refined and 24.6% after, by signoff's reference check of that cell alone on 20 December 2026, before the latches joined the library. ``wisket study definition`` measures how much of that comes from the pass criterion. It searches setup and hold of D, rising and falling, at two points of the constraint grid, one with both slews at 18.6 ps and one with both at 516.36 ps. Each search uses the setup and hold bench above and runs over the whole bracket to 1 ps under one of five criteria. Q may arrive at most 5%, 10% or 20% later than the reference delay, or at most 10 ps later, or at any delay as long as it captures the bit and keeps it. The kit's value at the same point comes from its tt Liberty. The command writes our value, the kit's, the runs and the final interval of every search to build/report/definition.csv.
+Our constraints of sg13g2_dfrbp_1 lay 23% from the kit's tables at the median before the searches were refined and 24.6% after, by signoff's reference check of that cell alone (wisket runs, 20 December 2026, the setup and hold definition). ``wisket study definition`` measures how much of that comes from the pass criterion. It searches setup and hold of D, rising and falling, at two points of the constraint grid, one with both slews at 18.6 ps and one with both at 516.36 ps. Each search uses the setup and hold bench above and runs over the whole bracket to 1 ps under one of five criteria. Q may arrive at most 5%, 10% or 20% later than the reference delay, or at most 10 ps later, or at any delay as long as it captures the bit and keeps it. The kit's value at the same point comes from its tt Liberty. The command writes our value, the kit's, the runs and the final interval of every search to build/report/definition.csv.
 
-The table below comes from the run of ``wisket study definition`` on 20 December 2026 on this machine, with 8 workers, after the last change to the benches. Its 40 searches took 540 ngspice runs and 83 s. Values are in ps, and a negative hold means D may change before the clock edge.
+No single criterion comes near the kit at every point (wisket runs, 20 December 2026, the setup and hold definition). The kit's setup sits on our capture limit at 18.6 ps, 1.5 ps above it with D rising and 4.6 ps with D falling. At 516.36 ps it lies 17 to 24 ps below the capture limit, and since a trial that does not capture fails under every criterion, no pass criterion reaches it there. The kit's hold falls within the range of our pushout criteria. Over the eight values of that study the median of our difference from the kit, relative to the kit's value, is 29% at 10% pushout, 21% at 20%, 22% for capture, 44% at 5% and 49% at 10 ps.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - D
-     - Both slews (ps)
-     - 5%
-     - 10%
-     - 20%
-     - 10 ps
-     - Capture
-     - Kit
-   * - setup
-     - rising
-     - 18.6
-     - 185.5
-     - 167.0
-     - 146.7
-     - 179.3
-     - 114.0
-     - 112.5
-   * - setup
-     - rising
-     - 516.36
-     - 258.2
-     - 238.2
-     - 221.8
-     - 272.4
-     - 209.7
-     - 185.9
-   * - setup
-     - falling
-     - 18.6
-     - 159.0
-     - 149.7
-     - 140.5
-     - 155.9
-     - 119.5
-     - 114.9
-   * - setup
-     - falling
-     - 516.36
-     - 220.4
-     - 210.4
-     - 201.1
-     - 224.7
-     - 187.6
-     - 170.6
-   * - hold
-     - rising
-     - 18.6
-     - 14.8
-     - -15.4
-     - -54.8
-     - 4.9
-     - -83.8
-     - -56.2
-   * - hold
-     - rising
-     - 516.36
-     - -34.9
-     - -92.0
-     - -156.9
-     - -10.0
-     - -179.7
-     - -137.5
-   * - hold
-     - falling
-     - 18.6
-     - -16.0
-     - -30.2
-     - -45.6
-     - -21.0
-     - -84.4
-     - -31.8
-   * - hold
-     - falling
-     - 516.36
-     - -74.2
-     - -106.3
-     - -129.1
-     - -44.9
-     - -155.5
-     - -94.2
-
-The 10% column of setup agreed with our written library within 0.3 ps at its four points. Our hold tables were left out of the library when this study ran, so the hold rows had nothing to agree with. No single criterion comes near the kit at every point. The kit's setup sits on our capture limit at 18.6 ps, 1.5 ps above it with D rising and 4.6 ps with D falling. At 516.36 ps it lies 17 to 24 ps below the capture limit, and since a trial that does not capture fails under every criterion, no pass criterion reaches it there. The kit's hold falls within the range of our pushout criteria. With D rising it is 1.4 ps from our 20% value at 18.6 ps and lies between our 10% and 20% values at 516.36 ps. With D falling it is 1.6 ps from our 10% value at 18.6 ps and lies between our 5% and 10% values at 516.36 ps. Over these eight values the median of our difference from the kit, relative to the kit's value, is 29% at 10% pushout, 21% at 20%, 22% for capture, 44% at 5% and 49% at 10 ps.
-
-So the criterion explains part of that difference but not all of it. A looser criterion brings our setup closer to the kit's and takes our hold below it, at three of the four hold values at 20% and at all four for capture. The rest of the setup difference at 516.36 ps comes from something that this study does not vary. The table does not show 10% pushout to be wrong for the cell. Its values lie between those of 5% and 20% at every point, and the kit's values follow no one criterion. Our definition stays 10% pushout.
-
-Results
--------
-
-``.ci/run`` in a fresh clone of commit 813ce4a on 20 December 2026 on this machine, held to six cores with taskset and with HOME empty, ran ``signoff run signoff/wisket.toml`` on the committed library and a CI sample filled on its index, and it ended SIGNOFF OPEN with rc 0 in 1,203 s. lock, rebuilt, logic (6 of 6), arcs (149 of 149 over four cells, energy and leakage among them), reference and spec passed, and liberty is open only on sg13g2_sdfbbp_1, which is not in the Liberty yet. The median error of our delays and slews against the kit's tables at tt was 1.59%, against a bound of 10%. Our constraints of the four cells lie 19.3% from the kit's at the median, which signoff notes and does not judge.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Spec row
-     - Points
-     - Runs
-     - error_ratio
-   * - constraint_between (sg13g2_dfrbp_1)
-     - 18
-     - 322
-     - 0.776
-   * - constraint_between_sg13g2_dfrbp_2
-     - 18
-     - 322
-     - 0.839
-   * - constraint_between_sg13g2_dlhq_1
-     - 12
-     - 183
-     - 0.854
-   * - constraint_between_sg13g2_dllrq_1
-     - 9
-     - 183
-     - 0.275
-
-Every bound is 1. The worst point of sg13g2_dfrbp_2 is the removal of RESET_B at 101.6 ps and 184.5 ps, table -113.89 ps against -109.30 ps. The tables that are left out of the library stand in signoff/pending with their errors, and the bench of a cell skips only those. ``wisket map`` mapped the shift register onto 4 sg13g2_dfrbp_1 with the fresh sample and the committed library, and the latch pipeline onto 4 sg13g2_dlhq_1 and 4 sg13g2_dllrq_1 with the committed library. It lists the direct instances as not linked, since neither file holds sg13g2_sdfbbp_1. We hold pin capacitance to 5% of a small-signal admittance integrated over the swing, for the pins of sg13g2_dfrbp_1 and of sg13g2_dlhq_1 (tests/test_pin_capacitance.py). That comparison held nothing until design review F10, and it passes at 5% now.
-
-signoff's arcs check holds each leakage state and each pin's rise plus fall energy to a fresh ngspice run within a factor of 1.35. In that CI run its 17 energy items of the four cells lay within 4.1% of ours wherever they were above 1 fJ, the worst being GATE of sg13g2_dlhq_1 at 19.41 fJ against 20.23 fJ. Our leakage lay 0% to 17% under its value in each of the 10 states that it ran, since it counts the current of every source where we count VDD's alone. The probe library of all five cells that came before the full run gave sg13g2_sdfbbp_1 the same agreement, within 2.4% on energy.
+So the criterion explains part of that difference but not all of it. A looser criterion brings our setup closer to the kit's and takes our hold below it, at three of the four hold values at 20% and at all four for capture. The rest of the setup difference at 516.36 ps comes from something that this study does not vary. The study does not show 10% pushout to be wrong for the cell. Its values lie between those of 5% and 20% at every point, and the kit's values follow no one criterion. Our definition stays 10% pushout.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, N9 to N14 from our own runs of the reduced nets and the whole timed paths, and N15 from our own reading of that change. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, C8 from the review that filed the repair of the trials, E1 to E6 from our own review and runs of that repair, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, N9 to N14 from our own runs of the reduced nets and the whole timed paths, and N15 from our own reading of that change. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The kit's RC sources disagree by up to four times on Metal2 coupling, and the tech LEF's RPERSQ is the high R figure.
      - medium
      - Resistance and capacitance of each corner from one Magic style, with Magic's fringe shielding, checked within 10% against a Magic extraction of a two-wire layout. The other sources are read for the record (N4).
-     - tests/test_layers.py (Magic extracts Metal2 and Metal3 at minimum and double spacing at the three corners within 10% of the layer RC, and the coupling and ground of Metal2 against a hand calculation), and ``wisket study layers`` at 5e084f6 in doc/design.rst, all six layers within 6.92%.
+     - tests/test_layers.py (Magic extracts Metal2 and Metal3 at minimum and double spacing at the three corners within 10% of the layer RC, and the coupling and ground of Metal2 against a hand calculation), and ``wisket study layers`` at 5e084f6 in wisket runs (Undated runs, wisket study layers at 5e084f6), all six layers within 6.92%.
    * - R5
      - dfflibmap never maps sg13g2_sdfbbp_1 or sg13g2_dfrbp_2, a scan chain leaves $_MUX_ cells, and abc stops on a library with no combinational cell.
      - medium
@@ -51,7 +51,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - Constraints alone need about 10,100 runs, near 170 minutes on two cores, against a 54 minute plan.
      - high
      - Budgets counted in runs, a one-cell CI sample under [[rebuilt]], committed libraries for the rest, adaptive steps.
-     - The step table in doc/design.rst, measured on the run it names, and CI's own time.
+     - The step table in wisket runs (19 December 2026, the characterisation of sg13g2_dfrbp_1), and those of the later characterisations there, each measured on the run it sits under, and CI's own time.
    * - R9
      - A linear holding resistance predicts a 280 mV glitch where the square law gives about 372 mV.
      - high
@@ -261,12 +261,12 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The full characterisation of sg13g2_sdfbbp_1 voided after 161 minutes, when ngspice stopped one trial of the RESET_B low pulse width at a 1.263 ns slew with CLK high, a width of 0.35732958984375 ns, with a time step too small at its stop time, 9.813 ns. The run kept no table until the cell ended, and all of the cell's work was lost. The record that the same trial ran through in a fresh session did not hold. Run alone in a fresh session with the search's own width it voids the same way, and it runs through with the width that the message printed to six digits. The cause is not the session's history. ngspice cannot converge on a step shorter than about 4e-19 s, and it takes one where a quiet march at the cap lands that close short of a corner or the stop. With round caps and round input times a whole number of steps lay between the last corner and the stop, and the march landed 1.6e-19 s short of the stop, which we sent rounded to 9 digits. Sending every number in full left the march 1.4e-20 s short at the slowest points of the constraint benches, and a corner placed just before the stop moved the landing onto that corner, and CI voided on both.
      - high
      - ``decks.step_cap``: ngspice steps at most the nominal step times one plus a golden thousandth, so no whole or simple fraction of steps lies between round times. Every number goes to ngspice with 17 digits. Each finished table is kept under a key of its netlist, corner, first index points, refinement and code, so a void costs one table, and the cell's other tables go on after a void and are kept before the cell stops with its message.
-     - tests/test_history.py. On a copy of the package with tests/faults/stop_rounded.patch, the voided trial voids alone in a fresh session and at the end of its replayed search, and on a copy with tests/faults/round_cap.patch the short end of the slowest setup search of the sg13g2_dfrbp_1 bench voids. On the product both run through as failed trials. A fixed list of 49 trials over five benches, three cells and six slews, the replayed search among them, runs in one session and each in a fresh one, with every delay and slew within 0.1 ps and every outcome the same. tests/test_ngspice.py (a quiet stretch steps at the cap off the round step). tests/test_kept.py (resume after a void at the last table, a changed netlist, index or code, a kept file missing, garbled or short of its points). The CI sample, the four constraint benches and the run of sg13g2_sdfbbp_1 with the fix, in doc/design.rst.
+     - tests/test_history.py. On a copy of the package with tests/faults/stop_rounded.patch, the voided trial voids alone in a fresh session and at the end of its replayed search, and on a copy with tests/faults/round_cap.patch the short end of the slowest setup search of the sg13g2_dfrbp_1 bench voids. On the product both run through as failed trials. A fixed list of 49 trials over five benches, three cells and six slews, the replayed search among them, runs in one session and each in a fresh one, with every delay and slew within 0.1 ps and every outcome the same. tests/test_ngspice.py (a quiet stretch steps at the cap off the round step). tests/test_kept.py (resume after a void at the last table, a changed netlist, index or code, a kept file missing, garbled or short of its points). The CI sample, the four constraint benches, and the run of sg13g2_sdfbbp_1 with the fix in wisket runs (20 December 2026, sg13g2_sdfbbp_1 with the fix of the last step).
    * - P7
      - sg13g2_sdfbbp_1 enters the Liberty with its delays, pulse widths, energy, leakage and pin capacitances while its 16 setup, hold, recovery and removal tables are still being refined. A flip-flop without them lets STA time a path into D, SCD, SCE, RESET_B or SET_B with no check at all, which reads as a path with room to spare.
      - high
      - Each of the 16 tables stands in signoff/pending under its own left_out row, which says that STA makes no such check, and the README says the same. The constraint bench of the cell fails on a table that is missing and not listed, and its spec row holds the four pulse widths until the tables come. Each table enters once its refinement holds between its points.
-     - tests/test_constraint_bench.py (a table missing from the Liberty and not listed fails, and listed it is passed over). signoff's arcs check on the library with the cell in, in doc/design.rst (Worst over side states).
+     - tests/test_constraint_bench.py (a table missing from the Liberty and not listed fails, and listed it is passed over). signoff's arcs check on the library with the cell in, in wisket runs (21 December 2026, sg13g2_sdfbbp_1 in the Liberty at a86fc1a, and 21 December 2026, CI at 8bc8521).
    * - K1
      - A kept table read back under a key that misses one of its inputs would carry an old netlist, index or code into the Liberty without a run.
      - high
@@ -296,7 +296,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - Steps of 50 or 100 ps throughout a run moved search edges and CLK to Q delays by up to 1 ps at the 2.507 ns slew, against fine steps, in a probe of 20 December 2026.
      - medium
      - Fine steps inside a window around each input edge, from 20 ps before 20% of VDD to a reach after 80%, and up to 100 ps outside.
-     - tests/test_steps.py (windows hold every 50% crossing and the output that answers, fine steps inside and coarse ones outside on a transistor-level run). tests/test_stability.py (18 fixed grid points of sg13g2_dfrbp_1 under both policies, and the limits of the comparison in either order). ``wisket study steps`` on the four constraint benches, in doc/design.rst.
+     - tests/test_steps.py (windows hold every 50% crossing and the output that answers, fine steps inside and coarse ones outside on a transistor-level run). tests/test_stability.py (18 fixed grid points of sg13g2_dfrbp_1 under both policies, and the limits of the comparison in either order). ``wisket study steps`` on the four constraint benches, in wisket runs (20 December 2026, the study of the step policies at 03806fd).
    * - W3
      - An output that switches after its window closes, as Q did from 1.302 to 1.327 ns in a removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value while its window, with the reach of 0.41 ns that we tried first, closed at 1.306 ns, would be measured on coarse steps.
      - high
@@ -316,7 +316,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - A delay grid over side states takes the state with the slowest delay, and that state's slew and energy with it. On the RESET_B clear arc of sg13g2_dllrq_1 at 252 ps into 1 fF three states lie within 0.03 ps in delay, while their slews differ by 1.3 ps and their energies by 7 fJ, so the rewrite under the step windows moved the fall_transition from 25.15 to 23.94 ps and the fall_power from 16.5 to 9.4 fJ. On sg13g2_sdfbbp_1 the same tie costs the SET_B arcs. At a 2.24 ns SET_B slew into 7.65 fF the four states of CLK and D give Q_N falling within 0.4 ps of each other, while the fall slew of Q_N is 104.8 ps with CLK low and 88.5 ps with CLK high. The slowest state flips between neighbouring points, so the slew table jumps, and the run of 21 December refined that grid to 13 by 13 points and still left Q_N at 2.88 of the bound and Q at 1.32.
      - high
      - Each entry of a table over side states is the worst over the states on its own, the largest delay, slew and energy, as the usual library practice has it. The largest of smooth curves is itself continuous, so a tie in delay no longer moves the slew. A probe showed that signoff takes a slew anywhere between the side states' own slews. With the fall_transition of the RESET_B clear arc of sg13g2_dllrq_1 at 1.263 ns into 12.2 fF moved from 84.25 to 77 ps, inside the states' 75.46 to 84.27 ps and 8.6% under the largest, its arcs check still passed. The delay is the slowest state's, as signoff asks. An arc for each level of CLK was not needed. The rule changed for all five cells at once, and the four cells already in the Liberty were filled again under it.
-     - tests/test_characterize.py (each entry takes its own worst, the slew of one output from the state with the shorter delay, in either order, side states that measured different tables fail, and two states that swap the slowest delay at every point give a smooth slew). The tie on sg13g2_sdfbbp_1 comes from a probe that ran each state at four points where the grid missed, and the fill of the four other cells under the new rule, with what it moved, is in doc/design.rst (Worst over side states), as is the SET_B grid of sg13g2_sdfbbp_1 that now holds.
+     - tests/test_characterize.py (each entry takes its own worst, the slew of one output from the state with the shorter delay, in either order, side states that measured different tables fail, and two states that swap the slowest delay at every point give a smooth slew). The tie on sg13g2_sdfbbp_1 comes from a probe that ran each state at four points where the grid missed, and the fill of the four other cells under the new rule, with what it moved, is in wisket runs (21 December 2026, the fill of four cells under the worst over side states), and the SET_B grid of sg13g2_sdfbbp_1 that now holds in wisket runs (21 December 2026, sg13g2_sdfbbp_1 under the worst over side states).
    * - C4
      - The package was flat, 22 modules side by side, so which step a file served was not visible, and benches.py and power.py imported each other.
      - medium
@@ -341,7 +341,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - Magic's nominal coupling on Metal2 at minimum spacing, 231.5 aF/um, is about twice the IHP OpenRCX patterns' 117.6 aF/um and a two-dimensional field solve of the ITF stack, about 125 aF/um in a probe outside the repository. The OpenRCX magic rules give 459.9 aF/um, which OpenRCX applies to each neighbour.
      - medium
      - None in the nets. The architecture takes one consistent source for R, ground and coupling (R4), and that is Magic's. The spread is recorded, and a coupling that is high by this much makes the study's glitches and delta delays larger than a flow with the IHP patterns would see.
-     - ``wisket study layers`` at 5e084f6 in doc/design.rst, and tests/test_sources.py (each source's Metal2 figure against its own row or a hand calculation).
+     - ``wisket study layers`` at 5e084f6 in wisket runs (Undated runs, wisket study layers at 5e084f6), and tests/test_sources.py (each source's Metal2 figure against its own row or a hand calculation).
    * - N5
      - Area plus both perimeters overstates the ground capacitance of a wire beside its neighbour by 51% to 92%, because Magic keeps only 5% to 12% of the facing edge's fringe at minimum spacing on the thin metals.
      - high
@@ -391,7 +391,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The resistance that holds a quiet neighbour depends on its level, 1113 ohm held low and 1872 ohm held high on the single-strength cells. A net_pi.spef built for the neighbour held low missed the paths held high by up to 12.6% in the study, against 3.94% held low. Built for each level alone it gave 3.94% and 5.98%, but a timer reads one file and does not know the level.
      - medium
      - The reduced nets hold a neighbour through the mean of its driver's two resistances, and the bench runs every case with the aggressor held at 0 and at 1 and takes the worst. The study gave 4.84% held low and 9.02% held high at worst.
-     - The paths bench, and ``wisket study paths`` in doc/results.rst
+     - The paths bench, and ``wisket study paths`` in wisket results (Whole timed paths)
    * - N15
      - sta/paths.tcl carried its own copy of the quiet reader of sta/net_load.tcl, without the check for a failed effective capacitance iteration and without the debug switch that makes OpenSTA report one. A path timed under dmp_ceff_elmore on a net where that iteration gave up would have passed with whatever delay OpenSTA fell back to.
      - medium
@@ -401,17 +401,52 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - Every cell shipped without the hold of D rising, and sg13g2_dfrbp_1 without any hold of D, because the hold tables bend in their first interval more than two refinements followed.
      - medium
      - The refinement of C6. The hold tables start from the kit's slew index and gain points until they hold or each axis has 13 points.
-     - The rewrite of the four cells under C6, in doc/design.rst, and signoff/pending for what it still leaves out.
+     - The rewrite of the four cells under C6, in wisket runs (21 December 2026, constraint tables written again at ec71fb6), and signoff/pending for what it still leaves out.
    * - C6
      - A random draw of 95 points at 02b415c found the removal of RESET_B on sg13g2_dfrbp_1 1.54 of the bound off at a 22.13 ps RESET_B slew and a 97.65 ps CLK slew, in a table that passes its three bench points. Its grid started from four points and split cells at their arithmetic middles, so its first interval ran to 267 ps, and the check at the middle, 143 ps, passed while the table missed nearer the fast corner.
      - high
      - Constraint and pulse width tables start from the kit's slew index on both axes. Each cell is checked a quarter and three quarters across each axis (G1), and refinement goes on while a cell misses, by a count of 13 points per axis rather than two passes. The point is a fixed case, and the four cells were written again under the new method ahead of sg13g2_sdfbbp_1.
-     - tests/test_grid.py (a square root bend at the fast corner that the middle of the cell passes and a quarter misses gains its point there, a line and a grid at their count and one past it, the worst interval first in either order). tests/test_held_points.py (the point of the draw against lib/wisket_tt.lib). ``wisket study offgrid`` with seed 20261221, in doc/design.rst.
+     - tests/test_grid.py (a square root bend at the fast corner that the middle of the cell passes and a quarter misses gains its point there, a line and a grid at their count and one past it, the worst interval first in either order). tests/test_held_points.py (the point of the draw against lib/wisket_tt.lib). ``wisket study offgrid`` with seed 20261221, in wisket runs (21 December 2026, the off-grid draw with seed 20261221).
    * - C7
-     - pytest runs serially and took 742 s of a 1,092 s CI on a fresh clone with 8 cores, against the 390 s measured on two cores elsewhere, so CI's share on a slower two-core host is larger than the design notes show.
+     - pytest runs serially and took 742 s of a 1,092 s CI on a fresh clone with 8 cores, against the 390 s measured on two cores elsewhere, so CI's share on a slower two-core host is larger than wisket runs (20 December 2026, CI on two cores at 6b92dff) shows.
      - low
      - None in this change. The test that this change adds to pytest runs one search at transistor level, about 17 s.
      - CI's own run time, watched at each review. At 17db20d pytest took 708 s of a 1,206 s CI on a fresh clone held to six cores.
+   * - C8
+     - The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 refined for 3.5 hours on 8 workers and finished 3. Q of this cell reaches 90% about 0.29 ns past the clock's 80% point at 18.6 ps, past the fixed 0.25 ns fine-step reach, so about 60% of its trials were void on coarse steps and ran a second transient. Every run also re-parsed its deck on a reset, and the run shared its 8 cores with two more flows and CI.
+     - high
+     - Each input edge of a search's trials steps finely as far as its reference run's outputs needed past that edge, times 1.3 and at least 0.25 ns, and an edge that no output answered 50 ps (E4, E5). Runs alter their sources and loads in place with no reset. The points of a flip-flop's table share one reference per related slew and scan state where the references at the ends of the constrained index agree within 0.1 ps (E2). A pool never starts more workers than its cores and keeps its run folders under a folder of its own (E3, E6). The 16 tables come in the next repair, and each stands in signoff/pending under its left_out row meanwhile.
+     - tests/test_steps.py (an output edge just inside its reach runs once and one just past it runs again and is counted, on a transistor-level run and on made-up waves, each edge's own reach). tests/test_ngspice.py (an alter of a source that the deck lacks fails and changes nothing, and a run sends no reset). tests/test_history.py (one session against fresh ones with runs altered in place). tests/test_constraints.py (references that differ by 0.1 ps share and just past it do not, in either order). tests/test_pool.py (a flow given two cores starts two workers, and two flows side by side keep their own run folders). ``wisket study trials`` against the code of 5ac7e89 under ``farm-bench``, in wisket runs (21 December 2026, the trials of sg13g2_sdfbbp_1 against 5ac7e89).
+   * - E1
+     - A removal trial passes while Q holds its rail, so the reference at the long end of its bracket shows no output edge, and a reach read from it would leave every failing trial, whose Q does switch, to run twice.
+     - medium
+     - A holding check, the removal of a flip-flop and the hold and removal of a latch, takes its reference at the short end, where the output switches and which must fail. The long end is then shown as the bisection's first trial.
+     - tests/test_constraints.py (a holding search runs its reference at the short end, and one that passes there is void).
+   * - E2
+     - The rule that shares a column's reference when its two ends agree within 0.1 ps shared two columns of SCE on sg13g2_sdfbbp_1 in which a slew inside lay 0.111 and 0.108 ps from the shared delay.
+     - low
+     - The tables of SCE keep one reference per point, as a latch's do. On sg13g2_dfrbp_1, sg13g2_dfrbp_2 and the other pins of sg13g2_sdfbbp_1 no shared column held a slew further off.
+     - ``wisket study references`` on the three flip-flops, in wisket runs (21 December 2026, reference runs over whole tables). tests/test_references.py (a column just past the limit, the smaller end in either order, garbled and mixed columns, and the tables that keep one reference per point).
+   * - E3
+     - Every pool emptied its whole root when it started, and the characterisation's root build/run held the roots of the quiet Q, off-grid and path runs, so any of them started beside a characterisation wiped the other's run folders.
+     - medium
+     - Each pool makes a folder of its own under the root that it is given and removes it when it closes.
+     - tests/test_pool.py (two flows on one root side by side, the first closed while the second runs on).
+   * - E4
+     - A reference run at the least reach of 0.25 ns ran twice in every search of sg13g2_sdfbbp_1, one trial in three of the fixed list.
+     - low
+     - A reference steps finely 0.5 ns past each input edge, past the 0.29 ns that the slowest output of the five cells needs.
+     - ``wisket study trials``, which counts the runs that ran again, in wisket runs (21 December 2026, the trials of sg13g2_sdfbbp_1 against 5ac7e89).
+   * - E5
+     - With one reach for every input edge, the release of the clear and the falling clock, which no output answers, stepped finely for as long as the capturing edge, about a third of the time points of a fast trial of sg13g2_sdfbbp_1.
+     - low
+     - Each input edge takes its own reach from the reference, 50 ps past its band for an edge that no output answered.
+     - tests/test_steps.py (each edge needs the reach of the outputs that answer it, quiet edges close 10 ps past their band on made-up waves). tests/test_constraints.py (the reference of a setup trial of sg13g2_sdfbbp_1 names only the capturing clock edge, and its trial runs once with fewer points).
+   * - E6
+     - A pool asked for more workers than its cores, through --workers or WISKET_WORKERS, started them all.
+     - low
+     - A pool starts at most one worker per core that its process may run on.
+     - tests/test_pool.py (three workers asked on two cores start two, and WISKET_WORKERS counts only below the cores).
    * - G1
      - Checks at a third and two thirds of each cell, as first proposed for C6, sit exactly on the constraint bench's points, which lie a third and two thirds across its first, a middle and its last cell. The bench would then hold each table at points that the refinement had already held to half the bound.
      - medium

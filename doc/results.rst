@@ -4,7 +4,7 @@ wisket results
 Whole timed paths
 -----------------
 
-Static timing loads a driver with the net's total capacitance and adds no wire delay. This page shows how far that is from transistor level on the study's coupled nets, next to the reduced nets that wisket writes and OpenSTA's detailed calculator. doc/design.rst describes the runs on both sides.
+Static timing loads a driver with the net's total capacitance and adds no wire delay. This page shows how far that is from transistor level on the study's coupled nets, next to the reduced nets that wisket writes and OpenSTA's detailed calculator. wisket design as built (Whole timed paths) describes the runs on both sides.
 
 The figures come from one run of ``wisket study paths`` on 21 December 2026 at commit 5704570, on this machine with 8 workers, in 46 s. It times the 24 cases of tests/cases at tt with lib/wisket_tt.lib. Each path runs from the launching clock pin of the victim's driver to one receiving pin, rising and falling, and each is run at transistor level twice, with the quiet aggressor held at 0 by its own driver and then at 1. That makes 96 path edges at each level. The error is OpenSTA's path delay less ngspice's, over ngspice's. build/report/paths.csv holds every row. The run does not commit it.
 

@@ -4,6 +4,7 @@ import pytest
 
 from wisket.cells import characterize as ch
 from wisket.spice.decks import VoidPoint
+from wisket.cells.grid import counted
 from wisket.cells.search import Edge
 
 
@@ -41,11 +42,21 @@ class StubWorkers:
         self.jobs = []
 
     def map(self, function, jobs):
+        if function is counted:
+            # a grid sends each job through counted, and no stub runs again with fine steps
+            return [(self.call(*job), 0) for job in jobs]
+        return [self.call(function, job) for job in jobs]
+
+    def call(self, function, job, keywords=None):
         # a bench with a pin given by keyword comes as a partial
         name = getattr(function, "func", function).__name__
-        keywords = getattr(function, "keywords", {})
-        self.jobs += [(name, job + tuple(keywords.values())) for job in jobs]
-        return [getattr(self, name)(*job, **keywords) for job in jobs]
+        keywords = {**getattr(function, "keywords", {}), **(keywords or {})}
+        self.jobs.append((name, job + tuple(value for key, value in keywords.items() if key != "references")))
+        return getattr(self, name)(*job, **keywords)
+
+    @staticmethod
+    def column_references(cell, corner, netlist, check, edge, ends, slew_clock, pin=None):
+        return (None,)
 
     @staticmethod
     def clock_arcs(cell, corner, netlist, slew, load, path=0):
@@ -73,7 +84,8 @@ class StubWorkers:
         return {"Q": "H", "Q_N": "L"}, 1
 
     @staticmethod
-    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None, within=None):
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None, within=None,
+                   references=None):
         return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock, 0.4e-12, 7)
 
     @staticmethod
@@ -217,7 +229,8 @@ def test_fixed_grids_without_a_delay_table_fail(tmp_path):
 
 class KinkedHold(StubWorkers):
     @staticmethod
-    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None, within=None):
+    def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess, pin=None, within=None,
+                   references=None):
         # the hold of D falling steps by 30 ps inside the first cell, which no index point catches
         step = 30e-12 if (check, edge) == ("hold", "fall") and slew_pin > 0.02 else 0.0
         return Edge(100e-12 + 50e-12 * slew_pin - 20e-12 * slew_clock + step, 0.4e-12, 7)

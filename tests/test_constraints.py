@@ -6,6 +6,7 @@ from wisket.spice import measure
 from wisket.cells.kinds import cell_kind
 from wisket.spice.decks import Run, VoidPoint, simulate, voltage
 from wisket.cells.search import Edge
+from wisket.spice.steps import Reach
 from wisket.spice.stimulus import FAST_SLEW, Wave, ramp_time
 
 from conftest import NETLIST, NETLISTS
@@ -264,7 +265,8 @@ def test_the_sce_search_takes_the_greater_of_its_scan_states_in_either_order(che
     for edges in (pair, pair[::-1]):
         searched = []
 
-        def stub(outcome, where, lower, upper, guess, resolution, pushout, within=None):
+        def stub(outcome, where, lower, upper, guess, resolution, pushout, within=None, reference=None,
+                 holding=False):
             searched.append((where, guess, within))
             return edges[len(searched) - 1]
 
@@ -281,10 +283,10 @@ def test_the_sce_search_takes_the_greater_of_its_scan_states_in_either_order(che
 # The scan flip-flop at transistor level
 def direct(trial, long_end, offsets):
     """Trials run on their own, each against the reference delay that a search takes at the long end."""
-    passed, delay, _ = trial(long_end, None)
+    passed, delay, _ = trial(long_end, None, co.SEARCH_REACH)
     assert passed
     latest = None if delay is None else co.PUSHOUT.latest(delay)
-    return [trial(x, latest)[0] for x in offsets]
+    return [trial(x, latest, co.SEARCH_REACH)[0] for x in offsets]
 
 
 def short_of(value):
@@ -300,9 +302,9 @@ def test_a_scan_cell_value_passes_and_a_trial_30_percent_short_of_it_fails(spice
     ramp = ramp_time(FAST_SLEW)
     outcomes = []
     for state in co.scan_states(SCAN, pin):
-        def trial(x, latest, state=state):
+        def trial(x, latest, reach, state=state):
             return co.constraint_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, check, edge, x, ramp, ramp, VDD, pin,
-                                       state, latest)
+                                       state, latest, reach)
 
         outcomes.append(direct(trial, co.constraint_span(ramp, ramp), [found.value, short_of(found.value)]))
     # at its value every scan state passes, and 30% short the one that set it fails
@@ -315,8 +317,8 @@ def test_a_set_pulse_passes_at_its_width_and_fails_30_percent_short(spice):
     assert found.interval <= co.GRID_RESOLUTION
     ramp = ramp_time(FAST_SLEW)
 
-    def trial(width, latest):
-        return co.pulse_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "SET_B", "low", width, ramp, 0, VDD, latest)
+    def trial(width, latest, reach):
+        return co.pulse_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "SET_B", "low", width, ramp, 0, VDD, latest, reach)
 
     assert direct(trial, ramp + 2.0e-9, [found.value, short_of(found.value)]) == [True, False]
 
@@ -327,3 +329,129 @@ def test_a_scan_cell_search_on_a_missing_or_foreign_netlist_fails(spice, tmp_pat
                       pin="SCD")
     with pytest.raises(VoidPoint, match="no subcircuit"):
         co.pulse_width(SCAN_CELL, "tt", str(NETLIST), "SET_B", "low", FAST_SLEW)
+
+
+# References and the reach of a search
+def reach(rest, **edges):
+    return Reach(rest, tuple(sorted(((pin, 0), value) for pin, value in edges.items())))
+
+
+def test_two_references_share_at_a_tenth_of_a_picosecond_apart_and_not_just_past_it():
+    near = (co.Reference(300.0e-12, reach(50e-12, CLK=0.40e-9)), co.Reference(300.1e-12, reach(50e-12, CLK=0.42e-9)))
+    past = (co.Reference(300.0e-12, reach(50e-12, CLK=0.40e-9)),
+            co.Reference(300.1001e-12, reach(50e-12, CLK=0.42e-9)))
+    for first, second in (near, near[::-1]):
+        # the earlier delay and the longer reach, in either order
+        assert co.shared(first, second) == co.Reference(300.0e-12, reach(50e-12, CLK=0.42e-9))
+    for first, second in (past, past[::-1]):
+        assert co.shared(first, second) is None
+
+
+def test_a_shared_reach_takes_the_longer_of_each_edge_and_of_the_rest():
+    one, other = reach(50e-12, CLK=0.40e-9, D=0.30e-9), reach(60e-12, CLK=0.38e-9, RESET_B=0.26e-9)
+    for first, second in ((one, other), (other, one)):
+        longer = first.longer(second)
+        assert longer.rest == 60e-12
+        assert dict(longer.edges) == {("CLK", 0): 0.40e-9, ("D", 0): 0.30e-9, ("RESET_B", 0): 0.26e-9}
+        assert longer.of(("CLK", 1)) == 60e-12 and longer.longest == 0.40e-9
+    assert Reach.read(one.plain()) == one
+
+
+def test_holding_references_share_their_longer_reach_and_mixed_or_garbled_ones_fail():
+    short, long = reach(50e-12, CLK=0.3e-9), reach(50e-12, CLK=0.35e-9)
+    assert co.shared(co.Reference(None, short), co.Reference(None, long)) == co.Reference(None, long)
+    assert co.shared(co.Reference(None, long), co.Reference(None, short)) == co.Reference(None, long)
+    with pytest.raises(VoidPoint, match="differ in kind"):
+        co.shared(co.Reference(None, short), co.Reference(300e-12, short))
+    for garbled in (co.Reference(float("nan"), short), co.Reference(300e-12, reach(0.0)),
+                    co.Reference(300e-12, reach(50e-12, CLK=float("inf")))):
+        with pytest.raises(VoidPoint, match="holds no delay or reach"):
+            co.shared(garbled, co.Reference(300e-12, short))
+
+
+class MadeUpRun:
+    def describe(self):
+        return "a made-up run"
+
+
+class Trials:
+    """Made-up trials that pass from an edge on, each noting its offset, latest and reach."""
+
+    def __init__(self, edge, delay):
+        self.edge, self.delay, self.seen = edge, delay, []
+
+    def __call__(self, x, latest, reach):
+        self.seen.append((x, latest, reach))
+        return x >= self.edge, self.delay, MadeUpRun()
+
+
+def test_a_search_takes_its_latest_and_reach_from_the_reference_at_the_long_end():
+    trials = Trials(10e-12, 200e-12)
+    found = co.search_edge(trials, "made-up setup", -100e-12, 100e-12, None, 0.5e-12, co.PUSHOUT,
+                           reach_of=lambda run: reach(50e-12, CLK=0.42e-9))
+    assert found.value == pytest.approx(10e-12, abs=0.5e-12)
+    assert trials.seen[0] == (100e-12, None, co.REFERENCE_REACH)
+    # 10% over 200 ps, and the reach of the reference run for every later trial
+    assert all(latest == pytest.approx(220e-12, abs=1e-18) and given == reach(50e-12, CLK=0.42e-9)
+               for _, latest, given in trials.seen[1:])
+    assert found.runs == len(trials.seen)
+
+
+def test_a_holding_search_runs_its_reference_at_the_short_end_and_one_that_passes_there_is_void():
+    trials = Trials(-30e-12, None)
+    found = co.search_edge(trials, "made-up removal", -100e-12, 100e-12, None, 0.5e-12, co.PUSHOUT,
+                           holding=True, reach_of=lambda run: reach(50e-12, CLK=0.38e-9))
+    assert found.value == pytest.approx(-30e-12, abs=0.5e-12)
+    assert trials.seen[0] == (-100e-12, None, co.REFERENCE_REACH)
+    assert {entry[1:] for entry in trials.seen[1:]} == {(None, reach(50e-12, CLK=0.38e-9))}
+    # the long end runs once as a trial, the short end only as the reference
+    assert [x for x, _, _ in trials.seen].count(-100e-12) == 1 and 100e-12 in [x for x, _, _ in trials.seen]
+    with pytest.raises(VoidPoint, match="short end"):
+        co.search_edge(Trials(-200e-12, None), "made-up removal", -100e-12, 100e-12, None, 0.5e-12, co.PUSHOUT,
+                       holding=True, reach_of=lambda run: reach(50e-12, CLK=0.38e-9))
+
+
+def test_a_shared_reference_takes_the_place_of_the_reference_run():
+    trials = Trials(10e-12, 200e-12)
+    found = co.search_edge(trials, "made-up setup", -100e-12, 100e-12, None, 0.5e-12, co.PUSHOUT,
+                           reference=co.Reference(250e-12, reach(50e-12, CLK=0.45e-9)),
+                           reach_of=lambda run: pytest.fail("no run"))
+    assert found.value == pytest.approx(10e-12, abs=0.5e-12)
+    assert all(latest == pytest.approx(275e-12, abs=1e-18) and given == reach(50e-12, CLK=0.45e-9)
+               for _, latest, given in trials.seen)
+    # both ends are shown as trials, since no run of this point showed either
+    assert trials.seen[0][0] == 100e-12 and trials.seen[1][0] == -100e-12
+    assert found.runs == len(trials.seen)
+
+
+def test_the_reach_of_a_reference_run_on_the_scan_cell_holds_its_late_q_on_the_edges_that_it_answers(spice):
+    ramp = ramp_time(FAST_SLEW)
+    span = co.constraint_span(ramp, ramp)
+    passed, delay, run = co.constraint_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "setup", "rise", span, ramp, ramp,
+                                             VDD, "D", {}, None, co.REFERENCE_REACH)
+    assert passed and delay > co.SEARCH_REACH and run.outside is None
+    found = co.trial_reach(run)
+    # the first clock edge stores the 0 that the clear left, so Q answers only the capturing edge, 0.29 ns late
+    assert {edge for edge, _ in found.edges} == {("CLK", 2)}
+    assert found.of(("CLK", 2)) / co.REACH_GROWTH > co.SEARCH_REACH
+    assert found.of(("CLK", 0)) == found.of(("CLK", 1)) == found.of(("RESET_B", 0)) == co.QUIET_REACH
+    again = co.constraint_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "setup", "rise", span, ramp, ramp, VDD, "D", {},
+                                None, found)[2]
+    assert again.outside is None and again.windows
+    # the quiet edges step coarsely sooner, so the trial takes fewer points than its reference
+    assert len(again.time) < len(run.time)
+
+
+def test_column_references_share_where_the_ends_agree_and_keep_none_where_they_do_not(spice, monkeypatch):
+    made = {0.0186: (co.Reference(300.0e-12, reach(50e-12, CLK=0.4e-9)), co.Reference(280.0e-12, reach(50e-12))),
+            2.5074: (co.Reference(300.05e-12, reach(50e-12, CLK=0.41e-9)), co.Reference(281.0e-12, reach(50e-12)))}
+    asked = []
+
+    def references(cell, corner, netlist, check, edge, slew_pin, slew_clock, pin=None):
+        asked.append((slew_pin, slew_clock, pin))
+        return made[slew_pin]
+
+    monkeypatch.setattr(co, "references", references)
+    found = co.column_references(SCAN_CELL, "tt", SCAN_NETLIST, "setup", "rise", (0.0186, 2.5074), 0.3294, "SCE")
+    assert found == (co.Reference(300.0e-12, reach(50e-12, CLK=0.41e-9)), None)
+    assert asked == [(0.0186, 0.3294, "SCE"), (2.5074, 0.3294, "SCE")]

@@ -34,7 +34,7 @@ GUARDS = {
     "stalled_output_captures.patch":
         "test_constraints.py::test_an_output_that_crosses_half_and_stalls_off_its_rail_fails_as_a_trial",
     "trial_hold_edge_doubled.patch":
-        "test_trials.py::test_each_fixed_edge_lies_within_the_margin_of_the_committed_library",
+        "test_trials.py::test_each_fixed_edge_lies_within_the_margin_of_the_committed_library_or_its_table_is_left_out",
 }
 
 

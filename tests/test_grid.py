@@ -3,8 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from wisket.cells.constraints import PUSHOUT, search_edge
-from wisket.cells.grid import (LINE_SHARES, DelayGrid, SearchGrid, SearchLine, along, between_points, by_worst, error_ratio,
+from wisket.cells.constraints import PUSHOUT, SEARCH_REACH, search_edge
+from wisket.cells.grid import (LINE_SHARES, DelayGrid, counted, SearchGrid, SearchLine, along, between_points, by_worst, error_ratio,
                          interpolate, interpolate_line, side_point, tolerance, widest)
 from wisket.cells.search import Edge
 
@@ -12,6 +12,11 @@ from wisket.cells.search import Edge
 INDEX_1 = [0.0, 1.0, 3.0]
 INDEX_2 = [10.0, 20.0, 40.0]
 VALUES = [[1.0, 2.0, 7.0], [3.0, 5.0, 11.0], [4.0, 13.0, 17.0]]
+
+
+def no_reach(run):
+    """Made-up edges have no run, so their trials keep the least reach."""
+    return SEARCH_REACH
 
 
 def test_interpolation_on_and_off_the_grid():
@@ -183,8 +188,8 @@ class Searches:
     def __call__(self, s, c, guess, within=None):
         edge = self.shape(s, c)
         (self.guesses if within is None else self.checks)[(s, c)] = guess
-        return search_edge(lambda x, latest: (x >= edge, None, None), f"made-up edge at {s}, {c}",
-                           -1e-9, 1e-9, guess, 1e-15, PUSHOUT, within)
+        return search_edge(lambda x, latest, reach: (x >= edge, None, None), f"made-up edge at {s}, {c}",
+                           -1e-9, 1e-9, guess, 1e-15, PUSHOUT, within, reach_of=no_reach)
 
 
 def test_a_search_grid_guesses_from_its_neighbours_then_from_its_table():
@@ -290,8 +295,8 @@ def bump(x):
 
 def bump_line(x, side, guess, within=None):
     edge = bump(x)
-    return search_edge(lambda w, latest: (w >= edge, None, None), "made-up pulse", 0.0, 2e-9, guess, 1e-15, PUSHOUT,
-                       within)
+    return search_edge(lambda w, latest, reach: (w >= edge, None, None), "made-up pulse", 0.0, 2e-9, guess, 1e-15,
+                       PUSHOUT, within, reach_of=no_reach)
 
 
 def test_a_line_at_its_count_passes_and_one_past_it_is_left_out():
@@ -405,7 +410,9 @@ class CountingWorkers(LocalWorkers):
         self.jobs = []
 
     def map(self, function, jobs):
-        self.jobs += [(getattr(function, "keywords", {}).get("within"), job) for job in jobs]
+        # a grid sends each job through counted, as (function, arguments, keywords)
+        assert function is counted
+        self.jobs += [((job[2] if len(job) > 2 else {}).get("within"), job[1]) for job in jobs]
         return super().map(function, jobs)
 
 

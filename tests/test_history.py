@@ -280,7 +280,7 @@ def test_a_fresh_pool_runs_each_job_in_a_process_and_folder_of_its_own(tmp_path)
     with pool.Pool(tmp_path / "kept", count=1) as workers:
         kept = workers.map(where, [(), ()])
     assert fresh[0][0] != fresh[1][0] and fresh[0][1] != fresh[1][1]
-    assert all(Path(folder).parent == tmp_path / "fresh" for _, folder in fresh)
+    assert all(Path(folder).parent.parent == tmp_path / "fresh" for _, folder in fresh)
     assert kept[0] == kept[1]
 
 

@@ -83,7 +83,8 @@ def test_changed_index_points_run_that_table_again(tmp_path, netlist):
     fixed[key] = ([index_1[0], 0.3, index_1[-1]], index_2)
     _, moved = run(tmp_path, netlist, fixed=fixed)
     assert {job[3:5] for name, job in moved.jobs} == {("setup", "rise")}
-    assert len(moved.jobs) == 3 * len(index_2)
+    # each column runs its shared references once, then its three points
+    assert len(moved.jobs) == 4 * len(index_2)
 
 
 def test_other_code_runs_every_table_again(tmp_path, netlist, monkeypatch):

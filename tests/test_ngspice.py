@@ -7,7 +7,7 @@ import pytest
 from wisket.spice import decks
 from wisket.cells.kinds import cell_kind
 from wisket.spice.decks import Run, VoidPoint, simulate
-from wisket.spice.ngspice import SpiceError
+from wisket.spice.ngspice import SpiceError, exact
 from wisket.spice.stimulus import FAST_SLEW, Wave, ramp_time
 
 from conftest import NETLIST
@@ -46,7 +46,7 @@ def test_an_ngspice_error_voids_the_point_and_names_it(spice):
     with pytest.raises(VoidPoint) as caught:
         simulate(run, OUTPUTS)
     text = str(caught.value)
-    for word in ("deck cell.sp", "cell sg13g2_dfrbp_1", "corner tt", "clk_t2=4e-10", "non-increasing PWL"):
+    for word in ("deck cell.sp", "cell sg13g2_dfrbp_1", "corner tt", "@vclk[pwl]=[0 0 5e-10 0 4e-10 1.2]", "non-increasing PWL"):
         assert word in text
 
 
@@ -195,3 +195,29 @@ def test_the_sync_callback_ends_a_step_past_the_stop_just_short_of_it(spice):
     short = last - 2.95e-9 - 1e-21
     assert step_after(spice, 2.95e-9, short, 1) == short
     assert step_after(spice, 2.95e-9, 100e-12, 0) == 100e-12
+
+
+def test_an_alter_of_a_source_the_deck_lacks_fails_and_changes_nothing(spice):
+    simulate(clock_run(), OUTPUTS)
+    corners = [line for line in spice.command("print @vclk[pwl]")]
+    with pytest.raises(SpiceError, match="has no device vnone"):
+        spice.alter({"@vclk[pwl]": [0.0, 0.0, 1e-9, 1.2], "@vnone[pwl]": [0.0, 0.0, 1e-9, 1.2]})
+    # the refused change left the source that the deck holds as it was
+    assert spice.command("print @vclk[pwl]") == corners
+    with pytest.raises(SpiceError, match="no list of PWL corners"):
+        spice.alter({"@vclk[pwl]": [0.0, 0.0, 1e-9]})
+    assert spice.command("print @vclk[pwl]") == corners
+
+
+def test_a_run_changes_its_sources_and_loads_in_place_with_no_reset(spice, monkeypatch):
+    simulate(clock_run(), OUTPUTS)
+    sent = []
+    command = spice.command
+    monkeypatch.setattr(spice, "command", lambda text: sent.append(text) or command(text))
+    run = clock_run(stop=2.5e-9)
+    run.loads = {"Q": 7e-15}
+    simulate(run, OUTPUTS)
+    assert not any(text.split()[0] in ("reset", "alterparam") for text in sent)
+    assert f"alter clq = {exact(7e-15)}" in sent
+    print_out = spice.command("print @clq[capacitance]")
+    assert float(print_out[0].split()[-1]) == pytest.approx(7e-15, rel=1e-6, abs=0)

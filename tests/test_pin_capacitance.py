@@ -34,7 +34,7 @@ def average_capacitance(spice, pin):
     biases = np.linspace(0.0, VDD, 25)
     capacitance = []
     for bias in biases:
-        spice.alter({"vbias": bias})
+        spice.alterparam({"vbias": bias})
         spice.command(f"ac lin 1 {frequency} {frequency}")
         current = spice.vector(f"i(v{pin.lower()})")[0]
         spice.command("destroy all")

@@ -102,7 +102,7 @@ def test_a_sample_run_runs_only_the_sample_and_gives_the_cut_of_a_full_run(full)
     for field in ("arcs", "internal_power", "pins", "leakage", "state"):
         assert run[field] == cut[field], field
     names = {name for name, _ in workers.jobs}
-    assert names == {"clock_arcs", "constraint", "pulse_width", "pin_capacitance", "leakage"}
+    assert names == {"clock_arcs", "column_references", "constraint", "pulse_width", "pin_capacitance", "leakage"}
     assert {job[3:5] for name, job in workers.jobs if name == "constraint"} == {("setup", "rise")}
     assert {job[3:5] for name, job in workers.jobs if name == "pulse_width"} == {("CLK", "low")}
     # a sample run's result is its own cut

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import kit, liberty, paths, pending, synthesis
-from .cells import characterize, constraint_bench, definition, kept, offgrid, sample, stability, trials
+from .cells import characterize, constraint_bench, definition, kept, offgrid, references, sample, stability, trials
 from .cells.kinds import CELL_KINDS
 from .cells.sample import SAMPLE_CELL, SAMPLE_TABLES
 from .driver import models as quiet_models
@@ -186,13 +186,22 @@ def main(argv=None):
     criteria = studies.add_parser("definition", help=f"setup and hold of {SAMPLE_CELL} under five pass criteria")
     criteria.add_argument("--build", default="build")
     criteria.set_defaults(handler=definition.main)
-    costs = studies.add_parser("trials", help=f"seconds and time points per trial transient of {SAMPLE_CELL}")
+    costs = studies.add_parser("trials", help="CPU seconds and time points of a fixed list of search trials")
+    costs.add_argument("--cell", action="append", choices=trials.CELLS,
+                       help="a cell of the list, again for more; all of them by default")
+    costs.add_argument("--list", help="write the list of trials to this JSON file and run nothing")
     costs.add_argument("--build", default="build")
     costs.add_argument("--workers", type=int, default=1,
                        help="worker processes; the default of 1 keeps the seconds clear of parallel runs")
     costs.add_argument("--steps", choices=(steps.WINDOWS, steps.FINE), default=steps.WINDOWS,
                        help="step policy of every trial; fine steps every run at its fine cap, as before the windows")
     costs.set_defaults(handler=trials.main)
+    shared = studies.add_parser("references", help="reference runs over whole constraint tables of a flip-flop, "
+                                                   "against the rule that shares them down a column")
+    shared.add_argument("--cell", required=True, choices=[cell for cell in kit.CELLS if cell in CELL_KINDS])
+    shared.add_argument("--build", default="build")
+    shared.add_argument("--workers", type=int, default=pool.workers())
+    shared.set_defaults(handler=references.main)
     policies = studies.add_parser("steps", help=f"fine steps against windows on fixed points of {SAMPLE_CELL} "
                                                 "and on the constraint benches")
     policies.add_argument("--build", default="build")

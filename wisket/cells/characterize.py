@@ -106,7 +106,12 @@ def constraint_tables(kind, cell, corner, netlist):
             def arguments(s, c, guess, check=check, edge=edge):
                 return (cell, corner, netlist, check, edge, s, c, guess)
             function = search if isinstance(kind, Latch) else partial(search, pin=pin)
-            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", function, arguments, index, index)
+            refer = None
+            if constraints.shares_references(kind, pin):
+                def refer(ends, c, check=check, edge=edge, pin=pin):
+                    return (constraints.column_references, (cell, corner, netlist, check, edge, ends, c, pin))
+            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", function, arguments, index, index,
+                              refer)
             grid.group = (pin, related, f"{check}_{closing}")
             grids.append(grid)
     for pin, level, sides in pulses:
@@ -235,9 +240,9 @@ def run_grid(store, workers, grid, refine, voids):
             made_before = before
         if refine:
             grid.refine(workers, kept=None if store is None else keep_round)
-        if isinstance(grid, (SearchGrid, SearchLine)):
-            size = f"{len(grid.slews)} by {len(grid.loads)}" if isinstance(grid, SearchGrid) else f"{len(grid.index)}"
-            print(f"    {grid.name}: {size} points, {grid.runs} runs in {clock.monotonic() - began:.0f} s", flush=True)
+        size = f"{len(grid.index)}" if isinstance(grid, SearchLine) else f"{len(grid.slews)} by {len(grid.loads)}"
+        print(f"    {grid.name}: {size} points, {grid.runs} runs, {grid.reruns} run again with fine steps, "
+              f"in {clock.monotonic() - began:.0f} s", flush=True)
         return grid.state(), grid.runs
 
     runs = kept_table(store, grid.name, start, compute, grid.restore, voids)
@@ -455,7 +460,8 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, ta
 
     groups = {}
     for grid in searches:
-        log.append({"table": grid.name, "runs": grid.runs, "widest_interval_ps": round(grid.widest * 1e12, 3)})
+        log.append({"table": grid.name, "runs": grid.runs, "reruns": grid.reruns,
+                    "widest_interval_ps": round(grid.widest * 1e12, 3)})
         pin, _, timing_type = grid.group
         for miss in grid.misses:
             miss["pending"] = pending.left_out_key(cell, corner, pin, timing_type, grid.table_name)

@@ -4,20 +4,23 @@ A trial is one transient. A capture trial passes when the output reaches the
 captured bit, stays there and arrives no later than the pushout allows over a
 reference run at the long end of the whole bracket. A removal trial passes
 when the output never leaves the rail that the clear or preset holds it at.
-Every search of a grid point ends within 0.5 ps, and the written value is the
-passing end.
+The reference run also sets how far past each input edge the trials step
+finely. Every search of a grid point ends within 0.5 ps, and the written value
+is the passing end.
 """
 
+import math
 from dataclasses import dataclass
 
 from .. import kit
-from ..spice import measure
+from ..spice import measure, steps
 from ..spice.decks import Run, VoidPoint, simulate, void, voltage
 from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time, with_idle
 from . import search
 from .benches import GLITCH_BAND
+from .search import Reference
 from .grid import tolerance
-from .kinds import cell_kind
+from .kinds import Latch, cell_kind
 
 CONSTRAINT_LOAD = 0.001  # pF
 # half width of a bracket around a guess, a little over the error of a neighbour's guess
@@ -28,10 +31,22 @@ GRID_RESOLUTION = 0.5e-12
 # Every trial steps at most 5 ps. A step that follows the ramps moved the edge
 # by up to 1 ps between neighbouring grid points.
 SEARCH_STEP = 5e-12
-# Fine steps run this long past the 80% point of each input edge of a trial.
-# Near the setup edge at 18.6 ps, Q into 1 fF passed 90% at most 0.194 ns after
-# the clock's 50% crossing, and a later output runs the trial again with fine steps.
+# An input edge that an output answers steps finely at least this long past its
+# 80% point. Near the setup edge at 18.6 ps, Q of sg13g2_dfrbp_1 into 1 fF passed
+# 90% at most 0.194 ns after the clock's 50% crossing.
 SEARCH_REACH = 0.25e-9
+# A passing trial may answer up to the pushout later than its reference, with a
+# slower edge, so each edge that an output answered in the reference steps finely
+# in the search's other trials to 1.3 times the reach that it needed there.
+REACH_GROWTH = 1.3
+# A reference steps finely to 0.5 ns past the 50% point of each input edge. The
+# slowest output of the five cells, Q of sg13g2_sdfbbp_1 into 1 fF at 18.6 ps, needs
+# 0.29 ns past the clock's 80% point, where a fixed 0.25 ns ran about 60% of its trials twice.
+REFERENCE_REACH = steps.AfterHalf(0.5e-9, SEARCH_REACH)
+# an unanswered edge steps finely this far past its band, for the cell's inner nodes
+QUIET_REACH = 50e-12
+# references of one column share while their delays stay this close
+SHARED_DELAY = 0.1e-12
 
 
 @dataclass(frozen=True)
@@ -57,6 +72,36 @@ class Pushout:
 
 
 PUSHOUT = Pushout(share=0.10)
+
+
+def trial_reach(run):
+    """The reach of each input edge in a search's trials, from the outputs of its reference run."""
+    vdd = kit.CORNERS[run.corner].vdd
+    try:
+        needed = steps.needed_reaches(run.time, {pin: voltage(run, pin) for pin in run.outputs}, run.waves, vdd)
+    except ValueError as error:
+        raise void(run, str(error)) from None
+    return steps.Reach(QUIET_REACH, tuple(sorted((edge, max(SEARCH_REACH, REACH_GROWTH * reach))
+                                                 for edge, reach in needed.items())))
+
+
+def shared(first, second, limit=SHARED_DELAY):
+    """One reference for a column of a table from those at its two ends, or None where they differ.
+
+    The shared delay is the smaller one, so that no trial passes late on the
+    strength of the other, and each edge takes the longer of its two reaches.
+    """
+    for reference in (first, second):
+        if reference.delay is not None and not math.isfinite(reference.delay) or not reference.reach.valid():
+            raise VoidPoint(f"reference {reference} holds no delay or reach")
+    if (first.delay is None) != (second.delay is None):
+        raise VoidPoint(f"references {first} and {second} of one column differ in kind")
+    reach = first.reach.longer(second.reach)
+    if first.delay is None:
+        return Reference(None, reach)
+    if abs(first.delay - second.delay) > limit:
+        return None
+    return Reference(min(first.delay, second.delay), reach)
 
 
 def captures(run, vdd, output, edge, t_clock, latest=None):
@@ -119,7 +164,8 @@ def forced_bit(kind, pin):
     return 1 if pin == kind.preset else 0
 
 
-def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin=None, state=None):
+def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin=None, state=None,
+                   reach=SEARCH_REACH):
     """Waves of one setup, hold, recovery or removal trial; x is the constrained edge's offset.
 
     state gives the levels of the other mux pins, by default those of the
@@ -178,7 +224,7 @@ def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_c
     stop = max(t_clock + ramp_clock / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
     run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd),
               {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"{check}_{edge}_{pin}",
-              reach=SEARCH_REACH)
+              reach=reach)
     return run, t_clock, expect
 
 
@@ -195,26 +241,37 @@ def clock_time(run, kind, vdd, t_clock, ramp_clock):
     return t
 
 
-def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within=None):
-    """Run the reference at the long end, then search from the guess or over the whole bracket.
+def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within=None, reference=None,
+                holding=False, reach_of=trial_reach):
+    """Run the reference, then search from the guess or over the whole bracket.
 
-    outcome(x, latest) runs one trial and gives whether it passed, its delay
-    and the run. The reference's delay sets the latest delay of every trial.
+    outcome(x, latest, reach) runs one trial and gives whether it passed, its
+    delay and the run. The reference sets the reach of every other trial and,
+    for a check taken on a delay, the latest delay. It runs at the long end,
+    or for a holding check, one that passes while the output stays on its
+    rail, at the short end, where the output switches. A reference given by
+    the caller, shared by the points of a table, takes the place of that run.
     With within, a share of the bound, the search checks a table value given
     as the guess and ends as soon as its bracket is no wider than the
     tolerance of that share either side of it.
     """
+    taken, ends = 0, {}
     try:
-        passed, delay, run = outcome(upper, None)
-        if not passed:
-            raise void(run, f"the long end, {upper:.4g} s, does not pass")
-        latest = None if delay is None else pushout.latest(delay)
+        if reference is None:
+            end = lower if holding else upper
+            passed, delay, run = outcome(end, None, REFERENCE_REACH)
+            if passed == holding:
+                side = "short end" if holding else "long end"
+                raise void(run, f"the {side}, {end:.4g} s, {'passes' if holding else 'does not pass'}")
+            reference = Reference(None if holding else delay, reach_of(run))
+            taken, ends = 1, {"short_end_failed": True} if holding else {"long_end_passed": True}
+        latest = None if reference.delay is None else pushout.latest(reference.delay)
 
         def trial(x):
-            return outcome(x, latest)[0]
+            return outcome(x, latest, reference.reach)[0]
 
         if guess is None:
-            found = search.bisect(trial, lower, upper, resolution, long_end_passed=True)
+            found = search.bisect(trial, lower, upper, resolution, **ends)
         elif within is not None:
             half = tolerance(guess, within)
             found = search.bracket(trial, guess, half, lower, upper, 2 * half * (1 + 1e-9))
@@ -222,14 +279,15 @@ def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within
             found = search.bracket(trial, guess, SEED_HALF_WIDTH, lower, upper, resolution)
     except VoidPoint as error:
         raise VoidPoint(f"{where}: {error}") from None
-    return search.Edge(found.value, found.interval, found.runs + 1)
+    return search.Edge(found.value, found.interval, found.runs + taken)
 
 
-def constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin, state, latest):
+def constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin, state, latest,
+                     reach=SEARCH_REACH):
     """One trial at offset x: whether it passed, the output's delay from the clock edge, and the run."""
     output = kind.outputs[0]
     run, t_clock, expect = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd,
-                                          pin, state)
+                                          pin, state, reach)
     simulate(run, kind.outputs)
     if expect is None:
         rail = vdd * forced_bit(kind, constrained_pin(kind, check, pin))
@@ -238,32 +296,81 @@ def constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp
     return passed, delay, run
 
 
+def holding(check):
+    """A check whose trials pass while the output stays on its rail."""
+    return check == "removal"
+
+
 def constraint(cell, corner, netlist, check, edge, slew_pin, slew_clock, guess=None,
-               resolution=GRID_RESOLUTION, pushout=PUSHOUT, pin=None, within=None):
+               resolution=GRID_RESOLUTION, pushout=PUSHOUT, pin=None, within=None, references=None):
     """Setup or hold of D, SCD or SCE, or recovery or removal of RESET_B or SET_B, against CLK rising.
 
     SCE is searched in both scan states and gives the greater value, with the
-    runs of both searches.
+    runs of both searches. references holds a shared reference for each scan
+    state, or None where a state runs its own.
     """
     kind = cell_kind(cell)
     pin = constrained_pin(kind, check, pin)
     vdd = kit.CORNERS[corner].vdd
     ramp_pin, ramp_clock = ramp_time(slew_pin), ramp_time(slew_clock)
     span = constraint_span(ramp_pin, ramp_clock)
+    states = scan_states(kind, pin)
+    references = (None,) * len(states) if references is None else tuple(references)
+    if len(references) != len(states):
+        raise VoidPoint(f"{len(references)} references for the {len(states)} scan states of {pin}")
 
-    def one(state):
-        def outcome(x, latest):
+    def one(state, reference):
+        def outcome(x, latest, reach):
             return constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin,
-                                    state, latest)
+                                    state, latest, reach)
 
         others = "".join(f", {other} at {level}" for other, level in state.items())
         where = (f"{check} {edge} of {pin}{others} on {cell} at {corner}, "
                  f"slews {slew_pin:.6g} and {slew_clock:.6g} ns")
-        return search_edge(outcome, where, -span, span, guess, resolution, pushout, within)
+        return search_edge(outcome, where, -span, span, guess, resolution, pushout, within, reference,
+                           holding(check))
 
-    edges = [one(state) for state in scan_states(kind, pin)]
+    edges = [one(state, reference) for state, reference in zip(states, references)]
     greatest = max(edges, key=lambda found: found.value)
     return search.Edge(greatest.value, greatest.interval, sum(found.runs for found in edges))
+
+
+def references(cell, corner, netlist, check, edge, slew_pin, slew_clock, pin=None):
+    """The reference of each scan state of a check at one point, each from its own run."""
+    kind = cell_kind(cell)
+    pin = constrained_pin(kind, check, pin)
+    vdd = kit.CORNERS[corner].vdd
+    ramp_pin, ramp_clock = ramp_time(slew_pin), ramp_time(slew_clock)
+    span = constraint_span(ramp_pin, ramp_clock)
+    found = []
+    for state in scan_states(kind, pin):
+        x = -span if holding(check) else span
+        passed, delay, run = constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock,
+                                              vdd, pin, state, None, REFERENCE_REACH)
+        if passed == holding(check):
+            raise void(run, f"the reference of {check} {edge} of {pin} at {x:.4g} s "
+                            f"{'passes' if holding(check) else 'does not pass'}")
+        found.append(Reference(None if holding(check) else delay, trial_reach(run)))
+    return tuple(found)
+
+
+def shares_references(kind, pin):
+    """Whether the points of a table of this pin share one reference per column.
+
+    A latch times its reference from the constrained pin, so it moves with
+    that pin's slew. On SCE, columns whose ends agreed within 0.1 ps held a
+    slew further off, so each point of its tables runs its own.
+    """
+    return not isinstance(kind, Latch) and pin != kind.scan_enable
+
+
+def column_references(cell, corner, netlist, check, edge, ends, slew_clock, pin=None):
+    """The references of one column of a table, for each scan state shared where those at both ends agree.
+
+    ends are the fastest and slowest constrained slews of the table's index.
+    """
+    first, last = (references(cell, corner, netlist, check, edge, slew, slew_clock, pin) for slew in ends)
+    return tuple(shared(a, b) for a, b in zip(first, last))
 
 
 def check_pulse(kind, pin, level):
@@ -274,7 +381,7 @@ def check_pulse(kind, pin, level):
         raise VoidPoint(f"{kind.name} has no pulse width of {pin} {level}")
 
 
-def pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd):
+def pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, reach=SEARCH_REACH):
     """Waves of one pulse width trial, with the output's expected edge and the time it is taken from."""
     check_pulse(kind, pin, level)
     fast = ramp_time(FAST_SLEW)
@@ -306,13 +413,13 @@ def pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd):
     stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
     run = Run(cell, corner, str(netlist), with_idle(kind, waves, vdd),
               {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop, SEARCH_STEP, bench=f"pulse_{pin}_{level}",
-              reach=SEARCH_REACH)
+              reach=reach)
     return run, t_edge, expect
 
 
-def pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest):
+def pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest, reach=SEARCH_REACH):
     """One pulse of the given width: whether it passed, the output's delay, and the run."""
-    run, t_edge, expect = pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd)
+    run, t_edge, expect = pulse_run(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, reach)
     simulate(run, kind.outputs)
     passed, delay = captures(run, vdd, kind.outputs[0], expect, t_edge, latest)
     return passed, delay, run
@@ -326,8 +433,8 @@ def pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
     vdd = kit.CORNERS[corner].vdd
     ramp = ramp_time(slew)
 
-    def outcome(width, latest):
-        return pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest)
+    def outcome(width, latest, reach):
+        return pulse_trial(kind, cell, corner, netlist, pin, level, width, ramp, side, vdd, latest, reach)
 
     where = f"pulse width of {pin} {level} on {cell} at {corner}, slew {slew:.6g} ns, side {side}"
     return search_edge(outcome, where, 0.0, ramp + 2.0e-9, guess, resolution, pushout, within)

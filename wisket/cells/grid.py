@@ -8,9 +8,10 @@ index point where its edges miss, and refinement goes on until no cell misses
 or its axes hold MOST_POINTS points each.
 """
 
-from functools import partial
-
 import numpy as np
+
+from ..spice import steps
+from .search import Reference
 
 ERROR_PCT = 5.0
 ERROR_S = 2e-12
@@ -19,6 +20,13 @@ REFINE_TARGET = 0.5
 MOST_POINTS = 13
 CHECK_SHARES = (0.25, 0.75)
 LINE_SHARES = (0.25, 0.5, 0.75)
+
+
+def counted(function, arguments, keywords=None):
+    """Run one job in a worker, and give its result with the count of its windowed runs that ran twice."""
+    before = steps.reruns
+    result = function(*arguments, **(keywords or {}))
+    return result, steps.reruns - before
 
 
 def interpolate(index_1, index_2, values, x, y):
@@ -110,16 +118,18 @@ class DelayGrid(Rounds):
         self.slews, self.loads = list(slews), list(loads)
         self.values = {}
         self.runs = 0
+        self.reruns = 0
         self.misses = []
 
     def evaluate(self, workers, points):
         points = [p for p in dict.fromkeys(points) if p not in self.values]
         jobs = [(p, job) for p in points for job in self.point(*p)]
-        results = workers.map(self.function, [job for _, job in jobs])
+        results = workers.map(counted, [(self.function, job) for _, job in jobs])
         grouped = {}
-        for (p, _), (entries, runs) in zip(jobs, results):
+        for (p, _), ((entries, runs), reruns) in zip(jobs, results):
             grouped.setdefault(p, []).append(entries)
             self.runs += runs
+            self.reruns += reruns
         for p, entries in grouped.items():
             self.values[p] = self.reduce(entries)
 
@@ -150,8 +160,8 @@ class DelayGrid(Rounds):
 
     def state(self):
         """The finished grid as plain data, to be kept."""
-        return {"slews": list(self.slews), "loads": list(self.loads), "runs": self.runs, "misses": self.misses,
-                "values": [[s, c, entries] for (s, c), entries in self.values.items()]}
+        return {"slews": list(self.slews), "loads": list(self.loads), "runs": self.runs, "reruns": self.reruns,
+                "misses": self.misses, "values": [[s, c, entries] for (s, c), entries in self.values.items()]}
 
     def restore(self, state):
         """Take a kept grid back; one that lacks a point of its own index is refused and leaves the grid as it was."""
@@ -160,9 +170,9 @@ class DelayGrid(Rounds):
         missing = [(s, c) for s in slews for c in loads if (s, c) not in values]
         if missing or not slews or not loads:
             raise ValueError(f"kept grid {self.name} lacks {len(missing)} of its points")
-        runs, misses = int(state["runs"]), list(state["misses"])
+        runs, reruns, misses = int(state["runs"]), int(state["reruns"]), list(state["misses"])
         self.slews, self.loads, self.values = slews, loads, values
-        self.runs, self.misses = runs, misses
+        self.runs, self.reruns, self.misses = runs, reruns, misses
         return self
 
     def round_state(self, failing=None):
@@ -298,13 +308,34 @@ class SearchGrid(DelayGrid):
 
     axes = ("constrained_ns", "related_ns")
 
-    def __init__(self, name, table, function, arguments, index_1, index_2):
+    def __init__(self, name, table, function, arguments, index_1, index_2, refer=None):
         super().__init__(name, function, None, None, index_1, index_2)
         self.table_name = table
         self.arguments = arguments
         self.known = None
         self.widest = 0.0
         self.verified = {}
+        # refer(ends, related) gives the job of one column's shared references, run before its points
+        self.refer = refer
+        self.columns = {}
+
+    def _jobs(self, workers, points, guesses, keywords=None):
+        """Each point's search job, after the shared references of any new column."""
+        if self.refer is not None:
+            new = [c for c in dict.fromkeys(c for _, c in points) if c not in self.columns]
+            ends = (self.slews[0], self.slews[-1])
+            found = workers.map(counted, [self.refer(ends, c) for c in new])
+            for c, (references, reruns) in zip(new, found):
+                self.columns[c] = references
+                self.runs += 2 * len(references)
+                self.reruns += reruns
+        jobs = []
+        for s, c in points:
+            extra = dict(keywords or {})
+            if self.refer is not None:
+                extra["references"] = self.columns[c]
+            jobs.append((self.function, self.arguments(s, c, guesses[(s, c)]), extra))
+        return jobs
 
     def _value(self, i, j):
         return self.values[(self.slews[i], self.loads[j])][self.table_name]
@@ -325,10 +356,11 @@ class SearchGrid(DelayGrid):
 
     def evaluate(self, workers, points, guesses=None):
         points = [p for p in dict.fromkeys(points) if p not in self.values]
-        jobs = [self.arguments(s, c, self.guess(s, c) if guesses is None else guesses[(s, c)]) for s, c in points]
-        for point, found in zip(points, workers.map(self.function, jobs)):
+        guesses = {point: self.guess(*point) for point in points} if guesses is None else guesses
+        for point, (found, reruns) in zip(points, workers.map(counted, self._jobs(workers, points, guesses))):
             self.values[point] = {self.table_name: found.value}
             self.runs += found.runs
+            self.reruns += reruns
             self.widest = max(self.widest, found.interval)
 
     def check(self, workers, points):
@@ -341,10 +373,11 @@ class SearchGrid(DelayGrid):
         expected = {point: self.guess(*point) for point in dict.fromkeys(points)}
         open_points = [point for point, value in expected.items()
                        if point not in self.values and (point, value) not in self.verified]
-        jobs = [self.arguments(s, c, expected[(s, c)]) for s, c in open_points]
+        jobs = self._jobs(workers, open_points, expected, {"within": REFINE_TARGET})
         outside = {}
-        for point, found in zip(open_points, workers.map(partial(self.function, within=REFINE_TARGET), jobs)):
+        for point, (found, reruns) in zip(open_points, workers.map(counted, jobs)):
             self.runs += found.runs
+            self.reruns += reruns
             value, half = expected[point], tolerance(expected[point])
             # a search that never widened ends on the bracket it started from
             holds = found.value <= value + half * (1 + 1e-9) and found.value - found.interval >= value - half * (1 + 1e-9)
@@ -369,15 +402,19 @@ class SearchGrid(DelayGrid):
         return self
 
     def round_state(self, failing=None):
-        # a check already settled costs no runs when it comes again
+        # a check already settled, or a column's references already run, cost no runs when they come again
         verified = [[s, c, value, holds] for ((s, c), value), holds in self.verified.items()]
-        return {**super().round_state(failing), "verified": verified}
+        columns = [[c, [None if reference is None else reference.plain() for reference in references]]
+                   for c, references in self.columns.items()]
+        return {**super().round_state(failing), "verified": verified, "columns": columns}
 
     def restore_round(self, state):
         verified = {((float(s), float(c)), None if value is None else float(value)): bool(holds)
                     for s, c, value, holds in state["verified"]}
+        columns = {float(c): tuple(Reference.read(entry) for entry in references)
+                   for c, references in state["columns"]}
         super().restore_round(state)
-        self.verified = verified
+        self.verified, self.columns = verified, columns
         return self
 
     def fill(self, workers):
@@ -408,6 +445,7 @@ class SearchLine(Rounds):
         self.values = {}
         self.known = None
         self.runs = 0
+        self.reruns = 0
         self.widest = 0.0
         self.misses = []
 
@@ -425,12 +463,14 @@ class SearchLine(Rounds):
 
     def evaluate(self, workers, points):
         points = [x for x in dict.fromkeys(points) if x not in self.values]
-        jobs = [self.arguments(x, side, self.guess(x, side)) for x in points for side in range(self.sides)]
-        found = workers.map(self.function, jobs)
+        jobs = [(self.function, self.arguments(x, side, self.guess(x, side)))
+                for x in points for side in range(self.sides)]
+        found = workers.map(counted, jobs)
         for number, x in enumerate(points):
-            edges = found[number * self.sides:(number + 1) * self.sides]
+            edges = [edge for edge, _ in found[number * self.sides:(number + 1) * self.sides]]
             self.values[x] = tuple(edge.value for edge in edges)
             self.runs += sum(edge.runs for edge in edges)
+            self.reruns += sum(reruns for _, reruns in found[number * self.sides:(number + 1) * self.sides])
             self.widest = max([self.widest] + [edge.interval for edge in edges])
 
     def fill(self, workers):
@@ -442,8 +482,9 @@ class SearchLine(Rounds):
         self.known = list(self.index)
 
     def state(self):
-        return {"index": list(self.index), "known": self.known, "runs": self.runs, "widest": self.widest,
-                "misses": self.misses, "values": [[x, list(edges)] for x, edges in self.values.items()]}
+        return {"index": list(self.index), "known": self.known, "runs": self.runs, "reruns": self.reruns,
+                "widest": self.widest, "misses": self.misses,
+                "values": [[x, list(edges)] for x, edges in self.values.items()]}
 
     def restore(self, state):
         values = {float(x): tuple(float(v) for v in edges) for x, edges in state["values"]}
@@ -452,8 +493,9 @@ class SearchLine(Rounds):
             raise ValueError(f"kept line {self.name} lacks points of its index or sides")
         known = None if state["known"] is None else [float(x) for x in state["known"]]
         runs, widest, misses = int(state["runs"]), float(state["widest"]), list(state["misses"])
+        reruns = int(state["reruns"])
         self.index, self.values, self.known = index, values, known
-        self.runs, self.widest, self.misses = runs, widest, misses
+        self.runs, self.reruns, self.widest, self.misses = runs, reruns, widest, misses
         return self
 
     def round_state(self, progress=None):

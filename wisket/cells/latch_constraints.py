@@ -24,7 +24,7 @@ def latch_span(ramp_pin, ramp_gate):
     return ramp_pin / 2 + ramp_gate / 2 + 0.6e-9
 
 
-def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate, vdd, margin):
+def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate, vdd, margin, reach=SEARCH_REACH):
     """Waves of one trial, the latch open from the start; x is the pin's lead on the closing edge, or its lag.
 
     Returns the run, the pin, its nominal crossing and the level Q starts at.
@@ -53,7 +53,7 @@ def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_g
         raise VoidPoint(f"no latch bench for a {check} check")
     stop = max(t_close + ramp_gate / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
     run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-              SEARCH_STEP, bench=f"latch_{check}_{edge}", reach=SEARCH_REACH)
+              SEARCH_STEP, bench=f"latch_{check}_{edge}", reach=reach)
     return run, pin, t_pin, start
 
 
@@ -79,9 +79,9 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
     margin = latch_span(ramp_pin, ramp_gate) if margin is None else margin
     moves = edge if check in ("setup", "hold") else kind.release
 
-    def outcome(x, latest):
+    def outcome(x, latest, reach):
         run, pin, t_pin, start = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate,
-                                                vdd, margin)
+                                                vdd, margin, reach)
         simulate(run, kind.outputs)
         if check in ("hold", "removal"):
             return holds(run, vdd, "Q", start, after=T_READY), None, run
@@ -90,7 +90,8 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
         return passed, delay, run
 
     where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns"
-    return search_edge(outcome, where, -margin, margin, guess, resolution, pushout, within)
+    return search_edge(outcome, where, -margin, margin, guess, resolution, pushout, within,
+                       holding=check in ("hold", "removal"))
 
 
 def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
@@ -109,7 +110,7 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
     if pin not in (kind.gate, kind.clear):
         raise VoidPoint(f"{cell} has no pulse width on {pin}")
 
-    def outcome(width, latest):
+    def outcome(width, latest, reach):
         # the latch starts open and shuts on the stored bit, 0 for a gate pulse and 1 for a clear pulse
         t_shut = T_READY + fast / 2
         gate = Wave(open_).ramp(t_shut, shut, fast)
@@ -130,7 +131,7 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
                 waves[kind.clear].pulse(t_edge, width, 0.0, ramp)
         stop = t_edge + max(width, 0) + ramp + settle_time(CONSTRAINT_LOAD) + 1.0e-9
         run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-                  SEARCH_STEP, bench=f"latch_pulse_{pin}_{level}", reach=SEARCH_REACH)
+                  SEARCH_STEP, bench=f"latch_pulse_{pin}_{level}", reach=reach)
         simulate(run, kind.outputs)
         passed, delay = captures(run, vdd, "Q", expect, t_edge, latest)
         return passed, delay, run

@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass
 
 from ..spice.decks import VoidPoint
+from ..spice.steps import Reach
 
 RESOLUTION = 1e-12
 
@@ -21,6 +22,25 @@ class Edge:
     value: float
     interval: float
     runs: int
+
+
+@dataclass(frozen=True)
+class Reference:
+    """What a search takes from its reference run: the delay that sets its latest, and the reach of its trials."""
+
+    delay: float | None
+    reach: Reach
+
+    def plain(self):
+        return [self.delay, self.reach.plain()]
+
+    @classmethod
+    def read(cls, entry):
+        """A reference kept as plain data, or None for one that was not shared."""
+        if entry is None:
+            return None
+        delay, reach = entry
+        return cls(None if delay is None else float(delay), Reach.read(reach))
 
 
 def halvings(width, resolution):
@@ -43,12 +63,12 @@ def narrow(trial, x_fail, x_pass, resolution, runs=0):
     return Edge(x_pass, x_pass - x_fail, runs)
 
 
-def bisect(trial, x_fail, x_pass, resolution=RESOLUTION, long_end_passed=False):
+def bisect(trial, x_fail, x_pass, resolution=RESOLUTION, long_end_passed=False, short_end_failed=False):
     """The least passing x between a failing and a passing end, both shown first.
 
-    The caller may have run the long end already as its reference, and says so
-    with long_end_passed. A long end that fails or a short end that passes
-    voids the point.
+    The caller may have run one end already as its reference, and says so
+    with long_end_passed or short_end_failed. A long end that fails or a
+    short end that passes voids the point.
     """
     if not x_fail < x_pass:
         raise ValueError(f"bracket {x_fail!r} to {x_pass!r} is empty")
@@ -57,9 +77,10 @@ def bisect(trial, x_fail, x_pass, resolution=RESOLUTION, long_end_passed=False):
         runs += 1
         if not trial(x_pass):
             raise VoidPoint(f"the long end of the bracket, {x_pass:.4g} s, does not pass")
-    runs += 1
-    if trial(x_fail):
-        raise VoidPoint(f"the short end of the bracket, {x_fail:.4g} s, passes")
+    if not short_end_failed:
+        runs += 1
+        if trial(x_fail):
+            raise VoidPoint(f"the short end of the bracket, {x_fail:.4g} s, passes")
     return narrow(trial, x_fail, x_pass, resolution, runs)
 
 

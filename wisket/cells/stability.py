@@ -43,7 +43,9 @@ def grid_points(netlist):
     for slew, load, clock, data in CLEAR_POINTS:
         listed.append((f"RESET_B arcs at {slew:g} ns, {load * 1e3:g} fF, CLK {clock}, D {data}", "delay",
                        benches.clear_arc, (CELL, CORNER, netlist, slew, load, clock, data)))
-    for (slew, check, edge), found in FOUND_EDGES.items():
+    for (cell, slew, check, edge), found in FOUND_EDGES.items():
+        if cell != CELL or check not in ("setup", "hold", "pulse"):
+            continue
         guess = found * 1e-12
         if check == "pulse":
             name = f"CLK {edge} pulse width at {slew:g} ns"

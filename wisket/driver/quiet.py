@@ -41,7 +41,7 @@ def deck(cell, corner, netlist, level):
 
 def current_at(session, volts):
     """The current that the cell draws from VQ at one voltage, into Q."""
-    session.alter({"vq": volts})
+    session.alterparam({"vq": volts})
     session.command("op")
     try:
         value = session.vector("i(vq)")[0]

@@ -1,8 +1,9 @@
 """Deck templates of one cell and the runs made on them.
 
-A worker loads each cell's deck once and reaches every point by alterparam
-and reset. Every input is a PWL source whose corners are deck parameters, and
-every output carries a load capacitor set the same way.
+A worker loads each cell's deck once and reaches every point by altering its
+sources and loads in place. Every input is a PWL source and every output
+carries a load capacitor, and a run sets the corners of each source and the
+value of each capacitor before its transient.
 """
 
 import functools
@@ -18,7 +19,6 @@ from .. import kit
 from . import pool, steps
 from .ngspice import SpiceError
 
-PWL_POINTS = 12
 # a golden thousandth
 OFF_GRID = (3 - math.sqrt(5)) / 2 * 1e-3
 SPICE_OPTIONS = "reltol=1e-4 method=gear trtol=0.3"
@@ -49,17 +49,9 @@ def build_deck(cell, corner_name, netlist, outputs):
     corner = kit.CORNERS[corner_name]
     ports = subckt_ports(netlist, cell)
     inputs = [p for p in ports if p not in outputs and p not in ("VDD", "VSS")]
-    params, sources, loads = [], [], []
-    for pin in inputs:
-        names = []
-        for index in range(PWL_POINTS):
-            t, v = f"{pin}_t{index}".lower(), f"{pin}_v{index}".lower()
-            params.append(f".param {t}={index}e-12 {v}=0")
-            names.append(f"{{{t}}} {{{v}}}")
-        sources.append(f"V{pin} {pin} 0 pwl({' '.join(names)})")
-    for pin in outputs:
-        params.append(f".param cl_{pin.lower()}=1e-15")
-        loads.append(f"CL{pin} {pin} 0 {{cl_{pin.lower()}}}")
+    # every run sets these in place before its transient
+    sources = [f"V{pin} {pin} 0 pwl(0 0 1e-9 0)" for pin in inputs]
+    loads = [f"CL{pin} {pin} 0 1e-15" for pin in outputs]
     template = string.Template(resources.files("wisket.spice").joinpath("decks/cell.sp").read_text())
     text = template.substitute(
         cell=cell,
@@ -69,7 +61,6 @@ def build_deck(cell, corner_name, netlist, outputs):
         netlist=netlist,
         temp=corner.temp,
         vdd=corner.vdd,
-        params="\n".join(params),
         sources="\n".join(sources),
         loads="\n".join(loads),
         ports=" ".join(ports),
@@ -95,6 +86,7 @@ class Run:
     windows: list = field(default_factory=list, repr=False)
     # nodes inside the cell whose voltages are read with its pins
     probes: tuple = ()
+    outputs: tuple = ()
     # why a windowed run was void and ran again with fine steps
     outside: str | None = None
     time: np.ndarray = field(default=None, repr=False)
@@ -127,19 +119,20 @@ def simulate(run, outputs):
     """Load the cell's deck once per worker, set the point and run one transient."""
     session = pool.session()
     key = (run.cell, run.corner, run.netlist)
-    deck, inputs = build_deck(run.cell, run.corner, run.netlist, tuple(outputs))
+    run.outputs = tuple(outputs)
+    deck, inputs = build_deck(run.cell, run.corner, run.netlist, run.outputs)
     try:
         session.load(key, deck)
     except SpiceError as error:
         raise void(run, str(error)) from None
-    params = {}
+    devices = {}
     for pin in inputs:
         wave = run.waves.get(pin)
         if wave is None:
             raise VoidPoint(f"{run.describe()}: no wave for input {pin}")
-        params.update(wave.params(pin, run.stop))
+        devices[source(pin)] = wave.corners(run.stop)
     for pin in outputs:
-        params[f"cl_{pin.lower()}"] = run.loads.get(pin, 0.0) or 1e-18
+        devices[load(pin)] = run.loads.get(pin, 0.0) or 1e-18
     names = [f"v({p.lower()})" for p in list(inputs) + list(outputs)] + [f"i(v{p.lower()})" for p in inputs]
     names.append("i(vvdd)")
     names += [f"xdut.{node}".lower() for node in run.probes]
@@ -150,7 +143,7 @@ def simulate(run, outputs):
             run.windows = steps.input_windows(run.waves, vdd, run.reach)
         except ValueError as error:
             raise void(run, str(error)) from None
-    _transient(session, run, params, names)
+    _transient(session, run, devices, names)
     if run.windows:
         try:
             steps.require_inside(run.time, {pin: voltage(run, pin) for pin in outputs}, run.windows, vdd)
@@ -159,22 +152,34 @@ def simulate(run, outputs):
             # measured on coarse steps. That run is void and the point runs again at the fine step throughout.
             run.outside, run.windows = str(error), []
             steps.reruns += 1
-            _transient(session, run, params, names)
+            _transient(session, run, devices, names)
     return run
 
 
-def _transient(session, run, params, names):
+def source(pin):
+    return f"@v{pin.lower()}[pwl]"
+
+
+def load(pin):
+    return f"cl{pin.lower()}"
+
+
+def _transient(session, run, devices, names):
     fine = step_cap(run.step)
     largest = step_cap(steps.COARSE_STEP) if run.windows else fine
     try:
-        session.alter(params)
+        session.alter(devices)
         run.time, run.vectors = session.transient(fine, run.stop, largest, names, run.windows, fine)
     except SpiceError as error:
-        raise void(run, f"{error}; parameters {_format(params)}") from None
+        raise void(run, f"{error}; devices {_format(devices)}") from None
 
 
-def _format(params):
-    return " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
+def _format(devices):
+    def text(value):
+        if isinstance(value, (list, tuple)):
+            return "[" + " ".join(f"{v:.6g}" for v in value) + "]"
+        return f"{value:.6g}"
+    return " ".join(f"{name}={text(value)}" for name, value in sorted(devices.items()))
 
 
 def voltage(run, pin):

@@ -2,8 +2,8 @@
 
 One process holds one ngspice instance, because the shared library keeps
 global state and is not reentrant. A Session loads each deck once and then
-moves between points with alterparam and reset, so the model library is read
-once per deck.
+moves between points by altering its sources and loads in place, so the
+model library is read once per deck and no point re-parses it.
 """
 
 import ctypes
@@ -96,6 +96,7 @@ class Session:
         lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         Session._instance = self
         self.current = None
+        self.devices = set()
         self.loads = 0
         self.command("set num_threads=1")
 
@@ -160,7 +161,7 @@ class Session:
             return
         if self.current is not None:
             self.command("remcirc")
-            self.current = None
+            self.current, self.devices = None, set()
         self._take_lines()
         lines = [line.encode() for line in deck_lines] + [b".end", None]
         array = (ctypes.c_char_p * len(lines))(*lines)
@@ -170,12 +171,41 @@ class Session:
         if status != 0 or errors:
             raise SpiceError(f"deck {key} did not load: " + " | ".join(errors or printed[-5:]))
         self.current = key
+        # devices of the deck itself, those that alter may reach
+        self.devices = {line.split()[0].lower() for line in deck_lines
+                        if line.split() and line.split()[0][0].isalpha()}
         self.loads += 1
 
-    def alter(self, params):
+    def alterparam(self, params):
+        """Set deck parameters; the reset that makes them take re-parses the whole deck."""
         for name, value in params.items():
             self.command(f"alterparam {name}={exact(value)}")
         self.command("reset")
+
+    def alter(self, devices):
+        """Change devices of the loaded circuit in place, with no reset.
+
+        A value that is a sequence sets the PWL corners of a source named
+        @vNAME[pwl], a number sets the value of a device such as a capacitor.
+        Every change is checked before the first is made, so a refused one
+        leaves the circuit as it was.
+        """
+        if self.current is None:
+            raise SpiceError("nothing to alter: no deck is loaded")
+        commands = []
+        for name, value in devices.items():
+            if isinstance(value, (list, tuple)):
+                if not value or len(value) % 2:
+                    raise SpiceError(f"{name}: {len(value)} numbers are no list of PWL corners")
+                commands.append(f"alter {name} = [ {' '.join(exact(v) for v in value)} ]")
+            else:
+                commands.append(f"alter {name} = {exact(value)}")
+        for name in devices:
+            device = name[1:].split("[", 1)[0] if name.startswith("@") else name
+            if device.lower() not in self.devices:
+                raise SpiceError(f"the deck {self.current} has no device {device}")
+        for text in commands:
+            self.command(text)
 
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())

@@ -3,6 +3,7 @@
 import multiprocessing
 import os
 import shutil
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -41,24 +42,32 @@ def session():
     return _session
 
 
+def cores():
+    """The cores that this process may run on."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def workers():
-    """One worker per core this process may run on, or WISKET_WORKERS."""
-    return int(os.environ.get("WISKET_WORKERS", 0)) or len(os.sched_getaffinity(0)) or 1
+    """One worker per core this process may run on, or WISKET_WORKERS if that is fewer."""
+    asked = int(os.environ.get("WISKET_WORKERS", 0))
+    return min(asked, cores()) if asked > 0 else cores()
 
 
 class Pool:
     """A fixed set of workers; jobs are module-level functions with picklable arguments.
 
-    A fresh pool starts a new process, session and run folder for every job,
-    so that no job runs after another in the same session.
+    A pool never starts more workers than its process has cores. It keeps its
+    run folders in a folder of its own under root, which it removes when it
+    closes, so two flows started on one root neither share nor wipe a run
+    folder. A fresh pool starts a new process, session and run folder for
+    every job, so that no job runs after another in the same session.
     """
 
     def __init__(self, root="build/run", count=None, kit_name=kit.KIT, fresh=False):
-        self.root = Path(root).resolve()
-        self.count = count or workers()
-        if self.root.exists():
-            shutil.rmtree(self.root)
-        self.root.mkdir(parents=True)
+        self.count = min(count or workers(), cores())
+        parent = Path(root).resolve()
+        parent.mkdir(parents=True, exist_ok=True)
+        self.root = Path(tempfile.mkdtemp(prefix=f"pool{os.getpid()}.", dir=parent))
         context = multiprocessing.get_context("spawn")
         counter = context.Value("i", 0)
         self._executor = ProcessPoolExecutor(
@@ -81,6 +90,7 @@ class Pool:
 
     def close(self):
         self._executor.shutdown(wait=True, cancel_futures=True)
+        shutil.rmtree(self.root, ignore_errors=True)
 
     def __enter__(self):
         return self

@@ -8,6 +8,9 @@ window is read from the output waves after the run. A run where one did not
 is void, and decks.simulate runs that point again at the fine step throughout.
 """
 
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import measure
@@ -35,6 +38,12 @@ def edge_window(t_start, v_start, t_end, v_end, vdd, reach):
         raise ValueError(f"a reach of {reach!r} s holds no output edge")
     if not t_end > t_start or v_end == v_start:
         raise ValueError(f"the segment from {t_start!r} s to {t_end!r} s has no edge")
+    first, last = band(t_start, v_start, t_end, v_end, vdd)
+    return max(first - LEAD, 0.0), last + reach
+
+
+def band(t_start, v_start, t_end, v_end, vdd):
+    """Where one straight segment lies between 20% and 80% of VDD, or all of it where it never gets there."""
     low, high = (level * vdd for level in BAND)
 
     def at(level):
@@ -44,16 +53,87 @@ def edge_window(t_start, v_start, t_end, v_end, vdd, reach):
     first, last = max(first, t_start), min(last, t_end)
     if first > last:
         first, last = t_start, t_end
-    return max(first - LEAD, 0.0), last + reach
+    return first, last
+
+
+@dataclass(frozen=True)
+class Reach:
+    """The reach of each input edge, named by its pin and its count on that pin; every other edge takes rest."""
+
+    rest: float
+    edges: tuple = ()
+
+    def of(self, edge):
+        return dict(self.edges).get(edge, self.rest)
+
+    def at(self, edge, segment, vdd):
+        return self.of(edge)
+
+    @property
+    def longest(self):
+        return max([self.rest] + [reach for _, reach in self.edges])
+
+    def valid(self):
+        reaches = [self.rest] + [reach for _, reach in self.edges]
+        return all(isinstance(reach, (int, float)) and math.isfinite(reach) and reach > 0 for reach in reaches)
+
+    def longer(self, other):
+        """Each edge at the longer reach of two."""
+        named = dict(self.edges)
+        for edge, reach in other.edges:
+            named[edge] = max(named.get(edge, self.rest), reach)
+        for edge in set(named) - {edge for edge, _ in other.edges}:
+            named[edge] = max(named[edge], other.rest)
+        return Reach(max(self.rest, other.rest), tuple(sorted(named.items())))
+
+    def plain(self):
+        return [self.rest, [[pin, number, reach] for (pin, number), reach in self.edges]]
+
+    @classmethod
+    def read(cls, entry):
+        rest, edges = entry
+        return cls(float(rest), tuple(sorted(((str(pin), int(number)), float(reach)) for pin, number, reach in edges)))
+
+
+@dataclass(frozen=True)
+class AfterHalf:
+    """A reach that runs to a fixed time after each edge's 50% crossing, and at least least past its 80% point.
+
+    An output answers an edge some delay after its 50% crossing, so a slow
+    edge, whose 80% point comes long after, needs no more than the least.
+    """
+
+    delay: float
+    least: float
+
+    def at(self, edge, segment, vdd):
+        t_start, v_start, t_end, v_end = segment
+        half = t_start + (0.5 * vdd - v_start) / (v_end - v_start) * (t_end - t_start)
+        _, last = band(*segment, vdd)
+        return max(self.least, half + self.delay - last)
+
+
+def input_edges(waves):
+    """Each segment of the input waves that changes level, named (pin, count) with its ends."""
+    found = []
+    for pin, wave in waves.items():
+        count = 0
+        for (t_start, v_start), (t_end, v_end) in zip(wave.points, wave.points[1:]):
+            if v_end != v_start:
+                found.append(((pin, count), (t_start, v_start, t_end, v_end)))
+                count += 1
+    return found
 
 
 def input_windows(waves, vdd, reach):
-    """Fine windows of every edge of the input waves, merged where they meet."""
+    """Fine windows of every edge of the input waves, merged where they meet.
+
+    reach is one reach for every edge, or a Reach or AfterHalf that gives each edge its own.
+    """
     spans = []
-    for wave in waves.values():
-        for (t_start, v_start), (t_end, v_end) in zip(wave.points, wave.points[1:]):
-            if v_end != v_start:
-                spans.append(edge_window(t_start, v_start, t_end, v_end, vdd, reach))
+    for edge, segment in input_edges(waves):
+        own = reach.at(edge, segment, vdd) if isinstance(reach, (Reach, AfterHalf)) else reach
+        spans.append(edge_window(*segment, vdd, own))
     merged = []
     for start, end in sorted(spans):
         if merged and start <= merged[-1][1]:
@@ -105,6 +185,34 @@ def require_inside(time, outputs, windows, vdd):
                 where = (f"past the end of its fine window at {held[0][1]:.6g} s" if held
                          else "outside every fine window")
                 raise ValueError(f"{name} switches from {start:.6g} to {end:.6g} s, {where}")
+
+
+def needed_reaches(time, outputs, waves, vdd):
+    """The reach that each input edge needs for every switching stretch of the outputs to lie in a window.
+
+    Each stretch needs the window of one input edge that opens before the
+    stretch starts to reach its end, and takes the edge among those that ends
+    last. An edge that no stretch needs is left out. An output that switches
+    before any input edge opens a window is refused, since no reach holds it.
+    """
+    edges = []
+    for edge, segment in input_edges(waves):
+        first, last = edge_window(*segment, vdd, reach=1.0)
+        edges.append((edge, first, last - 1.0))
+    needed = {}
+    for name, wave in outputs.items():
+        for start, end in switching(time, wave, vdd):
+            opened = [(last, edge) for edge, first, last in edges if first <= start]
+            if not opened:
+                raise ValueError(f"{name} switches from {start:.6g} to {end:.6g} s, before any input edge")
+            last, edge = max(opened)
+            needed[edge] = max(needed.get(edge, 0.0), end - last)
+    return needed
+
+
+def needed_reach(time, outputs, waves, vdd):
+    """The one reach that every edge would need; a run whose outputs never leave their rails needs none."""
+    return max(needed_reaches(time, outputs, waves, vdd).values(), default=0.0)
 
 
 def under(chosen, function, *args, **keywords):

@@ -1,7 +1,7 @@
 """Straight-ramp input waves and the time steps tied to them."""
 
 from .. import kit
-from .decks import PWL_POINTS, VoidPoint
+from .decks import VoidPoint
 
 FAST_SLEW = kit.SLEW_INDEX[0]
 
@@ -43,18 +43,16 @@ class Wave:
         self.points += [(start, base), (t50 + width / 2, top), (t50 + width + ramp / 2, base)]
         return self
 
-    def params(self, pin, stop):
-        if len(self.points) > PWL_POINTS:
-            raise VoidPoint(f"{pin} needs {len(self.points)} PWL corners, the deck has {PWL_POINTS}")
+    def corners(self, stop):
+        """The PWL corners as one flat list of times and levels.
+
+        A wave that holds its level gets a second corner past the stop, since
+        a PWL source takes at least two.
+        """
         points = list(self.points)
-        # unused corners wait past the stop time, where they set no breakpoint
-        while len(points) < PWL_POINTS:
+        if len(points) < 2:
             points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))
-        values = {}
-        for index, (t, v) in enumerate(points):
-            values[f"{pin}_t{index}".lower()] = t
-            values[f"{pin}_v{index}".lower()] = v
-        return values
+        return [number for point in points for number in point]
 
 
 def ramp_time(slew_ns):

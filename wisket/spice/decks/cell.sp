@@ -3,7 +3,6 @@
 .include "$netlist"
 .temp $temp
 .param vdd=$vdd
-$params
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 $sources

@@ -2,7 +2,7 @@
 
 Static timing treats the net that a cell drives as one capacitor. It looks up delay and slew in the driver's table at that load and passes the slew on to the next stage. wisket measures how far that holds when the net is a distributed RC line with a switching neighbour, on IHP SG13G2, for nets that the kit's flip-flops and latches drive and receive. Every number comes from our own ngspice runs on the kit's transistor netlists, extracted from its layout.
 
-The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. sg13g2_sdfbbp_1 has its delays, pulse widths, pin capacitances, energy and leakage, while its setup, hold, recovery and removal tables are still being characterised, and signoff/pending lists each of them. The study's 24 coupled RC nets at tt stand in tests/cases/, each a victim and an aggressor line in SPICE, in detailed SPEF and in reduced SPEF, with layer RC from the kit's Magic extraction rules. The reduced nets hold each line's quiet neighbour through its driver's quiet Q, from models/quiet_tt.json. OpenSTA times every case's whole paths with our Liberty under lumped_cap, dmp_ceff_elmore and arnoldi, and doc/results.rst sets each against transistor level. The ss and ff corners, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
+The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. sg13g2_sdfbbp_1 has its delays, pulse widths, pin capacitances, energy and leakage, while its setup, hold, recovery and removal tables are still being characterised, and signoff/pending lists each of them. The study's 24 coupled RC nets at tt stand in tests/cases/, each a victim and an aggressor line in SPICE, in detailed SPEF and in reduced SPEF, with layer RC from the kit's Magic extraction rules. The reduced nets hold each line's quiet neighbour through its driver's quiet Q, from models/quiet_tt.json. OpenSTA times every case's whole paths with our Liberty under lumped_cap, dmp_ceff_elmore and arnoldi, and wisket results (Whole timed paths) sets each against transistor level. The ss and ff corners, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
 
 ## Commands
 
@@ -31,4 +31,4 @@ The work names InSpice as a way into ngspice. The package index serves it only a
 
 ## Documents
 
-doc/design.rst describes the design as built, with the measured run counts and times. doc/results.rst gives the study's figures with the run that made them. doc/design_review.rst keeps the review findings and what covers each.
+doc/design.rst, wisket design as built, describes the design and the figures that justify it. doc/runs.rst, wisket runs, logs the runs behind those figures by date, with their commits, workers, run counts and times. doc/results.rst, wisket results, gives the study's figures with the run that made them. doc/design_review.rst, Design review, keeps the review findings and what covers each.
