@@ -116,7 +116,7 @@ Step windows
 
 Search trials and delay runs spend their fine steps only where the cell switches. Each edge of an input opens a window that starts 20 ps before the input passes 20% of VDD and ends a reach after it passes 80%. A pulse too narrow to reach that band opens its window over its whole ramp. For a delay run the reach is the settle time of the load, 0.4 ns and 10 ps per fF, which also spaces the events of the delay benches.
 
-A search takes the reach of its trials from its own reference run. The reference steps finely to 0.5 ns past the 50% point of each input edge, and at least 0.25 ns past its 80% point, which holds the slowest output of the five cells, and ``steps.needed_reaches`` then reads from its outputs which input edges they answered and how far past each edge's 80% point they stayed away from their rails. In the other trials of the search an edge that an output answered steps finely to 1.3 times that, and never less than 0.25 ns, since a passing trial may answer up to the pushout later than its reference and with a slower edge. An edge that no output answered, such as the release of the clear or a falling clock, steps finely only 50 ps past its band, for the cell's inner nodes. The least reach of 0.25 ns comes from sg13g2_dfrbp_1, whose Q into 1 fF passed 90% at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials at 18.6 ps. Q of sg13g2_sdfbbp_1 reaches 90% about 0.29 ns past the clock's 80% point, so with a fixed reach of 0.25 ns for every edge about 60% of that cell's trials ran twice (design review C8). An edge keeps its name, its pin and its count on that pin, from the reference to the trials, since every trial of a search drives the same edges in the same order and moves only their times, or at a pulse width of zero leaves the pulse out.
+A search takes the reach of its trials from its own reference run. The reference steps finely to 0.5 ns after the 50% crossing of each input edge, and at least 50 ps past its 80% point, which holds the slowest output of the five cells. ``steps.answers`` then reads from its outputs which input edges they answered and how long after each edge's 50% crossing they stayed away from their rails. In the other trials of the search an edge that an output answered steps finely to 1.3 times as long after its 50% crossing, since a passing trial may answer up to the pushout later than its reference and with a slower edge. An edge that no output answered, such as the release of the clear or a falling clock, steps finely only 50 ps past its band, for the cell's inner nodes. Q of sg13g2_sdfbbp_1 reaches 90% about 0.29 ns past the clock's 80% point at 18.6 ps, so with a fixed reach of 0.25 ns for every edge about 60% of that cell's trials ran twice (design review C8). A trial run on its own, outside a search, keeps 0.25 ns past every edge's 80% point, which held Q of sg13g2_dfrbp_1 into 1 fF, at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials at 18.6 ps. An edge keeps its name, its pin and its count on that pin, from the reference to the trials, since every trial of a search drives the same edges in the same order and moves only their times, or at a pulse width of zero leaves the pulse out.
 
 Inside a window ngspice steps at most the run's fine step, and outside at most 100 ps, both times the golden factor of ``decks.step_cap``. A step outside a window may reach at most one fine step into the next window. The truncation controls stay as they were. The pin capacitance, leakage and clear and preset runs keep the fine step throughout.
 
@@ -220,7 +220,7 @@ Searches
 
 A constraint's whole bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width's runs from zero to the ramp plus 2 ns. Every search first runs its reference, which sets the latest delay of its trials and their reach. For a check taken on a delay that is the long end of the whole bracket, which must pass. A removal trial passes while Q holds its rail, so its long end shows no output edge to take a reach from, and its reference is the short end instead, where the clock still captures and which must fail. The first point of a table then searches the whole bracket. Every other point starts from a guess, a bracket 8 ps to either side of it. On the first fill of a table the guess is the sum of the two neighbours before the point less the one across, or the one neighbour on the edge of the table, and a point between the grid takes the interpolated table. An end of the bracket that does not hold moves outwards by twice the bracket, so a guess that is far off costs two runs for each doubling. A short end that passes at the limit of the whole bracket voids the point.
 
-The points of a flip-flop's table share one reference for each related slew and scan state. Before the first point of a column runs, the references at the fastest and slowest constrained slew of the index run, and where their delays agree within 0.1 ps every point of the column takes the smaller delay and the longer reach of the two and runs no reference of its own. Where they differ, each point runs its own. A shared reference has shown neither end of a bracket, so a first point that searches the whole bracket runs both. The shared references are kept with each round of a refined table. ``wisket study references`` runs the reference at all 49 points of every setup, hold, recovery and removal table of a flip-flop. On sg13g2_dfrbp_1 and sg13g2_dfrbp_2 no column that the rule shares held a slew further than 0.1 ps from the shared delay. On sg13g2_sdfbbp_1 two columns of SCE did, by 0.111 and 0.108 ps at the 18.6 ps clock, so the tables of SCE keep one reference per point. A latch times its reference from the constrained pin, which moves with that pin's slew, so a latch shares none (wisket runs, 21 December 2026, reference runs over whole tables).
+The points of some tables share one reference for each related slew and scan state. ``wisket study references`` runs the reference at all 49 points of every setup, hold, recovery and removal table of a flip-flop, and ``--write`` keeps in models/shared_references_tt.json the tables whose reference delays stay within 0.1 ps over the constrained slews in every column, and every removal table, whose references carry only a reach. On sg13g2_dfrbp_1 that is the setup of D rising, the hold of D falling and the recovery and removal of RESET_B, on sg13g2_dfrbp_2 the setup of D rising and the recovery and removal of RESET_B, and on sg13g2_sdfbbp_1 only the two removal tables. Elsewhere the delays spread up to 0.51 ps, and each point keeps its own reference (wisket runs, 21 December 2026, reference runs over whole tables). In a listed table the references at the fastest and slowest constrained slew run before the first point of a column, and where their delays agree within 0.1 ps every point of the column takes the smaller delay and the later reach of the two and runs no reference of its own. The ends alone are not enough. Without the list they would have shared a column of the hold of D falling on sg13g2_dfrbp_2 in which a slew lay 0.105 ps from the shared delay. A shared reference has shown neither end of a bracket, so a first point that searches the whole bracket runs both. The shared references are kept with each round of a refined table. A latch times its reference from the constrained pin, which moves with that pin's slew, so a latch shares none, and a corner with no list shares none either.
 
 Inside the bracket each trial halves it. Every grid search ends with a bracket of at most 0.5 ps and writes its passing end, and the halvings follow from the bracket and the resolution, so the runs are bounded by count. We also tried a pair of trials a quarter picosecond to either side of where the delays of the two ends put the edge, by false position. In two characterisations, one with each way, the five constraint tables that both finished took 5,394 runs by false position against 5,303 by halving, and the pulse widths 451 against 464 (wisket runs, 19 December 2026, false position against halving). The delay flattens or turns sharply near the edge, so the pair seldom straddles it, and the searches halve.
 

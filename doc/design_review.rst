@@ -415,18 +415,18 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - C8
      - The 16 setup, hold, recovery and removal tables of sg13g2_sdfbbp_1 refined for 3.5 hours on 8 workers and finished 3. Q of this cell reaches 90% about 0.29 ns past the clock's 80% point at 18.6 ps, past the fixed 0.25 ns fine-step reach, so about 60% of its trials were void on coarse steps and ran a second transient. Every run also re-parsed its deck on a reset, and the run shared its 8 cores with two more flows and CI.
      - high
-     - Each input edge of a search's trials steps finely as far as its reference run's outputs needed past that edge, times 1.3 and at least 0.25 ns, and an edge that no output answered 50 ps (E4, E5). Runs alter their sources and loads in place with no reset. The points of a flip-flop's table share one reference per related slew and scan state where the references at the ends of the constrained index agree within 0.1 ps (E2). A pool never starts more workers than its cores and keeps its run folders under a folder of its own (E3, E6). The 16 tables come in the next repair, and each stands in signoff/pending under its left_out row meanwhile.
-     - tests/test_steps.py (an output edge just inside its reach runs once and one just past it runs again and is counted, on a transistor-level run and on made-up waves, each edge's own reach). tests/test_ngspice.py (an alter of a source that the deck lacks fails and changes nothing, and a run sends no reset). tests/test_history.py (one session against fresh ones with runs altered in place). tests/test_constraints.py (references that differ by 0.1 ps share and just past it do not, in either order). tests/test_pool.py (a flow given two cores starts two workers, and two flows side by side keep their own run folders). ``wisket study trials`` against the code of 5ac7e89 under ``farm-bench``, in wisket runs (21 December 2026, the trials of sg13g2_sdfbbp_1 against 5ac7e89).
+     - Each input edge of a search's trials steps finely as long after its 50% crossing as its reference run's outputs answered it, times 1.3, and an edge that no output answered 50 ps past its band (E4, E5). Runs alter their sources and loads in place with no reset. The points of a table whose references stay within 0.1 ps over its whole index share one reference per related slew and scan state (E2). A pool never starts more workers than its cores and keeps its run folders under a folder of its own (E3, E6). The 16 tables come in the next repair, and each stands in signoff/pending under its left_out row meanwhile.
+     - tests/test_steps.py (an output edge just inside its reach runs once and one just past it runs again and is counted, on a transistor-level run and on made-up waves). tests/test_ngspice.py (an alter of a source that the deck lacks fails and changes nothing, and a run sends no reset). tests/test_history.py (one session against fresh ones with runs altered in place). tests/test_constraints.py (references that differ by 0.1 ps share and just past it do not, in either order). tests/test_pool.py (a flow given two cores starts two workers, and two flows side by side keep their own run folders). ``wisket study trials`` against the code of 5ac7e89 under ``farm-bench``, in wisket runs (21 December 2026, the trials of both cells against 5ac7e89).
    * - E1
      - A removal trial passes while Q holds its rail, so the reference at the long end of its bracket shows no output edge, and a reach read from it would leave every failing trial, whose Q does switch, to run twice.
      - medium
      - A holding check, the removal of a flip-flop and the hold and removal of a latch, takes its reference at the short end, where the output switches and which must fail. The long end is then shown as the bisection's first trial.
      - tests/test_constraints.py (a holding search runs its reference at the short end, and one that passes there is void).
    * - E2
-     - The rule that shares a column's reference when its two ends agree within 0.1 ps shared two columns of SCE on sg13g2_sdfbbp_1 in which a slew inside lay 0.111 and 0.108 ps from the shared delay.
-     - low
-     - The tables of SCE keep one reference per point, as a latch's do. On sg13g2_dfrbp_1, sg13g2_dfrbp_2 and the other pins of sg13g2_sdfbbp_1 no shared column held a slew further off.
-     - ``wisket study references`` on the three flip-flops, in wisket runs (21 December 2026, reference runs over whole tables). tests/test_references.py (a column just past the limit, the smaller end in either order, garbled and mixed columns, and the tables that keep one reference per point).
+     - The rule that shares a column's reference when its two ends agree within 0.1 ps shared columns in which a slew inside lay further off: on the first measurement two columns of SCE on sg13g2_sdfbbp_1, 0.111 and 0.108 ps from the shared delay, and once the references stepped to 0.5 ns after the 50% crossing, a column of the hold of D falling on sg13g2_dfrbp_2, 0.105 ps off. The spreads lie near the limit and move with the step windows.
+     - medium
+     - A table shares only where the references over its whole index stay within 0.1 ps in every column, as measured and written to models/shared_references_tt.json, and then only where its ends agree too. Every other table, and every table of a latch or of a corner with no list, keeps one reference per point.
+     - ``wisket study references --write`` on the three flip-flops, in wisket runs (21 December 2026, reference runs over whole tables). tests/test_references.py (a table just past the limit in either order, a column whose middle lies past it, garbled and mixed columns and lists, and only listed tables sharing).
    * - E3
      - Every pool emptied its whole root when it started, and the characterisation's root build/run held the roots of the quiet Q, off-grid and path runs, so any of them started beside a characterisation wiped the other's run folders.
      - medium
@@ -435,13 +435,13 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - E4
      - A reference run at the least reach of 0.25 ns ran twice in every search of sg13g2_sdfbbp_1, one trial in three of the fixed list.
      - low
-     - A reference steps finely 0.5 ns past each input edge, past the 0.29 ns that the slowest output of the five cells needs.
-     - ``wisket study trials``, which counts the runs that ran again, in wisket runs (21 December 2026, the trials of sg13g2_sdfbbp_1 against 5ac7e89).
+     - A reference steps finely to 0.5 ns after the 50% crossing of each input edge, past the 0.30 ns at which the slowest output of the five cells settles, and at least 50 ps past its 80% point.
+     - ``wisket study trials``, which counts the runs that ran again, in wisket runs (21 December 2026, the trials of both cells against 5ac7e89).
    * - E5
      - With one reach for every input edge, the release of the clear and the falling clock, which no output answers, stepped finely for as long as the capturing edge, about a third of the time points of a fast trial of sg13g2_sdfbbp_1.
      - low
-     - Each input edge takes its own reach from the reference, 50 ps past its band for an edge that no output answered.
-     - tests/test_steps.py (each edge needs the reach of the outputs that answer it, quiet edges close 10 ps past their band on made-up waves). tests/test_constraints.py (the reference of a setup trial of sg13g2_sdfbbp_1 names only the capturing clock edge, and its trial runs once with fewer points).
+     - Each input edge takes its own reach from the reference: an answered edge steps finely to 1.3 times as long after its 50% crossing as its answer took, and an edge that no output answered 50 ps past its band.
+     - tests/test_steps.py (each edge's answer by hand, the edge that takes a stretch in either order, quiet edges closing 10 ps past their band, a slow edge keeping its least past its 80% point). tests/test_constraints.py (the reference of a setup trial of sg13g2_sdfbbp_1 names only the capturing clock edge, and its trial runs once with fewer points).
    * - E6
      - A pool asked for more workers than its cores, through --workers or WISKET_WORKERS, started them all.
      - low

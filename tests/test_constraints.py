@@ -347,16 +347,6 @@ def test_two_references_share_at_a_tenth_of_a_picosecond_apart_and_not_just_past
         assert co.shared(first, second) is None
 
 
-def test_a_shared_reach_takes_the_longer_of_each_edge_and_of_the_rest():
-    one, other = reach(50e-12, CLK=0.40e-9, D=0.30e-9), reach(60e-12, CLK=0.38e-9, RESET_B=0.26e-9)
-    for first, second in ((one, other), (other, one)):
-        longer = first.longer(second)
-        assert longer.rest == 60e-12
-        assert dict(longer.edges) == {("CLK", 0): 0.40e-9, ("D", 0): 0.30e-9, ("RESET_B", 0): 0.26e-9}
-        assert longer.of(("CLK", 1)) == 60e-12 and longer.longest == 0.40e-9
-    assert Reach.read(one.plain()) == one
-
-
 def test_holding_references_share_their_longer_reach_and_mixed_or_garbled_ones_fail():
     short, long = reach(50e-12, CLK=0.3e-9), reach(50e-12, CLK=0.35e-9)
     assert co.shared(co.Reference(None, short), co.Reference(None, long)) == co.Reference(None, long)
@@ -431,10 +421,11 @@ def test_the_reach_of_a_reference_run_on_the_scan_cell_holds_its_late_q_on_the_e
                                              VDD, "D", {}, None, co.REFERENCE_REACH)
     assert passed and delay > co.SEARCH_REACH and run.outside is None
     found = co.trial_reach(run)
-    # the first clock edge stores the 0 that the clear left, so Q answers only the capturing edge, 0.29 ns late
+    # the first clock edge stores the 0 that the clear left, so Q answers only the capturing edge, 0.3 ns late
     assert {edge for edge, _ in found.edges} == {("CLK", 2)}
-    assert found.of(("CLK", 2)) / co.REACH_GROWTH > co.SEARCH_REACH
-    assert found.of(("CLK", 0)) == found.of(("CLK", 1)) == found.of(("RESET_B", 0)) == co.QUIET_REACH
+    assert found.after(("CLK", 2)) / co.REACH_GROWTH > 0.29e-9
+    assert found.after(("CLK", 0)) is found.after(("CLK", 1)) is found.after(("RESET_B", 0)) is None
+    assert found.rest == co.QUIET_REACH
     again = co.constraint_trial(SCAN, SCAN_CELL, "tt", SCAN_NETLIST, "setup", "rise", span, ramp, ramp, VDD, "D", {},
                                 None, found)[2]
     assert again.outside is None and again.windows

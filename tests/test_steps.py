@@ -90,42 +90,46 @@ def test_a_window_just_too_short_to_hold_an_edge_is_refused():
         steps.require_inside(time, {"Q": early}, windows, VDD)
 
 
-def test_the_needed_reach_runs_from_the_80_percent_point_of_the_edge_to_the_output_at_90_percent():
+def test_an_answer_runs_from_the_50_percent_point_of_the_edge_to_the_output_at_90_percent():
     time = np.linspace(0, 4e-9, 40001)
     clock = Wave(0.0).ramp(1.05e-9, VDD, 0.1e-9)
     q = edge(time, 1.3e-9, 1.4e-9)
-    # by hand: CLK passes 80% at 1.08 ns and Q reaches 90% at 1.4 ns
-    needed = steps.needed_reach(time, {"Q": q}, {"CLK": clock}, VDD)
-    assert needed == pytest.approx(0.32e-9, abs=1e-13)
-    steps.require_inside(time, {"Q": q}, steps.input_windows({"CLK": clock}, VDD, needed + 1e-13), VDD)
+    # by hand: CLK passes 50% at 1.05 ns and Q reaches 90% at 1.4 ns
+    found = steps.answers(time, {"Q": q}, {"CLK": clock}, VDD)
+    assert found.keys() == {("CLK", 0)} and found[("CLK", 0)] == pytest.approx(0.35e-9, abs=1e-13)
+    held = steps.Reach(1e-12, ((("CLK", 0), 0.35e-9 + 1e-13),))
+    steps.require_inside(time, {"Q": q}, steps.input_windows({"CLK": clock}, VDD, held), VDD)
+    short = steps.Reach(1e-12, ((("CLK", 0), 0.35e-9 - 1e-12),))
     with pytest.raises(ValueError, match="past the end of its fine window"):
-        steps.require_inside(time, {"Q": q}, steps.input_windows({"CLK": clock}, VDD, needed - 1e-12), VDD)
+        steps.require_inside(time, {"Q": q}, steps.input_windows({"CLK": clock}, VDD, short), VDD)
 
 
-def test_the_needed_reach_takes_the_input_edge_that_ends_last_before_the_output_in_either_order():
+def test_a_stretch_goes_to_the_edge_whose_80_percent_point_comes_last_in_either_order():
     time = np.linspace(0, 4e-9, 40001)
     slow = Wave(0.0).ramp(1.2e-9, VDD, 0.4e-9)
     fast = Wave(VDD).ramp(1.2e-9, 0.0, 0.02e-9)
     q = edge(time, 1.5e-9, 1.6e-9)
-    # the slow edge passes 80% at 1.32 ns, the fast one at 1.204 ns
+    # the slow edge passes 80% at 1.32 ns, the fast one at 1.204 ns, and both pass 50% at 1.2 ns
     for waves in ({"CLK": slow, "D": fast}, {"D": fast, "CLK": slow}):
-        assert steps.needed_reach(time, {"Q": q}, waves, VDD) == pytest.approx(0.28e-9, abs=1e-13)
-    # the greater need of two outputs, in either order
+        found = steps.answers(time, {"Q": q}, waves, VDD)
+        assert found.keys() == {("CLK", 0)} and found[("CLK", 0)] == pytest.approx(0.4e-9, abs=1e-13)
+    # the later of two outputs, in either order
     q_n = edge(time, 1.5e-9, 1.7e-9, rising=False)
     for outputs in ({"Q": q, "Q_N": q_n}, {"Q_N": q_n, "Q": q}):
-        assert steps.needed_reach(time, outputs, {"CLK": slow, "D": fast}, VDD) == pytest.approx(0.38e-9, abs=1e-13)
+        found = steps.answers(time, outputs, {"CLK": slow, "D": fast}, VDD)
+        assert found[("CLK", 0)] == pytest.approx(0.5e-9, abs=1e-13)
 
 
-def test_a_quiet_output_needs_no_reach_and_one_that_switches_first_or_garbled_fails():
+def test_a_quiet_output_answers_nothing_and_one_that_switches_first_or_garbled_fails():
     time = np.linspace(0, 4e-9, 4001)
     clock = Wave(0.0).ramp(2e-9, VDD, 0.1e-9)
-    assert steps.needed_reach(time, {"Q": np.zeros_like(time)}, {"CLK": clock}, VDD) == 0.0
+    assert steps.answers(time, {"Q": np.zeros_like(time)}, {"CLK": clock}, VDD) == {}
     with pytest.raises(ValueError, match="before any input edge"):
-        steps.needed_reach(time, {"Q": edge(time, 1.0e-9, 1.1e-9)}, {"CLK": clock}, VDD)
+        steps.answers(time, {"Q": edge(time, 1.0e-9, 1.1e-9)}, {"CLK": clock}, VDD)
     garbled = edge(time, 2.2e-9, 2.3e-9)
     garbled[100] = np.nan
     with pytest.raises(ValueError):
-        steps.needed_reach(time, {"Q": garbled}, {"CLK": clock}, VDD)
+        steps.answers(time, {"Q": garbled}, {"CLK": clock}, VDD)
 
 
 def test_an_output_that_switches_outside_every_window_is_refused():
@@ -199,12 +203,16 @@ def test_the_fine_policy_steps_finely_throughout(spice):
 
 def test_an_output_edge_just_inside_the_reach_runs_once_and_one_just_past_it_runs_again(spice):
     fine = steps.under(steps.FINE, simulate, clock_run(1e-9), OUTPUTS)
-    needed = steps.needed_reach(fine.time, {pin: voltage(fine, pin) for pin in OUTPUTS}, fine.waves, VDD)
-    assert 50e-12 < needed < 0.25e-9
+    found = steps.answers(fine.time, {pin: voltage(fine, pin) for pin in OUTPUTS}, fine.waves, VDD)
+    assert set(found) == {("CLK", 0)} and 50e-12 < found[("CLK", 0)] < 0.25e-9
+
+    def reach(shift):
+        return steps.Reach(10e-12, ((("CLK", 0), found[("CLK", 0)] + shift),))
+
     before = steps.reruns
-    inside_run = simulate(clock_run(needed + 5e-12), OUTPUTS)
+    inside_run = simulate(clock_run(reach(5e-12)), OUTPUTS)
     assert inside_run.outside is None and inside_run.windows and steps.reruns == before
-    past = simulate(clock_run(needed - 5e-12), OUTPUTS)
+    past = simulate(clock_run(reach(-5e-12)), OUTPUTS)
     assert "past the end of its fine window" in past.outside
     assert steps.reruns == before + 1 and past.windows == []
 
@@ -220,26 +228,45 @@ def test_a_run_whose_output_switches_outside_its_windows_is_void_and_runs_again_
     steps.require_inside(run.time, {"Q": voltage(run, "Q")}, [(0.0, run.stop)], VDD)
 
 
-def test_each_input_edge_needs_the_reach_of_the_outputs_that_answer_it():
+def test_each_input_edge_steps_finely_as_long_as_the_outputs_that_answer_it_and_the_rest_briefly():
     time = np.linspace(0, 4e-9, 40001)
     clock = Wave(0.0).ramp(1.05e-9, VDD, 0.1e-9).ramp(2.05e-9, 0.0, 0.1e-9)
     clear = Wave(0.0).ramp(0.2e-9, VDD, 0.02e-9)
     q = edge(time, 1.3e-9, 1.4e-9)
-    needed = steps.needed_reaches(time, {"Q": q}, {"RESET_B": clear, "CLK": clock}, VDD)
-    # by hand: the rising clock passes 80% at 1.08 ns, and neither the clear nor the falling clock is answered
-    assert needed.keys() == {("CLK", 0)} and needed[("CLK", 0)] == pytest.approx(0.32e-9, abs=1e-13)
-    reach = steps.Reach(10e-12, ((("CLK", 0), needed[("CLK", 0)] + 1e-13),))
-    windows = steps.input_windows({"RESET_B": clear, "CLK": clock}, VDD, reach)
+    waves = {"RESET_B": clear, "CLK": clock}
+    found = steps.answers(time, {"Q": q}, waves, VDD)
+    # by hand: the rising clock passes 50% at 1.05 ns, and neither the clear nor the falling clock is answered
+    assert found.keys() == {("CLK", 0)} and found[("CLK", 0)] == pytest.approx(0.35e-9, abs=1e-13)
+    windows = steps.input_windows(waves, VDD, steps.Reach(10e-12, ((("CLK", 0), 0.35e-9 + 1e-13),)))
     steps.require_inside(time, {"Q": q}, windows, VDD)
-    # the quiet edges close 10 ps past their 80% points
+    # the quiet edges close 10 ps past their 80% points, the answered one 0.35 ns after its 50% point
     assert windows[0][1] == pytest.approx(0.2e-9 + 0.3 * 0.02e-9 + 10e-12, abs=1e-15)
+    assert windows[1][1] == pytest.approx(1.4e-9 + 1e-13, abs=1e-15)
     assert windows[-1][1] == pytest.approx(2.05e-9 + 0.03e-9 + 10e-12, abs=1e-15)
-    short = steps.Reach(10e-12, ((("CLK", 0), needed[("CLK", 0)] - 1e-12),))
-    with pytest.raises(ValueError, match="past the end of its fine window"):
-        steps.require_inside(time, {"Q": q}, steps.input_windows({"RESET_B": clear, "CLK": clock}, VDD, short), VDD)
+
+
+def test_a_slow_edge_keeps_at_least_its_rest_past_the_80_percent_point():
+    slow = Wave(0.0).ramp(3e-9, VDD, 4e-9)
+    reach = steps.Reach(50e-12, every=0.5e-9)
+    # 0.5 ns after the 50% point lies before the 80% point at 4.2 ns
+    assert steps.input_windows({"CLK": slow}, VDD, reach)[0][1] == pytest.approx(4.2e-9 + 50e-12, abs=1e-15)
+    fast = Wave(0.0).ramp(3e-9, VDD, 0.02e-9)
+    assert steps.input_windows({"CLK": fast}, VDD, reach)[0][1] == pytest.approx(3.5e-9, abs=1e-15)
+
+
+def test_two_reaches_take_the_later_time_of_each_edge_in_either_order():
+    one = steps.Reach(50e-12, ((("CLK", 0), 0.40e-9), (("D", 0), 0.30e-9)))
+    other = steps.Reach(60e-12, ((("CLK", 0), 0.38e-9), (("RESET_B", 0), 0.26e-9)), every=0.2e-9)
+    for first, second in ((one, other), (other, one)):
+        longer = first.longer(second)
+        assert longer.rest == 60e-12 and longer.every == 0.2e-9
+        assert dict(longer.edges) == {("CLK", 0): 0.40e-9, ("D", 0): 0.30e-9, ("RESET_B", 0): 0.26e-9}
+        assert longer.after(("CLK", 1)) == 0.2e-9 and longer.longest == 0.40e-9
+    assert steps.Reach.read(one.plain()) == one and steps.Reach.read(other.plain()) == other
 
 
 def test_a_reach_with_a_garbled_edge_is_not_valid():
     assert steps.Reach(50e-12, ((("CLK", 0), 0.3e-9),)).valid()
     assert not steps.Reach(0.0).valid()
     assert not steps.Reach(50e-12, ((("CLK", 0), float("nan")),)).valid()
+    assert not steps.Reach(50e-12, every=-1e-12).valid()

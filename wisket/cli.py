@@ -201,6 +201,8 @@ def main(argv=None):
     shared.add_argument("--cell", required=True, choices=[cell for cell in kit.CELLS if cell in CELL_KINDS])
     shared.add_argument("--build", default="build")
     shared.add_argument("--workers", type=int, default=pool.workers())
+    shared.add_argument("--write", action="store_true",
+                        help="set the cell's tables in models/shared_references_tt.json, which the characterisation reads")
     shared.set_defaults(handler=references.main)
     policies = studies.add_parser("steps", help=f"fine steps against windows on fixed points of {SAMPLE_CELL} "
                                                 "and on the constraint benches")

@@ -12,7 +12,7 @@ from functools import partial
 
 from .. import kit, liberty, pending
 from ..spice.decks import VoidPoint
-from . import benches, constraints, latch_benches, latch_constraints, power
+from . import benches, constraints, latch_benches, latch_constraints, power, references
 from .grid import DelayGrid, SearchGrid, SearchLine
 from .kinds import Latch, cell_kind
 
@@ -80,13 +80,14 @@ def fixed_grids(lib, cell):
             for t in liberty.read_tables(lib, cell)}
 
 
-def constraint_tables(kind, cell, corner, netlist):
+def constraint_tables(kind, cell, corner, netlist, shared=frozenset()):
     """The searched tables of a cell: setup and hold of D, recovery and removal, and pulse widths.
 
     A latch's checks are taken against its closing gate edge by the latch
     method, a flip-flop's against the rising clock. Every table starts from
     the kit's slew index on each axis, which is dense at the fast end where
-    the tables bend most.
+    the tables bend most. The points of a table that shared names as
+    (check, edge, pin) share one reference per column where its ends agree.
     """
     index = kit.SLEW_INDEX
     if isinstance(kind, Latch):
@@ -107,7 +108,7 @@ def constraint_tables(kind, cell, corner, netlist):
                 return (cell, corner, netlist, check, edge, s, c, guess)
             function = search if isinstance(kind, Latch) else partial(search, pin=pin)
             refer = None
-            if constraints.shares_references(kind, pin):
+            if (check, edge, pin) in shared and not isinstance(kind, Latch):
                 def refer(ends, c, check=check, edge=edge, pin=pin):
                     return (constraints.column_references, (cell, corner, netlist, check, edge, ends, c, pin))
             grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", function, arguments, index, index,
@@ -391,7 +392,11 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, ta
         with Step(log, f"{grid.name}, grid{' and checks' if refine else ''}") as step:
             step.runs = run_grid(store, workers, grid, refine, voids) or 0
 
-    searches = [grid for grid in constraint_tables(kind, cell, corner, netlist) if grid.name in chosen]
+    measured = references.shared_tables(corner)
+    if measured is None:
+        print(f"  no list of shared references at {corner}, so every point runs its own reference", flush=True)
+    shared = (measured or {}).get(cell, set())
+    searches = [grid for grid in constraint_tables(kind, cell, corner, netlist, shared) if grid.name in chosen]
     if not refine_searches:
         searches = [grid for grid in searches if _take_grid(grid, fixed, grid.group + (grid.table_name,))]
     if searches:

@@ -20,7 +20,7 @@ from . import search
 from .benches import GLITCH_BAND
 from .search import Reference
 from .grid import tolerance
-from .kinds import Latch, cell_kind
+from .kinds import cell_kind
 
 CONSTRAINT_LOAD = 0.001  # pF
 # half width of a bracket around a guess, a little over the error of a neighbour's guess
@@ -31,20 +31,20 @@ GRID_RESOLUTION = 0.5e-12
 # Every trial steps at most 5 ps. A step that follows the ramps moved the edge
 # by up to 1 ps between neighbouring grid points.
 SEARCH_STEP = 5e-12
-# An input edge that an output answers steps finely at least this long past its
-# 80% point. Near the setup edge at 18.6 ps, Q of sg13g2_dfrbp_1 into 1 fF passed
-# 90% at most 0.194 ns after the clock's 50% crossing.
+# A reference, and a trial run on its own, steps finely at least this long past
+# the 80% point of each input edge. Near the setup edge at 18.6 ps, Q of
+# sg13g2_dfrbp_1 into 1 fF passed 90% at most 0.194 ns after the clock's 50% crossing.
 SEARCH_REACH = 0.25e-9
 # A passing trial may answer up to the pushout later than its reference, with a
 # slower edge, so each edge that an output answered in the reference steps finely
-# in the search's other trials to 1.3 times the reach that it needed there.
+# in the search's other trials to 1.3 times as long after its 50% crossing.
 REACH_GROWTH = 1.3
+# an unanswered edge steps finely this far past its band, for the cell's inner nodes
+QUIET_REACH = 50e-12
 # A reference steps finely to 0.5 ns past the 50% point of each input edge. The
 # slowest output of the five cells, Q of sg13g2_sdfbbp_1 into 1 fF at 18.6 ps, needs
 # 0.29 ns past the clock's 80% point, where a fixed 0.25 ns ran about 60% of its trials twice.
-REFERENCE_REACH = steps.AfterHalf(0.5e-9, SEARCH_REACH)
-# an unanswered edge steps finely this far past its band, for the cell's inner nodes
-QUIET_REACH = 50e-12
+REFERENCE_REACH = steps.Reach(QUIET_REACH, every=0.5e-9)
 # references of one column share while their delays stay this close
 SHARED_DELAY = 0.1e-12
 
@@ -78,11 +78,10 @@ def trial_reach(run):
     """The reach of each input edge in a search's trials, from the outputs of its reference run."""
     vdd = kit.CORNERS[run.corner].vdd
     try:
-        needed = steps.needed_reaches(run.time, {pin: voltage(run, pin) for pin in run.outputs}, run.waves, vdd)
+        found = steps.answers(run.time, {pin: voltage(run, pin) for pin in run.outputs}, run.waves, vdd)
     except ValueError as error:
         raise void(run, str(error)) from None
-    return steps.Reach(QUIET_REACH, tuple(sorted((edge, max(SEARCH_REACH, REACH_GROWTH * reach))
-                                                 for edge, reach in needed.items())))
+    return steps.Reach(QUIET_REACH, tuple(sorted((edge, REACH_GROWTH * after) for edge, after in found.items())))
 
 
 def shared(first, second, limit=SHARED_DELAY):
@@ -352,16 +351,6 @@ def references(cell, corner, netlist, check, edge, slew_pin, slew_clock, pin=Non
                             f"{'passes' if holding(check) else 'does not pass'}")
         found.append(Reference(None if holding(check) else delay, trial_reach(run)))
     return tuple(found)
-
-
-def shares_references(kind, pin):
-    """Whether the points of a table of this pin share one reference per column.
-
-    A latch times its reference from the constrained pin, so it moves with
-    that pin's slew. On SCE, columns whose ends agreed within 0.1 ps held a
-    slew further off, so each point of its tables runs its own.
-    """
-    return not isinstance(kind, Latch) and pin != kind.scan_enable
 
 
 def column_references(cell, corner, netlist, check, edge, ends, slew_clock, pin=None):

@@ -58,59 +58,65 @@ def band(t_start, v_start, t_end, v_end, vdd):
 
 @dataclass(frozen=True)
 class Reach:
-    """The reach of each input edge, named by its pin and its count on that pin; every other edge takes rest."""
+    """How far past each input edge a run steps finely.
+
+    Every edge steps finely at least rest past its 80% point. An edge named in
+    edges by its pin and its count on that pin, or every edge where every is
+    set, steps finely on to its own time after its 50% crossing where that
+    comes later. An output answers an edge some delay after its 50% crossing,
+    and the 80% point of a slow edge may lie past that already.
+    """
 
     rest: float
     edges: tuple = ()
+    every: float | None = None
 
-    def of(self, edge):
-        return dict(self.edges).get(edge, self.rest)
+    def after(self, edge):
+        return dict(self.edges).get(edge, self.every)
 
     def at(self, edge, segment, vdd):
-        return self.of(edge)
+        after = self.after(edge)
+        if after is None:
+            return self.rest
+        _, last = band(*segment, vdd)
+        return max(self.rest, half_time(*segment, vdd) + after - last)
 
     @property
     def longest(self):
-        return max([self.rest] + [reach for _, reach in self.edges])
+        """The longest time that it names, past an 80% point or after a 50% crossing."""
+        return max([self.rest] + [after for _, after in self.edges] + [self.every or 0.0])
 
     def valid(self):
-        reaches = [self.rest] + [reach for _, reach in self.edges]
-        return all(isinstance(reach, (int, float)) and math.isfinite(reach) and reach > 0 for reach in reaches)
+        afters = [after for _, after in self.edges] + ([] if self.every is None else [self.every])
+        return (_finite(self.rest) and self.rest > 0
+                and all(_finite(after) and after >= 0 for after in afters))
 
     def longer(self, other):
-        """Each edge at the longer reach of two."""
-        named = dict(self.edges)
-        for edge, reach in other.edges:
-            named[edge] = max(named.get(edge, self.rest), reach)
-        for edge in set(named) - {edge for edge, _ in other.edges}:
-            named[edge] = max(named[edge], other.rest)
-        return Reach(max(self.rest, other.rest), tuple(sorted(named.items())))
+        """Each edge at the later of the two."""
+        named = {}
+        for edge in {edge for edge, _ in self.edges} | {edge for edge, _ in other.edges}:
+            named[edge] = max(after for after in (self.after(edge), other.after(edge)) if after is not None)
+        everies = [every for every in (self.every, other.every) if every is not None]
+        return Reach(max(self.rest, other.rest), tuple(sorted(named.items())), max(everies) if everies else None)
 
     def plain(self):
-        return [self.rest, [[pin, number, reach] for (pin, number), reach in self.edges]]
+        return [self.rest, [[pin, number, after] for (pin, number), after in self.edges], self.every]
 
     @classmethod
     def read(cls, entry):
-        rest, edges = entry
-        return cls(float(rest), tuple(sorted(((str(pin), int(number)), float(reach)) for pin, number, reach in edges)))
+        rest, edges, every = entry
+        named = tuple(sorted(((str(pin), int(number)), float(after)) for pin, number, after in edges))
+        return cls(float(rest), named, None if every is None else float(every))
 
 
-@dataclass(frozen=True)
-class AfterHalf:
-    """A reach that runs to a fixed time after each edge's 50% crossing, and at least least past its 80% point.
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
-    An output answers an edge some delay after its 50% crossing, so a slow
-    edge, whose 80% point comes long after, needs no more than the least.
-    """
 
-    delay: float
-    least: float
-
-    def at(self, edge, segment, vdd):
-        t_start, v_start, t_end, v_end = segment
-        half = t_start + (0.5 * vdd - v_start) / (v_end - v_start) * (t_end - t_start)
-        _, last = band(*segment, vdd)
-        return max(self.least, half + self.delay - last)
+def half_time(t_start, v_start, t_end, v_end, vdd):
+    """Where one straight segment crosses 50% of VDD, or its nearer end where it never does."""
+    half = t_start + (0.5 * vdd - v_start) / (v_end - v_start) * (t_end - t_start)
+    return min(max(half, t_start), t_end)
 
 
 def input_edges(waves):
@@ -128,11 +134,11 @@ def input_edges(waves):
 def input_windows(waves, vdd, reach):
     """Fine windows of every edge of the input waves, merged where they meet.
 
-    reach is one reach for every edge, or a Reach or AfterHalf that gives each edge its own.
+    reach is one reach past the 80% point of every edge, or a Reach that gives each edge its own.
     """
     spans = []
     for edge, segment in input_edges(waves):
-        own = reach.at(edge, segment, vdd) if isinstance(reach, (Reach, AfterHalf)) else reach
+        own = reach.at(edge, segment, vdd) if isinstance(reach, Reach) else reach
         spans.append(edge_window(*segment, vdd, own))
     merged = []
     for start, end in sorted(spans):
@@ -187,32 +193,28 @@ def require_inside(time, outputs, windows, vdd):
                 raise ValueError(f"{name} switches from {start:.6g} to {end:.6g} s, {where}")
 
 
-def needed_reaches(time, outputs, waves, vdd):
-    """The reach that each input edge needs for every switching stretch of the outputs to lie in a window.
+def answers(time, outputs, waves, vdd):
+    """How long after its 50% crossing each input edge's answer ends: the outputs' switching stretches it holds.
 
     Each stretch needs the window of one input edge that opens before the
-    stretch starts to reach its end, and takes the edge among those that ends
-    last. An edge that no stretch needs is left out. An output that switches
-    before any input edge opens a window is refused, since no reach holds it.
+    stretch starts to reach its end, and goes to the edge among those whose
+    80% point comes last. An edge that no stretch goes to is left out. An
+    output that switches before any input edge opens a window is refused,
+    since no reach holds it.
     """
     edges = []
     for edge, segment in input_edges(waves):
-        first, last = edge_window(*segment, vdd, reach=1.0)
-        edges.append((edge, first, last - 1.0))
-    needed = {}
+        first, last = band(*segment, vdd)
+        edges.append((edge, max(first - LEAD, 0.0), last, half_time(*segment, vdd)))
+    found = {}
     for name, wave in outputs.items():
         for start, end in switching(time, wave, vdd):
-            opened = [(last, edge) for edge, first, last in edges if first <= start]
+            opened = [(last, half, edge) for edge, first, last, half in edges if first <= start]
             if not opened:
                 raise ValueError(f"{name} switches from {start:.6g} to {end:.6g} s, before any input edge")
-            last, edge = max(opened)
-            needed[edge] = max(needed.get(edge, 0.0), end - last)
-    return needed
-
-
-def needed_reach(time, outputs, waves, vdd):
-    """The one reach that every edge would need; a run whose outputs never leave their rails needs none."""
-    return max(needed_reaches(time, outputs, waves, vdd).values(), default=0.0)
+            _, half, edge = max(opened)
+            found[edge] = max(found.get(edge, 0.0), end - half)
+    return found
 
 
 def under(chosen, function, *args, **keywords):
