@@ -97,7 +97,7 @@ ngspice sessions
 
 A worker is one process with one ngspice instance, in a run folder of its own with the kit's .spiceinit, PDK=ihp-sg13g2, OMP_NUM_THREADS=1 and ngspice's own ``num_threads`` at 1. There is one worker per core that the process may run on, and a pool never starts more, whatever it is asked for or WISKET_WORKERS says. Each pool makes a folder of its own under the root that its flow names, such as build/run, holds its workers' run folders in it and removes it when it closes. Two flows on one machine therefore never share or wipe a run folder, where before each pool emptied its whole root as it started.
 
-A session loads the deck of one cell and corner once. Each further point alters the corners of every PWL source and the value of every load capacitor in place with ``alter``, then runs its transient, with no reset. A reset re-parses the whole deck. It cost 0.048 s on the deck of sg13g2_dfrbp_1 and 0.067 s on that of sg13g2_sdfbbp_1, where an alter of the sources and loads cost 0.02 ms, and a search trial of these cells costs 0.12 to 1.0 s (wisket runs, 21 December 2026, the cost of a reset). ``Session.alter`` checks every device that it is asked to change against the deck's own lines before it sends the first, so a change to a source that the deck lacks fails with its name and leaves the circuit as it was. A session holds one circuit and a new deck replaces it. The quiet Q runs keep alterparam and a reset, since they move a .nodeset operating point.
+A session loads the deck of one cell and corner once. Each further point alters the corners of every PWL source and the value of every load capacitor in place with ``alter``, then runs its transient, with no reset. A reset re-parses the whole deck. It cost 0.046 s on the deck of sg13g2_dfrbp_1 and 0.066 s on that of sg13g2_sdfbbp_1, where an alter of the sources and loads cost 0.02 ms, and a search trial of sg13g2_sdfbbp_1 now costs 0.11 to 1.3 s (wisket runs, 21 December 2026, the cost of a reset). ``Session.alter`` checks every device that it is asked to change against the deck's own lines before it sends the first, so a change to a source that the deck lacks fails with its name and leaves the circuit as it was. A session holds one circuit and a new deck replaces it. The quiet Q runs keep alterparam and a reset, since they move a .nodeset operating point.
 
 Results come from the vectors in memory. Any line that ngspice writes to stderr voids the run, except its two notes on a gmin stepping that succeeded. A warning counts too, since ngspice only warns about a PWL source whose corners run backwards. A transient that ends before its stop time, a vector that is missing and a crossing that a bench needs outside a search void the point as well. A voided point stops the step with a message that names the deck, bench, cell, corner, loads and every source and load that the run set. A search may see a trial that does not capture, which is a failed trial and not a void.
 
@@ -109,20 +109,20 @@ So ngspice steps at most ``decks.step_cap`` of a run's nominal step, the step ti
 
 We tried two fixes before this one, and CI on a fresh clone voided on both. Sending every number in full voided all four constraint benches at their slowest points. On sg13g2_dfrbp_1 that was the short end of the setup search, whose march landed 1.4e-20 s short of the stop, the rounding of its own sum of steps. A PWL corner of no change 1 ps before the stop then moved the same landing onto that corner. A corner a golden fraction of a step off the last input corner kept the stop safe, but the march still landed a sliver short of an input's own corner, where CLK rises again after waiting 2 ns low in a pulse width trial of sg13g2_dfrbp_1. The fixed code runs all five trials and searches that had voided. Against the code before the fix, it moves the delays and slews of three CLK to Q points of sg13g2_dfrbp_1 (18.6 ps into 1 fF, 329 ps into 64.8 fF, 2.507 ns into 300 fF) by at most 0.037 ps and their energies by at most 0.02%, and a setup edge not at all.
 
-A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. It holds with runs altered in place and no reset, and both voids of design review P6 below come back on the copies that put the old rounding back. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and a round cap, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
+A run's outcome must not depend on what its session ran before. tests/test_history.py runs a fixed list of trials of every bench and cell in one session and each in a fresh one, and every delay and slew must agree within 0.1 ps and every outcome be the same. It holds with runs altered in place and no reset, and both voids of design review P6 come back on the copies that put the old rounding back. The list holds the trials of the search that voided, in the order that its worker made them: the RESET_B low pulse width of sg13g2_sdfbbp_1 with CLK high at 18.6 ps, 516 ps and 1.263 ns, each search starting from the edge of the one before. On a copy of the code before the fix the voided trial voids alone in a fresh session and at the end of that replay in one session, and the 28 trials before it give the same delays to the last bit either way. On the fixed code it is a failed trial, Q not cleared, in both. On a copy with full digits and a round cap, the short end of the slowest setup search of the constraint bench of sg13g2_dfrbp_1 voids, and on the fixed code it is a failed trial.
 
 Step windows
 ~~~~~~~~~~~~
 
 Search trials and delay runs spend their fine steps only where the cell switches. Each edge of an input opens a window that starts 20 ps before the input passes 20% of VDD and ends a reach after it passes 80%. A pulse too narrow to reach that band opens its window over its whole ramp. For a delay run the reach is the settle time of the load, 0.4 ns and 10 ps per fF, which also spaces the events of the delay benches.
 
-A search takes the reach of its trials from its own reference run. The reference steps finely to 0.5 ns after the 50% crossing of each input edge, and at least 50 ps past its 80% point, which holds the slowest output of the five cells. ``steps.answers`` then reads from its outputs which input edges they answered and how long after each edge's 50% crossing they stayed away from their rails. In the other trials of the search an edge that an output answered steps finely to 1.3 times as long after its 50% crossing, since a passing trial may answer up to the pushout later than its reference and with a slower edge. An edge that no output answered, such as the release of the clear or a falling clock, steps finely only 50 ps past its band, for the cell's inner nodes. Q of sg13g2_sdfbbp_1 reaches 90% about 0.29 ns past the clock's 80% point at 18.6 ps, so with a fixed reach of 0.25 ns for every edge about 60% of that cell's trials ran twice (design review C8). A trial run on its own, outside a search, keeps 0.25 ns past every edge's 80% point, which held Q of sg13g2_dfrbp_1 into 1 fF, at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials at 18.6 ps. An edge keeps its name, its pin and its count on that pin, from the reference to the trials, since every trial of a search drives the same edges in the same order and moves only their times, or at a pulse width of zero leaves the pulse out.
+A search takes the reach of its trials from its own reference run. The reference steps finely to 0.5 ns after the 50% crossing of each input edge, and at least 50 ps past its 80% point. ``steps.answers`` then reads from the reference's outputs which input edges they answered and how long after each edge's 50% crossing they stayed away from their rails. In the other trials of the search an edge that an output answered steps finely to 1.3 times as long after its 50% crossing, since a passing trial may answer up to the pushout later than its reference and with a slower edge. An edge that no output answered, such as the release of the clear or a falling clock, steps finely only 50 ps past its band, for the cell's inner nodes. Of the three flip-flops at the seven slews of the index, Q of sg13g2_sdfbbp_1 answers latest where the 80% point does not already hold it, 0.465 ns after the clock's 50% crossing at a 0.6408 ns slew, and at 2.507 ns it answers 0.644 ns after it, 0.6 ns before the 80% point (wisket runs, 21 December 2026, the answers of the reference runs). Q of sg13g2_sdfbbp_1 reaches 90% about 0.29 ns past the clock's 80% point at 18.6 ps, so with a fixed reach of 0.25 ns for every edge about 60% of that cell's trials ran twice (design review C8). A trial run on its own, outside a search, keeps 0.25 ns past every edge's 80% point, which held Q of sg13g2_dfrbp_1 into 1 fF, at most 0.194 ns after the clock's 50% crossing in a probe of 66 setup trials at 18.6 ps. An edge keeps its name, its pin and its count on that pin, from the reference to the trials, since every trial of a search drives the same edges in the same order and moves only their times, or at a pulse width of zero leaves the pulse out.
 
 Inside a window ngspice steps at most the run's fine step, and outside at most 100 ps, both times the golden factor of ``decks.step_cap``. A step outside a window may reach at most one fine step into the next window. The truncation controls stay as they were. The pin capacitance, leakage and clear and preset runs keep the fine step throughout.
 
 libngspice calls back before and after each time step once a caller registers ``ngSpice_Init_Sync``, and the callback may shorten the next step. That is how ``Session.transient`` caps the steps window by window. With any such callback ngspice cuts a step proposed past the final time to 1.1 delmin short of it, and then cannot converge on that sliver, so in our first probe every run voided at its stop. Our callback ends such a step 50 units in the last place short of the stop instead, which ngspice counts as the end of the run. The callback needs the stop, so a ``tran`` command that does not go through ``Session.transient`` is refused.
 
-After a windowed run every output must stay within 10% of VDD of a rail outside the windows, and this is read from its wave, never assumed. Each stretch away from both rails runs from where the output leaves 10% or 90% of VDD to where it reaches one again, interpolated between samples, and must lie inside one window. A run with a stretch outside is void, and ``decks.simulate`` runs that point again at the fine step throughout, so a late output is never measured on coarse steps. Each table's progress line and its entry in the run log count the runs that ran again. Some always will, a reference whose output outlasts the least reach and a failing removal trial whose Q resolves late near the edge, 1.3 to 1.6 ns after the clock on sg13g2_sdfbbp_1. The test suite met one at once, with the reach of 0.41 ns that we tried first. In the removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value, Q switched from 1.302 to 1.327 ns and its window closed at 1.306 ns. We chose the second run over voiding the point because a search would lose its whole table to one slow trial near its edge.
+After a windowed run every output must stay within 10% of VDD of a rail outside the windows, and this is read from its wave, never assumed. Each stretch away from both rails runs from where the output leaves 10% or 90% of VDD to where it reaches one again, interpolated between samples, and must lie inside one window. A run with a stretch outside is void, and ``decks.simulate`` runs that point again at the fine step throughout, so a late output is never measured on coarse steps. Each table's progress line and its entry in the run log count the runs that ran again. Some still do, such as a failing removal trial near its edge whose Q resolves late, one trial in the 48 of the fixed list of sg13g2_sdfbbp_1 (wisket runs, 21 December 2026, the trials of both cells against 5ac7e89). The test suite met one at once, with the reach of 0.41 ns that we tried first. In the removal trial of SET_B on sg13g2_sdfbbp_1 30% short of its value, Q switched from 1.302 to 1.327 ns and its window closed at 1.306 ns. We chose the second run over voiding the point because a search would lose its whole table to one slow trial near its edge.
 
 We looked at three policies before this one, over the trials of ``wisket study trials`` with fine steps as the reference (wisket runs, 20 December 2026, the probes of three step policies). Lifting the cap to 50 or 100 ps everywhere moved edges by up to 1 ps at the 2.507 ns slew. Windows with a reach of 0.2 to 0.4 ns for every run kept the search trials within 0.12 ps, but moved CLK to Q into 300 fF by 0.9 to 1.9 ps, because that output edge outlasts the reach. A band of 30% to 70% moved a failing CLK high pulse by 0.64 ps. Placing a trial's events from the start of its run, the first of the ways that we looked at, would save little once the quiet stretch before the edges steps at 100 ps. The stretch from the stored bit to the band of the edges under test takes 62 of the 985 time points of a setup trial at 2.507 ns, with the slow ramps' first fifth, and 9 of the 396 at 18.6 ps, so we left the events where they were.
 
@@ -133,7 +133,7 @@ Each finished table is kept in build/characterize/CORNER/CELL/, one JSON file pe
 
 A table that is refined is also kept after each round, in a round file such as setup_rise_of_D.round.json beside the finished one and under the same key. A round ends after the first fill and after each refill. The finished file replaces it, and the round file is removed. The 16 two-dimensional constraint tables of sg13g2_sdfbbp_1 run side by side for more than three hours (wisket runs, 21 December 2026, the refinement by count of sg13g2_sdfbbp_1), so a run that ends part way now loses at most one round of each table. A run started again takes a finished table first, and failing that goes on from the last round kept under the same key. A round file that is garbled, or kept under another key, is passed over with a printed line and the table starts afresh.
 
-A round holds everything that refinement goes on from, so that a resumed table makes exactly the same points, values and misses as one run straight through, and makes only the runs of the rounds after it. That is the grid's index, values and runs, and for a search grid the index its guesses interpolate, its widest final interval and its cache of checks that held, which lets a check asked again cost no runs. It also holds the cells still failing, in the order that refinement met them, since that order sets the order of the misses. A pulse width line keeps the intervals that it checks next and those still failing instead. The runs that a table's finished file gives count each run once, and the step's count holds only the runs made now.
+A round holds everything that refinement goes on from, so that a resumed table makes exactly the same points, values and misses as one run straight through, and makes only the runs of the rounds after it. That is the grid's index, values and runs, and for a search grid the index its guesses interpolate, its widest final interval, its cache of checks that held, which lets a check asked again cost no runs, and the references that its columns share. It also holds the cells still failing, in the order that refinement met them, since that order sets the order of the misses. A pulse width line keeps the intervals that it checks next and those still failing instead. The runs that a table's finished file gives count each run once, and the step's count holds only the runs made now.
 
 A void stops its own table at once and prints its message. The cell's other tables go on, because none of them needs another's result, and the cell then stops with every void that it met, writes no result and keeps every table that finished. ``--cells`` runs some cells alone and keeps their results for ``wisket liberty``, and ``--kept`` moves the folder, which ``make test`` uses to characterise the CI sample afresh in build/sample.
 
@@ -218,7 +218,7 @@ A latch passes D while it is open, so Q can switch before the closing edge and i
 Searches
 ~~~~~~~~
 
-A constraint's whole bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width's runs from zero to the ramp plus 2 ns. Every search first runs its reference, which sets the latest delay of its trials and their reach. For a check taken on a delay that is the long end of the whole bracket, which must pass. A removal trial passes while Q holds its rail, so its long end shows no output edge to take a reach from, and its reference is the short end instead, where the clock still captures and which must fail. The first point of a table then searches the whole bracket. Every other point starts from a guess, a bracket 8 ps to either side of it. On the first fill of a table the guess is the sum of the two neighbours before the point less the one across, or the one neighbour on the edge of the table, and a point between the grid takes the interpolated table. An end of the bracket that does not hold moves outwards by twice the bracket, so a guess that is far off costs two runs for each doubling. A short end that passes at the limit of the whole bracket voids the point.
+A constraint's whole bracket reaches half of both ramps plus 0.6 ns to either side of the clock edge, and a pulse width's runs from zero to the ramp plus 2 ns. Every search first runs its reference, which sets the latest delay of its trials and their reach. For a check taken on a delay the reference is the long end of the whole bracket, and it must pass. A removal trial passes while Q holds its rail, so its long end shows no output edge to take a reach from, and its reference is the short end instead, where the clock still captures and which must fail. The first point of a table then searches the whole bracket. Every other point starts from a guess, a bracket 8 ps to either side of it. On the first fill of a table the guess is the sum of the two neighbours before the point less the one across, or the one neighbour on the edge of the table, and a point between the grid takes the interpolated table. An end of the bracket that does not hold moves outwards by twice the bracket, so a guess that is far off costs two runs for each doubling. A short end that passes at the limit of the whole bracket voids the point.
 
 The points of some tables share one reference for each related slew and scan state. ``wisket study references`` runs the reference at all 49 points of every setup, hold, recovery and removal table of a flip-flop, and ``--write`` keeps in models/shared_references_tt.json the tables whose reference delays stay within 0.1 ps over the constrained slews in every column, and every removal table, whose references carry only a reach. On sg13g2_dfrbp_1 that is the setup of D rising, the hold of D falling and the recovery and removal of RESET_B, on sg13g2_dfrbp_2 the setup of D rising and the recovery and removal of RESET_B, and on sg13g2_sdfbbp_1 only the two removal tables. Elsewhere the delays spread up to 0.51 ps, and each point keeps its own reference (wisket runs, 21 December 2026, reference runs over whole tables). In a listed table the references at the fastest and slowest constrained slew run before the first point of a column, and where their delays agree within 0.1 ps every point of the column takes the smaller delay and the later reach of the two and runs no reference of its own. The ends alone are not enough. Without the list they would have shared a column of the hold of D falling on sg13g2_dfrbp_2 in which a slew lay 0.105 ps from the shared delay. A shared reference has shown neither end of a bracket, so a first point that searches the whole bracket runs both. The shared references are kept with each round of a refined table. A latch times its reference from the constrained pin, which moves with that pin's slew, so a latch shares none, and a corner with no list shares none either.
 
@@ -323,6 +323,8 @@ Runs and time
 
 A trial costs what its time points cost. ``wisket study trials --workers 1`` runs a fixed list of 48 search trials of each of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 at tt, at each end of the slew index with pin and clock at the same slew. Each setup and hold of D, recovery and removal of RESET_B, and CLK pulse width has its reference and a trial 4 ps to either side of its edge, and the three run in one worker in that order, so that the two others take their latest delay and their reach from the reference as in a search. It gives each trial's CPU seconds, time points and whether it ran again, and ``--list`` writes the list as JSON so that other code can run the same trials. ``--steps fine`` runs every step at the fine cap, as all runs did before the windows, and ``--steps windows`` is the policy above. The time points repeat from run to run, and CPU seconds vary less than wall seconds under load. Before this study took both cells, it ran 48 transients of sg13g2_dfrbp_1 alone, with CLK to Q runs at 1 fF and 300 fF, and its seconds moved by up to 40% between two runs under the same load (wisket runs, 20 December 2026, the study of trials at 03806fd).
 
+Against the code of 5ac7e89, with one reach for every edge and a reset before every run, the fixed list of sg13g2_sdfbbp_1 now takes 0.509 of the CPU time in whole processes and 0.497 timed trial by trial, just short of the half that the repair asked for, which signoff/pending holds open as unmet:trial_cost_sg13g2_sdfbbp_1. At 18.6 ps, where 21 of its 24 trials ran twice before and one does now, it takes a third. At 2.507 ns, where 6 ran twice, it takes 0.61, since most of the fine steps of those trials fall inside the 4.18 ns ramps. The list of sg13g2_dfrbp_1, which never ran twice, takes 0.893, the reset and the quiet edges (wisket runs, 21 December 2026, the trials of both cells against 5ac7e89). The 18 fixed points of tests/test_stability.py moved by at most 0.50 ps, one step of a search, and the five constraint benches kept their error ratios to the fourth digit (wisket runs, 21 December 2026, the fixed points and benches against 6ba9d5f).
+
 Under the windows the search trials take 43% to 63% fewer time points, and most of the gain lies at the slow slews, where a ramp of 4.2 ns took 840 fine steps. A delay run into 300 fF keeps almost all of its points, because its reach covers the slow output edge. ngspice's own count of Newton iterations falls less than the points, since a long step takes more iterations to converge. Each trial also paid about 0.09 s for the ``reset`` that applied its alterparam values then, whatever its steps (wisket runs, 20 December 2026, the study of trials at 03806fd), which the runs altered in place no longer pay.
 
 ``wisket study steps`` runs a fixed list of points under both policies and compares them, and tests/test_stability.py runs the same list in every CI run. The list holds 18 grid points of sg13g2_dfrbp_1: the CLK arcs at three points and the RESET_B arcs at three points and side states, from 18.6 ps into 1 fF to 2.507 ns into 300 fF, and the setup, hold and pulse width searches at both ends of the slew index, each started from its edge as ``wisket study trials`` lists it. The study then runs every point of the constraint benches of the four cells in the Liberty under both policies, on the committed library. A searched edge must agree within 0.5 ps, a delay or slew within 0.5 ps or 0.5% of the smaller value, and a bench's error ratio must move by less than 0.05. The study met all three, and every bench edge came out the same under both policies, since a search's result moves only when one of its trials passes under one policy and fails under the other (wisket runs, 20 December 2026, the study of the step policies at 03806fd).
@@ -334,7 +336,7 @@ CI on two cores
 
 CI is held to the hour, and on two cores we hold the whole of ``.ci/run`` to 1,800 s and signoff's spec rows, the constraint benches, to 360 s. We time it in a fresh clone held to two cores with taskset and with an empty HOME, and take the step times from its log and from the times at which each step wrote its files. Two-core runs of one commit have varied by about a fifth (wisket runs, 20 December 2026, CI on two cores at 6b92dff). signoff runs its logic, arcs and spec checks side by side, so their seconds overlap. signoff's arcs check simulates with its own decks, which our step policy does not touch.
 
-At d0983ab, with the coupled nets in, ``.ci/run`` took 1,549 s on two cores, within its target, and the five constraint benches 661 s, still past theirs, which signoff/pending holds open as unmet:constraint_bench_two_cores. The nets add little, about 7 s of pytest, 8 s for ``wisket check nets`` and 18 s for the two faults (wisket runs, 21 December 2026, CI on two cores at d0983ab). The CI sample fell most when it was cut from all 18 tables of sg13g2_dfrbp_1, 2,271 runs, to 5 tables, 534 runs, whose searches take the windows (wisket runs, 20 December 2026, CI on two cores at 6b92dff).
+At 4fff51a, with the trials' own reaches and no reset, ``.ci/run`` took 729 s on two cores, and the spec check, the five constraint benches and the paths bench, 285 s beside the logic and arcs checks, both within their targets. Against d0983ab pytest fell from 558 s to 282 s and the CI sample from 269 s to 105 s. signoff's own logic and arcs checks, which simulate with signoff's decks, fell by about half as well, so part of every fall comes from a quieter machine rather than from this change (wisket runs, 21 December 2026, CI on two cores at 4fff51a). The coupled nets add little, about 7 s of pytest, 8 s for ``wisket check nets`` and 18 s for the two faults (wisket runs, 21 December 2026, CI on two cores at d0983ab). The CI sample fell most when it was cut from all 18 tables of sg13g2_dfrbp_1, 2,271 runs, to 5 tables, 534 runs, whose searches take the windows (wisket runs, 20 December 2026, CI on two cores at 6b92dff).
 
 Coupled RC nets
 ---------------

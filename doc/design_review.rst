@@ -323,7 +323,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - Folders by domain: the ngspice session, pool, decks, stimulus, steps and measurements in wisket/spice/, the characterisation of the cells in wisket/cells/, the nets in wisket/nets/. The move changed nothing else. benches.py still imports power.py inside the function that needs it.
      - The whole test suite: 491 passed in the last CI before the move, at 5ac7e89, and 491 passed on the moved package before its import lines were put in order for 4516912. The CI runs of the later commits cover it since.
    * - N1
-     - OpenSTA 3.1.0 reads without a word a SPEF whose *D_NET total is wrong, whose *CONN leaves a pin out, whose coupling capacitor stands in one net only, which it then drops from the other net (an aggressor went from 64 to 40 fF of wire in a probe), or whose *C_UNIT is PF.
+     - OpenSTA 3.1.0 reads without a word a SPEF whose ``*D_NET`` total is wrong, whose ``*CONN`` leaves a pin out, whose coupling capacitor stands in one net only, which it then drops from the other net (an aggressor went from 64 to 40 fF of wire in a probe), or whose ``*C_UNIT`` is PF.
      - medium
      - Our SPEF reader refuses each of these, every coupling is written in both nets, and the check has OpenSTA read every file and fails on any warning.
      - tests/test_spef.py (each garbled form fails with its message), and ``wisket check nets``.
@@ -363,7 +363,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - The new tests compare with an absolute tolerance of zero.
      - A doubled coupling per um in a scratch copy of layers.py, on which 14 of the 25 tests of tests/test_layers.py fail.
    * - N9
-     - OpenSTA 3.1.0 keeps the pi and Elmore delays of an *R_NET for the rising edge at max only. The falling edge and the min analysis find no pi and time the driver into its pins alone, with no wire delay. On metal2_min_far the victim's falling path under dmp_ceff_elmore came out at 209 ps on the reduced net against 430 ps on net_c1.spef.
+     - OpenSTA 3.1.0 keeps the pi and Elmore delays of an ``*R_NET`` for the rising edge at max only. The falling edge and the min analysis find no pi and time the driver into its pins alone, with no wire delay. On metal2_min_far the victim's falling path under dmp_ceff_elmore came out at 209 ps on the reduced net against 430 ps on net_c1.spef.
      - high
      - sta/paths.tcl sets the pi and the Elmore delays that OpenSTA read for the rising edge at max onto the falling edge and min as well. It reads every Elmore delay first, since a new pi drops those of its edge. The Python side fails a run of a reduced SPEF whose victim was not set so.
      - tests/test_sta_paths.py (a reduced SPEF with the coupling grounded once times both edges of two cases as OpenSTA's own reduction of net_c1.spef does, within 0.1 ps)
@@ -435,7 +435,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - E4
      - A reference run at the least reach of 0.25 ns ran twice in every search of sg13g2_sdfbbp_1, one trial in three of the fixed list.
      - low
-     - A reference steps finely to 0.5 ns after the 50% crossing of each input edge, past the 0.30 ns at which the slowest output of the five cells settles, and at least 50 ps past its 80% point.
+     - A reference steps finely to 0.5 ns after the 50% crossing of each input edge, past the 0.465 ns at which the latest answer of the three flip-flops settles, and at least 50 ps past its 80% point.
      - ``wisket study trials``, which counts the runs that ran again, in wisket runs (21 December 2026, the trials of both cells against 5ac7e89).
    * - E5
      - With one reach for every input edge, the release of the clear and the falling clock, which no output answers, stepped finely for as long as the capturing edge, about a third of the time points of a fast trial of sg13g2_sdfbbp_1.

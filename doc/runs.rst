@@ -1194,6 +1194,165 @@ The table holds the step times of the runs on two cores at 813ce4a, 6b92dff, 211
 
 Neither the commit nor the workers of these probes are recorded. An ideal clock reaches its pins with no slew at all, whatever the port's input transition, and the launching arc of metal2_min_whole came out 40.6 ps fast that way (design review N10). Step windows in the path decks saved 7 to 15% of the time points and moved no figure by more than 0.09 ps. The aggressor left its level while the victim switched by 0.12 to 0.56 V on these cases (design review N13). A run took 3.6 to 5.6 s on one core, about half of it in the resting states. A driver into a lumped load with Q_N open was slower than with Q_N loaded alike, by 17.2 ps rising and 10.2 ps falling on sg13g2_dfrbp_2 into 72.7 fF, and by 6.4 to 6.6 ps rising and 3.0 to 3.6 ps falling on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 (design review N12).
 
+21 December 2026, reference runs over whole tables
+--------------------------------------------------
+
+These runs were at commit 4fff51a, which commits the list that they wrote, with 6 workers on cores 0, 1 and 4 to 7. ``wisket study references --cell CELL --workers 6 --write`` ran the reference at all 49 points of each setup, hold, recovery and removal table of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, 294, 294 and 784 points in 22, 21 and 93 s, and wrote models/shared_references_tt.json. The table gives the widest spread of the reference delays over the constrained slews in any column of each table. A table shares where it is 0.1 ps or less, and a removal table, whose references carry only a reach, always shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - sg13g2_dfrbp_1 (ps)
+     - sg13g2_dfrbp_2 (ps)
+     - sg13g2_sdfbbp_1 (ps)
+   * - setup rise of D
+     - 0.0718, shares
+     - 0.0873, shares
+     - 0.1359
+   * - setup fall of D
+     - 0.4104
+     - 0.5137
+     - 0.1717
+   * - hold rise of D
+     - 0.1230
+     - 0.2011
+     - 0.2023
+   * - hold fall of D
+     - 0.0891, shares
+     - 0.1054
+     - 0.1656
+   * - recovery rise of RESET_B
+     - 0.0624, shares
+     - 0.0838, shares
+     - 0.1286
+   * - removal rise of RESET_B
+     - shares
+     - shares
+     - shares
+
+On sg13g2_sdfbbp_1 the tables of SCD spread 0.1191 to 0.2010 ps, those of SCE, in both scan states, 0.1339 to 0.2028 ps, the recovery of SET_B 0.3797 ps, and the removal of SET_B shares. The rule at the ends alone, references at the fastest and slowest constrained slew agreeing within 0.1 ps, would have shared one column of the hold of D falling on sg13g2_dfrbp_2, at the 18.6 ps clock, in which a slew lay 0.1054 ps from the shared delay. The same study at commit a084759 gave the same spreads. Before that commit, with each reference stepping finely 0.25 ns past every edge's 80% point, the rule at the ends alone would have shared two columns of SCE in the second scan state at the 18.6 ps clock, with slews 0.1111 and 0.1078 ps off, and no column of sg13g2_dfrbp_2. That earlier state was not committed.
+
+21 December 2026, the answers of the reference runs
+---------------------------------------------------
+
+This probe was at commit 4fff51a with one worker on one core. It ran the references of the setup of D rising and falling and the removal of RESET_B at each of the seven slews of the index, pin and clock at the same slew, on sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, and read how long after its 50% crossing each answered edge held an output off its rails. None ran twice. Q of sg13g2_sdfbbp_1 answered 0.299 ns after the clock's 50% crossing at 18.6 ps, 0.406 ns at 0.3294 ns and 0.465 ns at 0.6408 ns, which is the latest answer that the clock's 80% point does not hold already. At 1.263 and 2.507 ns it answered 0.543 and 0.644 ns after it, before the 80% point. The latest answers of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that the 80% point does not hold were 0.274 ns at 0.3294 ns and 0.379 ns at 0.6408 ns.
+
+21 December 2026, the cost of a reset
+-------------------------------------
+
+This probe was at commit 4fff51a with one worker on one core. It timed 20 resets and 20 alters of the sources and loads on the loaded deck of each cell, in CPU time. A reset took 0.046 s at the median on sg13g2_dfrbp_1, 0.043 to 0.050 s, and 0.066 s on sg13g2_sdfbbp_1, 0.065 to 0.070 s. An alter of a PWL source and a load took 0.02 ms.
+
+21 December 2026, the trials of both cells against 5ac7e89
+----------------------------------------------------------
+
+This run was at commit 4fff51a, set against the code of 5ac7e89, with one worker pinned to one core for each cell, core 3 for sg13g2_sdfbbp_1 and core 2 for sg13g2_dfrbp_1. The other cores ran the studies above meanwhile. ``wisket study trials --cell CELL --list FILE`` wrote the fixed list of 48 trials of each cell, and ``farm-bench -n 5 --pin CORE`` ran in turn ``wisket study trials --cell CELL --workers 1`` and the replay below of the same list on a worktree of 5ac7e89, five times each. The replay runs each search's reference first and takes its latest delay for the other two, as the study does, with the step windows of 5ac7e89.
+
+.. code-block:: python
+
+   import json
+   import sys
+
+   from wisket import constraints, kit
+   from wisket.cells import cell_kind
+   from wisket.pool import local_session
+   from wisket.stimulus import ramp_time
+
+   listing, extracted, folder = sys.argv[1:4]
+   local_session(folder)
+   vdd = kit.CORNERS["tt"].vdd
+   for search in json.load(open(listing)):
+       latest = None
+       for trial in search:
+           kind, cell, ramp = cell_kind(trial["cell"]), trial["cell"], ramp_time(trial["slew"])
+           netlist = f"{extracted}/{cell}.spice"
+           if trial["check"] == "pulse":
+               passed, delay, _ = constraints.pulse_trial(kind, cell, "tt", netlist, trial["pin"], trial["edge"],
+                                                          trial["offset"], ramp, 0, vdd, latest)
+           else:
+               passed, delay, _ = constraints.constraint_trial(kind, cell, "tt", netlist, trial["check"],
+                                                               trial["edge"], trial["offset"], ramp, ramp, vdd,
+                                                               trial["pin"], None, latest)
+           if trial["role"] == "reference":
+               latest = None if delay is None else constraints.PUSHOUT.latest(delay)
+           wanted = trial["check"] != "removal" if trial["role"] == "reference" else trial["role"] == "pass"
+           if passed != wanted:
+               sys.exit(f"{trial} gave {passed}")
+
+Every trial of both codes landed on its side of its edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 5ac7e89, CPU s
+     - 4fff51a, CPU s
+     - ratio
+   * - sg13g2_sdfbbp_1
+     - 47.45
+     - 24.16
+     - 0.509
+   * - sg13g2_dfrbp_1
+     - 20.20
+     - 17.70
+     - 0.893
+
+The figures are the medians of the whole processes, with their start and their deck load. Run once more back to back on core 3, with each trial timed alone, the trials of sg13g2_sdfbbp_1 at 18.6 ps took 19.63 s on 5ac7e89, where 21 of the 24 ran twice, and 6.76 s now, where one did. At 2.507 ns they took 26.83 s, where 6 ran twice, and 16.32 s now, where none did. That is 46.46 s against 23.08 s in all, 0.497. The trials that ran once on both codes gain only the reset and the quiet edges, and half of the list lies at the slowest slew, whose ramps of 4.18 ns take most of their fine steps inside the 20% to 80% band. The repair asked for at most half on the list as a whole, and the whole processes missed it by 0.009, which signoff/pending holds open as unmet:trial_cost_sg13g2_sdfbbp_1.
+
+21 December 2026, the fixed points and benches against 6ba9d5f
+---------------------------------------------------------------
+
+These runs were at commit 4fff51a against 6ba9d5f. The older code ran with 3 workers on cores 0 to 2 and 4fff51a with 2 workers on two other cores. The 18 fixed points of tests/test_stability.py ran under the windows on both codes. Their delays and slews moved by at most 2e-22 s. Ten of their twelve searched edges came out the same, the hold of D rising at 2.507 ns moved by 0.25 ps and the CLK high pulse width at 2.507 ns by 0.50 ps, one step of the search, within the 0.5 ps that the edges are held to. ``wisket bench constraints`` for the five cells gave the same error ratios on both codes to the fourth digit, 0.8469, 0.7774, 0.3958, 0.4987 and 0.3009 for sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_sdfbbp_1.
+
+21 December 2026, CI on two cores at 4fff51a
+--------------------------------------------
+
+This run was at commit 4fff51a on cores 0 and 1, held there with taskset, with the pools' own count of workers, two. We ran ``.ci/run`` on a fresh clone from 22:43 UTC with an empty HOME, while the runs against 6ba9d5f above went on on four of the other cores and the trials against 5ac7e89 on two more. It ended with rc 0 and SIGNOFF PASS in 729 s, with 851 tests passed, the net check holding 24 of 24 cases and the five constraint benches within the spec check's 285 s, side by side with the logic and arcs checks. The step times come from the log and from the times of the files that each step wrote. The CI sample's setup of D rising took 465 runs, two of which ran again with fine steps, and its CLK low pulse width 78 runs. The same run at commit a084759, before each edge took its own reach, ended with rc 0 and SIGNOFF PASS in 762 s, with 837 tests passed in 283 s and the spec check in 306 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - d0983ab (s)
+     - 4fff51a (s)
+     - Target (s)
+   * - virtual environment and ``signoff extract``
+     - 30
+     - 19
+     - 
+   * - pytest
+     - 558
+     - 282
+     - 
+   * - the net check
+     - 8
+     - 7
+     - 
+   * - the CI sample
+     - 269
+     - 105
+     - 
+   * - signoff logic check
+     - 266
+     - 128
+     - 
+   * - signoff arcs check
+     - 645
+     - 300
+     - 
+   * - signoff spec rows, the constraint benches and the paths bench
+     - 661
+     - 285
+     - 360
+   * - signoff faults, the two faults of the net writer
+     - 18
+     - 15
+     - 
+   * - the whole of ``.ci/run``
+     - 1,549
+     - 729
+     - 1,800
+
 Undated runs
 ------------
 

@@ -290,3 +290,27 @@ def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path
     # a result kept under another cell's name
     (kept / "sg13g2_dlhq_1.json").write_text(json.dumps(result))
     assert wisket(["liberty", "--cells", "sg13g2_dlhq_1", "--build", str(tmp_path), "--lib-dir", str(lib)]) == 1
+
+
+class RerunningStub(StubWorkers):
+    """Every job of a grid reports one run that ran again with fine steps."""
+
+    def map(self, function, jobs):
+        if function is counted:
+            return [(self.call(*job), 1) for job in jobs]
+        return super().map(function, jobs)
+
+
+def test_the_run_log_counts_the_runs_and_reruns_of_every_table():
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    tables = {entry["table"]: entry for entry in result["steps"] if "table" in entry}
+    assert {"outputs from CLK", "setup rise of D", "pulse width of CLK low"} <= set(tables)
+    assert all(entry["reruns"] == 0 and entry["runs"] > 0 for entry in tables.values())
+    workers = RerunningStub()
+    again = {entry["table"]: entry for entry in ch.characterize_cell("sg13g2_dfrbp_1", "tt", workers,
+                                                                     "netlist")["steps"] if "table" in entry}
+    # a delay grid counts one rerun for each of its jobs, a pulse line one for each search
+    clock_jobs = len([job for name, job in workers.jobs if name == "clock_arcs"])
+    pulses = len([job for name, job in workers.jobs if name == "pulse_width" and job[3:5] == ("CLK", "low")])
+    assert again["outputs from CLK"]["reruns"] == clock_jobs
+    assert again["pulse width of CLK low"]["reruns"] == pulses

@@ -449,6 +449,7 @@ def characterize_cell(cell, corner, workers, netlist, fixed=None, store=None, ta
         raise VoidPoint(f"{cell} at {corner} stopped; every other table is kept. " + " | ".join(voids))
 
     for grid, groups in grids:
+        log.append({"table": grid.name, "runs": grid.runs, "reruns": grid.reruns})
         misses += grid.misses
         for pin, related, timing_type, sense in groups:
             # an arc that misses between points stays out of the library, as does one the fixed grids left out

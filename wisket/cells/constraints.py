@@ -41,9 +41,9 @@ SEARCH_REACH = 0.25e-9
 REACH_GROWTH = 1.3
 # an unanswered edge steps finely this far past its band, for the cell's inner nodes
 QUIET_REACH = 50e-12
-# A reference steps finely to 0.5 ns past the 50% point of each input edge. The
-# slowest output of the five cells, Q of sg13g2_sdfbbp_1 into 1 fF at 18.6 ps, needs
-# 0.29 ns past the clock's 80% point, where a fixed 0.25 ns ran about 60% of its trials twice.
+# A reference steps finely to 0.5 ns past the 50% point of each input edge. Q of
+# sg13g2_sdfbbp_1 into 1 fF answers latest where the clock's 80% point does not
+# already hold it, 0.465 ns after the clock's 50% crossing at a 0.6408 ns slew.
 REFERENCE_REACH = steps.Reach(QUIET_REACH, every=0.5e-9)
 # references of one column share while their delays stay this close
 SHARED_DELAY = 0.1e-12
