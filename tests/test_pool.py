@@ -4,6 +4,8 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 from wisket.spice import pool
 
 from conftest import REPO
@@ -28,6 +30,9 @@ def test_workers_follow_the_cores_and_wisket_workers_only_below_them(monkeypatch
     assert pool.workers() == 1
     monkeypatch.setenv("WISKET_WORKERS", "3")
     assert pool.workers() == 2
+    monkeypatch.setenv("WISKET_WORKERS", "two")
+    with pytest.raises(ValueError):
+        pool.workers()
 
 
 def test_a_pool_asked_for_more_workers_than_cores_starts_one_per_core(monkeypatch, tmp_path):

@@ -14,7 +14,7 @@ from .. import kit, liberty, pending
 from ..spice.decks import VoidPoint
 from . import benches, constraints, latch_benches, latch_constraints, power, references
 from .grid import DelayGrid, SearchGrid, SearchLine
-from .kinds import Latch, cell_kind
+from .kinds import Latch, cell_kind, checked_tables
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
@@ -98,23 +98,19 @@ def constraint_tables(kind, cell, corner, netlist, shared=frozenset()):
         related, closing = kind.clock, "rising"
         search, pulse = constraints.constraint, constraints.pulse_width
         pulses = [(kind.clock, "high", 1), (kind.clock, "low", 1)]
-    checks = [(check, pin, ("rise", "fall")) for pin in kind.data_pins for check in ("setup", "hold")]
-    checks += [(check, pin, (kind.release,)) for pin in kind.forcing_pins for check in ("recovery", "removal")]
     pulses += [(pin, "low", 2) for pin in kind.forcing_pins]
     grids = []
-    for check, pin, edges in checks:
-        for edge in edges:
-            def arguments(s, c, guess, check=check, edge=edge):
-                return (cell, corner, netlist, check, edge, s, c, guess)
-            function = search if isinstance(kind, Latch) else partial(search, pin=pin)
-            refer = None
-            if (check, edge, pin) in shared and not isinstance(kind, Latch):
-                def refer(ends, c, check=check, edge=edge, pin=pin):
-                    return (constraints.column_references, (cell, corner, netlist, check, edge, ends, c, pin))
-            grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", function, arguments, index, index,
-                              refer)
-            grid.group = (pin, related, f"{check}_{closing}")
-            grids.append(grid)
+    for check, edge, pin in checked_tables(kind):
+        def arguments(s, c, guess, check=check, edge=edge):
+            return (cell, corner, netlist, check, edge, s, c, guess)
+        function = search if isinstance(kind, Latch) else partial(search, pin=pin)
+        refer = None
+        if (check, edge, pin) in shared and not isinstance(kind, Latch):
+            def refer(ends, c, check=check, edge=edge, pin=pin):
+                return (constraints.column_references, (cell, corner, netlist, check, edge, ends, c, pin))
+        grid = SearchGrid(f"{check} {edge} of {pin}", f"{edge}_constraint", function, arguments, index, index, refer)
+        grid.group = (pin, related, f"{check}_{closing}")
+        grids.append(grid)
     for pin, level, sides in pulses:
         def arguments(x, side, guess, pin=pin, level=level):
             return (cell, corner, netlist, pin, level, x, side, guess)

@@ -240,6 +240,16 @@ def clock_time(run, kind, vdd, t_clock, ramp_clock):
     return t
 
 
+def reference_of(outcome, lower, upper, holding=False, reach_of=trial_reach):
+    """The reference of a search from its run at the long end, or for a holding check at the short end."""
+    end = lower if holding else upper
+    passed, delay, run = outcome(end, None, REFERENCE_REACH)
+    if passed == holding:
+        side = "short end" if holding else "long end"
+        raise void(run, f"the {side}, {end:.4g} s, {'passes' if holding else 'does not pass'}")
+    return Reference(None if holding else delay, reach_of(run))
+
+
 def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within=None, reference=None,
                 holding=False, reach_of=trial_reach):
     """Run the reference, then search from the guess or over the whole bracket.
@@ -257,12 +267,7 @@ def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within
     taken, ends = 0, {}
     try:
         if reference is None:
-            end = lower if holding else upper
-            passed, delay, run = outcome(end, None, REFERENCE_REACH)
-            if passed == holding:
-                side = "short end" if holding else "long end"
-                raise void(run, f"the {side}, {end:.4g} s, {'passes' if holding else 'does not pass'}")
-            reference = Reference(None if holding else delay, reach_of(run))
+            reference = reference_of(outcome, lower, upper, holding, reach_of)
             taken, ends = 1, {"short_end_failed": True} if holding else {"long_end_passed": True}
         latest = None if reference.delay is None else pushout.latest(reference.delay)
 
@@ -343,13 +348,11 @@ def references(cell, corner, netlist, check, edge, slew_pin, slew_clock, pin=Non
     span = constraint_span(ramp_pin, ramp_clock)
     found = []
     for state in scan_states(kind, pin):
-        x = -span if holding(check) else span
-        passed, delay, run = constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock,
-                                              vdd, pin, state, None, REFERENCE_REACH)
-        if passed == holding(check):
-            raise void(run, f"the reference of {check} {edge} of {pin} at {x:.4g} s "
-                            f"{'passes' if holding(check) else 'does not pass'}")
-        found.append(Reference(None if holding(check) else delay, trial_reach(run)))
+        def outcome(x, latest, reach, state=state):
+            return constraint_trial(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_clock, vdd, pin,
+                                    state, latest, reach)
+
+        found.append(reference_of(outcome, -span, span, holding(check)))
     return tuple(found)
 
 

@@ -123,6 +123,12 @@ CELL_KINDS = {
 }
 
 
+def checked_tables(kind):
+    """(check, edge, pin) of each setup, hold, recovery and removal table of a cell, in the order they run."""
+    found = [(check, edge, pin) for pin in kind.data_pins for check in ("setup", "hold") for edge in ("rise", "fall")]
+    return found + [(check, kind.release, pin) for pin in kind.forcing_pins for check in ("recovery", "removal")]
+
+
 def cell_kind(name):
     if name not in CELL_KINDS:
         raise KeyError(f"{name} has no characterisation bench yet")

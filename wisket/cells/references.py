@@ -22,7 +22,7 @@ from ..spice import pool
 from ..spice.decks import VoidPoint, extracted_netlist
 from ..spice.ngspice import SpiceError
 from . import constraints
-from .kinds import CELL_KINDS, Latch, cell_kind
+from .kinds import CELL_KINDS, Latch, cell_kind, checked_tables
 
 CORNER = "tt"
 MODELS = Path("models")
@@ -38,8 +38,7 @@ def tables_of(cell):
     kind = cell_kind(cell)
     if isinstance(kind, Latch):
         raise SharingError(f"{cell} is a latch, whose references move with the constrained slew and are never shared")
-    found = [(check, edge, pin) for pin in kind.data_pins for check in ("setup", "hold") for edge in ("rise", "fall")]
-    return found + [(check, kind.release, pin) for pin in kind.forcing_pins for check in ("recovery", "removal")]
+    return checked_tables(kind)
 
 
 def _number(name, value):
@@ -101,7 +100,7 @@ def write_shared(path, corner, cell, tables, command):
             raise SharingError(f"{path}: {error}") from None
         if (not isinstance(record, dict) or record.get("corner") != corner
                 or not isinstance(record.get("cells"), dict) or not isinstance(record.get("written_by"), dict)):
-            raise SharingError(f"{path} is the list of another corner than {corner}")
+            raise SharingError(f"{path} is not a list of shared references at {corner}")
     record["written_by"][cell] = command
     record["cells"][cell] = tables
     path.parent.mkdir(parents=True, exist_ok=True)
