@@ -1,7 +1,8 @@
 # One case's top.v and one of its SPEF files with our Liberty: every reader quiet, and the load of each driver.
 # With WISKET_CALCULATOR set, that calculator times the case as well, and the pi and Elmore delays that
-# OpenSTA holds for each driver are printed.
+# OpenSTA holds for each driver on each edge at min and max are printed.
 source [file join [file dirname [info script]] quiet.tcl]
+source [file join [file dirname [info script]] pi_elmore.tcl]
 
 quietly liberty {read_liberty $::env(WISKET_LIBERTY)}
 quietly verilog {read_verilog $::env(WISKET_CASE)/top.v}
@@ -35,18 +36,7 @@ foreach name {victim aggressor} {
 
 if {$calculator ne ""} {
   quietly timing {report_checks -path_delay min_max -format end}
-  # an *R_NET is kept for the rising edge at max only, so that is where its pi is read back
-  foreach name {victim aggressor} driver $::env(WISKET_DRIVERS) {
-    set pin [get_pins $driver]
-    set pi [sta::find_pi_elmore $pin rise max]
-    if {[llength $pi] == 3} {
-      puts [format "wisket pi %s c2 %.9e r1 %.9e c1 %.9e" $name {*}$pi]
-    }
-    foreach load [get_pins -of_objects [get_nets $name]] {
-      if {[get_property $load direction] eq "input"} {
-        puts [format "wisket elmore %s %s %.9e" $name [get_full_name $load] \
-          [sta::find_elmore $pin $load rise max]]
-      }
-    }
+  foreach name {victim aggressor} {
+    pi_elmore $name
   }
 }

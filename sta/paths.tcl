@@ -1,5 +1,6 @@
 # The victim's paths of one case from the launching clock pin to each receiver, from a SPEF or read back from SDF
 source [file join [file dirname [info script]] quiet.tcl]
+source [file join [file dirname [info script]] pi_elmore.tcl]
 
 proc victim_pin {name} {
   set pin [get_pins -quiet $name]
@@ -102,43 +103,15 @@ if {[info exists ::env(WISKET_READ_SDF)]} {
   if {![regexp {Found 0 partially unannotated drivers} $annotation]} {
     fail "a load pin of a net has no resistor path to its driver"
   }
-  # OpenSTA 3.1.0 keeps the pi and Elmore delays of an *R_NET for the rising edge at max only, and times every
-  # other edge as if the net were its pins alone. We set what it read onto the falling edge and min as well.
-  foreach net {victim aggressor} {
-    set from [get_pins -of_objects [get_nets $net] -filter "direction == output"]
-    if {[llength $from] != 1} {
-      fail "net $net has [llength $from] drivers"
-    }
-    set pi [sta::find_pi_elmore $from rise max]
-    if {[llength $pi] == 0} {
-      continue
-    }
-    if {[llength [sta::find_pi_elmore $from fall max]] != 0} {
-      fail "net $net already has a pi for the falling edge"
-    }
-    set elmore {}
-    foreach to [get_pins -of_objects [get_nets $net] -filter "direction == input"] {
-      set delay [sta::find_elmore $from $to rise max]
-      if {$delay == ""} {
-        fail "[get_full_name $to] has no Elmore delay on net $net"
-      }
-      lappend elmore $to $delay
-    }
-    # the Elmore delays are read first, since a new pi drops those of its edge
-    foreach edge {rise fall} {
-      foreach bound {min max} {
-        sta::set_pi_model_cmd $from $edge $bound {*}$pi
-        foreach {to delay} $elmore {
-          sta::set_elmore_cmd $from $to $edge $bound $delay
-        }
-      }
-    }
-    puts "wisket reduced $net"
-  }
 }
 
 # OpenSTA 3.1.0 crashes on an arrival asked before find_timing
 quietly timing {sta::find_timing 1}
+if {![info exists ::env(WISKET_READ_SDF)] && $::env(WISKET_CALCULATOR) == "dmp_ceff_elmore"} {
+  foreach net {victim aggressor} {
+    pi_elmore $net
+  }
+}
 
 set at_clock [clock_arrival $clock $::env(WISKET_OPENING)]
 foreach receiver $receivers {

@@ -242,21 +242,24 @@ def test_net_pi_holds_the_elmore_delays_and_the_capacitance_of_net_c1():
         assert words[0] == ["*R_NET", line.name, totals[line.name]]
 
 
-def test_our_pi_and_elmore_against_opensta_s_own_reduction_of_net_c1():
-    # OpenSTA reduces a detailed net for the rising edge with the pins' rise capacitance; net_c1.spef's six
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("bound", ["min", "max"])
+def test_our_pi_and_elmore_against_opensta_s_own_reduction_of_net_c1(edge, bound):
+    # OpenSTA reduces a detailed net for each edge with the pins' capacitance of that edge; net_c1.spef's six
     # digits leave about 2e-6 between the two
     case = cases.read(CASES / BRANCHING / "case.toml")
     pair = cases.build(case)
     _, pis, elmore = sta.net_models(CASES / BRANCHING, "net_c1.spef", LIBERTY, DRIVERS)
     cells = {receiver.node: receiver for receiver in (*case.receivers, case.aggressor_receiver)}
     for line in pair.lines():
-        rise = {load: liberty.read_pins(LIBERTY, cells[load].cell)[cells[load].pin]["rise_capacitance"] * 1e-12
+        pins = {load: liberty.read_pins(LIBERTY, cells[load].cell)[cells[load].pin][f"{edge}_capacitance"] * 1e-12
                 for load in line.loads}
-        reduction = reduce.reduce(line, rise, pair.coupling, 1)
+        reduction = reduce.reduce(line, pins, pair.coupling, 1)
         pi = reduction.pi
-        assert (pi.near, pi.resistance, pi.far) == tuple(close(value, rel=1e-5) for value in pis[line.name])
+        key = (line.name, edge, bound)
+        assert (pi.near, pi.resistance, pi.far) == tuple(close(value, rel=1e-5) for value in pis[key])
         assert {load.replace(":", "/"): close(seconds, rel=1e-5) for load, seconds in reduction.elmore.items()} == (
-            elmore[line.name])
+            elmore[key])
 
 
 # the reduced SPEF reader

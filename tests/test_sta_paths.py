@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from wisket import liberty, sta
+from wisket.driver import models as quiet
 from wisket.nets import case as cases
 from wisket.nets import reduce, spef, writer
 
@@ -326,11 +327,12 @@ def test_a_read_back_delay_just_within_and_past_its_rounding(tmp_path, monkeypat
             run()
 
 
+# the reduced nets as OpenSTA reads them, with no command that sets a pi
+
 @pytest.mark.parametrize("name", [LATCH_CASE, "metal2_min_far"])
 def test_a_reduced_spef_times_both_edges_as_opensta_reduces_the_detailed_one(tmp_path, name):
-    # OpenSTA keeps an *R_NET for the rising edge at max only; the falling edge of metal2_min_far came out
-    # at 209 ps, the driver into its pins alone, until paths.tcl set the pi onto it too. A reduced SPEF with
-    # the coupling grounded once must give what OpenSTA's own reduction of net_c1.spef gives on both edges.
+    # A reduced SPEF with the coupling grounded once must give what OpenSTA's own reduction of net_c1.spef gives,
+    # on the falling edge as on the rising one.
     folder = copied(tmp_path, name)
     case = cases.read(folder / "case.toml")
     pair = cases.build(case)
@@ -344,6 +346,42 @@ def test_a_reduced_spef_times_both_edges_as_opensta_reduces_the_detailed_one(tmp
         for edge, arrival in edges.items():
             assert reduced[node][edge].delay == pytest.approx(arrival.delay, abs=0.1 * PICO), (node, edge)
             assert reduced[node][edge].wire > 5 * FEMTO
+
+
+@pytest.mark.parametrize("name", ["metal4_min_whole", LATCH_CASE])
+def test_the_committed_net_pi_adds_its_elmore_delay_on_both_edges(tmp_path, name):
+    # dmp_ceff_elmore adds about the Elmore delay that net_pi.spef carries, that of the line with its coupling
+    # grounded once; an edge that found no pi would add none
+    case = cases.read(CASES / name / "case.toml")
+    pair = cases.build(case)
+    hand = cases.elmore(pair.victim, {receiver.node: receiver.capacitance for receiver in case.receivers},
+                        pair.coupling, factor=1)
+    for node, edges in delays(name, "dmp_ceff_elmore", "net_pi.spef", tmp_path).items():
+        for edge, arrival in edges.items():
+            assert arrival.wire == pytest.approx(hand[node], rel=0.02, abs=0), (node, edge)
+
+
+def rising_only(case):
+    """A reduced SPEF of a case in *R_NET, which OpenSTA 3.1.0 keeps for the rising edge at max only."""
+    pair = cases.build(case)
+    cells = writer.pin_cells(case)
+    lines = list(spef.HEADER)
+    for reduction in writer.reductions(case, pair, quiet.read(case.corner)):
+        pi = reduction.pi
+        lines += ["", f"*R_NET {reduction.line} {reduction.wire / FEMTO:.6g}", f"*DRIVER {reduction.driver}",
+                  f"*CELL {cells[reduction.driver]}",
+                  f"*C2_R1_C1 {pi.near / FEMTO:.9g} {pi.resistance:.9g} {pi.far / FEMTO:.9g}", "*LOADS",
+                  *(f"*RC {load} {seconds / 1e-9:.6g}" for load, seconds in reduction.elmore.items()), "*END"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_reduced_spef_that_opensta_keeps_for_one_edge_fails(tmp_path):
+    folder = copied(tmp_path)
+    (folder / "rising.spef").write_text(rising_only(cases.read(folder / "case.toml")))
+    with pytest.raises(sta.StaError, match="net victim holds no pi for the rise edge at min"):
+        sta.victim_paths(folder, LIBERTY, "dmp_ceff_elmore", "rising.spef", tmp_path / "out")
+    # arnoldi reads no pi, so it asks for none
+    sta.victim_paths(folder, LIBERTY, "arnoldi", "net_c1.spef", tmp_path / "out")
 
 
 @pytest.mark.parametrize("printed, failure", [
@@ -360,12 +398,6 @@ def test_every_step_of_the_scripts_fails_on_a_warning_or_a_failed_dmp(tmp_path, 
         assert (done.returncode, done.stdout.splitlines()[-1]) == (0, "done")
     else:
         assert done.returncode == 2 and done.stdout.splitlines()[-1] == failure, done.stdout
-
-
-def test_a_reduced_spef_whose_falling_edge_was_not_set_fails(tmp_path, monkeypatch):
-    fake_sta(tmp_path, monkeypatch, all_lines() + ["wisket reduced victim"])("net_pi.spef", "dmp_ceff_elmore")
-    with pytest.raises(sta.StaError, match="the victim's pi was not set for the falling edge"):
-        fake_sta(tmp_path, monkeypatch, all_lines())("net_pi.spef", "dmp_ceff_elmore")
 
 
 def test_a_case_whose_clock_is_ideal_fails(tmp_path):

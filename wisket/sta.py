@@ -14,10 +14,11 @@ STA = Path(__file__).resolve().parents[1] / "sta"
 TIMEOUT = 120
 NOISE = re.compile(r"^(Warning|Error)\b")
 LOAD = re.compile(r"^wisket load (\S+) total (\S+) pin (\S+) wire (\S+)$")
-PI = re.compile(r"^wisket pi (\S+) c2 (\S+) r1 (\S+) c1 (\S+)$")
-ELMORE = re.compile(r"^wisket elmore (\S+) (\S+) (\S+)$")
+PI = re.compile(r"^wisket pi (\S+) (rise|fall) (min|max) c2 (\S+) r1 (\S+) c1 (\S+)$")
+ELMORE = re.compile(r"^wisket elmore (\S+) (rise|fall) (min|max) (\S+) (\S+)$")
 PATH = re.compile(r"^wisket path (\S+) (rise|fall) clock (\S+) driver (\S+) arrival (\S+) slew (\S+)$")
 EDGES = ("rise", "fall")
+BOUNDS = ("min", "max")
 # paths.tcl writes the SDF to 1e-6 ns, and a path read back adds two delays rounded by up to 0.5 fs each
 READ_BACK = 2e-15
 
@@ -68,19 +69,33 @@ def net_loads(case_folder, spef_name, liberty, drivers):
 
 def net_models(case_folder, spef_name, liberty, drivers, calculator="dmp_ceff_elmore"):
     """What OpenSTA holds for each net after timing the case with a calculator: its loads as net_loads gives
-    them, its pi (C2 in F, R1 in ohm, C1 in F) for the rising edge at max, and the Elmore delay in s to each
-    load pin, named instance/pin."""
+    them, and by (net, edge, bound) its pi (C2 in F, R1 in ohm, C1 in F) and the Elmore delay in s to each load
+    pin, named instance/pin."""
     lines, loads = _net_run(case_folder, spef_name, liberty, drivers, calculator)
+    label = f"{case_folder}/{spef_name}"
     pis, elmore = {}, {}
     for line in lines:
         if found := PI.match(line):
-            pis[found.group(1)] = tuple(float(value) for value in found.group(2, 3, 4))
+            pis[found.group(1, 2, 3)] = _figures(found.group(4, 5, 6), line, label)
         elif found := ELMORE.match(line):
-            elmore.setdefault(found.group(1), {})[found.group(2)] = float(found.group(3))
-    missing = sorted({"victim", "aggressor"} - set(pis))
+            elmore.setdefault(found.group(1, 2, 3), {})[found.group(4)] = _figures([found.group(5)], line, label)[0]
+        elif line.startswith(("wisket pi ", "wisket elmore ")):
+            raise StaError(f"{label}: cannot parse {line!r}")
+    keys = [(name, edge, bound) for name in (cases.VICTIM, cases.AGGRESSOR) for edge in EDGES for bound in BOUNDS]
+    missing = [" ".join(key) for key in keys if key not in pis]
     if missing:
-        raise StaError(f"{case_folder}/{spef_name}: OpenSTA holds no pi for {' or '.join(missing)}")
+        raise StaError(f"{label}: OpenSTA holds no pi for {', '.join(missing)}")
     return loads, pis, elmore
+
+
+def _figures(words, line, label):
+    try:
+        values = tuple(float(word) for word in words)
+    except ValueError:
+        raise StaError(f"{label}: a figure of {line!r} is not a number") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise StaError(f"{label}: a figure of {line!r} is not above zero")
+    return values
 
 
 @dataclass(frozen=True)
@@ -181,8 +196,6 @@ def victim_paths(case_folder, liberty, calculator, spef_name, out):
     lines = run("paths.tcl", dict(environment, WISKET_CALCULATOR=calculator, WISKET_SPEF=spef_name,
                                   WISKET_WRITE_SDF=str(sdf)), label)
     arrivals = _arrivals(lines, nodes, label)
-    if "*R_NET" in (case_folder / spef_name).read_text() and "wisket reduced victim" not in lines:
-        raise StaError(f"{label}: the victim's pi was not set for the falling edge")
     if not sdf.is_file():
         raise StaError(f"{label}: sta wrote no {sdf}")
     back = read_back(case_folder, liberty, sdf)

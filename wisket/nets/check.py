@@ -11,7 +11,7 @@ the case's capacitance. None of these reads one written file to judge another
 import sys
 from pathlib import Path
 
-from .. import sta
+from .. import liberty, sta
 from . import case as cases
 from . import layers, plan, spef
 from .writer import COUPLING_FACTORS, REDUCED, spice_node, subcircuit_ports
@@ -21,6 +21,7 @@ TOLERANCE = 0.01
 PI_TOLERANCE = 1e-6
 # a pi carries the whole coupling at its first moment, whatever holds the other line
 PI_COUPLING = 1
+PICOFARAD = 1e-12
 
 
 class NetCheckError(ValueError):
@@ -230,13 +231,30 @@ def pi_total(case, want, name):
     return want[name] + PI_COUPLING * want["coupling"] + sum(_nets(case)[name][2].values())
 
 
+def _elmore_problems(path, case, want, name, delays):
+    """Each receiver of a net has an Elmore delay between its path resistance times its own pin and times the
+    whole load."""
+    paths = {cases.VICTIM: want["paths"], cases.AGGRESSOR: {case.aggressor_receiver.node: want["aggressor_path"]}}
+    whole = pi_total(case, want, name)
+    problems = []
+    for node, farads in _nets(case)[name][2].items():
+        if node not in delays:
+            problems.append(f"{path}: receiver {node} is not on the {name} net")
+            continue
+        low, high = paths[name][node] * farads, paths[name][node] * whole
+        if not low < delays[node] < high:
+            problems.append(f"{path}: the Elmore delay to {node} is {delays[node] * 1e12:.4g} ps, outside "
+                            f"the {low * 1e12:.4g} to {high * 1e12:.4g} ps of its path resistance times its own "
+                            "pin and times the whole load")
+    return problems
+
+
 def check_reduced(case, want, path):
     """net_pi.spef has an *R_NET at each driver with an *RC for each of its receivers and no other pin, a total
     with the whole coupling, and Elmore delays that the path resistance bounds: above it times the receiver's
     own pin, below it times the whole load."""
     nets = spef.read_reduced(path)
     problems = []
-    paths = {cases.VICTIM: want["paths"], cases.AGGRESSOR: {case.aggressor_receiver.node: want["aggressor_path"]}}
     for name, (driver, cell, receivers) in _nets(case).items():
         if name not in nets:
             problems.append(f"{path}: no net {name}")
@@ -251,45 +269,57 @@ def check_reduced(case, want, path):
                             f"{wanted * 1e15:.4g} fF with its whole coupling")
         for node in sorted(set(net.loads) - set(receivers)):
             problems.append(f"{path}: {node} has an *RC on the {name} net but is none of its receivers")
-        whole = pi_total(case, want, name)
-        for node, farads in receivers.items():
-            if node not in net.loads:
-                problems.append(f"{path}: receiver {node} is not on the {name} net")
-                continue
-            low, high = paths[name][node] * farads, paths[name][node] * whole
-            if not low < net.loads[node] < high:
-                problems.append(f"{path}: the Elmore delay to {node} is {net.loads[node] * 1e12:.4g} ps, outside "
-                                f"the {low * 1e12:.4g} to {high * 1e12:.4g} ps of its path resistance times its own "
-                                "pin and times the whole load")
+        problems += _elmore_problems(path, case, want, name, net.loads)
     return problems
 
 
-def check_pi_in_sta(case, want, folder, liberty, drivers):
-    """OpenSTA times the case on net_pi.spef with dmp_ceff_elmore and no warning, and the pi it holds for each
-    driver carries the case's capacitance within PI_TOLERANCE. A receiver with no *RC leaves its driver
-    unannotated, which the run refuses.
+def _pins(case, name, edge, path):
+    """The Liberty's capacitance of each receiving pin of a net on one edge, in F, which OpenSTA adds to a net."""
+    receivers = case.receivers if name == cases.VICTIM else [case.aggressor_receiver]
+    try:
+        return {receiver.node: liberty.read_pins(path, receiver.cell)[receiver.pin][f"{edge}_capacitance"] * PICOFARAD
+                for receiver in receivers}
+    except KeyError as error:
+        raise sta.StaError(f"{path} gives no {error.args[0]} for a receiver of the {name} net") from None
+    except liberty.LibertyError as error:
+        raise sta.StaError(str(error)) from None
 
-    Its Net_capacitance is no measure here: OpenSTA keeps an *R_NET for the rising edge only, takes the pins'
-    rise capacitance off the pi for the wire, and adds the pins' larger capacitance back.
+
+def check_pi_in_sta(case, want, folder, library, drivers):
+    """OpenSTA times the case on net_pi.spef with dmp_ceff_elmore and no warning, and holds a pi and an Elmore
+    delay to each receiver for both edges at min and at max. Each pi carries the case's wire and coupling and the
+    Liberty's pins of its edge within PI_TOLERANCE, and each Elmore delay lies within its path's bounds. A
+    receiver with no path leaves its driver unannotated, which the run refuses.
+
+    Its Net_capacitance is no measure here: OpenSTA takes the pins' rise capacitance off the pi for the wire,
+    and adds the pins' larger capacitance back.
     """
-    _, pis, _ = sta.net_models(folder, REDUCED, liberty, drivers)
+    _, pis, elmore = sta.net_models(folder, REDUCED, library, drivers)
     problems = []
     for name in _nets(case):
-        near, _, far = pis[name]
-        wanted = pi_total(case, want, name)
-        if abs(near + far - wanted) > PI_TOLERANCE * wanted:
-            problems.append(f"{folder / REDUCED}: OpenSTA's pi on the {name} driver holds {(near + far) * 1e15:.7g} "
-                            f"fF, where the case gives {wanted * 1e15:.7g} fF")
+        for edge in sta.EDGES:
+            pins = _pins(case, name, edge, library)
+            wanted = want[name] + PI_COUPLING * want["coupling"] + sum(pins.values())
+            for bound in sta.BOUNDS:
+                near, _, far = pis[(name, edge, bound)]
+                if abs(near + far - wanted) > PI_TOLERANCE * wanted:
+                    problems.append(f"{folder / REDUCED}: OpenSTA's pi on the {name} driver for the {edge} edge at "
+                                    f"{bound} holds {(near + far) * 1e15:.7g} fF, where the case and the pins of "
+                                    f"the Liberty give {wanted * 1e15:.7g} fF")
+                delays = {node.replace("/", ":"): seconds
+                          for node, seconds in elmore.get((name, edge, bound), {}).items()}
+                problems += [f"{problem} in OpenSTA for the {edge} edge at {bound}"
+                             for problem in _elmore_problems(folder / REDUCED, case, want, name, delays)]
     return problems
 
 
-def check_sta(case, want, folder, liberty):
+def check_sta(case, want, folder, library):
     """OpenSTA reads every SPEF with no warning, the coupling grounded at 2 loads each driver by one coupling more
     than at 1, and at 1 by one more than at 0, and the pi of net_pi.spef holds the case's capacitance."""
     drivers = [f"{case.driver.instance}/{case.driver.pin}", f"{case.aggressor.instance}/{case.aggressor.pin}"]
     loads = {}
     for name in ("net.spef", *(f"net_c{factor}.spef" for factor in COUPLING_FACTORS)):
-        loads[name] = sta.net_loads(folder, name, liberty, drivers)
+        loads[name] = sta.net_loads(folder, name, library, drivers)
     problems = []
     for net in (cases.VICTIM, cases.AGGRESSOR):
         for low, high in ((0, 1), (1, 2)):
@@ -298,10 +328,10 @@ def check_sta(case, want, folder, liberty):
                 problems.append(f"{folder}: OpenSTA's load on the {net} driver grows by {step * 1e15:.4g} fF "
                                 f"from net_c{low}.spef to net_c{high}.spef, where the coupling is "
                                 f"{want['coupling'] * 1e15:.4g} fF")
-    return problems + check_pi_in_sta(case, want, folder, liberty, drivers)
+    return problems + check_pi_in_sta(case, want, folder, library, drivers)
 
 
-def check_case(folder, liberty, cap_corner="ss"):
+def check_case(folder, library, cap_corner="ss"):
     """Every problem of one case folder, each naming the case and the file."""
     folder = Path(folder)
     try:
@@ -332,7 +362,7 @@ def check_case(folder, liberty, cap_corner="ss"):
     except spef.SpefError as error:
         problems.append(str(error))
     try:
-        problems += check_sta(case, want, folder, liberty)
+        problems += check_sta(case, want, folder, library)
     except sta.StaError as error:
         problems.append(str(error))
     return problems
@@ -346,7 +376,7 @@ def case_folders(root):
     return folders
 
 
-def main(root, liberty, out=sys.stdout):
+def main(root, library, out=sys.stdout):
     try:
         folders = case_folders(root)
     except NetCheckError as error:
@@ -354,7 +384,7 @@ def main(root, liberty, out=sys.stdout):
         return 2
     failed = 0
     for folder in folders:
-        problems = check_case(folder, liberty)
+        problems = check_case(folder, library)
         if problems:
             failed += 1
             for problem in problems:
