@@ -129,13 +129,12 @@ def test_the_written_pi_holds_the_neighbour_through_its_drivers_quiet_q():
     holding = quiet.read(case.corner)
     # the aggressor's sg13g2_dfrbp_2 holds the victim's neighbour, and the victim's sg13g2_dfrbp_1 the other way
     assert (case.driver.cell, case.aggressor.cell) == ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2")
-    written = spef.read_reduced(CASES / BRANCHING / "net_pi.spef")
     for line, other in ((pair.victim, case.aggressor), (pair.aggressor, case.driver)):
         # the mean of the two levels, taken here apart from the writer
         ohms = (holding[other.cell][0] + holding[other.cell][1]) / 2
         pi = reduce.reduce_held(pair, writer.pin_loads(case), line, ohms).pi
-        assert written[line.name].pi == (close(pi.near, rel=1e-8), close(pi.resistance, rel=1e-8),
-                                         close(pi.far, rel=1e-8))
+        written = read_back(CASES / BRANCHING, line.name, writer.pin_loads(case)).pi
+        assert written == reduce.Pi(close(pi.near, rel=1e-8), close(pi.resistance, rel=1e-8), close(pi.far, rel=1e-8))
 
 
 @pytest.mark.parametrize("share, holds", [(2e-9, True), (0.5e-9, False), (0.0, False)])
@@ -210,14 +209,20 @@ def test_the_pi_of_a_branching_net_has_the_net_s_three_moments(path):
         assert reduction.pi.moments() == tuple(close(y, rel=1e-9) for y in reduction.moments)
 
 
-def rnet(path, name):
-    """The words of one *R_NET as written."""
+def block(path, name):
+    """The lines of one *D_NET as written, up to its *END."""
     text = path.read_text()
-    block = text[text.index(f"*R_NET {name} "):]
-    return [line.split() for line in block[:block.index("*END")].splitlines()]
+    rest = text[text.index(f"*D_NET {name} "):]
+    return rest[:rest.index("*END")].splitlines()
 
 
-def test_net_pi_holds_the_elmore_delays_and_the_capacitance_of_net_c1():
+def read_back(folder, name, pins):
+    """The pi and Elmore delays that the written tree of a net reduces to with the given pins."""
+    tree = spef.read_reduced(folder / "net_pi.spef")[name].tree
+    return reduce.reduce(tree, {load: pins[load] for load in tree.loads})
+
+
+def test_net_pi_holds_the_held_pi_the_elmore_delays_and_the_capacitance_of_net_c1():
     folder = CASES / BRANCHING
     case = cases.read(folder / "case.toml")
     pair = cases.build(case)
@@ -225,41 +230,76 @@ def test_net_pi_holds_the_elmore_delays_and_the_capacitance_of_net_c1():
               if line.startswith("*D_NET")}
     for line in pair.lines():
         pins = pins_of(case, line)
-        words = rnet(folder / "net_pi.spef", line.name)
-        delays = cases.elmore(line, pins, pair.coupling, 1)
-        written = {row[1]: row[2] for row in words if row[0] == "*RC"}
-        assert written == {load: f"{delays[load] / 1e-9:.6g}" for load in line.loads}
         other = case.aggressor if line is pair.victim else case.driver
         held = writer.holding_ohms(quiet.read(case.corner), other.cell)
         pi = reduce.reduce_held(pair, writer.pin_loads(case), line, held).pi
-        # the near capacitance first, as OpenSTA reads it
-        assert next(row for row in words if row[0] == "*C2_R1_C1")[1:] == [
-            f"{pi.near / FEMTO:.9g}", f"{pi.resistance:.9g}", f"{pi.far / FEMTO:.9g}"]
-        assert pi.near < pi.far
-        near, _, far = (float(word) for word in next(row for row in words if row[0] == "*C2_R1_C1")[1:])
-        # net_c1.spef's total leaves the pins out, the pi holds them
-        assert f"{near + far - sum(pins.values()) / FEMTO:.6g}" == totals[line.name]
-        assert words[0] == ["*R_NET", line.name, totals[line.name]]
+        back = read_back(folder, line.name, pins)
+        # nine digits
+        assert (back.pi.near, back.pi.resistance, back.pi.far) == (
+            close(pi.near, rel=1e-8), close(pi.resistance, rel=1e-8), close(pi.far, rel=1e-8))
+        assert back.elmore == {load: close(seconds, rel=1e-8)
+                               for load, seconds in cases.elmore(line, pins, pair.coupling, 1).items()
+                               if load in line.loads}
+        # net_c1.spef's total leaves the pins out, and so does the tree's
+        words = block(folder / "net_pi.spef", line.name)[0].split()
+        assert words[:2] == ["*D_NET", line.name]
+        assert f"{float(words[2]):.6g}" == totals[line.name]
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("bound", ["min", "max"])
-def test_our_pi_and_elmore_against_opensta_s_own_reduction_of_net_c1(edge, bound):
-    # OpenSTA reduces a detailed net for each edge with the pins' capacitance of that edge; net_c1.spef's six
-    # digits leave about 2e-6 between the two
-    case = cases.read(CASES / BRANCHING / "case.toml")
-    pair = cases.build(case)
-    _, pis, elmore = sta.net_models(CASES / BRANCHING, "net_c1.spef", LIBERTY, DRIVERS)
-    cells = {receiver.node: receiver for receiver in (*case.receivers, case.aggressor_receiver)}
-    for line in pair.lines():
-        pins = {load: liberty.read_pins(LIBERTY, cells[load].cell)[cells[load].pin][f"{edge}_capacitance"] * 1e-12
-                for load in line.loads}
-        reduction = reduce.reduce(line, pins, pair.coupling, 1)
-        pi = reduction.pi
-        key = (line.name, edge, bound)
-        assert (pi.near, pi.resistance, pi.far) == tuple(close(value, rel=1e-5) for value in pis[key])
-        assert {load.replace(":", "/"): close(seconds, rel=1e-5) for load, seconds in reduction.elmore.items()} == (
-            elmore[key])
+# the tree that OpenSTA reduces back to our pi
+
+def test_the_tree_of_the_two_segment_ladder_against_a_hand_calculation():
+    # The pin of 1 fF at b hangs from d through its Elmore delay over its pin, 2,200 ohm fF / 1 fF = 2,200 ohm,
+    # which takes 2,200 ohm fF^2 from -y2 and 2,200^2 ohm^2 fF^3 from y3 and leaves y1 = 6 fF, y2 = -10,200 and
+    # y3 = 20,340,000. Their pi has 10,200^2 / 20,340,000 = 5.11504 fF behind 20,340,000^2 / 10,200^3 = 389.855
+    # ohm, and 0.884956 fF at d.
+    reduction = reduce.reduce(*ladder())
+    tree = reduce.pi_tree(reduction, {"b": FEMTO})
+    far = 10_200 ** 2 / 20_340_000
+    assert tree.ground == {"d": close((6 - far) * FEMTO, rel=1e-12), "victim:1": close(far * FEMTO, rel=1e-12)}
+    assert tree.resistors == [("d", "victim:1", close(20_340_000 ** 2 / 10_200 ** 3, rel=1e-12)),
+                              ("d", "b", close(2200.0, rel=1e-12))]
+    assert tree.loads == ["b"]
+    back = reduce.reduce(tree, {"b": FEMTO})
+    assert back.moments == tuple(close(y, rel=1e-12) for y in reduction.moments)
+    assert back.elmore == {"b": close(2.2 * PICO, rel=1e-12)}
+
+
+def test_every_committed_tree_reduces_back_to_its_pi_and_elmore_delays():
+    holding = quiet.read("tt")
+    for folder in check.case_folders(CASES):
+        case = cases.read(folder / "case.toml")
+        loads = writer.pin_loads(case)
+        for reduction in writer.reductions(case, cases.build(case), holding):
+            back = reduce.reduce(reduce.pi_tree(reduction, loads), loads)
+            assert back.pi == reduce.Pi(close(reduction.pi.near, rel=1e-12),
+                                        close(reduction.pi.resistance, rel=1e-12),
+                                        close(reduction.pi.far, rel=1e-12)), folder.name
+            assert back.elmore == {load: close(seconds, rel=1e-12) for load, seconds in reduction.elmore.items()}
+
+
+def lone_pin(wire_at_pin):
+    """d -1 kohm- b, 2 fF at d, the 3 fF pin at b and some wire there too."""
+    line = cases.Line("victim", "d", ["b"], [("d", "b", 1000.0)], {"d": 2 * FEMTO, "b": wire_at_pin})
+    return reduce.reduce(line, {"b": 3 * FEMTO})
+
+
+@pytest.mark.parametrize("wire, holds", [(0.01 * FEMTO, True), (0.0, False)])
+def test_a_net_whose_pin_takes_all_its_resistance_has_no_tree_of_this_form(wire, holds):
+    # with no wire behind the resistance the pin's branch is the whole of y2 and y3, and no pi is left for the rest
+    reduction = lone_pin(wire)
+    if holds:
+        back = reduce.reduce(reduce.pi_tree(reduction, {"b": 3 * FEMTO}), {"b": 3 * FEMTO})
+        assert back.elmore == {"b": close(reduction.elmore["b"], rel=1e-9)}
+    else:
+        with pytest.raises(reduce.ReductionError, match="net victim less its receivers' branches"):
+            reduce.pi_tree(reduction, {"b": 3 * FEMTO})
+
+
+@pytest.mark.parametrize("pins", [{}, {"b": 0.0}, {"b": -FEMTO}], ids=["missing", "zero", "negative"])
+def test_a_receiver_with_no_pin_gets_no_tree(pins):
+    with pytest.raises(reduce.ReductionError, match="receiver b has no pin capacitance"):
+        reduce.pi_tree(reduce.reduce(*ladder()), pins)
 
 
 # the reduced SPEF reader
@@ -272,24 +312,21 @@ def garbled(tmp_path, old, new):
     return path
 
 
+def coupled(text):
+    # the far capacitance of the victim moved onto a coupling to the aggressor's inner node, listed in both nets
+    text = text.replace("2 victim:1 65.6845525", "2 victim:1 aggressor:1 65.6845525")
+    text = text.replace("*D_NET aggressor 74.7046628", "*D_NET aggressor 140.389215")
+    return text.replace("2 aggressor:1 39.7260445\n", "2 aggressor:1 39.7260445\n3 aggressor:1 victim:1 65.6845525\n")
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("*C2_R1_C1 39.2608814 978.404976 68.8196014", "*C2_R1_C1 39.2608814 978.404976",
-     "*C2_R1_C1 needs three numbers"),
-    ("*C2_R1_C1 39.2608814 978.404976 68.8196014", "*C2_R1_C1 39.2608814 0 68.8196014", "0 is not above zero"),
-    ("*C2_R1_C1 39.2608814 978.404976 68.8196014", "*C2_R1_C1 39.2608814 978.404976 -68.8196014",
-     "-68.8196014 is negative"),
-    ("*C2_R1_C1 39.2608814 978.404976 68.8196014", "*C2_R1_C1 39.2608814 978.404976 lots", "'lots' is not a number"),
-    ("*RC victim_receiver_1:D 0.0119552", "*RC victim_receiver_1:D", "*RC needs a pin and a delay"),
-    ("*RC victim_receiver_2:D 0.015123", "*RC victim_receiver_1:D 0.015123", "lists load victim_receiver_1:D twice"),
-    ("*LOADS\n*RC victim_receiver_1:D", "*RC victim_receiver_1:D", "has *RC where *LOADS should come"),
-    ("*CELL sg13g2_dfrbp_1\n", "", "has *C2_R1_C1 where *CELL should come"),
-    ("*RC aggressor_receiver:D 0.00482555\n*END", "*END", "has *END where *RC should come"),
-    ("*T_UNIT 1 NS", "*T_UNIT 1 US", "unknown unit 1 US"),
-    ("*T_UNIT 1 NS\n", "", "*T_UNIT, *C_UNIT and *R_UNIT must come before the first net"),
-    ("*R_NET aggressor 74.7047", "*D_NET aggressor 74.7047", "cannot parse '*D_NET aggressor 74.7047'"),
-    ("*R_NET aggressor 74.7047", "*R_NET victim 74.7047", "net victim is written twice"),
-], ids=["pi-short", "pi-zero", "pi-negative", "pi-word", "rc-short", "rc-twice", "no-loads", "no-cell", "no-rc",
-        "time-unit", "no-time-unit", "detailed-net", "net-twice"])
+    ("*I victim_receiver_1:D I", "*I victim_receiver_1:D O", "net victim has 2 driving pins, where a reduced net has one"),
+    ("*I victim_driver:Q O", "*I victim_driver:Q I", "net victim has 0 driving pins"),
+    ("2 victim:1 65.6845525", "2 victim:1 lots", "'lots' is not a number"),
+    ("*D_NET aggressor 74.7046628", "*R_NET aggressor 74.7046628", "an *R_NET, which OpenSTA 3.1.0 keeps for the rising"),
+    ("*D_NET aggressor 74.7046628", "*D_NET victim 74.7046628", "net victim is written twice"),
+    ("*C_UNIT 1 FF\n", "", "*C_UNIT and *R_UNIT must come before the first net"),
+], ids=["two-drivers", "no-driver", "word", "r-net", "net-twice", "no-unit"])
 def test_a_garbled_net_pi_fails_naming_the_file(tmp_path, old, new, message):
     path = garbled(tmp_path, old, new)
     with pytest.raises(spef.SpefError) as error:
@@ -298,34 +335,43 @@ def test_a_garbled_net_pi_fails_naming_the_file(tmp_path, old, new, message):
     assert message in str(error.value)
 
 
+def test_a_coupling_in_net_pi_fails(tmp_path):
+    path = tmp_path / "net_pi.spef"
+    path.write_text(coupled((CASES / BRANCHING / "net_pi.spef").read_text()))
+    # the detailed reader takes it, the reduced one does not
+    assert spef.read(path)["victim"].coupling == [("victim:1", "aggressor:1", close(65.6845525 * FEMTO, rel=1e-12))]
+    with pytest.raises(spef.SpefError, match="net victim holds a coupling capacitor, where a reduced net holds none"):
+        spef.read_reduced(path)
+
+
 def test_a_truncated_or_missing_net_pi_fails(tmp_path):
     text = (CASES / BRANCHING / "net_pi.spef").read_text()
     path = tmp_path / "net_pi.spef"
     path.write_text(text[:text.rindex("*END")])
     with pytest.raises(spef.SpefError, match="net aggressor has no \\*END"):
         spef.read_reduced(path)
-    path.write_text(text[:text.index("*R_NET")])
-    with pytest.raises(spef.SpefError, match="holds no \\*R_NET"):
+    path.write_text(text[:text.index("*D_NET")])
+    with pytest.raises(spef.SpefError, match="holds no \\*D_NET"):
         spef.read_reduced(path)
     with pytest.raises(spef.SpefError, match="cannot read .*absent.spef"):
         spef.read_reduced(tmp_path / "absent.spef")
 
 
-def test_the_reader_gives_the_pi_in_farads_and_ohms_and_the_delays_in_seconds():
-    nets = spef.read_reduced(CASES / BRANCHING / "net_pi.spef")
-    victim = nets["victim"]
+def test_the_reader_gives_the_tree_in_farads_and_ohms():
+    victim = spef.read_reduced(CASES / BRANCHING / "net_pi.spef")["victim"]
     assert (victim.driver, victim.cell) == ("victim_driver:Q", "sg13g2_dfrbp_1")
-    assert victim.total == close(99.9697 * FEMTO, rel=1e-12)
-    assert victim.pi == (close(39.2608814 * FEMTO, rel=1e-12), close(978.404976, rel=1e-12),
-                         close(68.8196014 * FEMTO, rel=1e-12))
-    assert victim.loads["victim_receiver_3:GATE"] == close(16.9309 * PICO, rel=1e-12)
+    assert victim.total == close(99.9697028 * FEMTO, rel=1e-12)
+    assert victim.tree.loads == ["victim_receiver_1:D", "victim_receiver_2:D", "victim_receiver_3:GATE"]
+    assert victim.tree.ground == {"victim_driver:Q": close(34.2851503 * FEMTO, rel=1e-12),
+                                  "victim:1": close(65.6845525 * FEMTO, rel=1e-12)}
+    assert victim.tree.resistors[3] == ("victim_driver:Q", "victim_receiver_3:GATE", close(5830.03715, rel=1e-12))
 
 
-def test_the_reader_scales_ps_and_pf(tmp_path):
-    path = garbled(tmp_path, "*T_UNIT 1 NS\n*C_UNIT 1 FF", "*T_UNIT 1 PS\n*C_UNIT 1 PF")
+def test_the_reader_scales_pf_and_kohm(tmp_path):
+    path = garbled(tmp_path, "*C_UNIT 1 FF\n*R_UNIT 1 OHM", "*C_UNIT 1 PF\n*R_UNIT 1 KOHM")
     victim = spef.read_reduced(path)["victim"]
-    assert victim.loads["victim_receiver_3:GATE"] == close(0.0169309 * PICO, rel=1e-12)
-    assert victim.pi[2] == close(68.8196014e-12, rel=1e-12)
+    assert victim.tree.ground["victim:1"] == close(65.6845525e-12, rel=1e-12)
+    assert victim.tree.resistors[0][2] == close(1046.23968e3, rel=1e-12)
 
 
 # the check of net_pi.spef
@@ -341,29 +387,31 @@ def reduced_problems(folder):
     return check.check_reduced(case, check.expected(case), folder / "net_pi.spef")
 
 
+def sta_problems(folder):
+    case = cases.read(folder / "case.toml")
+    return check.check_pi_in_sta(case, check.expected(case), folder, LIBERTY, DRIVERS)
+
+
 def test_the_committed_net_pi_holds(tmp_path):
     folder = copied(tmp_path)
     assert reduced_problems(folder) == []
-    case = cases.read(folder / "case.toml")
-    assert check.check_pi_in_sta(case, check.expected(case), folder, LIBERTY, DRIVERS) == []
+    assert sta_problems(folder) == []
 
 
 def test_a_dropped_load_fails(tmp_path):
     folder = copied(tmp_path)
-    path = edited(folder, lambda line: "" if line.startswith("*RC victim_receiver_2:D") else line)
-    problems = reduced_problems(folder)
-    assert problems == [f"{path}: receiver victim_receiver_2:D is not on the victim net"]
-    # OpenSTA takes a driver with a load and no *RC for one with no parasitics
-    case = cases.read(folder / "case.toml")
+    path = edited(folder, lambda line: "" if line == "3 victim_driver:Q victim_receiver_2:D 5646.09375" else line)
+    assert reduced_problems(folder) == [f"{path}: receiver victim_receiver_2:D is not on the victim net"]
+    # OpenSTA takes a driver with a load that no resistor reaches for one with no parasitics
     with pytest.raises(sta.StaError, match="victim_driver/Q has no parasitics"):
-        check.check_pi_in_sta(case, check.expected(case), folder, LIBERTY, DRIVERS)
+        sta_problems(folder)
 
 
 def test_a_load_that_is_no_receiver_fails(tmp_path):
     folder = copied(tmp_path)
-    edited(folder, lambda line: line.replace("*RC aggressor_receiver:D", "*RC victim_receiver_9:D"))
+    edited(folder, lambda line: line.replace("aggressor_receiver:D", "victim_receiver_9:D"))
     problems = reduced_problems(folder)
-    assert any("victim_receiver_9:D has an *RC on the aggressor net but is none of its receivers" in problem
+    assert any("victim_receiver_9:D is a load of the aggressor net but none of its receivers" in problem
                for problem in problems)
     assert any("receiver aggressor_receiver:D is not on the aggressor net" in problem for problem in problems)
 
@@ -372,50 +420,50 @@ def test_a_load_that_is_no_receiver_fails(tmp_path):
 def test_an_elmore_delay_outside_its_path_bounds_fails(tmp_path, scale, holds):
     # victim_receiver_3 at 550 um: 242 ohm times its 2.90408 fF pin is 0.7028 ps, times the whole 108.08 fF 26.16 ps
     folder = copied(tmp_path)
-    edited(folder, lambda line: f"*RC victim_receiver_3:GATE {0.0169309 * scale:.6g}"
-           if line.startswith("*RC victim_receiver_3:GATE") else line)
+    edited(folder, lambda line: f"4 victim_driver:Q victim_receiver_3:GATE {5830.03715 * scale:.9g}"
+           if line.startswith("4 victim_driver:Q victim_receiver_3:GATE") else line)
     problems = reduced_problems(folder)
     assert (problems == []) == holds, problems
     if not holds:
         assert "outside the 0.7028 to 26.16 ps of its path resistance" in problems[0]
 
 
-def test_a_doubled_total_fails(tmp_path):
+def test_a_doubled_net_fails(tmp_path):
     folder = copied(tmp_path)
-    path = edited(folder, lambda line: line.replace("*R_NET victim 99.9697", "*R_NET victim 199.939"))
+    doubled = {"*D_NET victim 99.9697028": "*D_NET victim 199.939406",
+               "1 victim_driver:Q 34.2851503": "1 victim_driver:Q 68.5703006",
+               "2 victim:1 65.6845525": "2 victim:1 131.369105"}
+    path = edited(folder, lambda line: doubled.get(line, line))
     assert reduced_problems(folder) == [
         f"{path}: victim capacitance is 199.9 fF where the case gives 99.97 fF with its whole coupling"]
+    problems = sta_problems(folder)
+    assert [problem.split(" holds")[0] for problem in problems] == [
+        f"{path}: OpenSTA's pi on the victim driver for the {edge} edge at {bound}"
+        for edge in ("rise", "fall") for bound in ("min", "max")]
+    # twice the 99.9697 fF of wire and coupling, and the pins' 8.10311 fF rising and 8.11078 fF falling once
+    assert "holds 208.0425 fF, where the case and the pins of the Liberty give 108.0728 fF" in problems[0]
+    assert "holds 208.0502 fF, where the case and the pins of the Liberty give 108.0805 fF" in problems[2]
 
 
-def shifted_pi(folder, name, share):
+def shifted(folder, name, share):
     """net_pi.spef with the far capacitance of a net moved so that its pi holds the case's total times 1 + share."""
     case = cases.read(folder / "case.toml")
     wanted = check.pi_total(case, check.expected(case), name) / FEMTO
-    words = rnet(folder / "net_pi.spef", name)
-    near, resistance, far = next(row for row in words if row[0] == "*C2_R1_C1")[1:]
-    old = f"*C2_R1_C1 {near} {resistance} {far}"
-    edited(folder, lambda line: line.replace(
-        old, f"*C2_R1_C1 {near} {resistance} {wanted * (1 + share) - float(near):.9g}"))
-    return case
+    far = next(line for line in block(folder / "net_pi.spef", name) if line.startswith(f"2 {name}:1 "))
+    value = float(far.split()[2])
+    edited(folder, lambda line: f"2 {name}:1 {value + share * wanted:.9g}" if line == far else line)
 
 
 @pytest.mark.parametrize("name", ["victim", "aggressor"])
 @pytest.mark.parametrize("share, holds", [(0.8e-6, True), (1.2e-6, False), (-0.8e-6, True), (-1.2e-6, False)])
 def test_the_pi_in_opensta_just_within_and_past_its_limit(tmp_path, name, share, holds):
     folder = copied(tmp_path)
-    case = shifted_pi(folder, name, share)
-    problems = check.check_pi_in_sta(case, check.expected(case), folder, LIBERTY, DRIVERS)
+    shifted(folder, name, share)
+    problems = sta_problems(folder)
     assert (problems == []) == holds, problems
     if not holds:
-        assert f"OpenSTA's pi on the {name} driver holds" in problems[0]
-
-
-def test_a_doubled_capacitance_in_the_pi_fails_the_net_check(tmp_path):
-    folder = copied(tmp_path)
-    edited(folder, lambda line: line.replace("68.8196014", "137.639203"))
-    problems = check.check_case(folder, LIBERTY)
-    assert [problem.split(" where")[0] for problem in problems] == [
-        f"{folder / 'net_pi.spef'}: OpenSTA's pi on the victim driver holds 176.9001 fF,"]
+        assert len(problems) == 4
+        assert all(f"OpenSTA's pi on the {name} driver for the" in problem for problem in problems)
 
 
 def test_the_writer_with_a_dropped_receiver_still_writes_and_the_check_names_it(tmp_path):
@@ -434,15 +482,46 @@ def test_the_writer_with_a_dropped_receiver_still_writes_and_the_check_names_it(
         f"{folder / 'net_pi.spef'}: receiver victim_receiver_3:GATE is not on the victim net"]
 
 
+def test_every_committed_net_pi_holds_without_opensta():
+    for folder in check.case_folders(CASES):
+        assert reduced_problems(folder) == [], folder.name
+
+
+def test_a_wrong_cell_at_a_driver_fails(tmp_path):
+    folder = copied(tmp_path)
+    edited(folder, lambda line: line.replace("*I aggressor_driver:Q O *D sg13g2_dfrbp_2",
+                                             "*I aggressor_driver:Q O *D sg13g2_dfrbp_1"))
+    case = cases.read(folder / "case.toml")
+    assert reduced_problems(folder) == [
+        f"{folder / 'net_pi.spef'}: net aggressor is driven by aggressor_driver:Q of sg13g2_dfrbp_1, where the case "
+        f"gives aggressor_driver:Q of {case.aggressor.cell}"]
+
+
+def test_a_loop_in_net_pi_fails(tmp_path):
+    folder = copied(tmp_path)
+    path = edited(folder, lambda line: f"{line}\n5 victim:1 victim_receiver_1:D 10" if line.startswith("4 victim_")
+                  else line)
+    assert reduced_problems(folder) == [f"{path}: net victim is not a tree at victim_receiver_1:D"]
+
+
 # OpenSTA
 
-def test_opensta_reads_net_pi_quietly_as_written():
-    nets = spef.read_reduced(CASES / BRANCHING / "net_pi.spef")
-    _, pis, elmore = sta.net_models(CASES / BRANCHING, "net_pi.spef", LIBERTY, DRIVERS)
-    for name, net in nets.items():
-        # single precision
-        assert pis[name] == tuple(close(value, rel=1e-6) for value in net.pi)
-        assert elmore[name] == {load.replace(":", "/"): close(seconds, rel=1e-6) for load, seconds in net.loads.items()}
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_opensta_reduces_net_pi_to_our_pi_on_each_edge_at_min_and_max(edge):
+    folder = CASES / BRANCHING
+    case = cases.read(folder / "case.toml")
+    _, pis, elmore = sta.net_models(folder, "net_pi.spef", LIBERTY, DRIVERS)
+    cells = {receiver.node: receiver for receiver in (*case.receivers, case.aggressor_receiver)}
+    pins = {node: liberty.read_pins(LIBERTY, receiver.cell)[receiver.pin][f"{edge}_capacitance"] * 1e-12
+            for node, receiver in cells.items()}
+    for name in ("victim", "aggressor"):
+        back = read_back(folder, name, pins)
+        for bound in ("min", "max"):
+            # single precision
+            assert pis[(name, edge, bound)] == (close(back.pi.near, rel=1e-6), close(back.pi.resistance, rel=1e-6),
+                                                close(back.pi.far, rel=1e-6))
+            assert elmore[(name, edge, bound)] == {load.replace(":", "/"): close(seconds, rel=1e-6)
+                                                   for load, seconds in back.elmore.items()}
 
 
 PROBE = """read_liberty $::env(WISKET_LIBERTY)
@@ -463,7 +542,7 @@ report_dcalc -from victim_driver/CLK -to victim_driver/Q -digits 6
 
 def probe(tmp_path, folder, name, victim, time_unit="NS"):
     """OpenSTA's view of a case whose victim is replaced by the given net, its aggressor as in net_pi.spef."""
-    aggressor = "\n".join(" ".join(row) for row in rnet(folder / "net_pi.spef", "aggressor")) + "\n*END\n"
+    aggressor = "\n".join(block(folder / "net_pi.spef", "aggressor")) + "\n*END\n"
     header = "\n".join(spef.HEADER).replace("*T_UNIT 1 NS", f"*T_UNIT 1 {time_unit}")
     (folder / name).write_text(f"{header}\n\n{victim}\n{aggressor}")
     script = tmp_path / "probe.tcl"
@@ -503,9 +582,11 @@ def test_opensta_takes_c2_at_the_driver(tmp_path):
     assert (near["Ceff"], near["Delay"]) == (whole["Ceff"], whole["Delay"])
     assert float(near["Ceff"]) > 0.1 > 5 * float(far["Ceff"])
     assert float(near["Delay"]) > 2 * float(far["Delay"])
+    # a detailed net has its pi on every edge at min and max
+    assert "{}" not in whole["kept"]
 
 
-def test_opensta_reads_rc_in_the_time_unit_and_keeps_the_pi_for_the_rising_edge_at_max(tmp_path):
+def test_opensta_reads_rc_in_the_time_unit_and_keeps_an_r_net_for_the_rising_edge_at_max(tmp_path):
     folder = copied(tmp_path)
     nano = probe(tmp_path, folder, "nano.spef", reduced_victim(100, 9.10311, rc="0.05"))
     pico = probe(tmp_path, folder, "pico.spef", reduced_victim(100, 9.10311, rc="50"), time_unit="PS")
@@ -515,19 +596,85 @@ def test_opensta_reads_rc_in_the_time_unit_and_keeps_the_pi_for_the_rising_edge_
     tiny = probe(tmp_path, folder, "tiny.spef", reduced_victim(100, 9.10311, rc="0.00001"))
     assert float(tiny["elmore"]) == close(0.01 * PICO, rel=1e-6)
     assert float(tiny["wire"]) * 1e-9 == pytest.approx(0.01 * PICO, rel=0.15, abs=0)
-    # the falling edge and the min analysis find no pi, so they time the pins alone
+    # the falling edge and the min analysis find no pi, so they time the pins alone, which is why net_pi.spef
+    # holds a *D_NET
     assert nano["kept"] == "{} {}"
 
 
-def test_every_committed_net_pi_holds_without_opensta():
-    for folder in check.case_folders(CASES):
-        assert reduced_problems(folder) == [], folder.name
+def pi_lines(skip=None, change=None):
+    lines = ["wisket load victim total 1e-13 pin 8e-15 wire 9.2e-14",
+             "wisket load aggressor total 8e-14 pin 3e-15 wire 7.7e-14"]
+    for name in ("victim", "aggressor"):
+        for edge in ("rise", "fall"):
+            for bound in ("min", "max"):
+                if (name, edge, bound) == skip:
+                    continue
+                line = f"wisket pi {name} {edge} {bound} c2 3.4e-14 r1 1.046e+03 c1 7.4e-14"
+                lines += [change if change and (name, edge, bound) == ("victim", "fall", "min") else line,
+                          f"wisket elmore {name} {edge} {bound} {name}_receiver_1/D 1.2e-11"]
+    return lines
 
 
-def test_a_wrong_cell_at_a_driver_fails(tmp_path):
-    folder = copied(tmp_path)
-    edited(folder, lambda line: line.replace("*CELL sg13g2_dfrbp_2", "*CELL sg13g2_dfrbp_1"))
-    case = cases.read(folder / "case.toml")
-    assert reduced_problems(folder) == [
-        f"{folder / 'net_pi.spef'}: net aggressor is driven by aggressor_driver:Q of sg13g2_dfrbp_1, where the case "
-        f"gives aggressor_driver:Q of {case.aggressor.cell}"]
+def fake_models(tmp_path, monkeypatch, lines):
+    fake = tmp_path / "sta"
+    fake.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    return sta.net_models(CASES / BRANCHING, "net_pi.spef", LIBERTY, DRIVERS)
+
+
+def test_a_fake_sta_that_prints_every_pi_passes(tmp_path, monkeypatch):
+    _, pis, elmore = fake_models(tmp_path, monkeypatch, pi_lines())
+    assert pis[("victim", "fall", "min")] == (3.4e-14, 1046.0, 7.4e-14)
+    assert elmore[("aggressor", "rise", "max")] == {"aggressor_receiver_1/D": 1.2e-11}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (pi_lines(skip=("victim", "fall", "min")), "OpenSTA holds no pi for victim fall min"),
+    (pi_lines(skip=("aggressor", "rise", "max")), "OpenSTA holds no pi for aggressor rise max"),
+    (pi_lines(change="wisket pi victim fall min c2 3.4e-14 r1 1.046e+03"), "cannot parse"),
+    (pi_lines(change="wisket pi victim fall at c2 3.4e-14 r1 1.046e+03 c1 7.4e-14"), "cannot parse"),
+    (pi_lines(change="wisket pi victim fall min c2 3.4e-14 r1 1.O46e+03 c1 7.4e-14"), "is not a number"),
+    (pi_lines(change="wisket pi victim fall min c2 3.4e-14 r1 0 c1 7.4e-14"), "is not above zero"),
+    (pi_lines(change="wisket pi victim fall min c2 nan r1 1.046e+03 c1 7.4e-14"), "is not above zero"),
+    (pi_lines() + ["wisket elmore victim fall min victim_receiver_1/D -1e-12"], "is not above zero"),
+], ids=["fall-min", "rise-max", "short", "no-bound", "garbled", "zero", "nan", "negative-elmore"])
+def test_a_fake_sta_that_prints_too_little_or_garbage_fails(tmp_path, monkeypatch, lines, message):
+    with pytest.raises(sta.StaError, match=message):
+        fake_models(tmp_path, monkeypatch, lines)
+
+
+ELMORE_DROPPED = """source {quiet}
+source {pi_elmore}
+quietly liberty {{read_liberty $::env(WISKET_LIBERTY)}}
+quietly verilog {{read_verilog $::env(WISKET_CASE)/top.v}}
+quietly link {{link_design top}}
+quietly sdc {{read_sdc $::env(WISKET_CASE)/top.sdc}}
+calculator dmp_ceff_elmore
+quietly spef {{read_spef $::env(WISKET_CASE)/net_pi.spef}}
+quietly timing {{sta::find_timing 1}}
+{change}
+pi_elmore victim
+puts done
+"""
+
+
+@pytest.mark.parametrize("change, failure", [
+    ("", None),
+    # a pi set anew drops the Elmore delays of its edge and bound
+    ("set driver [get_pins victim_driver/Q]\nsta::set_pi_model_cmd $driver fall min {*}[sta::find_pi_elmore $driver "
+     "fall min]", "net victim holds no Elmore delay to victim_receiver_3/GATE for the fall edge at min"),
+], ids=["kept", "dropped"])
+def test_the_pi_of_each_edge_needs_an_elmore_delay_to_every_load(tmp_path, change, failure):
+    script = tmp_path / "dropped.tcl"
+    script.write_text(ELMORE_DROPPED.format(quiet=sta.STA / "quiet.tcl", pi_elmore=sta.STA / "pi_elmore.tcl",
+                                            change=change))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=60, env=dict(os.environ, WISKET_LIBERTY=str(LIBERTY),
+                                               WISKET_CASE=str(CASES / BRANCHING)))
+    last = done.stdout.splitlines()[-1]
+    if failure is None:
+        assert (done.returncode, last) == (0, "done"), done.stdout
+        assert sum(line.startswith("wisket elmore victim ") for line in done.stdout.splitlines()) == 12
+    else:
+        assert (done.returncode, last) == (2, f"wisket failed: {failure}"), done.stdout

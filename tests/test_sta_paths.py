@@ -337,9 +337,9 @@ def test_a_reduced_spef_times_both_edges_as_opensta_reduces_the_detailed_one(tmp
     case = cases.read(folder / "case.toml")
     pair = cases.build(case)
     loads = writer.pin_loads(case)
-    reductions = [reduce.reduce(line, {load: loads[load] for load in line.loads}, pair.coupling, 1.0)
-                  for line in pair.lines()]
-    (folder / "net_pi.spef").write_text(spef.reduced_text(reductions, writer.pin_cells(case)))
+    trees = [reduce.pi_tree(reduce.reduce(line, {load: loads[load] for load in line.loads}, pair.coupling, 1.0),
+                            loads) for line in pair.lines()]
+    (folder / "net_pi.spef").write_text(spef.reduced_text(trees, writer.pin_cells(case)))
     reduced = sta.victim_paths(folder, LIBERTY, "dmp_ceff_elmore", "net_pi.spef", tmp_path / "out").arrivals
     detailed = delays(name, "dmp_ceff_elmore", "net_c1.spef", tmp_path)
     for node, edges in detailed.items():

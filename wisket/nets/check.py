@@ -3,9 +3,9 @@
 Every coupling capacitor must join the victim to the aggressor, the coupling,
 ground capacitance and receivers' resistance of each file must be what the
 geometry of case.toml gives at the layer RC of its corner, and every receiver
-must hang on its net. The pi that OpenSTA reads from the reduced net must hold
-the case's capacitance. None of these reads one written file to judge another
-(design review R3).
+must hang on its net. The pi that OpenSTA reduces from net_pi.spef on each edge
+must hold the case's capacitance. None of these reads one written file to judge
+another (design review R3).
 """
 
 import sys
@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .. import liberty, sta
 from . import case as cases
-from . import layers, plan, spef
+from . import layers, plan, reduce, spef
 from .writer import COUPLING_FACTORS, REDUCED, spice_node, subcircuit_ports
 
 TOLERANCE = 0.01
@@ -250,9 +250,9 @@ def _elmore_problems(path, case, want, name, delays):
 
 
 def check_reduced(case, want, path):
-    """net_pi.spef has an *R_NET at each driver with an *RC for each of its receivers and no other pin, a total
-    with the whole coupling, and Elmore delays that the path resistance bounds: above it times the receiver's
-    own pin, below it times the whole load."""
+    """net_pi.spef has a tree at each driver with its receivers and no other load, a total with the whole coupling,
+    and Elmore delays, reduced from the tree as OpenSTA does, that the path resistance bounds: above it times the
+    receiver's own pin, below it times the whole load."""
     nets = spef.read_reduced(path)
     problems = []
     for name, (driver, cell, receivers) in _nets(case).items():
@@ -267,9 +267,15 @@ def check_reduced(case, want, path):
         if _off(net.total, wanted):
             problems.append(f"{path}: {name} capacitance is {net.total * 1e15:.4g} fF where the case gives "
                             f"{wanted * 1e15:.4g} fF with its whole coupling")
-        for node in sorted(set(net.loads) - set(receivers)):
-            problems.append(f"{path}: {node} has an *RC on the {name} net but is none of its receivers")
-        problems += _elmore_problems(path, case, want, name, net.loads)
+        for node in sorted(set(net.tree.loads) - set(receivers)):
+            problems.append(f"{path}: {node} is a load of the {name} net but none of its receivers")
+        try:
+            reduction = reduce.reduce(net.tree, {node: farads for node, farads in receivers.items()
+                                                 if node in net.tree.loads})
+        except cases.CaseError as error:
+            problems.append(f"{path}: {error}")
+            continue
+        problems += _elmore_problems(path, case, want, name, reduction.elmore)
     return problems
 
 

@@ -1,9 +1,9 @@
 """The reduced model of one line of a coupled pair: a pi at its driver and an Elmore delay to each load.
 
 The pi matches the first three moments of the admittance that the driver sees (O'Brien and Savarino), with the
-receivers' pin capacitances on the tree, which is what OpenSTA's dmp_ceff_elmore calculator takes from the
-*C2_R1_C1 and *RC lines of a reduced SPEF. The coupling is either grounded at a factor, or left to the other line,
-which its own driver holds through the resistance of a quiet Q pin.
+receivers' pin capacitances on the tree, which is what OpenSTA's dmp_ceff_elmore calculator makes of a net on each
+edge. The coupling is either grounded at a factor, or left to the other line, which its own driver holds through
+the resistance of a quiet Q pin. pi_tree gives back a small tree that reduces to a given pi and Elmore delays.
 """
 
 import math
@@ -23,7 +23,7 @@ class ReductionError(cases.CaseError):
 
 @dataclass(frozen=True)
 class Pi:
-    near: float        # F at the driver, C2 of *C2_R1_C1
+    near: float        # F at the driver, C2
     resistance: float  # ohm, R1
     far: float         # F behind the resistance, C1
 
@@ -145,3 +145,28 @@ def reduce_held(pair, pins, line, held):
     y = held_moments(pair, pins, line, held)
     return Reduction(line.name, line.driver, grounded.wire, y, pi_model(*y, name=f"net {line.name}"),
                      grounded.elmore)
+
+
+def pi_tree(reduction, pins):
+    """The smallest tree that OpenSTA's own reduction of a *D_NET turns back into this pi and these Elmore delays,
+    with the receivers' pins {node: F} that OpenSTA adds to the net.
+
+    Each receiver hangs from the driver through its Elmore delay over its pin, which adds delay times pin to -y2
+    and delay squared times pin to y3. The rest of the moments make a pi from the driver's node to one node of the
+    net's own, behind a resistor.
+    """
+    name = f"net {reduction.line}"
+    loads = list(reduction.elmore)
+    missing = [load for load in loads if not pins.get(load, 0) > 0]
+    if missing:
+        raise ReductionError(f"{name}: receiver {missing[0]} has no pin capacitance to hang its Elmore delay on")
+    y1, y2, y3 = reduction.moments
+    second = sum(reduction.elmore[load] * pins[load] for load in loads)
+    third = sum(reduction.elmore[load] ** 2 * pins[load] for load in loads)
+    rest = pi_model(y1 - sum(pins[load] for load in loads), y2 + second, y3 - third,
+                    name=f"{name} less its receivers' branches")
+    far = f"{reduction.line}:1"
+    return cases.Line(reduction.line, reduction.driver, loads,
+                      [(reduction.driver, far, rest.resistance),
+                       *((reduction.driver, load, reduction.elmore[load] / pins[load]) for load in loads)],
+                      {reduction.driver: rest.near, far: rest.far})

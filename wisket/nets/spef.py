@@ -9,14 +9,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import case as cases
+
 # OpenSTA wants every one of these, in this order
 HEADER = ('*SPEF "IEEE 1481-1998"', '*DESIGN "top"', '*DATE "none"', '*VENDOR "wisket"', '*PROGRAM "wisket nets"',
           '*VERSION "1"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "*DIVIDER /", "*DELIMITER :",
           "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY")
 UNITS = {"*C_UNIT": {"FF": 1e-15, "PF": 1e-12}, "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
-TIME_UNITS = {"NS": 1e-9, "PS": 1e-12}
 FEMTO = 1e-15
-NANO = 1e-9
 
 
 class SpefError(ValueError):
@@ -125,6 +125,8 @@ def read(path):
                 net = Net(words[1], _number(path, number, words[2]) * scale["*C_UNIT"])
                 nets[net.name] = net
                 section = None
+            elif key == "*R_NET":
+                raise _fail(path, number, "an *R_NET, which OpenSTA 3.1.0 keeps for the rising edge at max only")
             elif not key.startswith("*"):
                 raise _fail(path, number, f"cannot parse {line.strip()[:60]!r}")
             continue
@@ -198,99 +200,50 @@ def _check_nodes(path, nets):
                             "is not listed once in each of its two nets with one value")
 
 
-# what may follow each part of an *R_NET
-NEXT = {"*R_NET": ("*DRIVER",), "*DRIVER": ("*CELL",), "*CELL": ("*C2_R1_C1",), "*C2_R1_C1": ("*LOADS",),
-        "*LOADS": ("*RC",), "*RC": ("*RC", "*END")}
-
-
 @dataclass
 class ReducedNet:
     name: str
     total: float
-    driver: str = None
-    cell: str = None
-    pi: tuple = None                           # C2 in F, R1 in ohm, C1 in F
-    loads: dict = field(default_factory=dict)  # instance:pin -> Elmore delay in s
+    driver: str
+    cell: str
+    tree: cases.Line   # its loads are every other pin of the *CONN, its ground the *CAP
 
 
-def reduced_text(reductions, cells):
-    """Reduced SPEF: an *R_NET for each line with its pi at the driver and an *RC with the Elmore delay of each
-    load, the figures in fF, ohm and ns."""
+def reduced_text(trees, cells):
+    """Reduced SPEF: each line as the small *D_NET of reduce.pi_tree, the figures in fF and ohm to nine digits.
+
+    OpenSTA 3.1.0 keeps the pi and Elmore delays of an *R_NET for the rising edge at max only and times every
+    other edge into the pins alone, while it reduces a *D_NET for each edge at min and at max.
+    """
     lines = list(HEADER)
-    for reduction in reductions:
-        pi = reduction.pi
-        lines += ["", f"*R_NET {reduction.line} {_value(reduction.wire / FEMTO)}", f"*DRIVER {reduction.driver}",
-                  f"*CELL {cells[reduction.driver]}",
-                  f"*C2_R1_C1 {_fine(pi.near / FEMTO)} {_fine(pi.resistance)} {_fine(pi.far / FEMTO)}", "*LOADS"]
-        lines += [f"*RC {load} {_value(seconds / NANO)}" for load, seconds in reduction.elmore.items()]
+    for tree in trees:
+        lines += ["", f"*D_NET {tree.name} {_fine(sum(tree.ground.values()) / FEMTO)}", "*CONN",
+                  f"*I {tree.driver} O *D {cells[tree.driver]}"]
+        lines += [f"*I {load} I *D {cells[load]}" for load in tree.loads]
+        lines.append("*CAP")
+        lines += [f"{number} {node} {_fine(farads / FEMTO)}"
+                  for number, (node, farads) in enumerate(tree.ground.items(), 1)]
+        lines.append("*RES")
+        lines += [f"{number} {a} {b} {_fine(ohms)}" for number, (a, b, ohms) in enumerate(tree.resistors, 1)]
         lines.append("*END")
     return "\n".join(lines) + "\n"
 
 
-def _positive(path, number, word):
-    value = _number(path, number, word)
-    if not value > 0:
-        raise _fail(path, number, f"{word} is not above zero")
-    return value
-
-
 def read_reduced(path):
-    """Every *R_NET of a file, its figures in F, ohm and s, each part in the order that we write it."""
+    """Every net of a reduced SPEF as a tree of its own, with one driving pin and no coupling capacitor, since the
+    reduction has already placed the coupling."""
     path = Path(path)
-    lines = _lines(path)
-    units = {**UNITS, "*T_UNIT": TIME_UNITS}
-    scale = {}
-    nets, net, step = {}, None, None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("//"):
-            continue
-        key = words[0]
-        if net is None:
-            if key in units:
-                scale[key] = _unit(path, number, words, units)
-            elif key == "*R_NET":
-                if len(words) != 3:
-                    raise _fail(path, number, "*R_NET needs a name and a total")
-                if words[1] in nets:
-                    raise _fail(path, number, f"net {words[1]} is written twice")
-                if set(scale) != set(units):
-                    raise _fail(path, number, "*T_UNIT, *C_UNIT and *R_UNIT must come before the first net")
-                net = ReducedNet(words[1], _number(path, number, words[2]) * scale["*C_UNIT"])
-                nets[net.name] = net
-                step = "*R_NET"
-            elif key == "*D_NET" or not key.startswith("*"):
-                raise _fail(path, number, f"cannot parse {line.strip()[:60]!r} in a reduced SPEF")
-            continue
-        allowed = NEXT[step]
-        if key not in allowed:
-            raise _fail(path, number, f"net {net.name} has {key} where {' or '.join(allowed)} should come")
-        if key == "*END":
-            net, step = None, None
-        elif key in ("*DRIVER", "*CELL"):
-            if len(words) != 2:
-                raise _fail(path, number, f"{key} needs one name")
-            setattr(net, key[1:].lower(), words[1])
-            step = key
-        elif key == "*C2_R1_C1":
-            if len(words) != 4:
-                raise _fail(path, number, f"*C2_R1_C1 needs three numbers: {line.strip()}")
-            near, resistance, far = (_positive(path, number, word) for word in words[1:])
-            net.pi = (near * scale["*C_UNIT"], resistance * scale["*R_UNIT"], far * scale["*C_UNIT"])
-            step = key
-        elif key == "*LOADS":
-            if len(words) != 1:
-                raise _fail(path, number, f"cannot parse {line.strip()[:60]!r}")
-            step = key
-        else:
-            if len(words) != 3:
-                raise _fail(path, number, f"*RC needs a pin and a delay: {line.strip()}")
-            if words[1] in net.loads:
-                raise _fail(path, number, f"net {net.name} lists load {words[1]} twice")
-            net.loads[words[1]] = _number(path, number, words[2]) * scale["*T_UNIT"]
-            step = key
-    if net is not None:
-        raise SpefError(f"{path}: net {net.name} has no *END")
-    if not nets:
-        raise SpefError(f"{path} holds no *R_NET")
+    nets = {}
+    for net in read(path).values():
+        drivers = [pin for pin, (direction, _) in net.pins.items() if direction == "O"]
+        if len(drivers) != 1:
+            raise SpefError(f"{path}: net {net.name} has {len(drivers)} driving pins, where a reduced net has one")
+        if net.coupling:
+            raise SpefError(f"{path}: net {net.name} holds a coupling capacitor, where a reduced net holds none")
+        ground = {}
+        for node, farads in net.ground:
+            ground[node] = ground.get(node, 0.0) + farads
+        driver = drivers[0]
+        tree = cases.Line(net.name, driver, [pin for pin in net.pins if pin != driver], list(net.resistors), ground)
+        nets[net.name] = ReducedNet(net.name, net.total, driver, net.pins[driver][1], tree)
     return nets

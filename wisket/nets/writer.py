@@ -134,7 +134,9 @@ def texts(case, holding):
     files = {"net.sp": netlist(case, pair), "net.spef": spef.text(pair, cells)}
     for factor in COUPLING_FACTORS:
         files[f"net_c{factor}.spef"] = spef.text(pair, cells, factor)
-    files[REDUCED] = spef.reduced_text(reductions(case, pair, holding), cells)
+    loads = pin_loads(case)
+    files[REDUCED] = spef.reduced_text([reduce.pi_tree(reduction, loads)
+                                        for reduction in reductions(case, pair, holding)], cells)
     files["top.v"] = top
     files["top.sdc"] = constraints(case)
     return files

@@ -13,19 +13,28 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 55.9616
-*DRIVER victim_driver:Q
-*CELL sg13g2_sdfbbp_1
-*C2_R1_C1 38.5092391 2322.47257 23.6700118
-*LOADS
-*RC victim_receiver_1:CLK 0.00320961
-*RC victim_receiver_2:GATE 0.00593961
+*D_NET victim 55.9616109
+*CONN
+*I victim_driver:Q O *D sg13g2_sdfbbp_1
+*I victim_receiver_1:CLK I *D sg13g2_dfrbp_1
+*I victim_receiver_2:GATE I *D sg13g2_dlhq_1
+*CAP
+1 victim_driver:Q 33.251841
+2 victim:1 22.7097699
+*RES
+1 victim_driver:Q victim:1 2468.96066
+2 victim_driver:Q victim_receiver_1:CLK 968.630174
+3 victim_driver:Q victim_receiver_2:GATE 2045.26556
 *END
 
-*R_NET aggressor 36.9213
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 27.3591852 7748.0742 12.0903157
-*LOADS
-*RC aggressor_receiver:D 0.00230877
+*D_NET aggressor 36.9212909
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dllrq_1
+*CAP
+1 aggressor_driver:Q 24.9537555
+2 aggressor:1 11.9675354
+*RES
+1 aggressor_driver:Q aggressor:1 7867.11624
+2 aggressor_driver:Q aggressor_receiver:D 913.205034
 *END

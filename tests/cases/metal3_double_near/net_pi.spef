@@ -13,18 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 73.4873
-*DRIVER victim_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 41.1220237 2132.80248 34.7104641
-*LOADS
-*RC victim_receiver_1:D 0.0104706
+*D_NET victim 73.4872978
+*CONN
+*I victim_driver:Q O *D sg13g2_dfrbp_1
+*I victim_receiver_1:D I *D sg13g2_sdfbbp_1
+*CAP
+1 victim_driver:Q 39.390968
+2 victim:1 34.0963298
+*RES
+1 victim_driver:Q victim:1 2189.20349
+2 victim_driver:Q victim_receiver_1:D 4464.69841
 *END
 
-*R_NET aggressor 49.7248
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_sdfbbp_1
-*C2_R1_C1 32.5937339 6056.10336 19.1834918
-*LOADS
-*RC aggressor_receiver:D 0.00432252
+*D_NET aggressor 49.7247758
+*CONN
+*I aggressor_driver:Q O *D sg13g2_sdfbbp_1
+*I aggressor_receiver:D I *D sg13g2_dfrbp_1
+*CAP
+1 aggressor_driver:Q 30.690889
+2 aggressor:1 19.0338868
+*RES
+1 aggressor_driver:Q aggressor:1 6127.19053
+2 aggressor_driver:Q aggressor_receiver:D 2106.03082
 *END

@@ -13,18 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 62.6668
-*DRIVER victim_driver:Q
-*CELL sg13g2_dllrq_1
-*C2_R1_C1 27.8578654 1435.4911 37.7130553
-*LOADS
-*RC victim_receiver_1:GATE 0.00692967
+*D_NET victim 62.6668407
+*CONN
+*I victim_driver:Q O *D sg13g2_dllrq_1
+*I victim_receiver_1:GATE I *D sg13g2_dlhq_1
+*CAP
+1 victim_driver:Q 25.6468753
+2 victim:1 37.0199654
+*RES
+1 victim_driver:Q victim:1 1475.0608
+2 victim_driver:Q victim_receiver_1:GATE 2386.18429
 *END
 
-*R_NET aggressor 62.6668
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_2
-*C2_R1_C1 30.016046 2910.37049 35.3292847
-*LOADS
-*RC aggressor_receiver:D 0.00688401
+*D_NET aggressor 62.6668407
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_2
+*I aggressor_receiver:D I *D sg13g2_dlhq_1
+*CAP
+1 aggressor_driver:Q 27.6834133
+2 aggressor:1 34.9834274
+*RES
+1 aggressor_driver:Q aggressor:1 2953.13434
+2 aggressor_driver:Q aggressor_receiver:D 2570.10878
 *END

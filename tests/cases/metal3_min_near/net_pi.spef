@@ -13,18 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 34.4627
-*DRIVER victim_driver:Q
-*CELL sg13g2_dlhq_1
-*C2_R1_C1 17.640443 2303.65832 19.7379731
-*LOADS
-*RC victim_receiver_1:GATE_N 0.00138132
+*D_NET victim 34.4626561
+*CONN
+*I victim_driver:Q O *D sg13g2_dlhq_1
+*I victim_receiver_1:GATE_N I *D sg13g2_dllrq_1
+*CAP
+1 victim_driver:Q 14.8987738
+2 victim:1 19.5638823
+*RES
+1 victim_driver:Q victim:1 2334.31643
+2 victim_driver:Q victim_receiver_1:GATE_N 473.741756
 *END
 
-*R_NET aggressor 27.6269
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 14.6849705 3616.26044 15.6203816
-*LOADS
-*RC aggressor_receiver:D 0.000761927
+*D_NET aggressor 27.6268621
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dlhq_1
+*CAP
+1 aggressor_driver:Q 12.0781692
+2 aggressor:1 15.5486929
+*RES
+1 aggressor_driver:Q aggressor:1 3641.2421
+2 aggressor_driver:Q aggressor_receiver:D 284.461302
 *END

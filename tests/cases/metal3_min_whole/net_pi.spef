@@ -13,20 +13,30 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 70.0369
-*DRIVER victim_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 27.8244174 2086.98335 52.0969155
-*LOADS
-*RC victim_receiver_1:SCE 0.00399974
-*RC victim_receiver_2:CLK 0.00440917
-*RC victim_receiver_3:GATE_N 0.00486626
+*D_NET victim 70.0369428
+*CONN
+*I victim_driver:Q O *D sg13g2_dfrbp_1
+*I victim_receiver_1:SCE I *D sg13g2_sdfbbp_1
+*I victim_receiver_2:CLK I *D sg13g2_dfrbp_1
+*I victim_receiver_3:GATE_N I *D sg13g2_dllrq_1
+*CAP
+1 victim_driver:Q 18.71965
+2 victim:1 51.3172929
+*RES
+1 victim_driver:Q victim:1 2134.38964
+2 victim_driver:Q victim_receiver_1:SCE 1094.30047
+3 victim_driver:Q victim_receiver_2:CLK 1330.64587
+4 victim_driver:Q victim_receiver_3:GATE_N 1668.95109
 *END
 
-*R_NET aggressor 68.4094
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 25.0687988 2739.34462 45.167004
-*LOADS
-*RC aggressor_receiver:D 0.00412196
+*D_NET aggressor 68.4093728
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dfrbp_2
+*CAP
+1 aggressor_driver:Q 23.361959
+2 aggressor:1 45.0474138
+*RES
+1 aggressor_driver:Q aggressor:1 2750.1986
+2 aggressor_driver:Q aggressor_receiver:D 2256.83969
 *END

@@ -13,18 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 61.662
-*DRIVER victim_driver:Q
-*CELL sg13g2_sdfbbp_1
-*C2_R1_C1 33.7015882 2153.95202 31.2740001
-*LOADS
-*RC victim_receiver_1:CLK 0.00715783
+*D_NET victim 61.6620282
+*CONN
+*I victim_driver:Q O *D sg13g2_sdfbbp_1
+*I victim_receiver_1:CLK I *D sg13g2_dfrbp_1
+*CAP
+1 victim_driver:Q 31.05163
+2 victim:1 30.6103983
+*RES
+1 victim_driver:Q victim:1 2223.04257
+2 victim_driver:Q victim_receiver_1:CLK 2160.16179
 *END
 
-*R_NET aggressor 43.9751
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 26.5707495 5185.92327 19.2308068
-*LOADS
-*RC aggressor_receiver:D 0.00309106
+*D_NET aggressor 43.9751262
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dfrbp_2
+*CAP
+1 aggressor_driver:Q 24.8556266
+2 aggressor:1 19.1194996
+*RES
+1 aggressor_driver:Q aggressor:1 5231.03647
+2 aggressor_driver:Q aggressor_receiver:D 1692.40338
 *END

@@ -13,20 +13,30 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 78.0815
-*DRIVER victim_driver:Q
-*CELL sg13g2_dlhq_1
-*C2_R1_C1 42.849914 1916.81125 43.4926569
-*LOADS
-*RC victim_receiver_1:GATE 0.00927192
-*RC victim_receiver_2:D 0.0105475
-*RC victim_receiver_3:D 0.0116952
+*D_NET victim 78.0815109
+*CONN
+*I victim_driver:Q O *D sg13g2_dlhq_1
+*I victim_receiver_1:GATE I *D sg13g2_dlhq_1
+*I victim_receiver_2:D I *D sg13g2_dlhq_1
+*I victim_receiver_3:D I *D sg13g2_dlhq_1
+*CAP
+1 victim_driver:Q 36.5136412
+2 victim:1 41.5678697
+*RES
+1 victim_driver:Q victim:1 2048.37292
+2 victim_driver:Q victim_receiver_1:GATE 3192.72148
+3 victim_driver:Q victim_receiver_2:D 3937.84374
+4 victim_driver:Q victim_receiver_3:D 4366.32721
 *END
 
-*R_NET aggressor 54.9242
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dllrq_1
-*C2_R1_C1 33.2563269 5633.10222 23.7203419
-*LOADS
-*RC aggressor_receiver:D 0.00474004
+*D_NET aggressor 54.9242189
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dllrq_1
+*I aggressor_receiver:D I *D sg13g2_dfrbp_1
+*CAP
+1 aggressor_driver:Q 31.3467044
+2 aggressor:1 23.5775145
+*RES
+1 aggressor_driver:Q aggressor:1 5684.05635
+2 aggressor_driver:Q aggressor_receiver:D 2309.4537
 *END

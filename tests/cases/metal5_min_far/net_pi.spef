@@ -13,20 +13,30 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 137.785
-*DRIVER victim_driver:Q
-*CELL sg13g2_sdfbbp_1
-*C2_R1_C1 48.3351964 1964.09676 97.3102987
-*LOADS
-*RC victim_receiver_1:D 0.0147302
-*RC victim_receiver_2:GATE 0.0320391
-*RC victim_receiver_3:GATE 0.0354092
+*D_NET victim 137.784885
+*CONN
+*I victim_driver:Q O *D sg13g2_sdfbbp_1
+*I victim_receiver_1:D I *D sg13g2_dfrbp_1
+*I victim_receiver_2:GATE I *D sg13g2_dlhq_1
+*I victim_receiver_3:GATE I *D sg13g2_dlhq_1
+*CAP
+1 victim_driver:Q 42.6370816
+2 victim:1 95.1478035
+*RES
+1 victim_driver:Q victim:1 2029.41455
+2 victim_driver:Q victim_receiver_1:D 7176.90341
+3 victim_driver:Q victim_receiver_2:GATE 11032.4312
+4 victim_driver:Q victim_receiver_3:GATE 12192.9052
 *END
 
-*R_NET aggressor 108.979
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 42.6423359 3604.80142 68.6823273
-*LOADS
-*RC aggressor_receiver:D 0.0105031
+*D_NET aggressor 108.979473
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_sdfbbp_1
+*CAP
+1 aggressor_driver:Q 40.4917684
+2 aggressor:1 68.4877047
+*RES
+1 aggressor_driver:Q aggressor:1 3620.06684
+2 aggressor_driver:Q aggressor_receiver:D 4478.56866
 *END

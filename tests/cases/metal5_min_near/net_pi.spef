@@ -13,18 +13,26 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 37.9147
-*DRIVER victim_driver:Q
-*CELL sg13g2_dlhq_1
-*C2_R1_C1 17.1606044 2166.62805 23.4326219
-*LOADS
-*RC victim_receiver_1:D 0.00164166
+*D_NET victim 37.9147363
+*CONN
+*I victim_driver:Q O *D sg13g2_dlhq_1
+*I victim_receiver_1:D I *D sg13g2_dlhq_1
+*CAP
+1 victim_driver:Q 14.6522343
+2 victim:1 23.262502
+*RES
+1 victim_driver:Q victim:1 2190.30754
+2 victim_driver:Q victim_receiver_1:D 612.905953
 *END
 
-*R_NET aggressor 31.137
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dfrbp_1
-*C2_R1_C1 14.6281282 3233.21392 19.0370741
-*LOADS
-*RC aggressor_receiver:D 0.000955506
+*D_NET aggressor 31.1369923
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dfrbp_1
+*I aggressor_receiver:D I *D sg13g2_dllrq_1
+*CAP
+1 aggressor_driver:Q 12.1777255
+2 aggressor:1 18.9592668
+*RES
+1 aggressor_driver:Q aggressor:1 3253.08554
+2 aggressor_driver:Q aggressor_receiver:D 377.937784
 *END

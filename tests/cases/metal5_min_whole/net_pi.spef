@@ -13,19 +13,28 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET victim 56.1842
-*DRIVER victim_driver:Q
-*CELL sg13g2_dlhq_1
-*C2_R1_C1 20.0798102 2078.35633 42.1046224
-*LOADS
-*RC victim_receiver_1:D 0.00263436
-*RC victim_receiver_2:SCE 0.00308622
+*D_NET victim 56.1841726
+*CONN
+*I victim_driver:Q O *D sg13g2_dlhq_1
+*I victim_receiver_1:D I *D sg13g2_sdfbbp_1
+*I victim_receiver_2:SCE I *D sg13g2_sdfbbp_1
+*CAP
+1 victim_driver:Q 14.4710068
+2 victim:1 41.7131658
+*RES
+1 victim_driver:Q victim:1 2107.51434
+2 victim_driver:Q victim_receiver_1:D 1123.30409
+3 victim_driver:Q victim_receiver_2:SCE 844.367113
 *END
 
-*R_NET aggressor 54.4897
-*DRIVER aggressor_driver:Q
-*CELL sg13g2_dllrq_1
-*C2_R1_C1 18.6361815 2506.29074 38.198745
-*LOADS
-*RC aggressor_receiver:D 0.00273412
+*D_NET aggressor 54.4897366
+*CONN
+*I aggressor_driver:Q O *D sg13g2_dllrq_1
+*I aggressor_receiver:D I *D sg13g2_sdfbbp_1
+*CAP
+1 aggressor_driver:Q 16.4229188
+2 aggressor:1 38.0668178
+*RES
+1 aggressor_driver:Q aggressor:1 2519.26794
+2 aggressor_driver:Q aggressor_receiver:D 1165.84216
 *END
