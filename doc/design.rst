@@ -416,7 +416,7 @@ A case's length is drawn between 200 and 1000 um, in steps of 10 um, and capped 
    * - net_c0.spef, net_c1.spef, net_c2.spef
      - the same with the coupling grounded at factors 0, 1 and 2 on both nets
    * - net_pi.spef
-     - reduced SPEF of both nets with the coupling grounded at 1, a pi at each driver and an Elmore delay to each receiver
+     - reduced SPEF of both nets, each line as a small \*D_NET that OpenSTA reduces to its pi and its Elmore delay to each receiver
    * - top.v, top.sdc
      - the gate-level top that OpenSTA times, with a port for every other input, and its clocks and input slews
 
@@ -436,7 +436,7 @@ reduce.py takes one line of a case with its receivers' pin capacitances at their
 
 A quiet neighbour is no ground, though. Its own driver holds it, and a switching line drags it part of the way, so the line sees less than its whole coupling while it switches (design review C11 and N11). net_pi.spef therefore reduces each line with the other line in place, held at its driver through the resistance of a quiet Q pin (below). The pair is no tree once the coupling joins the lines, so these moments come from the nodal equations of both lines. With the driver's node at 1, G m0 = -g and G mk = -C m(k-1), and each yk is the current of the driver's row. The first moment still holds the whole coupling, since at DC the other line sits at its rail, and so do the Elmore delays, which we take with the coupling grounded once. Only the higher moments move, and with them the pi puts part of the coupling behind its resistance. A neighbour held through nearly no resistance at its driver gives the pi of net_c1.spef on a line without its own resistance, and a test holds that to a hand reduction of a victim coupled to a held node.
 
-net_pi.spef holds an \*R_NET for each line. Each has its \*DRIVER, \*CELL, \*C2_R1_C1 in fF and ohm to nine digits, and an \*RC in ns for each receiver. Its total is the wire's and the whole coupling, as in net_c1.spef, while the pi holds the pins as OpenSTA's reduction of a detailed net does. Over the 24 cases the written pi matches the moments of its line within 1.2e-8.
+net_pi.spef holds each line as a small \*D_NET, which OpenSTA reduces to a pi and Elmore delays by the same moments and the same walk on every edge at min and at max. reduce.pi_tree builds it from the line's pi and Elmore delays. Each receiver hangs from the driver's pin through a resistor of its Elmore delay over its pin capacitance, which takes delay times pin from -y2 and delay squared times pin from y3. What is left of the three moments, with the pins taken off y1, makes a pi of its own, C2 on the driver's pin and C1 on one node of the net behind R1. Every case leaves enough for that. A net whose receivers' branches took all of y2 would fail to write rather than give a wrong tree. The values are in fF and ohm to nine digits, and the total is the wire's and the whole coupling, as in net_c1.spef. Read back with the case's pins, the written trees of the 24 cases give the moments of their lines within 1.04e-8 and their Elmore delays within 4.5e-9. OpenSTA adds each pin's capacitance of the edge that it times, so its pi of a falling edge holds the few aF by which a pin's fall capacitance differs from its rise.
 
 Quiet Q pins
 ~~~~~~~~~~~~
@@ -474,12 +474,12 @@ We measured what OpenSTA 3.1.0 makes of it on metal2_min_far with our Liberty, a
      - The file's \*T_UNIT. Both of the first read back as 50.0 ps with the same wire delay of 49.26 ps, and the last reads back as 10 fs, which is also its wire delay, as the calculator takes an Elmore delay under a thousandth of the driver's slew as the wire's delay.
    * - Which edges use the pi?
      - The pi that OpenSTA holds on the driver, and the rising and falling CLK to Q
-     - The rising edge at max only. The falling edge and the min analysis find no pi and load the driver with the pins alone, 8.111 fF on the victim of metal2_min_far where the pi holds 108.08 fF, with no wire delay. sta/paths.tcl therefore sets the pi and Elmore delays that OpenSTA read for the rising edge at max onto the falling edge and min too (design review N9).
+     - Of an \*R_NET, the rising edge at max only. The falling edge and the min analysis find no pi and load the driver with the pins alone, 8.111 fF on the victim of metal2_min_far where the pi holds 108.08 fF, with no wire delay. A \*D_NET gets a pi and Elmore delays of its own on every edge at min and at max, which is why net_pi.spef holds \*D_NET (design review N9).
    * - What load does Net_capacitance give?
      - net_pi.spef against net_c1.spef on the 24 cases
      - The pi less the pins' rise capacitance, which OpenSTA takes for the wire, plus the pins' larger capacitance. That stands up to 0.22% above net_c1.spef, so the check uses the pi itself.
 
-The net check reads net_pi.spef with a strict reader of its own. Each line must have its \*R_NET at its driver with the driver's cell, an \*RC for each receiver and for nothing else, and a total within 1% of the case's wire with the whole coupling. Each Elmore delay must lie between the receiver's path resistance times its own pin and times the whole load. OpenSTA then times the case on net_pi.spef with dmp_ceff_elmore, where any warning, an unannotated driver or a failed effective capacitance iteration fails, and the pi that it holds on each driver must carry the case's wire, coupling and pins within 1e-6, which all 24 cases meet. net_c1.spef could not set that figure, since its six digits and OpenSTA's larger pin capacitance per edge put its own load up to 4.0e-5 away from the case.
+The net check reads net_pi.spef with the strict reader of the detailed SPEF, which also refuses an \*R_NET, and each net must have one driving pin and no coupling capacitor. It reduces each tree with the case's pins as OpenSTA does. Each line must be driven by the case's driver and cell, reach each receiver and no other pin, and hold a total within 1% of the case's wire with the whole coupling. Each Elmore delay must lie between the receiver's path resistance times its own pin and times the whole load. OpenSTA then times the case on net_pi.spef with dmp_ceff_elmore, where any warning, an unannotated driver or a failed effective capacitance iteration fails. It must hold a pi and an Elmore delay to each receiver on both edges at min and at max. Each pi must carry the case's wire and coupling with the Liberty's pins of its edge within 1e-6, and each Elmore delay must keep within the same bounds, which all 24 cases meet. net_c1.spef could not set that figure, since its six digits and OpenSTA's larger pin capacitance per edge put its own load up to 4.0e-5 away from the case.
 
 The two faults of the net writer are [[fault]] entries of signoff/wisket.toml. The patch tests/faults/coupling_grounded.patch ties each coupling capacitor to ground at its aggressor end, and tests/faults/receiver_dropped.patch leaves the last receiver of every case off its net. signoff writes the nets again in a copy with the patched writer and runs the net check there, which fails on all 24 cases with the coupling at 0 fF, or with the receiver off the victim net. The copy's commands run ``build/venv/bin/python -m wisket``, because the venv's own ``wisket`` script would import our unpatched package through its editable install (design review N7).
 
@@ -488,7 +488,7 @@ Whole timed paths
 
 A case's victim path runs from the launching clock pin of its driver, through the driver's clock to Q arc and the net, to each receiving pin. The launching edge is CLK rising on the flip-flops and the opening edge on the latches, GATE rising on sg13g2_dlhq_1 and GATE_N falling on sg13g2_dllrq_1. We time it twice, once in OpenSTA with our Liberty and once at transistor level, and compare the delay from the clock pin's 50% point to the receiving pin's, and the slew there, on both edges of Q.
 
-sta/paths.tcl reads lib/wisket_tt.lib, top.v and top.sdc and one SPEF of the case, each reader quiet, and times it with one calculator. We run five such sessions per case. It shares its quiet reader with sta/net_load.tcl through sta/quiet.tcl, which fails any step that prints a warning or an error, and any in which the effective capacitance iteration gave up, which OpenSTA only reports with its dcalc_error debug switch on.
+sta/paths.tcl reads lib/wisket_tt.lib, top.v and top.sdc and one SPEF of the case, each reader quiet, and times it with one calculator. It reads the SPEF with read_spef and sets no parasitics of its own, so it times what a user of the file gets. Under dmp_ceff_elmore it then fails unless OpenSTA holds a pi and an Elmore delay to every load on both edges at min and at max, since an edge without them is timed into the pins alone. We run five such sessions per case. It shares its quiet reader with sta/net_load.tcl through sta/quiet.tcl, which fails any step that prints a warning or an error, and any in which the effective capacitance iteration gave up, which OpenSTA only reports with its dcalc_error debug switch on.
 
 .. list-table::
    :header-rows: 1

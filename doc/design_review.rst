@@ -365,8 +365,8 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - N9
      - OpenSTA 3.1.0 keeps the pi and Elmore delays of an ``*R_NET`` for the rising edge at max only. The falling edge and the min analysis find no pi and time the driver into its pins alone, with no wire delay. On metal2_min_far the victim's falling path under dmp_ceff_elmore came out at 209 ps on the reduced net against 430 ps on net_c1.spef.
      - high
-     - sta/paths.tcl sets the pi and the Elmore delays that OpenSTA read for the rising edge at max onto the falling edge and min as well. It reads every Elmore delay first, since a new pi drops those of its edge. The Python side fails a run of a reduced SPEF whose victim was not set so.
-     - tests/test_sta_paths.py (a reduced SPEF with the coupling grounded once times both edges of two cases as OpenSTA's own reduction of net_c1.spef does, within 0.1 ps)
+     - net_pi.spef writes each line as a small ``*D_NET`` that OpenSTA reduces to our pi and Elmore delays on each edge at min and max, so read_spef alone gives them and no script sets one.
+     - The paths bench and the net check, which fail on an edge or bound without a pi or an Elmore delay to each load, and tests/test_sta_paths.py (an ``*R_NET`` fails, and net_pi.spef adds its Elmore delay on both edges)
    * - N10
      - An ideal clock reaches its pins with no slew, whatever set_input_transition gives the port, so OpenSTA timed every launching arc at a clock slew of 0. The launching arc of metal2_min_whole came out 40.6 ps faster than our table at 0.0966 ns.
      - medium
@@ -390,7 +390,7 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
    * - N14
      - The resistance that holds a quiet neighbour depends on its level, 1113 ohm held low and 1872 ohm held high on the single-strength cells. A net_pi.spef built for the neighbour held low missed the paths held high by up to 12.6% in the study, against 3.94% held low. Built for each level alone it gave 3.94% and 5.98%, but a timer reads one file and does not know the level.
      - medium
-     - The reduced nets hold a neighbour through the mean of its driver's two resistances, and the bench runs every case with the aggressor held at 0 and at 1 and takes the worst. The study gave 4.84% held low and 9.02% held high at worst.
+     - The reduced nets hold a neighbour through the mean of its driver's two resistances, and the bench runs every case with the aggressor held at 0 and at 1 and takes the worst. The study gave 4.87% held low and 9.02% held high at worst.
      - The paths bench, and ``wisket study paths`` in wisket results (Whole timed paths)
    * - N15
      - sta/paths.tcl carried its own copy of the quiet reader of sta/net_load.tcl, without the check for a failed effective capacitance iteration and without the debug switch that makes OpenSTA report one. A path timed under dmp_ceff_elmore on a net where that iteration gave up would have passed with whatever delay OpenSTA fell back to.

@@ -2,7 +2,7 @@
 
 Static timing treats the net that a cell drives as one capacitor. It looks up delay and slew in the driver's table at that load and passes the slew on to the next stage. wisket measures how far that holds when the net is a distributed RC line with a switching neighbour, on IHP SG13G2, for nets that the kit's flip-flops and latches drive and receive. Every number comes from our own ngspice runs on the kit's transistor netlists, extracted from its layout.
 
-The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. sg13g2_sdfbbp_1 has its delays, pulse widths, pin capacitances, energy and leakage, while its setup, hold, recovery and removal tables are still being characterised, and signoff/pending lists each of them. The study's 24 coupled RC nets at tt stand in tests/cases/, each a victim and an aggressor line in SPICE, in detailed SPEF and in reduced SPEF, with layer RC from the kit's Magic extraction rules. The reduced nets hold each line's quiet neighbour through its driver's quiet Q, from models/quiet_tt.json. OpenSTA times every case's whole paths with our Liberty under lumped_cap, dmp_ceff_elmore and arnoldi, and wisket results (Whole timed paths) sets each against transistor level. The ss and ff corners, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
+The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 25 C) of the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, with their delays, constraints, pin capacitances, internal energy and leakage. sg13g2_sdfbbp_1 has its delays, pulse widths, pin capacitances, energy and leakage, while its setup, hold, recovery and removal tables are still being characterised, and signoff/pending lists each of them. The study's 24 coupled RC nets at tt stand in tests/cases/, each a victim and an aggressor line in SPICE, in detailed SPEF and in reduced SPEF, with layer RC from the kit's Magic extraction rules. The reduced nets hold each line's quiet neighbour through its driver's quiet Q, from models/quiet_tt.json, and each line is a small `*D_NET` that OpenSTA reduces to our pi and Elmore delays on both edges at min and max. OpenSTA times every case's whole paths with our Liberty under lumped_cap, dmp_ceff_elmore and arnoldi, reading each SPEF with read_spef and nothing else, and wisket results (Whole timed paths) sets each against transistor level. On the reduced nets dmp_ceff_elmore comes within 9.02% of transistor level on every path edge of the 24 cases, rising and falling, and within 1.98% at the median (wisket results, the paths study of 22 December 2026 at 0f10982). The ss and ff corners, the Thevenin drivers and the crosstalk predictors follow. signoff/pending lists everything that is not built or not met yet.
 
 ## Commands
 

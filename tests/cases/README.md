@@ -18,7 +18,7 @@ offgrid.lib was written for tests/test_offgrid.py as plain text. It holds sg13g2
 
 held_points.toml holds points between the index points of our constraint tables, each with its cell, pin, timing type and table, for tests/test_held_points.py. The first is the point where a random draw of 95 points at commit 02b415c found the removal of RESET_B on sg13g2_dfrbp_1 1.54 of the bound off.
 
-plan.toml is the plan of the coupled net cases. `wisket nets` draws every case of it with its fixed seed and writes each into a folder of its own here, named by layer, spacing and coupled span, such as metal2_min_whole. A folder holds case.toml, net.sp, net.spef, net_c0.spef, net_c1.spef, net_c2.spef, net_pi.spef, top.v and top.sdc, and every file says that `wisket nets` wrote it. net_pi.spef is the reduced net, a pi at each driver and an Elmore delay to each receiver, with the other line held at its driver through the quiet resistance of models/quiet_tt.json. top.sdc propagates its clocks, so that each launching arc sees the clock port's input transition.
+plan.toml is the plan of the coupled net cases. `wisket nets` draws every case of it with its fixed seed and writes each into a folder of its own here, named by layer, spacing and coupled span, such as metal2_min_whole. A folder holds case.toml, net.sp, net.spef, net_c0.spef, net_c1.spef, net_c2.spef, net_pi.spef, top.v and top.sdc, and every file says that `wisket nets` wrote it. net_pi.spef is the reduced net, a pi at each driver and an Elmore delay to each receiver, with the other line held at its driver through the quiet resistance of models/quiet_tt.json. Each line stands there as a small *D_NET that OpenSTA reduces back to that pi and those delays. top.sdc propagates its clocks, so that each launching arc sees the clock port's input transition.
 
 nets/near_stub/case.toml was written for tests/test_nets.py as plain text, not by `wisket nets`. Its Metal2 victim couples over the first half of a 100 um trunk to an aggressor that runs the other way, with one receiver on a 12 um stub, so that the tree, the Elmore delay and the length cap can be worked out by hand. It sits one folder down so that `wisket check nets` never takes it for a case of the plan.
 
