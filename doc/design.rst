@@ -477,7 +477,7 @@ We measured what OpenSTA 3.1.0 makes of it on metal2_min_far with our Liberty, a
      - Of an \*R_NET, the rising edge at max only. The falling edge and the min analysis find no pi and load the driver with the pins alone, 8.111 fF on the victim of metal2_min_far where the pi holds 108.08 fF, with no wire delay. A \*D_NET gets a pi and Elmore delays of its own on every edge at min and at max, which is why net_pi.spef holds \*D_NET (design review N9).
    * - What load does Net_capacitance give?
      - net_pi.spef against net_c1.spef on the 24 cases
-     - The pi less the pins' rise capacitance, which OpenSTA takes for the wire, plus the pins' larger capacitance. That stands up to 0.22% above net_c1.spef, so the check uses the pi itself.
+     - The tree's capacitance and the pins', as for any \*D_NET, within 3.7e-6 of net_c1.spef. It holds one figure for both edges, so the check uses the pi of each edge itself.
 
 The net check reads net_pi.spef with the strict reader of the detailed SPEF, which also refuses an \*R_NET, and each net must have one driving pin and no coupling capacitor. It reduces each tree with the case's pins as OpenSTA does. Each line must be driven by the case's driver and cell, reach each receiver and no other pin, and hold a total within 1% of the case's wire with the whole coupling. Each Elmore delay must lie between the receiver's path resistance times its own pin and times the whole load. OpenSTA then times the case on net_pi.spef with dmp_ceff_elmore, where any warning, an unannotated driver or a failed effective capacitance iteration fails. It must hold a pi and an Elmore delay to each receiver on both edges at min and at max. Each pi must carry the case's wire and coupling with the Liberty's pins of its edge within 1e-6, and each Elmore delay must keep within the same bounds, which all 24 cases meet. net_c1.spef could not set that figure, since its six digits and OpenSTA's larger pin capacitance per edge put its own load up to 4.0e-5 away from the case.
 

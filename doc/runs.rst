@@ -1358,7 +1358,7 @@ This run was at commit 4fff51a on cores 0 and 1, held there with taskset, with t
 
 These runs were on this machine's 8 cores. At commit ecc1fde, where sta/paths.tcl had stopped setting the rising pi onto the other edges and net_pi.spef still held \*R_NET, ``wisket bench paths --corner tt`` ended with rc 1 on the first case, metal2_min_far, because OpenSTA held no pi for the victim's rising edge at min. ``signoff run signoff/wisket.toml --only spec`` on a fresh clone of ecc1fde gave path_delay no value, and the run ended SIGNOFF FAIL.
 
-At commit 0f10982, which writes each line as a \*D_NET, ``wisket bench paths --corner tt`` gave delay_error_pct = 5.7992 over the 52 path edges of its five cases in 13 s, worst at GATE_N falling at the third receiver of metal3_min_far with the aggressor held at 1. ``wisket study paths --workers 8`` timed the 24 cases under all five sessions against both levels in 53 s from 15:39 UTC and wrote the 960 rows of build/report/paths.csv, which wisket results (Whole timed paths) gives. Its lumped_cap and arnoldi rows give the same worst and median figures as the run at 5704570, since their files did not change. Under dmp_ceff_elmore the path errors run from 4.87% fast to 9.02% slow, the falling edges from 4.77% fast to 9.02% slow, with 1.98% at the median. GATE_N falling at metal4_min_whole's receiver held at 0 came out at 432.1 ps against 453.7 ps, 4.77% fast.
+At commit 0f10982, which writes each line as a \*D_NET, ``wisket bench paths --corner tt`` gave delay_error_pct = 5.7992 over the 52 path edges of its five cases in 13 s, worst at GATE_N falling at the third receiver of metal3_min_far with the aggressor held at 1. ``wisket study paths --workers 8`` timed the 24 cases under all five sessions against both levels in 53 s from 15:39 UTC and wrote the 960 rows of build/report/paths.csv, which wisket results (Whole timed paths) gives. Its lumped_cap and arnoldi rows give the same worst and median figures as the run at 5704570, since their files did not change. Under dmp_ceff_elmore the path errors run from 4.87% fast to 9.02% slow, the falling edges from 4.77% fast to 9.02% slow, with 1.98% at the median. GATE_N falling at metal4_min_whole's receiver held at 0 came out at 432.1 ps against 453.7 ps, 4.77% fast. At the same commit, OpenSTA's load on each driver of the 24 cases, read with sta/net_load.tcl, came within 3.7e-6 of net_c1.spef's on net_pi.spef.
 
 Undated runs
 ------------

@@ -466,6 +466,43 @@ def test_the_pi_in_opensta_just_within_and_past_its_limit(tmp_path, name, share,
         assert all(f"OpenSTA's pi on the {name} driver for the" in problem for problem in problems)
 
 
+CAPACITANCE = "      capacitance : 0.00252661;\n"
+EDGE_CAPACITANCES = ("      rise_capacitance : 0.00252502;\n", "      fall_capacitance : 0.00252821;\n")
+
+
+@pytest.mark.parametrize("dropped, failure", [
+    (EDGE_CAPACITANCES, None),
+    ((CAPACITANCE, *EDGE_CAPACITANCES), "gives sg13g2_dllrq_1 pin D no capacitance"),
+], ids=["capacitance-alone", "none"])
+def test_a_pin_without_its_edge_capacitances_takes_its_capacitance_as_opensta_does(tmp_path, dropped, failure):
+    # D of sg13g2_dllrq_1 receives on both nets of metal2_min_far
+    text = LIBERTY.read_text()
+    for line in dropped:
+        assert text.count(line) == 1
+        text = text.replace(line, "")
+    library = tmp_path / "wisket_tt.lib"
+    library.write_text(text)
+    folder = copied(tmp_path)
+    case = cases.read(folder / "case.toml")
+    if failure is None:
+        assert check.check_pi_in_sta(case, check.expected(case), folder, library, DRIVERS) == []
+    else:
+        with pytest.raises(sta.StaError, match=failure):
+            check.check_pi_in_sta(case, check.expected(case), folder, library, DRIVERS)
+    with pytest.raises(sta.StaError, match="absent.lib"):
+        check.check_pi_in_sta(case, check.expected(case), folder, tmp_path / "absent.lib", DRIVERS)
+
+
+def test_opensta_loads_net_pi_as_net_c1():
+    # the tree's capacitance and the pins, as for any *D_NET; net_c1.spef's six digits set the 1e-5
+    for folder in check.case_folders(CASES):
+        case = cases.read(folder / "case.toml")
+        drivers = [f"{case.driver.instance}/{case.driver.pin}", f"{case.aggressor.instance}/{case.aggressor.pin}"]
+        reduced, detailed = (sta.net_loads(folder, name, LIBERTY, drivers) for name in ("net_pi.spef", "net_c1.spef"))
+        for name in ("victim", "aggressor"):
+            assert reduced[name][0] == close(detailed[name][0], rel=1e-5), (folder.name, name)
+
+
 def test_the_writer_with_a_dropped_receiver_still_writes_and_the_check_names_it(tmp_path):
     # the signoff fault receiver_dropped must leave `wisket nets` a net to write
     copy = code_with(tmp_path / "copy", "receiver_dropped.patch")

@@ -280,15 +280,20 @@ def check_reduced(case, want, path):
 
 
 def _pins(case, name, edge, path):
-    """The Liberty's capacitance of each receiving pin of a net on one edge, in F, which OpenSTA adds to a net."""
+    """The Liberty's capacitance of each receiving pin of a net on one edge, in F, as OpenSTA adds it to the net:
+    the edge's own figure, or else the pin's capacitance."""
     receivers = case.receivers if name == cases.VICTIM else [case.aggressor_receiver]
-    try:
-        return {receiver.node: liberty.read_pins(path, receiver.cell)[receiver.pin][f"{edge}_capacitance"] * PICOFARAD
-                for receiver in receivers}
-    except KeyError as error:
-        raise sta.StaError(f"{path} gives no {error.args[0]} for a receiver of the {name} net") from None
-    except liberty.LibertyError as error:
-        raise sta.StaError(str(error)) from None
+    pins = {}
+    for receiver in receivers:
+        try:
+            figures = liberty.read_pins(path, receiver.cell).get(receiver.pin, {})
+        except liberty.LibertyError as error:
+            raise sta.StaError(str(error)) from None
+        farads = figures.get(f"{edge}_capacitance", figures.get("capacitance"))
+        if farads is None:
+            raise sta.StaError(f"{path} gives {receiver.cell} pin {receiver.pin} no capacitance")
+        pins[receiver.node] = farads * PICOFARAD
+    return pins
 
 
 def check_pi_in_sta(case, want, folder, library, drivers):
@@ -296,9 +301,6 @@ def check_pi_in_sta(case, want, folder, library, drivers):
     delay to each receiver for both edges at min and at max. Each pi carries the case's wire and coupling and the
     Liberty's pins of its edge within PI_TOLERANCE, and each Elmore delay lies within its path's bounds. A
     receiver with no path leaves its driver unannotated, which the run refuses.
-
-    Its Net_capacitance is no measure here: OpenSTA takes the pins' rise capacitance off the pi for the wire,
-    and adds the pins' larger capacitance back.
     """
     _, pis, elmore = sta.net_models(folder, REDUCED, library, drivers)
     problems = []

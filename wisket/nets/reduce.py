@@ -148,8 +148,8 @@ def reduce_held(pair, pins, line, held):
 
 
 def pi_tree(reduction, pins):
-    """The smallest tree that OpenSTA's own reduction of a *D_NET turns back into this pi and these Elmore delays,
-    with the receivers' pins {node: F} that OpenSTA adds to the net.
+    """A tree that OpenSTA's own reduction of a *D_NET turns back into this pi and these Elmore delays, with the
+    receivers' pins {node: F} that OpenSTA adds to the net.
 
     Each receiver hangs from the driver through its Elmore delay over its pin, which adds delay times pin to -y2
     and delay squared times pin to y3. The rest of the moments make a pi from the driver's node to one node of the
