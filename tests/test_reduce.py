@@ -426,6 +426,13 @@ def test_an_elmore_delay_outside_its_path_bounds_fails(tmp_path, scale, holds):
     assert (problems == []) == holds, problems
     if not holds:
         assert "outside the 0.7028 to 26.16 ps of its path resistance" in problems[0]
+    # OpenSTA's own Elmore delay of each edge and bound is held to the same bounds
+    problems = sta_problems(folder)
+    assert (problems == []) == holds, problems
+    if not holds:
+        assert [problem.split(" in OpenSTA for the ")[1] for problem in problems] == [
+            f"{edge} edge at {bound}" for edge in ("rise", "fall") for bound in ("min", "max")]
+        assert all("the Elmore delay to victim_receiver_3:GATE is" in problem for problem in problems)
 
 
 def test_a_doubled_net_fails(tmp_path):
