@@ -436,7 +436,7 @@ reduce.py takes one line of a case with its receivers' pin capacitances at their
 
 A quiet neighbour is no ground, though. Its own driver holds it, and a switching line drags it part of the way, so the line sees less than its whole coupling while it switches (design review C11 and N11). net_pi.spef therefore reduces each line with the other line in place, held at its driver through the resistance of a quiet Q pin (below). The pair is no tree once the coupling joins the lines, so these moments come from the nodal equations of both lines. With the driver's node at 1, G m0 = -g and G mk = -C m(k-1), and each yk is the current of the driver's row. The first moment still holds the whole coupling, since at DC the other line sits at its rail, and so do the Elmore delays, which we take with the coupling grounded once. Only the higher moments move, and with them the pi puts part of the coupling behind its resistance. A neighbour held through nearly no resistance at its driver gives the pi of net_c1.spef on a line without its own resistance, and a test holds that to a hand reduction of a victim coupled to a held node.
 
-net_pi.spef holds each line as a small \*D_NET, which OpenSTA reduces to a pi and Elmore delays by the same moments and the same walk on every edge at min and at max. reduce.pi_tree builds it from the line's pi and Elmore delays. Each receiver hangs from the driver's pin through a resistor of its Elmore delay over its pin capacitance, which takes delay times pin from -y2 and delay squared times pin from y3. What is left of the three moments, with the pins taken off y1, makes a pi of its own, C2 on the driver's pin and C1 on one node of the net behind R1. Every case leaves enough for that. A net whose receivers' branches took all of y2 would fail to write rather than give a wrong tree. The values are in fF and ohm to nine digits, and the total is the wire's and the whole coupling, as in net_c1.spef. Read back with the case's pins, the written trees of the 24 cases give the moments of their lines within 1.04e-8 and their Elmore delays within 4.5e-9. OpenSTA adds each pin's capacitance of the edge that it times, so its pi of a falling edge holds the few aF by which a pin's fall capacitance differs from its rise.
+net_pi.spef holds each line as a small \*D_NET, which OpenSTA reduces to a pi and Elmore delays by the same moments and the same walk on every edge at min and at max. The architecture names an \*R_NET for this file, but OpenSTA 3.1.0 keeps an \*R_NET for the rising edge at max only (design review N9). reduce.pi_tree builds it from the line's pi and Elmore delays. Each receiver hangs from the driver's pin through a resistor of its Elmore delay over its pin capacitance, which takes delay times pin from -y2 and delay squared times pin from y3. What is left of the three moments, with the pins taken off y1, makes a pi of its own, C2 on the driver's pin and C1 on one node of the net behind R1. Every case leaves enough for that. A net whose receivers' branches took all of y2 would fail to write rather than give a wrong tree. The values are in fF and ohm to nine digits, and the total is the wire's and the whole coupling, as in net_c1.spef. Read back with the case's pins, the written trees of the 24 cases give the moments of their lines within 1.04e-8 and their Elmore delays within 4.5e-9. OpenSTA adds each pin's capacitance of the edge that it times, so its pi of a falling edge holds the few aF by which a pin's fall capacitance differs from its rise.
 
 Quiet Q pins
 ~~~~~~~~~~~~
