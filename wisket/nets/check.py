@@ -279,17 +279,17 @@ def check_reduced(case, want, path):
     return problems
 
 
-def _pins(case, name, edge, path):
+def _receivers_of(case, name):
+    return case.receivers if name == cases.VICTIM else [case.aggressor_receiver]
+
+
+def _pins(case, name, edge, figures, path):
     """The Liberty's capacitance of each receiving pin of a net on one edge, in F, as OpenSTA adds it to the net:
-    the edge's own figure, or else the pin's capacitance."""
-    receivers = case.receivers if name == cases.VICTIM else [case.aggressor_receiver]
+    the edge's own figure, or else the pin's capacitance. figures holds read_pins of each receiving cell."""
     pins = {}
-    for receiver in receivers:
-        try:
-            figures = liberty.read_pins(path, receiver.cell).get(receiver.pin, {})
-        except liberty.LibertyError as error:
-            raise sta.StaError(str(error)) from None
-        farads = figures.get(f"{edge}_capacitance", figures.get("capacitance"))
+    for receiver in _receivers_of(case, name):
+        own = figures[receiver.cell].get(receiver.pin, {})
+        farads = own.get(f"{edge}_capacitance", own.get("capacitance"))
         if farads is None:
             raise sta.StaError(f"{path} gives {receiver.cell} pin {receiver.pin} no capacitance")
         pins[receiver.node] = farads * PICOFARAD
@@ -303,10 +303,15 @@ def check_pi_in_sta(case, want, folder, library, drivers):
     receiver with no path leaves its driver unannotated, which the run refuses.
     """
     _, pis, elmore = sta.net_models(folder, REDUCED, library, drivers)
+    try:
+        cells = {receiver.cell for name in _nets(case) for receiver in _receivers_of(case, name)}
+        figures = {cell: liberty.read_pins(library, cell) for cell in cells}
+    except liberty.LibertyError as error:
+        raise sta.StaError(str(error)) from None
     problems = []
     for name in _nets(case):
         for edge in sta.EDGES:
-            pins = _pins(case, name, edge, library)
+            pins = _pins(case, name, edge, figures, library)
             wanted = want[name] + PI_COUPLING * want["coupling"] + sum(pins.values())
             for bound in sta.BOUNDS:
                 near, _, far = pis[(name, edge, bound)]
