@@ -44,12 +44,12 @@ def test_the_clear_arcs_need_a_clear_pin(spice):
         lb.release_arc(HIGH, "tt", str(NETLISTS[HIGH]), FAST, 0.001)
 
 
-def reference_delay(cell, check, edge, margin, slew=FAST):
+def reference_delay(cell, check, edge, margin, slew=FAST, start="passed"):
     """The D to Q delay of the long end of a setup search, from a run of its own."""
     kind = cell_kind(cell)
     ramp = ramp_time(slew)
     run, pin, t_pin, _ = lc.constraint_run(kind, cell, "tt", str(NETLISTS[cell]), check, edge, margin, ramp, ramp,
-                                           VDD, margin)
+                                           VDD, margin, start=start)
     simulate(run, kind.outputs)
     t_in = lc.pin_time(run, pin, edge, VDD, t_pin, ramp)
     passed, delay = captures(run, VDD, "Q", edge, t_in)
@@ -60,8 +60,12 @@ def reference_delay(cell, check, edge, margin, slew=FAST):
 def test_d_arriving_mid_transparency_gives_the_d_to_q_delay(spice):
     """Review R7: the reference of a latch setup is the transparent D to Q delay, not the gate to Q delay."""
     through, _ = lb.transparent_arcs(HIGH, "tt", str(NETLISTS[HIGH]), FAST, CONSTRAINT_LOAD)
+    # the arc bench opens on D low at the operating point, as the idle start does
     for margin in (0.5e-9, 1e-9):
-        assert reference_delay(HIGH, "setup", "rise", margin) == pytest.approx(through["Q/cell_rise"], abs=1e-12)
+        assert reference_delay(HIGH, "setup", "rise", margin, start="idle") == pytest.approx(
+            through["Q/cell_rise"], abs=1e-12)
+    # a 0 that D has just passed gives a faster rise, 173.2 ps against 175.6 ps
+    assert reference_delay(HIGH, "setup", "rise", 1e-9) < through["Q/cell_rise"] - 1e-12
 
 
 def test_the_latch_setup_does_not_follow_the_margin(spice):
@@ -82,7 +86,7 @@ def hold_trial(cell, edge, x):
     run, _, _, start = lc.constraint_run(kind, cell, "tt", str(NETLISTS[cell]), "hold", edge, x, ramp, ramp, VDD,
                                          margin)
     simulate(run, kind.outputs)
-    return holds(run, VDD, "Q", start, after=lc.T_READY), run
+    return holds(run, VDD, "Q", start, after=lc.READY["passed"]), run
 
 
 def test_a_change_of_d_just_past_the_hold_does_not_reach_q_and_just_inside_does(spice):

@@ -6,17 +6,34 @@ constrained pin to Q as that pin nears the closing edge, and pass while it
 grows by no more than the pushout over a reference run that changes the pin
 well inside the transparent phase. Hold and removal pass when a change of the
 pin after the closing edge no longer moves Q by more than 10% of VDD.
+
+The nodes of the feedback path that float while the latch is open keep what
+the latch did before, so each of these checks is searched from three starts
+and gives the greatest edge. Pulse widths start from a bit that D passed.
 """
 
 from .. import kit
 from ..spice import measure
 from ..spice.decks import Run, VoidPoint, simulate, void, voltage
 from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time
+from . import search
+from .benches import require_level
 from .constraints import (CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_REACH, SEARCH_STEP, captures, holds,
-                          search_edge)
+                          reference_of, search_edge)
 from .kinds import cell_kind
 
-T_READY = 0.3e-9
+# The starts of a trial, and the time from which Q holds the bit it starts
+# from. idle is the operating point, a latch left open on that bit. passed
+# has D pass the bit over the opposite one at T_PASS, and for recovery and
+# removal pass a 1 that a clear at T_CLEAR forces to 0. reopened then stores
+# it through a shut phase from T_SHUT to T_OPEN. On sg13g2_dlhq_1 net9, between
+# the NMOS of gate_b and of qint_b, sits at +0.05 V after idle and at -0.17 V
+# after passed, which lengthens the hold of D falling.
+READY = {"idle": 0.3e-9, "passed": 1.2e-9, "reopened": 2.4e-9}
+T_PASS, T_CLEAR, T_SHUT, T_OPEN = 0.3e-9, 0.6e-9, 1.2e-9, 1.8e-9
+# the start that most often gives the greatest edge first, so that the others mostly cost two runs
+ORDER = {"setup": ("idle", "reopened", "passed"), "recovery": ("idle", "reopened", "passed"),
+         "hold": ("passed", "reopened", "idle"), "removal": ("passed", "reopened", "idle")}
 
 
 def latch_span(ramp_pin, ramp_gate):
@@ -24,37 +41,49 @@ def latch_span(ramp_pin, ramp_gate):
     return ramp_pin / 2 + ramp_gate / 2 + 0.6e-9
 
 
-def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate, vdd, margin, reach=SEARCH_REACH):
-    """Waves of one trial, the latch open from the start; x is the pin's lead on the closing edge, or its lag.
+def constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate, vdd, margin, reach=SEARCH_REACH,
+                   start="passed"):
+    """Waves of one trial, the latch open at its closing edge; x is the pin's lead on that edge, or its lag.
 
-    Returns the run, the pin, its nominal crossing and the level Q starts at.
+    Returns the run, the pin, its nominal crossing and the level that Q holds
+    from the start's READY time.
     """
+    if start not in READY:
+        raise VoidPoint(f"no latch start {start!r}")
     shut, open_ = kind.gate_level(vdd, False), kind.gate_level(vdd, True)
-    t_close = T_READY + margin + ramp_pin / 2 + 0.1e-9
-    gate = Wave(open_).ramp(t_close, shut, ramp_gate)
+    fast = ramp_time(FAST_SLEW)
+    t_close = READY[start] + margin + ramp_pin / 2 + 0.1e-9
+    gate = Wave(open_)
+    if start == "reopened":
+        gate.ramp(T_SHUT, shut, fast).ramp(T_OPEN, open_, fast)
+    gate.ramp(t_close, shut, ramp_gate)
     t_pin = t_close - x if check in ("setup", "recovery") else t_close + x
     waves = {kind.gate: gate}
     if check in ("setup", "hold"):
         new = vdd if edge == "rise" else 0.0
-        waves[kind.data] = Wave(vdd - new).ramp(t_pin, new, ramp_pin)
+        data = Wave(vdd - new) if start == "idle" else Wave(new).ramp(T_PASS, vdd - new, fast)
+        waves[kind.data] = data.ramp(t_pin, new, ramp_pin)
         if kind.clear:
             waves[kind.clear] = Wave(vdd)
-        pin, start = kind.data, vdd - new
+        pin, level = kind.data, vdd - new
     elif check in ("recovery", "removal"):
         if kind.clear is None:
             raise VoidPoint(f"{cell} has no clear for a {check} check")
         if edge != kind.release:
             raise VoidPoint(f"{check} of {kind.clear} is taken on its release, a {kind.release} edge, not {edge}")
-        # D high, so that a release before the latch shuts lets Q rise
-        waves[kind.data] = Wave(vdd)
-        waves[kind.clear] = Wave(0.0).ramp(t_pin, vdd, ramp_pin)
-        pin, start = kind.clear, 0.0
+        # D high at the release, so that a release before the latch shuts lets Q rise
+        if start == "idle":
+            waves[kind.data], clear = Wave(vdd), Wave(0.0)
+        else:
+            waves[kind.data], clear = Wave(0.0).ramp(T_PASS, vdd, fast), Wave(vdd).ramp(T_CLEAR, 0.0, fast)
+        waves[kind.clear] = clear.ramp(t_pin, vdd, ramp_pin)
+        pin, level = kind.clear, 0.0
     else:
         raise VoidPoint(f"no latch bench for a {check} check")
     stop = max(t_close + ramp_gate / 2, t_pin + ramp_pin / 2) + settle_time(CONSTRAINT_LOAD) + 0.8e-9
     run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
-              SEARCH_STEP, bench=f"latch_{check}_{edge}", reach=reach)
-    return run, pin, t_pin, start
+              SEARCH_STEP, bench=f"latch_{check}_{edge}_{start}", reach=reach)
+    return run, pin, t_pin, level
 
 
 def pin_time(run, pin, edge, vdd, t_pin, ramp_pin):
@@ -65,33 +94,72 @@ def pin_time(run, pin, edge, vdd, t_pin, ramp_pin):
     return t
 
 
+def beyond(outcome, where, found, lower, upper, resolution, pushout, holding):
+    """The greater of an edge already found and the edge of another start.
+
+    The other start runs its own reference, then one trial at the found edge.
+    Only where that fails is its own edge searched, above the found one.
+    """
+    try:
+        reference = reference_of(outcome, lower, upper, holding)
+        latest = None if reference.delay is None else pushout.latest(reference.delay)
+
+        def trial(x):
+            return outcome(x, latest, reference.reach)[0]
+
+        if trial(found.value):
+            return search.Edge(found.value, found.interval, found.runs + 2)
+        if not found.value < upper:
+            raise VoidPoint(f"the long end of the bracket, {upper:.4g} s, does not pass")
+        above = search.bisect(trial, found.value, upper, resolution, long_end_passed=not holding,
+                              short_end_failed=True)
+    except VoidPoint as error:
+        raise VoidPoint(f"{where}: {error}") from None
+    return search.Edge(above.value, above.interval, found.runs + 2 + above.runs)
+
+
 def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, guess=None,
-                     resolution=GRID_RESOLUTION, pushout=PUSHOUT, margin=None, within=None):
+                     resolution=GRID_RESOLUTION, pushout=PUSHOUT, margin=None, within=None, starts=None):
     """Setup or hold of D, or recovery or removal of the clear, against the closing gate edge.
 
     margin is how far inside the transparent phase the reference run moves the
     pin, and the half width of the bracket; by default the pin's ramp ends
-    0.6 ns clear of the closing ramp.
+    0.6 ns clear of the closing ramp. The edge is the greatest over the
+    starts, by default all three in the check's ORDER; the first start is
+    searched with the guess and within, and the others to the resolution.
     """
     kind = cell_kind(cell)
     vdd = kit.CORNERS[corner].vdd
     ramp_pin, ramp_gate = ramp_time(slew_pin), ramp_time(slew_gate)
     margin = latch_span(ramp_pin, ramp_gate) if margin is None else margin
     moves = edge if check in ("setup", "hold") else kind.release
+    holding = check in ("hold", "removal")
+    starts = ORDER.get(check, ("passed",)) if starts is None else tuple(starts)
+    if not starts:
+        raise VoidPoint(f"{check} of {cell} names no start")
 
-    def outcome(x, latest, reach):
-        run, pin, t_pin, start = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate,
-                                                vdd, margin, reach)
-        simulate(run, kind.outputs)
-        if check in ("hold", "removal"):
-            return holds(run, vdd, "Q", start, after=T_READY), None, run
-        t_in = pin_time(run, pin, moves, vdd, t_pin, ramp_pin)
-        passed, delay = captures(run, vdd, "Q", "fall" if start else "rise", t_in, latest)
-        return passed, delay, run
+    def outcome_from(start):
+        def outcome(x, latest, reach):
+            run, pin, t_pin, level = constraint_run(kind, cell, corner, netlist, check, edge, x, ramp_pin, ramp_gate,
+                                                    vdd, margin, reach, start)
+            simulate(run, kind.outputs)
+            require_level(run, vdd, "Q", level, READY[start])
+            if holding:
+                return holds(run, vdd, "Q", level, after=READY[start]), None, run
+            t_in = pin_time(run, pin, moves, vdd, t_pin, ramp_pin)
+            passed, delay = captures(run, vdd, "Q", "fall" if level else "rise", t_in, latest)
+            return passed, delay, run
+        return outcome
 
-    where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns"
-    return search_edge(outcome, where, -margin, margin, guess, resolution, pushout, within,
-                       holding=check in ("hold", "removal"))
+    found = None
+    for start in starts:
+        where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns, {start} start"
+        if found is None:
+            found = search_edge(outcome_from(start), where, -margin, margin, guess, resolution, pushout, within,
+                                holding=holding)
+        else:
+            found = beyond(outcome_from(start), where, found, -margin, margin, resolution, pushout, holding)
+    return found
 
 
 def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
@@ -99,7 +167,8 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
     """Least open pulse of the gate that passes D to Q and keeps it, or least low pulse of the clear.
 
     A gate pulse passes a 1 over a stored 0. A clear pulse clears a stored 1
-    with the latch shut and D low (side 0) or high (side 1).
+    with the latch shut and D low (side 0) or high (side 1). Either stored bit
+    is one that D passed over the opposite bit before the latch shut.
     """
     kind = cell_kind(cell)
     vdd = kit.CORNERS[corner].vdd
@@ -111,16 +180,17 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
         raise VoidPoint(f"{cell} has no pulse width on {pin}")
 
     def outcome(width, latest, reach):
-        # the latch starts open and shuts on the stored bit, 0 for a gate pulse and 1 for a clear pulse
-        t_shut = T_READY + fast / 2
+        # the latch shuts on the stored bit, 0 for a gate pulse and 1 for a clear pulse
+        stored = 0.0 if pin == kind.gate else vdd
+        t_shut = READY["passed"] + fast / 2
         gate = Wave(open_).ramp(t_shut, shut, fast)
         t_edge = t_shut + 2 * fast + 0.4e-9 + ramp / 2
+        data = Wave(vdd - stored).ramp(T_PASS, stored, fast)
         if pin == kind.gate:
-            data = Wave(0.0).ramp(t_shut + fast + 0.1e-9, vdd, fast)
+            data.ramp(t_shut + fast + 0.1e-9, vdd, fast)
             gate.pulse(t_edge, width, open_, ramp)
             expect = "rise"
         else:
-            data = Wave(vdd)
             if side == 0:
                 data.ramp(t_shut + fast + 0.1e-9, 0.0, fast)
             expect = "fall"
@@ -133,6 +203,7 @@ def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=Non
         run = Run(cell, corner, str(netlist), waves, {out: CONSTRAINT_LOAD * 1e-12 for out in kind.outputs}, stop,
                   SEARCH_STEP, bench=f"latch_pulse_{pin}_{level}", reach=reach)
         simulate(run, kind.outputs)
+        require_level(run, vdd, "Q", stored, t_edge - ramp / 2)
         passed, delay = captures(run, vdd, "Q", expect, t_edge, latest)
         return passed, delay, run
 
