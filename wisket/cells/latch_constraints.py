@@ -19,7 +19,7 @@ from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time
 from . import search
 from .benches import require_level
 from .constraints import (CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_REACH, SEARCH_STEP, captures, holds,
-                          reference_of, search_edge)
+                          reference_of, search_edge, trial_reach)
 from .kinds import cell_kind
 
 # The starts of a trial, and the time from which Q holds the bit it starts
@@ -94,14 +94,14 @@ def pin_time(run, pin, edge, vdd, t_pin, ramp_pin):
     return t
 
 
-def beyond(outcome, where, found, lower, upper, resolution, pushout, holding):
+def beyond(outcome, where, found, lower, upper, resolution, pushout, holding, reach_of=trial_reach):
     """The greater of an edge already found and the edge of another start.
 
     The other start runs its own reference, then one trial at the found edge.
     Only where that fails is its own edge searched, above the found one.
     """
     try:
-        reference = reference_of(outcome, lower, upper, holding)
+        reference = reference_of(outcome, lower, upper, holding, reach_of)
         latest = None if reference.delay is None else pushout.latest(reference.delay)
 
         def trial(x):
@@ -118,6 +118,25 @@ def beyond(outcome, where, found, lower, upper, resolution, pushout, holding):
     return search.Edge(above.value, above.interval, found.runs + 2 + above.runs)
 
 
+def greatest(outcomes, where, lower, upper, guess, resolution, pushout, within, holding, reach_of=trial_reach):
+    """The greatest edge over the starts, given as (start, outcome) pairs in the order they run.
+
+    The first start is searched with the guess and within, and each other
+    start by beyond, to the resolution.
+    """
+    found = None
+    for start, outcome in outcomes:
+        place = f"{where}, {start} start"
+        if found is None:
+            found = search_edge(outcome, place, lower, upper, guess, resolution, pushout, within, holding=holding,
+                                reach_of=reach_of)
+        else:
+            found = beyond(outcome, place, found, lower, upper, resolution, pushout, holding, reach_of)
+    if found is None:
+        raise VoidPoint(f"{where}: no start to search from")
+    return found
+
+
 def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, guess=None,
                      resolution=GRID_RESOLUTION, pushout=PUSHOUT, margin=None, within=None, starts=None):
     """Setup or hold of D, or recovery or removal of the clear, against the closing gate edge.
@@ -125,8 +144,7 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
     margin is how far inside the transparent phase the reference run moves the
     pin, and the half width of the bracket; by default the pin's ramp ends
     0.6 ns clear of the closing ramp. The edge is the greatest over the
-    starts, by default all three in the check's ORDER; the first start is
-    searched with the guess and within, and the others to the resolution.
+    starts, by default all three in the check's ORDER.
     """
     kind = cell_kind(cell)
     vdd = kit.CORNERS[corner].vdd
@@ -135,8 +153,6 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
     moves = edge if check in ("setup", "hold") else kind.release
     holding = check in ("hold", "removal")
     starts = ORDER.get(check, ("passed",)) if starts is None else tuple(starts)
-    if not starts:
-        raise VoidPoint(f"{check} of {cell} names no start")
 
     def outcome_from(start):
         def outcome(x, latest, reach):
@@ -151,15 +167,9 @@ def latch_constraint(cell, corner, netlist, check, edge, slew_pin, slew_gate, gu
             return passed, delay, run
         return outcome
 
-    found = None
-    for start in starts:
-        where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns, {start} start"
-        if found is None:
-            found = search_edge(outcome_from(start), where, -margin, margin, guess, resolution, pushout, within,
-                                holding=holding)
-        else:
-            found = beyond(outcome_from(start), where, found, -margin, margin, resolution, pushout, holding)
-    return found
+    where = f"{check} {edge} of {cell} at {corner}, slews {slew_pin:.6g} and {slew_gate:.6g} ns"
+    return greatest([(start, outcome_from(start)) for start in starts], where, -margin, margin, guess, resolution,
+                    pushout, within, holding)
 
 
 def latch_pulse_width(cell, corner, netlist, pin, level, slew, side=0, guess=None,
