@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -290,6 +291,28 @@ def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path
     # a result kept under another cell's name
     (kept / "sg13g2_dlhq_1.json").write_text(json.dumps(result))
     assert wisket(["liberty", "--cells", "sg13g2_dlhq_1", "--build", str(tmp_path), "--lib-dir", str(lib)]) == 1
+
+
+def test_the_liberty_step_replaces_the_named_cells_in_the_written_library(tmp_path, capsys):
+    from wisket import liberty
+    from wisket.cli import main as wisket
+    kept = tmp_path / "characterize" / "tt"
+    kept.mkdir(parents=True)
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    (kept / "sg13g2_dfrbp_1.json").write_text(json.dumps(result))
+    lib = tmp_path / "lib"
+    arguments = ["liberty", "--cells", "sg13g2_dfrbp_1", "--replace", "--build", str(tmp_path), "--lib-dir", str(lib)]
+    assert wisket(arguments) == 1
+    assert "wisket_tt.lib is missing" in capsys.readouterr().err
+    committed = (Path(__file__).resolve().parents[1] / "lib" / "wisket_tt.lib").read_text()
+    lib.mkdir()
+    (lib / "wisket_tt.lib").write_text(committed)
+    assert wisket(arguments) == 0
+    text = (lib / "wisket_tt.lib").read_text()
+    assert liberty.cell_group(text, "sg13g2_dfrbp_1") == "\n".join(liberty.cell_lines(result, 52.6176))
+    assert liberty.cell_group(text, "sg13g2_dlhq_1") == liberty.cell_group(committed, "sg13g2_dlhq_1")
+    # the sample's cell was named, so the sample is written too
+    assert (lib / "sample" / "wisket_tt_sg13g2_dfrbp_1.lib").is_file()
 
 
 class RerunningStub(StubWorkers):

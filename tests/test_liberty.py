@@ -419,3 +419,41 @@ def test_pin_figures_of_a_missing_file_cell_or_number_fail(tmp_path):
     garbled.write_text(text.replace("max_capacitance : 0.3;", "max_capacitance : O.3;", 1))
     with pytest.raises(liberty.LibertyError, match=r"garbled.lib line \d+: max_capacitance 'O.3' is not a number"):
         liberty.read_pins(garbled, "sg13g2_dfrbp_1")
+
+
+def test_a_cell_written_again_replaces_its_group_alone(tmp_path):
+    path = tmp_path / "wisket_tt.lib"
+    path.write_text(LIBRARY.read_text())
+    liberty.replace_cells(path, [small_result()], {CELL: 52.6176}, "pytest")
+    before, after = LIBRARY.read_text(), path.read_text()
+    assert liberty.cell_group(after, CELL) == "\n".join(liberty.cell_lines(small_result(), 52.6176))
+    for cell in kit.CELLS:
+        if cell != CELL and f"cell ({cell})" in before:
+            assert liberty.cell_group(after, cell) == liberty.cell_group(before, cell)
+    first = after.splitlines()[0]
+    assert first.startswith(before.splitlines()[0][:-len("; do not edit. */")] + ", and the groups of sg13g2_dfrbp_1")
+    assert first.endswith("by `pytest`; do not edit. */")
+    # the small tables' templates come in once, before the first cell, and a second pass adds none
+    liberty.replace_cells(path, [small_result()], {CELL: 52.6176}, "pytest")
+    again = path.read_text()
+    for template in ("delay_template_2x3", "constraint_template_2x2", "pulse_template_2", "power_template_2x3"):
+        groups = [m.start() for m in re.finditer(rf"^  \w+_template \({template}\) {{$", again, re.MULTILINE)]
+        assert len(groups) == 1 and groups[0] < again.index("  cell (")
+    done = read_with_opensta(path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Warning" not in done.stdout + done.stderr and "Error" not in done.stdout + done.stderr
+
+
+def test_replacing_in_a_missing_or_unsigned_library_or_a_cell_it_lacks_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.replace_cells(tmp_path / "none.lib", [small_result()], {CELL: 52.6176}, "pytest")
+    unsigned = tmp_path / "unsigned.lib"
+    unsigned.write_text(LIBRARY.read_text().split("\n", 1)[1])
+    with pytest.raises(liberty.LibertyError, match="naming the command"):
+        liberty.replace_cells(unsigned, [small_result()], {CELL: 52.6176}, "pytest")
+    assert unsigned.read_text() == LIBRARY.read_text().split("\n", 1)[1]
+    lacking = tmp_path / "lacking.lib"
+    lacking.write_text(LIBRARY.read_text().replace(f"cell ({CELL})", "cell (sg13g2_nocell_1)"))
+    with pytest.raises(liberty.LibertyError, match=f"no cell group {CELL}"):
+        liberty.replace_cells(lacking, [small_result()], {CELL: 52.6176}, "pytest")
+    assert lacking.read_text() == LIBRARY.read_text().replace(f"cell ({CELL})", "cell (sg13g2_nocell_1)")

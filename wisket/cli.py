@@ -83,6 +83,10 @@ def write_libraries(results, corner, lib_dir, command, whole):
                                      results, areas, command))
     for path in written:
         print(f"wrote {path}")
+    report_misses(results)
+
+
+def report_misses(results):
     for result in results:
         for miss in result["misses"]:
             place = ", ".join(f"{key} {value:.4g}" for key, value in miss.items() if key.endswith(("_ns", "_pf")))
@@ -128,7 +132,20 @@ def _liberty(args):
             print(f"wisket liberty: {path} holds {result.get('cell')} at {result.get('corner')}", file=sys.stderr)
             return 1
         results.append(result)
-    write_libraries(results, args.corner, Path(args.lib_dir), command, True)
+    if not args.replace:
+        write_libraries(results, args.corner, Path(args.lib_dir), command, True)
+        return 0
+    areas = {r["cell"]: kit.cell_area(r["cell"]) for r in results}
+    try:
+        path = liberty.replace_cells(Path(args.lib_dir) / f"wisket_{args.corner}.lib", results, areas, command)
+    except liberty.LibertyError as error:
+        print(f"wisket liberty: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote the groups of {', '.join(args.cells)} in {path}")
+    if any(r["cell"] == SAMPLE_CELL for r in results):
+        write_libraries(results, args.corner, Path(args.lib_dir), command, False)
+    else:
+        report_misses(results)
     return 0
 
 
@@ -162,6 +179,9 @@ def main(argv=None):
     writer.add_argument("--cells", nargs="+", required=True, choices=[c for c in kit.CELLS if c in CELL_KINDS])
     writer.add_argument("--lib-dir", default="lib")
     writer.add_argument("--build", default="build")
+    writer.add_argument("--replace", action="store_true",
+                        help="write only these cells' groups again in the corner's library, and the sample only "
+                             "where its cell is named; every other cell stays as the library has it")
     writer.set_defaults(handler=_liberty)
 
     bench = commands.add_parser("bench", help="a bench that signoff runs once per corner")

@@ -96,25 +96,29 @@ def _template_name(name, table):
     return f"{kind}_template_{len(table['index_1'])}"
 
 
-def _templates(results):
-    """One template for each kind and size of table, indexed like the first such table."""
+def _template_groups(results):
+    """The lines of one template for each kind and size of table, by name, indexed like the first such table."""
     found = {}
     for result in results:
         for arc in result["arcs"] + result.get("internal_power", []):
             for name, table in arc["tables"].items():
                 found.setdefault(_template_name(name, table), (_table_kind(name, table), table))
-    lines = []
+    groups = {}
     for template, (kind, table) in found.items():
         variable_1, variable_2 = VARIABLES[kind]
-        lines.append(f"  {TEMPLATE_GROUPS.get(kind, 'lu_table_template')} ({template}) {{")
-        lines.append(f"    variable_1 : {variable_1};")
+        lines = [f"  {TEMPLATE_GROUPS.get(kind, 'lu_table_template')} ({template}) {{",
+                 f"    variable_1 : {variable_1};"]
         if variable_2:
             lines.append(f"    variable_2 : {variable_2};")
         lines.append(f"    index_1 ({_index(table['index_1'])});")
         if variable_2:
             lines.append(f"    index_2 ({_index(table['index_2'])});")
-        lines.append("  }")
-    return lines
+        groups[template] = lines + ["  }"]
+    return groups
+
+
+def _templates(results):
+    return [line for lines in _template_groups(results).values() for line in lines]
 
 
 def header(library, corner_name, command, results):
@@ -301,6 +305,42 @@ def write(path, library, corner, results, areas, command):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+WRITTEN_BY = re.compile(r"/\* Written by (.+); do not edit\. \*/")
+TEMPLATE_NAME = re.compile(r"^  (?:lu_table_template|power_lut_template) \((\w+)\) \{$", re.MULTILINE)
+
+
+def replace_cells(path, results, areas, command):
+    """Write the groups of some cells again in a written library, and keep every other cell as it stands.
+
+    The first line names the command that wrote the library and this one.
+    Templates that the new groups need and the library lacks go in after its
+    last template, and templates that no group uses any more stay.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    first, _, text = path.read_text().partition("\n")
+    written = WRITTEN_BY.fullmatch(first)
+    if not written:
+        raise LibertyError(f"{path} does not begin by naming the command that wrote it")
+    for result in results:
+        try:
+            old = cell_group(text, result["cell"])
+        except ValueError as error:
+            raise LibertyError(f"{path}: {error}") from None
+        text = text.replace(old, "\n".join(cell_lines(result, areas[result["cell"]])), 1)
+    have = set(TEMPLATE_NAME.findall(text))
+    missing = [line for name, lines in _template_groups(results).items() if name not in have for line in lines]
+    cells = re.search(r"^  cell \(", text, re.MULTILINE)
+    if cells is None:
+        raise LibertyError(f"{path} holds no cell group")
+    text = text[:cells.start()] + "".join(line + "\n" for line in missing) + text[cells.start():]
+    names = " and ".join(", ".join(r["cell"] for r in results).rsplit(", ", 1))
+    first = f"/* Written by {written.group(1)}, and the groups of {names} by `{command}`; do not edit. */"
+    path.write_text(first + "\n" + text)
     return path
 
 

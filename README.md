@@ -11,7 +11,7 @@ The first model it ships is our own Liberty at the typical corner (tt, 1.20 V, 2
 | `make library` | sets up a virtual environment in build/venv, checks the cell names against the kit, extracts the cells with `signoff extract` and characterises the library at tt into lib/wisket_tt.lib and lib/sample/ |
 | `make test` | sets up the same environment, extracts the cells, runs the pytest tests, characterises the CI sample (the CLK arcs, setup of D rising, the CLK low pulse width, pin capacitance and leakage of sg13g2_dfrbp_1 at tt) afresh into build/lib/sample/ on the index points of the committed lib/wisket_tt.lib, and maps or links small designs onto that sample and the committed library with Yosys, then checks the committed net cases with `wisket check nets` |
 
-Both run from the repository's root on a fresh clone. `wisket characterize` keeps each finished table in build/characterize/CORNER/CELL/, and run again it simulates only the tables that are not kept under the same netlist, corner, index points and code, so a void costs one table. A table being refined is also kept after each round, and a run that ends part way goes on from its last round. `wisket characterize --cells ...` characterises some cells alone and keeps their results, and `wisket liberty --corner tt --cells ...` writes lib/wisket_tt.lib and its sample again, with no simulation, from the results kept for the cells named. `wisket nets` draws the net cases of tests/cases/plan.toml with its fixed seed and writes them again, and `wisket study layers` sets our layer RC beside Magic's extraction of wire pairs and the kit's other RC sources. `wisket quiet --corner tt` measures the quiet Q pins again into models/quiet_tt.json, which `wisket nets` reads. `wisket playback CASE...` runs the transistor-level path of some cases, and `wisket study paths` times every case in OpenSTA under each calculator against those runs and writes build/report/paths.csv. `wisket study trials` gives the CPU seconds and time points of a fixed list of search trials of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1. `wisket study references --cell CELL --write` runs the reference at every point of a flip-flop's constraint tables and keeps the tables whose points may share one in models/shared_references_tt.json, which `wisket characterize` reads. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
+Both run from the repository's root on a fresh clone. `wisket characterize` keeps each finished table in build/characterize/CORNER/CELL/, and run again it simulates only the tables that are not kept under the same netlist, corner, index points and code, so a void costs one table. A table being refined is also kept after each round, and a run that ends part way goes on from its last round. `wisket characterize --cells ...` characterises some cells alone and keeps their results, and `wisket liberty --corner tt --cells ...` writes lib/wisket_tt.lib and its sample again, with no simulation, from the results kept for the cells named. With `--replace` it writes only the groups of the cells named again in lib/wisket_tt.lib, and keeps every other cell as the file has it. `wisket nets` draws the net cases of tests/cases/plan.toml with its fixed seed and writes them again, and `wisket study layers` sets our layer RC beside Magic's extraction of wire pairs and the kit's other RC sources. `wisket quiet --corner tt` measures the quiet Q pins again into models/quiet_tt.json, which `wisket nets` reads. `wisket playback CASE...` runs the transistor-level path of some cases, and `wisket study paths` times every case in OpenSTA under each calculator against those runs and writes build/report/paths.csv. `wisket study trials` gives the CPU seconds and time points of a fixed list of search trials of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1. `wisket study references --cell CELL --write` runs the reference at every point of a flip-flop's constraint tables and keeps the tables whose points may share one in models/shared_references_tt.json, which `wisket characterize` reads. CI runs `.ci/run`, which calls `make test`, then `signoff run signoff/wisket.toml` and prints the open items.
 
 ## Tools
 
