@@ -182,11 +182,11 @@ The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while
    * - RESET_B rising to Q (preset)
      - The latch is open with D high and RESET_B low, and RESET_B rises. That is the one state in which the release moves Q, and the kit writes this arc with the timing type preset.
    * - setup of D, recovery of RESET_B
-     - The latch is open from the start and the pin moves before the closing edge. The delay from the pin's 50% point to Q with the pin at the long end of the whole bracket is the reference, and a trial passes when Q follows, stays and is at most 10% later.
+     - From each of the three starts below, the latch is open and the pin moves before the closing edge. The delay from the pin's 50% point to Q with the pin at the long end of the whole bracket is that start's reference, and a trial passes when Q follows, stays and is at most 10% later. The greatest edge of the three is written.
    * - hold of D, removal of RESET_B
-     - The pin moves after the closing edge, and a trial passes when Q never leaves its level by more than 10% of VDD.
+     - From each of the three starts, the pin moves after the closing edge, and a trial passes when Q never leaves its level by more than 10% of VDD. The greatest edge of the three is written.
    * - pulse width of GATE high, GATE_N low, RESET_B low
-     - A gate pulse opens the shut latch with D high over a stored 0, and must pass the 1 with at most 10% more delay than a long pulse. A RESET_B pulse must clear a stored 1 and keep Q cleared, with the latch shut and D low or high, and the wider width of the two is written.
+     - D first passes the bit to be stored over the opposite one, and the latch shuts on it. A gate pulse opens the shut latch with D high over a stored 0, and must pass the 1 with at most 10% more delay than a long pulse. A RESET_B pulse must clear a stored 1 and keep Q cleared, with the latch shut and D low or high, and the wider width of the two is written.
    * - pin capacitance
      - As for the flip-flop, after a fast gate pulse has stored 0 with D low, and with RESET_B high.
 
@@ -214,6 +214,22 @@ Latch constraints
 ~~~~~~~~~~~~~~~~~
 
 A latch passes D while it is open, so Q can switch before the closing edge and its gate-to-Q delay says nothing about setup. We take latch setup on the delay from D to Q. With D well inside the open phase that delay is the transparent D to Q delay, and as D nears the closing edge it grows. Setup is where it has grown by 10%, the same pushout as for the flip-flop. Hold is the earliest change of D after the closing edge that no longer moves Q by more than 10% of VDD. Recovery of RESET_B on sg13g2_dllrq_1 follows setup with D high, since a release while the latch is open lets Q rise, and removal follows hold. The gate-to-Q delay is never used for a latch constraint. Hold and removal pass while Q holds its rail, so like a flip-flop's removal they take their reference, and with it their reach, at the short end of the bracket, where Q follows the pin. A test holds the setup to the same value within 1 ps whether the reference moves D 0.5 ns or 1 ns before the closing edge.
+
+A latch's feedback path has nodes that float while the latch is open, and they keep what the latch did before. On sg13g2_dlhq_1 net9 lies between the NMOS gated by gate_b and the one gated by qint_b, and it floats while the open latch holds a 1. The DC operating point leaves it at +0.05 V, D passing the 1 over a 0 at -0.20 V, and the latch storing that 1 through a shut phase at +0.32 V. When the gate closes it joins qint, and the lower it sits the harder it pulls qint down against a falling D. So every setup, hold, recovery and removal point is searched from three starts, and the greatest edge is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Before the trial's own edges
+   * - idle
+     - The operating point, with the latch open on the bit that the trial starts from. It stands for a latch left open on one bit for long.
+   * - passed
+     - D passes that bit over the opposite one with its 50% point at 0.3 ns, and the trial's own ramps start from 1.3 ns on. For recovery and removal D passes a 1 and RESET_B falls at 0.6 ns to clear it.
+   * - reopened
+     - As passed, then the latch shuts at 1.2 ns and opens again at 1.8 ns, and the trial's own ramps start from 2.5 ns on. It stands for a latch clocked every cycle on a steady D.
+
+No one start is the worst. At 18.6 ps and 2.507 ns on both pins, the holds and the removal were longest from passed, by up to 8.2 ps over idle on the hold of D falling of sg13g2_dlhq_1 at 2.507 ns, 57.46 against 49.30 ps. Most setups were longest from idle, by up to 7.9 ps over passed on the setup of D rising of sg13g2_dlhq_1 at 2.507 ns. The setup of D rising of sg13g2_dllrq_1 at 18.6 ps and its recovery at both slews were longest from reopened, the setup at 73.64 ps against 71.17 ps from idle and 68.09 ps from passed (wisket runs, 22 December 2026, the starts of the latch searches). The start that most often gives the greatest edge runs first, idle for setup and recovery and passed for hold and removal. Each other start then runs its own reference and one trial at the edge found so far, and only where that trial fails is its own edge searched above it. A point took 18 to 21 runs where one start took 14 to 17, and 29 to 35 where a later start was the worst. Pulse widths need one start. The latch is shut before the pulse, so its feedback drives those nodes, and from idle and from passed the widths came out the same within 0.01 ps.
 
 Searches
 ~~~~~~~~
@@ -246,7 +262,7 @@ The max_capacitance of an output is the largest load that our tables of that out
 The constraint bench
 ~~~~~~~~~~~~~~~~~~~~
 
-``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of one cell, runs a direct search at three fixed points between the index points. signoff runs it once for each characterised cell, as the benches constraints (sg13g2_dfrbp_1), constraints_sg13g2_dfrbp_2, constraints_sg13g2_dlhq_1 and constraints_sg13g2_dllrq_1. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec rows constraint_between, constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. A latch's points take the latch searches. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
+``wisket bench constraints`` is a signoff bench. signoff runs it once per corner with the netlist and the header of that corner, and it checks that the header loads our corner's models at our temperature and supply. It reads the corner's Liberty and, for each setup, hold, recovery, removal and pulse width table of one cell, runs a direct search at three fixed points between the index points. signoff runs it once for each characterised cell, as the benches constraints (sg13g2_dfrbp_1), constraints_sg13g2_dfrbp_2, constraints_sg13g2_dlhq_1 and constraints_sg13g2_dllrq_1. They lie a third and two thirds of the way across the first, a middle and the last cell of the table, so that no characterisation run has seen them, and the last is in the last interval of both axes. Each search covers the whole bracket and ends within 0.5 ps, with the characteriser's pass criterion. The bench prints the error of each point over the bound, the larger of 5% and 2 ps, then the worst point by name and ``error_ratio``, which signoff holds to at most 1 as the spec rows constraint_between, constraint_between_sg13g2_dfrbp_2, constraint_between_sg13g2_dlhq_1 and constraint_between_sg13g2_dllrq_1. A latch's points take the latch searches, from all three starts. A table that the Liberty lacks fails the bench unless signoff/pending lists it as left out.
 
 The bench of sg13g2_sdfbbp_1, constraints_sg13g2_sdfbbp_1, runs as the spec row constraint_between_sg13g2_sdfbbp_1 over the four pulse widths until the cell's other tables come. The four other benches ran 93 points and 1,553 runs in CI at 17db20d, where they had run 57 points and 1,010 runs before the tables that the count of points brought back (wisket runs, 21 December 2026, CI at 17db20d on six cores), and that of sg13g2_sdfbbp_1 ran 12 points and 276 runs (wisket runs, 21 December 2026, the constraint bench of sg13g2_sdfbbp_1).
 
@@ -307,7 +323,7 @@ The committed library
 
 lib/wisket_tt.lib holds all five cells at tt, and lib/sample the CI sample cut from it. ``wisket characterize --grids LIB`` fills each cell that LIB holds on that library's index and refines it no further, and refines afresh each cell that LIB lacks. ``--refine-searches`` keeps the committed index of each delay grid and refines every constraint and pulse width table afresh from the kit's slew index. A constraint table filled again on a fixed index moves within the 0.5 ps of a search, at most 0.38 ps when energy and leakage came in, because a search then starts from other neighbours than during refinement (wisket runs, 20 December 2026, the characterisation that added energy, leakage and sg13g2_dfrbp_2).
 
-The constraint and pulse width tables of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 come from their refinement by a count of points, which left none of them out and took 58,361 runs against 29,376 under the refinement before (wisket runs, 21 December 2026, constraint tables written again at ec71fb6). The four cells were then filled again on their index under the worst over side states (wisket runs, 21 December 2026, the fill of four cells under the worst over side states). sg13g2_sdfbbp_1 was refined under the same rule and filled again on its refined index, and ``wisket liberty`` wrote the library from the results of both fills (wisket runs, 21 December 2026, sg13g2_sdfbbp_1 in the Liberty at a86fc1a).
+The constraint and pulse width tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 come from their refinement by a count of points, which left none of them out (wisket runs, 21 December 2026, constraint tables written again at ec71fb6). The four cells of that run were then filled again on their index under the worst over side states (wisket runs, 21 December 2026, the fill of four cells under the worst over side states). sg13g2_sdfbbp_1 was refined under the same rule and filled again on its refined index, and ``wisket liberty`` wrote the library from the results of both fills (wisket runs, 21 December 2026, sg13g2_sdfbbp_1 in the Liberty at a86fc1a). The latches' constraint and pulse width tables were then refined again from the three starts, which left none of them out and took 52,050 runs, 2.3 times the 22,552 of the refinement before, while their delays, energies and pin figures came out the same to the last digit. ``wisket liberty --replace`` wrote the two latch groups again and kept the other three cells as they stood (wisket runs, 22 December 2026, the latch constraint tables from three starts).
 
 sg13g2_sdfbbp_1 is in the Liberty with its delays, pulse widths, pin capacitances, energy, leakage and clear and preset, while its 16 setup, hold, recovery and removal tables are still being refined. Each of them stands in signoff/pending under its left_out row, which says that STA makes no such check (design review P7). In the run that refines them, the first two finished about 9,800 s after the constraint step began (wisket runs, 21 December 2026, sg13g2_sdfbbp_1 under the worst over side states).
 

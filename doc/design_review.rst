@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, C8 from the review that filed the repair of the trials, E1 to E6 from our own review and runs of that repair, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, N9 to N14 from our own runs of the reduced nets and the whole timed paths, and N15 from our own reading of that change. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
+Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to S4 come from Cases from a second review of the plan, where they are numbered 1 to 4. C1 comes from the first review of the built chain, D1 to D5 from our own review and runs of the searches and the bench that answer it, F1 to F4, F5 to F9 and F11 to F19 from four draws of single-line faults in our code, each of which no test noticed, F10 from the run of F5 on a copy, T1 from the sign-off command, L1 to L4 from our own review and runs of the latch work, L5 from the repair of the latch hold, P1 to P7 from our own review and runs of the remaining cells, their energy and leakage and the third Yosys design, K1 and K2 from our own review of the kept tables that answer P6, K3 and K4 from the run of sg13g2_sdfbbp_1 of 21 December and the review of the rounds that answer it, W1 to W6 from our own review and probes of the step windows and the smaller CI sample that answer CI's hour on two cores, C5 to C7 from the reviews after three and seven landings, C8 from the review that filed the repair of the trials, E1 to E6 from our own review and runs of that repair, and G1 to G4 from our own review and runs of the refinement that answers C6. C4 comes from the review after three landings, N1 to N8 from our own review and probes of the coupled nets, N9 to N14 from our own runs of the reduced nets and the whole timed paths, and N15 from our own reading of that change. This table keeps each finding with the fix that the design took and what covers it. Where the part is not built yet, the last column names the issue that builds it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,11 @@ Findings R1 to R10 are those of the Design review of the first plan. Cases S1 to
      - high
      - Every latch delay is looked for from the start of its own input ramp.
      - tests/test_latch_benches.py (a 2.507 ns opening into 1 fF of both latches lies between 0.35 and 0.7 ns), and signoff's arcs check.
+   * - L5
+     - Latch trials started from the DC operating point, which leaves floating feedback nodes where no capture does. The hold of D falling on sg13g2_dlhq_1 read 7.9 ps short.
+     - high
+     - The greatest edge over three starts.
+     - tests/test_captured_latch.py, tests/test_latch_starts.py
    * - P1
      - The energy of a capture into 300 fF came out as -204 fJ with the window ending 2 ns after the clock, and 16 fJ at 4 ns, against 26 fJ once the load has settled. The load's whole C*VDD**2 was taken off while part of its charge had not yet come, and the current still flowing into it was read as leakage.
      - high

@@ -1360,6 +1360,270 @@ These runs were on this machine's 8 cores. At commit ecc1fde, where sta/paths.tc
 
 At commit 0f10982, which writes each line as a \*D_NET, ``wisket bench paths --corner tt`` gave delay_error_pct = 5.7992 over the 52 path edges of its five cases in 13 s, worst at GATE_N falling at the third receiver of metal3_min_far with the aggressor held at 1. ``wisket study paths --workers 8`` timed the 24 cases under all five sessions against both levels in 53 s from 15:39 UTC and wrote the 960 rows of build/report/paths.csv, which wisket results (Whole timed paths) gives. Its lumped_cap and arnoldi rows give the same worst and median figures as the run at 5704570, since their files did not change. Under dmp_ceff_elmore the path errors run from 4.87% fast to 9.02% slow, the falling edges from 4.77% fast to 9.02% slow, with 1.98% at the median. GATE_N falling at metal4_min_whole's receiver held at 0 came out at 432.1 ps against 453.7 ps, 4.77% fast. At the same commit, OpenSTA's load on each driver of the 24 cases, read with sta/net_load.tcl, came within 3.7e-6 of net_c1.spef's on net_pi.spef.
 
+22 December 2026, the starts of the latch searches
+-------------------------------------------------
+
+These probes ran on this machine's 8 cores, through a script outside the repository that calls ``latch_constraint`` and ``latch_pulse_width`` in a pool of 8 workers, each search over its whole bracket to 0.5 ps. At commit 0bef378 they searched every setup, hold, recovery and removal of both latches at 18.6 ps and at 2.507 ns on both pins, from each start alone and from all three. The same searches on 2e19c1a, whose trials start from the operating point, gave every edge of the idle start to the hundredth of a picosecond. Each latch pulse width at the same two slews came out the same on 2e19c1a and on a draft with 0bef378's pulse trials, to the hundredth of a picosecond.
+
+.. list-table:: Latch edges from each start (ps), and the runs of one start and of all three
+   :header-rows: 1
+
+   * - Cell
+     - Check
+     - Slews (ns)
+     - idle
+     - passed
+     - reopened
+     - all three
+     - Runs of one, of three
+   * - sg13g2_dlhq_1
+     - setup of D falling
+     - 0.0186
+     - 36.66
+     - 33.28
+     - 35.74
+     - 36.66
+     - 14, 18
+   * - sg13g2_dlhq_1
+     - setup of D falling
+     - 2.5074
+     - -43.46
+     - -51.34
+     - -51.34
+     - -43.46
+     - 17, 21
+   * - sg13g2_dlhq_1
+     - setup of D rising
+     - 0.0186
+     - 97.36
+     - 95.20
+     - 95.82
+     - 97.36
+     - 14, 18
+   * - sg13g2_dlhq_1
+     - setup of D rising
+     - 2.5074
+     - 346.23
+     - 338.36
+     - 338.07
+     - 346.23
+     - 17, 21
+   * - sg13g2_dlhq_1
+     - hold of D falling
+     - 0.0186
+     - -29.89
+     - -26.81
+     - -28.35
+     - -26.81
+     - 14, 18
+   * - sg13g2_dlhq_1
+     - hold of D falling
+     - 2.5074
+     - 49.30
+     - 57.46
+     - 57.46
+     - 57.46
+     - 17, 21
+   * - sg13g2_dlhq_1
+     - hold of D rising
+     - 0.0186
+     - -90.58
+     - -88.43
+     - -89.97
+     - -88.43
+     - 14, 18
+   * - sg13g2_dlhq_1
+     - hold of D rising
+     - 2.5074
+     - -269.52
+     - -259.60
+     - -261.35
+     - -259.60
+     - 17, 21
+   * - sg13g2_dllrq_1
+     - setup of D falling
+     - 0.0186
+     - 86.27
+     - 85.04
+     - 85.35
+     - 86.27
+     - 14, 18
+   * - sg13g2_dllrq_1
+     - setup of D falling
+     - 2.5074
+     - 333.40
+     - 328.15
+     - 328.44
+     - 333.40
+     - 17, 21
+   * - sg13g2_dllrq_1
+     - setup of D rising
+     - 0.0186
+     - 71.17
+     - 68.09
+     - 73.64
+     - 73.63
+     - 14, 29
+   * - sg13g2_dllrq_1
+     - setup of D rising
+     - 2.5074
+     - 110.84
+     - 107.05
+     - 108.22
+     - 110.84
+     - 17, 21
+   * - sg13g2_dllrq_1
+     - hold of D falling
+     - 0.0186
+     - -80.11
+     - -78.57
+     - -79.18
+     - -78.57
+     - 14, 18
+   * - sg13g2_dllrq_1
+     - hold of D falling
+     - 2.5074
+     - -266.31
+     - -260.18
+     - -260.48
+     - -260.18
+     - 17, 21
+   * - sg13g2_dllrq_1
+     - hold of D rising
+     - 0.0186
+     - -60.08
+     - -57.62
+     - -61.31
+     - -57.62
+     - 14, 18
+   * - sg13g2_dllrq_1
+     - hold of D rising
+     - 2.5074
+     - -106.17
+     - -102.38
+     - -103.26
+     - -102.38
+     - 17, 21
+   * - sg13g2_dllrq_1
+     - recovery of RESET_B rising
+     - 0.0186
+     - -35.12
+     - -37.90
+     - -32.66
+     - -32.52
+     - 14, 29
+   * - sg13g2_dllrq_1
+     - recovery of RESET_B rising
+     - 2.5074
+     - -128.34
+     - -128.63
+     - -126.88
+     - -126.84
+     - 17, 35
+   * - sg13g2_dllrq_1
+     - removal of RESET_B rising
+     - 0.0186
+     - 53.92
+     - 56.69
+     - 54.23
+     - 56.69
+     - 14, 18
+   * - sg13g2_dllrq_1
+     - removal of RESET_B rising
+     - 2.5074
+     - 141.18
+     - 141.47
+     - 139.72
+     - 141.47
+     - 17, 21
+
+At 8903f86, with net9 of sg13g2_dlhq_1 read as a probe, one passing hold trial of D falling at 96.6 ps from each start put it at +0.05 V from idle, -0.20 V from passed and +0.32 V from reopened as the closing ramp began.
+
+A draft with the passed start alone searched the hold of D falling of sg13g2_dlhq_1 with its ready time 0.9, 2.0 and 6.7 ns after the passing edge. At 2.196 ns on both pins it gave 48.10, 47.84 and 47.32 ps, and at 96.6 ps -26.38, -26.75 and -27.13 ps, so the sooner a trial follows the passed bit, the longer the hold. At 9dfa767, tests/test_captured_latch.py searched the same hold at 2.196 ns with its ready time 2.0 ns after the passing edge, and gave 47.84 ps against the table's 40.23 ps, 3.18 of the bound, in 17 runs and 9 s.
+
+22 December 2026, the latch constraint tables from three starts
+---------------------------------------------------------------
+
+This run was at commit 0bef378, in a worktree of its own, one process per cell with 4 workers each on this machine's 8 cores, and a serial pytest shared the machine for 15 minutes of it. ``wisket characterize --corner tt --cells CELL --grids lib/wisket_tt.lib --refine-searches --build build/CELL`` ran for sg13g2_dlhq_1 and sg13g2_dllrq_1 from 16:57 UTC. It kept the committed index of each delay grid and refined every constraint and pulse width table afresh from the kit's slew index. sg13g2_dlhq_1 took 19,634 runs in 1,588 s and sg13g2_dllrq_1 33,095 runs in 2,833 s. Their constraints and pulse widths took 19,473 and 32,577 runs, where the refinement of 21 December at ec71fb6 took 9,631 and 12,921, and a 7 by 7 table that held at once took 1,633 to 1,660 runs against 860 to 910. No table missed between points, so none is left out. ``wisket liberty --corner tt --cells sg13g2_dlhq_1 sg13g2_dllrq_1 --replace --build build/latches``, on the two results, then wrote both groups again in lib/wisket_tt.lib and kept the other three cells as they were.
+
+Every delay, slew, energy, leakage and pin capacitance of the two cells came out the same to the last digit. The table gives each constraint and pulse width table's size before and after, and how far the new table lies from the old one at the new index points.
+
+.. list-table:: The latch tables against the library before (ps, new less old)
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Points before
+     - Points after
+     - Change
+   * - sg13g2_dlhq_1
+     - setup_falling D rise_constraint
+     - 7 by 7
+     - 7 by 7
+     - 0.00 to 0.00
+   * - sg13g2_dlhq_1
+     - setup_falling D fall_constraint
+     - 11 by 12
+     - 11 by 12
+     - -0.44 to 0.44
+   * - sg13g2_dlhq_1
+     - hold_falling D rise_constraint
+     - 7 by 7
+     - 7 by 7
+     - 2.16 to 9.91
+   * - sg13g2_dlhq_1
+     - hold_falling D fall_constraint
+     - 11 by 11
+     - 13 by 11
+     - 1.74 to 9.25
+   * - sg13g2_dlhq_1
+     - min_pulse_width GATE rise_constraint
+     - 8
+     - 8
+     - -0.25 to 0.50
+   * - sg13g2_dllrq_1
+     - setup_rising D rise_constraint
+     - 11 by 12
+     - 10 by 11
+     - -0.57 to 2.46
+   * - sg13g2_dllrq_1
+     - setup_rising D fall_constraint
+     - 7 by 7
+     - 7 by 7
+     - 0.00 to 0.00
+   * - sg13g2_dllrq_1
+     - hold_rising D rise_constraint
+     - 12 by 11
+     - 12 by 11
+     - 1.38 to 4.72
+   * - sg13g2_dllrq_1
+     - hold_rising D fall_constraint
+     - 7 by 7
+     - 7 by 7
+     - 1.54 to 6.29
+   * - sg13g2_dllrq_1
+     - min_pulse_width GATE_N fall_constraint
+     - 8
+     - 8
+     - -0.50 to 0.25
+   * - sg13g2_dllrq_1
+     - recovery_rising RESET_B rise_constraint
+     - 7 by 9
+     - 8 by 11
+     - -4.96 to 7.43
+   * - sg13g2_dllrq_1
+     - removal_rising RESET_B rise_constraint
+     - 7 by 7
+     - 8 by 10
+     - -2.22 to 7.04
+   * - sg13g2_dllrq_1
+     - min_pulse_width RESET_B fall_constraint
+     - 7
+     - 7
+     - 0.00 to 0.00
+
+At 8903f86, on the written library, ``wisket bench constraints`` gave error_ratio = 0.3770 for sg13g2_dlhq_1 over 15 points in 274 runs and 13 s, and 0.4987 for sg13g2_dllrq_1 over 24 points in 530 runs and 24 s. Both are worst at a pulse width as before, GATE at 0.0316 ns with the table at 90.37 ps against 88.70 ps, and RESET_B at 0.0446 ns with 91.87 ps against 89.64 ps. In CI at 2e19c1a they gave 0.3958 in 226 runs and 0.4987 in 407 runs. tests/test_captured_latch.py reads 48.08 ps from the new hold_falling fall_constraint table of sg13g2_dlhq_1 at 2.196 ns, against its own search's 47.84 ps.
+
 Undated runs
 ------------
 

@@ -27,7 +27,7 @@ from .kinds import cell_kind
 # has D pass the bit over the opposite one at T_PASS, and for recovery and
 # removal pass a 1 that a clear at T_CLEAR forces to 0. reopened then stores
 # it through a shut phase from T_SHUT to T_OPEN. On sg13g2_dlhq_1 net9, between
-# the NMOS of gate_b and of qint_b, sits at +0.05 V after idle and at -0.17 V
+# the NMOS of gate_b and of qint_b, sits at +0.05 V after idle and at -0.20 V
 # after passed, which lengthens the hold of D falling.
 READY = {"idle": 0.3e-9, "passed": 1.2e-9, "reopened": 2.4e-9}
 T_PASS, T_CLEAR, T_SHUT, T_OPEN = 0.3e-9, 0.6e-9, 1.2e-9, 1.8e-9
