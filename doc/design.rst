@@ -354,6 +354,8 @@ CI is held to the hour, and on two cores we hold the whole of ``.ci/run`` to 1,8
 
 At 4fff51a, with the trials' own reaches and no reset, ``.ci/run`` took 729 s on two cores, and the spec check, the five constraint benches and the paths bench, 285 s beside the logic and arcs checks, both within their targets. Against d0983ab pytest fell from 558 s to 282 s and the CI sample from 269 s to 105 s. signoff's own logic and arcs checks, which simulate with signoff's decks, fell by about half as well, so part of every fall comes from a quieter machine rather than from this change (wisket runs, 21 December 2026, CI on two cores at 4fff51a). The coupled nets add little, about 7 s of pytest, 8 s for ``wisket check nets`` and 18 s for the two faults (wisket runs, 21 December 2026, CI on two cores at d0983ab). The CI sample fell most when it was cut from all 18 tables of sg13g2_dfrbp_1, 2,271 runs, to 5 tables, 534 runs, whose searches take the windows (wisket runs, 20 December 2026, CI on two cores at 6b92dff).
 
+At e916b99, with each latch point searched from three starts, ``.ci/run`` took 1,295 s on two cores, within its 1,800 s, and the spec check 530 s beside the logic and arcs checks. Run alone on the same two cores, the spec check took 585 s there and 451 s at 2e19c1a, so today's machine is slower than at 4fff51a, and the latch benches' 804 runs, against 633, add part of the rest. The spec check is past its 360 s, and signoff/pending holds that open as unmet:constraint_bench_two_cores (wisket runs, 22 December 2026, CI on two cores at e916b99).
+
 Coupled RC nets
 ---------------
 

@@ -1624,6 +1624,13 @@ Every delay, slew, energy, leakage and pin capacitance of the two cells came out
 
 At 8903f86, on the written library, ``wisket bench constraints`` gave error_ratio = 0.3770 for sg13g2_dlhq_1 over 15 points in 274 runs and 13 s, and 0.4987 for sg13g2_dllrq_1 over 24 points in 530 runs and 24 s. Both are worst at a pulse width as before, GATE at 0.0316 ns with the table at 90.37 ps against 88.70 ps, and RESET_B at 0.0446 ns with 91.87 ps against 89.64 ps. In CI at 2e19c1a they gave 0.3958 in 226 runs and 0.4987 in 407 runs. tests/test_captured_latch.py reads 48.08 ps from the new hold_falling fall_constraint table of sg13g2_dlhq_1 at 2.196 ns, against its own search's 47.84 ps.
 
+22 December 2026, CI on two cores at e916b99
+--------------------------------------------
+
+This run was at commit e916b99 on cores 0 and 1, held there with taskset, with the pools' own count of workers, two, and nothing else running on the machine. We ran ``.ci/run`` on a fresh clone from 18:15 UTC with an empty HOME. It ended with rc 0 and SIGNOFF PASS in 1,295 s, with 883 tests passed in 511 s and the net check holding 24 of 24 cases. signoff's logic check took 508 s, its arcs check 555 s and its spec check 530 s, side by side. The same commit's ``.ci/run`` on all 8 cores, just before, ended with rc 0 and SIGNOFF PASS in 817 s, with constraint_between_sg13g2_dlhq_1 at 0.377 and constraint_between_sg13g2_dllrq_1 at 0.4987.
+
+Then ``signoff run signoff/wisket.toml --only spec`` ran alone on the same two cores, first on a fresh clone of 2e19c1a set up with ``make build/venv/bin/wisket extract``, then in the clone of e916b99. It took 451 s at 2e19c1a and 585 s at e916b99. The benches run side by side, so each one's time is shared. From its command to its log, sg13g2_dlhq_1 took 70 s on both commits, sg13g2_dllrq_1 121 s and 191 s, sg13g2_dfrbp_1 198 s on both, sg13g2_dfrbp_2 252 s and 365 s and sg13g2_sdfbbp_1 194 s and 269 s.
+
 Undated runs
 ------------
 
