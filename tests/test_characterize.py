@@ -268,14 +268,20 @@ def test_a_delay_arc_that_misses_is_left_out_with_its_pending_row():
                 if (group["pin"], group["related_pin"]) == ("Q_N", "SET_B")]
 
 
+def kept_result(build):
+    """A stub result of sg13g2_dfrbp_1 kept where `wisket liberty` reads it, and its folder."""
+    kept = build / "characterize" / "tt"
+    kept.mkdir(parents=True)
+    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
+    (kept / "sg13g2_dfrbp_1.json").write_text(json.dumps(result))
+    return result, kept
+
+
 def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path, capsys):
     from wisket import liberty
     from wisket.cells import sample
     from wisket.cli import main as wisket
-    kept = tmp_path / "characterize" / "tt"
-    kept.mkdir(parents=True)
-    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
-    (kept / "sg13g2_dfrbp_1.json").write_text(json.dumps(result))
+    result, kept = kept_result(tmp_path)
     lib = tmp_path / "lib"
     assert wisket(["liberty", "--cells", "sg13g2_dfrbp_1", "--build", str(tmp_path), "--lib-dir", str(lib)]) == 0
     text = (lib / "wisket_tt.lib").read_text()
@@ -296,10 +302,7 @@ def test_the_liberty_step_writes_kept_results_and_refuses_a_missing_one(tmp_path
 def test_the_liberty_step_replaces_the_named_cells_in_the_written_library(tmp_path, capsys):
     from wisket import liberty
     from wisket.cli import main as wisket
-    kept = tmp_path / "characterize" / "tt"
-    kept.mkdir(parents=True)
-    result = ch.characterize_cell("sg13g2_dfrbp_1", "tt", StubWorkers(), "netlist")
-    (kept / "sg13g2_dfrbp_1.json").write_text(json.dumps(result))
+    result, _ = kept_result(tmp_path)
     lib = tmp_path / "lib"
     arguments = ["liberty", "--cells", "sg13g2_dfrbp_1", "--replace", "--build", str(tmp_path), "--lib-dir", str(lib)]
     assert wisket(arguments) == 1

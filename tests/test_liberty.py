@@ -447,6 +447,11 @@ def test_a_cell_written_again_replaces_its_group_alone(tmp_path):
 def test_replacing_in_a_missing_or_unsigned_library_or_a_cell_it_lacks_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="missing"):
         liberty.replace_cells(tmp_path / "none.lib", [small_result()], {CELL: 52.6176}, "pytest")
+    copied = tmp_path / "copied.lib"
+    copied.write_text(LIBRARY.read_text())
+    with pytest.raises(liberty.LibertyError, match="no cell to write again"):
+        liberty.replace_cells(copied, [], {}, "pytest")
+    assert copied.read_text() == LIBRARY.read_text()
     unsigned = tmp_path / "unsigned.lib"
     unsigned.write_text(LIBRARY.read_text().split("\n", 1)[1])
     with pytest.raises(liberty.LibertyError, match="naming the command"):

@@ -320,6 +320,8 @@ def replace_cells(path, results, areas, command):
     last template, and templates that no group uses any more stay.
     """
     path = Path(path)
+    if not results:
+        raise LibertyError(f"no cell to write again in {path}")
     if not path.is_file():
         raise LibertyError(f"{path} is missing")
     first, _, text = path.read_text().partition("\n")
@@ -334,9 +336,8 @@ def replace_cells(path, results, areas, command):
         text = text.replace(old, "\n".join(cell_lines(result, areas[result["cell"]])), 1)
     have = set(TEMPLATE_NAME.findall(text))
     missing = [line for name, lines in _template_groups(results).items() if name not in have for line in lines]
+    # a cell group was found above, so the first one is there
     cells = re.search(r"^  cell \(", text, re.MULTILINE)
-    if cells is None:
-        raise LibertyError(f"{path} holds no cell group")
     text = text[:cells.start()] + "".join(line + "\n" for line in missing) + text[cells.start():]
     names = " and ".join(", ".join(r["cell"] for r in results).rsplit(", ", 1))
     first = f"/* Written by {written.group(1)}, and the groups of {names} by `{command}`; do not edit. */"
