@@ -160,7 +160,7 @@ Inputs are straight ramps, and the slew of a ramp is its 20 to 80% time, so the 
    * - recovery and removal of RESET_B and SET_B
      - D stands against the bit that the pin forces and the pin is released around the rising edge. Recovery passes as setup does. Removal passes when Q never leaves the forced rail by more than 10% of VDD.
    * - pulse width of CLK high, CLK low, RESET_B low, SET_B low
-     - A pulse of the given width between 50% points, which stops short of the rail when it is narrower than its ramp. CLK pulses must capture with at most 10% more delay than a long pulse. RESET_B and SET_B pulses must force Q and keep it there, with CLK low and with CLK high, and the wider width of the two is written.
+     - A pulse of the given width between 50% points, which stops short of the rail when it is narrower than its ramp. CLK pulses must capture with at most 10% more delay than a long pulse. RESET_B and SET_B pulses must force Q with at most 10% more delay than a long pulse and keep it there, with CLK low and with CLK high, and the wider width of the two is written.
    * - pin capacitance and input energy
      - Charge from the pin's source over a 96.6 ps ramp and 1 ns after it, over VDD, with CLK low, D low, RESET_B high and the other pins idle so that no stored bit changes. SET_B swings over a stored 1 with RESET_B high. The same run at every slew of the index gives the pin's energy from VDD at each edge.
    * - leakage
@@ -186,7 +186,7 @@ The latches carry one output, Q. Their gate is GATE on sg13g2_dlhq_1, open while
    * - hold of D, removal of RESET_B
      - From each of the three starts, the pin moves after the closing edge, and a trial passes when Q never leaves its level by more than 10% of VDD. The greatest edge of the three is written.
    * - pulse width of GATE high, GATE_N low, RESET_B low
-     - D first passes the bit to be stored over the opposite one, and the latch shuts on it. A gate pulse opens the shut latch with D high over a stored 0, and must pass the 1 with at most 10% more delay than a long pulse. A RESET_B pulse must clear a stored 1 and keep Q cleared, with the latch shut and D low or high, and the wider width of the two is written.
+     - D first passes the bit to be stored over the opposite one, and the latch shuts on it. A gate pulse opens the shut latch with D high over a stored 0, and must pass the 1 with at most 10% more delay than a long pulse. A RESET_B pulse must clear a stored 1 with at most 10% more delay than a long pulse and keep Q cleared, with the latch shut and D low or high, and the wider width of the two is written.
    * - pin capacitance
      - As for the flip-flop, after a fast gate pulse has stored 0 with D low, and with RESET_B high.
 
