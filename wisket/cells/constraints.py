@@ -250,6 +250,12 @@ def reference_of(outcome, lower, upper, holding=False, reach_of=trial_reach):
     return Reference(None if holding else delay, reach_of(run))
 
 
+def against(outcome, reference, pushout):
+    """A trial at x that passes or fails, with the reference's reach and latest delay."""
+    latest = None if reference.delay is None else pushout.latest(reference.delay)
+    return lambda x: outcome(x, latest, reference.reach)[0]
+
+
 def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within=None, reference=None,
                 holding=False, reach_of=trial_reach):
     """Run the reference, then search from the guess or over the whole bracket.
@@ -269,11 +275,7 @@ def search_edge(outcome, where, lower, upper, guess, resolution, pushout, within
         if reference is None:
             reference = reference_of(outcome, lower, upper, holding, reach_of)
             taken, ends = 1, {"short_end_failed": True} if holding else {"long_end_passed": True}
-        latest = None if reference.delay is None else pushout.latest(reference.delay)
-
-        def trial(x):
-            return outcome(x, latest, reference.reach)[0]
-
+        trial = against(outcome, reference, pushout)
         if guess is None:
             found = search.bisect(trial, lower, upper, resolution, **ends)
         elif within is not None:

@@ -18,8 +18,8 @@ from ..spice.decks import Run, VoidPoint, simulate, void, voltage
 from ..spice.stimulus import FAST_SLEW, Wave, ramp_time, settle_time
 from . import search
 from .benches import require_level
-from .constraints import (CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_REACH, SEARCH_STEP, captures, holds,
-                          reference_of, search_edge, trial_reach)
+from .constraints import (CONSTRAINT_LOAD, GRID_RESOLUTION, PUSHOUT, SEARCH_REACH, SEARCH_STEP, against, captures,
+                          holds, reference_of, search_edge, trial_reach)
 from .kinds import cell_kind
 
 # The starts of a trial, and the time from which Q holds the bit it starts
@@ -101,12 +101,7 @@ def beyond(outcome, where, found, lower, upper, resolution, pushout, holding, re
     Only where that fails is its own edge searched, above the found one.
     """
     try:
-        reference = reference_of(outcome, lower, upper, holding, reach_of)
-        latest = None if reference.delay is None else pushout.latest(reference.delay)
-
-        def trial(x):
-            return outcome(x, latest, reference.reach)[0]
-
+        trial = against(outcome, reference_of(outcome, lower, upper, holding, reach_of), pushout)
         if trial(found.value):
             return search.Edge(found.value, found.interval, found.runs + 2)
         if not found.value < upper:
